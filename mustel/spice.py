@@ -1,0 +1,159 @@
+"""ngspice runs for the command benches: header, netlist, batch run, log check and raw reading."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "mustel.limits.toml"
+KIT_CELLS = ROOT / "build" / "kit" / "asap7_cells.sp"
+LEAF_BLOCKS = ["bias", "buf", "cp", "div2", "div678", "lf", "pfd", "ring"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# CORNERS
+
+def corners():
+    """The signed-off corners, read from the locked limits file."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def header(name=None):
+    """Models, temperature, vdd and the passive scales of a corner, as signoff writes them."""
+    if name is None and os.environ.get("SIGNOFF_HEADER"):
+        return f".include {os.environ['SIGNOFF_HEADER']}\n"
+    corner = corners()[name or corner_name()]
+    pdk = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice"
+    lines = [f".include {pdk / ('7nm_' + corner['process'].upper() + '.pm')}",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def netlist(blocks=LEAF_BLOCKS):
+    """The named leaf blocks, the levels above them and the kit cells.
+
+    Under signoff, the block that the bench names comes from its netlist and the others from circuits/.
+    """
+    lines, given = [], set()
+    if os.environ.get("SIGNOFF_NETLIST"):
+        path = Path(os.environ["SIGNOFF_NETLIST"])
+        given = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.M | re.I)}
+        lines.append(f".include {path}")
+    for block in blocks:
+        if block not in given:
+            source = ROOT / "circuits" / f"{block}.sp"
+            if not source.is_file():
+                raise SimulationError(f"{source} is missing")
+            lines.append(f".include {source}")
+    lines += [f".include {path}" for path in sorted((ROOT / "circuits" / "top").glob("*.sp"))]
+    if not KIT_CELLS.is_file():
+        raise SimulationError(f"{KIT_CELLS} is missing: run 'make kit'")
+    lines.append(f".include {KIT_CELLS}")
+    return "\n".join(lines) + "\n"
+
+
+def vdd(name=None):
+    if name is None and os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(corners()[name or corner_name()]["vdd"])
+
+
+def work_folder(default):
+    folder = Path(os.environ.get("SIGNOFF_DIR", default))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# RUNS
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|"
+                    r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+                    r"^Too (few|many) parameters for subcircuit|doAnalyses: .*failed", re.M)
+DONE = "mustel: run complete"
+
+
+def _environment(folder):
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return dict(os.environ)
+    osdi = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", f"osdi {osdi}"]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+
+def run(deck, folder, name):
+    """Run a deck in batch mode. The deck's control block must end with `echo mustel: run complete`.
+
+    Returns the log text. Any error line, a missing end marker or a non-zero exit raises SimulationError.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    path.write_text(deck)
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, env=_environment(folder))
+    text = log.read_text(errors="replace")
+    errors = [match.group(0).strip() for match in _ERROR.finditer(text)]
+    if result.returncode != 0 or errors or DONE not in text:
+        reason = errors[0] if errors else f"exit {result.returncode}" if result.returncode else "no end marker"
+        raise SimulationError(f"{log}: {reason}")
+    return text
+
+
+def measures(text):
+    """Values of `meas` results and `print` lines (name = value), failed measures excluded."""
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", text, re.M):
+        values[match[1].lower()] = float(match[2])
+    for match in re.finditer(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!", text, re.M | re.I):
+        values.pop(match[1].lower(), None)
+    return values
+
+
+# RAW FILES
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file (real transient or DC data) as a dict of numpy arrays."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path}: not a binary raw file")
+    head = data[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names, in_variables = [], False
+    for line in head:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3:
+                names.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            in_variables = True
+    count, points = int(fields["no. variables"]), int(fields["no. points"])
+    if "complex" in fields.get("flags", ""):
+        raise SimulationError(f"{path}: complex data is not read here")
+    if len(names) != count:
+        raise SimulationError(f"{path}: {len(names)} names for {count} variables")
+    body = data[marker + len(b"Binary:\n"):]
+    expected = count * points * 8
+    if len(body) < expected:
+        raise SimulationError(f"{path}: {len(body)} bytes of data, {expected} expected")
+    table = np.frombuffer(body[:expected], dtype="<f8").reshape(points, count)
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
