@@ -1,11 +1,21 @@
 """Waveform measurements shared by the benches."""
 
+from typing import NamedTuple
+
 import numpy as np
 
 
 class MeasurementError(ValueError):
     pass
 
+
+LOCK_OFFSET = 50e-12  # s, largest edge offset of a locked loop
+LOCK_DRIFT = 1e-12  # s per reference cycle
+SETTLE_BAND = 10e-12  # s, either side of the final offset
+REFERENCE_PERIOD = 4e-9  # s, 250 MHz
+
+
+# CHECKS
 
 def _checked(time, value):
     time = np.asarray(time, dtype=float)
@@ -21,11 +31,45 @@ def _checked(time, value):
     return time, value
 
 
+def _window(time, start, stop):
+    """Start and stop as floats, defaulting to the ends of the waveform, which must cover them."""
+    start = time[0] if start is None else float(start)
+    stop = time[-1] if stop is None else float(stop)
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise MeasurementError(f"window {start} to {stop} is empty or not finite")
+    slack = 1e-6 * (time[-1] - time[0])  # the simulator's last point can round below tstop
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasurementError(f"window {start:.6g} to {stop:.6g} s lies outside the waveform "
+                               f"({time[0]:.6g} to {time[-1]:.6g} s)")
+    return start, stop
+
+
+def _series(name, values, least=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise MeasurementError(f"{name} must be one-dimensional with at least {least} values")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} holds a non-finite value")
+    return values
+
+
+def _edge_times(name, edges):
+    edges = _series(f"{name} edges", edges)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} edges do not increase")
+    return edges
+
+
+# EDGES AND FREQUENCY
+
 def crossings(time, value, level, edge="rise"):
     """Times at which value crosses level, linearly interpolated. edge is 'rise' or 'fall'."""
     time, value = _checked(time, value)
     if edge not in ("rise", "fall"):
         raise MeasurementError(f"unknown edge {edge!r}")
+    level = float(level)
+    if not np.isfinite(level):
+        raise MeasurementError("level is not finite")
     above = value >= level
     if edge == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -36,12 +80,251 @@ def crossings(time, value, level, edge="rise"):
 
 
 def frequency(time, value, level, start=None, stop=None, least_cycles=3):
-    """Mean frequency in Hz from the rising crossings between start and stop."""
+    """Mean frequency in Hz from the rising crossings between start and stop.
+
+    A period outside half to one and a half times the median means a missing or extra edge and raises.
+    """
     edges = crossings(time, value, level, "rise")
-    if start is not None:
-        edges = edges[edges >= start]
-    if stop is not None:
-        edges = edges[edges <= stop]
+    start, stop = _window(np.asarray(time, dtype=float), start, stop)
+    edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < least_cycles + 1:
         raise MeasurementError(f"{edges.size} rising edges, at least {least_cycles + 1} needed")
+    periods = np.diff(edges)
+    median = np.median(periods)
+    if np.any(periods < 0.5 * median) or np.any(periods > 1.5 * median):
+        raise MeasurementError("irregular periods: an edge is missing or extra")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# QUADRATURE
+
+def phase_spacing(time, phases, level, start=None, stop=None, least_cycles=3):
+    """Spacings in degrees between the rising edges of clk0, clk90, clk180, clk270 and the next clk0.
+
+    phases holds the four waveforms in that order. Each cycle of clk0 between start and stop must hold
+    exactly one rising edge of every other phase, in order, and each spacing is taken as a share of
+    that cycle before the whole cycles are averaged. The four spacings add up to 360.
+    """
+    if len(phases) != 4:
+        raise MeasurementError(f"{len(phases)} phases given, four needed")
+    edges = [crossings(time, wave, level, "rise") for wave in phases]
+    start, stop = _window(np.asarray(time, dtype=float), start, stop)
+    anchors = edges[0][(edges[0] >= start) & (edges[0] <= stop)]
+    if anchors.size < least_cycles + 1:
+        raise MeasurementError(f"{anchors.size} rising edges of clk0, at least {least_cycles + 1} needed")
+
+    spacings = []
+    for begin, end in zip(anchors[:-1], anchors[1:]):
+        cycle = [begin]
+        for index, phase in enumerate(edges[1:], 1):
+            inside = phase[(phase > begin) & (phase < end)]
+            if inside.size != 1:
+                raise MeasurementError(f"clk{90 * index} has {inside.size} rising edges in the cycle "
+                                       f"at {begin:.6g} s")
+            cycle.append(inside[0])
+        cycle.append(end)
+        steps = np.diff(cycle)
+        if np.any(steps <= 0):
+            raise MeasurementError(f"phases out of order in the cycle at {begin:.6g} s")
+        spacings.append(360.0 * steps / (end - begin))
+    return np.mean(spacings, axis=0)
+
+
+def quadrature_error_deg(time, phases, level, start=None, stop=None):
+    """Largest |spacing - 90| in degrees over the four spacings of phase_spacing."""
+    return float(np.max(np.abs(phase_spacing(time, phases, level, start, stop) - 90.0)))
+
+
+# REFERENCE SPUR
+
+def spur_dbc(time, value, f_ref, start, stop, points=2**16):
+    """Larger of the sidebands at f0 - f_ref and f0 + f_ref relative to the carrier f0, in dBc.
+
+    The window must hold a whole number M of reference cycles (at least four). The waveform is
+    resampled at `points` uniform steps across it (about 1 ps for a 64 ns window), its mean removed
+    and a periodic Hann window applied. Bins are then 1 / (stop - start) apart (15.6 MHz for 64 ns),
+    the carrier is the largest bin above 2 f_ref, and its sidebands lie exactly M bins either side.
+    The Hann window keeps the carrier's leakage out of the sideband bins when f0 falls slightly off a
+    bin, and scales carrier and sidebands alike.
+    """
+    time, value = _checked(time, value)
+    start, stop = _window(time, start, stop)
+    f_ref = float(f_ref)
+    if not (np.isfinite(f_ref) and f_ref > 0):
+        raise MeasurementError("reference frequency must be positive")
+    cycles = (stop - start) * f_ref
+    spacing = int(round(cycles))
+    if abs(cycles - spacing) > 1e-6 * cycles or spacing < 4:
+        raise MeasurementError(f"window holds {cycles:.6g} reference cycles, a whole number of at "
+                               "least 4 needed")
+
+    grid = start + (stop - start) * np.arange(points) / points
+    sampled = np.interp(grid, time, value)
+    sampled -= sampled.mean()
+    hann = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
+    spectrum = np.abs(np.fft.rfft(sampled * hann))
+
+    top = spectrum.size - 1 - spacing
+    if top <= 2 * spacing:
+        raise MeasurementError("too few points for the reference sidebands")
+    carrier = 2 * spacing + int(np.argmax(spectrum[2 * spacing:top + 1]))
+    held = np.count_nonzero((time >= start) & (time <= stop))
+    if held < 8 * carrier:
+        raise MeasurementError(f"{held} samples in the window, fewer than 8 a carrier cycle")
+    if 4 * spectrum[carrier] / points <= 0.1 * np.ptp(sampled):
+        raise MeasurementError("no carrier stands out of the spectrum")
+    sideband = max(spectrum[carrier - spacing], spectrum[carrier + spacing])
+    return float(20 * np.log10(sideband / spectrum[carrier]))
+
+
+# STATIC PHASE ERROR
+
+def _nearest(ref_edges, fb_edges):
+    """Index of the feedback edge nearest to each reference edge."""
+    if fb_edges.size == 1:
+        return np.zeros(ref_edges.size, dtype=int)
+    after = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1)
+    before = after - 1
+    return np.where(ref_edges - fb_edges[before] <= fb_edges[after] - ref_edges, before, after)
+
+
+def edge_offsets(ref_edges, fb_edges):
+    """Offset in seconds of the nearest feedback edge from each reference edge, fb - ref.
+
+    A positive offset means the feedback edge comes after the reference edge. A feedback edge that is
+    nearest to two reference edges means an edge is missing, which raises.
+    """
+    ref_edges = _edge_times("reference", ref_edges)
+    fb_edges = _edge_times("feedback", fb_edges)
+    nearest = _nearest(ref_edges, fb_edges)
+    if np.any(np.diff(nearest) == 0):
+        raise MeasurementError("a feedback edge is nearest to two reference edges: edges are missing")
+    return fb_edges[nearest] - ref_edges
+
+
+def zero_charge_offset(offsets, net_charge):
+    """Edge offset in seconds at which the net charge per cycle crosses zero.
+
+    offsets follow the convention of edge_offsets (positive when the feedback edge comes after the
+    reference edge) and must increase. The root is interpolated linearly between the two bracketing
+    points, so it does not depend on the sign convention of the charge. The charge must change sign
+    exactly once along the sweep, with at most one point at exactly zero, or no single root is
+    bracketed and the call raises.
+    """
+    offsets = _series("offsets", offsets, least=2)
+    net_charge = _series("net charge", net_charge, least=2)
+    if offsets.shape != net_charge.shape:
+        raise MeasurementError("offsets and net charge differ in length")
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("offsets do not increase")
+
+    sign = np.sign(net_charge)
+    if not (np.any(sign > 0) and np.any(sign < 0)):
+        raise MeasurementError("net charge does not change sign")
+    if not (np.all(np.diff(sign) >= 0) or np.all(np.diff(sign) <= 0)):
+        raise MeasurementError("net charge changes sign more than once")
+    zeros = np.nonzero(sign == 0)[0]
+    if zeros.size > 1:
+        raise MeasurementError("net charge is zero over a range of offsets")
+    if zeros.size == 1:
+        return float(offsets[zeros[0]])
+
+    index = np.nonzero(sign[:-1] != sign[1:])[0][0]
+    x0, x1 = offsets[index], offsets[index + 1]
+    q0, q1 = net_charge[index], net_charge[index + 1]
+    return float(x0 - q0 * (x1 - x0) / (q1 - q0))
+
+
+# LOCK
+
+class LockReport(NamedTuple):
+    locked: bool
+    largest_offset: float  # s, largest |fb - ref| in the window, signed
+    mean_offset: float  # s, over the window
+    drift: float  # s per reference cycle, fitted slope over the window
+    settle_time: float | None  # s, None when the last offset lies outside the band
+    extra_edges: int  # feedback edges in the window that no reference edge claims
+    offsets: np.ndarray  # s, per reference edge in the window
+
+
+def lock_report(time_end, ref_edges, fb_edges, window=(372e-9, 500e-9), run_end=500e-9,
+                reference_period=REFERENCE_PERIOD):
+    """Lock judgement of a closed-loop run from its reference and feedback rising edges.
+
+    Offsets follow edge_offsets (fb - ref, positive when feedback is late). The loop is locked when,
+    over the reference edges of the window less its last half period, every offset is within
+    LOCK_OFFSET, the drift is below LOCK_DRIFT a cycle and no extra feedback edge appears. Drift is
+    the slope of a least-squares line through offset against cycle number. A locked charge-pump loop
+    keeps a ripple of a picosecond or more from cycle to cycle (pump switching, the reset pulse, the
+    time step), which the largest cycle-to-cycle change would read as drift, while the slope averages
+    it out over the window and still shows a loop that is settling or slipping.
+
+    The settling time is the reference edge from which on every offset up to the end of the window
+    stays within SETTLE_BAND of the mean offset over the window. Pass the edges of the whole run.
+
+    A waveform that ends before run_end, fewer reference edges in the window than it holds reference
+    periods, an irregular reference or a missing feedback edge raises.
+    """
+    ref_edges = _edge_times("reference", ref_edges)
+    fb_edges = _edge_times("feedback", fb_edges)
+    begin, end = (float(limit) for limit in window)
+    time_end, run_end = float(time_end), float(run_end)
+    if not np.all(np.isfinite([time_end, begin, end, run_end])):
+        raise MeasurementError("run end or window is not finite")
+    if not 0 <= begin < end <= run_end:
+        raise MeasurementError(f"window {begin:.6g} to {end:.6g} s does not lie within the run")
+    if time_end < run_end * (1 - 1e-6):
+        raise MeasurementError(f"waveform ends at {time_end:.6g} s, before the end of the run at "
+                               f"{run_end:.6g} s")
+
+    # REFERENCE EDGES IN THE WINDOW
+    # Edges in the last half period are left out, because a late feedback edge of theirs can fall
+    # after the end of the run.
+    last = end - reference_period / 2
+    inside = ref_edges[(ref_edges >= begin) & (ref_edges <= last)]
+    expected = int(np.floor((last - begin) / reference_period + 1e-6))
+    if inside.size < max(expected, 3):
+        raise MeasurementError(f"{inside.size} reference edges in the window, {expected} expected")
+    if np.any(np.abs(np.diff(inside) / reference_period - 1) > 0.01):
+        raise MeasurementError("reference edges in the window are not one period apart")
+
+    # OFFSETS, DRIFT AND EXTRA EDGES
+    offsets = edge_offsets(inside, fb_edges)
+    largest = offsets[np.argmax(np.abs(offsets))]
+    drift = np.polyfit(np.arange(offsets.size), offsets, 1)[0]
+    span = (fb_edges >= inside[0] - reference_period / 2) & (fb_edges <= inside[-1] + reference_period / 2)
+    extra = np.setdiff1d(np.nonzero(span)[0], _nearest(inside, fb_edges)).size
+    locked = bool(abs(largest) <= LOCK_OFFSET and abs(drift) < LOCK_DRIFT and extra == 0)
+
+    # SETTLING
+    # Early edges can lack a feedback edge of their own, so they are matched without the missing-edge
+    # check. Such a cycle lies far outside the band anyway.
+    run = ref_edges[ref_edges <= last]
+    signed = fb_edges[_nearest(run, fb_edges)] - run
+    mean = float(np.mean(offsets))
+    outside = np.nonzero(np.abs(signed - mean) > SETTLE_BAND)[0]
+    if outside.size == 0:
+        settle = float(run[0])
+    elif outside[-1] + 1 < run.size:
+        settle = float(run[outside[-1] + 1])
+    else:
+        settle = None
+
+    return LockReport(locked, float(largest), mean, float(drift), settle, extra, offsets)
+
+
+# AGREEMENT
+
+def agreement_pct(reference_offsets, other_offsets):
+    """Largest difference of two per-cycle offset sequences, in percent of the largest |reference|.
+
+    Both sequences cover the same reference cycles of the settling, first cycle first.
+    """
+    reference = _series("reference offsets", reference_offsets)
+    other = _series("other offsets", other_offsets)
+    if reference.shape != other.shape:
+        raise MeasurementError(f"{reference.size} reference offsets against {other.size} others")
+    scale = np.max(np.abs(reference))
+    if scale == 0:
+        raise MeasurementError("reference offsets are all zero")
+    return float(100 * np.max(np.abs(other - reference)) / scale)

@@ -69,14 +69,17 @@ def apply(text, tops, seed, sigma=SIGMA_ONE_FIN):
     """
     library = subcircuits(text)
     rng = np.random.default_rng(seed)
-    definitions, offsets = [], {}
+    definitions, offsets, names = [], {}, set()
 
     def copy(subckt, path):
         if subckt not in library:
             raise ValueError(f"subcircuit {subckt} is not in the netlist")
         head, body = library[subckt]
         words = head.split()
-        name = f"{subckt}__{path.replace('.', '_')}"
+        name = f"{subckt}__{path.replace('.', '__')}"
+        if name in names:
+            raise ValueError(f"two instance paths give the copy name {name}")
+        names.add(name)
         out = [" ".join([words[0], name] + words[2:])]
         for line in body:
             parts = line.split()
@@ -87,10 +90,9 @@ def apply(text, tops, seed, sigma=SIGMA_ONE_FIN):
                 line = f"{line} delvtrand={offset:.6e}"
             elif kind == "x":
                 target = _instance_target(parts)
-                if target in library:
-                    child = copy(target, f"{path}.{parts[0].lower()}")
-                    parts = [child if word.lower() == target else word for word in parts]
-                    line = " ".join(parts)
+                child = copy(target, f"{path}.{parts[0].lower()}")
+                parts = [child if word.lower() == target else word for word in parts]
+                line = " ".join(parts)
             out.append(line)
         out.append(f".ends {name}")
         definitions.append("\n".join(out))

@@ -146,14 +146,17 @@ def read_raw(path):
         fields[key.strip().lower()] = value.strip()
         if key.strip().lower() == "variables":
             in_variables = True
-    count, points = int(fields["no. variables"]), int(fields["no. points"])
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path}: no readable variable or point count") from None
     if "complex" in fields.get("flags", ""):
         raise SimulationError(f"{path}: complex data is not read here")
     if len(names) != count:
         raise SimulationError(f"{path}: {len(names)} names for {count} variables")
     body = data[marker + len(b"Binary:\n"):]
     expected = count * points * 8
-    if len(body) < expected:
+    if len(body) != expected:
         raise SimulationError(f"{path}: {len(body)} bytes of data, {expected} expected")
     table = np.frombuffer(body[:expected], dtype="<f8").reshape(points, count)
     return {name: table[:, index].copy() for index, name in enumerate(names)}

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any design work, by hand calculation from the
+plan, the kit's model cards and the sign-off tool's documentation. No simulation was run for the review.
+Each fault below came with a worked failing case, and the plan was changed for every one of them. No
+requirement was eased. The last column names the row, bench or test that now covers the case; a row that
+is not built yet is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Band search keeps the last band above target, so at ss the loop needs about -0.37 V differential,
+       beyond the +-0.25 V window, and at tt the N = 12 point lands where Kvco is 25 % low (bandwidth
+       ratio 1.33).
+     - high
+     - Count over 256 reference cycles, then compare codes c and c+1 and keep the count nearer target.
+       cal_fail is judged on that count.
+     - Logic bench case with the target just below a band centre; divide-ratio points of
+       ``bandwidth_ratio`` taken at the settled control voltage.
+   * - A tt span of 2.4 to 5.4 GHz misses 3.0 GHz at ff (3.11 GHz) and leaves 4.05 GHz at ss, which
+       doubled wire loads erase.
+     - high
+     - tt window edges span at least 2.3 to 5.35 GHz. First cut 2.2 to 5.6 GHz, final span set from the
+       measured ss and ff curves with margin for doubled loads.
+     - ``range_low`` and ``range_high`` (bench osc) at every corner, rerun with ``osc_wire = 2``.
+   * - The ss card's thicker oxide (1.25 nm against 1.0 nm) costs the varactors about 19 % of their
+       swing while the bank capacitors grow 15 %. A 7 % tt window becomes 5.6 % at ss against a 4.5 %
+       top-band step, about 21 % overlap.
+     - high
+     - Tuning sized for the ss window (Kvco/f about 0.16 per volt at tt, at least 0.13 at ss), with
+       Icp R lowered to keep 10 MHz.
+     - ``band_overlap`` (bench osc) at ss, and the ss crossing runs.
+   * - Varactor slices scaled with the switched capacitors alone leave the untuned capacitance (stage
+       devices, buffer input, wires, off branches) out, so Kvco/f is 1.2 to 1.4 times higher in the
+       bottom band.
+     - high
+     - Base slice sized against all untuned capacitance, each branch slice against its on-minus-off
+       step. Icp trim by band code as the fallback.
+     - ``gain_spread`` (stretch, bench osc) and ``bandwidth_ratio`` at every corner.
+   * - The varactors put about 0.3 pF on each control line, twice the planned C2. The third pole falls to
+       19 MHz and the margin to about 47 degrees, while a model reading C2 from the netlist would still
+       report 61.
+     - high
+     - Line capacitance measured per band on the ring and counted in C2, in sizing and in the model.
+     - ``phase_margin`` in the lowest band at ss, and ``model_agreement``.
+   * - A weak-inversion constant-gm bias makes Icp R proportional to absolute temperature, 34 % high at
+       125 C, giving a 14.5 MHz crossover and 53 degrees of margin at ss.
+     - medium
+     - Bias devices in strong inversion, so Icp R stays flat over temperature. Pole kept at 6 fc or above.
+     - ``phase_margin`` at ss, ``bandwidth_max`` and ``bandwidth_min`` over corners.
+   * - An unfiltered bias node on the ring header (20 nV per root hertz through about 20 GHz per volt)
+       gives 4.8 ps of jitter on its own.
+     - high
+     - RC on vbp at the ring with its corner far below 1 MHz, and a bias line in the jitter budget.
+     - ``jitter`` at ss with the budget printed by source.
+   * - A lock detector on 128-cycle counts reads locked on a loop that slips a cycle in every window
+       (reference 0.5 % beyond the band's reach).
+     - medium
+     - Lock judged on the running sum of feedback minus reference counts, which a locked loop keeps
+       within +-1.
+     - Logic bench cases with the reference just beyond reach and with no band able to reach it.
+   * - The loop bench compared only the model, and a run preset at the window centre carries up to
+       3.9 % frequency offset, a pull-in that a linear model does not follow.
+     - high
+     - The loop bench presets the band and control voltage that give 4.0 GHz from its own short runs, so
+       the run is a 0.5 ns phase step, and compares both the model and the behavioural loop with it.
+     - ``model_agreement`` and ``behavioural_agreement`` at every corner.
+   * - A transistor band search inside the loop bench, with the model's full 32-band measurement, takes
+       the bench past 30 minutes and pushes CI toward two hours with faults.
+     - high
+     - The loop bench measures only the bands near 4.0 GHz with short runs, records its CPU time, and
+       faults aim at the short benches. The two-run fallback applies if the tt run passes 30 minutes.
+     - ``cpu_s`` printed by the loop bench at each corner, and the CI wall time.
+   * - ngspice can stop on a too-small step and exit 0, and a run that stops after about 310 ns still
+       has 32 final cycles that pass a lock test taken at the end.
+     - low
+     - Lock and spur windows fixed in time (372 to 500 ns and 436 to 500 ns). The bench fails when the
+       waveform ends early or the log lacks the end of the run.
+     - Measurement tests that feed a truncated waveform and must fail.
+
+Also checked and found sound: nominal crossover 9.95 MHz and tt margin about 60 degrees after the
+sampling delay, power about 9 mW, a reference spur near -40 dBc even with 50 ps of static error,
+varactor gate leakage at 125 C (well under 0.1 ps of static error), ring thermal jitter about 0.3 ps,
+the Gray-code crossing, TSPC leakage at 125 C, the charge released by the filter preset, and ring
+start-up without a latched or common-mode state. The kit's model cards carry no noise parameters, so
+flicker noise comes from the BSIM-CMG defaults.

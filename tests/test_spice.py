@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from mustel import spice
+from mustel.measure import crossings
+
+RC = 1e3 * 1e-12
+STEP = 1e-9
+
+
+def deck():
+    return "\n".join([
+        "RC step and a kit-model inverter for the raw reader",
+        spice.header("tt"),
+        "Vdd vdd 0 {vdd}",
+        "Vin in 0 pulse(0 {vdd} 1n 1p 1p 10n 20n)",
+        "R1 in rc 1k",
+        "C1 rc 0 1p",
+        "Nup out in vdd vdd pmos_lvt l=20n nfin=2",
+        "Ndown out in 0 0 nmos_lvt l=20n nfin=2",
+        "Cload out 0 1f",
+        ".options method=trap",
+        ".control",
+        "set filetype=binary",
+        "tran 1p 3n",
+        "meas tran rc_tau find v(rc) at=2n",
+        "meas tran out_high find v(out) at=0.9n",
+        "write step.raw v(in) v(rc) v(out)",
+        "echo mustel: run complete",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("spice")
+    log = spice.run(deck(), folder, "step")
+    return folder / "step.raw", log
+
+
+# RAW READER
+
+def test_raw_holds_the_run(run):
+    wave = spice.read_raw(run[0])
+    assert sorted(wave) == ["time", "v(in)", "v(out)", "v(rc)"]
+    time = wave["time"]
+    assert all(vector.shape == time.shape for vector in wave.values())
+    assert time.size > 1000
+    assert np.all(np.diff(time) > 0)
+    assert time[0] == 0.0
+    assert time[-1] == pytest.approx(3e-9, rel=1e-9)
+
+
+def test_raw_rc_step(run):
+    wave = spice.read_raw(run[0])
+    vdd = spice.vdd("tt")
+    assert crossings(wave["time"], wave["v(in)"], vdd / 2, "rise") == pytest.approx([STEP + 0.5e-12], abs=1e-15)
+    after = wave["time"] > STEP + 10e-12
+    expected = vdd * (1 - np.exp(-(wave["time"][after] - STEP - 0.5e-12) / RC))
+    assert wave["v(rc)"][after] == pytest.approx(expected, abs=2e-3)
+
+
+def test_raw_inverter(run):
+    wave = spice.read_raw(run[0])
+    vdd = spice.vdd("tt")
+    before = wave["time"] < 0.9e-9
+    assert wave["v(out)"][before] == pytest.approx(vdd, abs=1e-3)
+    assert wave["v(out)"][-1] == pytest.approx(0.0, abs=1e-3)
+    assert crossings(wave["time"], wave["v(out)"], vdd / 2, "fall")[0] > STEP
+
+
+def test_measures_of_the_run(run):
+    values = spice.measures(run[1])
+    vdd = spice.vdd("tt")
+    assert values["rc_tau"] == pytest.approx(vdd * (1 - np.exp(-1)), rel=2e-3)
+    assert values["out_high"] == pytest.approx(vdd, abs=1e-3)
+
+
+def test_measures_drop_a_failed_measure():
+    text = ("rc_tau              =  4.423569e-01\n"
+            "\n"
+            "Error: measure  never  when(WHEN) : out of interval\n"
+            " meas tran never when v(out)=5 failed!\n"
+            "no. of data rows : 3014\n")
+    assert spice.measures(text) == {"rc_tau": pytest.approx(0.4423569)}
+
+
+# GARBLED RAW FILES
+
+def _header_and_body(path):
+    data = path.read_bytes()
+    marker = data.index(b"Binary:\n")
+    return data[:marker].decode(), data[marker:]
+
+
+def test_raw_truncated(run, tmp_path):
+    data = run[0].read_bytes()
+    for cut in (8, 1000, len(data) // 2):
+        (tmp_path / "cut.raw").write_bytes(data[:-cut])
+        with pytest.raises(spice.SimulationError):
+            spice.read_raw(tmp_path / "cut.raw")
+
+
+@pytest.mark.parametrize("garble", ["no_binary", "dropped_name", "complex", "more_points"])
+def test_raw_garbled_header(run, tmp_path, garble):
+    header, body = _header_and_body(run[0])
+    original = header.encode() + body
+    points = int(header.split("No. Points:")[1].split()[0])
+    if garble == "no_binary":
+        body = body.replace(b"Binary:\n", b"Values:\n", 1)
+    elif garble == "dropped_name":
+        header = header.replace("\t3\tv(out)\tvoltage\n", "")
+    elif garble == "complex":
+        header = header.replace("Flags: real", "Flags: complex")
+    elif garble == "more_points":
+        header = header.replace(f"No. Points: {points}", f"No. Points: {points + 1}")
+    assert header.encode() + body != original
+    (tmp_path / "garbled.raw").write_bytes(header.encode() + body)
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "garbled.raw")
+
+
+@pytest.mark.parametrize("garble", ["count_word", "count_missing"])
+def test_raw_garbled_count(run, tmp_path, garble):
+    header, body = _header_and_body(run[0])
+    if garble == "count_word":
+        header = header.replace("No. Variables: 4", "No. Variables: four")
+    else:
+        header = header.replace("No. Variables: 4\n", "")
+    assert "No. Variables: 4\n" not in header
+    (tmp_path / "garbled.raw").write_bytes(header.encode() + body)
+    with pytest.raises((spice.SimulationError, ValueError, KeyError)):
+        spice.read_raw(tmp_path / "garbled.raw")
+
+
+def test_raw_fewer_points_than_data(run, tmp_path):
+    header, body = _header_and_body(run[0])
+    points = int(header.split("No. Points:")[1].split()[0])
+    header = header.replace(f"No. Points: {points}", f"No. Points: {points // 2}")
+    (tmp_path / "garbled.raw").write_bytes(header.encode() + body)
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "garbled.raw")
