@@ -1,7 +1,7 @@
 """Kit standard cells for benches, converted for ngspice's OSDI BSIM-CMG.
 
-Generated output: build/kit/asap7_cells.sp is written by this script from the
-ASAP7 low-threshold cell netlist and is never committed.
+Generated output: build/kit/asap7_cells.sp is written by this script from the ASAP7 low-threshold cell
+netlist and is never committed.
 """
 
 import os
@@ -16,31 +16,113 @@ SOURCE = "asap7/netlist/asap7sc7p5t_28_L.sp"
 TARGET = Path("build/kit/asap7_cells.sp")
 
 
+def _statements(lines):
+    """Lines with continuations joined and inline $ comments dropped."""
+    joined = []
+    for raw in lines:
+        line = re.sub(r"\s\$.*", "", raw).rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def subcircuits(text):
+    """Subcircuit name -> (ports, statements), names and nodes in lower case."""
+    found, name = {}, None
+    for line in _statements(text.splitlines()):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            name, ports, body = words[1], words[2:], []
+        elif words[0] == ".ends":
+            if name is not None:
+                found[name] = (ports, body)
+            name = None
+        elif name is not None:
+            body.append(words)
+    return found
+
+
+def capacitance_only(cell, library):
+    """The cell with its parasitic subcircuits inlined and every extracted resistor shorted.
+
+    Each net keeps its extracted capacitance. The resistors (a few ohms to tens of ohms) are dropped
+    because their nodes carry only attofarads, and those time constants of 1e-17 s stop ngspice's
+    transient on a too-small step in long runs.
+    """
+    ports, body = library[cell]
+    devices, capacitors, resistors = [], [], []
+    for index, words in enumerate(body):
+        if words[0].startswith("x"):
+            target = words[-1]
+            inner_ports, inner_body = library[target]
+            mapping = dict(zip(inner_ports, words[1:-1]))
+            if len(mapping) != len(inner_ports) or len(words) - 2 != len(inner_ports):
+                raise ValueError(f"{cell}: {words[0]} does not match the ports of {target}")
+            for inner in inner_body:
+                rename = [inner[0]] + [mapping.get(node, f"p{index}_{node}") for node in inner[1:3]] + inner[3:]
+                (capacitors if inner[0].startswith("c") else resistors if inner[0].startswith("r")
+                 else devices).append(rename)
+        elif words[0].startswith("c"):
+            capacitors.append(words)
+        elif words[0].startswith("r"):
+            resistors.append(words)
+        else:
+            devices.append(words)
+    if any(not words[0].startswith("n") for words in devices):
+        raise ValueError(f"{cell}: unexpected statement in a parasitic network")
+
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for port in ports:
+        root(port)
+    for words in resistors:
+        first, second = root(words[1]), root(words[2])
+        if first == second:
+            continue
+        if first in ports and second in ports:
+            raise ValueError(f"{cell}: ports {first} and {second} are joined by resistors")
+        if second in ports:
+            first, second = second, first
+        parent[second] = first
+
+    lines = [f".subckt {cell} {' '.join(ports)}"]
+    for words in devices:
+        lines.append(" ".join([words[0]] + [root(node) for node in words[1:5]] + words[5:]))
+    totals = {}
+    for words in capacitors:
+        pair = tuple(sorted((root(words[1]), root(words[2]))))
+        if pair[0] != pair[1]:
+            totals[pair] = totals.get(pair, 0.0) + float(words[3].rstrip("f")) * 1e-15
+    for number, (pair, value) in enumerate(sorted(totals.items())):
+        lines.append(f"c{number} {pair[0]} {pair[1]} {value:.6e}")
+    lines.append(f".ends {cell}")
+    return "\n".join(lines)
+
+
 def convert(text, cells):
-    """The named cells and their parasitic subcircuits, with M devices renamed to N and W dropped."""
-    blocks, current, name = {}, [], None
-    for line in text.splitlines():
-        match = re.match(r"\.subckt\s+(\S+)", line, re.I)
-        if match:
-            name, current = match[1], []
-        if name is not None:
-            if re.match(r"M\S*\s", line):
-                line = "N" + re.sub(r"\s+W=\S+", "", line)
-            current.append(line)
-            if re.match(r"\.ends", line, re.I):
-                blocks[name] = "\n".join(current)
-                name = None
-    missing = [cell for cell in cells if cell not in blocks]
+    """The named cells, C-only, with M devices renamed to N (OSDI) and W dropped (BSIM-CMG takes nfin)."""
+    library = subcircuits(text)
+    missing = [cell for cell in cells if cell.lower() not in library]
     if missing:
         raise SystemExit(f"kit cells not found: {', '.join(missing)}")
-    needed = []
-    for cell in cells:
-        for helper in sorted(set(re.findall(r"\b(PM_\S+)\s*$", blocks[cell], re.M))):
-            if helper not in needed:
-                needed.append(helper)
-        needed.append(cell)
+    for name, (ports, body) in library.items():
+        for words in body:
+            if re.match(r"m\S*$", words[0]):
+                words[0] = "n" + words[0]
+                words[:] = [word for word in words if not word.startswith("w=")]
     return "* Generated by mustel/kit.py from the ASAP7 cell netlist. Do not edit.\n\n" + \
-        "\n\n".join(blocks[name] for name in needed) + "\n"
+        "\n\n".join(capacitance_only(cell.lower(), library) for cell in cells) + "\n"
 
 
 def main():

@@ -1,0 +1,89 @@
+import sys
+
+import numpy as np
+
+from mustel import measure, mismatch, spice
+from mustel.benches import oscillator as osc
+
+TARGET = 4.0e9
+SEEDS = range(1, 17)
+STEPS_PER_CYCLE = 100  # edge times to well under 0.1 degree
+MEASURED_CYCLES = 4.2
+
+
+# BAND AND CONTROL VOLTAGE
+
+def centre_frequency(folder, band, f_low, f_high):
+    return osc.tuning_run(folder, band, f_low, f_high, np.array([0.0]))[0]
+
+
+def setting(folder):
+    """The band whose window centre lies nearest TARGET, and the control voltage that gives TARGET.
+
+    1/f is nearly linear in the code, since every branch adds the same load, so the two end bands at the
+    window centre place the band. One run over its window then gives the voltage.
+    """
+    top = centre_frequency(folder, 0, 3e9, 9e9)
+    bottom = centre_frequency(folder, 31, top / 3.5, top / 1.8)
+    if not bottom < TARGET < top:
+        raise measure.MeasurementError(f"{TARGET / 1e9} GHz lies outside the bank's centres, "
+                                       f"{bottom / 1e9:.3f} to {top / 1e9:.3f} GHz")
+    band = int(round((1 / TARGET - 1 / top) / (1 / bottom - 1 / top) * 31))
+    levels = np.array([-osc.WINDOW, 0.0, osc.WINDOW])
+    frequencies = osc.tuning_run(folder, band, TARGET * 0.85, TARGET * 1.15, levels)
+    if not frequencies[0] <= TARGET <= frequencies[-1]:
+        raise measure.MeasurementError(f"band {band} spans {frequencies[0] / 1e9:.3f} to "
+                                       f"{frequencies[-1] / 1e9:.3f} GHz, without {TARGET / 1e9} GHz")
+    curve = np.polynomial.Polynomial.fit(levels, frequencies - TARGET, 2)
+    roots = [root.real for root in curve.roots()
+             if abs(root.imag) < 1e-12 and -osc.WINDOW <= root.real <= osc.WINDOW]
+    if len(roots) != 1:
+        raise measure.MeasurementError(f"band {band}: {len(roots)} control voltages give {TARGET / 1e9} GHz")
+    return band, roots[0]
+
+
+# MISMATCH RUNS
+
+def library():
+    """Text of the blocks and levels below the oscillator core, for the mismatch copies."""
+    files = osc.netlist_files()
+    return "\n".join(path.read_text() for path in files if path != spice.KIT_CELLS)
+
+
+def quadrature_run(folder, name, band, volts, core, definitions=""):
+    period = 1 / TARGET
+    start = osc.START + (osc.START_PERIODS + osc.SETTLE_PERIODS) * period
+    stop = float(f"{start + MEASURED_CYCLES * period:.5e}")
+    body = spice.netlist(osc.BLOCKS) + definitions + "\n".join(osc.stimulus(band, [(0.0, volts)], core)) + "\n"
+    vectors = [f"v({clock})" for clock in osc.CLOCKS]
+    text = osc.deck(f"ring quadrature {name}", body, stop, period / STEPS_PER_CYCLE, vectors, f"{name}.raw")
+    wave = osc.simulate(folder, name, text, stop, vectors)
+    phases = [wave[vector] for vector in vectors]
+    error = measure.quadrature_error_deg(wave["time"], phases, spice.vdd() / 2, start, stop)
+    frequency = measure.frequency(wave["time"], wave["v(clk0)"], spice.vdd() / 2, start, stop, least_cycles=3)
+    return error, frequency
+
+
+def main():
+    folder = spice.work_folder(f"build/work/ring/quad_{osc.corner_tag()}")
+    band, volts = setting(folder)
+    nominal, frequency = quadrature_run(folder, "nominal", band, volts, osc.osc_core())
+
+    text = library()
+    errors = []
+    for seed in SEEDS:
+        definitions, _ = mismatch.apply(text, {"xcore": "osc_core"}, seed)
+        error, _ = quadrature_run(folder, f"seed{seed}", band, volts, osc.osc_core("osc_core__xcore"), definitions)
+        errors.append(error)
+
+    print(f"band = {band}")
+    print(f"v_diff = {volts:.4f}")
+    print(f"f_ghz = {frequency / 1e9:.4f}")
+    print(f"error_nominal_deg = {nominal:.3f}")
+    print(f"error_deg = {max(errors):.3f}")
+    print(f"error_seed = {SEEDS[int(np.argmax(errors))]}")
+    print(f"cpu_s = {osc.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
