@@ -1,0 +1,270 @@
+import resource
+import sys
+import time
+
+import numpy as np
+
+from mustel import measure, spice
+
+# The top band's highest frequency at each corner, from the ring rounded up (ff keeps 7.0 GHz).
+# With the oscillator core in the tree the ring drives div2 and these set the step and the run length.
+# Without it, a source at these frequencies drives div2 through two kit inverters in place of the phase
+# buffer.
+INPUT_GHZ = {"tt": 5.9, "ss": 4.6, "ff": 7.0}
+CORE_FILES = [spice.ROOT / "circuits" / "ring.sp", spice.ROOT / "circuits" / "buf.sp",
+              spice.ROOT / "circuits" / "top" / "osc_core.sp"]
+CORE_DIV2_INPUT = "xosc.tap1"
+RATIOS = (12, 14, 16)
+ALLOWED_PERIODS = 2
+COUNTED_PERIODS = 8
+STEPS_PER_CYCLE = 50
+ENABLE = 100e-12  # osc_en rises after the operating point
+RING_START = 2e-9  # from t = 0 to a frequency within 0.5 %, the counters running meanwhile
+WINDOW = 0.25  # vc_p - vc_n at the top edge of the control window
+RING_SLOW = 0.9  # the run is long enough for a ring this far below INPUT_GHZ
+DIV2_CYCLES = 24  # input cycles of a div2 range run, the first quarter allowed for start-up
+
+# Kit cells hold 1e-5 ohm resistors, and a run can then stop on a too-small step. Runs of 50 steps a
+# cycle pass at the bench frequencies, but the slower div2 range runs need steps of 2 ps or less.
+RANGE_STEP = 1e-12
+
+# rshunt gives the dynamic and floating nodes a DC path, and KLU finds operating points where the default
+# solver stops on a singular matrix, as in the osc bench.
+CORE_OPTIONS = ".options method=trap klu rshunt=1e9"
+
+
+# COUNTING
+
+def edge_counts(input_edges, output_edges):
+    """Input edges in each output period, the period from output_edges[i] to output_edges[i + 1].
+
+    An input edge at exactly an output edge belongs to the period that this output edge ends.
+    """
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    for name, edges in (("input", input_edges), ("output", output_edges)):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+            raise measure.MeasurementError(f"{name} edges must be a finite one-dimensional array")
+        if np.any(np.diff(edges) <= 0):
+            raise measure.MeasurementError(f"{name} edges do not increase")
+    if output_edges.size < 2:
+        raise measure.MeasurementError(f"{output_edges.size} output edges, at least 2 needed")
+    return np.diff(np.searchsorted(input_edges, output_edges, side="right"))
+
+
+def wrong_periods(input_edges, output_edges, ratio, least):
+    """Output periods whose input count is not ratio, with each period short of least counted as wrong."""
+    counts = edge_counts(input_edges, output_edges) if len(output_edges) >= 2 else np.array([], dtype=int)
+    return int(np.sum(counts != ratio)) + max(0, least - counts.size), counts
+
+
+def preceding(edges, times):
+    """The last of edges before each of times."""
+    index = np.searchsorted(edges, times, side="left") - 1
+    if np.any(index < 0):
+        raise measure.MeasurementError("an output edge has no input edge before it")
+    return edges[index]
+
+
+def supply_power(time_points, current, vdd, start):
+    """Mean power drawn from a supply source after start."""
+    window = time_points >= start
+    charge = -np.trapezoid(current[window], time_points[window])
+    return vdd * charge / (time_points[window][-1] - time_points[window][0])
+
+
+# DECK
+
+def core_present():
+    return all(path.is_file() for path in CORE_FILES)
+
+
+def input_probe(core):
+    return f"v({CORE_DIV2_INPUT})" if core else "v(phase)"
+
+
+def stand_in(frequency, vdd):
+    period = 1 / frequency
+    return f"""* PHASE BUFFER STAND-IN
+Vdd_div2 vdd_div2 0 {vdd}
+Vosc osc 0 pulse(0 {vdd} {period / 2} {0.2 * period} {0.2 * period} {0.3 * period} {period})
+xdrive1 vss vdd osc osc_b INVx2_ASAP7_75t_L
+xdrive2 vss vdd osc_b phase INVx2_ASAP7_75t_L
+Cw_phase phase vss {{1f*cap_scale}}
+xdiv2 phase half half_b vdd_div2 vss div2
+"""
+
+
+def oscillator_core(vdd):
+    """The core in its top band at the top edge of the control window, loaded as in the PLL.
+
+    osc_en rises after the operating point. With osc_en high from the start, the operating point at ss
+    lands on a state with ph0 and ph4 both low, from which the ring never starts.
+    """
+    return f"""* OSCILLATOR CORE
+Vosc_en osc_en_src 0 pwl(0 0 {ENABLE} 0 {ENABLE + 20e-12} {vdd})
+Rosc_en osc_en_src osc_en_in 1k
+xosc_en vss vdd osc_en_in osc_en BUFx2_ASAP7_75t_L
+xbias high ibias vbp vcm vdd vss bias
+Nref ibias ibias vss vss nmos_lvt l=480n nfin=39
+Vc_p vc_p 0 {vdd / 2 + WINDOW / 2}
+Vc_n vc_n 0 {vdd / 2 - WINDOW / 2}
+xosc vc_p vc_n low low low low low osc_en vbp clk0 clk90 clk180 clk270 half half_b vdd vss osc_core
+Cw_osc_en osc_en vss {{1f*cap_scale}}
+Cw_ibias ibias vss {{1f*cap_scale}}
+Cw_vbp vbp vss {{1f*cap_scale}}
+Cw_vcm vcm vss {{1f*cap_scale}}
+Cser_clk0 clk0 vss {{4f*cap_scale}}
+Cser_clk90 clk90 vss {{4f*cap_scale}}
+Cser_clk180 clk180 vss {{4f*cap_scale}}
+Cser_clk270 clk270 vss {{4f*cap_scale}}
+"""
+
+
+def nodeset(vdd):
+    """Counter state 0 in every div678 copy, without which the operating point with the core fails at tt."""
+    levels = [f"v(xn{ratio}.{node}{bit})={value}" for ratio in RATIOS for bit in range(3)
+              for node, value in (("m", 0), ("mb", vdd), ("qb", vdd), ("q", 0))]
+    return ".nodeset " + " ".join(levels) + "\n"
+
+
+def deck(frequency, stop, step, core):
+    """div2 with three div678 copies. N = 12 and 14 are clocked from outb, so out carries its loop load."""
+    vdd = spice.vdd()
+    blocks = ["bias", "buf", "div2", "div678", "ring"] if core else ["div2", "div678"]
+    if core:
+        title, drive, start = "oscillator core in its top band", oscillator_core(vdd), ""
+        options = nodeset(vdd) + CORE_OPTIONS
+        vectors = f"v({CORE_DIV2_INPUT})"
+    else:
+        title, drive, start = f"{frequency / 1e9:.3f} GHz stand-in", stand_in(frequency, vdd), " uic"
+        options = ".options method=trap"
+        vectors = "v(phase) i(Vdd_div2)"
+    vectors += " v(half) v(fb12) v(fb14) v(fb16) i(Vdd_n12) i(Vdd_n14) i(Vdd_n16)"
+    return f"""divider at N = 12, 14 and 16, {title}
+{spice.header()}.param osc_wire=1
+{spice.netlist(blocks)}
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vdd_n12 vdd_n12 0 {vdd}
+Vdd_n14 vdd_n14 0 {vdd}
+Vdd_n16 vdd_n16 0 {vdd}
+
+* RATIO SELECT
+* A kit buffer straight on an ideal source needs about 20 Newton iterations a step, so each is fed
+* through 1 kOhm.
+Vhigh high_src 0 {vdd}
+Vlow low_src 0 0
+Rhigh high_src high_in 1k
+Rlow low_src low_in 1k
+xhigh vss vdd high_in high BUFx2_ASAP7_75t_L
+xlow vss vdd low_in low BUFx2_ASAP7_75t_L
+Cw_high high vss {{1f*cap_scale}}
+Cw_low low vss {{1f*cap_scale}}
+
+{drive}
+* DIVIDE BY 6, 7 AND 8
+xn12 half_b low low fb12 vdd_n12 vss div678
+xn14 half_b high low fb14 vdd_n14 vss div678
+xn16 half low high fb16 vdd_n16 vss div678
+Cw_half half vss {{1f*cap_scale}}
+Cw_half_b half_b vss {{1f*cap_scale}}
+
+* PFD CLOCK INPUTS AND WIRES
+xpfd12 vss vdd fb12 pfd12 INVx1_ASAP7_75t_L
+xpfd14 vss vdd fb14 pfd14 INVx1_ASAP7_75t_L
+xpfd16 vss vdd fb16 pfd16 INVx1_ASAP7_75t_L
+Cw_fb12 fb12 vss {{1f*cap_scale}}
+Cw_fb14 fb14 vss {{1f*cap_scale}}
+Cw_fb16 fb16 vss {{1f*cap_scale}}
+
+{options}
+.control
+set filetype=binary
+tran {step} {stop}{start}
+write {'core' if core else 'divider'}.raw {vectors}
+echo mustel: run complete
+.endc
+.end
+"""
+
+
+def simulate(folder, frequency, stop, step, core):
+    name = "core" if core else "divider"
+    spice.run(deck(frequency, stop, step, core), folder, name)
+    wave = spice.read_raw(folder / f"{name}.raw")
+    if wave["time"][-1] < stop * 0.999:
+        raise spice.SimulationError(f"run ended at {wave['time'][-1]:.3e} s of {stop:.3e} s")
+    level = spice.vdd() / 2
+    edges = {name: measure.crossings(wave["time"], wave[f"v({name})"], level, "rise")
+             for name in ("half", "fb12", "fb14", "fb16")}
+    edges["in"] = measure.crossings(wave["time"], wave[input_probe(core)], level, "rise")
+    return wave, edges
+
+
+# RUNS
+
+def ratios_run(folder, frequency, core):
+    slowest = frequency * RING_SLOW if core else frequency
+    if core:
+        allowance = RING_START + (ALLOWED_PERIODS - 1) * max(RATIOS) / slowest
+    else:
+        allowance = ALLOWED_PERIODS * max(RATIOS) / slowest
+    stop = allowance + (COUNTED_PERIODS + 1.25) * max(RATIOS) / slowest
+    wave, edges = simulate(folder, frequency, stop, 1 / (frequency * STEPS_PER_CYCLE), core)
+    vdd = spice.vdd()
+
+    counted = edges["in"][edges["in"] > allowance]
+    if counted.size < COUNTED_PERIODS * max(RATIOS) + 1:
+        raise measure.MeasurementError(f"{counted.size} input edges after the start-up allowance")
+    errors = 0
+    for ratio in RATIOS:
+        output = edges[f"fb{ratio}"]
+        wrong, counts = wrong_periods(edges["in"], output[output > allowance], ratio, COUNTED_PERIODS)
+        print(f"counts at N {ratio}: {counts.tolist()}", file=sys.stderr)
+        errors += wrong
+
+    print(f"input_ghz = {(counted.size - 1) / (counted[-1] - counted[0]) / 1e9:.3f}")
+    print(f"errors = {errors}")
+    print(f"ratios = {len(RATIOS)}")
+    fb = edges["fb16"][edges["fb16"] > allowance]
+    if fb.size:
+        clock = preceding(edges["half"], fb)
+        print(f"delay_ps = {np.mean(fb - clock) * 1e12:.2f}")
+        print(f"total_delay_ps = {np.mean(fb - preceding(edges['in'], clock)) * 1e12:.2f}")
+    if not core:
+        print(f"div2_power_uw = {supply_power(wave['time'], wave['i(vdd_div2)'], vdd, allowance) * 1e6:.1f}")
+    power = max(supply_power(wave["time"], wave[f"i(vdd_n{ratio})"], vdd, allowance) for ratio in RATIOS)
+    print(f"div678_power_uw = {power * 1e6:.1f}")
+
+
+def div2_run(folder, frequency):
+    """div2 alone on the stand-in at one input frequency, loaded as in the ratio run."""
+    stop = DIV2_CYCLES / frequency
+    step = min(1 / (frequency * STEPS_PER_CYCLE), RANGE_STEP)
+    wave, edges = simulate(folder, frequency, stop, step, False)
+    half = edges["half"][edges["half"] > stop / 4]
+    least = DIV2_CYCLES * 3 // 8 - 1
+    wrong, counts = wrong_periods(edges["in"], half, 2, least)
+    print(f"div2 counts {counts.tolist()}", file=sys.stderr)
+    print(f"div2_input_ghz = {frequency / 1e9:.3f}")
+    print(f"div2_errors = {wrong}")
+    print(f"div2_periods = {counts.size}")
+    print(f"div2_power_uw = {supply_power(wave['time'], wave['i(vdd_div2)'], spice.vdd(), stop / 4) * 1e6:.1f}")
+
+
+def main():
+    started = time.process_time()
+    folder = spice.work_folder("build/work/divider/bench")
+    frequency = INPUT_GHZ[spice.corner_name()] * 1e9
+    if len(sys.argv) > 1:
+        div2_run(folder, float(sys.argv[1]) * 1e9)
+    else:
+        ratios_run(folder, frequency, core_present())
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()
