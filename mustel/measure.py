@@ -53,11 +53,39 @@ def _series(name, values, least=1):
     return values
 
 
-def _edge_times(name, edges):
-    edges = _series(f"{name} edges", edges)
+def _edge_times(name, edges, least=1):
+    edges = _series(f"{name} edges", edges, least)
     if np.any(np.diff(edges) <= 0):
         raise MeasurementError(f"{name} edges do not increase")
     return edges
+
+
+def _positive(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not a number") from None
+    if not (np.isfinite(value) and value > 0):
+        raise MeasurementError(f"{name} must be positive and finite")
+    return value
+
+
+def _whole(name, value, least):
+    try:
+        whole = int(value)
+    except (TypeError, ValueError, OverflowError):
+        raise MeasurementError(f"{name} is not a whole number") from None
+    if whole != value or whole < least:
+        raise MeasurementError(f"{name} must be a whole number of at least {least}")
+    return whole
+
+
+def _pair(names, first, second, least):
+    first = _series(names[0], first, least)
+    second = _series(names[1], second, least)
+    if first.shape != second.shape:
+        raise MeasurementError(f"{first.size} {names[0]} against {second.size} {names[1]}")
+    return first, second
 
 
 # EDGES AND FREQUENCY
@@ -94,6 +122,34 @@ def frequency(time, value, level, start=None, stop=None, least_cycles=3):
     if np.any(periods < 0.5 * median) or np.any(periods > 1.5 * median):
         raise MeasurementError("irregular periods: an edge is missing or extra")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def clock_frequency(time, clocks, level, start=None, stop=None):
+    """Frequency in Hz of clocks of one frequency, from the rising and falling edges of each.
+
+    Every edge train gives its mean period over the whole periods between start and stop, and the
+    result is the inverse of the mean of these periods. Averaging the trains cancels most of the error
+    that the time step puts into a single crossing. A period outside half to one and a half times the
+    median of all periods means a missing or extra edge and raises.
+    """
+    if len(clocks) == 0:
+        raise MeasurementError("no clock given")
+    trains = [(index, edge, crossings(time, wave, level, edge))
+              for index, wave in enumerate(clocks) for edge in ("rise", "fall")]
+    start, stop = _window(np.asarray(time, dtype=float), start, stop)
+
+    periods, steps = [], []
+    for index, edge, edges in trains:
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size < 2:
+            raise MeasurementError(f"clock {index}: {edges.size} {edge} edges from {start:.4e} to {stop:.4e} s")
+        periods.append((edges[-1] - edges[0]) / (edges.size - 1))
+        steps.append(np.diff(edges))
+    steps = np.concatenate(steps)
+    median = np.median(steps)
+    if np.any(steps < 0.5 * median) or np.any(steps > 1.5 * median):
+        raise MeasurementError("irregular periods: an edge is missing or extra")
+    return float(1 / np.mean(periods))
 
 
 # QUADRATURE
@@ -133,6 +189,87 @@ def phase_spacing(time, phases, level, start=None, stop=None, least_cycles=3):
 def quadrature_error_deg(time, phases, level, start=None, stop=None):
     """Largest |spacing - 90| in degrees over the four spacings of phase_spacing."""
     return float(np.max(np.abs(phase_spacing(time, phases, level, start, stop) - 90.0)))
+
+
+# TUNING
+
+def slope(levels, frequencies):
+    """Tuning gain df/dv in Hz/V at each control level, to second order at every point.
+
+    levels are differential control voltages (vc_p - vc_n) and must increase. The gain is positive
+    where the frequency rises with the control voltage.
+    """
+    levels, frequencies = _pair(("control levels", "frequencies"), levels, frequencies, 3)
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError("control levels do not increase")
+    return np.gradient(frequencies, levels, edge_order=2)
+
+
+def overlap_pct(f_min, f_max):
+    """Overlap in percent of each band with the next band down.
+
+    The definition follows Collins, A Fully Differential Phase-Locked Loop With Reduced Loop Bandwidth
+    Variation (section 5.3.3 and appendix A.18). f_min and f_max hold each band's frequency at the low
+    and high edge of the control window, by code. Code c + 1 is the next band down, so entry c is
+    (f_max(c + 1) - f_min(c)) / (f_max(c) - f_min(c)) x 100, negative where the bands leave a gap.
+    Bands out of that order raise rather than give an overlap of the wrong pairs.
+    """
+    f_min, f_max = _pair(("low window edges", "high window edges"), f_min, f_max, 2)
+    if np.any(f_min <= 0) or np.any(f_max <= f_min):
+        raise MeasurementError("a band's frequency is not positive or does not rise over the window")
+    if np.any(np.diff(f_min) >= 0) or np.any(np.diff(f_max) >= 0):
+        raise MeasurementError("bands do not fall in frequency from code to code")
+    return (f_max[1:] - f_min[:-1]) / (f_max[:-1] - f_min[:-1]) * 100
+
+
+def relative_gain(gains, frequencies):
+    """Kvco / f in 1/V of each band, from its gain (Hz/V) and frequency (Hz) at one control level."""
+    gains, frequencies = _pair(("gains", "frequencies"), gains, frequencies, 1)
+    if np.any(gains <= 0) or np.any(frequencies <= 0):
+        raise MeasurementError("gains and frequencies must be positive")
+    return gains / frequencies
+
+
+def gain_ratio(gains, frequencies):
+    """Largest over smallest Kvco / f across the bands, at least 1."""
+    relative = relative_gain(gains, frequencies)
+    return float(relative.max() / relative.min())
+
+
+def nearest_band(target, top, bottom, last):
+    """Code whose centre frequency lies nearest target, from the centres (Hz) of code 0 (top) and
+    code last (bottom).
+
+    1/f is taken as linear in the code, which holds when every branch adds the same load.
+    """
+    target, top, bottom = (_positive(name, value) for name, value in
+                           (("target", target), ("top centre", top), ("bottom centre", bottom)))
+    last = _whole("last code", last, 1)
+    if not bottom < target < top:
+        raise MeasurementError(f"{target / 1e9} GHz lies outside the bank's centres, {bottom / 1e9:.3f} "
+                               f"to {top / 1e9:.3f} GHz")
+    return int(round((1 / target - 1 / top) / (1 / bottom - 1 / top) * last))
+
+
+def control_voltage(levels, frequencies, target):
+    """Control voltage in V at which a quadratic through the frequencies (Hz) gives target.
+
+    levels must increase, and the frequencies at the first and last level must bracket target. Exactly
+    one root must fall between the first and last level.
+    """
+    levels, frequencies = _pair(("control levels", "frequencies"), levels, frequencies, 3)
+    target = _positive("target", target)
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError("control levels do not increase")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise MeasurementError(f"frequencies span {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} "
+                               f"GHz, without {target / 1e9} GHz")
+    curve = np.polynomial.Polynomial.fit(levels, frequencies - target, 2)
+    roots = [root.real for root in curve.roots()
+             if abs(root.imag) < 1e-12 and levels[0] <= root.real <= levels[-1]]
+    if len(roots) != 1:
+        raise MeasurementError(f"{len(roots)} control voltages give {target / 1e9} GHz")
+    return float(roots[0])
 
 
 # REFERENCE SPUR
@@ -235,6 +372,84 @@ def zero_charge_offset(offsets, net_charge):
     return float(x0 - q0 * (x1 - x0) / (q1 - q0))
 
 
+# CHARGE PUMP
+
+def cycle_charges(time, current, centres, period):
+    """Charge in C of current (A) over one period (s) centred on each of the increasing centres.
+
+    The trapezoidal rule is used, and the charge has the sign of the current.
+    """
+    time, current = _checked(time, current)
+    centres = _edge_times("centre", centres)
+    period = _positive("period", period)
+    if centres[0] - period / 2 < time[0] or centres[-1] + period / 2 > time[-1]:
+        raise MeasurementError("a charge window lies outside the waveform")
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    return np.interp(centres + period / 2, time, charge) - np.interp(centres - period / 2, time, charge)
+
+
+def static_offset(time, current, reference_edges, feedback_edges, period):
+    """Edge offset in seconds, fb - ref as in edge_offsets, at which the net charge per period is zero.
+
+    current is the differential pump current into the filter. Each period is centred on a reference
+    edge, and the periods that share an applied offset (equal within 1 ps) are averaged before the
+    zero is interpolated. A locked loop settles at this offset.
+    """
+    offsets = edge_offsets(reference_edges, feedback_edges)
+    charges = cycle_charges(time, current, reference_edges, period)
+    order = np.argsort(offsets)
+    groups = np.split(order, np.nonzero(np.diff(offsets[order]) > 1e-12)[0] + 1)
+    return zero_charge_offset([offsets[group].mean() for group in groups],
+                              [charges[group].mean() for group in groups])
+
+
+def _pulses(time, value, level):
+    """Rise and fall times of each complete high pulse of value at level."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if rises.size:
+        falls = falls[falls > rises[0]]
+    count = min(rises.size, falls.size)
+    if count == 0:
+        raise MeasurementError("no complete pulse")
+    return rises[:count], falls[:count]
+
+
+def pulse_widths(time, value, level):
+    """Width in seconds of each complete high pulse of value at level, in order."""
+    rises, falls = _pulses(time, value, level)
+    return falls - rises
+
+
+def reset_pulse_width(time, up, down, level, cycles):
+    """Width in seconds of the shorter of the up and down pulses, averaged over the last cycles.
+
+    The pulse of the later input lasts for the reset alone. Each up pulse must overlap the down pulse
+    of its cycle, so that a pulse missing from one output cannot pair pulses of different cycles.
+    """
+    cycles = _whole("cycles", cycles, 1)
+    up_rises, up_falls = _pulses(time, up, level)
+    down_rises, down_falls = _pulses(time, down, level)
+    if up_rises.size < cycles or down_rises.size < cycles:
+        raise MeasurementError(f"{up_rises.size} up and {down_rises.size} down pulses, {cycles} needed")
+    up_rises, up_falls = up_rises[-cycles:], up_falls[-cycles:]
+    down_rises, down_falls = down_rises[-cycles:], down_falls[-cycles:]
+    if np.any(up_rises >= down_falls) or np.any(down_rises >= up_falls):
+        raise MeasurementError("up and down pulses of a cycle do not overlap")
+    return float(np.mean(np.minimum(up_falls - up_rises, down_falls - down_rises)))
+
+
+def current_mismatch_pct(up, down):
+    """Sample standard deviation in percent of (up - down) / mean(up, down) over a set of pumps.
+
+    up and down hold each pump's two tail currents (A), both positive.
+    """
+    up, down = _pair(("up currents", "down currents"), up, down, 2)
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise MeasurementError("tail currents must be positive")
+    return float(np.std((up - down) / ((up + down) / 2), ddof=1) * 100)
+
+
 # LOCK
 
 class LockReport(NamedTuple):
@@ -328,3 +543,55 @@ def agreement_pct(reference_offsets, other_offsets):
     if scale == 0:
         raise MeasurementError("reference offsets are all zero")
     return float(100 * np.max(np.abs(other - reference)) / scale)
+
+
+# DIVIDER
+
+def edge_counts(input_edges, output_edges):
+    """Input edges in each output period, the period from output_edges[i] to output_edges[i + 1].
+
+    An input edge at exactly an output edge belongs to the period that this output edge ends.
+    """
+    input_edges = _edge_times("input", input_edges)
+    output_edges = _edge_times("output", output_edges, least=2)
+    return np.diff(np.searchsorted(input_edges, output_edges, side="right"))
+
+
+def wrong_periods(input_edges, output_edges, ratio, least):
+    """Number of output periods whose input count differs from ratio, and the counts.
+
+    Every period short of least also counts as wrong, so an output that stops gives errors rather
+    than no result.
+    """
+    ratio = _whole("ratio", ratio, 1)
+    least = _whole("least", least, 0)
+    input_edges = _edge_times("input", input_edges)
+    output_edges = _edge_times("output", output_edges, least=0)
+    counts = edge_counts(input_edges, output_edges) if output_edges.size >= 2 else np.array([], dtype=int)
+    return int(np.sum(counts != ratio)) + max(0, least - counts.size), counts
+
+
+def preceding(edges, times):
+    """The last of edges before each of times, in seconds."""
+    edges = _edge_times("preceding", edges)
+    times = _series("times", times)
+    index = np.searchsorted(edges, times, side="left") - 1
+    if np.any(index < 0):
+        raise MeasurementError("a time has no edge before it")
+    return edges[index]
+
+
+def supply_power(time, current, vdd, start):
+    """Mean power in W drawn from a supply at vdd (V) from start to the end of the waveform.
+
+    current is the current through the supply source as ngspice gives it, positive into its positive
+    terminal, so a source that delivers power reads negative and its power comes out positive.
+    """
+    time, current = _checked(time, current)
+    vdd = _positive("supply voltage", vdd)
+    start, _ = _window(time, start, None)
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError("fewer than two points after start")
+    charge = -np.trapezoid(current[window], time[window])
+    return float(vdd * charge / (time[window][-1] - time[window][0]))

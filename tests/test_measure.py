@@ -3,9 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from mustel.measure import (MeasurementError, agreement_pct, crossings, edge_offsets, frequency,
-                            lock_report, phase_spacing, quadrature_error_deg, spur_dbc,
-                            zero_charge_offset)
+from mustel.measure import (MeasurementError, agreement_pct, clock_frequency, control_voltage, crossings,
+                            current_mismatch_pct, cycle_charges, edge_counts, edge_offsets, frequency,
+                            gain_ratio, lock_report, nearest_band, overlap_pct, phase_spacing, preceding,
+                            pulse_widths, quadrature_error_deg, relative_gain, reset_pulse_width, slope,
+                            spur_dbc, static_offset, supply_power, wrong_periods, zero_charge_offset)
 
 VDD = 0.7
 LEVEL = VDD / 2
@@ -40,6 +42,26 @@ def quadrature(time, errors_deg=(0, 0, 0), period=T_OUT):
     """
     delays = [0.0] + [(90 * k + error) / 360 * period for k, error in zip((1, 2, 3), errors_deg)]
     return [clock(time, period, delay, duty=duty) for delay, duty in zip(delays, (0.5, 0.46, 0.5, 0.53))]
+
+
+def trapezoids(time, pulses, rise=EDGE):
+    """Pulses given as (start, top, height): up over rise, flat for top, down over rise.
+
+    Each pulse holds height x (top + rise) of area and is top + rise wide at half its height.
+    """
+    value = np.zeros_like(time)
+    for start, top, height in pulses:
+        corners = [start, start + rise, start + rise + top, start + 2 * rise + top]
+        value += np.interp(time, corners, [0.0, height, height, 0.0])
+    return value
+
+
+def corners_grid(stop, pulses, rise=EDGE, start=0.0, step=1e-12):
+    """timebase with every corner of the pulses added, so that linear pieces are exact."""
+    corners = [point for begin, top, _ in pulses for point in (begin, begin + rise, begin + rise + top,
+                                                                begin + 2 * rise + top)]
+    corners = [point for point in corners if start < point < stop]
+    return np.union1d(timebase(stop, start, step), corners)
 
 
 def bessel_ratio(beta):
@@ -103,6 +125,62 @@ def test_crossings_refuse_an_unknown_edge():
     time = timebase(1e-9)
     with pytest.raises(MeasurementError):
         crossings(time, clock(time, T_OUT), LEVEL, "up")
+
+
+# CLOCK FREQUENCY
+
+@pytest.mark.parametrize("period", [T_OUT, 2 * T_OUT, 0.75 * T_OUT])
+def test_clock_frequency(period):
+    time = timebase(3e-9)
+    clocks = quadrature(time, period=period)
+    assert clock_frequency(time, clocks, LEVEL, 0.3e-9, 2.8e-9) == pytest.approx(1 / period, rel=1e-6)
+
+
+def test_clock_frequency_averages_the_trains():
+    # one clock at 4 GHz and one at 4.4 GHz: the mean of the two periods, not of the frequencies
+    time = timebase(3e-9)
+    clocks = [clock(time, T_OUT), clock(time, T_OUT / 1.1)]
+    expected = 1 / ((T_OUT + T_OUT / 1.1) / 2)
+    assert clock_frequency(time, clocks, LEVEL, 0.3e-9, 2.8e-9) == pytest.approx(expected, rel=1e-6)
+
+
+def test_clock_frequency_uses_both_edges():
+    # the high time grows by 2 ps a cycle, so the falling edges are 2 ps a period slower than the rising
+    starts = T_OUT * np.arange(12)
+    pulses = [(start, 0.4 * T_OUT + index * 2 * PS - EDGE, VDD) for index, start in enumerate(starts)]
+    time = corners_grid(3e-9, pulses)
+    wave = trapezoids(time, pulses)
+    assert clock_frequency(time, [wave], LEVEL, 0.1e-9, 2.9e-9) == pytest.approx(1 / (T_OUT + 1 * PS), rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["stuck", "missing", "glitch", "nan", "length", "none", "short",
+                                    "truncated", "backwards", "level"])
+def test_clock_frequency_refuses(garble):
+    time = timebase(3e-9)
+    clocks = quadrature(time)
+    level, start, stop = LEVEL, 0.3e-9, 2.8e-9
+    if garble == "stuck":
+        clocks[2] = np.zeros_like(time)
+    elif garble == "missing":
+        clocks[1][(time > 1.2e-9) & (time < 1.5e-9)] = 0.0
+    elif garble == "glitch":
+        clocks[3][(time > 1.36e-9) & (time < 1.38e-9)] = VDD  # clk270 is low here
+    elif garble == "nan":
+        clocks[0][500] = np.nan
+    elif garble == "length":
+        clocks[2] = clocks[2][:-1]
+    elif garble == "none":
+        clocks = []
+    elif garble == "short":
+        stop = start + 0.8 * T_OUT
+    elif garble == "truncated":
+        stop = 3.5e-9
+    elif garble == "backwards":
+        time = time[::-1].copy()
+    elif garble == "level":
+        level = np.nan
+    with pytest.raises(MeasurementError):
+        clock_frequency(time, clocks, level, start, stop)
 
 
 # PHASE SPACING
@@ -185,6 +263,133 @@ def test_phase_spacing_refuses(garble):
         time, phases = np.array([]), [np.array([])] * 4
     with pytest.raises(MeasurementError):
         phase_spacing(time, phases, LEVEL, 0.1e-9, stop)
+
+
+# TUNING
+
+LEVELS = np.linspace(-0.25, 0.25, 5)
+
+
+@pytest.mark.parametrize("levels", [LEVELS, np.array([-0.25, -0.2, 0.0, 0.05, 0.25])])
+def test_slope_of_a_quadratic(levels):
+    # f = 4 GHz + 0.8 GHz/V v + 0.5 GHz/V^2 v^2, exact at the ends too
+    frequencies = 4e9 + 0.8e9 * levels + 0.5e9 * levels ** 2
+    assert slope(levels, frequencies) == pytest.approx(0.8e9 + 1e9 * levels, rel=1e-9)
+
+
+def test_slope_sign():
+    assert slope(LEVELS, 4e9 - 0.6e9 * LEVELS) == pytest.approx(np.full(5, -0.6e9), rel=1e-9)
+
+
+@pytest.mark.parametrize("levels, frequencies", [
+    (LEVELS[:2], [4e9, 4.1e9]), (LEVELS[::-1], 4e9 + LEVELS), ([-0.25, 0, 0, 0.25], [3e9, 4e9, 4e9, 5e9]),
+    (LEVELS, [4e9, np.nan, 4.2e9, 4.3e9, 4.4e9]), (LEVELS, [4e9, 4.1e9, 4.2e9, 4.3e9]), ([], []),
+])
+def test_slope_refuses(levels, frequencies):
+    with pytest.raises(MeasurementError):
+        slope(levels, frequencies)
+
+
+def test_overlap_of_known_bands():
+    # bands from 5.0-6.0, 4.6-5.4 and 4.3-4.9 GHz: 0.4 of 1.0 and 0.3 of 0.8
+    f_min, f_max = np.array([5.0, 4.6, 4.3]) * 1e9, np.array([6.0, 5.4, 4.9]) * 1e9
+    assert overlap_pct(f_min, f_max) == pytest.approx([40.0, 37.5], abs=1e-9)
+
+
+def test_overlap_keeps_the_pair_order():
+    # the smaller overlap first here, last above
+    f_min, f_max = np.array([5.0, 4.7, 4.3]) * 1e9, np.array([6.0, 5.3, 5.0]) * 1e9
+    assert overlap_pct(f_min, f_max) == pytest.approx([30.0, 50.0], abs=1e-9)
+
+
+def test_overlap_of_a_gap_is_negative():
+    assert overlap_pct([5.0e9, 4.5e9], [6.0e9, 4.9e9]) == pytest.approx([-10.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("f_min, f_max", [
+    ([4.3, 4.6, 5.0], [4.9, 5.4, 6.0]),  # codes in rising order
+    ([6.0, 5.4, 4.9], [5.0, 4.6, 4.3]),  # window edges swapped
+    ([5.0, 4.6, 4.6], [6.0, 5.4, 4.9]),
+    ([5.0, 4.6, 4.3], [6.0, 6.0, 4.9]),
+    ([5.0, 4.6, 4.3], [6.0, 5.4]),
+    ([5.0, np.nan, 4.3], [6.0, 5.4, 4.9]),
+    ([5.0], [6.0]),
+    ([], []),
+])
+def test_overlap_refuses(f_min, f_max):
+    with pytest.raises(MeasurementError):
+        overlap_pct(np.array(f_min) * 1e9, np.array(f_max) * 1e9)
+
+
+def test_relative_gain():
+    gains, frequencies = np.array([0.8e9, 0.5e9]), np.array([5e9, 2.5e9])
+    assert relative_gain(gains, frequencies) == pytest.approx([0.16, 0.2], rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 0, 2), (1, 2, 0)])
+def test_gain_ratio(order):
+    # Kvco / f of 0.16, 0.20 and 0.18 per volt
+    gains, frequencies = np.array([0.8e9, 0.5e9, 0.72e9]), np.array([5e9, 2.5e9, 4e9])
+    assert gain_ratio(gains[list(order)], frequencies[list(order)]) == pytest.approx(1.25, rel=1e-12)
+
+
+@pytest.mark.parametrize("gains, frequencies", [([0.8, -0.5], [5, 2.5]), ([0.8, 0.5], [5, 0]),
+                                                ([0.8, 0.5], [5, 2.5, 3]), ([0.8, np.nan], [5, 2.5]),
+                                                ([], [])])
+def test_gain_ratio_refuses(gains, frequencies):
+    with pytest.raises(MeasurementError):
+        gain_ratio(np.array(gains) * 1e9, np.array(frequencies) * 1e9)
+
+
+def centre_of(code, top=8e9, bottom=2e9, last=31):
+    return 1 / (1 / top + code / last * (1 / bottom - 1 / top))
+
+
+@pytest.mark.parametrize("target, code", [(centre_of(12), 12), (centre_of(12.4), 12), (centre_of(12.6), 13),
+                                          (centre_of(0.3), 0), (centre_of(30.8), 31)])
+def test_nearest_band(target, code):
+    assert nearest_band(target, 8e9, 2e9, 31) == code
+
+
+@pytest.mark.parametrize("target, top, bottom, last", [(4e9, 2e9, 8e9, 31), (9e9, 8e9, 2e9, 31),
+                                                       (1e9, 8e9, 2e9, 31), (4e9, 8e9, np.nan, 31),
+                                                       (4e9, 8e9, 2e9, 0), (4e9, 8e9, 2e9, 7.5),
+                                                       (4e9, 8e9, 2e9, np.nan)])
+def test_nearest_band_refuses(target, top, bottom, last):
+    with pytest.raises(MeasurementError):
+        nearest_band(target, top, bottom, last)
+
+
+@pytest.mark.parametrize("target", [3.8e9, 4.0e9, 4.1e9, 4.2e9])
+def test_control_voltage(target):
+    # f = 4 GHz + 1 GHz/V v + 0.4 GHz/V^2 v^2, so v = (-1 + sqrt(1 + 1.6 (target - 4 GHz) / 1 GHz)) / 0.8
+    levels = np.array([-0.25, 0.0, 0.25])
+    frequencies = 4e9 + 1e9 * levels + 0.4e9 * levels ** 2
+    expected = (-1 + np.sqrt(1 + 1.6 * (target - 4e9) / 1e9)) / 0.8
+    assert control_voltage(levels, frequencies, target) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["above", "below", "falling", "nan", "two", "backwards", "target"])
+def test_control_voltage_refuses(garble):
+    levels = np.array([-0.25, 0.0, 0.25])
+    frequencies = 4e9 + 1e9 * levels
+    target = 4.1e9
+    if garble == "above":
+        target = 4.3e9
+    elif garble == "below":
+        target = 3.7e9
+    elif garble == "falling":
+        frequencies = frequencies[::-1]
+    elif garble == "nan":
+        frequencies[1] = np.nan
+    elif garble == "two":
+        levels, frequencies = levels[:2], frequencies[:2]
+    elif garble == "backwards":
+        levels = levels[::-1]
+    elif garble == "target":
+        target = np.nan
+    with pytest.raises(MeasurementError):
+        control_voltage(levels, frequencies, target)
 
 
 # REFERENCE SPUR
@@ -352,6 +557,226 @@ def test_zero_charge_offset_refuses_offsets(offsets):
         zero_charge_offset(np.array(offsets, dtype=float) * PS, charge)
 
 
+# CHARGE PUMP
+
+UA = 1e-6
+FC = 1e-15
+CENTRES = 2e-9 + T_REF * np.arange(5)
+
+
+def test_cycle_charges_of_a_constant_current():
+    time = timebase(23e-9, step=10e-12)
+    charges = cycle_charges(time, np.full(time.size, 10 * UA), CENTRES, T_REF)
+    assert charges == pytest.approx(np.full(5, 40 * FC), rel=1e-12)
+
+
+def test_cycle_charges_are_centred_on_each_edge():
+    # a positive pulse 0.3 period after each centre and a negative one 0.3 period before it, each
+    # different, so that a window starting at the centre would mix cycles
+    after = np.array([1.0, 2.0, 3.0, 4.0, 5.0]) * 0.5 * FC
+    before = -np.array([0.3, 0.1, 0.7, 0.2, 0.4]) * 0.5 * FC
+    pulses = [(centre + 0.3 * T_REF, 30 * PS, area / (50 * PS)) for centre, area in zip(CENTRES, after)]
+    pulses += [(centre - 0.3 * T_REF, 30 * PS, area / (50 * PS)) for centre, area in zip(CENTRES, before)]
+    time = corners_grid(23e-9, pulses, step=5e-12)
+    current = trapezoids(time, pulses)
+    assert cycle_charges(time, current, CENTRES, T_REF) == pytest.approx(after + before, abs=1e-6 * FC)
+    assert cycle_charges(time, -current, CENTRES, T_REF) == pytest.approx(-(after + before), abs=1e-6 * FC)
+
+
+@pytest.mark.parametrize("garble", ["early", "late", "order", "empty", "nan_centre", "nan_current", "period",
+                                    "zero_period", "length", "backwards"])
+def test_cycle_charges_refuse(garble):
+    time = timebase(23e-9, step=10e-12)
+    current = np.full(time.size, 10 * UA)
+    centres, period = CENTRES.copy(), T_REF
+    if garble == "early":
+        centres[0] = 1.9e-9
+    elif garble == "late":
+        centres = np.append(centres, 21.5e-9)
+    elif garble == "order":
+        centres = centres[::-1]
+    elif garble == "empty":
+        centres = np.array([])
+    elif garble == "nan_centre":
+        centres[2] = np.nan
+    elif garble == "nan_current":
+        current[100] = np.nan
+    elif garble == "period":
+        period = -T_REF
+    elif garble == "zero_period":
+        period = 0.0
+    elif garble == "length":
+        current = current[1:]
+    elif garble == "backwards":
+        time = time[::-1].copy()
+    with pytest.raises(MeasurementError):
+        cycle_charges(time, current, centres, period)
+
+
+def pump_run(offsets, leak=0.1 * FC, drift=0.0, icp=20 * UA, rise=1 * PS, leak_at=1e-9):
+    """Reference and feedback edges and a pump current of icp for |fb - ref| each cycle, so that
+    cycle k carries icp (fb - ref) - (leak + k drift) of charge, the leak 20 ps wide from leak_at
+    after the reference edge."""
+    ref = 2e-9 + T_REF * np.arange(len(offsets))
+    fb = ref + np.asarray(offsets)
+    pulses = [(min(r, f), abs(f - r) - rise, icp * np.sign(f - r)) for r, f in zip(ref, fb)]
+    pulses += [(r + leak_at, 20 * PS, -(leak + k * drift) / (20 * PS + rise)) for k, r in enumerate(ref)]
+    time = corners_grid(ref[-1] + 2.1e-9, pulses, rise=rise, start=ref[0] - 2.1e-9, step=5e-12)
+    return time, trapezoids(time, pulses, rise=rise), ref, fb
+
+
+PATTERN = np.array([-20, 20, 20, -20]) * PS
+
+
+def test_static_offset_known_answer():
+    # 0.1 fC lost each cycle against 20 uA: the edges settle 5 ps apart, feedback late
+    time, current, ref, fb = pump_run(PATTERN)
+    assert static_offset(time, current, ref, fb, T_REF) == pytest.approx(5 * PS, abs=1e-4 * PS)
+
+
+def test_static_offset_of_swapped_edges():
+    time, current, ref, fb = pump_run(PATTERN)
+    assert static_offset(time, current, fb, ref, T_REF) == pytest.approx(-5 * PS, abs=1e-4 * PS)
+
+
+@pytest.mark.parametrize("leak, icp, expected", [(-0.1 * FC, 20 * UA, -5), (0.3 * FC, 20 * UA, 15),
+                                                 (0.1 * FC, 10 * UA, 10)])
+def test_static_offset_scales(leak, icp, expected):
+    time, current, ref, fb = pump_run(PATTERN, leak=leak, icp=icp)
+    assert static_offset(time, current, ref, fb, T_REF) == pytest.approx(expected * PS, abs=1e-4 * PS)
+
+
+@pytest.mark.parametrize("leak_at", [-T_REF / 2 + 2 * PS, T_REF / 2 - 25 * PS])
+def test_static_offset_takes_periods_around_the_reference_edge(leak_at):
+    # a leak just inside either end of the reference period, which a period centred on the feedback
+    # edge would move to a neighbouring cycle
+    time, current, ref, fb = pump_run(PATTERN, drift=0.02 * FC, leak_at=leak_at)
+    assert static_offset(time, current, ref, fb, T_REF) == pytest.approx(6.5 * PS, abs=1e-4 * PS)
+
+
+def test_static_offset_cancels_a_linear_drift():
+    # the leak grows by 0.02 fC a cycle, 0.13 fC on average over both offsets
+    time, current, ref, fb = pump_run(PATTERN, drift=0.02 * FC)
+    assert static_offset(time, current, ref, fb, T_REF) == pytest.approx(6.5 * PS, abs=1e-4 * PS)
+
+
+@pytest.mark.parametrize("garble", ["one_offset", "missing", "nan", "window", "no_zero"])
+def test_static_offset_refuses(garble):
+    offsets = PATTERN
+    if garble == "one_offset":
+        offsets = np.full(4, 20 * PS)
+    elif garble == "no_zero":
+        offsets = np.array([30, 40, 40, 30]) * PS
+    time, current, ref, fb = pump_run(offsets)
+    if garble == "missing":
+        fb = np.delete(fb, 2)
+    elif garble == "nan":
+        current[len(current) // 2] = np.nan
+    elif garble == "window":
+        keep = time < ref[-1] + 1.5e-9
+        time, current = time[keep], current[keep]
+    with pytest.raises(MeasurementError):
+        static_offset(time, current, ref, fb, T_REF)
+
+
+def pulse_wave(widths, starts, high_at_start=False, high_at_end=False, stop=3e-9):
+    """Pulses of VDD whose width at VDD/2 is each of widths, plus an incomplete pulse at either end."""
+    pulses = [(start, width - EDGE, VDD) for start, width in zip(starts, widths)]
+    if high_at_start:
+        pulses.append((-1e-9, 1.1e-9, VDD))
+    if high_at_end:
+        pulses.append((stop - 0.1e-9, 1e-9, VDD))
+    time = corners_grid(stop, pulses)
+    return time, trapezoids(time, pulses)
+
+
+@pytest.mark.parametrize("high_at_start, high_at_end", [(False, False), (True, False), (False, True),
+                                                        (True, True)])
+def test_pulse_widths(high_at_start, high_at_end):
+    widths = np.array([30, 45, 60]) * PS
+    time, value = pulse_wave(widths, [0.5e-9, 1.2e-9, 2.0e-9], high_at_start, high_at_end)
+    assert pulse_widths(time, value, LEVEL) == pytest.approx(widths, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("garble", ["low", "high", "rise_only", "nan", "length"])
+def test_pulse_widths_refuse(garble):
+    time = timebase(3e-9)
+    value = np.zeros_like(time)
+    if garble == "high":
+        value[:] = VDD
+    elif garble == "rise_only":
+        value = np.where(time > 1e-9, VDD, 0.0)
+    elif garble == "nan":
+        time, value = pulse_wave([30 * PS], [1e-9])
+        value[10] = np.nan
+    elif garble == "length":
+        time, value = pulse_wave([30 * PS], [1e-9])
+        value = value[:-1]
+    with pytest.raises(MeasurementError):
+        pulse_widths(time, value, LEVEL)
+
+
+CYCLE_STARTS = 0.3e-9 + 0.5e-9 * np.arange(6)
+
+
+def pfd_outputs(lead, reset, missing=None):
+    """up and dn of six cycles. up leads by lead[k] (dn leads when negative), and both fall reset[k]
+    after the later rising edge. missing drops one dn pulse."""
+    up, down = [], []
+    for start, ahead, width in zip(CYCLE_STARTS, lead, reset):
+        later = start + abs(ahead)
+        if ahead >= 0:
+            up.append((start, abs(ahead) + width))
+            down.append((later, width))
+        else:
+            up.append((later, width))
+            down.append((start, abs(ahead) + width))
+    if missing is not None:
+        del down[missing]
+    time = corners_grid(3.3e-9, [(start, width - EDGE, VDD) for start, width in up + down])
+    up, down = ([(start, width - EDGE, VDD) for start, width in pulses] for pulses in (up, down))
+    return time, trapezoids(time, up), trapezoids(time, down)
+
+
+def test_reset_pulse_width():
+    # the last four cycles have reset pulses of 35, 31, 33 and 29 ps, with up leading in two of them
+    lead = np.array([100, -100, 20, -15, -30, 25]) * PS
+    reset = np.array([80, 80, 35, 31, 33, 29]) * PS
+    time, up, down = pfd_outputs(lead, reset)
+    assert reset_pulse_width(time, up, down, LEVEL, 4) == pytest.approx(32 * PS, abs=1e-6 * PS)
+    assert reset_pulse_width(time, down, up, LEVEL, 4) == pytest.approx(32 * PS, abs=1e-6 * PS)
+    assert reset_pulse_width(time, up, down, LEVEL, 1) == pytest.approx(29 * PS, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("garble", ["missing", "few", "zero", "fraction", "nan_cycles", "nan"])
+def test_reset_pulse_width_refuses(garble):
+    lead = np.array([20, -20, 20, -20, 20, -20]) * PS
+    reset = np.full(6, 30 * PS)
+    time, up, down = pfd_outputs(lead, reset, missing=3 if garble == "missing" else None)
+    cycles = {"few": 7, "zero": 0, "fraction": 2.5, "nan_cycles": np.nan}.get(garble, 4)
+    if garble == "nan":
+        down[40] = np.nan
+    with pytest.raises(MeasurementError):
+        reset_pulse_width(time, up, down, LEVEL, cycles)
+
+
+@pytest.mark.parametrize("up, down, expected", [
+    ([10.1, 9.9, 10.0], [9.9, 10.1, 10.0], 2.0),
+    ([9.9, 10.1, 10.0], [10.1, 9.9, 10.0], 2.0),
+    ([10.2, 10.0], [9.8, 10.0], 100 * 0.04 / np.sqrt(2)),
+    ([20.4, 20.0], [19.6, 20.0], 100 * 0.04 / np.sqrt(2)),
+])
+def test_current_mismatch(up, down, expected):
+    assert current_mismatch_pct(np.array(up) * UA, np.array(down) * UA) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("up, down", [([10.0], [10.0]), ([10.0, 10.1], [10.0]), ([10.0, np.nan], [10.0, 9.9]),
+                                      ([10.0, -10.1], [10.0, 9.9]), ([10.0, 10.1], [0.0, 9.9]), ([], [])])
+def test_current_mismatch_refuses(up, down):
+    with pytest.raises(MeasurementError):
+        current_mismatch_pct(np.array(up) * UA, np.array(down) * UA)
+
+
 # LOCK
 
 RUN_END = 500e-9
@@ -506,3 +931,150 @@ def test_agreement_worst_difference(reference, other, expected):
 def test_agreement_refuses(reference, other):
     with pytest.raises(MeasurementError):
         agreement_pct(np.array(reference, dtype=float) * PS, np.array(other, dtype=float) * PS)
+
+
+# DIVIDER
+
+T_IN = 1 / 5.8e9
+
+
+def divided(ratio, periods=10, delay=15 * PS):
+    """Input edges and the output edges of a clean divide-by-ratio, delay after every ratio-th input edge."""
+    inputs = T_IN * np.arange(ratio * periods + ratio)
+    return inputs, inputs[::ratio][:periods + 1] + delay
+
+
+@pytest.mark.parametrize("ratio", [2, 12, 14, 16])
+def test_edge_counts_of_a_clean_divider(ratio):
+    inputs, outputs = divided(ratio)
+    assert edge_counts(inputs, outputs).tolist() == [ratio] * 10
+    assert wrong_periods(inputs, outputs, ratio, 8)[0] == 0
+
+
+def test_edge_counts_with_a_missing_input_edge():
+    inputs, outputs = divided(12)
+    counts = edge_counts(np.delete(inputs, 40), outputs)
+    assert counts.tolist() == [12, 12, 12, 11] + [12] * 6
+    assert wrong_periods(np.delete(inputs, 40), outputs, 12, 8)[0] == 1
+
+
+def test_edge_counts_with_a_missing_output_edge():
+    inputs, outputs = divided(14)
+    counts = edge_counts(inputs, np.delete(outputs, 5))
+    assert counts.tolist() == [14] * 4 + [28] + [14] * 4
+    assert wrong_periods(inputs, np.delete(outputs, 5), 14, 8)[0] == 1
+    assert wrong_periods(inputs, np.delete(outputs, 5), 14, 10)[0] == 2
+
+
+def test_edge_counts_of_a_wrong_ratio():
+    inputs, outputs = divided(16)
+    assert wrong_periods(inputs, outputs, 14, 8)[0] == 10
+    assert wrong_periods(inputs, outputs, 12, 8)[0] == 10
+
+
+def test_edge_counts_on_an_edge():
+    # an input edge at exactly an output edge ends that output's period
+    assert edge_counts([1.0, 2.0, 3.0, 4.0, 5.0], [1.0, 3.0, 5.0]).tolist() == [2, 2]
+    assert edge_counts([1.0, 2.0, 3.0, 4.0, 5.0], [0.5, 3.0, 5.5]).tolist() == [3, 2]
+
+
+@pytest.mark.parametrize("outputs, expected", [([], 8), ([0.1e-9], 8), ([0.1e-9, 2.1e-9], 7)])
+def test_wrong_periods_of_a_stopped_output(outputs, expected):
+    inputs, _ = divided(12)
+    assert wrong_periods(inputs, np.array(outputs), 12, 8)[0] == expected
+
+
+@pytest.mark.parametrize("garble", ["nan_in", "nan_out", "backwards_in", "backwards_out", "empty_in",
+                                    "one_out", "two_dimensional"])
+def test_edge_counts_refuse(garble):
+    inputs, outputs = divided(12)
+    if garble == "nan_in":
+        inputs[7] = np.nan
+    elif garble == "nan_out":
+        outputs[3] = np.nan
+    elif garble == "backwards_in":
+        inputs = inputs[::-1]
+    elif garble == "backwards_out":
+        outputs[[2, 3]] = outputs[[3, 2]]
+    elif garble == "empty_in":
+        inputs = np.array([])
+    elif garble == "one_out":
+        outputs = outputs[:1]
+    elif garble == "two_dimensional":
+        outputs = outputs[:10].reshape(2, 5)
+    with pytest.raises(MeasurementError):
+        edge_counts(inputs, outputs)
+
+
+@pytest.mark.parametrize("garble", ["nan_out", "backwards_out", "empty_in", "ratio", "fraction", "least",
+                                    "nan_ratio"])
+def test_wrong_periods_refuse(garble):
+    inputs, outputs = divided(12)
+    ratio, least = 12, 8
+    if garble == "nan_out":
+        outputs = np.array([np.nan])
+    elif garble == "backwards_out":
+        outputs = outputs[::-1]
+    elif garble == "empty_in":
+        inputs = np.array([])
+    elif garble == "ratio":
+        ratio = 0
+    elif garble == "fraction":
+        ratio = 12.5
+    elif garble == "least":
+        least = -1
+    elif garble == "nan_ratio":
+        ratio = np.nan
+    with pytest.raises(MeasurementError):
+        wrong_periods(inputs, outputs, ratio, least)
+
+
+def test_preceding():
+    edges = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-9
+    times = np.array([1.5, 3.0, 3.7, 9.0]) * 1e-9
+    assert preceding(edges, times) == pytest.approx(np.array([1.0, 2.0, 3.0, 4.0]) * 1e-9)
+
+
+@pytest.mark.parametrize("edges, times", [([1.0, 2.0], [0.5, 1.5]), ([1.0, 2.0], [1.0]), ([2.0, 1.0], [2.5]),
+                                          ([1.0, np.nan], [1.5]), ([], [1.5]), ([1.0, 2.0], [])])
+def test_preceding_refuses(edges, times):
+    with pytest.raises(MeasurementError):
+        preceding(np.array(edges) * 1e-9, np.array(times) * 1e-9)
+
+
+def test_supply_power():
+    # 20 uA before 1 ns, 10 uA from then on, drawn out of a 0.7 V source
+    time = timebase(5e-9, step=5e-12)
+    time = np.union1d(time, [1e-9])
+    current = np.where(time < 1e-9, -20 * UA, -10 * UA)
+    assert supply_power(time, current, VDD, 1e-9) == pytest.approx(7e-6, rel=1e-12)
+    assert supply_power(time, -current, VDD, 1e-9) == pytest.approx(-7e-6, rel=1e-12)
+
+
+def test_supply_power_of_pulses():
+    # 100 uA pulses of 50 ps area each 250 ps over 4 ns: 20 uA on average
+    pulses = [(0.5e-9 + 0.25e-9 * k, 30 * PS, -100 * UA) for k in range(16)]
+    time = corners_grid(4.5e-9, pulses)
+    current = trapezoids(time, pulses)
+    assert supply_power(time, current, VDD, 0.5e-9) == pytest.approx(0.7 * 20e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "late", "early", "vdd", "length", "backwards"])
+def test_supply_power_refuses(garble):
+    time = timebase(5e-9, step=5e-12)
+    current = np.full(time.size, -10 * UA)
+    vdd, start = VDD, 1e-9
+    if garble == "nan":
+        current[-5] = np.nan
+    elif garble == "late":
+        start = 6e-9
+    elif garble == "early":
+        start = -1e-9
+    elif garble == "vdd":
+        vdd = 0.0
+    elif garble == "length":
+        current = current[:-1]
+    elif garble == "backwards":
+        time = time[::-1].copy()
+    with pytest.raises(MeasurementError):
+        supply_power(time, current, vdd, start)

@@ -33,46 +33,6 @@ RANGE_STEP = 1e-12
 CORE_OPTIONS = ".options method=trap klu rshunt=1e9"
 
 
-# COUNTING
-
-def edge_counts(input_edges, output_edges):
-    """Input edges in each output period, the period from output_edges[i] to output_edges[i + 1].
-
-    An input edge at exactly an output edge belongs to the period that this output edge ends.
-    """
-    input_edges = np.asarray(input_edges, dtype=float)
-    output_edges = np.asarray(output_edges, dtype=float)
-    for name, edges in (("input", input_edges), ("output", output_edges)):
-        if edges.ndim != 1 or not np.all(np.isfinite(edges)):
-            raise measure.MeasurementError(f"{name} edges must be a finite one-dimensional array")
-        if np.any(np.diff(edges) <= 0):
-            raise measure.MeasurementError(f"{name} edges do not increase")
-    if output_edges.size < 2:
-        raise measure.MeasurementError(f"{output_edges.size} output edges, at least 2 needed")
-    return np.diff(np.searchsorted(input_edges, output_edges, side="right"))
-
-
-def wrong_periods(input_edges, output_edges, ratio, least):
-    """Output periods whose input count is not ratio, with each period short of least counted as wrong."""
-    counts = edge_counts(input_edges, output_edges) if len(output_edges) >= 2 else np.array([], dtype=int)
-    return int(np.sum(counts != ratio)) + max(0, least - counts.size), counts
-
-
-def preceding(edges, times):
-    """The last of edges before each of times."""
-    index = np.searchsorted(edges, times, side="left") - 1
-    if np.any(index < 0):
-        raise measure.MeasurementError("an output edge has no input edge before it")
-    return edges[index]
-
-
-def supply_power(time_points, current, vdd, start):
-    """Mean power drawn from a supply source after start."""
-    window = time_points >= start
-    charge = -np.trapezoid(current[window], time_points[window])
-    return vdd * charge / (time_points[window][-1] - time_points[window][0])
-
-
 # DECK
 
 def core_present():
@@ -221,7 +181,7 @@ def ratios_run(folder, frequency, core):
     errors = 0
     for ratio in RATIOS:
         output = edges[f"fb{ratio}"]
-        wrong, counts = wrong_periods(edges["in"], output[output > allowance], ratio, COUNTED_PERIODS)
+        wrong, counts = measure.wrong_periods(edges["in"], output[output > allowance], ratio, COUNTED_PERIODS)
         print(f"counts at N {ratio}: {counts.tolist()}", file=sys.stderr)
         errors += wrong
 
@@ -230,12 +190,13 @@ def ratios_run(folder, frequency, core):
     print(f"ratios = {len(RATIOS)}")
     fb = edges["fb16"][edges["fb16"] > allowance]
     if fb.size:
-        clock = preceding(edges["half"], fb)
+        clock = measure.preceding(edges["half"], fb)
         print(f"delay_ps = {np.mean(fb - clock) * 1e12:.2f}")
-        print(f"total_delay_ps = {np.mean(fb - preceding(edges['in'], clock)) * 1e12:.2f}")
+        print(f"total_delay_ps = {np.mean(fb - measure.preceding(edges['in'], clock)) * 1e12:.2f}")
     if not core:
-        print(f"div2_power_uw = {supply_power(wave['time'], wave['i(vdd_div2)'], vdd, allowance) * 1e6:.1f}")
-    power = max(supply_power(wave["time"], wave[f"i(vdd_n{ratio})"], vdd, allowance) for ratio in RATIOS)
+        div2_power = measure.supply_power(wave["time"], wave["i(vdd_div2)"], vdd, allowance)
+        print(f"div2_power_uw = {div2_power * 1e6:.1f}")
+    power = max(measure.supply_power(wave["time"], wave[f"i(vdd_n{ratio})"], vdd, allowance) for ratio in RATIOS)
     print(f"div678_power_uw = {power * 1e6:.1f}")
 
 
@@ -246,12 +207,13 @@ def div2_run(folder, frequency):
     wave, edges = simulate(folder, frequency, stop, step, False)
     half = edges["half"][edges["half"] > stop / 4]
     least = DIV2_CYCLES * 3 // 8 - 1
-    wrong, counts = wrong_periods(edges["in"], half, 2, least)
+    wrong, counts = measure.wrong_periods(edges["in"], half, 2, least)
     print(f"div2 counts {counts.tolist()}", file=sys.stderr)
     print(f"div2_input_ghz = {frequency / 1e9:.3f}")
     print(f"div2_errors = {wrong}")
     print(f"div2_periods = {counts.size}")
-    print(f"div2_power_uw = {supply_power(wave['time'], wave['i(vdd_div2)'], spice.vdd(), stop / 4) * 1e6:.1f}")
+    power = measure.supply_power(wave["time"], wave["i(vdd_div2)"], spice.vdd(), stop / 4)
+    print(f"div2_power_uw = {power * 1e6:.1f}")
 
 
 def main():

@@ -39,7 +39,7 @@ def main():
         step = curves[-2][0] / frequencies[0] if len(curves) > 1 else 1.06
         f_high, f_low = frequencies[-1] * 1.01, frequencies[0] / step * 0.98
     curves = np.array(curves)
-    gains = np.array([osc.slope(levels, row) for row in curves])
+    gains = np.array([measure.slope(levels, row) for row in curves])
 
     # TUNING CURVES
     with open(folder / "osc_tuning.csv", "w", newline="") as stream:
@@ -51,9 +51,9 @@ def main():
 
     # FIGURES
     f_min, f_max, f_centre = curves[:, 0], curves[:, -1], curves[:, centre]
-    overlaps = osc.overlap_pct(f_min, f_max)
+    overlaps = measure.overlap_pct(f_min, f_max)
     gain_centre = gains[:, centre]
-    relative = gain_centre / f_centre
+    relative = measure.relative_gain(gain_centre, f_centre)
     with open(folder / "osc_bands.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["band", "f_min_ghz", "f_centre_ghz", "f_max_ghz", "kvco_centre_ghz_per_v",
@@ -67,7 +67,7 @@ def main():
     print(f"fmin_ghz = {f_min.min() / 1e9:.4f}")
     print(f"fmax_ghz = {f_max.max() / 1e9:.4f}")
     print(f"overlap_pct = {overlaps.min():.2f}")
-    print(f"gain_ratio = {relative.max() / relative.min():.4f}")
+    print(f"gain_ratio = {measure.gain_ratio(gain_centre, f_centre):.4f}")
     print(f"kvco_ghz_per_v_min = {gain_centre.min() / 1e9:.4f}")
     print(f"kvco_ghz_per_v_max = {gain_centre.max() / 1e9:.4f}")
     print(f"kvco_over_f_min = {relative.min():.4f}")

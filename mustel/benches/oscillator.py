@@ -138,22 +138,9 @@ def control_levels(points=5):
 
 
 def clock_frequency(wave, start, stop):
-    """Frequency from the rising and falling edges of the four clocks between start and stop.
-
-    Each edge train gives its mean period over whole periods. Averaging the eight cancels most of the error
-    that the step grid puts into a single crossing.
-    """
-    half = spice.vdd() / 2
-    periods = []
-    for clock in CLOCKS:
-        for edge in ("rise", "fall"):
-            times = measure.crossings(wave["time"], wave[f"v({clock})"], half, edge)
-            times = times[(times >= start) & (times <= stop)]
-            if times.size < 2:
-                raise measure.MeasurementError(f"{clock}: {times.size} {edge} edges from {start:.4e} to "
-                                               f"{stop:.4e} s")
-            periods.append((times[-1] - times[0]) / (times.size - 1))
-    return 1 / np.mean(periods)
+    """Frequency of a tuning run between start and stop, from the edges of the four clocks."""
+    clocks = [wave[f"v({clock})"] for clock in CLOCKS]
+    return measure.clock_frequency(wave["time"], clocks, spice.vdd() / 2, start, stop)
 
 
 def tuning_run(folder, band, f_low, f_high, levels):
@@ -179,28 +166,6 @@ def tuning_run(folder, band, f_low, f_high, levels):
         begin = start + SETTLE_PERIODS * period if start > startup else startup
         frequencies.append(clock_frequency(wave, begin, min(start + segment, stop)))
     return np.array(frequencies)
-
-
-def overlap_pct(f_min, f_max):
-    """Overlap of each pair of adjacent bands in percent, after Collins (section 5.3.3).
-
-    Code c + 1 is the next band down in frequency, so the overlap of c and c + 1 is
-    (f_max(c + 1) - f_min(c)) / (f_max(c) - f_min(c)) x 100, with f_min and f_max at the window edges.
-    """
-    f_min, f_max = np.asarray(f_min, dtype=float), np.asarray(f_max, dtype=float)
-    if f_min.shape != f_max.shape or f_min.size < 2:
-        raise measure.MeasurementError("overlap needs the window edges of at least two bands")
-    if np.any(f_max <= f_min):
-        raise measure.MeasurementError("a band's frequency does not rise over the window")
-    return (f_max[1:] - f_min[:-1]) / (f_max[:-1] - f_min[:-1]) * 100
-
-
-def slope(levels, frequencies):
-    """df/dv at each control level, second order at every point."""
-    levels, frequencies = np.asarray(levels, dtype=float), np.asarray(frequencies, dtype=float)
-    if levels.shape != frequencies.shape or levels.size < 3:
-        raise measure.MeasurementError("slope needs at least three control levels")
-    return np.gradient(frequencies, levels, edge_order=2)
 
 
 def corner_tag():

@@ -26,45 +26,6 @@ PATTERN = (0, 1, 1, 0)  # measured cycles, symmetric in time so that a linear dr
 MAX_STEP = 50e-12
 
 
-# MEASUREMENT
-
-def cycle_charges(time, current, centres, period):
-    """Charge of current over one period centred on each given time, by the trapezoidal rule."""
-    time, current = measure._checked(time, current)
-    centres = np.asarray(centres, dtype=float)
-    if centres.size == 0 or centres[0] - period / 2 < time[0] or centres[-1] + period / 2 > time[-1]:
-        raise measure.MeasurementError("a charge window lies outside the waveform")
-    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
-    return np.interp(centres + period / 2, time, charge) - np.interp(centres - period / 2, time, charge)
-
-
-def static_offset(time, current, reference_edges, feedback_edges, period):
-    """Feedback-minus-reference offset (s) at which the pump's net charge per reference period is zero.
-
-    current is the differential pump current into the filter. Each period is centred on a reference
-    edge, and the periods that share an applied offset (equal within 1 ps) are averaged before the
-    zero is interpolated. A locked loop settles at this offset.
-    """
-    offsets = measure.edge_offsets(reference_edges, feedback_edges)
-    charges = cycle_charges(time, current, reference_edges, period)
-    order = np.argsort(offsets)
-    groups = np.split(order, np.nonzero(np.diff(offsets[order]) > 1e-12)[0] + 1)
-    return measure.zero_charge_offset([offsets[group].mean() for group in groups],
-                                      [charges[group].mean() for group in groups])
-
-
-def pulse_widths(time, value, level):
-    """Width of each complete high pulse of value at level, in order."""
-    rises = measure.crossings(time, value, level, "rise")
-    falls = measure.crossings(time, value, level, "fall")
-    if rises.size:
-        falls = falls[falls > rises[0]]
-    count = min(rises.size, falls.size)
-    if count == 0:
-        raise measure.MeasurementError("no complete pulse")
-    return falls[:count] - rises[:count]
-
-
 # TRANSIENT
 
 def block_text():
@@ -232,8 +193,8 @@ def main():
     waves, reference, feedback = transient(folder, "nominal", "", dict(MISMATCHED), offsets,
                                            {"line": vdd / 2, "vgp": vdd / 2})
     current = waves["i(vsense_p)"] - waves["i(vsense_n)"]
-    nominal = static_offset(waves["time"], current, reference[-len(PATTERN):], feedback[-len(PATTERN):],
-                            REFERENCE_PERIOD)
+    nominal = measure.static_offset(waves["time"], current, reference[-len(PATTERN):],
+                                    feedback[-len(PATTERN):], REFERENCE_PERIOD)
     start = end_state(waves)
     print(f"nominal: static offset {nominal * 1e12:.2f} ps, line {start['line']:.4f} V, "
           f"vgp {start['vgp']:.4f} V", file=sys.stderr)
@@ -250,24 +211,23 @@ def main():
         waves, reference, feedback = transient(folder, f"seed{seed}", definitions, names, offsets, start,
                                                guess)
         current = waves["i(vsense_p)"] - waves["i(vsense_n)"]
-        errors.append(static_offset(waves["time"], current, reference[SETTLE_CYCLES:],
-                                    feedback[SETTLE_CYCLES:], REFERENCE_PERIOD))
-        # The pulse of the later input is the reset pulse alone.
-        up = pulse_widths(waves["time"], waves["v(up)"], vdd / 2)[-len(PATTERN):]
-        down = pulse_widths(waves["time"], waves["v(dn)"], vdd / 2)[-len(PATTERN):]
-        widths.append(np.minimum(up, down).mean())
+        errors.append(measure.static_offset(waves["time"], current, reference[SETTLE_CYCLES:],
+                                            feedback[SETTLE_CYCLES:], REFERENCE_PERIOD))
+        widths.append(measure.reset_pulse_width(waves["time"], waves["v(up)"], waves["v(dn)"], vdd / 2,
+                                                len(PATTERN)))
         print(f"seed {seed}: static offset {errors[-1] * 1e12:.2f} ps, "
               f"reset pulse {widths[-1] * 1e12:.1f} ps", file=sys.stderr)
 
     # TAILS
     tails = tail_currents(folder, SEEDS, start["line"])
     icp = np.mean(tails[0])
-    mismatches = [(up - down) / ((up + down) / 2) for seed, (up, down) in tails.items() if seed]
+    up, down = zip(*(tails[seed] for seed in SEEDS))
+    icp_mismatch = measure.current_mismatch_pct(up, down)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"static_error_ps = {np.max(np.abs(errors)) * 1e12:.2f}")
     print(f"icp_ua = {icp * 1e6:.1f}")
-    print(f"icp_mismatch_pct = {np.std(mismatches, ddof=1) * 100:.2f}")
+    print(f"icp_mismatch_pct = {icp_mismatch:.2f}")
     print(f"reset_pulse_ps = {np.mean(widths) * 1e12:.1f}")
     print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.0f}")
     return 0

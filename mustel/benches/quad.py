@@ -25,21 +25,13 @@ def setting(folder):
     """
     top = centre_frequency(folder, 0, 3e9, 9e9)
     bottom = centre_frequency(folder, 31, top / 3.5, top / 1.8)
-    if not bottom < TARGET < top:
-        raise measure.MeasurementError(f"{TARGET / 1e9} GHz lies outside the bank's centres, "
-                                       f"{bottom / 1e9:.3f} to {top / 1e9:.3f} GHz")
-    band = int(round((1 / TARGET - 1 / top) / (1 / bottom - 1 / top) * 31))
+    band = measure.nearest_band(TARGET, top, bottom, 31)
     levels = np.array([-osc.WINDOW, 0.0, osc.WINDOW])
     frequencies = osc.tuning_run(folder, band, TARGET * 0.85, TARGET * 1.15, levels)
-    if not frequencies[0] <= TARGET <= frequencies[-1]:
-        raise measure.MeasurementError(f"band {band} spans {frequencies[0] / 1e9:.3f} to "
-                                       f"{frequencies[-1] / 1e9:.3f} GHz, without {TARGET / 1e9} GHz")
-    curve = np.polynomial.Polynomial.fit(levels, frequencies - TARGET, 2)
-    roots = [root.real for root in curve.roots()
-             if abs(root.imag) < 1e-12 and -osc.WINDOW <= root.real <= osc.WINDOW]
-    if len(roots) != 1:
-        raise measure.MeasurementError(f"band {band}: {len(roots)} control voltages give {TARGET / 1e9} GHz")
-    return band, roots[0]
+    try:
+        return band, measure.control_voltage(levels, frequencies, TARGET)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"band {band}: {error}") from error
 
 
 # MISMATCH RUNS

@@ -104,7 +104,7 @@ The same bench on the kit-cell stand-in (scratch build/work/divider/standin.py, 
 
 delay_ps is the divider's share of the loop delay that the model takes, and total_delay_ps adds div2. The stand-in's edges give delays within 0.4 ps of the ring's. CPU time varies with the load on the machine by up to a factor of 1.7 for the same run. The stand-in ratio runs at higher inputs (ff at 10 GHz, ss at 6.5 GHz, scratch build/work/divider/margin.py) also gave errors = 0, so div678 has more than 40 % margin on its speed.
 
-The counting function `edge_counts(input_edges, output_edges)` is a pure function of numpy arrays. It returns the number of input edges in each output period, with an input edge at exactly an output edge counted in the period that this output edge ends.
+The counting function `edge_counts(input_edges, output_edges)` in mustel/measure.py is a pure function of numpy arrays. It returns the number of input edges in each output period, with an input edge at exactly an output edge counted in the period that this output edge ends.
 
 ## Problems met
 

@@ -179,8 +179,8 @@ built twice, with the tails dumping in one copy and steered into lines held at t
 the other.
 
 The waveform function is `static_offset(time, current, reference_edges, feedback_edges, period)` in
-mustel/benches/pfdcp.py, with `cycle_charges(time, current, centres, period)` and `pulse_widths(time, value,
-level)` beside it. All take numpy arrays and raise MeasurementError.
+mustel/measure.py, with `cycle_charges(time, current, centres, period)` and `pulse_widths(time, value,
+level)` beside it. All take numpy arrays, raise MeasurementError and have known-answer tests.
 
 ## Design history
 
