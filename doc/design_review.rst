@@ -90,3 +90,67 @@ varactor gate leakage at 125 C (well under 0.1 ps of static error), ring thermal
 the Gray-code crossing, TSPC leakage at 125 C, the charge released by the filter preset, and ring
 start-up without a latched or common-mode state. The kit's model cards carry no noise parameters, so
 flicker noise comes from the BSIM-CMG defaults.
+
+Review of the ring as built
+---------------------------
+
+The ring was built with nmos gate capacitors in the base load and the bank instead of ideal capacitors,
+pmos varactors, and bank branches that float behind their transmission gates when off. With ideal
+capacitors a trial ring ran at 0.61 of tt at ss and 1.62 at ff, which a 25 % overlap cannot cover with
+this window, while gate capacitors that track the inverters' oxide gave 0.77 and 1.19. This change was
+reviewed in the same way, by hand from the netlist, the ring's notes, the osc bench's tuning curves and
+the model cards, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Kvco falls across each band's window (band 10 at tt: 0.93 GHz/V at -0.25 V, 0.16 at +0.25 V), so
+       at ff with doubled oscillator wires N = 16 settles at 0.66 GHz/V and N = 14 at 0.41 to 0.43,
+       a bandwidth ratio of 1.31 to 1.35.
+     - high
+     - Make the tuning linear: level-shift the control into the slices or AC-couple them and bias them
+       from the lines, with the added noise in the jitter budget. Icp trim by band cannot correct
+       variation inside a band.
+     - ``bandwidth_ratio`` over each band's whole reach at every corner and with ``osc_wire = 2``.
+       Open until the model lands.
+   * - At ff, band 16 at +0.13 V, Kvco of 0.30 GHz/V puts the crossover near the zero and the margin at
+       52 to 53 degrees, and 17 to 25 degrees at the +0.25 V edge.
+     - medium
+     - The linear tuning above, or C1 about 1.5 times larger.
+     - ``phase_margin`` at the low-gain end of each band's reach, and a behavioural-loop case started
+       at +0.2 V. Open until the model lands.
+   * - The closed loop on transistors has about 610 devices, 276 of them in the ring, which puts the
+       500 ns run near or past 30 minutes a corner.
+     - medium
+     - The loop bench records its CPU time at every corner. The two-run fallback is taken where a corner
+       passes 30 minutes.
+     - ``loop_cpu_s`` printed by the loop bench, and the CI wall time.
+   * - Off branch nodes settle a few tens of millivolts above vss at 25 C and -40 C, where the vc_n
+       slices partly invert and add 20 to 25 fF to vc_n alone at band 0.
+     - low
+     - Measure the capacitance of both lines per band and corner for the model, and take their mean.
+     - Line capacitance runs on vc_p and vc_n at bands 0 and 31, ss and ff, with the model.
+   * - The loop bench's straight line through -0.1 and +0.1 V misses the 4.0 GHz control voltage by about
+       9 mV, leaving 6.6 to 6.9 MHz of frequency error in what should be a phase step.
+     - low
+     - A quadratic through -0.1, 0 and +0.1 V, checked by one more open-loop run.
+     - The loop bench prints ``preset_error_mhz`` and fails above 2 MHz.
+   * - The bank no longer follows the passives' +-15 % spread, which the specification sets for
+       resistors and capacitors.
+     - low
+     - The kit has no capacitor device and every ideal capacitor left still scales with cap_scale. The
+       reason for gate capacitors is kept in the ring's notes and here.
+     - The osc crossing runs with cap_scale at both ends.
+
+Also checked and found sound: the least band overlap stays at 37 % or more at ff with doubled wires even
+with the window stopped at +0.10 V, static phase error at the settled points stays inside the pump's
+14 to 17 ps at the window edges, the reference spur loses about 2 dB of a 14 dB margin to the higher
+Kvco at ss, the varactors' gate leakage is a few picoamperes a fin, the gate capacitors track the
+inverters' oxide as stated, and the varactors' ripple on the control lines cancels over the eight phases.
+Not checked in this review: jitter at ss with the higher Kvco, the corner crossing runs, and conversion
+of common-mode control voltage to frequency.

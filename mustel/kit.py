@@ -49,9 +49,9 @@ def subcircuits(text):
 def capacitance_only(cell, library):
     """The cell with its parasitic subcircuits inlined and every extracted resistor shorted.
 
-    Each net keeps its extracted capacitance. The resistors (a few ohms to tens of ohms) are dropped
-    because their nodes carry only attofarads, and those time constants of 1e-17 s stop ngspice's
-    transient on a too-small step in long runs.
+    Each net keeps its extracted capacitance, as in a capacitance-only extraction. The resistors (down to
+    1e-5 ohm) sit between nodes of a few attofarads, and such a node stopped a divider run at ss on a
+    too-small step until its resistors were raised.
     """
     ports, body = library[cell]
     devices, capacitors, resistors = [], [], []
