@@ -89,7 +89,8 @@ sampling delay, power about 9 mW, a reference spur near -40 dBc even with 50 ps 
 varactor gate leakage at 125 C (well under 0.1 ps of static error), ring thermal jitter about 0.3 ps,
 the Gray-code crossing, TSPC leakage at 125 C, the charge released by the filter preset, and ring
 start-up without a latched or common-mode state. The kit's model cards carry no noise parameters, so
-flicker noise comes from the BSIM-CMG defaults.
+flicker noise comes from the BSIM-CMG defaults. The latched state was later simulated and found stable
+(second review, below).
 
 Review of the ring as built
 ---------------------------
@@ -128,8 +129,11 @@ the model cards, without simulation.
        500 ns run near or past 30 minutes a corner.
      - medium
      - The loop bench records its CPU time at every corner. The two-run fallback is taken where a corner
-       passes 30 minutes.
-     - ``loop_cpu_s`` printed by the loop bench, and the CI wall time.
+       passes 30 minutes. The first 500 ns run at tt took 56 CPU minutes at a 3 ps step, and 11 more
+       for the preset runs (loop bench, schematic), so the fallback is needed at every corner, and only
+       the tt run stays in sign-off until it is built.
+     - ``loop_cpu_s`` printed by the loop bench, and the CI wall time. The fallback is open as
+       ``loop_corners``.
    * - Off branch nodes settle a few tens of millivolts above vss at 25 C and -40 C, where the vc_n
        slices partly invert and add 20 to 25 fF to vc_n alone at band 0.
      - low
@@ -139,7 +143,7 @@ the model cards, without simulation.
        9 mV, leaving 6.6 to 6.9 MHz of frequency error in what should be a phase step.
      - low
      - A quadratic through -0.1, 0 and +0.1 V, checked by one more open-loop run.
-     - The loop bench prints ``preset_error_mhz`` and fails above 2 MHz.
+     - The loop bench prints ``preset_error_mhz`` and fails above 3 MHz.
    * - The bank no longer follows the passives' +-15 % spread, which the specification sets for
        resistors and capacitors.
      - low
@@ -154,3 +158,46 @@ Kvco at ss, the varactors' gate leakage is a few picoamperes a fin, the gate cap
 inverters' oxide as stated, and the varactors' ripple on the control lines cancels over the eight phases.
 Not checked in this review: jitter at ss with the higher Kvco, the corner crossing runs, and conversion
 of common-mode control voltage to frequency.
+
+Second review of the plan
+-------------------------
+
+Three cases were raised from the plan and the specification alone. Each was run on the shortest deck
+that shows it, outside CI: the ring with its eight phase buffers, wire loads, bias and the divider inputs
+as capacitors, built as the osc bench builds it (schematic, 1x oscillator wire loads, scratch runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Finding and fix
+     - Status
+   * - The header bias filter (1 MOhm, 10 pF, about 10 us) is far from settled when the band search
+       starts 64 cycles after enable, so the most significant band bit can be decided at the wrong
+       ring speed.
+     - high
+     - Holds for the design: after a 100 ns supply ramp the header gate was still near 0 V and the
+       ring ran 2.6 % fast at tt (3.511 against 3.422 GHz after an enable). The filter resistor gets a
+       bypass switch during start-up, and the sequencer starts the search only after the bypass has
+       settled vbp at the slowest corner.
+     - Not built yet (comes with the sequencer); listed as ``vbp_startup`` in ``signoff/pending``.
+   * - Four stages with a twist allow a stopped state with both outputs of every stage equal (even
+       phases low, odd phases high), which the 1:3 cross-coupled pairs do not break.
+     - high
+     - Holds: started in that state, the ring stayed stopped for 10 ns at tt, ss and ff, and at tt it
+       returned to it after a 50 fC kick on ph0 (150 fC started it). The start circuit cannot clear it,
+       because it acts only while the ring supply is below about 0.3 V. Both start paths do start the
+       ring at every corner: an osc_en edge (ph0 held 0.59 to 0.76 ns) and a 100 ns supply ramp.
+       Recovery from a latch entered later needs osc_en to be cycled.
+     - Still open: the sequencer must cycle osc_en when the band search counts no edges, and a
+       start-up row from the latched state is to be added with it; listed as ``ring_latch``.
+   * - Supply and temperature drift after one calibration exceeds the tuning window.
+     - high
+     - Holds, and by more than the case estimated. At tt in band 10 at the window centre, vdd -5 % and
+       +5 % move f by -3.9 % and +3.3 %, and -40 C and 125 C by +11.2 % and -12.2 %, against a window
+       reach of +2.7 % and -5.1 %. At ss, 0.665 to 0.70 V moves f by 4.5 %. A supply regulator for the
+       ring and a temperature-compensated header bias are needed, with a row for drift at a fixed band
+       over the whole supply and temperature range.
+     - Still open; listed as ``drift_after_calibration``.

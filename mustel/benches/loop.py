@@ -20,7 +20,7 @@ PRESET_RUN = (8e-9, 13e-9)  # measurement window of the control-voltage runs, be
 PRESET_SPANS = (0.1, 0.2)  # control points at -span, 0 and +span V differential, the wider if needed
 PRESET_TOLERANCE = 3e6  # open-loop error at the preset, so the run stays a phase step
 
-MAX_STEP = 5e-12  # 50 steps a cycle at 4 GHz
+MAX_STEP = 3e-12
 
 
 # DECK
@@ -175,6 +175,15 @@ def cpu_seconds():
 
 
 def main():
+    # The 500 ns transistor run costs about an hour at each corner, so sign-off runs it at tt only until the
+    # corner method (behavioural settling fitted at the corner, ten reference cycles on transistors) is
+    # built. `make loop-corners` runs it at ss and ff outside sign-off.
+    corner = spice.corner_name()
+    if corner != "tt" and "--all-corners" not in sys.argv[1:]:
+        print(f"loop: the transistor loop runs at tt only in sign-off; {corner} needs the corner method, "
+              "which is not built", file=sys.stderr)
+        return 1
+
     folder = spice.work_folder("build/work/loop")
 
     band, vdiff, preset_error, kvco = find_preset(folder)
