@@ -2,16 +2,23 @@
 
 The loop bench (mustel/benches/loop.py) runs the whole PLL of circuits/top/pll_top.sp on transistors at
 N = 16. It first finds the band and differential control voltage that give 4.0 GHz, from short open-loop
-runs of the same deck: a binary search over the band code with the filter preset to vcm, the nearer of
-the last code and the next one, then two runs at -0.1 and +0.1 V and a straight-line fit for 4.0 GHz.
-The closed run then starts with the filter at that voltage (set by `.ic` on vc_p and vc_n, with the pump
-off and the preset open) and the pump enabled at 16 ns. A short run before it finds the feedback edges, so
-that the reference can be placed with its first compared edge 0.5 ns ahead of the feedback edge. The run
-is therefore a 0.5 ns phase step with only the residual frequency error of the preset.
+runs of the same deck:
+
+- a binary search over the band code with the filter preset to vcm (3 to 6 ns of each run measured),
+  then the nearer of the last code and the next one,
+- three runs of that band with the filter lines started at -0.1, 0 and +0.1 V differential and left
+  floating with the pump off (8 to 13 ns measured), widened to +-0.2 V if 4.0 GHz lies outside,
+- a quadratic through the three points for 4.0 GHz, because the tuning curve bends inside the window,
+  and one more run at that voltage, which must land within 3 MHz of 4.0 GHz.
+
+A run with the pump off then finds the feedback edges. The closed run starts the filter at the preset
+voltage (`.ic` on vc_p and vc_n), enables the pump 1 ns after the first feedback edge past 12 ns, and
+places the reference 0.5 ns ahead of the next feedback edge. The run is therefore a 0.5 ns phase step
+with only the residual frequency error of the preset.
 
 The bench judges lock in fixed windows: every feedback edge within 50 ps of its reference edge and the
 offset drifting less than 1 ps a cycle from 372 to 500 ns, and the reference spur on clk0 from 436 to
-500 ns. It fails when the waveform ends before 500 ns.
+500 ns. It fails when the waveform ends before 500 ns or the log lacks the end of the run.
 
 | Input | Driver in the bench |
 |---|---|
@@ -22,22 +29,78 @@ offset drifting less than 1 ps a cycle from 372 to 500 ns, and the reference spu
 
 Bench drivers have a supply of their own, so power_mw is the IP's alone.
 
+## Results
+
+| Figure | tt | ss |
+|---|---|---|
+| preset band, control (V) | 10, -0.0443 | 2, -0.0808 |
+| preset error (MHz) | -0.38 | -0.21 |
+| Kvco at the preset (GHz/V) | 0.672 | 0.749 |
+| locked | 1 | 1 |
+| settle_ns | 230.3 | 354.7 |
+| final offset, fb - ref (ps) | -6.07 | -2.01 |
+| spur_dbc, clk0 | -49.8 | -47.3 |
+| power_mw | 3.80 | 2.44 |
+| CPU, preset runs (s) | 665 | 713 |
+| CPU, 500 ns closed run (s) | 3358 | 3159 |
+
+tt is `signoff sim signoff/mustel.toml loop --corner tt`; ss is the same bench run directly at ss outside
+sign-off. Both are schematic with 1x oscillator wire loads and a 3 ps maximum step. doc/plots/lock_tt.png
+shows the tt run's edge offset per reference cycle and its differential control voltage. The offset
+falls from +500 ps to zero in about 50 ns, undershoots to about -70 ps and then creeps in on the filter
+zero's time constant (R C1 = 80 ns), which sets the settling time against the 50 ps and 1 ps a cycle
+criteria.
+
+## Simulator settings
+
+The bench uses trap integration with `klu rshunt=1e9` and a maximum step of 3 ps, about 83 steps a
+cycle at 4 GHz.
+
+- The 1 GOhm shunt gives the floating nodes of the off bank branches and the TSPC's dynamic nodes an
+  operating point. It costs 0.35 nA on each control line at vcm, under 0.01 ps of static error.
+- At a 5 ps maximum step ngspice stopped with "timestep too small" within 1 to 3 ns of the ring's
+  start, at every corner tried, naming a node of a bench buffer. The node named is only the first in
+  ngspice's order. With `set ngdebug` a short deck of the div678 counter clocked at 4 GHz through the
+  kit buffer and buf.sp (ff, 5 ps) shows the cause: the solution turns to NaN at the counter's first
+  edge, and every retry at a shorter step starts from it. Every node then fails the convergence test
+  at any step, so no tolerance, iteration limit, pivot or solver setting changed the failure time.
+  The NaN comes from the kit's BSIM-CMG model (OSDI) during a large Newton update, which the model does
+  not limit. The operating point shows the same NaN at its first iterations and recovers by gmin
+  stepping.
+- Shorter steps keep the Newton updates small. The counter deck ran 40 ns at 3 ps and at 2 ps, and
+  failed at 5 ps with trap or gear, with xmu 0.3 or 0.4, and with chgtol 1e-15 or 1e-16. chgtol 3e-17
+  at 5 ps also passed but cost 1.5 times the 3 ps run.
+- The same bench at tt with a 2 ps step (scratch run) gave the same lock: settle_ns 230.3, final offset
+  -6.14 ps, spur -49.9 dBc, power 3.797 mW, against -6.07 ps, -49.8 dBc and 3.796 mW at 3 ps, for 4373
+  instead of 3358 CPU seconds in the closed run. Its preset landed at -0.0470 V instead of -0.0443 V.
+- In the whole PLL at ff (band 16) a 3 ps step ran the preset runs but stopped the closed run at 24.7 ns.
+  ss and ff are outside sign-off for now (see below).
+
+## Corners
+
+The 500 ns transistor run costs about 56 CPU minutes at tt and 53 at ss, and the preset runs 11 to 12
+more. The specification moves the
+settling run to the behavioural loop where the transistor loop takes more than 30 minutes a corner, with
+ten reference cycles on transistors started in lock. Until that method is built, the bench runs the
+transistor loop at tt only in sign-off and exits with an error at ss and ff, so `lock` and
+`reference_spur` stay open there. `make loop-corners` runs the transistor loop at ss and ff outside
+sign-off and records its output under build/work/.
+
+At ff the closed run stopped on a too-small step at 24.7 ns with the 3 ps step (scratch run of the bench
+at ff, band 16 at -0.0549 V).
+
 ## Problems met
 
 - The open-loop preset runs first set the filter with `.ic` while the preset gates also tied it to vcm.
   The operating point then failed at some band codes (band 8, tt). With the preset closed, the `.ic` is
   now left out, since the gates set the control voltage.
-- The closed run stopped with "timestep too small" between 1 and 60 ns, always naming a band line or a
-  node of its driver: the drain of a kit TIELO cell, its output behind a BUFx2, the BUFx2's internal
-  node when fed from an ideal level, and the band line itself when held through 1 kOhm or 100 Ohm. With
-  band0 pinned by an ideal source, the same run stopped at the same time on band1. Looser tolerances
-  (vntol 10 uV, abstol 0.1 nA), itl4 = 60, xmu = 0.45 and gear integration each passed some of these
-  cases and failed others. The failures came at moments of fast switching elsewhere (ring start-up,
-  the divide-by-2 and the counter), and the step had not been reduced before them. A band line's load is
-  nothing but transistor gates, so its current is all gate charge, and we take it that the model's charge
-  derivatives on such a weakly held node keep Newton from converging. With every static input held at
-  an ideal level, the cases that had failed ran through (60 ns at tt, scratch runs). These lines do not
-  switch during the run, so no edge is lost, but their drivers are not the logic's.
+- The closed run stopped with "timestep too small" between 1 and 60 ns at a 5 ps step, each time naming
+  a band line or a node of its driver (a kit TIELO cell, a BUFx2, a 1 kOhm or 100 Ohm source). With
+  every static input held at an ideal level the failing cases ran through, which we first took as the
+  cure. The later NaN diagnosis above shows that the node named was only first in order and that the
+  step was the cause. A 60 ns closed run at tt with all nine static inputs through kit BUFx2 cells ran
+  through at 3 ps (scratch run, schematic). The bench still holds them at ideal levels; moving them
+  back to kit buffers waits for a whole 500 ns run so driven.
 - The kit's extracted cells carry contact resistors down to 1e-5 ohm on nodes of a few attofarads.
   mustel/kit.py now writes the cells with their capacitance only (every extracted resistor shorted,
   each net keeping its capacitance). Driving 4 fF at tt, a kit BUFx2 so converted switches in 19.7 ps
