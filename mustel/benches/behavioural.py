@@ -6,8 +6,8 @@ import subprocess
 import sys
 
 from mustel import measure, spice
-from mustel.benches.loop import (DIVIDE_RATIO, LOCK_WINDOW, PHASE_STEP, REFERENCE_PERIOD, RUN_END, SELECT,
-                                 SETTLED, SPUR_WINDOW)
+from mustel.benches.loop import (DIVIDE_RATIO, LOCK_WINDOW, PHASE_STEP, REFERENCE_PERIOD, RUN_END,
+                                 SETTLED, SPUR_WINDOW, drivers)
 
 MODELS = ["oscillator", "pump_filter"]
 SOURCE = spice.ROOT / "behavioural"
@@ -127,30 +127,13 @@ def initial_state(swap, vdiff, vdd):
 def deck(stop, vdiff, swap=None, pump_start=None, reference_delay=None, save=("v(clk0)",), max_step=MAX_STEP):
     """The behavioural loop, or the loop with one block on transistors, around the loop bench's drivers."""
     vdd = spice.vdd()
-    sel0, sel1 = SELECT[DIVIDE_RATIO]
-    bits = [(BAND >> index) & 1 for index in range(5)]
     title = "Mustel behavioural loop" + (f", {swap} on transistors" if swap else "")
     lines = [f"{title}, {vdiff:+.4f} V", spice.header(), spice.netlist(SWAPS[swap]),
              f".include {SOURCE / 'pll_behavioural.sp'}", ".param osc_wire=1", "Vdd vdd 0 {vdd}",
              "Vbench vddx 0 {vdd}"]
 
     # CONTROL INPUTS
-    static = {f"band{index}": bit for index, bit in enumerate(bits)}
-    static.update(sel0=sel0, sel1=sel1, en=1, preset=0, presetb=1)
-    lines += [f"Vlevel_{name} {name} 0 dc {vdd * bit}" for name, bit in static.items()]
-    lines.append(f"Vosc osc_src 0 pwl(0 0 100p 0 120p {vdd})")
-    lines.append("Xosc_en 0 vddx osc_src osc_en BUFx2_ASAP7_75t_L")
-    cp_level = "dc 0" if pump_start is None else f"pwl(0 0 {pump_start} 0 {pump_start + 20e-12} {vdd})"
-    lines.append(f"Vcp cp_src 0 {cp_level}")
-    lines.append("Xcp_en 0 vddx cp_src cp_en BUFx2_ASAP7_75t_L")
-
-    # REFERENCE
-    if reference_delay is None:
-        lines.append("Vref ref_src 0 dc 0")
-    else:
-        half = REFERENCE_PERIOD / 2 - 20e-12
-        lines.append(f"Vref ref_src 0 pulse(0 {vdd} {reference_delay} 20p 20p {half} {REFERENCE_PERIOD})")
-    lines.append("Xref 0 vddx ref_src ref_in BUFx2_ASAP7_75t_L")
+    lines += drivers(BAND, False, pump_start, reference_delay)
 
     # LOOP AND SERIALIZER LOAD
     lines += blocks(swap)

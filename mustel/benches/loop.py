@@ -25,23 +25,12 @@ MAX_STEP = 3e-12
 
 # DECK
 
-def deck(band, vdiff, stop, pump_start=None, preset_high=False, reference_delay=None, save=("v(clk0)",)):
-    """The whole PLL at the bench's corner, started with the filter at vcm +- vdiff/2 and the given band.
-
-    Bench drivers sit on a supply of their own, so the supply current of the IP is its own.
-    """
+def drivers(band, preset_high, pump_start, reference_delay):
+    """Static levels, the enable steps and the reference, on the bench supply vddx."""
     vdd = spice.vdd()
     sel0, sel1 = SELECT[DIVIDE_RATIO]
-    bits = [(band >> index) & 1 for index in range(5)]
-
-    lines = [f"Mustel closed loop, band {band}, {vdiff:+.4f} V", spice.header(), spice.netlist(),
-             ".param osc_wire=1", "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
-
-    # CONTROL INPUTS
-    # Inputs that switch in the run come through kit buffers. The static ones are held at ideal levels:
-    # held through a driver's resistance (a kit buffer, a tie cell or 1 kOhm to 100 Ohm), the band lines,
-    # whose load is all transistor gates, stopped the closed loop on a too-small step within 1 to 60 ns.
-    static = {f"band{index}": bit for index, bit in enumerate(bits)}
+    lines = []
+    static = {f"band{index}": (band >> index) & 1 for index in range(5)}
     static.update(sel0=sel0, sel1=sel1, en=1, preset=int(preset_high), presetb=1 - int(preset_high))
     for name, bit in static.items():
         lines.append(f"Vlevel_{name} {name} 0 dc {vdd * bit}")
@@ -58,6 +47,22 @@ def deck(band, vdiff, stop, pump_start=None, preset_high=False, reference_delay=
         half = REFERENCE_PERIOD / 2 - 20e-12
         lines.append(f"Vref ref_src 0 pulse(0 {vdd} {reference_delay} 20p 20p {half} {REFERENCE_PERIOD})")
     lines.append("Xref 0 vddx ref_src ref_in BUFx2_ASAP7_75t_L")
+    return lines
+
+
+def deck(band, vdiff, stop, pump_start=None, preset_high=False, reference_delay=None, save=("v(clk0)",)):
+    """The whole PLL at the bench's corner, started with the filter at vcm +- vdiff/2 and the given band.
+
+    Bench drivers sit on a supply of their own, so the supply current of the IP is its own.
+    """
+    vdd = spice.vdd()
+
+    lines = [f"Mustel closed loop, band {band}, {vdiff:+.4f} V", spice.header(), spice.netlist(),
+             ".param osc_wire=1", "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
+
+    # CONTROL INPUTS
+    # Inputs that switch in the run come through kit buffers, the static ones are held at ideal levels.
+    lines += drivers(band, preset_high, pump_start, reference_delay)
 
     # PLL AND SERIALIZER LOAD
     lines.append("Xpll ref_in en osc_en cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1")
