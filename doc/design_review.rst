@@ -129,8 +129,8 @@ the model cards, without simulation.
        500 ns run near or past 30 minutes a corner.
      - medium
      - The loop bench records its CPU time at every corner. The two-run fallback is taken where a corner
-       passes 30 minutes. The first 500 ns run at tt took 56 CPU minutes at a 3 ps step, and 11 more
-       for the preset runs (loop bench, schematic), so the fallback is needed at every corner, and only
+       passes 30 minutes. The first 500 ns run at tt took 53 CPU minutes at a 3 ps step, and 9 more
+       for the preset runs (``signoff sim`` of the loop bench at tt, schematic), so the fallback is needed at every corner, and only
        the tt run stays in sign-off until it is built.
      - ``loop_cpu_s`` printed by the loop bench, and the CI wall time. The fallback is open as
        ``loop_corners``.

@@ -43,7 +43,7 @@ the run that made it. Limits are the specification's; "open" rows are on the ope
 | Settling time (ns) | 230.3 | 354.7 (4) |  | stretch | loop bench (3) |
 | Reference spur on clk0 (dBc) | -49.8 | -47.3 (4) |  | <= -32 | loop bench (3) |
 | Power at 4.0 GHz (mW) | 3.80 | 2.44 (4) | | <= 20 at tt | loop bench (3) |
-| CPU time of the 500 ns transistor run (min) | 56 | 53 (4) |  | | loop bench (3) |
+| CPU time of the 500 ns transistor run (min) | 53 | 53 (4) |  | | loop bench (3) |
 
 1. `signoff sim signoff/mustel.toml osc --corner tt` (tt column of the osc rows) and `quad --corner
    ss`, and the same benches run directly at the other corners (doc/notes/ring.md).
@@ -51,7 +51,7 @@ the run that made it. Limits are the specification's; "open" rows are on the ope
    doc/notes/divider.md).
 3. `signoff sim signoff/mustel.toml loop --corner tt`: the whole PLL on transistors at N = 16, started
    from the preset band and control voltage with a 0.5 ns phase step, 500 ns at a 3 ps maximum step.
-   The 11 CPU minutes of preset runs come on top (doc/notes/loop.md, doc/plots/lock_tt.png).
+   The 9 CPU minutes of preset runs come on top (doc/notes/loop.md, doc/plots/lock_tt.png).
 4. The same bench run directly at ss, outside sign-off, as `make loop-corners` runs it. Sign-off runs
    the transistor loop at tt only until the corner method is built.
 5. At ff the closed run stopped on a too-small step at 24.7 ns with a 3 ps step (doc/notes/loop.md).

@@ -41,11 +41,12 @@ Bench drivers have a supply of their own, so power_mw is the IP's alone.
 | final offset, fb - ref (ps) | -6.07 | -2.01 |
 | spur_dbc, clk0 | -49.8 | -47.3 |
 | power_mw | 3.80 | 2.44 |
-| CPU, preset runs (s) | 665 | 713 |
-| CPU, 500 ns closed run (s) | 3358 | 3159 |
+| CPU, preset runs (s) | 552 | 713 |
+| CPU, 500 ns closed run (s) | 3179 | 3159 |
 
 tt is `signoff sim signoff/mustel.toml loop --corner tt`; ss is the same bench run directly at ss outside
-sign-off. Both are schematic with 1x oscillator wire loads and a 3 ps maximum step. doc/plots/lock_tt.png
+sign-off. A direct run of the bench at tt, with the same deck, gave the same figures for 665 and 3358 CPU
+seconds on a busier machine. Both are schematic with 1x oscillator wire loads and a 3 ps maximum step. doc/plots/lock_tt.png
 shows the tt run's edge offset per reference cycle and its differential control voltage. The offset
 falls from +500 ps to zero in about 50 ns, undershoots to about -70 ps and then creeps in on the filter
 zero's time constant (R C1 = 80 ns), which sets the settling time against the 50 ps and 1 ps a cycle
@@ -59,14 +60,16 @@ cycle at 4 GHz.
 - The 1 GOhm shunt gives the floating nodes of the off bank branches and the TSPC's dynamic nodes an
   operating point. It costs 0.35 nA on each control line at vcm, under 0.01 ps of static error.
 - At a 5 ps maximum step ngspice stopped with "timestep too small" within 1 to 3 ns of the ring's
-  start, at every corner tried, naming a node of a bench buffer. The node named is only the first in
-  ngspice's order. With `set ngdebug` a short deck of the div678 counter clocked at 4 GHz through the
-  kit buffer and buf.sp (ff, 5 ps) shows the cause: the solution turns to NaN at the counter's first
-  edge, and every retry at a shorter step starts from it. Every node then fails the convergence test
-  at any step, so no tolerance, iteration limit, pivot or solver setting changed the failure time.
-  The NaN comes from the kit's BSIM-CMG model (OSDI) during a large Newton update, which the model does
-  not limit. The operating point shows the same NaN at its first iterations and recovers by gmin
-  stepping.
+  start at tt and at ff, naming a node of a bench buffer. The TSPC and the counter set it off:
+  with the dividers left out the same ff deck ran through. The node named is only the first in
+  ngspice's order. In a short deck of the div678 counter clocked at 4 GHz through a kit buffer and
+  buf.sp (ff, 5 ps), listing the counter first moved the name to the counter's first node. There every
+  node fails the convergence test at every step, and the failure time did not move with vntol up to
+  1 mV, reltol 1e-2, the iteration limit, the pivot tolerance, bypass or the solver. With `set ngdebug`
+  the deck reports nodes at NaN in the first Newton iterations of the operating point, from which gmin
+  stepping recovers. We take it that a large Newton update in the transient also drives the kit's
+  BSIM-CMG model (OSDI) to NaN, and that no retry recovers from it. This is inferred, not seen, because
+  ngspice stops printing these warnings after ten.
 - Shorter steps keep the Newton updates small. The counter deck ran 40 ns at 3 ps and at 2 ps, and
   failed at 5 ps with trap or gear, with xmu 0.3 or 0.4, and with chgtol 1e-15 or 1e-16. chgtol 3e-17
   at 5 ps also passed but cost 1.5 times the 3 ps run.
@@ -78,7 +81,7 @@ cycle at 4 GHz.
 
 ## Corners
 
-The 500 ns transistor run costs about 56 CPU minutes at tt and 53 at ss, and the preset runs 11 to 12
+The 500 ns transistor run costs 53 to 56 CPU minutes at tt and 53 at ss, and the preset runs 9 to 12
 more. The specification moves the
 settling run to the behavioural loop where the transistor loop takes more than 30 minutes a corner, with
 ten reference cycles on transistors started in lock. Until that method is built, the bench runs the
