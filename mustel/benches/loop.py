@@ -20,7 +20,10 @@ PRESET_RUN = (8e-9, 13e-9)  # measurement window of the control-voltage runs, be
 PRESET_SPANS = (0.1, 0.2)  # control points at -span, 0 and +span V differential, the wider if needed
 PRESET_TOLERANCE = 3e6  # open-loop error at the preset, so the run stays a phase step
 
-MAX_STEP = 3e-12
+# Longer steps let the counter's edges drive the kit model to NaN (doc/notes/loop.md). At ff a 3 ps step still
+# stopped the closed run, so the fastest corner takes 2 ps.
+MAX_STEP = {"ff": 2e-12}
+MAX_STEP_DEFAULT = 3e-12
 
 
 # DECK
@@ -86,7 +89,8 @@ def deck(band, vdiff, stop, pump_start=None, preset_high=False, reference_delay=
     # The 1 GOhm shunt gives the floating nodes of the off bank branches an operating point.
     lines.append(".options method=trap klu rshunt=1e9")
 
-    lines += [".control", f"tran 1p {stop} 0 {MAX_STEP}", "set filetype=binary",
+    max_step = MAX_STEP.get(spice.corner_name(), MAX_STEP_DEFAULT)
+    lines += [".control", f"tran 1p {stop} 0 {max_step}", "set filetype=binary",
               f"write loop.raw {' '.join(save)}", "echo mustel: run complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -39,11 +39,11 @@ the run that made it. Limits are the specification's; "open" rows are on the ope
 | Quadrature error, worst of 16 seeds (deg) | 1.67 | 1.84 | 1.66 | <= 3.0 at ss | quad bench (1) |
 | PFD and pump static error, worst of 16 seeds (ps) | 8.11 | 7.03 | 9.90 | <= 50 | pfdcp bench (2) |
 | Divider count errors, N = 12, 14, 16 | 0 | 0 | 0 | 0 | divider bench (2) |
-| Closed loop at N = 16 locked | 1 | 1 (4) | not run (5) | 1 | loop bench (3) |
-| Settling time (ns) | 230.3 | 354.7 (4) |  | stretch | loop bench (3) |
-| Reference spur on clk0 (dBc) | -49.8 | -47.3 (4) |  | <= -32 | loop bench (3) |
-| Power at 4.0 GHz (mW) | 3.80 | 2.44 (4) | | <= 20 at tt | loop bench (3) |
-| CPU time of the 500 ns transistor run (min) | 53 | 53 (4) |  | | loop bench (3) |
+| Closed loop at N = 16 locked | 1 | 1 (4) | 1 (5) | 1 | loop bench (3) |
+| Settling time (ns) | 230.3 | 354.7 (4) | 214.2 (5) | stretch | loop bench (3) |
+| Reference spur on clk0 (dBc) | -49.8 | -47.3 (4) | -48.8 (5) | <= -32 | loop bench (3) |
+| Power at 4.0 GHz (mW) | 3.80 | 2.44 (4) | 5.76 (5) | <= 20 at tt | loop bench (3) |
+| CPU time of the 500 ns transistor run (min) | 53 | 53 (4) | 71 (5) | | loop bench (3) |
 
 1. `signoff sim signoff/mustel.toml osc --corner tt` (tt column of the osc rows) and `quad --corner
    ss`, and the same benches run directly at the other corners (doc/notes/ring.md).
@@ -54,7 +54,8 @@ the run that made it. Limits are the specification's; "open" rows are on the ope
    The 9 CPU minutes of preset runs come on top (doc/notes/loop.md, doc/plots/lock_tt.png).
 4. The same bench run directly at ss, outside sign-off, as `make loop-corners` runs it. Sign-off runs
    the transistor loop at tt only until the corner method is built.
-5. At ff the closed run stopped on a too-small step at 24.7 ns with a 3 ps step (doc/notes/loop.md).
+5. As (4) at ff, but with a 2 ps maximum step, because at 3 ps the closed run stopped on a too-small
+   step at 24.7 ns (doc/notes/loop.md).
 
 The behavioural loop (Verilog-A oscillator and pump, XSPICE PFD and divider) locks at tt from the same
 preset, and so does each swap of its PFD, divider, or pump and filter for transistors

@@ -31,21 +31,21 @@ Bench drivers have a supply of their own, so power_mw is the IP's alone.
 
 ## Results
 
-| Figure | tt | ss |
-|---|---|---|
-| preset band, control (V) | 10, -0.0443 | 2, -0.0808 |
-| preset error (MHz) | -0.38 | -0.21 |
-| Kvco at the preset (GHz/V) | 0.672 | 0.749 |
-| locked | 1 | 1 |
-| settle_ns | 230.3 | 354.7 |
-| final offset, fb - ref (ps) | -6.07 | -2.01 |
-| spur_dbc, clk0 | -49.8 | -47.3 |
-| power_mw | 3.80 | 2.44 |
-| CPU, preset runs (s) | 552 | 713 |
-| CPU, 500 ns closed run (s) | 3179 | 3159 |
+| Figure | tt | ss | ff, 2 ps step |
+|---|---|---|---|
+| preset band, control (V) | 10, -0.0443 | 2, -0.0808 | 16, -0.0580 |
+| preset error (MHz) | -0.38 | -0.21 | -0.58 |
+| Kvco at the preset (GHz/V) | 0.672 | 0.749 | 0.605 |
+| locked | 1 | 1 | 1 |
+| settle_ns | 230.3 | 354.7 | 214.2 |
+| final offset, fb - ref (ps) | -6.07 | -2.01 | -6.41 |
+| spur_dbc, clk0 | -49.8 | -47.3 | -48.8 |
+| power_mw | 3.80 | 2.44 | 5.76 |
+| CPU, preset runs (s) | 552 | 713 | 830 |
+| CPU, 500 ns closed run (s) | 3179 | 3159 | 4247 |
 
-tt is `signoff sim signoff/mustel.toml loop --corner tt`; ss is the same bench run directly at ss outside
-sign-off. A direct run of the bench at tt, with the same deck, gave the same figures for 665 and 3358 CPU
+tt is `signoff sim signoff/mustel.toml loop --corner tt`; ss and ff are the same bench run directly outside
+sign-off, ff with a 2 ps maximum step. A direct run of the bench at tt, with the same deck, gave the same figures for 665 and 3358 CPU
 seconds on a busier machine. Both are schematic with 1x oscillator wire loads and a 3 ps maximum step. doc/plots/lock_tt.png
 shows the tt run's edge offset per reference cycle and its differential control voltage. The offset
 falls from +500 ps to zero in about 50 ns, undershoots to about -70 ps and then creeps in on the filter
@@ -54,8 +54,8 @@ criteria.
 
 ## Simulator settings
 
-The bench uses trap integration with `klu rshunt=1e9` and a maximum step of 3 ps, about 83 steps a
-cycle at 4 GHz.
+The bench uses trap integration with `klu rshunt=1e9` and a maximum step of 3 ps (2 ps at ff), about 83
+steps a cycle at 4 GHz.
 
 - The 1 GOhm shunt gives the floating nodes of the off bank branches and the TSPC's dynamic nodes an
   operating point. It costs 0.35 nA on each control line at vcm, under 0.01 ps of static error.
@@ -90,7 +90,8 @@ transistor loop at tt only in sign-off and exits with an error at ss and ff, so 
 sign-off and records its output under build/work/.
 
 At ff the closed run stopped on a too-small step at 24.7 ns with the 3 ps step (scratch run of the bench
-at ff, band 16 at -0.0549 V).
+at ff, band 16 at -0.0549 V), and locked with a 2 ps step (table above). The bench now takes 2 ps at ff and
+3 ps elsewhere.
 
 ## Problems met
 
