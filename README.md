@@ -9,15 +9,15 @@ capacitance and Kvco/f holds from band to band. Because N tracks the frequency, 
 moves with band or divide ratio.
 
 ```
-                 up, dn            vc_p, vc_n
- ref_in --> PFD --------> pump ----------+-----------> ring: 4 stages, --> buf x 8 --> clk0, clk90,
-             ^             ^             |             5-bit bank,                    clk180, clk270
-             |             | ibias     filter          varactors
-             |             |           (R, C1, C2        ^     |
-             |            bias --------- per line)       | vbp | ph1
-             |             |  vcm                        |     v
-             +--- div678 <-+------------------------------+-- div2 (TSPC)
-          fb      /6 /7 /8                                   /2
+            up, dn              vc_p, vc_n
+ref_in --> PFD -------> pump --------+--------> ring --------> buf x 8 --> clk0, clk90,
+            ^            ^           |           ^   |                      clk180, clk270
+            |            | ibias   filter        |   | ph1
+            |            |                   vbp |   v
+            |           bias --------------------+  div2 (TSPC, /2)
+            |                                         |
+            +------------------ div678 (/6, /7, /8) <-+
+           fb
 ```
 
 The bias block (constant-gm, strong inversion) feeds the pump tails, the ring header (vbp, filtered in
