@@ -46,7 +46,7 @@ Bench drivers have a supply of their own, so power_mw is the IP's alone.
 
 tt is `signoff sim signoff/mustel.toml loop --corner tt`; ss and ff are the same bench run directly outside
 sign-off, ff with a 2 ps maximum step. A direct run of the bench at tt, with the same deck, gave the same figures for 665 and 3358 CPU
-seconds on a busier machine. Both are schematic with 1x oscillator wire loads and a 3 ps maximum step. doc/plots/lock_tt.png
+seconds on a busier machine, and the sign-off run of a fresh clone (`.ci/run`) for 563 and 2844. Both are schematic with 1x oscillator wire loads and a 3 ps maximum step. doc/plots/lock_tt.png
 shows the tt run's edge offset per reference cycle and its differential control voltage. The offset
 falls from +500 ps to zero in about 50 ns, undershoots to about -70 ps and then creeps in on the filter
 zero's time constant (R C1 = 80 ns), which sets the settling time against the 50 ps and 1 ps a cycle
