@@ -6,8 +6,8 @@ import subprocess
 import sys
 
 from mustel import measure, spice
-from mustel.benches.loop import (DIVIDE_RATIO, LOCK_WINDOW, PHASE_STEP, REFERENCE_PERIOD, RUN_END,
-                                 SETTLED, SPUR_WINDOW, drivers)
+from mustel.benches.loop import (DIVIDE_RATIO, LOCK_WINDOW, REFERENCE_PERIOD, RUN_END,
+                                 SETTLED, SPUR_WINDOW, drivers, step_timing)
 
 MODELS = ["oscillator", "pump_filter"]
 SOURCE = spice.ROOT / "behavioural"
@@ -166,23 +166,12 @@ def simulate(text, folder):
 
 
 def phase_step(folder, swap, vdiff):
-    """Reference delay and pump start for a phase step of PHASE_STEP, found as the loop bench finds them."""
+    """Reference delay and pump start for the 0.5 ns phase step, found as the loop bench finds them."""
     stop = SETTLED + 2 * REFERENCE_PERIOD + 1e-9
     save = ("v(ref_src)", "v(ref_in)", "v(fb)")
     wave, cpu = simulate(deck(stop, vdiff, swap, reference_delay=1e-9, save=save), folder / "phase")
-    level = spice.vdd() / 2
-    source = measure.crossings(wave["time"], wave["v(ref_src)"], level, "rise")
-    buffered = measure.crossings(wave["time"], wave["v(ref_in)"], level, "rise")
-    if source.size == 0 or buffered.size == 0:
-        raise measure.MeasurementError("no reference edge in the phase run")
-    feedback = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
-    feedback = feedback[feedback > SETTLED]
-    if feedback.size < 2:
-        raise measure.MeasurementError(f"{feedback.size} feedback edges after {SETTLED * 1e9:.0f} ns")
-    if abs(feedback[1] - feedback[0] - REFERENCE_PERIOD) > 0.1 * REFERENCE_PERIOD:
-        raise measure.MeasurementError("the preset feedback period is more than 10 % off the reference")
-    delay = (feedback[1] - PHASE_STEP - (buffered[0] - source[0])) % REFERENCE_PERIOD
-    return delay, feedback[0] + 1e-9, cpu
+    delay, pump_start = step_timing(wave)
+    return delay, pump_start, cpu
 
 
 def edge_offsets(wave, pump_start, run_end=RUN_END):

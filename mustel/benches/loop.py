@@ -148,17 +148,8 @@ def find_preset(folder):
 
 # PHASE STEP
 
-def phase_step(folder, band, vdiff):
-    """Reference delay and pump start for a phase step of PHASE_STEP.
-
-    A run with the pump off gives the feedback edges. The pump starts 1 ns after the first feedback edge
-    past SETTLED, when the PFD has just reset, and the reference is placed PHASE_STEP ahead of every
-    feedback edge, so the first pulse that the pump acts on is an UP pulse of PHASE_STEP.
-    """
-    stop = SETTLED + 2 * REFERENCE_PERIOD + 1e-9
-    spice.run(deck(band, vdiff, stop, reference_delay=1e-9, save=("v(ref_src)", "v(ref_in)", "v(fb)")),
-              folder / "phase", "loop")
-    wave = spice.read_raw(folder / "phase" / "loop.raw")
+def step_timing(wave):
+    """Reference delay and pump start from a pump-off run saving ref_src, ref_in and fb."""
     level = spice.vdd() / 2
     source = measure.crossings(wave["time"], wave["v(ref_src)"], level, "rise")
     buffered = measure.crossings(wave["time"], wave["v(ref_in)"], level, "rise")
@@ -174,6 +165,20 @@ def phase_step(folder, band, vdiff):
     pump_start = feedback[0] + 1e-9
     delay = (feedback[1] - PHASE_STEP - buffer_delay) % REFERENCE_PERIOD
     return delay, pump_start
+
+
+def phase_step(folder, band, vdiff):
+    """Reference delay and pump start for a phase step of PHASE_STEP.
+
+    A run with the pump off gives the feedback edges. The pump starts 1 ns after the first feedback edge
+    past SETTLED, when the PFD has just reset, and the reference is placed PHASE_STEP ahead of every
+    feedback edge, so the first pulse that the pump acts on is an UP pulse of PHASE_STEP.
+    """
+    stop = SETTLED + 2 * REFERENCE_PERIOD + 1e-9
+    spice.run(deck(band, vdiff, stop, reference_delay=1e-9, save=("v(ref_src)", "v(ref_in)", "v(fb)")),
+              folder / "phase", "loop")
+    wave = spice.read_raw(folder / "phase" / "loop.raw")
+    return step_timing(wave)
 
 
 def cpu_seconds():
