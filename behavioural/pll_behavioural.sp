@@ -71,8 +71,8 @@ C2_n vc_n vss {c2}
 * PLL
 * The ports are those of pll_top. en, osc_en, presetb, band0 to band4, sel0 and sel1 are not used: the
 * model has one band and one divide ratio, and runs from the start.
-.subckt pll_behavioural ref_in en osc_en cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1
-+ clk0 clk90 clk180 clk270 fb vc_p vc_n vdd vss
+.subckt pll_behavioural ref_in en osc_en osc_start cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1
++ clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low vdd vss
 + f0=4.0246e9 k1=0.6685e9 k2=-0.795e9 cline=0.1p icp=298u r=5.3k c1=15p c2=0.1p
 Xosc vc_p vc_n clk0 clk90 clk180 clk270 vss osc_behavioural f0={f0} k1={k1} k2={k2} cin={cline}
 * The PFD takes fb back through a bridge, so both of its inputs see the same bridge delay and the edge

@@ -1,4 +1,4 @@
-.subckt lf vc_p vc_n vcm preset presetb vss
+.subckt lf vc_p vc_n z_p z_n vcm preset presetb vss
 
 * FILTER
 * One network to vss on each line. The pump sinks Icp from one line at a time, so the differential
@@ -16,8 +16,4 @@ Npre_pn vc_p preset vcm vss nmos_lvt l=20n nfin=4
 Npre_pp vc_p presetb vcm presetb pmos_lvt l=20n nfin=4
 Npre_nn vc_n preset vcm vss nmos_lvt l=20n nfin=4
 Npre_np vc_n presetb vcm presetb pmos_lvt l=20n nfin=4
-
-* WIRES
-Cw_z_p z_p vss {0.15f*cap_scale}
-Cw_z_n z_n vss {0.15f*cap_scale}
 .ends lf

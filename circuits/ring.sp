@@ -1,9 +1,16 @@
-.subckt ring vc_p vc_n band0 band1 band2 band3 band4 osc_en vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt ring vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * HEADER BIAS FILTER
 * 16 kHz corner keeps the bias node's own noise off the header.
 Rf vbp vbpf {1e6*res_scale}
 Cf vbpf vss {10p*cap_scale}
+
+* FILTER BYPASS
+* Shorts the filter resistor while osc_start is high, so the header gate settles within the start-up wait.
+Nsta_i osc_startb osc_start vss vss nmos_lvt l=20n nfin=1
+Nsta_ip osc_startb osc_start vdd vdd pmos_lvt l=20n nfin=1
+Nbyp_n vbp osc_start vbpf vss nmos_lvt l=20n nfin=4
+Nbyp_p vbp osc_startb vbpf vdd pmos_lvt l=20n nfin=4
 
 * ENABLE
 Nen_n osc_enb osc_en vss vss nmos_lvt l=20n nfin=2
@@ -308,6 +315,7 @@ Nvn7_4 vc_n br7_4 vc_n vdd pmos_lvt l=80n nfin=96
 * WIRES
 Cw_vbpf vbpf vss {0.15f*cap_scale*osc_wire}
 Cw_osc_enb osc_enb vss {0.15f*cap_scale*osc_wire}
+Cw_osc_startb osc_startb vss {0.15f*cap_scale*osc_wire}
 Cw_hg hg vss {0.15f*cap_scale*osc_wire}
 Cw_vr vr vss {0.15f*cap_scale*osc_wire}
 Cw_hold hold vss {0.15f*cap_scale*osc_wire}

@@ -1,9 +1,9 @@
-.subckt pll_top ref_in en osc_en cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1
-+ clk0 clk90 clk180 clk270 fb vc_p vc_n vdd vss
+.subckt pll_top ref_in en osc_en osc_start cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1
++ clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low vdd vss
 
 * BIAS AND OSCILLATOR
 xbias en ibias vbp vcm vdd vss bias
-xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en vbp clk0 clk90 clk180 clk270 div2_out div2_outb
+xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp clk0 clk90 clk180 clk270 div2_out div2_outb
 + vdd vss osc_core
 
 * FEEDBACK
@@ -12,7 +12,7 @@ xdiv div2_out sel0 sel1 fb vdd vss div678
 * PFD, PUMP AND FILTER
 xpfd ref_in fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vc_p vc_n vcm ibias cp_en vdd vss cp
-xlf vc_p vc_n vcm preset presetb vss lf
+xlf vc_p vc_n z_p z_n vcm preset presetb vss lf
 
 * WIRES BETWEEN BLOCKS
 Cw_ibias ibias vss {1f*cap_scale}
@@ -30,6 +30,11 @@ Cw_vc_p vc_p vss {1f*cap_scale}
 Cw_vc_n vc_n vss {1f*cap_scale}
 Cw_en en vss {1f*cap_scale}
 Cw_osc_en osc_en vss {1f*cap_scale}
+Cw_osc_start osc_start vss {1f*cap_scale}
+Cw_z_p z_p vss {1f*cap_scale}
+Cw_z_n z_n vss {1f*cap_scale}
+Cw_near_high near_high vss {1f*cap_scale}
+Cw_near_low near_low vss {1f*cap_scale}
 Cw_cp_en cp_en vss {1f*cap_scale}
 Cw_preset preset vss {1f*cap_scale}
 Cw_presetb presetb vss {1f*cap_scale}

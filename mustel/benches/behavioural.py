@@ -74,8 +74,8 @@ def blocks(swap):
         return [f"Cw_{net} {net} 0 {{1f*cap_scale}}" for net in nets]
 
     if swap is None:
-        return ["Xpll ref_in en osc_en cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1",
-                "+ clk0 clk90 clk180 clk270 fb vc_p vc_n vdd 0 pll_behavioural "
+        return ["Xpll ref_in en osc_en osc_start cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1",
+                "+ clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low vdd 0 pll_behavioural "
                 + values({**FIT, **PUMP, "cline": LINE_LOAD})]
 
     oscillator = "Xosc vc_p vc_n clk0 clk90 clk180 clk270 0 osc_behavioural " + values(FIT | {"cin": LINE_LOAD})
@@ -101,7 +101,7 @@ def blocks(swap):
     if swap == "ring":
         # The pump's reference diode stands in as the load of ibias.
         lines = ["Xbias en ibias vbp vcm vdd 0 bias", "Nref ibias ibias 0 0 nmos_lvt l=480n nfin=78",
-                 "Xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en vbp clk0 clk90 clk180 clk270 div2_out",
+                 "Xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp clk0 clk90 clk180 clk270 div2_out",
                  "+ div2_outb vdd 0 osc_core", "Cdiv_div2_out div2_out 0 0.25f", divider, pfd, pump]
         return lines + wires("ibias", "vbp", "vcm", "div2_out", "div2_outb", "fb", "vc_p", "vc_n")
     raise ValueError(f"unknown swap {swap!r}")

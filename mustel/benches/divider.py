@@ -69,7 +69,7 @@ xbias high ibias vbp vcm vdd vss bias
 Nref ibias ibias vss vss nmos_lvt l=480n nfin=39
 Vc_p vc_p 0 {vdd / 2 + WINDOW / 2}
 Vc_n vc_n 0 {vdd / 2 - WINDOW / 2}
-xosc vc_p vc_n low low low low low osc_en vbp clk0 clk90 clk180 clk270 half half_b vdd vss osc_core
+xosc vc_p vc_n low low low low low osc_en low vbp clk0 clk90 clk180 clk270 half half_b vdd vss osc_core
 Cw_osc_en osc_en vss {{1f*cap_scale}}
 Cw_ibias ibias vss {{1f*cap_scale}}
 Cw_vbp vbp vss {{1f*cap_scale}}

@@ -34,7 +34,7 @@ def drivers(band, preset_high, pump_start, reference_delay):
     sel0, sel1 = SELECT[DIVIDE_RATIO]
     lines = []
     static = {f"band{index}": (band >> index) & 1 for index in range(5)}
-    static.update(sel0=sel0, sel1=sel1, en=1, preset=int(preset_high), presetb=1 - int(preset_high))
+    static.update(sel0=sel0, sel1=sel1, en=1, osc_start=0, preset=int(preset_high), presetb=1 - int(preset_high))
     for name, bit in static.items():
         lines.append(f"Vlevel_{name} {name} 0 dc {vdd * bit}")
     lines.append(f"Vosc osc_src 0 pwl(0 0 100p 0 120p {vdd})")
@@ -68,8 +68,8 @@ def deck(band, vdiff, stop, pump_start=None, preset_high=False, reference_delay=
     lines += drivers(band, preset_high, pump_start, reference_delay)
 
     # PLL AND SERIALIZER LOAD
-    lines.append("Xpll ref_in en osc_en cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1")
-    lines.append("+ clk0 clk90 clk180 clk270 fb vc_p vc_n vdd 0 pll_top")
+    lines.append("Xpll ref_in en osc_en osc_start cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1")
+    lines.append("+ clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low vdd 0 pll_top")
     lines += [f"Cser{name} {name} 0 4f" for name in ("clk0", "clk90", "clk180", "clk270")]
 
     # INITIAL STATE

@@ -42,7 +42,7 @@ def ring_and_buffers():
     The tuning runs leave the TSPC dividers out: they only load the buffer outputs, and at 50 steps a cycle in
     the lower bands they stop ngspice on a too-small step.
     """
-    lines = ["xring vc_p vc_n band0 band1 band2 band3 band4 osc_en vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring"]
+    lines = ["xring vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring"]
     outputs = {0: "clk0", 1: "tap1", 2: "clk90", 3: "tap3", 4: "clk180", 5: "tap5", 6: "clk270", 7: "tap7"}
     for phase, output in outputs.items():
         lines.append(f"xbuf{phase} ph{phase} {output} vdd vss buf")
@@ -55,7 +55,7 @@ def ring_and_buffers():
 
 def osc_core(name="osc_core"):
     """The oscillator core level with its divider outputs wired and loaded as in the PLL."""
-    return ["xcore vc_p vc_n band0 band1 band2 band3 band4 osc_en vbp clk0 clk90 clk180 clk270 div2_out",
+    return ["xcore vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp clk0 clk90 clk180 clk270 div2_out",
             f"+ div2_outb vdd vss {name}",
             "Cw_div2_out div2_out vss {1f*cap_scale}",
             "Cdiv_div2_out div2_out vss 0.25f",  # div678 clock input, 4 fins
@@ -80,6 +80,8 @@ def stimulus(band, control_points, core):
         lines.append(f"xbuf_band{index} vss vdd band{index}_tie band{index} BUFx2_ASAP7_75t_L")
     lines.append(f"xtie_en vss vdd en_tie {TIE[1]}")
     lines.append("xbuf_en vss vdd en_tie osc_en BUFx2_ASAP7_75t_L")
+    lines.append(f"xtie_start vss vdd start_tie {TIE[0]}")
+    lines.append("xbuf_start vss vdd start_tie osc_start BUFx2_ASAP7_75t_L")
     lines.append("xbuf_bias_en vss vdd en_tie bias_en BUFx2_ASAP7_75t_L")
 
     # BIAS
