@@ -1,25 +1,51 @@
-// Ring oscillator model with four quadrature clocks, its frequency quadratic in vc_p - vc_n.
+// Ring oscillator model with four quadrature clocks and a divided clock, tuned by band code and vc_p - vc_n.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module oscillator(vc_p, vc_n, clk0, clk90, clk180, clk270, vss);
-    inout vc_p, vc_n, clk0, clk90, clk180, clk270, vss;
-    electrical vc_p, vc_n, clk0, clk90, clk180, clk270, vss;
+module oscillator(vc_p, vc_n, band0, band1, band2, band3, band4, en, shift, clk0, clk90, clk180, clk270, fb,
+                  vss);
+    inout vc_p, vc_n, band0, band1, band2, band3, band4, en, shift, clk0, clk90, clk180, clk270, fb, vss;
+    electrical vc_p, vc_n, band0, band1, band2, band3, band4, en, shift, clk0, clk90, clk180, clk270, fb, vss;
     electrical phase;  // cycles
+    electrical tuned;  // vc_p - vc_n behind the follower pole, V
 
-    (* type="instance" *) parameter real f0 = 4.0246e9 from (0:inf);  // Hz at vc_p = vc_n
+    (* type="instance" *) parameter real f0 = 4.0246e9 from (0:inf);  // Hz at vc_p = vc_n in band code0
     (* type="instance" *) parameter real k1 = 0.6685e9;  // Hz/V
     (* type="instance" *) parameter real k2 = -0.795e9;  // Hz/V^2
+    (* type="instance" *) parameter real code0 = 10 from [0:31];  // band of f0, k1 and k2
+    (* type="instance" *) parameter real q1 = 0;  // 1/f at the window centre goes as 1 + q1 code + q2 code^2
+    (* type="instance" *) parameter real q2 = 0;
+    (* type="instance" *) parameter real pole = 0 from [0:inf);  // follower pole, Hz; 0 for none
+    (* type="instance" *) parameter real ndiv = 16 from [1:inf);  // divide ratio of fb
+    (* type="instance" *) parameter real delay = 0 from [0:inf);  // fb edge after the clk0 edge, s
     (* type="instance" *) parameter real vdd = 0.7 from (0:inf);
     (* type="instance" *) parameter real gain = 4 from (0:inf);  // 10-90 % edges in 9 % of a period
+    (* type="instance" *) parameter real fb_gain = 60 from (0:inf);  // about 20 ps fb edges at 250 MHz
     (* type="instance" *) parameter real cin = 0 from [0:inf);  // load on each control line
 
-    real vd, f, turn;
+    real vd, code, ratio, on, f, turn, fb_turn;
+
+    analog function real high;
+        input level, vdd;
+        real level, vdd;
+        high = 0.5 * (1 + tanh((level - 0.5 * vdd) / 0.02));
+    endfunction
 
     analog begin
+        // TUNING
+        // The pole is a first-order lag of vc_p - vc_n, the level-shift followers of the ring.
         vd = V(vc_p, vc_n);
-        f = f0 + k1 * vd + k2 * vd * vd;
+        if (pole > 0)
+            I(tuned) <+ 1e-3 * (V(tuned) - vd) + 1e-3 / (`M_TWO_PI * pole) * ddt(V(tuned));
+        else
+            I(tuned) <+ 1e-3 * (V(tuned) - vd);
+
+        code = high(V(band0, vss), vdd) + 2 * high(V(band1, vss), vdd) + 4 * high(V(band2, vss), vdd)
+               + 8 * high(V(band3, vss), vdd) + 16 * high(V(band4, vss), vdd);
+        ratio = (1 + q1 * code0 + q2 * code0 * code0) / (1 + q1 * code + q2 * code * code);
+        on = high(V(en, vss), vdd);
+        f = (f0 + k1 * V(tuned) + k2 * V(tuned) * V(tuned)) * ratio * (1 + V(shift, vss)) * on;
 
         // PHASE
         // The integrator has no operating point of its own, so the phase is held at zero there and
@@ -38,6 +64,12 @@ module oscillator(vc_p, vc_n, clk0, clk90, clk180, clk270, vss);
         V(clk90, vss) <+ 0.5 * vdd * (1 + tanh(gain * sin(turn - `M_PI_2)));
         V(clk180, vss) <+ 0.5 * vdd * (1 + tanh(gain * sin(turn - `M_PI)));
         V(clk270, vss) <+ 0.5 * vdd * (1 + tanh(gain * sin(turn - 3 * `M_PI_2)));
+
+        // DIVIDED CLOCK
+        // fb first rises on the clk0 edge that ends cycle ndiv/2 - 1, as the transistor counter does from
+        // zero, so it starts low and no fb edge comes before the first reference edge.
+        fb_turn = `M_TWO_PI * (V(phase) - 0.125 - (0.5 * ndiv - 1) - delay * f) / ndiv;
+        V(fb, vss) <+ 0.5 * vdd * (1 + tanh(fb_gain * sin(fb_turn)));
 
         // CONTROL LINE LOAD
         I(vc_p, vss) <+ cin * ddt(V(vc_p, vss));

@@ -50,9 +50,10 @@ Adrive [out_d] [out] mustel_drive
 .ends divider_behavioural
 
 * OSCILLATOR
-.subckt osc_behavioural vc_p vc_n clk0 clk90 clk180 clk270 vss f0=4.0246e9 k1=0.6685e9 k2=-0.795e9 cin=0.1p
-Nosc vc_p vc_n clk0 clk90 clk180 clk270 vss mustel_oscillator f0={f0} k1={k1} k2={k2} vdd={vdd} gain=4
-+ cin={cin}
+.subckt osc_behavioural vc_p vc_n band0 band1 band2 band3 band4 en shift clk0 clk90 clk180 clk270 fb vss
++ f0=4.0246e9 k1=0.6685e9 k2=-0.795e9 code0=10 q1=0 q2=0 pole=0 ndiv=16 delay=0 cin=0.1p
+Nosc vc_p vc_n band0 band1 band2 band3 band4 en shift clk0 clk90 clk180 clk270 fb vss mustel_oscillator f0={f0}
++ k1={k1} k2={k2} code0={code0} q1={q1} q2={q2} pole={pole} ndiv={ndiv} delay={delay} vdd={vdd} gain=4 cin={cin}
 .ends osc_behavioural
 
 * PUMP AND FILTER
@@ -69,12 +70,14 @@ C2_n vc_n vss {c2}
 .ends pump_filter_behavioural
 
 * PLL
-* The ports are those of pll_top. en, osc_en, presetb, band0 to band4, sel0 and sel1 are not used: the
-* model has one band and one divide ratio, and runs from the start.
+* The ports are those of pll_top. en, osc_start, presetb, sel0, sel1, near_high and near_low are not used,
+* and the band code does not move the frequency while q1 and q2 are zero: the model has one band and one
+* divide ratio.
 .subckt pll_behavioural ref_in en osc_en osc_start cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1
 + clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low vdd vss
 + f0=4.0246e9 k1=0.6685e9 k2=-0.795e9 cline=0.1p icp=298u r=5.3k c1=15p c2=0.1p
-Xosc vc_p vc_n clk0 clk90 clk180 clk270 vss osc_behavioural f0={f0} k1={k1} k2={k2} cin={cline}
+Xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en vss clk0 clk90 clk180 clk270 osc_fb vss osc_behavioural
++ f0={f0} k1={k1} k2={k2} cin={cline}
 * The PFD takes fb back through a bridge, so both of its inputs see the same bridge delay and the edge
 * offsets read on ref_in and fb are the ones it acts on.
 Asense [clk0 ref_in fb] [clk_d ref_d fb_sensed] mustel_sense

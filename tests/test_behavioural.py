@@ -8,7 +8,13 @@ LEVELS = {"low": -0.1, "mid": 0.0, "high": 0.1}  # vc_p - vc_n, V
 LINE = 15e-12  # pump test load on each line
 KNEE_LINE = 0.15  # V, where the transistor pump keeps 0.90 of Icp at tt
 UP_START = 1e-9
-STOP = 3e-9
+STOP = 6e-9
+FB_DELAY = 40e-12
+SHIFT = 0.02
+Q1, Q2 = 0.03, 0.0004  # code law of the code test
+POLE_F0, POLE_K1, POLE_STEP, POLE_HZ = 3e9, 4e9, 0.25, 200e6
+POLE_START = 1e-9
+POLE_WINDOW = (1.5e-9, 3.5e-9)
 
 
 def deck(paths):
@@ -19,9 +25,29 @@ def deck(paths):
              ".model pump pump"]
 
     # OSCILLATOR AT THREE CONTROL LEVELS
+    # Band code 0 with the fit's band at code 10 and a flat code law, enabled, no shift.
+    lines += [f"Vhigh high 0 {vdd}", "Vlow low 0 0"]
     for name, level in LEVELS.items():
         lines += [f"Vp_{name} p_{name} 0 {vcm + level / 2}", f"Vn_{name} n_{name} 0 {vcm - level / 2}",
-                  f"Nosc_{name} p_{name} n_{name} {name}0 {name}90 {name}180 {name}270 0 osc {fit} vdd={vdd}"]
+                  f"Nosc_{name} p_{name} n_{name} low low low low low high low {name}0 {name}90 {name}180 {name}270 "
+                  f"{name}_fb 0 osc {fit} vdd={vdd} delay={FB_DELAY}"]
+
+    # CODE LAW, SHIFT AND ENABLE
+    # Band 31 (all bits high) against code0 = 10; a 2 % shift; an oscillator held off.
+    lines += [f"Vshift shift 0 {SHIFT}",
+              f"Nosc_code p_mid n_mid high high high high high high low code0 code90 code180 code270 code_fb 0 osc "
+              f"{fit} vdd={vdd} q1={Q1} q2={Q2}",
+              f"Nosc_shift p_mid n_mid low low low low low high shift shift0 shift90 shift180 shift270 shift_fb 0 "
+              f"osc {fit} vdd={vdd}",
+              f"Nosc_off p_mid n_mid low low low low low low low off0 off90 off180 off270 off_fb 0 osc {fit} "
+              f"vdd={vdd}"]
+
+    # FOLLOWER POLE
+    # vc_p - vc_n steps from 0 to POLE_STEP at POLE_START into a steep linear law.
+    lines += [f"Vpole_p pole_p 0 pwl(0 {vcm} {POLE_START} {vcm} {POLE_START + 1e-12} {vcm + POLE_STEP / 2})",
+              f"Vpole_n pole_n 0 pwl(0 {vcm} {POLE_START} {vcm} {POLE_START + 1e-12} {vcm - POLE_STEP / 2})",
+              f"Nosc_pole pole_p pole_n low low low low low high low pole0 pole90 pole180 pole270 pole_fb 0 osc "
+              f"f0={POLE_F0} k1={POLE_K1} k2=0 pole={POLE_HZ} vdd={vdd}"]
 
     # PUMP WITH UP HELD HIGH
     lines += [f"Vup up 0 pwl(0 0 {UP_START} 0 {UP_START + 20e-12} {vdd})", "Vdn dn 0 0", f"Ven en 0 {vdd}",
@@ -34,7 +60,7 @@ def deck(paths):
 
     lines += [f".ic v(line_p)={vcm} v(line_n)={vcm}", ".options method=trap", ".control"]
     lines += [f"pre_osdi {path}" for path in paths]
-    lines += [f"tran 1p {STOP} 0 1p", "set filetype=binary", "write alone.raw all",
+    lines += [f"tran 1p {STOP} 0 2p", "set filetype=binary", "write alone.raw all",
               "echo mustel: run complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -75,6 +101,42 @@ def test_clocks_swing_rail_to_rail(wave):
     late = wave["time"] > 0.5e-9
     assert wave["v(mid0)"][late].max() == pytest.approx(spice.vdd("tt"), abs=5e-3)
     assert wave["v(mid0)"][late].min() == pytest.approx(0, abs=5e-3)
+
+
+def test_fb_divides_by_16_after_its_delay(wave):
+    level = spice.vdd("tt") / 2
+    fb = measure.crossings(wave["time"], wave["v(mid_fb)"], level, "rise")
+    clk0 = measure.crossings(wave["time"], wave["v(mid0)"], level, "rise")
+    assert fb.size >= 2
+    assert np.diff(fb).mean() == pytest.approx(16 / behavioural.FIT["f0"], rel=5e-3)
+    assert fb[0] - clk0[7] == pytest.approx(FB_DELAY, abs=3e-12)
+
+
+def test_code_law_and_shift(wave):
+    f0 = behavioural.FIT["f0"]
+    code0 = 10
+    expected = f0 * (1 + Q1 * code0 + Q2 * code0 ** 2) / (1 + Q1 * 31 + Q2 * 31 ** 2)
+    assert clock_hz(wave, "code") == pytest.approx(expected, rel=5e-3)
+    assert clock_hz(wave, "shift") == pytest.approx(f0 * (1 + SHIFT), rel=2e-3)
+
+
+def test_disabled_oscillator_has_no_edges(wave):
+    level = spice.vdd("tt") / 2
+    assert measure.crossings(wave["time"], wave["v(off0)"], level, "rise").size == 0
+
+
+def test_follower_pole_lags_the_control(wave):
+    tau = 1 / (2 * np.pi * POLE_HZ)
+    start, stop = POLE_WINDOW
+    # Mean frequency over the window for a first-order lag of the step
+    lag = tau * (np.exp(-(start - POLE_START) / tau) - np.exp(-(stop - POLE_START) / tau)) / (stop - start)
+    expected = POLE_F0 + POLE_K1 * POLE_STEP * (1 - lag)
+    level = spice.vdd("tt") / 2
+    edges = measure.crossings(wave["time"], wave["v(pole0)"], level, "rise")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    measured = (inside.size - 1) / (inside[-1] - inside[0])
+    assert measured == pytest.approx(expected, rel=0.01)
+    assert measured < POLE_F0 + POLE_K1 * POLE_STEP * 0.9
 
 
 # PUMP
