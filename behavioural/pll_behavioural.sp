@@ -58,7 +58,7 @@ Nosc vc_p vc_n band0 band1 band2 band3 band4 en shift clk0 clk90 clk180 clk270 f
 
 * PUMP AND FILTER
 * Each line has its own network to vss, as in the transistor filter. The oscillator adds its line load.
-.subckt pump_filter_behavioural up dn cp_en preset vc_p vc_n vss icp=298u r=5.3k c1=15p c2=0.1p
+.subckt pump_filter_behavioural up dn cp_en preset vc_p vc_n z_p z_n vss icp=298u r=5.3k c1=15p c2=0.1p
 Npump up dn cp_en preset vc_p vc_n vss mustel_pump icp={icp} vdd={vdd} swing=0.02 gcm=0.1m thold=300n
 + rpreset=1k
 Rz_p vc_p z_p {r}
@@ -84,5 +84,5 @@ Asense [clk0 ref_in fb] [clk_d ref_d fb_sensed] mustel_sense
 Xdiv clk_d fb_d divider_logic
 Xpfd ref_d fb_sensed up_d upb_d dn_d dnb_d pfd_logic
 Adrive [up_d dn_d fb_d] [up dn fb] mustel_drive
-Xpump up dn cp_en preset vc_p vc_n vss pump_filter_behavioural icp={icp} r={r} c1={c1} c2={c2}
+Xpump up dn cp_en preset vc_p vc_n z_p z_n vss pump_filter_behavioural icp={icp} r={r} c1={c1} c2={c2}
 .ends pll_behavioural

@@ -82,7 +82,7 @@ def blocks(swap):
                   "osc_behavioural " + values(FIT | {"cin": LINE_LOAD}))
     divider = "Xdiv clk0 fb vdd 0 divider_behavioural"
     pfd = "Xpfd ref_in fb up upb dn dnb vdd 0 pfd_behavioural"
-    pump = "Xpump up dn cp_en preset vc_p vc_n 0 pump_filter_behavioural " + values(PUMP)
+    pump = "Xpump up dn cp_en preset vc_p vc_n z_p z_n 0 pump_filter_behavioural " + values(PUMP)
 
     if swap == "pfd":
         lines = [oscillator, divider, "Xpfd ref_in fb up upb dn dnb vdd 0 pfd", pump]
