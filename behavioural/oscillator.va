@@ -17,6 +17,7 @@ module oscillator(vc_p, vc_n, band0, band1, band2, band3, band4, en, shift, clk0
     (* type="instance" *) parameter real q1 = 0;  // 1/f at the window centre goes as 1 + q1 code + q2 code^2
     (* type="instance" *) parameter real q2 = 0;
     (* type="instance" *) parameter real pole = 0 from [0:inf);  // follower pole, Hz; 0 for none
+    (* type="instance" *) parameter real vtop = 1e3;  // tuning flat above this vc_p - vc_n, V
     (* type="instance" *) parameter real ndiv = 16 from [1:inf);  // divide ratio of fb
     (* type="instance" *) parameter real delay = 0 from [0:inf);  // fb edge after the clk0 edge, s
     (* type="instance" *) parameter real vdd = 0.7 from (0:inf);
@@ -24,7 +25,7 @@ module oscillator(vc_p, vc_n, band0, band1, band2, band3, band4, en, shift, clk0
     (* type="instance" *) parameter real fb_gain = 60 from (0:inf);  // about 20 ps fb edges at 250 MHz
     (* type="instance" *) parameter real cin = 0 from [0:inf);  // load on each control line
 
-    real vd, code, ratio, on, f, turn, fb_turn;
+    real vd, vt, code, ratio, on, f, turn, fb_turn;
 
     analog function real high;
         input level, vdd;
@@ -45,7 +46,10 @@ module oscillator(vc_p, vc_n, band0, band1, band2, band3, band4, en, shift, clk0
                + 8 * high(V(band3, vss), vdd) + 16 * high(V(band4, vss), vdd);
         ratio = (1 + q1 * code0 + q2 * code0 * code0) / (1 + q1 * code + q2 * code * code);
         on = high(V(en, vss), vdd);
-        f = (f0 + k1 * V(tuned) + k2 * V(tuned) * V(tuned)) * ratio * (1 + V(shift, vss)) * on;
+        // Above vtop the tuning is held flat. The ring's slope falls toward zero at the top of its window, where
+        // a quadratic fit would turn back down.
+        vt = min(V(tuned), vtop);
+        f = (f0 + k1 * vt + k2 * vt * vt) * ratio * (1 + V(shift, vss)) * on;
 
         // PHASE
         // The integrator has no operating point of its own, so the phase is held at zero there and

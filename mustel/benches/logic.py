@@ -1,0 +1,888 @@
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mustel import measure, spice
+
+ROOT = spice.ROOT
+RTL = ROOT / "rtl"
+WRAPPER = ROOT / "tb" / "control_cosim.v"
+RESET_TEST = ROOT / "tb" / "reset_test.sv"
+RETRY_TEST = ROOT / "tb" / "retry_test.sv"
+LIBRARY = ROOT / "build" / "logic" / "control_cosim.so"
+VERILOG_A = [ROOT / "behavioural" / f"{name}.va" for name in ("oscillator", "pump_filter")]
+OSDI = ROOT / "build" / "osdi"
+NETLISTS = [ROOT / "behavioural" / "pll_behavioural.sp", ROOT / "behavioural" / "logic_loop.sp"]
+
+REFERENCE_HZ = 250e6
+SELECT = {12: 0b00, 14: 0b01, 16: 0b10}  # div_sel = {sel1, sel0} of div678
+WORKERS = 2  # simultaneous ngspice runs
+RESET_SETTINGS = 4  # of tb/reset_test.sv: inputs unknown, low, high, low with fb running
+
+# Events are read at the time points only, so the step bounds the error of a feedback edge far from a
+# reference edge. Edges near one are resolved more finely, because every reference edge is a breakpoint and
+# a marker PRE_EDGE ahead of it is another (see stimulus()). The step is not a whole number of ps, so that
+# time points and the whole-ps event delays do not share a grid (note "Behavioural loop", Problems met).
+MAX_STEP = 99.79e-12
+PRE_EDGE = 60e-12
+# Clock to output of the logic. d_cosim cuts the analog step back to an output that the logic made earlier
+# in the step unless the delay is longer than the step, and that cut can stall the run on steps near 1e-20 s.
+LOGIC_DELAY = 250e-12
+RESET_RELEASE = 22.3e-9
+
+# RING AT TT
+# Osc bench, tt, schematic, osc_wire 1 (note "Ring oscillator", sections Bands near 4 GHz and Results).
+# The ring is being rebuilt with level-shift followers, so these are to be refitted from its new tables.
+BAND10 = {-0.25: 3.827e9, -0.125: 3.936e9, 0.0: 4.032e9, 0.125: 4.102e9, 0.25: 4.138e9}
+CENTRES = {8: 4.285e9, 9: 4.153e9, 10: 4.032e9, 11: 3.913e9, 12: 3.806e9}
+TOP_EDGE = 5.791e9  # band 0 at +0.25 V
+BOTTOM_EDGE = 2.337e9  # band 31 at -0.25 V
+# Fractional frequency against 25 C, band 10, tt, 0.70 V, lines at vcm (Mustel architecture, Control logic).
+DRIFT = {-40: 0.111, 25: 0.0, 125: -0.122}
+FOLLOWER_POLE = 500e6  # the least pole that the level shift is sized for
+FB_DELAY = 62e-12  # clk0 to fb through buf, div2 and div678 at tt (note "Behavioural loop")
+LINE_LOAD = 0.0  # the followers keep the varactors off the control lines
+PUMP = {"icp": 298e-6, "r": 5.3e3, "c1": 15e-12, "c2": 0.35e-12}
+# Header settling: an assumed start 50 % slow, the bypass's time constant at an assumed slowest corner
+# and a typical one, and the filter's 1 MOhm and 10 pF.
+HEADER_START = -0.5
+HEADER_SLOW = 100e-9
+HEADER_TYPICAL = 50e-9
+HEADER_FILTER = 10e-6
+THRESHOLD = 0.2  # V on z_p - z_n, about 80 % of the window
+HYSTERESIS = 0.02
+
+# CHECKS
+LOCK_TIME = 4.5e-6  # from cp_en to locked on a cold start, four windows and the pull-in
+LOCK_SPAN = 1e-6  # end of a run judged by the loop bench's lock test
+RELOCK_LIMIT = 2e-6  # settling after a band step, the project's drift_tracking row
+RELOCK_HOLD = 0.5e-6  # offsets must stay within measure.LOCK_OFFSET this long after a relock
+COUNT_SLACK = 2.0  # counts, below which two bands are equally near for a search with +-1 count
+BAND_HOLD = 8  # reference cycles that every band code must be held; a shorter one is a glitch
+# Beyond the top band's reach by more than 0.59 %, a loop slips over 0.75 cycles a window, so its phase
+# cannot stay within +-1 for four windows and it never reads locked.
+BEYOND_PCT = 0.6
+READ_CYCLES = 12  # last reference cycles, which read the band and step registers
+STALL_LINES = 1000  # d_cosim's "XSPICE time is behind vtime" lines after which a run counts as stalled
+
+HEADLINE = ("failures", "cases", "reset_unknowns", "drift_steps", "relock_max_us", "ramp_locked", "cpu_s")
+
+# Register map (rtl/registers.sv)
+STATUS, CODE, STEPS, CONTROL, DIVIDE = 4, 5, 6, 0, 1
+LOCKED, CAL_DONE, CAL_FAIL, LOST_LOCK, TRACK_FAIL = range(5)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# LOGIC PARAMETERS
+# Read from the RTL, so that the bench follows a change of a default.
+
+def rtl_parameter(module, name):
+    text = (RTL / f"{module}.sv").read_text()
+    match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    if not match:
+        raise BenchError(f"parameter {name} not found in rtl/{module}.sv")
+    return int(match[1])
+
+
+def logic_parameters():
+    return {"start_wait": rtl_parameter("control_logic", "START_WAIT"),
+            "bias_wait": rtl_parameter("sequencer", "BIAS_WAIT"),
+            "off_wait": rtl_parameter("sequencer", "OFF_WAIT")}
+
+
+# RING MODEL
+
+def ring_fit():
+    """Oscillator parameters fitted to the typed ring figures.
+
+    The tuning is a quadratic through band 10's five points, held flat above the top of the measured
+    window, where the ring's slope is already a quarter of its centre value. The code law is a
+    quadratic in 1/f through the band centres, with bands 0 and 31 taken from the range's edges and band
+    10's window shape, since Kvco/f holds from band to band. The drift is the quadratic through the three
+    temperatures.
+    """
+    levels = np.array(sorted(BAND10))
+    k2, k1, f0 = np.polyfit(levels, [BAND10[level] for level in levels], 2)
+    top = TOP_EDGE * BAND10[0.0] / BAND10[0.25]
+    bottom = BOTTOM_EDGE * BAND10[0.0] / BAND10[-0.25]
+    codes = np.array([0, *CENTRES, 31], dtype=float)
+    inverse = 1 / np.array([top, *CENTRES.values(), bottom])
+    c2, c1, c0 = np.polyfit(codes, inverse, 2)
+    hot, cold = (DRIFT[t] for t in (125, -40))
+    span = np.array([[125 - 25, (125 - 25) ** 2], [-40 - 25, (-40 - 25) ** 2]], dtype=float)
+    a1, a2 = np.linalg.solve(span, [hot, cold])
+    return {"f0": f0, "k1": k1, "k2": k2, "code0": 10, "q1": c1 / c0, "q2": c2 / c0, "vtop": levels[-1],
+            "a1": a1, "a2": a2}
+
+
+def drift(fit, celsius):
+    return fit["a1"] * (celsius - 25) + fit["a2"] * (celsius - 25) ** 2
+
+
+def model_hz(fit, code, vdiff=0.0, shift=0.0):
+    """The behavioural oscillator's frequency, as oscillator.va computes it."""
+    tuned = min(vdiff, fit["vtop"])
+    law = lambda value: 1 + fit["q1"] * value + fit["q2"] * value * value
+    centre = fit["f0"] + fit["k1"] * tuned + fit["k2"] * tuned * tuned
+    return centre * law(fit["code0"]) / law(code) * (1 + shift)
+
+
+def search_outcome(fit, target, shift=0.0):
+    """What the band search finds from exact counts at the window centre.
+
+    Returns the code where the binary part ends, the bands that a search with +-1 count of
+    quantisation may keep (the nearer of c and c + 1, or both when they are within COUNT_SLACK of
+    each other) and the exact count of every band compared.
+    """
+    def count(code):
+        return 256 * model_hz(fit, code, 0.0, shift) / target
+
+    code = 0
+    for bit in reversed(range(5)):
+        if count(code | 1 << bit) > 256:
+            code |= 1 << bit
+    counts = {band: count(band) for band in ([code, code + 1] if code < 31 else [code])}
+    distance = {band: abs(value - 256) for band, value in counts.items()}
+    nearest = min(distance, key=distance.get)
+    allowed = {band for band in distance if distance[band] - distance[nearest] < COUNT_SLACK}
+    return code, allowed, counts
+
+
+def reach_pct(fit):
+    """Fractional frequency above the window centre at the top of the model's tuning, in percent."""
+    return (model_hz(fit, fit["code0"], fit["vtop"]) / model_hz(fit, fit["code0"]) - 1) * 100
+
+
+# CASES
+
+@dataclasses.dataclass
+class Case:
+    name: str
+    stop: float
+    ratio: int = 16
+    reference: list = dataclasses.field(default_factory=lambda: [(0.0, REFERENCE_HZ)])  # (from, Hz)
+    temperature: list = dataclasses.field(default_factory=lambda: [(0.0, 25.0)])  # (time, C), linear
+    writes: list = dataclasses.field(default_factory=list)  # (time, address, data)
+    stopped: int = 0
+    header: float = HEADER_TYPICAL
+    kind: str = "lock"
+
+
+def cases(fit):
+    ratio_write = lambda ratio: [(60e-9, DIVIDE, SELECT[ratio])]
+    top_centre = model_hz(fit, 0)
+    near_band = 12
+    ramp = [(0.0, -40.0), (12e-6, -40.0), (48e-6, 125.0), (49e-6, 125.0), (85e-6, -40.0)]
+    return [
+        Case("ramp", 89e-6, temperature=ramp, kind="ramp"),
+        Case("relock", 23e-6, reference=[(0.0, REFERENCE_HZ), (11e-6, 1.12 * REFERENCE_HZ)],
+             writes=[(60e-9, CONTROL, 0b1101)], kind="relock"),
+        Case("stopped", 13.5e-6, stopped=1),
+        Case("cold_n12", 11.5e-6, ratio=12, writes=ratio_write(12)),
+        Case("cold_n14", 11.5e-6, ratio=14, writes=ratio_write(14)),
+        Case("cold_n16", 11.5e-6),
+        Case("header", 11.5e-6, header=HEADER_SLOW, kind="header"),
+        Case("nearer_band", 11.5e-6, reference=[(0.0, 1.003 * model_hz(fit, near_band) / 16)], kind="nearer"),
+        Case("beyond_reach", 10e-6, kind="beyond",
+             reference=[(0.0, top_centre * (1 + (reach_pct(fit) + BEYOND_PCT) / 100) / 16)]),
+        Case("unreachable", 5.5e-6, reference=[(0.0, 400e6)], kind="unreachable"),
+    ]
+
+
+# STIMULUS AND DECK
+
+def reference_edges(case):
+    """Rising edges of the reference from 1 ns to the end of the case, following its frequency steps."""
+    edges, time = [], 1e-9
+    segments = case.reference + [(math.inf, None)]
+    for (begin, hz), (end, _) in zip(segments, segments[1:]):
+        while time < min(end, case.stop):
+            if time >= begin:
+                edges.append(time)
+            time += 1 / hz
+    return np.array(edges)
+
+
+STIMULUS_PINS = ["pre", "ref", "rst_n", "write", "a2", "a1", "a0"] + [f"d{bit}" for bit in range(7, -1, -1)]
+
+
+def stimulus(case, rising):
+    """Lines of the d_source file: the reference, its marker, reset and the bus.
+
+    The marker rises PRE_EDGE ahead of each rising reference edge, so the simulator starts small steps
+    there and resolves a feedback edge that leads the reference. Bus changes come on falling edges. The
+    bus reads STATUS, except the last READ_CYCLES cycles, which read CODE and then STEPS.
+    """
+    periods = np.diff(rising, append=rising[-1] + (rising[-1] - rising[-2]))
+    falling = rising + periods / 2
+    events = []  # (time, pin, level)
+    for edge in rising:
+        events += [(edge - PRE_EDGE, "pre", 1), (edge, "ref", 1)]
+    for edge in falling:
+        events += [(edge - PRE_EDGE, "pre", 0), (edge, "ref", 0)]
+    events.append((RESET_RELEASE, "rst_n", 1))
+
+    def bus(time, write, address, data):
+        nonlocal events
+        events += [(time, "write", write)] + [(time, f"a{bit}", (address >> bit) & 1) for bit in range(3)]
+        events += [(time, f"d{bit}", (data >> bit) & 1) for bit in range(8)]
+
+    bus(0.0, 0, STATUS, 0)
+    for time, address, data in case.writes:
+        index = np.searchsorted(falling, time)
+        bus(falling[index], 1, address, data)
+        bus(falling[index + 1], 0, STATUS, 0)
+    last = len(falling) - READ_CYCLES
+    bus(falling[last], 0, CODE, 0)
+    bus(falling[last + READ_CYCLES // 2], 0, STEPS, 0)
+
+    # Times go to whole femtoseconds, so that events meant to coincide share one line.
+    state = {pin: 0 for pin in STIMULUS_PINS}
+    lines = [f"0 {' '.join('0s' for _ in STIMULUS_PINS)}"]
+    events = sorted((round(time * 1e15), pin, level) for time, pin, level in events)
+    index = 0
+    while index < len(events):
+        time = events[index][0]
+        while index < len(events) and events[index][0] == time:
+            state[events[index][1]] = events[index][2]
+            index += 1
+        if time > 0:
+            lines.append(f"{time}e-15 {' '.join(f'{state[pin]}s' for pin in STIMULUS_PINS)}")
+    return "\n".join(lines) + "\n", falling[last]
+
+
+TRACED = (["ref", "xloop.fb_d", "near_high", "near_low", "en", "xloop.osc_en_d", "xloop.osc_start_d",
+           "xloop.preset_d", "xloop.presetb_d", "xloop.cp_en_d"] + [f"xloop.b{bit}" for bit in range(4, -1, -1)]
+          + ["xloop.s1", "xloop.s0"] + [f"r{bit}" for bit in range(7, -1, -1)] + ["a2", "a1", "a0"])
+
+
+def deck(case, fit, osdi):
+    vdd = spice.vdd("tt")
+    temperature = " ".join(f"{time:.6e} {celsius:.3f}" for time, celsius in case.temperature)
+    values = {**{key: fit[key] for key in ("f0", "k1", "k2", "code0", "q1", "q2", "vtop", "a1", "a2")},
+              "pole": FOLLOWER_POLE, "ndiv": case.ratio, "delay": FB_DELAY, "cline": LINE_LOAD, **PUMP,
+              "e0": HEADER_START, "tbypass": case.header, "tfilter": HEADER_FILTER, "stopped": case.stopped,
+              "threshold": THRESHOLD, "hysteresis": HYSTERESIS}
+    parameters = " ".join(f"{key}={value:.8g}" for key, value in values.items())
+    lines = [f"Mustel control logic on the behavioural loop, case {case.name}", f".param vdd={vdd}"]
+    lines += [f".include {path}" for path in NETLISTS]
+    lines += [f'.model mustel_logic d_cosim simulation="{LIBRARY}" delay={LOGIC_DELAY:.3e}',
+              '.model logic_stimulus d_source(input_file="stimulus.txt" input_load=1e-15)',
+              f"Astimulus [{' '.join(STIMULUS_PINS)}] logic_stimulus",
+              "Apre [pre] [pre_marker] mustel_drive",
+              f"Vtemp temp 0 pwl({temperature})",
+              "Xloop ref rst_n write a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 r7 r6 r5 r4 r3 r2 r1 r0 temp",
+              "+ en osc_en osc_start preset presetb cp_en band0 band1 band2 band3 band4 sel0 sel1 vc_p vc_n z_p z_n",
+              f"+ near_high near_low fb 0 pll_logic_behavioural {parameters}",
+              ".save v(vc_p) v(vc_n) v(z_p) v(z_n)",
+              ".options method=trap",
+              ".control"]
+    lines += [f"pre_osdi {path}" for path in osdi]
+    lines += [f"tran 10n {case.stop:.6e} 0 {MAX_STEP:.4e}",
+              f"eprvcd {' '.join(TRACED)} > logic.vcd",
+              "let vd = v(vc_p) - v(vc_n)", "let zd = v(z_p) - v(z_n)", "linearize vd zd",
+              "set filetype=binary", "write control.raw vd zd",
+              "echo mustel: run complete", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# VCD
+
+def read_vcd(text):
+    """Events of every traced signal: name -> (times in s, levels 0, 1 or -1 for unknown).
+
+    A file without definitions, a value for an undeclared signal or a time that goes back raises.
+    """
+    ids, events, scale, now, defined = {}, {}, None, 0.0, False
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if line.startswith("$timescale"):
+            match = re.match(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", line)
+            if not match:
+                raise measure.MeasurementError(f"unreadable timescale: {line}")
+            unit = {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[match[2]]
+            scale = int(match[1]) * unit
+        elif line.startswith("$var"):
+            parts = line.split()
+            if len(parts) < 6 or parts[2] != "1":
+                raise measure.MeasurementError(f"unreadable variable: {line}")
+            ids[parts[3]] = parts[4]
+            events[parts[4]] = ([], [])
+        elif line.startswith("$enddefinitions"):
+            defined = True
+        elif line.startswith("$"):
+            continue
+        elif line.startswith("#"):
+            time = int(line[1:]) * (scale or 0.0)
+            if time < now:
+                raise measure.MeasurementError("VCD time goes back")
+            now = time
+        elif line[0] in "01xXzZ" and defined:
+            if line[1:] not in ids:
+                raise measure.MeasurementError(f"value for an undeclared signal: {line}")
+            times, levels = events[ids[line[1:]]]
+            times.append(now)
+            levels.append({"0": 0, "1": 1}.get(line[0], -1))
+    if not defined or scale is None or not ids:
+        raise measure.MeasurementError("VCD without definitions or timescale")
+    return {name: (np.array(times), np.array(levels, dtype=int)) for name, (times, levels) in events.items()}
+
+
+def sample(signal, times):
+    """Levels of an event signal just before each of times (-1 before its first event)."""
+    events, levels = signal
+    index = np.searchsorted(events, times, side="left") - 1
+    return np.where(index >= 0, levels[np.maximum(index, 0)], -1)
+
+
+def rises(signal):
+    times, levels = signal
+    previous = np.concatenate(([-1], levels[:-1]))
+    return times[(levels == 1) & (previous == 0)]
+
+
+def bus_value(bits):
+    """Integer of sampled bits, most significant first, or -1 where any bit is unknown."""
+    bits = np.asarray(bits)
+    value = np.zeros(bits.shape[1], dtype=int)
+    for row in bits:
+        value = value * 2 + row
+    return np.where(np.any(bits < 0, axis=0), -1, value)
+
+
+# MEASUREMENTS
+
+def nearest_offsets(ref_edges, fb_edges):
+    """fb - ref of the nearest feedback edge to each reference edge, without the missing-edge check."""
+    if fb_edges.size == 0:
+        return np.full(ref_edges.size, np.inf)
+    after = np.clip(np.searchsorted(fb_edges, ref_edges), 0, fb_edges.size - 1)
+    before = np.maximum(after - 1, 0)
+    earlier, later = fb_edges[before] - ref_edges, fb_edges[after] - ref_edges
+    return np.where(np.abs(earlier) <= np.abs(later), earlier, later)
+
+
+def settle_time(ref_edges, offsets, start, stop, limit=measure.LOCK_OFFSET, hold=RELOCK_HOLD):
+    """Time from start to the reference edge after which every offset up to stop stays within limit.
+
+    None when the offsets do not settle, or settle less than hold before stop.
+    """
+    inside = (ref_edges >= start) & (ref_edges < stop)
+    edges, values = ref_edges[inside], offsets[inside]
+    if edges.size == 0:
+        raise measure.MeasurementError(f"no reference edge between {start:.6g} and {stop:.6g} s")
+    outside = np.nonzero(np.abs(values) > limit)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if first >= edges.size or stop - edges[first] < hold:
+        return None
+    return float(edges[first] - start)
+
+
+def relock_times(ref_edges, fb_edges, step_times):
+    """Settling time after each band step, up to the next step or the last reference edge; inf where the
+    offsets do not settle."""
+    offsets = nearest_offsets(ref_edges, fb_edges)
+    bounds = np.append(step_times[1:], ref_edges[-1])
+    times = [settle_time(ref_edges, offsets, start, stop) for start, stop in zip(step_times, bounds)]
+    return np.array([math.inf if time is None else time for time in times])
+
+
+def pulse_lengths(levels, value):
+    """Lengths in samples of every run of value in a sampled signal, the last one included."""
+    lengths, run = [], 0
+    for level in levels:
+        if level == value:
+            run += 1
+        elif run:
+            lengths.append(run)
+            run = 0
+    if run:
+        lengths.append(run)
+    return lengths
+
+
+# ANALYSIS
+
+@dataclasses.dataclass
+class Trace:
+    """The logic's signals sampled at every falling reference edge before the final reads."""
+    time: np.ndarray
+    en: np.ndarray
+    osc_en: np.ndarray
+    osc_start: np.ndarray
+    preset: np.ndarray
+    presetb: np.ndarray
+    cp_en: np.ndarray
+    band: np.ndarray
+    div_sel: np.ndarray
+    status: np.ndarray
+    code_register: int
+    steps_register: int
+    ref_edges: np.ndarray
+    fb_edges: np.ndarray
+    band_events: tuple
+
+
+def trace(waves, rising, read_start):
+    periods = np.diff(rising, append=rising[-1] + (rising[-1] - rising[-2]))
+    falling = rising + periods / 2
+    times = falling[falling < read_start]
+    pick = lambda name: sample(waves[name], times)
+    bits = lambda names: bus_value([sample(waves[name], times) for name in names])
+    rdata = [f"r{bit}" for bit in range(7, -1, -1)]
+    band = [f"xloop.b{bit}" for bit in range(4, -1, -1)]
+
+    # The register read on a rising edge shows on the next falling one.
+    reads = falling[falling >= read_start]
+    code = int(bus_value([sample(waves[name], reads[[READ_CYCLES // 2 - 1]]) for name in rdata])[0])
+    steps = int(bus_value([sample(waves[name], reads[[READ_CYCLES - 1]]) for name in rdata])[0])
+    if code < 0 or steps < 0:
+        raise measure.MeasurementError("the CODE or STEPS register read unknown")
+
+    # rdata holds STATUS only after a rising edge that read that address; other reads keep the last status.
+    address = bus_value([sample(waves[name], rising[falling < read_start]) for name in ("a2", "a1", "a0")])
+    status = bits(rdata)
+    for index in np.nonzero(address != STATUS)[0]:
+        status[index] = status[index - 1] if index > 0 else -1
+
+    band_times = np.unique(np.concatenate([waves[name][0] for name in band]))
+    band_values = bus_value([sample(waves[name], band_times + 1e-15) for name in band])
+    return Trace(times, pick("en"), pick("xloop.osc_en_d"), pick("xloop.osc_start_d"), pick("xloop.preset_d"),
+                 pick("xloop.presetb_d"), pick("xloop.cp_en_d"), bits(band), bits(["xloop.s1", "xloop.s0"]),
+                 status, code, steps, rising, rises(waves["xloop.fb_d"]), (band_times, band_values))
+
+
+def flag(status, bit):
+    return np.where(status < 0, -1, (status >> bit) & 1)
+
+
+def common_checks(case, run, parameters):
+    """Checks of every case: sequence, complementary outputs, divide ratio and known levels."""
+    failures = []
+    released = run.time > RESET_RELEASE + 4 / REFERENCE_HZ
+    for name in ("en", "osc_en", "osc_start", "preset", "presetb", "cp_en", "band", "div_sel", "status"):
+        if np.any(getattr(run, name)[released] < 0):
+            failures.append(f"{name} unknown after reset")
+    if np.any(run.presetb[released] != 1 - run.preset[released]):
+        failures.append("presetb is not the complement of preset")
+    if np.any(run.cp_en[released] == run.preset[released]):
+        failures.append("the pump runs while the filter is preset, or neither")
+    ratio_set = run.time > case.writes[0][0] + 3 / REFERENCE_HZ if case.writes else released
+    if np.any(run.div_sel[ratio_set] != SELECT[case.ratio]):
+        failures.append(f"div_sel is not {SELECT[case.ratio]:02b} for N = {case.ratio}")
+
+    # ENABLE ORDER AND START-UP WAIT
+    bias = np.nonzero(run.en == 1)[0]
+    starts = np.nonzero(np.diff(run.osc_en, prepend=0) == 1)[0]
+    if bias.size == 0 or starts.size == 0:
+        failures.append("bias or oscillator never enabled")
+        return failures
+    if starts[0] - bias[0] != parameters["bias_wait"]:
+        failures.append(f"osc_en rose {starts[0] - bias[0]} cycles after en, {parameters['bias_wait']} expected")
+    for start in starts:
+        if run.osc_start[start] != 1:
+            failures.append("osc_en rose without osc_start")
+    lengths = pulse_lengths(run.osc_start, 1)
+    finished = lengths[:-1] if run.osc_start[-1] == 1 else lengths
+    if any(length != parameters["start_wait"] for length in finished):
+        failures.append(f"osc_start held {finished} cycles, {parameters['start_wait']} expected")
+    for start, length in zip(starts, lengths):
+        if np.any(run.band[start:start + length] != run.band[start]):
+            failures.append("the band moved while osc_start was high")
+            break
+
+    # BAND GLITCHES
+    times, values = run.band_events
+    change = times[np.nonzero(np.diff(values, prepend=values[0]) != 0)[0]]
+    change = change[change > RESET_RELEASE]
+    period = np.median(np.diff(run.ref_edges))
+    short = np.nonzero(np.diff(change) < BAND_HOLD * period)[0]
+    if short.size:
+        failures.append(f"band held only {np.diff(change)[short[0]] * 1e9:.2f} ns at {change[short[0]] * 1e6:.3f} us")
+    return failures
+
+
+def locked_at_end(run):
+    """The loop bench's lock test over the last LOCK_SPAN of feedback and reference edges."""
+    end = run.ref_edges[-1]
+    period = np.median(np.diff(run.ref_edges[-100:]))
+    return measure.lock_report(end, run.ref_edges, run.fb_edges, window=(end - LOCK_SPAN, end), run_end=end,
+                               reference_period=period)
+
+
+def final_flags(run):
+    last = run.status[-1]
+    if last < 0:
+        raise measure.MeasurementError("status unknown at the end of the run")
+    return {name: (last >> bit) & 1 for name, bit in
+            (("locked", LOCKED), ("cal_done", CAL_DONE), ("cal_fail", CAL_FAIL), ("lost_lock", LOST_LOCK),
+             ("track_fail", TRACK_FAIL))}
+
+
+def band_at_calibration(run):
+    done = np.nonzero(flag(run.status, CAL_DONE) == 1)[0]
+    return (None, None) if done.size == 0 else (int(run.band[done[0]]), float(run.time[done[0]]))
+
+
+def lock_checks(case, run, fit, target, figures, expect_retries=0):
+    """A cold start that must calibrate to the expected band and lock."""
+    failures = []
+    flags = final_flags(run)
+    for name, want in (("locked", 1), ("cal_done", 1), ("cal_fail", 0), ("lost_lock", 0), ("track_fail", 0)):
+        if flags[name] != want:
+            failures.append(f"{name} = {flags[name]} at the end, {want} expected")
+    end, allowed, counts = search_outcome(fit, target)
+    band, done = band_at_calibration(run)
+    if band not in allowed:
+        failures.append(f"calibrated band {band}, expected {sorted(allowed)} (counts "
+                        + ", ".join(f"{key}: {value:.1f}" for key, value in counts.items()) + ")")
+    if run.steps_register != 0 or int(run.band[-1]) != band:
+        failures.append(f"band moved after calibration ({run.steps_register} steps)")
+    retries = (run.code_register >> 5) & 3
+    if retries != expect_retries:
+        failures.append(f"{retries} retries, {expect_retries} expected")
+    figures[f"{case.name}_band"] = band if band is not None else -1
+
+    pump = np.nonzero(run.cp_en == 1)[0]
+    locked = np.nonzero(flag(run.status, LOCKED) == 1)[0]
+    if pump.size == 0 or locked.size == 0:
+        failures.append("the pump never ran or the loop never read locked")
+    else:
+        lock_time = run.time[locked[0]] - run.time[pump[0]]
+        figures[f"{case.name}_lock_us"] = lock_time * 1e6
+        if lock_time > LOCK_TIME:
+            failures.append(f"locked {lock_time * 1e6:.2f} us after the pump started")
+        if np.any(flag(run.status, LOCKED)[locked[0]:] != 1):
+            failures.append("lock was lost after it was declared")
+    report = locked_at_end(run)
+    if not report.locked:
+        failures.append(f"edges not locked at the end (largest offset {report.largest_offset * 1e12:.1f} ps, "
+                        f"drift {report.drift * 1e12:.2f} ps a cycle)")
+    return failures
+
+
+def analyse(case, waves, rising, read_start, fit, parameters, figures):
+    run = trace(waves, rising, read_start)
+    failures = common_checks(case, run, parameters)
+    target = case.ratio * case.reference[0][1]
+
+    if case.kind in ("lock", "header", "nearer"):
+        retries = 1 if case.stopped else 0
+        failures += lock_checks(case, run, fit, target, figures, retries)
+        starts = pulse_lengths(run.osc_en, 0)
+        if case.stopped and starts[1:2] != [parameters["off_wait"]]:
+            failures.append(f"osc_en low runs of {starts} cycles, one of {parameters['off_wait']} expected")
+    if case.kind == "header":
+        residual = HEADER_START * math.exp(-parameters["start_wait"] / REFERENCE_HZ / case.header)
+        half = HEADER_START * math.exp(-parameters["start_wait"] / 2 / REFERENCE_HZ / case.header)
+        _, short, _ = search_outcome(fit, target, half)
+        _, full, _ = search_outcome(fit, target, residual)
+        figures["header_residual_pct"] = residual * 100
+        if short & full:
+            failures.append("the header case cannot tell a wait of half the count from the full one")
+    if case.kind == "nearer":
+        end, allowed, _ = search_outcome(fit, target)
+        if end in allowed:
+            failures.append("the target does not need the comparison of c and c + 1")
+
+    if case.kind == "unreachable":
+        flags = final_flags(run)
+        if flags["cal_fail"] != 1 or flags["cal_done"] != 0:
+            failures.append(f"cal_fail = {flags['cal_fail']}, cal_done = {flags['cal_done']} at the end")
+        if np.any(run.cp_en == 1) or np.any(flag(run.status, LOCKED) == 1):
+            failures.append("the pump ran or the loop read locked")
+
+    if case.kind == "beyond":
+        flags = final_flags(run)
+        if np.any(flag(run.status, LOCKED) == 1):
+            failures.append("a reference beyond the reach read locked")
+        if not (flags["cal_fail"] or flags["cal_done"]):
+            failures.append("neither cal_fail nor cal_done at the end")
+        figures["beyond_cal_fail"] = flags["cal_fail"]
+
+    if case.kind == "relock":
+        failures += relock_checks(case, run, fit, figures)
+
+    if case.kind == "ramp":
+        celsius = [point[1] for point in case.temperature]
+        figures["ramp_drift_pct"] = (drift(fit, min(celsius)) - drift(fit, max(celsius))) * 100
+        failures += ramp_checks(case, run, figures)
+    return failures
+
+
+def relock_checks(case, run, fit, figures):
+    failures = []
+    step = case.reference[1][0]
+    locked = flag(run.status, LOCKED)
+    before = run.time < step
+    if locked[before][-1] != 1:
+        failures.append("not locked before the reference step")
+    lost = np.nonzero((flag(run.status, LOST_LOCK) == 1) & ~before)[0]
+    if lost.size == 0:
+        failures.append("the reference step did not set lost_lock")
+        return failures
+    flags = final_flags(run)
+    if not (flags["locked"] and flags["cal_done"] and flags["lost_lock"]):
+        failures.append(f"not relocked with lost_lock kept: {flags}")
+    _, allowed, _ = search_outcome(fit, case.ratio * case.reference[1][1])
+    if int(run.band[-1]) not in allowed:
+        failures.append(f"band {int(run.band[-1])} after recalibration, expected {sorted(allowed)}")
+    relocked = np.nonzero((locked == 1) & (run.time > run.time[lost[0]]))[0]
+    if relocked.size:
+        figures["relock_recal_us"] = (run.time[relocked[0]] - step) * 1e6
+    report = locked_at_end(run)
+    if not report.locked:
+        failures.append("edges not locked at the end")
+    return failures
+
+
+def ramp_checks(case, run, figures):
+    failures = []
+    flags = final_flags(run)
+    figures["ramp_locked"] = int(flags["locked"] and locked_at_end(run).locked)
+    if not figures["ramp_locked"]:
+        failures.append("the ramp did not end locked")
+    for name in ("lost_lock", "track_fail", "cal_fail"):
+        if flags[name]:
+            failures.append(f"{name} set during the ramp")
+
+    # BAND STEPS
+    _, done = band_at_calibration(run)
+    if done is None:
+        failures.append("the ramp never calibrated")
+        return failures
+    calibrated = run.band[np.searchsorted(run.time, done)]
+    times, values = run.band_events
+    keep = times > done
+    times, values = times[keep], values[keep]
+    change = np.nonzero(np.diff(values, prepend=calibrated) != 0)[0]
+    step_times, step_codes = times[change], values[change]
+    figures["drift_steps"] = int(step_times.size)
+    if step_times.size != run.steps_register:
+        failures.append(f"{step_times.size} band changes seen, STEPS reads {run.steps_register}")
+    moves = np.diff(np.concatenate(([calibrated], step_codes)))
+    if np.any(np.abs(moves) != 1):
+        failures.append("a band step was not one code")
+
+    # A warming ring slows down, so its band steps to faster codes until the end of the hot hold, and the
+    # other way when it cools. A step against the drift means the calibration left the control near an edge.
+    hottest = max(celsius for _, celsius in case.temperature)
+    turn = max(time for time, celsius in case.temperature if celsius == hottest)
+    warming = step_times <= turn
+    if np.any(moves[warming] != -1) or np.any(moves[~warming] != 1):
+        failures.append("a band step went against the drift")
+    if step_times.size == 0:
+        failures.append("the ramp stepped no band")
+
+    # RELOCK AFTER EACH STEP
+    relocks = relock_times(run.ref_edges, run.fb_edges, step_times)
+    for start in step_times[np.isinf(relocks)]:
+        failures.append(f"no relock after the band step at {start * 1e6:.2f} us")
+    if relocks.size:
+        figures["relock_max_us"] = relocks.max() * 1e6
+        if relocks.max() > RELOCK_LIMIT:
+            failures.append(f"longest relock {relocks.max() * 1e6:.2f} us")
+    return failures
+
+
+# RUNS
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def stale(target, sources):
+    return not target.is_file() or any(source.stat().st_mtime > target.stat().st_mtime for source in sources)
+
+
+def build(folder):
+    """The OSDI files and the Verilator library, made by `make logic` when missing or older than a source."""
+    sources = [WRAPPER, *sorted(RTL.glob("*.sv"))]
+    osdi = [OSDI / f"{source.stem}.osdi" for source in VERILOG_A]
+    if stale(LIBRARY, sources) or any(stale(target, [source]) for target, source in zip(osdi, VERILOG_A)):
+        log = folder / "make_logic.log"
+        with open(log, "w") as stream:
+            result = subprocess.run(["make", "-s", "logic"], cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise BenchError(f"make logic failed, see {log}")
+    missing = [path for path in [LIBRARY, *osdi] if not path.is_file()]
+    if missing:
+        raise BenchError(f"missing after make logic: {', '.join(str(path) for path in missing)}")
+    return osdi
+
+
+def icarus(test, folder):
+    """The named Icarus testbench compiled with the RTL; the path of its image."""
+    image = folder / f"{test.stem}.vvp"
+    sources = [str(test), *sorted(str(path) for path in RTL.glob("*.sv"))]
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), *sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog {test.name}: {result.stdout}{result.stderr}")
+    return image
+
+
+def retry_test(folder):
+    """Icarus test of the retries on a ring that never starts; the count of its failed checks."""
+    result = subprocess.run(["vvp", "-n", str(icarus(RETRY_TEST, folder))], capture_output=True, text=True)
+    (folder / "retry_test.log").write_text(result.stdout + result.stderr)
+    match = re.search(r"^retry_failures = (\d+)$", result.stdout, re.M)
+    if result.returncode != 0 or not match:
+        raise BenchError("the retry test printed no result")
+    return int(match[1])
+
+
+def reset_test(folder):
+    """Icarus reset test at each input setting; the count of unknown output bits over all of them."""
+    image = icarus(RESET_TEST, folder)
+    unknowns = 0
+    for setting in range(RESET_SETTINGS):
+        result = subprocess.run(["vvp", "-n", str(image), f"+setting={setting}"], capture_output=True, text=True)
+        (folder / f"reset_test_{setting}.log").write_text(result.stdout + result.stderr)
+        match = re.search(r"^reset_unknowns = (\d+)$", result.stdout, re.M)
+        checks = re.search(r"^reset_checks = (\d+)$", result.stdout, re.M)
+        if not match or not checks or int(checks[1]) == 0:
+            raise BenchError(f"reset test setting {setting} printed no result")
+        if int(match[1]) == 0 and result.returncode != 0:
+            raise BenchError(f"reset test setting {setting} exited {result.returncode}")
+        unknowns += int(match[1])
+    return unknowns
+
+
+def simulate(text, folder):
+    """spice.run with a guard, returning the run's CPU seconds.
+
+    A run whose time steps collapse prints d_cosim's complaint on every step and would not end, so it is
+    stopped after STALL_LINES of them and fails.
+    """
+    (folder / "control.sp").write_text(text)
+    log, complaints = folder / "control.log", 0
+    with open(log, "w") as stream, subprocess.Popen(["ngspice", "-b", "control.sp"], cwd=folder, text=True,
+                                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                                    env=spice._environment(folder)) as process:
+        for line in process.stdout:
+            stream.write(line)
+            complaints += "XSPICE time is behind vtime" in line
+            if complaints == STALL_LINES:
+                process.kill()
+                break
+        process.stdout.close()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if complaints >= STALL_LINES:
+        raise spice.SimulationError(f"{log}: time steps collapsed, run stopped")
+    text = log.read_text(errors="replace")
+    errors = [match.group(0).strip() for match in spice._ERROR.finditer(text)]
+    if process.returncode != 0 or errors or spice.DONE not in text:
+        reason = errors[0] if errors else f"exit {process.returncode}" if process.returncode else "no end marker"
+        raise spice.SimulationError(f"{log}: {reason}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_case(case, fit, osdi, folder):
+    folder = folder / case.name
+    folder.mkdir(parents=True, exist_ok=True)
+    rising = reference_edges(case)
+    text, read_start = stimulus(case, rising)
+    (folder / "stimulus.txt").write_text(text)
+    cpu = simulate(deck(case, fit, osdi), folder)
+    waves = read_vcd((folder / "logic.vcd").read_text())
+    if waves["ref"][0].size == 0 or waves["ref"][0][-1] < rising[-1] - 1e-12:
+        raise measure.MeasurementError("the VCD ends before the last reference edge")
+    return waves, rising, read_start, cpu
+
+
+def plot_ramp(folder, output=ROOT / "doc" / "plots" / "logic_ramp.png"):
+    """Temperature, band code and z_p - z_n of a finished ramp run."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    case = next(case for case in cases(ring_fit()) if case.name == "ramp")
+    wave = spice.read_raw(folder / "control.raw")
+    waves = read_vcd((folder / "logic.vcd").read_text())
+    band = [f"xloop.b{bit}" for bit in range(4, -1, -1)]
+    times = np.unique(np.concatenate([waves[name][0] for name in band]))
+    codes = bus_value([sample(waves[name], times + 1e-15) for name in band])
+
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 5.5))
+    axes[0].plot(*(np.array(list(zip(*case.temperature))) * [[1e6], [1]]))
+    axes[0].set_ylabel("temperature (C)")
+    axes[1].step(times * 1e6, codes, where="post")
+    axes[1].set_ylabel("band code")
+    axes[2].plot(wave["time"] * 1e6, wave["zd"])
+    for level in (THRESHOLD, -THRESHOLD):
+        axes[2].axhline(level, color="0.5", linestyle="--", linewidth=0.8)
+    axes[2].set_ylabel("z_p - z_n (V)")
+    axes[2].set_xlabel("time (us)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.text(0.01, 0.005, f"Generated by mustel/benches/logic.py from {folder}", fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Self-checking bench of the control logic on the behavioural "
+                                                 "loop, and its Icarus tests")
+    parser.add_argument("--case", action="append", help="run only the named cases")
+    parser.add_argument("--plot", type=Path, help="draw doc/plots/logic_ramp.png from a ramp run's folder and stop")
+    args = parser.parse_args(argv)
+    if args.plot:
+        plot_ramp(args.plot)
+        return 0
+
+    folder = spice.work_folder("build/work/logic")
+    fit = ring_fit()
+    parameters = logic_parameters()
+    selected = [case for case in cases(fit) if not args.case or case.name in args.case]
+    if args.case and len(selected) != len(args.case):
+        raise BenchError(f"unknown case in {args.case}")
+
+    osdi = build(folder)
+    figures = {"reset_unknowns": reset_test(folder), "retry_failures": retry_test(folder)}
+    failures, ran, broken = [], 0, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {pool.submit(run_case, case, fit, osdi, folder): case for case in selected}
+        for future in concurrent.futures.as_completed(futures):
+            case = futures[future]
+            try:
+                waves, rising, read_start, cpu = future.result()
+                figures[f"{case.name}_cpu_s"] = cpu
+                found = analyse(case, waves, rising, read_start, fit, parameters, figures)
+            except (spice.SimulationError, measure.MeasurementError, BenchError) as error:
+                broken.append(f"{case.name}: {error}")
+                continue
+            ran += 1
+            failures += [f"{case.name}: {failure}" for failure in found]
+
+    for line in failures + broken:
+        print(line, file=sys.stderr)
+    figures.update(failures=len(failures) + len(broken) + int(figures["reset_unknowns"] > 0)
+                   + figures["retry_failures"], cases=ran, cpu_s=cpu_seconds())
+    headline = [name for name in HEADLINE if name in figures]
+    for name in headline + sorted(set(figures) - set(headline)):
+        value = figures[name]
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 1 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,189 @@
+import math
+
+import numpy as np
+import pytest
+
+from mustel import measure
+from mustel.benches import logic
+
+VCD = """$date today $end
+$timescale 1 fs $end
+$var wire 1 ! ref $end
+$var wire 1 " fb $end
+$enddefinitions $end
+$dumpvars
+0!
+x"
+$end
+#1000000
+1!
+#2000000
+0"
+#3000000
+0!
+1"
+"""
+
+
+# VCD
+
+def test_vcd_events_and_levels():
+    waves = logic.read_vcd(VCD)
+    times, levels = waves["ref"]
+    assert np.allclose(times, [0, 1e-9, 3e-9])
+    assert list(levels) == [0, 1, 0]
+    assert list(waves["fb"][1]) == [-1, 0, 1]
+    assert list(logic.sample(waves["ref"], np.array([0.5e-9, 1e-9, 1.5e-9, 5e-9]))) == [0, 0, 1, 0]
+    assert np.allclose(logic.rises(waves["ref"]), [1e-9])
+    assert np.allclose(logic.rises(waves["fb"]), [3e-9])
+
+
+def test_vcd_timescale_is_applied():
+    waves = logic.read_vcd(VCD.replace("1 fs", "1 ps"))
+    assert np.allclose(waves["ref"][0], [0, 1e-6, 3e-6])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    VCD.replace("$enddefinitions $end", ""),
+    VCD.replace("$timescale 1 fs $end", ""),
+    VCD.replace("1\"\n", "1?\n"),
+    VCD.replace("#3000000", "#500000"),
+])
+def test_vcd_garbled_fails(text):
+    with pytest.raises(measure.MeasurementError):
+        logic.read_vcd(text)
+
+
+def test_bus_value_most_significant_first():
+    bits = np.array([[1, 0, 1], [0, 0, -1], [1, 1, 0]])
+    assert list(logic.bus_value(bits)) == [5, 1, -1]
+
+
+# MEASUREMENTS
+
+def test_nearest_offsets_sign_and_size():
+    ref = np.array([0.0, 4e-9, 8e-9])
+    fb = np.array([30e-12, 4e-9 - 70e-12, 8e-9 + 10e-12])
+    assert np.allclose(logic.nearest_offsets(ref, fb), [30e-12, -70e-12, 10e-12])
+    assert np.all(np.isinf(logic.nearest_offsets(ref, np.array([]))))
+
+
+def test_settle_time_known_answer():
+    ref = np.arange(1000) * 4e-9
+    offsets = np.where(ref < 1e-6, 200e-12, 20e-12)
+    settle = logic.settle_time(ref, offsets, 0.2e-6, ref[-1] + 1e-12)
+    assert settle == pytest.approx(0.8e-6, abs=1e-12)
+    assert logic.settle_time(ref, offsets, 1.5e-6, ref[-1] + 1e-12) == 0.0
+
+
+def test_settle_time_unsettled_or_too_short_is_none():
+    ref = np.arange(1000) * 4e-9
+    assert logic.settle_time(ref, np.full(1000, 60e-12), 0, ref[-1]) is None
+    offsets = np.where(ref < 3.8e-6, 100e-12, 0.0)
+    assert logic.settle_time(ref, offsets, 0, ref[-1]) is None
+    with pytest.raises(measure.MeasurementError):
+        logic.settle_time(ref, offsets, 5e-6, 6e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-6, 1.1e-6), (1.1e-6, 0.3e-6)])
+def test_relock_times_per_step_in_both_orders(first, second):
+    ref = np.arange(2000) * 4e-9
+    steps = np.array([1e-6, 4e-6])
+    late = ((ref >= steps[0]) & (ref < steps[0] + first)) | ((ref >= steps[1]) & (ref < steps[1] + second))
+    fb = ref + np.where(late, 300e-12, 10e-12)
+    relocks = logic.relock_times(ref, fb, steps)
+    assert relocks == pytest.approx([first, second], abs=4.1e-9)
+    assert relocks.max() == pytest.approx(max(first, second), abs=4.1e-9)
+
+
+def test_relock_times_unsettled_is_inf():
+    ref = np.arange(2000) * 4e-9
+    fb = ref + np.where(ref > 5e-6, 300e-12, 10e-12)
+    relocks = logic.relock_times(ref, fb, np.array([1e-6, 4e-6]))
+    assert relocks[0] == pytest.approx(0.0, abs=4.1e-9)
+    assert np.isinf(relocks[1])
+
+
+def test_pulse_lengths():
+    assert logic.pulse_lengths([0, 1, 1, 0, 1, 1, 1], 1) == [2, 3]
+    assert logic.pulse_lengths([0, 1, 1, 0, 1, 1, 1], 0) == [1, 1]
+
+
+# RING MODEL
+
+def test_fit_reproduces_the_typed_figures():
+    fit = logic.ring_fit()
+    for level, hz in logic.BAND10.items():
+        assert logic.model_hz(fit, 10, level) == pytest.approx(hz, rel=0.002)
+    for code, hz in logic.CENTRES.items():
+        assert logic.model_hz(fit, code) == pytest.approx(hz, rel=0.002)
+    assert logic.model_hz(fit, 0, 0.25) == pytest.approx(logic.TOP_EDGE, rel=0.002)
+    assert logic.model_hz(fit, 31, -0.25) == pytest.approx(logic.BOTTOM_EDGE, rel=0.002)
+    for celsius, shift in logic.DRIFT.items():
+        assert logic.drift(fit, celsius) == pytest.approx(shift, abs=1e-9)
+
+
+def test_model_tuning_is_flat_above_the_window():
+    fit = logic.ring_fit()
+    top = logic.model_hz(fit, 10, 0.25)
+    assert fit["vtop"] == 0.25
+    assert logic.model_hz(fit, 10, 0.4) == top
+    assert logic.model_hz(fit, 10, 0.2) < top
+    assert logic.reach_pct(fit) == pytest.approx((4.138 / 4.032 - 1) * 100, abs=0.2)
+    assert logic.model_hz(fit, 10) > logic.model_hz(fit, 11)
+
+
+def test_search_keeps_the_nearer_band_in_both_orders():
+    fit = logic.ring_fit()
+    centre = logic.model_hz(fit, 12)
+    end, allowed, counts = logic.search_outcome(fit, centre * 1.003)
+    assert (end, allowed) == (11, {12})
+    assert counts[11] > 256 > counts[12]
+    end, allowed, _ = logic.search_outcome(fit, centre * 0.997)
+    assert (end, allowed) == (12, {12})
+
+
+def test_search_at_the_ends_of_the_range():
+    fit = logic.ring_fit()
+    end, allowed, counts = logic.search_outcome(fit, 1.5 * logic.model_hz(fit, 0))
+    assert (end, allowed) == (0, {0}) and counts[0] < 256 - 8
+    end, allowed, counts = logic.search_outcome(fit, 0.5 * logic.model_hz(fit, 31))
+    assert (end, allowed) == (31, {31}) and counts[31] > 256 + 8
+
+
+# STIMULUS
+
+def test_reference_follows_a_frequency_step():
+    case = logic.Case("step", 1e-6, reference=[(0.0, 250e6), (0.5e-6, 500e6)])
+    edges = logic.reference_edges(case)
+    periods = np.diff(edges)
+    assert edges[0] == pytest.approx(1e-9)
+    assert np.allclose(periods[edges[1:] < 0.5e-6], 4e-9)
+    assert np.allclose(periods[edges[:-1] > 0.51e-6], 2e-9)
+    assert edges[-1] < 1e-6
+
+
+def test_stimulus_marks_every_rising_edge_and_writes_once():
+    case = logic.Case("write", 0.4e-6, writes=[(60e-9, logic.DIVIDE, 0b01)])
+    rising = logic.reference_edges(case)
+    text, read_start = logic.stimulus(case, rising)
+    rows = [line.split() for line in text.splitlines()]
+    times = np.array([float(row[0]) for row in rows])
+    assert np.all(np.diff(times) > 0)
+    column = {pin: index + 1 for index, pin in enumerate(logic.STIMULUS_PINS)}
+    ref = np.array([row[column["ref"]] == "1s" for row in rows])
+    pre = np.array([row[column["pre"]] == "1s" for row in rows])
+    ref_rises = times[1:][ref[1:] & ~ref[:-1]]
+    pre_rises = times[1:][pre[1:] & ~pre[:-1]]
+    assert np.allclose(ref_rises, rising, atol=1e-15)
+    assert np.allclose(ref_rises - pre_rises, logic.PRE_EDGE, atol=1e-15)
+    rise_rows = [rows[index + 1] for index in np.nonzero(ref[1:] & ~ref[:-1])[0]]
+    written = [row for row in rise_rows if row[column["write"]] == "1s"]
+    assert len(written) == 1
+    assert [written[0][column[f"a{bit}"]] for bit in (2, 1, 0)] == ["0s", "0s", "1s"]
+    assert [written[0][column[f"d{bit}"]] for bit in (1, 0)] == ["0s", "1s"]
+    assert read_start > rising[-logic.READ_CYCLES - 1]
+    release = times[np.argmax([row[column["rst_n"]] == "1s" for row in rows])]
+    assert release == pytest.approx(logic.RESET_RELEASE)
+    assert not math.isclose(release % 4e-9, 1e-9, abs_tol=0.2e-9)
