@@ -30,11 +30,13 @@ Noff_n vbn enb vss vss nmos_lvt l=20n nfin=2
 Nm5 ibias vbpc vdd vdd pmos_lvt l=160n nfin=24 $ 1 x core current
 
 * HEADER REFERENCE
-* Low-density NMOS mirror, so Nm8 still saturates with vbp at 0.155 V at ss.
+* Low-density NMOS mirror, so Nm8 still saturates with vbp at 0.155 V at ss. The branch runs 100 uA, five
+* times what the ring's mirrors need, because it charges the ring's 10 pF filter capacitor through the
+* start-up bypass and 20 uA took about 250 ns to slew it.
 Nm6 vbnl vbpc vdd vdd pmos_lvt l=160n nfin=6 $ 10 uA
 Nm7 vbnl vbnl vss vss nmos_lvt l=40n nfin=8 $ 1.2 uA per fin
-Nm8 vbp vbnl vss vss nmos_lvt l=40n nfin=16 $ 20 uA
-Nm9 vbp vbp vdd vdd pmos_lvt l=40n nfin=2 $ 10 uA per fin, mirrored by the ring header
+Nm8 vbp vbnl vss vss nmos_lvt l=40n nfin=80 $ 100 uA
+Nm9 vbp vbp vdd vdd pmos_lvt l=40n nfin=10 $ 10 uA per fin, mirrored by the ring header
 Noff_b vbp en vdd vdd pmos_lvt l=20n nfin=1
 
 * COMMON-MODE REFERENCE

@@ -1,3 +1,39 @@
+* INVERTER
+* One stage inverter on the starved supply vr. l=40n for flicker noise and matching.
+.subckt ring_inverter in out vr vdd vss n=120 p=160
+Nn out in vss vss nmos_lvt l=40n nfin={n}
+Np out in vr vdd pmos_lvt l=40n nfin={p} $ pmos l=40n gives about 0.77 of the nmos current a fin
+.ends ring_inverter
+
+* VARACTOR SLICE
+* Each varactor is coupled to the node through Cc, ten times its inverted capacitance, so the coupled
+* terminal follows about 0.9 of the node swing around the DC level that R sets from gbias. The other
+* terminal sits on a follower output, so the varactor turns on near mid-swing and the share of the cycle
+* that it conducts moves with the control. R (Cc + Cv) is 0.4 ns in every slice, so a band step settles
+* within a few periods, and R stays five times the coupling reactance at 2 GHz.
+.subckt ring_slice node tune_p tune_n gbias_p gbias_n vdd vss nv=3
+Cc_p node g_p {nv*2f*cap_scale}
+R_p g_p gbias_p {180k/nv*res_scale}
+Nv_p tune_p g_p tune_p vss nmos_lvt l=80n nfin={nv} $ on while g_p is above tune_p + Vtn, more as vc_p falls
+Cc_n node g_n {nv*2f*cap_scale}
+R_n g_n gbias_n {180k/nv*res_scale}
+Nv_n g_n tune_n g_n vss nmos_lvt l=80n nfin={nv} $ on while g_n is below tune_n - Vtn, more as vc_n rises
+Cw_g_p g_p vss {0.15f*cap_scale*osc_wire}
+Cw_g_n g_n vss {0.15f*cap_scale*osc_wire}
+.ends ring_slice
+
+* BANK BRANCH
+* Weight w scales the gate, the capacitor and the slice together, so every branch adds tuning in
+* proportion to its load and its gate time constant (about 4 ps) is the same in every branch.
+.subckt ring_branch node band bandb tune_p tune_n gbias_p gbias_n vdd vss w=1
+Ns_n node band br vss nmos_lvt l=20n nfin={11*w}
+Ns_p node bandb br vdd pmos_lvt l=20n nfin={11*w}
+Rkeep node br {100k*res_scale} $ holds an off branch at the node's mean, so switching it in does not kick gbias
+Nq vss br vss vss nmos_lvt l=80n nfin={41*w} $ gate capacitor, tracks the inverters' oxide
+xslice br tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv={3*w}
+Cw_br br vss {0.15f*cap_scale*osc_wire}
+.ends ring_branch
+
 .subckt ring vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * HEADER BIAS FILTER
@@ -9,19 +45,31 @@ Cf vbpf vss {10p*cap_scale}
 * Shorts the filter resistor while osc_start is high, so the header gate settles within the start-up wait.
 Nsta_i osc_startb osc_start vss vss nmos_lvt l=20n nfin=1
 Nsta_ip osc_startb osc_start vdd vdd pmos_lvt l=20n nfin=1
-Nbyp_n vbp osc_start vbpf vss nmos_lvt l=20n nfin=4
-Nbyp_p vbp osc_startb vbpf vdd pmos_lvt l=20n nfin=4
+Nbyp_n vbp osc_start vbpf vss nmos_lvt l=20n nfin=16 $ about 1 kOhm, 12 ns with the filter capacitor at ss
+Nbyp_p vbp osc_startb vbpf vdd pmos_lvt l=20n nfin=16
 
 * ENABLE
 Nen_n osc_enb osc_en vss vss nmos_lvt l=20n nfin=2
 Nen_p osc_enb osc_en vdd vdd pmos_lvt l=20n nfin=2
 Ngate_n vbpf osc_en hg vss nmos_lvt l=20n nfin=2 $ passes vbpf to the header gate, no DC current
 Ngate_p vbpf osc_enb hg vdd pmos_lvt l=20n nfin=2
-Noff hg osc_en vdd vdd pmos_lvt l=20n nfin=2 $ header off while disabled
+Noff hg osc_en vdd vdd pmos_lvt l=80n nfin=1 $ header off while disabled; at 20n its 11 nA leak at ss moved vbpf 13 mV through Rf
 Ndis vr osc_enb vss vss nmos_lvt l=20n nfin=4 $ empties the ring supply while disabled
 
+* CLEAR
+* Every node is pulled to vss while disabled. The supply alone leaves the stopped state's odd nodes near
+* 0.15 V after 32 ns, and the pattern latches again at enable.
+Nclr0 ph0 osc_enb vss vss nmos_lvt l=20n nfin=2
+Nclr1 ph1 osc_enb vss vss nmos_lvt l=20n nfin=2
+Nclr2 ph2 osc_enb vss vss nmos_lvt l=20n nfin=2
+Nclr3 ph3 osc_enb vss vss nmos_lvt l=20n nfin=2
+Nclr4 ph4 osc_enb vss vss nmos_lvt l=20n nfin=2
+Nclr5 ph5 osc_enb vss vss nmos_lvt l=20n nfin=2
+Nclr6 ph6 osc_enb vss vss nmos_lvt l=20n nfin=2
+Nclr7 ph7 osc_enb vss vss nmos_lvt l=20n nfin=2
+
 * HEADER
-Nhdr vr hg vdd vdd pmos_lvt l=40n nfin=1600 $ lightly starved, about 50 mV drop at tt and ss
+Nhdr vr hg vdd vdd pmos_lvt l=40n nfin=1600 $ lightly starved, about 50 mV drop at tt
 Cr vr vss {5p*cap_scale} $ holds vr through each cycle's edges
 
 * START
@@ -42,275 +90,126 @@ Nbi3_p band3b band3 vdd vdd pmos_lvt l=20n nfin=4
 Nbi4_n band4b band4 vss vss nmos_lvt l=20n nfin=4
 Nbi4_p band4b band4 vdd vdd pmos_lvt l=20n nfin=4
 
+* FOLLOWER BIAS
+* 20 uA from the filtered header reference into low-density diodes, so each follower's current source
+* saturates within about 3 kT/q. The constant-gm current rises at hot, where the followers need it.
+Nfb_ref fb_n vbpf vdd vdd pmos_lvt l=40n nfin=2 $ 10 uA a fin, as the bias block's header diode
+Nfb_dn fb_n fb_n vss vss nmos_lvt l=40n nfin=400 $ 0.05 uA a fin, weak inversion
+Nfb_mn fb_p fb_n vss vss nmos_lvt l=40n nfin=400
+Nfb_dp fb_p fb_p vdd vdd pmos_lvt l=40n nfin=400
+
+* TUNING FOLLOWERS
+* The control lines see only the followers' gates. Both followers run in weak inversion with a gate-source
+* voltage of at most 0.13 V (ff), because the lines span 0.19 to 0.49 V at ff with the pump's 50 mV
+* common-mode dip, and each current source must stay saturated at both window edges. The width sets that
+* voltage and keeps flicker noise down.
+Nfollow_p vdd vc_p tune_p vss nmos_lvt l=20n nfin=20000
+Nsink_p tune_p fb_n vss vss nmos_lvt l=40n nfin=700 $ 35 uA, equivalent pole above 0.5 GHz at ss with the full bank
+Nfollow_n vss vc_n tune_n vdd pmos_lvt l=20n nfin=20000 $ same gate load as vc_p, so the dip stays common
+Nsource_n tune_n fb_p vdd vdd pmos_lvt l=40n nfin=700
+Chold_p tune_p vss {50f*cap_scale} $ holds the line against the slices' charge at 8 times the ring frequency
+Chold_n tune_n vss {50f*cap_scale}
+
+* SLICE GATE BIAS
+* Replica followers set the DC level of the coupled varactor terminals from two taps of vdd, so gbias tracks
+* its follower's output over the corners. The replicas run below their followers' current density (a tenth
+* for vc_n, 0.4 for vc_p), which lowers their gate-source voltage by n kT/q ln(ratio) and so raises the step
+* between gbias and the follower output at hot, as the slices need at ss. The taps are stiff, because the
+* replicas' gates are large.
+Rtap_p1 vdd tap_p {1.63k*res_scale}
+Rtap_p2 tap_p vss {8.37k*res_scale} $ 0.837 vdd
+Nrep_p vdd tap_p gbias_p vss nmos_lvt l=20n nfin=80000
+Nrsink_p gbias_p fb_n vss vss nmos_lvt l=40n nfin=1120 $ 56 uA, pulls gbias_p down after the enable kicks it up
+Cgb_p gbias_p vss {0.2p*cap_scale}
+Rtap_n1 vdd tap_n {7.826k*res_scale}
+Rtap_n2 tap_n vss {2.174k*res_scale} $ 0.217 vdd
+Nrep_n vss tap_n gbias_n vdd pmos_lvt l=20n nfin=80000
+Nrsource_n gbias_n fb_p vdd vdd pmos_lvt l=40n nfin=280 $ 14 uA; the replica itself sinks the enable's kick
+Cgb_n gbias_n vss {0.2p*cap_scale}
+
 * STAGES
 * Inverter ph_k to ph_k+5, so ph_k+1 lags ph_k by 45 degrees. Cross-coupled pairs on ph_k, ph_k+4 at a third
 * of the main inverter, strong enough to hold the pair complementary and too weak to latch it.
-Nm0_n ph5 ph0 vss vss nmos_lvt l=40n nfin=120 $ l=40n for flicker noise and matching
-Nm0_p ph5 ph0 vr vdd pmos_lvt l=40n nfin=160 $ pmos l=40n gives about 0.77 of the nmos current a fin
-Nm1_n ph6 ph1 vss vss nmos_lvt l=40n nfin=120
-Nm1_p ph6 ph1 vr vdd pmos_lvt l=40n nfin=160
-Nm2_n ph7 ph2 vss vss nmos_lvt l=40n nfin=120
-Nm2_p ph7 ph2 vr vdd pmos_lvt l=40n nfin=160
-Nm3_n ph0 ph3 vss vss nmos_lvt l=40n nfin=120
-Nm3_p ph0 ph3 vr vdd pmos_lvt l=40n nfin=160
-Nm4_n ph1 ph4 vss vss nmos_lvt l=40n nfin=120
-Nm4_p ph1 ph4 vr vdd pmos_lvt l=40n nfin=160
-Nm5_n ph2 ph5 vss vss nmos_lvt l=40n nfin=120
-Nm5_p ph2 ph5 vr vdd pmos_lvt l=40n nfin=160
-Nm6_n ph3 ph6 vss vss nmos_lvt l=40n nfin=120
-Nm6_p ph3 ph6 vr vdd pmos_lvt l=40n nfin=160
-Nm7_n ph4 ph7 vss vss nmos_lvt l=40n nfin=120
-Nm7_p ph4 ph7 vr vdd pmos_lvt l=40n nfin=160
-Nx0_n ph4 ph0 vss vss nmos_lvt l=40n nfin=40 $ 1:3 against the main inverter
-Nx0_p ph4 ph0 vr vdd pmos_lvt l=40n nfin=54
-Nx1_n ph5 ph1 vss vss nmos_lvt l=40n nfin=40
-Nx1_p ph5 ph1 vr vdd pmos_lvt l=40n nfin=54
-Nx2_n ph6 ph2 vss vss nmos_lvt l=40n nfin=40
-Nx2_p ph6 ph2 vr vdd pmos_lvt l=40n nfin=54
-Nx3_n ph7 ph3 vss vss nmos_lvt l=40n nfin=40
-Nx3_p ph7 ph3 vr vdd pmos_lvt l=40n nfin=54
-Nx4_n ph0 ph4 vss vss nmos_lvt l=40n nfin=40
-Nx4_p ph0 ph4 vr vdd pmos_lvt l=40n nfin=54
-Nx5_n ph1 ph5 vss vss nmos_lvt l=40n nfin=40
-Nx5_p ph1 ph5 vr vdd pmos_lvt l=40n nfin=54
-Nx6_n ph2 ph6 vss vss nmos_lvt l=40n nfin=40
-Nx6_p ph2 ph6 vr vdd pmos_lvt l=40n nfin=54
-Nx7_n ph3 ph7 vss vss nmos_lvt l=40n nfin=40
-Nx7_p ph3 ph7 vr vdd pmos_lvt l=40n nfin=54
+xmain0 ph0 ph5 vr vdd vss ring_inverter n=120 p=160
+xmain1 ph1 ph6 vr vdd vss ring_inverter n=120 p=160
+xmain2 ph2 ph7 vr vdd vss ring_inverter n=120 p=160
+xmain3 ph3 ph0 vr vdd vss ring_inverter n=120 p=160
+xmain4 ph4 ph1 vr vdd vss ring_inverter n=120 p=160
+xmain5 ph5 ph2 vr vdd vss ring_inverter n=120 p=160
+xmain6 ph6 ph3 vr vdd vss ring_inverter n=120 p=160
+xmain7 ph7 ph4 vr vdd vss ring_inverter n=120 p=160
+xcross0 ph0 ph4 vr vdd vss ring_inverter n=40 p=54
+xcross1 ph1 ph5 vr vdd vss ring_inverter n=40 p=54
+xcross2 ph2 ph6 vr vdd vss ring_inverter n=40 p=54
+xcross3 ph3 ph7 vr vdd vss ring_inverter n=40 p=54
+xcross4 ph4 ph0 vr vdd vss ring_inverter n=40 p=54
+xcross5 ph5 ph1 vr vdd vss ring_inverter n=40 p=54
+xcross6 ph6 ph2 vr vdd vss ring_inverter n=40 p=54
+xcross7 ph7 ph3 vr vdd vss ring_inverter n=40 p=54
 
 * BASE LOAD
-* Gate capacitors, not ideal ones, so the load tracks the oxide of the inverters that drive it. The varactor
-* pair is sized against all the untuned load of the node (base capacitor, devices, buffer, wires, the bank's
-* off state), so Kvco/f of the top band matches the bank's. The vc_p slice conducts while the node is above
-* vc_p + |Vtp|, the vc_n slice while it is below vc_n - |Vtp|; both lower f as they turn on.
-Nqb0 vss ph0 vss vss nmos_lvt l=80n nfin=660 $ l=80n keeps the overlap share small
-Nvpb0 ph0 vc_p ph0 vdd pmos_lvt l=80n nfin=135 $ pmos turns on about 30 mV before nmos
-Nvnb0 vc_n ph0 vc_n vdd pmos_lvt l=80n nfin=135
-Nqb1 vss ph1 vss vss nmos_lvt l=80n nfin=660
-Nvpb1 ph1 vc_p ph1 vdd pmos_lvt l=80n nfin=135
-Nvnb1 vc_n ph1 vc_n vdd pmos_lvt l=80n nfin=135
-Nqb2 vss ph2 vss vss nmos_lvt l=80n nfin=660
-Nvpb2 ph2 vc_p ph2 vdd pmos_lvt l=80n nfin=135
-Nvnb2 vc_n ph2 vc_n vdd pmos_lvt l=80n nfin=135
-Nqb3 vss ph3 vss vss nmos_lvt l=80n nfin=660
-Nvpb3 ph3 vc_p ph3 vdd pmos_lvt l=80n nfin=135
-Nvnb3 vc_n ph3 vc_n vdd pmos_lvt l=80n nfin=135
-Nqb4 vss ph4 vss vss nmos_lvt l=80n nfin=660
-Nvpb4 ph4 vc_p ph4 vdd pmos_lvt l=80n nfin=135
-Nvnb4 vc_n ph4 vc_n vdd pmos_lvt l=80n nfin=135
-Nqb5 vss ph5 vss vss nmos_lvt l=80n nfin=660
-Nvpb5 ph5 vc_p ph5 vdd pmos_lvt l=80n nfin=135
-Nvnb5 vc_n ph5 vc_n vdd pmos_lvt l=80n nfin=135
-Nqb6 vss ph6 vss vss nmos_lvt l=80n nfin=660
-Nvpb6 ph6 vc_p ph6 vdd pmos_lvt l=80n nfin=135
-Nvnb6 vc_n ph6 vc_n vdd pmos_lvt l=80n nfin=135
-Nqb7 vss ph7 vss vss nmos_lvt l=80n nfin=660
-Nvpb7 ph7 vc_p ph7 vdd pmos_lvt l=80n nfin=135
-Nvnb7 vc_n ph7 vc_n vdd pmos_lvt l=80n nfin=135
+* Gate capacitors, not ideal ones, so the load tracks the oxide of the inverters that drive it. The base
+* slice is sized against all the untuned load of the node (base capacitor, devices, buffer, wires, the
+* bank's off state), so Kvco/f of the top band matches the bank's.
+Nbase0 vss ph0 vss vss nmos_lvt l=80n nfin=660 $ l=80n keeps the overlap share small
+Nbase1 vss ph1 vss vss nmos_lvt l=80n nfin=660
+Nbase2 vss ph2 vss vss nmos_lvt l=80n nfin=660
+Nbase3 vss ph3 vss vss nmos_lvt l=80n nfin=660
+Nbase4 vss ph4 vss vss nmos_lvt l=80n nfin=660
+Nbase5 vss ph5 vss vss nmos_lvt l=80n nfin=660
+Nbase6 vss ph6 vss vss nmos_lvt l=80n nfin=660
+Nbase7 vss ph7 vss vss nmos_lvt l=80n nfin=660
+xbase0 ph0 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
+xbase1 ph1 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
+xbase2 ph2 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
+xbase3 ph3 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
+xbase4 ph4 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
+xbase5 ph5 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
+xbase6 ph6 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
+xbase7 ph7 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
 
 * BANK
-* Branch j weighs 2^j: gate, capacitor and varactor pair all scale together, so each branch adds tuning in
-* proportion to its load. The gate time constant is about 4 ps, against a stage delay of 20 to 70 ps.
-Ns0_0_n ph0 band0 br0_0 vss nmos_lvt l=20n nfin=11 $ transmission gate, the branch node floats behind it when off
-Ns0_0_p ph0 band0b br0_0 vdd pmos_lvt l=20n nfin=11
-Nq0_0 vss br0_0 vss vss nmos_lvt l=80n nfin=41
-Nvp0_0 br0_0 vc_p br0_0 vdd pmos_lvt l=80n nfin=6
-Nvn0_0 vc_n br0_0 vc_n vdd pmos_lvt l=80n nfin=6
-Ns0_1_n ph0 band1 br0_1 vss nmos_lvt l=20n nfin=22
-Ns0_1_p ph0 band1b br0_1 vdd pmos_lvt l=20n nfin=22
-Nq0_1 vss br0_1 vss vss nmos_lvt l=80n nfin=82
-Nvp0_1 br0_1 vc_p br0_1 vdd pmos_lvt l=80n nfin=12
-Nvn0_1 vc_n br0_1 vc_n vdd pmos_lvt l=80n nfin=12
-Ns0_2_n ph0 band2 br0_2 vss nmos_lvt l=20n nfin=44
-Ns0_2_p ph0 band2b br0_2 vdd pmos_lvt l=20n nfin=44
-Nq0_2 vss br0_2 vss vss nmos_lvt l=80n nfin=164
-Nvp0_2 br0_2 vc_p br0_2 vdd pmos_lvt l=80n nfin=24
-Nvn0_2 vc_n br0_2 vc_n vdd pmos_lvt l=80n nfin=24
-Ns0_3_n ph0 band3 br0_3 vss nmos_lvt l=20n nfin=88
-Ns0_3_p ph0 band3b br0_3 vdd pmos_lvt l=20n nfin=88
-Nq0_3 vss br0_3 vss vss nmos_lvt l=80n nfin=328
-Nvp0_3 br0_3 vc_p br0_3 vdd pmos_lvt l=80n nfin=48
-Nvn0_3 vc_n br0_3 vc_n vdd pmos_lvt l=80n nfin=48
-Ns0_4_n ph0 band4 br0_4 vss nmos_lvt l=20n nfin=176
-Ns0_4_p ph0 band4b br0_4 vdd pmos_lvt l=20n nfin=176
-Nq0_4 vss br0_4 vss vss nmos_lvt l=80n nfin=656
-Nvp0_4 br0_4 vc_p br0_4 vdd pmos_lvt l=80n nfin=96
-Nvn0_4 vc_n br0_4 vc_n vdd pmos_lvt l=80n nfin=96
-Ns1_0_n ph1 band0 br1_0 vss nmos_lvt l=20n nfin=11
-Ns1_0_p ph1 band0b br1_0 vdd pmos_lvt l=20n nfin=11
-Nq1_0 vss br1_0 vss vss nmos_lvt l=80n nfin=41
-Nvp1_0 br1_0 vc_p br1_0 vdd pmos_lvt l=80n nfin=6
-Nvn1_0 vc_n br1_0 vc_n vdd pmos_lvt l=80n nfin=6
-Ns1_1_n ph1 band1 br1_1 vss nmos_lvt l=20n nfin=22
-Ns1_1_p ph1 band1b br1_1 vdd pmos_lvt l=20n nfin=22
-Nq1_1 vss br1_1 vss vss nmos_lvt l=80n nfin=82
-Nvp1_1 br1_1 vc_p br1_1 vdd pmos_lvt l=80n nfin=12
-Nvn1_1 vc_n br1_1 vc_n vdd pmos_lvt l=80n nfin=12
-Ns1_2_n ph1 band2 br1_2 vss nmos_lvt l=20n nfin=44
-Ns1_2_p ph1 band2b br1_2 vdd pmos_lvt l=20n nfin=44
-Nq1_2 vss br1_2 vss vss nmos_lvt l=80n nfin=164
-Nvp1_2 br1_2 vc_p br1_2 vdd pmos_lvt l=80n nfin=24
-Nvn1_2 vc_n br1_2 vc_n vdd pmos_lvt l=80n nfin=24
-Ns1_3_n ph1 band3 br1_3 vss nmos_lvt l=20n nfin=88
-Ns1_3_p ph1 band3b br1_3 vdd pmos_lvt l=20n nfin=88
-Nq1_3 vss br1_3 vss vss nmos_lvt l=80n nfin=328
-Nvp1_3 br1_3 vc_p br1_3 vdd pmos_lvt l=80n nfin=48
-Nvn1_3 vc_n br1_3 vc_n vdd pmos_lvt l=80n nfin=48
-Ns1_4_n ph1 band4 br1_4 vss nmos_lvt l=20n nfin=176
-Ns1_4_p ph1 band4b br1_4 vdd pmos_lvt l=20n nfin=176
-Nq1_4 vss br1_4 vss vss nmos_lvt l=80n nfin=656
-Nvp1_4 br1_4 vc_p br1_4 vdd pmos_lvt l=80n nfin=96
-Nvn1_4 vc_n br1_4 vc_n vdd pmos_lvt l=80n nfin=96
-Ns2_0_n ph2 band0 br2_0 vss nmos_lvt l=20n nfin=11
-Ns2_0_p ph2 band0b br2_0 vdd pmos_lvt l=20n nfin=11
-Nq2_0 vss br2_0 vss vss nmos_lvt l=80n nfin=41
-Nvp2_0 br2_0 vc_p br2_0 vdd pmos_lvt l=80n nfin=6
-Nvn2_0 vc_n br2_0 vc_n vdd pmos_lvt l=80n nfin=6
-Ns2_1_n ph2 band1 br2_1 vss nmos_lvt l=20n nfin=22
-Ns2_1_p ph2 band1b br2_1 vdd pmos_lvt l=20n nfin=22
-Nq2_1 vss br2_1 vss vss nmos_lvt l=80n nfin=82
-Nvp2_1 br2_1 vc_p br2_1 vdd pmos_lvt l=80n nfin=12
-Nvn2_1 vc_n br2_1 vc_n vdd pmos_lvt l=80n nfin=12
-Ns2_2_n ph2 band2 br2_2 vss nmos_lvt l=20n nfin=44
-Ns2_2_p ph2 band2b br2_2 vdd pmos_lvt l=20n nfin=44
-Nq2_2 vss br2_2 vss vss nmos_lvt l=80n nfin=164
-Nvp2_2 br2_2 vc_p br2_2 vdd pmos_lvt l=80n nfin=24
-Nvn2_2 vc_n br2_2 vc_n vdd pmos_lvt l=80n nfin=24
-Ns2_3_n ph2 band3 br2_3 vss nmos_lvt l=20n nfin=88
-Ns2_3_p ph2 band3b br2_3 vdd pmos_lvt l=20n nfin=88
-Nq2_3 vss br2_3 vss vss nmos_lvt l=80n nfin=328
-Nvp2_3 br2_3 vc_p br2_3 vdd pmos_lvt l=80n nfin=48
-Nvn2_3 vc_n br2_3 vc_n vdd pmos_lvt l=80n nfin=48
-Ns2_4_n ph2 band4 br2_4 vss nmos_lvt l=20n nfin=176
-Ns2_4_p ph2 band4b br2_4 vdd pmos_lvt l=20n nfin=176
-Nq2_4 vss br2_4 vss vss nmos_lvt l=80n nfin=656
-Nvp2_4 br2_4 vc_p br2_4 vdd pmos_lvt l=80n nfin=96
-Nvn2_4 vc_n br2_4 vc_n vdd pmos_lvt l=80n nfin=96
-Ns3_0_n ph3 band0 br3_0 vss nmos_lvt l=20n nfin=11
-Ns3_0_p ph3 band0b br3_0 vdd pmos_lvt l=20n nfin=11
-Nq3_0 vss br3_0 vss vss nmos_lvt l=80n nfin=41
-Nvp3_0 br3_0 vc_p br3_0 vdd pmos_lvt l=80n nfin=6
-Nvn3_0 vc_n br3_0 vc_n vdd pmos_lvt l=80n nfin=6
-Ns3_1_n ph3 band1 br3_1 vss nmos_lvt l=20n nfin=22
-Ns3_1_p ph3 band1b br3_1 vdd pmos_lvt l=20n nfin=22
-Nq3_1 vss br3_1 vss vss nmos_lvt l=80n nfin=82
-Nvp3_1 br3_1 vc_p br3_1 vdd pmos_lvt l=80n nfin=12
-Nvn3_1 vc_n br3_1 vc_n vdd pmos_lvt l=80n nfin=12
-Ns3_2_n ph3 band2 br3_2 vss nmos_lvt l=20n nfin=44
-Ns3_2_p ph3 band2b br3_2 vdd pmos_lvt l=20n nfin=44
-Nq3_2 vss br3_2 vss vss nmos_lvt l=80n nfin=164
-Nvp3_2 br3_2 vc_p br3_2 vdd pmos_lvt l=80n nfin=24
-Nvn3_2 vc_n br3_2 vc_n vdd pmos_lvt l=80n nfin=24
-Ns3_3_n ph3 band3 br3_3 vss nmos_lvt l=20n nfin=88
-Ns3_3_p ph3 band3b br3_3 vdd pmos_lvt l=20n nfin=88
-Nq3_3 vss br3_3 vss vss nmos_lvt l=80n nfin=328
-Nvp3_3 br3_3 vc_p br3_3 vdd pmos_lvt l=80n nfin=48
-Nvn3_3 vc_n br3_3 vc_n vdd pmos_lvt l=80n nfin=48
-Ns3_4_n ph3 band4 br3_4 vss nmos_lvt l=20n nfin=176
-Ns3_4_p ph3 band4b br3_4 vdd pmos_lvt l=20n nfin=176
-Nq3_4 vss br3_4 vss vss nmos_lvt l=80n nfin=656
-Nvp3_4 br3_4 vc_p br3_4 vdd pmos_lvt l=80n nfin=96
-Nvn3_4 vc_n br3_4 vc_n vdd pmos_lvt l=80n nfin=96
-Ns4_0_n ph4 band0 br4_0 vss nmos_lvt l=20n nfin=11
-Ns4_0_p ph4 band0b br4_0 vdd pmos_lvt l=20n nfin=11
-Nq4_0 vss br4_0 vss vss nmos_lvt l=80n nfin=41
-Nvp4_0 br4_0 vc_p br4_0 vdd pmos_lvt l=80n nfin=6
-Nvn4_0 vc_n br4_0 vc_n vdd pmos_lvt l=80n nfin=6
-Ns4_1_n ph4 band1 br4_1 vss nmos_lvt l=20n nfin=22
-Ns4_1_p ph4 band1b br4_1 vdd pmos_lvt l=20n nfin=22
-Nq4_1 vss br4_1 vss vss nmos_lvt l=80n nfin=82
-Nvp4_1 br4_1 vc_p br4_1 vdd pmos_lvt l=80n nfin=12
-Nvn4_1 vc_n br4_1 vc_n vdd pmos_lvt l=80n nfin=12
-Ns4_2_n ph4 band2 br4_2 vss nmos_lvt l=20n nfin=44
-Ns4_2_p ph4 band2b br4_2 vdd pmos_lvt l=20n nfin=44
-Nq4_2 vss br4_2 vss vss nmos_lvt l=80n nfin=164
-Nvp4_2 br4_2 vc_p br4_2 vdd pmos_lvt l=80n nfin=24
-Nvn4_2 vc_n br4_2 vc_n vdd pmos_lvt l=80n nfin=24
-Ns4_3_n ph4 band3 br4_3 vss nmos_lvt l=20n nfin=88
-Ns4_3_p ph4 band3b br4_3 vdd pmos_lvt l=20n nfin=88
-Nq4_3 vss br4_3 vss vss nmos_lvt l=80n nfin=328
-Nvp4_3 br4_3 vc_p br4_3 vdd pmos_lvt l=80n nfin=48
-Nvn4_3 vc_n br4_3 vc_n vdd pmos_lvt l=80n nfin=48
-Ns4_4_n ph4 band4 br4_4 vss nmos_lvt l=20n nfin=176
-Ns4_4_p ph4 band4b br4_4 vdd pmos_lvt l=20n nfin=176
-Nq4_4 vss br4_4 vss vss nmos_lvt l=80n nfin=656
-Nvp4_4 br4_4 vc_p br4_4 vdd pmos_lvt l=80n nfin=96
-Nvn4_4 vc_n br4_4 vc_n vdd pmos_lvt l=80n nfin=96
-Ns5_0_n ph5 band0 br5_0 vss nmos_lvt l=20n nfin=11
-Ns5_0_p ph5 band0b br5_0 vdd pmos_lvt l=20n nfin=11
-Nq5_0 vss br5_0 vss vss nmos_lvt l=80n nfin=41
-Nvp5_0 br5_0 vc_p br5_0 vdd pmos_lvt l=80n nfin=6
-Nvn5_0 vc_n br5_0 vc_n vdd pmos_lvt l=80n nfin=6
-Ns5_1_n ph5 band1 br5_1 vss nmos_lvt l=20n nfin=22
-Ns5_1_p ph5 band1b br5_1 vdd pmos_lvt l=20n nfin=22
-Nq5_1 vss br5_1 vss vss nmos_lvt l=80n nfin=82
-Nvp5_1 br5_1 vc_p br5_1 vdd pmos_lvt l=80n nfin=12
-Nvn5_1 vc_n br5_1 vc_n vdd pmos_lvt l=80n nfin=12
-Ns5_2_n ph5 band2 br5_2 vss nmos_lvt l=20n nfin=44
-Ns5_2_p ph5 band2b br5_2 vdd pmos_lvt l=20n nfin=44
-Nq5_2 vss br5_2 vss vss nmos_lvt l=80n nfin=164
-Nvp5_2 br5_2 vc_p br5_2 vdd pmos_lvt l=80n nfin=24
-Nvn5_2 vc_n br5_2 vc_n vdd pmos_lvt l=80n nfin=24
-Ns5_3_n ph5 band3 br5_3 vss nmos_lvt l=20n nfin=88
-Ns5_3_p ph5 band3b br5_3 vdd pmos_lvt l=20n nfin=88
-Nq5_3 vss br5_3 vss vss nmos_lvt l=80n nfin=328
-Nvp5_3 br5_3 vc_p br5_3 vdd pmos_lvt l=80n nfin=48
-Nvn5_3 vc_n br5_3 vc_n vdd pmos_lvt l=80n nfin=48
-Ns5_4_n ph5 band4 br5_4 vss nmos_lvt l=20n nfin=176
-Ns5_4_p ph5 band4b br5_4 vdd pmos_lvt l=20n nfin=176
-Nq5_4 vss br5_4 vss vss nmos_lvt l=80n nfin=656
-Nvp5_4 br5_4 vc_p br5_4 vdd pmos_lvt l=80n nfin=96
-Nvn5_4 vc_n br5_4 vc_n vdd pmos_lvt l=80n nfin=96
-Ns6_0_n ph6 band0 br6_0 vss nmos_lvt l=20n nfin=11
-Ns6_0_p ph6 band0b br6_0 vdd pmos_lvt l=20n nfin=11
-Nq6_0 vss br6_0 vss vss nmos_lvt l=80n nfin=41
-Nvp6_0 br6_0 vc_p br6_0 vdd pmos_lvt l=80n nfin=6
-Nvn6_0 vc_n br6_0 vc_n vdd pmos_lvt l=80n nfin=6
-Ns6_1_n ph6 band1 br6_1 vss nmos_lvt l=20n nfin=22
-Ns6_1_p ph6 band1b br6_1 vdd pmos_lvt l=20n nfin=22
-Nq6_1 vss br6_1 vss vss nmos_lvt l=80n nfin=82
-Nvp6_1 br6_1 vc_p br6_1 vdd pmos_lvt l=80n nfin=12
-Nvn6_1 vc_n br6_1 vc_n vdd pmos_lvt l=80n nfin=12
-Ns6_2_n ph6 band2 br6_2 vss nmos_lvt l=20n nfin=44
-Ns6_2_p ph6 band2b br6_2 vdd pmos_lvt l=20n nfin=44
-Nq6_2 vss br6_2 vss vss nmos_lvt l=80n nfin=164
-Nvp6_2 br6_2 vc_p br6_2 vdd pmos_lvt l=80n nfin=24
-Nvn6_2 vc_n br6_2 vc_n vdd pmos_lvt l=80n nfin=24
-Ns6_3_n ph6 band3 br6_3 vss nmos_lvt l=20n nfin=88
-Ns6_3_p ph6 band3b br6_3 vdd pmos_lvt l=20n nfin=88
-Nq6_3 vss br6_3 vss vss nmos_lvt l=80n nfin=328
-Nvp6_3 br6_3 vc_p br6_3 vdd pmos_lvt l=80n nfin=48
-Nvn6_3 vc_n br6_3 vc_n vdd pmos_lvt l=80n nfin=48
-Ns6_4_n ph6 band4 br6_4 vss nmos_lvt l=20n nfin=176
-Ns6_4_p ph6 band4b br6_4 vdd pmos_lvt l=20n nfin=176
-Nq6_4 vss br6_4 vss vss nmos_lvt l=80n nfin=656
-Nvp6_4 br6_4 vc_p br6_4 vdd pmos_lvt l=80n nfin=96
-Nvn6_4 vc_n br6_4 vc_n vdd pmos_lvt l=80n nfin=96
-Ns7_0_n ph7 band0 br7_0 vss nmos_lvt l=20n nfin=11
-Ns7_0_p ph7 band0b br7_0 vdd pmos_lvt l=20n nfin=11
-Nq7_0 vss br7_0 vss vss nmos_lvt l=80n nfin=41
-Nvp7_0 br7_0 vc_p br7_0 vdd pmos_lvt l=80n nfin=6
-Nvn7_0 vc_n br7_0 vc_n vdd pmos_lvt l=80n nfin=6
-Ns7_1_n ph7 band1 br7_1 vss nmos_lvt l=20n nfin=22
-Ns7_1_p ph7 band1b br7_1 vdd pmos_lvt l=20n nfin=22
-Nq7_1 vss br7_1 vss vss nmos_lvt l=80n nfin=82
-Nvp7_1 br7_1 vc_p br7_1 vdd pmos_lvt l=80n nfin=12
-Nvn7_1 vc_n br7_1 vc_n vdd pmos_lvt l=80n nfin=12
-Ns7_2_n ph7 band2 br7_2 vss nmos_lvt l=20n nfin=44
-Ns7_2_p ph7 band2b br7_2 vdd pmos_lvt l=20n nfin=44
-Nq7_2 vss br7_2 vss vss nmos_lvt l=80n nfin=164
-Nvp7_2 br7_2 vc_p br7_2 vdd pmos_lvt l=80n nfin=24
-Nvn7_2 vc_n br7_2 vc_n vdd pmos_lvt l=80n nfin=24
-Ns7_3_n ph7 band3 br7_3 vss nmos_lvt l=20n nfin=88
-Ns7_3_p ph7 band3b br7_3 vdd pmos_lvt l=20n nfin=88
-Nq7_3 vss br7_3 vss vss nmos_lvt l=80n nfin=328
-Nvp7_3 br7_3 vc_p br7_3 vdd pmos_lvt l=80n nfin=48
-Nvn7_3 vc_n br7_3 vc_n vdd pmos_lvt l=80n nfin=48
-Ns7_4_n ph7 band4 br7_4 vss nmos_lvt l=20n nfin=176
-Ns7_4_p ph7 band4b br7_4 vdd pmos_lvt l=20n nfin=176
-Nq7_4 vss br7_4 vss vss nmos_lvt l=80n nfin=656
-Nvp7_4 br7_4 vc_p br7_4 vdd pmos_lvt l=80n nfin=96
-Nvn7_4 vc_n br7_4 vc_n vdd pmos_lvt l=80n nfin=96
+* A band bit of 1 switches its branch in and lowers the frequency.
+xbank0_0 ph0 band0 band0b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=1
+xbank0_1 ph0 band1 band1b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=2
+xbank0_2 ph0 band2 band2b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=4
+xbank0_3 ph0 band3 band3b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=8
+xbank0_4 ph0 band4 band4b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=16
+xbank1_0 ph1 band0 band0b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=1
+xbank1_1 ph1 band1 band1b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=2
+xbank1_2 ph1 band2 band2b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=4
+xbank1_3 ph1 band3 band3b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=8
+xbank1_4 ph1 band4 band4b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=16
+xbank2_0 ph2 band0 band0b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=1
+xbank2_1 ph2 band1 band1b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=2
+xbank2_2 ph2 band2 band2b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=4
+xbank2_3 ph2 band3 band3b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=8
+xbank2_4 ph2 band4 band4b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=16
+xbank3_0 ph3 band0 band0b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=1
+xbank3_1 ph3 band1 band1b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=2
+xbank3_2 ph3 band2 band2b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=4
+xbank3_3 ph3 band3 band3b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=8
+xbank3_4 ph3 band4 band4b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=16
+xbank4_0 ph4 band0 band0b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=1
+xbank4_1 ph4 band1 band1b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=2
+xbank4_2 ph4 band2 band2b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=4
+xbank4_3 ph4 band3 band3b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=8
+xbank4_4 ph4 band4 band4b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=16
+xbank5_0 ph5 band0 band0b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=1
+xbank5_1 ph5 band1 band1b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=2
+xbank5_2 ph5 band2 band2b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=4
+xbank5_3 ph5 band3 band3b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=8
+xbank5_4 ph5 band4 band4b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=16
+xbank6_0 ph6 band0 band0b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=1
+xbank6_1 ph6 band1 band1b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=2
+xbank6_2 ph6 band2 band2b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=4
+xbank6_3 ph6 band3 band3b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=8
+xbank6_4 ph6 band4 band4b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=16
+xbank7_0 ph7 band0 band0b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=1
+xbank7_1 ph7 band1 band1b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=2
+xbank7_2 ph7 band2 band2b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=4
+xbank7_3 ph7 band3 band3b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=8
+xbank7_4 ph7 band4 band4b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=16
 
 * WIRES
 Cw_vbpf vbpf vss {0.15f*cap_scale*osc_wire}
@@ -324,44 +223,12 @@ Cw_band1b band1b vss {0.15f*cap_scale*osc_wire}
 Cw_band2b band2b vss {0.15f*cap_scale*osc_wire}
 Cw_band3b band3b vss {0.15f*cap_scale*osc_wire}
 Cw_band4b band4b vss {0.15f*cap_scale*osc_wire}
-Cw_br0_0 br0_0 vss {0.15f*cap_scale*osc_wire}
-Cw_br0_1 br0_1 vss {0.15f*cap_scale*osc_wire}
-Cw_br0_2 br0_2 vss {0.15f*cap_scale*osc_wire}
-Cw_br0_3 br0_3 vss {0.15f*cap_scale*osc_wire}
-Cw_br0_4 br0_4 vss {0.15f*cap_scale*osc_wire}
-Cw_br1_0 br1_0 vss {0.15f*cap_scale*osc_wire}
-Cw_br1_1 br1_1 vss {0.15f*cap_scale*osc_wire}
-Cw_br1_2 br1_2 vss {0.15f*cap_scale*osc_wire}
-Cw_br1_3 br1_3 vss {0.15f*cap_scale*osc_wire}
-Cw_br1_4 br1_4 vss {0.15f*cap_scale*osc_wire}
-Cw_br2_0 br2_0 vss {0.15f*cap_scale*osc_wire}
-Cw_br2_1 br2_1 vss {0.15f*cap_scale*osc_wire}
-Cw_br2_2 br2_2 vss {0.15f*cap_scale*osc_wire}
-Cw_br2_3 br2_3 vss {0.15f*cap_scale*osc_wire}
-Cw_br2_4 br2_4 vss {0.15f*cap_scale*osc_wire}
-Cw_br3_0 br3_0 vss {0.15f*cap_scale*osc_wire}
-Cw_br3_1 br3_1 vss {0.15f*cap_scale*osc_wire}
-Cw_br3_2 br3_2 vss {0.15f*cap_scale*osc_wire}
-Cw_br3_3 br3_3 vss {0.15f*cap_scale*osc_wire}
-Cw_br3_4 br3_4 vss {0.15f*cap_scale*osc_wire}
-Cw_br4_0 br4_0 vss {0.15f*cap_scale*osc_wire}
-Cw_br4_1 br4_1 vss {0.15f*cap_scale*osc_wire}
-Cw_br4_2 br4_2 vss {0.15f*cap_scale*osc_wire}
-Cw_br4_3 br4_3 vss {0.15f*cap_scale*osc_wire}
-Cw_br4_4 br4_4 vss {0.15f*cap_scale*osc_wire}
-Cw_br5_0 br5_0 vss {0.15f*cap_scale*osc_wire}
-Cw_br5_1 br5_1 vss {0.15f*cap_scale*osc_wire}
-Cw_br5_2 br5_2 vss {0.15f*cap_scale*osc_wire}
-Cw_br5_3 br5_3 vss {0.15f*cap_scale*osc_wire}
-Cw_br5_4 br5_4 vss {0.15f*cap_scale*osc_wire}
-Cw_br6_0 br6_0 vss {0.15f*cap_scale*osc_wire}
-Cw_br6_1 br6_1 vss {0.15f*cap_scale*osc_wire}
-Cw_br6_2 br6_2 vss {0.15f*cap_scale*osc_wire}
-Cw_br6_3 br6_3 vss {0.15f*cap_scale*osc_wire}
-Cw_br6_4 br6_4 vss {0.15f*cap_scale*osc_wire}
-Cw_br7_0 br7_0 vss {0.15f*cap_scale*osc_wire}
-Cw_br7_1 br7_1 vss {0.15f*cap_scale*osc_wire}
-Cw_br7_2 br7_2 vss {0.15f*cap_scale*osc_wire}
-Cw_br7_3 br7_3 vss {0.15f*cap_scale*osc_wire}
-Cw_br7_4 br7_4 vss {0.15f*cap_scale*osc_wire}
+Cw_fb_n fb_n vss {0.15f*cap_scale*osc_wire}
+Cw_fb_p fb_p vss {0.15f*cap_scale*osc_wire}
+Cw_tune_p tune_p vss {0.15f*cap_scale*osc_wire}
+Cw_tune_n tune_n vss {0.15f*cap_scale*osc_wire}
+Cw_tap_p tap_p vss {0.15f*cap_scale*osc_wire}
+Cw_tap_n tap_n vss {0.15f*cap_scale*osc_wire}
+Cw_gbias_p gbias_p vss {0.15f*cap_scale*osc_wire}
+Cw_gbias_n gbias_n vss {0.15f*cap_scale*osc_wire}
 .ends ring

@@ -160,3 +160,51 @@ def test_copy_names_are_unique():
 def test_colliding_copy_names_raise():
     with pytest.raises(ValueError):
         mismatch.apply(CHAIN, {"xa": "stage", "xa__x1": "cell"}, 1)
+
+
+# PARAMETERISED SIZES
+
+PARAMETERISED = """
+.subckt slice node ctrl vss nv=4
+Nv ctrl node ctrl vss nmos_lvt l=80n nfin={nv}
+Cc node g {nv*1f*cap_scale}
+.ends slice
+.subckt branch node ctrl vss w=1
+Nq vss node vss vss nmos_lvt l=80n nfin={41*w}
+xs node ctrl vss slice nv={4*w}
+.ends branch
+.subckt bank node ctrl vss
+xb0 node ctrl vss branch w=1
+xb4 node ctrl vss branch w=16
+xbase node ctrl vss slice
+.ends bank
+"""
+
+
+def test_fin_expressions_take_the_instance_parameters():
+    # Draw the same seed twice: the offsets scale as 1/sqrt(fins), so their ratios to a one-fin reference
+    # give back the fin count that each copy evaluated.
+    _, offsets = mismatch.apply(PARAMETERISED, {"xk": "bank"}, 5, sigma=1.0)
+    rng = np.random.default_rng(5)
+    draws = rng.normal(0.0, 1.0, len(offsets))
+    fins = {path: (draw / offset) ** 2 for (path, offset), draw in zip(offsets.items(), draws)}
+    assert fins["xk.xb0.nq"] == pytest.approx(41)
+    assert fins["xk.xb0.xs.nv"] == pytest.approx(4)
+    assert fins["xk.xb4.nq"] == pytest.approx(656)
+    assert fins["xk.xb4.xs.nv"] == pytest.approx(64)
+    assert fins["xk.xbase.nv"] == pytest.approx(4)
+
+
+def test_fin_expression_of_an_unknown_parameter_raises():
+    text = PARAMETERISED.replace("nfin={41*w}", "nfin={41*width}")
+    with pytest.raises(ValueError):
+        mismatch.apply(text, {"xk": "bank"}, 1)
+
+
+def test_values_with_suffixes_and_expressions():
+    assert mismatch.value("2.5k", {}) == pytest.approx(2500)
+    assert mismatch.value("1meg", {}) == pytest.approx(1e6)
+    assert mismatch.value("{4*w+2}", {"w": 3.0}) == pytest.approx(14)
+    assert mismatch.value("{-(w/2)**2}", {"w": 4.0}) == pytest.approx(-4)
+    with pytest.raises(ValueError):
+        mismatch.value("{__import__('os')}", {})

@@ -7,17 +7,20 @@ from mustel import measure, spice
 from mustel.benches import oscillator as osc
 
 BANDS = range(32)
-PILOT_STOP = 2e-9
-PILOT_START = 0.8e-9
+PILOT_STOP = 3.6e-9
+PILOT_START = 1.8e-9
 PILOT_STEP = 2.5e-12  # 50 steps a cycle up to 8 GHz
+REACH = 0.8 * osc.WINDOW  # where the edge comparators flag
+SATURATION_MARGIN = 0.0  # V, least Vds - Vdsat of a follower's current source
 
 
-def pilot(folder):
-    """Band 0 at the top of the window, the highest frequency of the bank."""
-    points = [(0.0, osc.WINDOW)]
-    body = spice.netlist(osc.BLOCKS) + "\n".join(osc.stimulus(0, points, osc.ring_and_buffers())) + "\n"
-    text = osc.deck("ring pilot", body, PILOT_STOP, PILOT_STEP, ["v(clk0)"], "pilot.raw")
-    wave = osc.simulate(folder, "pilot", text, PILOT_STOP, ["v(clk0)"])
+def pilot(folder, band, level):
+    """Frequency of one band at one level, from the operating point."""
+    points = [(0.0, level)]
+    name = f"pilot{band}"
+    body = spice.netlist(osc.BLOCKS) + "\n".join(osc.stimulus(band, points, osc.ring_and_buffers())) + "\n"
+    text = osc.deck(f"ring pilot, band {band}", body, PILOT_STOP, PILOT_STEP, ["v(clk0)"], f"{name}.raw")
+    wave = osc.simulate(folder, name, text, PILOT_STOP, ["v(clk0)"])
     return measure.frequency(wave["time"], wave["v(clk0)"], spice.vdd() / 2, PILOT_START, PILOT_STOP, least_cycles=2)
 
 
@@ -27,19 +30,26 @@ def main():
     levels = osc.control_levels()
     centre = len(levels) // 2
 
-    # Each band's bounds come from the bands above it: 1/f steps almost evenly from code to code.
-    top = pilot(folder)
-    f_high, f_low = top * 1.02, top * 0.85
-    curves = []
-    for band in BANDS:
-        frequencies = osc.tuning_run(folder, band, f_low, f_high, levels)
-        if np.any(np.diff(frequencies) <= 0):
+    # LEVELS
+    # 1/f steps almost evenly from code to code, so the two end bands at the lowest level bound every band
+    # for the first run, and each level's frequencies bound the next.
+    top, bottom = pilot(folder, 0, levels[0]), pilot(folder, 31, levels[0])
+    estimates = 1 / np.linspace(1 / top, 1 / bottom, len(BANDS)) * 0.97
+    columns = []
+    for level in levels:
+        frequencies = osc.level_runs(folder, level, estimates)
+        columns.append(frequencies)
+        estimates = frequencies
+    curves = np.array(columns).T
+    for band, row in zip(BANDS, curves):
+        if np.any(np.diff(row) <= 0):
             raise measure.MeasurementError(f"band {band}: frequency does not rise with vc_p - vc_n")
-        curves.append(frequencies)
-        step = curves[-2][0] / frequencies[0] if len(curves) > 1 else 1.06
-        f_high, f_low = frequencies[-1] * 1.01, frequencies[0] / step * 0.98
-    curves = np.array(curves)
     gains = np.array([measure.slope(levels, row) for row in curves])
+    ratios = np.array([osc.linearity(levels, row, REACH) for row in curves])
+
+    # FOLLOWERS
+    margins = osc.follower_margins(folder)
+    least = min(margins.values())
 
     # TUNING CURVES
     with open(folder / "osc_tuning.csv", "w", newline="") as stream:
@@ -57,12 +67,12 @@ def main():
     with open(folder / "osc_bands.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["band", "f_min_ghz", "f_centre_ghz", "f_max_ghz", "kvco_centre_ghz_per_v",
-                         "kvco_over_f_per_v", "overlap_with_next_pct"])
+                         "kvco_over_f_per_v", "overlap_with_next_pct", "linearity_ratio"])
         for band in BANDS:
             overlap = f"{overlaps[band]:.2f}" if band < len(overlaps) else ""
             writer.writerow([band, f"{f_min[band] / 1e9:.6f}", f"{f_centre[band] / 1e9:.6f}",
                              f"{f_max[band] / 1e9:.6f}", f"{gain_centre[band] / 1e9:.6f}",
-                             f"{relative[band]:.5f}", overlap])
+                             f"{relative[band]:.5f}", overlap, f"{ratios[band]:.4f}"])
 
     print(f"fmin_ghz = {f_min.min() / 1e9:.4f}")
     print(f"fmax_ghz = {f_max.max() / 1e9:.4f}")
@@ -72,6 +82,12 @@ def main():
     print(f"kvco_ghz_per_v_max = {gain_centre.max() / 1e9:.4f}")
     print(f"kvco_over_f_min = {relative.min():.4f}")
     print(f"kvco_over_f_max = {relative.max():.4f}")
+    print(f"linearity_ratio = {ratios.max():.4f}")
+    print(f"linearity_band = {int(np.argmax(ratios))}")
+    print(f"followers_saturated = {int(least > SATURATION_MARGIN)}")
+    print(f"follower_margin_mv = {least * 1e3:.1f}")
+    print(f"follower_margin_p_mv = {margins['p'] * 1e3:.1f}")
+    print(f"follower_margin_n_mv = {margins['n'] * 1e3:.1f}")
     print(f"cpu_s = {osc.cpu_seconds():.1f}")
 
 

@@ -1,3 +1,4 @@
+import contextlib
 import os
 import re
 import resource
@@ -10,6 +11,7 @@ from mustel import measure, spice
 BLOCKS = ["bias", "buf", "div2", "ring"]
 DIVIDER_INPUT = "0.45f"  # div2 clock input, four 2-fin gates
 CLOCKS = ["clk0", "clk90", "clk180", "clk270"]
+PHASES = [f"ph{index}" for index in range(8)]
 SERIALIZER_LOAD = "4f"
 WINDOW = 0.25  # half width of the control window, differential volts
 STEPS_PER_CYCLE = 50
@@ -20,6 +22,7 @@ STEPS_PER_CYCLE = 50
 OPTIONS = ".options method=trap klu rshunt=1e9"
 
 TIE = {0: "TIELOx1_ASAP7_75t_L", 1: "TIEHIx1_ASAP7_75t_L"}
+BAND_EDGE = 20e-12  # edge of a band step at the buffer input
 
 
 def osc_wire():
@@ -32,6 +35,62 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# CONDITIONS
+# The drift runs move temperature and supply away from the corner's, with the same process and passives.
+
+_conditions = {}
+
+
+@contextlib.contextmanager
+def conditions(temp=None, supply=None):
+    """Runs inside take this temperature (C) and supply (V) in place of the corner's."""
+    saved, saved_vdd = dict(_conditions), os.environ.get("SIGNOFF_VDD")
+    if temp is not None:
+        _conditions["temp"] = float(temp)
+    if supply is not None:
+        _conditions["vdd"] = float(supply)
+        os.environ["SIGNOFF_VDD"] = f"{float(supply):.6g}"
+    try:
+        yield
+    finally:
+        _conditions.clear()
+        _conditions.update(saved)
+        if saved_vdd is None:
+            os.environ.pop("SIGNOFF_VDD", None)
+        else:
+            os.environ["SIGNOFF_VDD"] = saved_vdd
+
+
+def header():
+    """The corner's header, with the temperature and supply of the active conditions."""
+    text = spice.header()
+    if not _conditions:
+        return text
+    if os.environ.get("SIGNOFF_HEADER") and text.startswith(".include"):
+        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if "temp" in _conditions:
+        text, count = re.subn(r"^\.temp\s+\S+", f".temp {_conditions['temp']:g}", text, flags=re.M | re.I)
+        if count != 1:
+            raise spice.SimulationError("the corner header has no single .temp line")
+    if "vdd" in _conditions:
+        text, count = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={_conditions['vdd']:.6g}", text,
+                              flags=re.M | re.I)
+        if count != 1:
+            raise spice.SimulationError("the corner header has no single vdd parameter")
+    return text
+
+
+def temperature():
+    """Temperature of the runs, C."""
+    if "temp" in _conditions:
+        return _conditions["temp"]
+    if os.environ.get("SIGNOFF_HEADER"):
+        found = re.search(r"^\.temp\s+(\S+)", Path(os.environ["SIGNOFF_HEADER"]).read_text(), re.M | re.I)
+        if found:
+            return float(found[1])
+    return float(spice.corners()[spice.corner_name()]["temp"])
 
 
 # DECKS
@@ -62,22 +121,48 @@ def osc_core(name="osc_core"):
             "Cw_div2_outb div2_outb vss {1f*cap_scale}"]
 
 
-def stimulus(band, control_points, core):
-    """Supplies, bias, control inputs and serializer loads around an oscillator (lines in core).
+def band_sources(band):
+    """Lines that drive band0 to band4 through kit buffers, from tie cells for a fixed code or from PWL
+    sources for a list of (time, code) steps.
 
-    control_points is a list of (time, differential volts) for the PWL control sources. Every control input
-    comes from a tie cell through a kit BUFx2, as the logic drives it, and osc_en is high from the start, so
-    the ring has to leave its DC operating point by itself.
+    The sources drive the buffers through 2 kOhm, about a logic cell's output. From an ideal source the
+    buffer's internal node stopped ff start-up runs on a too-small step when the ring started.
     """
     vdd = spice.vdd()
-    vcm = vdd / 2
-    bits = [(band >> index) & 1 for index in range(5)]
+    lines = []
+    if isinstance(band, (int, np.integer)):
+        for index in range(5):
+            lines.append(f"xtie_band{index} vss vdd band{index}_tie {TIE[(int(band) >> index) & 1]}")
+            lines.append(f"xbuf_band{index} vss vdd band{index}_tie band{index} BUFx2_ASAP7_75t_L")
+        return lines
+    steps = list(band)
+    for index in range(5):
+        points = [(0.0, (steps[0][1] >> index) & 1)]
+        for time, code in steps[1:]:
+            bit = (code >> index) & 1
+            points += [(time, points[-1][1]), (time + BAND_EDGE, bit)]
+        text = " ".join(f"{time:.5e} {vdd * bit:g}" for time, bit in points)
+        lines.append(f"vband{index} band{index}_drive vss pwl({text})")
+        lines.append(f"Rband{index} band{index}_drive band{index}_src 2k")
+        lines.append(f"xbuf_band{index} vss vdd band{index}_src band{index} BUFx2_ASAP7_75t_L")
+    return lines
+
+
+def stimulus(band, control_points, core, ac=None, offset=0.0):
+    """Supplies, bias, control inputs and serializer loads around an oscillator (lines in core).
+
+    band is a code, or a list of (time, code) steps. control_points is a list of (time, differential volts)
+    for the PWL control sources. Every control input comes from a kit BUFx2, as the logic drives it, and
+    osc_en is high from the start, so the ring has to leave its DC operating point by itself. ac names the
+    control line ("vc_p" or "vc_n") that carries a unit AC source, for the follower analysis, and offset
+    moves both lines together from vdd/2.
+    """
+    vdd = spice.vdd()
+    vcm = vdd / 2 + offset
     lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0"]
 
     # CONTROL INPUTS
-    for index, bit in enumerate(bits):
-        lines.append(f"xtie_band{index} vss vdd band{index}_tie {TIE[bit]}")
-        lines.append(f"xbuf_band{index} vss vdd band{index}_tie band{index} BUFx2_ASAP7_75t_L")
+    lines += band_sources(band)
     lines.append(f"xtie_en vss vdd en_tie {TIE[1]}")
     lines.append("xbuf_en vss vdd en_tie osc_en BUFx2_ASAP7_75t_L")
     lines.append(f"xtie_start vss vdd start_tie {TIE[0]}")
@@ -93,8 +178,13 @@ def stimulus(band, control_points, core):
     # CONTROL VOLTAGES
     plus = " ".join(f"{time:.5e} {vcm + volts / 2:.6f}" for time, volts in control_points)
     minus = " ".join(f"{time:.5e} {vcm - volts / 2:.6f}" for time, volts in control_points)
-    lines.append(f"vc_p vc_p 0 pwl({plus})")
-    lines.append(f"vc_n vc_n 0 pwl({minus})")
+    for line, levels in (("vc_p", plus), ("vc_n", minus)):
+        small = " ac 1" if ac == line else ""
+        lines.append(f"{line} {line} 0{small} pwl({levels})")
+
+    # WIRES BETWEEN BLOCKS
+    for net in [f"band{index}" for index in range(5)] + ["osc_en", "osc_start", "bias_en"]:
+        lines.append(f"Cw_{net} {net} vss {{1f*cap_scale}}")
 
     # OSCILLATOR AND SERIALIZER LOAD
     lines += core
@@ -104,7 +194,7 @@ def stimulus(band, control_points, core):
 
 def deck(title, body, stop, max_step, vectors, raw):
     """A complete transient deck from the operating point."""
-    lines = [title, spice.header().rstrip(), f".param osc_wire={osc_wire():g}", body.rstrip(), OPTIONS,
+    lines = [title, header().rstrip(), f".param osc_wire={osc_wire():g}", body.rstrip(), OPTIONS,
              ".control", f"tran 1p {stop:.6e} 0 {max_step:.4e}", "set filetype=binary",
              f"write {raw} {' '.join(vectors)}", "echo mustel: run complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -131,43 +221,259 @@ def simulate(folder, name, text, stop, vectors):
 
 START = 0.3e-9  # ring start-up from the operating point, plus START_PERIODS
 START_PERIODS = 2.0
-SETTLE_PERIODS = 1.0
 MEASURED_PERIODS = 2.2  # at least two rising edges whatever the phase
+BAND_SETTLE_PERIODS = 1.5  # after a band step: the branch gate and the slices coupling (0.4 ns)
+BAND_MEASURED_PERIODS = 2.05  # two edges of every train whatever the phase
+
+# Step-response time constant of the slower follower with the bank's full slice load, from the fitted pole
+# that the ring bench prints (`ring.follower_tau_ns`), and the slices' R (Cc + Cv) at the corner.
+FOLLOWER_TAU = {"tt": 0.45e-9, "ss": 0.66e-9, "ff": 0.50e-9}
+SLICE_TAU = 0.4e-9
 
 
 def control_levels(points=5):
     return np.linspace(-WINDOW, WINDOW, points)
 
 
+def settle_time():
+    """Hold of a control level before its frequency is read: five time constants of the slower of the
+    follower and the slices' coupling, at the current corner."""
+    corner = spice.corner_name()
+    scales = spice.corners().get(corner, {}).get("params", {})
+    slice_tau = SLICE_TAU * scales.get("res_scale", 1.0) * scales.get("cap_scale", 1.0)
+    return 5 * max(FOLLOWER_TAU.get(corner, max(FOLLOWER_TAU.values())), slice_tau)
+
+
 def clock_frequency(wave, start, stop):
-    """Frequency of a tuning run between start and stop, from the edges of the four clocks."""
-    clocks = [wave[f"v({clock})"] for clock in CLOCKS]
-    return measure.clock_frequency(wave["time"], clocks, spice.vdd() / 2, start, stop)
+    """Frequency of a tuning run between start and stop, from both edges of the eight ring phases where the
+    run saved them, else of the four clocks.
+
+    The ring's own edges are slow enough for the crossings to be interpolated within a fraction of the time
+    step. The buffered clocks switch in about two steps at ff, which puts a few MHz of noise on a short window.
+    """
+    names = PHASES if all(f"v({phase})" in wave for phase in PHASES) else CLOCKS
+    waves = [wave[f"v({name})"] for name in names]
+    return measure.clock_frequency(wave["time"], waves, spice.vdd() / 2, start, stop)
 
 
 def tuning_run(folder, band, f_low, f_high, levels):
     """Frequencies of one band at each control level, from one transient.
 
     f_low and f_high bound the band's frequency over the window; they set the segment lengths and the step.
-    Each level holds for SETTLE_PERIODS + MEASURED_PERIODS of the slowest period plus a margin.
+    The first level holds from the operating point through the ring's start; every later level holds for
+    settle_time() before MEASURED_PERIODS of the slowest period are read.
     """
     period = 1.05 / f_low
-    segment = (SETTLE_PERIODS + MEASURED_PERIODS) * period
-    startup = START + START_PERIODS * period
-    starts = startup + segment * np.arange(len(levels))
-    stop = float(f"{starts[-1] + segment:.5e}")
+    hold = settle_time()
+    measured = MEASURED_PERIODS * period
+    first = START + START_PERIODS * period + hold
+    starts = first + measured + (hold + measured) * np.arange(len(levels) - 1)
+    starts = np.concatenate([[0.0], starts])
+    reads = np.concatenate([[first], starts[1:] + hold])
+    stop = float(f"{reads[-1] + measured:.5e}")
     points = [(0.0, levels[0])]
     for start, level in zip(starts[1:], levels[1:]):
         points += [(start - 20e-12, points[-1][1]), (start, level)]
     body = spice.netlist(BLOCKS) + "\n".join(stimulus(band, points, ring_and_buffers())) + "\n"
-    vectors = [f"v({clock})" for clock in CLOCKS]
+    vectors = [f"v({phase})" for phase in PHASES]
     text = deck(f"ring band {band} tuning", body, stop, 1 / (f_high * STEPS_PER_CYCLE), vectors, f"band{band}.raw")
     wave = simulate(folder, f"band{band}", text, stop, vectors)
-    frequencies = []
-    for start in starts:
-        begin = start + SETTLE_PERIODS * period if start > startup else startup
-        frequencies.append(clock_frequency(wave, begin, min(start + segment, stop)))
-    return np.array(frequencies)
+    return np.array([clock_frequency(wave, read, min(read + measured, stop)) for read in reads])
+
+
+def level_runs(folder, level, estimates):
+    """Frequencies of every band at one control level, from two transients that step through the bands.
+
+    The control holds its level from the operating point on, so the followers settle only once, before the
+    first band is read. Each run takes one half of the codes in Gray order (one branch switches at each step),
+    and each later band holds for BAND_SETTLE_PERIODS before BAND_MEASURED_PERIODS are read. estimates holds
+    each band's frequency at or below this level (Hz); it sets the segment lengths, and the half's median sets
+    the maximum step.
+    """
+    estimates = np.asarray(estimates, dtype=float)
+    frequencies = np.zeros(len(estimates))
+    order = [code ^ (code >> 1) for code in range(len(estimates))]
+    half = len(order) // 2
+    for part, codes in enumerate((order[:half], order[half:])):
+        periods = 1.05 / estimates[codes]
+        starts, reads, ends = [0.0], [START + START_PERIODS * periods[0] + settle_time()], []
+        for index, period in enumerate(periods):
+            if index:
+                starts.append(ends[-1])
+                reads.append(ends[-1] + BAND_SETTLE_PERIODS * period)
+            ends.append(reads[-1] + BAND_MEASURED_PERIODS * period)
+        stop = float(f"{ends[-1]:.5e}")
+        steps = list(zip(starts, codes))
+        body = spice.netlist(BLOCKS) + "\n".join(stimulus(steps, [(0.0, level)], ring_and_buffers())) + "\n"
+        vectors = [f"v({phase})" for phase in PHASES]
+        name = f"level{level:+.3f}_{part}".replace("+", "p").replace("-", "m")
+        max_step = 1 / (np.median(estimates[codes]) * STEPS_PER_CYCLE)
+        text = deck(f"ring at {level:+.3f} V, bands {codes[0]} to {codes[-1]}", body, stop, max_step, vectors,
+                    f"{name}.raw")
+        wave = simulate(folder, name, text, stop, vectors)
+        for code, read, end in zip(codes, reads, ends):
+            frequencies[code] = clock_frequency(wave, read, min(end, stop))
+    return frequencies
+
+
+# TUNING LINEARITY
+
+def linearity(levels, frequencies, reach=0.8 * WINDOW, points=81):
+    """Largest over smallest Kvco between -reach and +reach, from a cubic least-squares fit of f(v).
+
+    levels must increase and span the reach; at least five are needed, so the fit has a residual. A gain
+    that is not positive over the reach raises.
+    """
+    levels, frequencies = measure._pair(("control levels", "frequencies"), levels, frequencies, 5)
+    if np.any(np.diff(levels) <= 0):
+        raise measure.MeasurementError("control levels do not increase")
+    if levels[0] > -reach or levels[-1] < reach:
+        raise measure.MeasurementError(f"levels {levels[0]:+.3f} to {levels[-1]:+.3f} V do not span +-{reach} V")
+    curve = np.polynomial.Polynomial.fit(levels, frequencies, 3).deriv()
+    gains = curve(np.linspace(-reach, reach, points))
+    if np.any(gains <= 0):
+        raise measure.MeasurementError("Kvco is not positive over the reach")
+    return float(gains.max() / gains.min())
+
+
+# FOLLOWERS
+
+SINKS = {"p": ("xring.nsink_p", "tune_p", "nmos_lvt"), "n": ("xring.nsource_n", "tune_n", "pmos_lvt")}
+DIP = 0.05  # common-mode dip of the lines during the pump's reset pulse, V
+POLE_PROBE = 50e6  # Hz, well below the follower pole
+
+
+def model_exponent(model):
+    """MEXP of a kit model at the current corner, the exponent of BSIM-CMG's Vdseff smoothing."""
+    process = spice.corners()[spice.corner_name()]["process"]
+    card = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice" / f"7nm_{process.upper()}.pm"
+    text = card.read_text().lower()
+    start = text.find(f".model {model} ")
+    if start < 0:
+        raise spice.SimulationError(f"{card}: no model {model}")
+    end = text.find(".model", start + 1)
+    found = re.search(r"\bmexp\s*=\s*([-+0-9.e]+)", text[start:end if end > 0 else None])
+    if not found:
+        raise spice.SimulationError(f"{card}: model {model} has no mexp")
+    return float(found[1])
+
+
+def saturation_margin(vds, vdseff, exponent):
+    """Vds - Vdsat in V, with Vdsat recovered from BSIM-CMG's Vdseff = Vds / (1 + (Vds/Vdsat)^m)^(1/m).
+
+    Negative in the linear region. vds and vdseff are magnitudes and must be positive.
+    """
+    vds, vdseff, exponent = float(vds), float(vdseff), float(exponent)
+    if not (vds > 0 and vdseff > 0 and exponent > 0) or not np.isfinite(vds + vdseff + exponent):
+        raise measure.MeasurementError(f"vds {vds}, vdseff {vdseff} and exponent {exponent} must be positive")
+    if vdseff >= vds:
+        raise measure.MeasurementError(f"vdseff {vdseff} is not below vds {vds}")
+    vdsat = vds / ((vds / vdseff) ** exponent - 1) ** (1 / exponent)
+    return vds - vdsat
+
+
+def follower_margins(folder):
+    """Least saturation margin (V) of each follower's current source at both window edges, with the lines
+    at vdd/2 and dipped by DIP, from operating points of the ring and buffers (band 31)."""
+    vdd = spice.vdd()
+    lines, points = [], []
+    for vd in (-WINDOW, WINDOW):
+        for offset in (0.0, -DIP):
+            points.append((vd, offset))
+    margins = {"p": [], "n": []}
+    for index, (vd, offset) in enumerate(points):
+        body = spice.netlist(BLOCKS) + "\n".join(stimulus(31, [(0.0, vd)], ring_and_buffers(), offset=offset)) + "\n"
+        probes = []
+        for side, (device, node, _) in SINKS.items():
+            probes += [f"v(xring.{node})", f"@n.{device}[vdseff]"]
+        text = "\n".join([f"ring follower operating point {vd:+.3f} V, {offset:+.3f} V", header().rstrip(),
+                          f".param osc_wire={osc_wire():g}", body.rstrip(), OPTIONS, ".control", "op",
+                          "print " + " ".join(probes), "echo mustel: run complete", ".endc", ".end"]) + "\n"
+        log = spice.run(text, folder, f"follower_op{index}")
+        values = {}
+        for probe in probes:
+            found = re.search(rf"^{re.escape(probe)}\s*=\s*(\S+)", log, re.M | re.I)
+            if not found:
+                raise spice.SimulationError(f"follower_op{index}: {probe} missing from the log")
+            values[probe] = float(found[1])
+        for side, (device, node, model) in SINKS.items():
+            out = values[f"v(xring.{node})"]
+            vds = out if side == "p" else vdd - out
+            margins[side].append(saturation_margin(vds, values[f"@n.{device}[vdseff]"], model_exponent(model)))
+    return {side: min(values) for side, values in margins.items()}
+
+
+def equivalent_pole(frequency, phase, probe=POLE_PROBE):
+    """Single pole (Hz) that gives the response's phase lag (rad, unwrapped) at probe.
+
+    The follower's gate-source capacitance carries part of the signal straight through, so the magnitude
+    never falls far; the loop sees the follower as the delay that the low-frequency phase lag measures.
+    """
+    frequency = measure._series("frequencies", frequency, 3)
+    phase = measure._series("phases", phase, 3)
+    if frequency.size != phase.size or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError("frequencies must increase and match the phases")
+    if not frequency[0] <= probe <= frequency[-1]:
+        raise measure.MeasurementError(f"{probe:.3g} Hz lies outside the sweep")
+    lag = -float(np.interp(np.log(probe), np.log(frequency), phase))
+    if not 0 < lag < np.pi / 2:
+        raise measure.MeasurementError(f"phase lag {np.degrees(lag):.2f} deg at {probe:.3g} Hz is not a lag below 90")
+    return probe / np.tan(lag)
+
+
+def fitted_pole(frequency, magnitude, phase, probe=POLE_PROBE):
+    """Pole and zero (Hz) of H0 (1 + s/z) / (1 + s/p), from the low-frequency lag at probe and the ratio of the
+    high- to the low-frequency gain. Returns (pole, zero); the step response settles with 1 / (2 pi pole)."""
+    magnitude = measure._series("magnitudes", magnitude, 3)
+    ratio = magnitude[-1] / magnitude[0]
+    if not 0 < ratio < 1:
+        raise measure.MeasurementError(f"gain ratio {ratio:.3f} between the ends of the sweep is not below 1")
+    delay = 1 / (2 * np.pi * equivalent_pole(frequency, phase, probe))
+    pole = (1 - ratio) / delay / (2 * np.pi)
+    return pole, pole / ratio
+
+
+def read_ac(path):
+    """Frequency, magnitude and unwrapped phase from an ngspice wrdata file of mag() and cph() of one node."""
+    try:
+        text = Path(path).read_text()
+        table = np.loadtxt(text.splitlines(), ndmin=2) if text.strip() else np.zeros((0, 4))
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+    if table.shape[1] != 4 or table.shape[0] < 3:
+        raise measure.MeasurementError(f"{path}: {table.shape} table, four columns and three rows expected")
+    if np.any(table[:, 0] != table[:, 2]):
+        raise measure.MeasurementError(f"{path}: the two frequency columns differ")
+    return table[:, 0], table[:, 1], table[:, 3]
+
+
+def follower_response(folder, band=31, levels=(-WINDOW, 0.0, WINDOW)):
+    """Equivalent pole, fitted pole and zero of each follower at each control level, from .ac runs of the
+    ring and buffers at the current corner. Returns {side: [(level, equivalent, pole, zero), ...]}."""
+    folder = Path(folder)
+    found = {"p": [], "n": []}
+    for side, (_, node, _) in SINKS.items():
+        for index, level in enumerate(levels):
+            name = f"follower_ac_{side}{index}"
+            body = spice.netlist(BLOCKS) + "\n".join(stimulus(band, [(0.0, level)], ring_and_buffers(),
+                                                               ac=f"vc_{side}")) + "\n"
+            text = "\n".join([f"ring follower {side} at {level:+.3f} V", header().rstrip(),
+                              f".param osc_wire={osc_wire():g}", body.rstrip(), OPTIONS, ".control",
+                              "ac dec 20 1e6 1e11",
+                              f"wrdata {name}.txt mag(v(xring.{node})) cph(v(xring.{node}))",
+                              "echo mustel: run complete", ".endc", ".end"]) + "\n"
+            spice.run(text, folder, name)
+            frequency, magnitude, phase = read_ac(folder / f"{name}.txt")
+            pole, zero = fitted_pole(frequency, magnitude, phase)
+            found[side].append((level, equivalent_pole(frequency, phase), pole, zero))
+    return found
+
+
+def follower_poles(folder):
+    """Lowest equivalent pole (Hz) of each follower over the window, band 31 (the largest slice load), at the
+    current corner: {"p": vc_p's NMOS follower, "n": vc_n's PMOS follower}."""
+    response = follower_response(folder)
+    return {side: min(row[1] for row in rows) for side, rows in response.items()}
 
 
 def corner_tag():

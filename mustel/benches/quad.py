@@ -9,6 +9,7 @@ TARGET = 4.0e9
 SEEDS = range(1, 17)
 STEPS_PER_CYCLE = 100  # edge times to well under 0.1 degree
 MEASURED_CYCLES = 4.2
+SETTLE_PERIODS = 1.0  # the followers start at their operating point, and the error is a phase spacing
 
 
 # BAND AND CONTROL VOLTAGE
@@ -44,7 +45,7 @@ def library():
 
 def quadrature_run(folder, name, band, volts, core, definitions=""):
     period = 1 / TARGET
-    start = osc.START + (osc.START_PERIODS + osc.SETTLE_PERIODS) * period
+    start = osc.START + (osc.START_PERIODS + SETTLE_PERIODS) * period
     stop = float(f"{start + MEASURED_CYCLES * period:.5e}")
     body = spice.netlist(osc.BLOCKS) + definitions + "\n".join(osc.stimulus(band, [(0.0, volts)], core)) + "\n"
     vectors = [f"v({clock})" for clock in osc.CLOCKS]

@@ -1,0 +1,239 @@
+import sys
+
+import numpy as np
+
+from mustel import measure, spice
+from mustel.benches import oscillator as osc
+from mustel.benches.quad import setting
+
+TARGET = 4.0e9
+COLD, HOT = -40.0, 125.0
+SUPPLY_STEP = 0.05  # supply moves by this share of the corner's
+LAW_TEMPERATURES = (-40.0, 25.0, 125.0)
+
+REFERENCE_PERIOD = 4e-9
+WAIT_CYCLES = 56  # sequencer's start-up wait with osc_start high, in reference cycles
+STARTUP_BAND = 31  # the slowest band, fewest ring periods over the wait
+STARTUP_ENABLE = 1e-9  # bias and oscillator enable
+STARTUP_WINDOW = 4e-9  # frequency read over the last part of the wait
+STARTUP_STEPS = 50
+# At ff a 7 ps step stopped the start-up run on a too-small step at a band buffer's input when the ring
+# started; 4.5 ps runs through.
+MAX_STEP = {"ff": 4.5e-12}
+
+RESTART_HOLD = 8e-9  # forced stopped state with osc_en high
+RESTART_PULSE = 8 * REFERENCE_PERIOD  # osc_en low
+RESTART_AFTER = 6e-9
+RESTART_CYCLES = 4  # regular cycles after the pulse that count as a restart
+RESTART_STEPS = 50  # 25 stopped ss on a too-small step in a band buffer at the re-enable
+
+NOISE_FREQUENCIES = {"100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
+
+
+# DRIFT
+
+def reach_pct(f_low, f_high, target=TARGET):
+    """How far target lies inside [f_low, f_high], in percent of target; negative when outside."""
+    f_low, f_high, target = float(f_low), float(f_high), float(target)
+    if not (np.isfinite(f_low) and np.isfinite(f_high)) or not 0 < f_low < f_high or target <= 0:
+        raise measure.MeasurementError(f"band range {f_low} to {f_high} Hz is not a rising positive range")
+    return min(f_high - target, target - f_low) / target * 100
+
+
+def window_run(folder, band, volts):
+    """Frequencies at the window's low edge, at volts and at the high edge."""
+    levels = np.array([-osc.WINDOW, volts, osc.WINDOW])
+    frequencies = osc.tuning_run(folder, band, TARGET * 0.75, TARGET * 1.3, levels)
+    if np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasurementError(f"{folder}: frequency does not rise across the window")
+    return frequencies
+
+
+def drift(folder, band, volts, nominal):
+    """Reach and frequency move at the preset voltage for cold, hot, low and high supply, and the drift law."""
+    corner_temp, vdd = osc.temperature(), spice.vdd()
+    cases = {"cold": {"temp": COLD}, "hot": {"temp": HOT},
+             "vdd_low": {"supply": vdd * (1 - SUPPLY_STEP)}, "vdd_high": {"supply": vdd * (1 + SUPPLY_STEP)}}
+    found = {}
+    for name, case in cases.items():
+        if case.get("temp") == corner_temp:
+            found[name] = nominal
+            continue
+        with osc.conditions(**case):
+            found[name] = window_run(folder / name, band, volts)
+    law = {corner_temp: nominal[1]}
+    law.update({COLD: found["cold"][1], HOT: found["hot"][1]})
+    for temp in LAW_TEMPERATURES:
+        if temp not in law:
+            with osc.conditions(temp=temp):
+                law[temp] = osc.tuning_run(folder / f"law{temp:+.0f}", band, TARGET * 0.75, TARGET * 1.3,
+                                           np.array([volts]))[0]
+    return found, law
+
+
+def law_fit(law, reference_temp):
+    """Coefficients a, b of f(T)/f(T0) - 1 = a (T - T0) + b (T - T0)^2, least squares, T in C."""
+    temps = np.array(sorted(law))
+    if temps.size < 3 or reference_temp not in law:
+        raise measure.MeasurementError("the drift law needs three temperatures, the corner's among them")
+    ratio = np.array([law[temp] for temp in temps]) / law[reference_temp] - 1
+    offset = temps - reference_temp
+    b, a = np.polyfit(offset, ratio, 2)[:2]
+    return a, b
+
+
+# START-UP
+
+def startup_deck(stop, bypass, max_step):
+    """Ring, buffers and bias from the disabled state: bias and oscillator enable at STARTUP_ENABLE, osc_start
+    high until bypass (or low throughout when bypass is None). The band bits come from sources through kit
+    buffers.
+    """
+    vdd = spice.vdd()
+    lines = osc.stimulus([(0.0, STARTUP_BAND)], [(0.0, 0.0)], osc.ring_and_buffers())
+    enable = f"pwl(0 0 {STARTUP_ENABLE:.4e} 0 {STARTUP_ENABLE + 20e-12:.4e} {vdd})"
+    start = "dc 0" if bypass is None else f"pwl(0 {vdd} {bypass:.4e} {vdd} {bypass + 20e-12:.4e} 0)"
+    replaced = []
+    for line in lines:
+        if line.startswith("xtie_en ") or line.startswith("xtie_start "):
+            continue
+        replaced.append(line)
+    replaced.append(f"ven en_tie vss {enable}")
+    replaced.append(f"vstart start_tie vss {start}")
+    body = spice.netlist(osc.BLOCKS) + "\n".join(replaced) + "\n"
+    vectors = [f"v({clock})" for clock in osc.CLOCKS] + ["v(xring.vbpf)", "v(xring.vr)", "v(vbp)",
+                                                          "v(xring.gbias_p)", "v(xring.gbias_n)", "v(xring.tune_p)"]
+    text = osc.deck("ring start-up", body, stop, max_step, vectors, "startup.raw")
+    return text, vectors
+
+
+def startup(folder, f_guess):
+    """Frequency at the end of the wait, and the settled frequency with the filter in (operating point)."""
+    period = 1 / f_guess
+    wait = STARTUP_ENABLE + WAIT_CYCLES * REFERENCE_PERIOD
+    stop = float(f"{wait + 2 * period:.5e}")
+    # The operating point with both enables low is the disabled state: vbp and the filter capacitor at vdd,
+    # the header off and the ring supply empty.
+    text, vectors = startup_deck(stop, wait, min(period / STARTUP_STEPS, MAX_STEP.get(spice.corner_name(), 1.0)))
+    wave = osc.simulate(folder, "startup", text, stop, vectors)
+    early = osc.clock_frequency(wave, wait - STARTUP_WINDOW, wait)
+    settled = osc.tuning_run(folder / "settled", STARTUP_BAND, f_guess * 0.65, f_guess * 1.3, np.array([0.0]))[0]
+    return early, settled
+
+
+def stopped_state(vr):
+    return {f"ph{index}": (0.0 if index % 2 == 0 else vr) for index in range(8)}
+
+
+def restart(folder, f_guess):
+    """Whether the forced stopped state holds with osc_en high, and whether an osc_en pulse restarts the ring."""
+    vdd = spice.vdd()
+    period = 1 / f_guess
+    low, high = RESTART_HOLD, RESTART_HOLD + RESTART_PULSE
+    stop = float(f"{high + RESTART_AFTER:.5e}")
+    lines = [line for line in osc.stimulus([(0.0, STARTUP_BAND)], [(0.0, 0.0)], osc.ring_and_buffers())
+             if not line.startswith("xtie_en ")]
+    lines.append(f"ven en_tie vss pwl(0 {vdd} {low:.4e} {vdd} {low + 20e-12:.4e} 0 {high:.4e} 0 "
+                 f"{high + 20e-12:.4e} {vdd})")
+    initial = stopped_state(vdd)
+    body = spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
+    body += ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in initial.items()) + "\n"
+    vectors = [f"v({clock})" for clock in osc.CLOCKS] + [f"v(ph{index})" for index in range(8)]
+    max_step = min(period / RESTART_STEPS, MAX_STEP.get(spice.corner_name(), 1.0))
+    text = osc.deck("ring restart from the stopped state", body, stop, max_step, vectors,
+                    "restart.raw")
+    wave = osc.simulate(folder, "restart", text, stop, vectors)
+    time, level = wave["time"], vdd / 2
+    before = [measure.crossings(time, wave[f"v(ph{index})"], level, edge)
+              for index in range(8) for edge in ("rise", "fall")]
+    settle = 1e-9
+    holds = all(np.count_nonzero((edges > settle) & (edges < low)) == 0 for edges in before)
+    even_low = all(wave[f"v(ph{index})"][np.searchsorted(time, low) - 1] < level for index in (0, 2, 4, 6))
+    odd_high = all(wave[f"v(ph{index})"][np.searchsorted(time, low) - 1] > level for index in (1, 3, 5, 7))
+    try:
+        measure.frequency(time, wave["v(clk0)"], level, high + 2e-9, stop, least_cycles=RESTART_CYCLES)
+        restarted = True
+    except measure.MeasurementError:
+        restarted = False
+    return int(holds and even_low and odd_high), int(restarted)
+
+
+# NOISE
+
+def noise(folder):
+    """Output noise density (V/sqrt(Hz)) of the two follower outputs and the header gate at NOISE_FREQUENCIES,
+    band 31 at the window centre, default solver."""
+    found = {}
+    probes = {"tune_p": ("xring.tune_p", "vc_p"), "tune_n": ("xring.tune_n", "vc_n"), "header": ("xring.hg", "vc_p")}
+    for name, (node, source) in probes.items():
+        body = spice.netlist(osc.BLOCKS) + "\n".join(osc.stimulus(31, [(0.0, 0.0)], osc.ring_and_buffers(),
+                                                                  ac=source)) + "\n"
+        text = "\n".join([f"ring noise at {node}", osc.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
+                          body.rstrip(), ".options method=trap rshunt=1e9", ".control",
+                          f"noise v({node}) {source} dec 10 1e4 1e8", "setplot noise1",
+                          f"wrdata noise_{name}.txt onoise_spectrum", "echo mustel: run complete", ".endc",
+                          ".end"]) + "\n"
+        spice.run(text, folder, f"noise_{name}")
+        table = np.loadtxt(folder / f"noise_{name}.txt", ndmin=2)
+        if table.shape[1] != 2 or table.shape[0] < 10:
+            raise measure.MeasurementError(f"noise_{name}: {table.shape} table")
+        found[name] = {label: float(np.exp(np.interp(np.log(frequency), np.log(table[:, 0]), np.log(table[:, 1]))))
+                       for label, frequency in NOISE_FREQUENCIES.items()}
+    return found
+
+
+def main():
+    folder = spice.work_folder(f"build/work/ring/ring_{osc.corner_tag()}")
+    corner_temp = osc.temperature()
+
+    # FOLLOWERS
+    response = osc.follower_response(folder / "followers")
+    poles = {side: min(row[1] for row in rows) for side, rows in response.items()}
+    slowest = min(row[2] for rows in response.values() for row in rows)
+
+    # PRESET AND DRIFT
+    band, volts = setting(folder / "preset")
+    nominal = window_run(folder / "nominal", band, volts)
+    found, law = drift(folder, band, volts, nominal)
+    reach = {name: reach_pct(row[0], row[2]) for name, row in found.items()}
+    move = {name: (row[1] / nominal[1] - 1) * 100 for name, row in found.items()}
+    a, b = law_fit(law, corner_temp)
+
+    # START-UP AND RESTART
+    early, settled = startup(folder / "startup", nominal[1] * 0.7)
+    holds, restarted = restart(folder / "restart", nominal[1] * 0.7)
+
+    # NOISE
+    densities = noise(folder / "noise")
+
+    print(f"follower_pole_p_mhz = {poles['p'] / 1e6:.1f}")
+    print(f"follower_pole_n_mhz = {poles['n'] / 1e6:.1f}")
+    print(f"follower_pole_mhz = {min(poles.values()) / 1e6:.1f}")
+    print(f"follower_tau_ns = {1e9 / (2 * np.pi * slowest):.3f}")
+    print(f"band = {band}")
+    print(f"v_diff = {volts:.4f}")
+    print(f"f_preset_ghz = {nominal[1] / 1e9:.4f}")
+    print(f"nominal_reach_pct = {reach_pct(nominal[0], nominal[2]):.2f}")
+    print(f"drift_reach_pct = {min(reach['cold'], reach['hot']):.2f}")
+    print(f"supply_reach_pct = {min(reach['vdd_low'], reach['vdd_high']):.2f}")
+    for name in ("cold", "hot", "vdd_low", "vdd_high"):
+        print(f"drift_{name}_pct = {move[name]:.2f}")
+        print(f"reach_{name}_pct = {reach[name]:.2f}")
+    for temp in sorted(law):
+        print(f"law_{'m' if temp < 0 else 'p'}{abs(temp):.0f}c_ratio = {law[temp] / law[corner_temp]:.5f}")
+    print(f"law_a_ppm_per_c = {a * 1e6:.1f}")
+    print(f"law_b_ppm_per_c2 = {b * 1e6:.4f}")
+    print(f"wait_cycles = {WAIT_CYCLES}")
+    print(f"startup_error_pct = {abs(early / settled - 1) * 100:.4f}")
+    print(f"startup_f_ghz = {early / 1e9:.4f}")
+    print(f"settled_f_ghz = {settled / 1e9:.4f}")
+    print(f"stopped_holds = {holds}")
+    print(f"restart_ok = {restarted}")
+    for name, values in densities.items():
+        for label, value in values.items():
+            print(f"noise_{name}_{label}_nv = {value * 1e9:.2f}")
+    print(f"cpu_s = {osc.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,194 @@
+import numpy as np
+import pytest
+
+from mustel import measure, spice
+from mustel.benches import oscillator as osc
+from mustel.benches import ring
+
+LEVELS = np.linspace(-0.25, 0.25, 5)
+
+
+# TUNING LINEARITY
+
+def test_linear_curve_has_ratio_one():
+    assert osc.linearity(LEVELS, 4e9 + 0.6e9 * LEVELS) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_known_ratio_of_a_quadratic_curve():
+    # f = f0 + k v + c v^2 gives Kvco = k + 2 c v, so over +-0.2 V the ratio is (k + 0.4 c) / (k - 0.4 c).
+    k, c = 0.6e9, 0.5e9
+    frequencies = 4e9 + k * LEVELS + c * LEVELS**2
+    assert osc.linearity(LEVELS, frequencies) == pytest.approx((k + 0.4 * c) / (k - 0.4 * c), rel=1e-9)
+
+
+def test_ratio_is_the_same_for_a_mirrored_curve():
+    k, c = 0.6e9, 0.5e9
+    rising = 4e9 + k * LEVELS + c * LEVELS**2
+    falling = 4e9 + k * LEVELS - c * LEVELS**2
+    assert osc.linearity(LEVELS, rising) == pytest.approx(osc.linearity(LEVELS, falling), rel=1e-9)
+
+
+def test_ratio_over_the_reach_only():
+    # Kvco of a cubic is k + 3 d v^2: flat to 1.12 over +-0.2 V although it is 1.19 over +-0.25 V.
+    k, d = 0.6e9, 1.0e9
+    frequencies = 4e9 + k * LEVELS + d * LEVELS**3
+    assert osc.linearity(LEVELS, frequencies) == pytest.approx((k + 3 * d * 0.04) / k, rel=1e-9)
+    assert osc.linearity(LEVELS, frequencies, reach=0.25) == pytest.approx((k + 3 * d * 0.0625) / k, rel=1e-9)
+
+
+@pytest.mark.parametrize("levels, frequencies", [
+    (LEVELS[:4], 4e9 + 0.6e9 * LEVELS[:4]),  # too few for a fit with a residual
+    (LEVELS * 0.5, 4e9 + 0.6e9 * LEVELS),  # does not span the reach
+    (LEVELS[::-1], 4e9 + 0.6e9 * LEVELS),  # levels fall
+    (LEVELS, 4e9 - 0.6e9 * LEVELS),  # gain of the wrong sign
+    (LEVELS, np.array([4e9, 4.1e9, np.nan, 4.2e9, 4.3e9])),
+])
+def test_linearity_refuses_bad_input(levels, frequencies):
+    with pytest.raises(measure.MeasurementError):
+        osc.linearity(levels, frequencies)
+
+
+# FOLLOWER SATURATION
+
+def test_margin_recovers_vdsat():
+    vdsat, exponent = 0.08, 4.0
+    for vds in (0.05, 0.08, 0.2):
+        vdseff = vds / (1 + (vds / vdsat) ** exponent) ** (1 / exponent)
+        assert osc.saturation_margin(vds, vdseff, exponent) == pytest.approx(vds - vdsat, abs=1e-9)
+
+
+def test_margin_sign():
+    exponent = 2.491
+    def vdseff(vds, vdsat):
+        return vds / (1 + (vds / vdsat) ** exponent) ** (1 / exponent)
+    assert osc.saturation_margin(0.2, vdseff(0.2, 0.1), exponent) > 0
+    assert osc.saturation_margin(0.1, vdseff(0.1, 0.2), exponent) < 0
+
+
+@pytest.mark.parametrize("vds, vdseff", [(0.1, 0.1), (0.1, 0.2), (0.0, 0.05), (0.1, -0.01), (np.nan, 0.05)])
+def test_margin_refuses_bad_input(vds, vdseff):
+    with pytest.raises(measure.MeasurementError):
+        osc.saturation_margin(vds, vdseff, 4.0)
+
+
+# FOLLOWER POLE
+
+def response(pole, zero, frequency):
+    s = 2j * np.pi * frequency
+    return 0.97 * (1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole))
+
+
+def test_single_pole_is_found():
+    frequency = np.logspace(6, 11, 101)
+    phase = np.unwrap(np.angle(response(600e6, 1e15, frequency)))
+    assert osc.equivalent_pole(frequency, phase) == pytest.approx(600e6, rel=1e-3)
+
+
+def test_pole_and_zero_are_fitted():
+    frequency = np.logspace(6, 11, 101)
+    values = response(300e6, 650e6, frequency)
+    pole, zero = osc.fitted_pole(frequency, np.abs(values), np.unwrap(np.angle(values)))
+    # The lag is read at 50 MHz, not at zero frequency, which costs about 1 %.
+    assert pole == pytest.approx(300e6, rel=0.03)
+    assert zero == pytest.approx(650e6, rel=0.03)
+    equivalent = 1 / (1 / 300e6 - 1 / 650e6)
+    assert osc.equivalent_pole(frequency, np.unwrap(np.angle(values))) == pytest.approx(equivalent, rel=0.03)
+
+
+def test_lead_is_refused():
+    frequency = np.logspace(6, 11, 101)
+    with pytest.raises(measure.MeasurementError):
+        osc.equivalent_pole(frequency, np.unwrap(np.angle(response(1e15, 600e6, frequency))))
+
+
+def test_probe_outside_the_sweep_is_refused():
+    frequency = np.logspace(8, 11, 31)
+    with pytest.raises(measure.MeasurementError):
+        osc.equivalent_pole(frequency, np.unwrap(np.angle(response(600e6, 1e15, frequency))))
+
+
+def test_ac_table_is_read(tmp_path):
+    frequency = np.logspace(6, 11, 21)
+    values = response(300e6, 650e6, frequency)
+    table = np.column_stack([frequency, np.abs(values), frequency, np.unwrap(np.angle(values))])
+    np.savetxt(tmp_path / "ac.txt", table)
+    read = osc.read_ac(tmp_path / "ac.txt")
+    assert np.allclose(read[0], frequency) and np.allclose(read[1], np.abs(values))
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n4 5 6\n7 8 9\n", "1 0.9 1 -0.1\n2 0.9 2.5 -0.2\n3 0.8 3 -0.3\n",
+                                  "1 0.9 1 x\n"])
+def test_bad_ac_table_is_refused(tmp_path, text):
+    (tmp_path / "ac.txt").write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        osc.read_ac(tmp_path / "ac.txt")
+
+
+def test_missing_ac_table_is_refused(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        osc.read_ac(tmp_path / "none.txt")
+
+
+# DRIFT
+
+def test_reach_inside_and_outside():
+    assert ring.reach_pct(3.9e9, 4.2e9) == pytest.approx(2.5)
+    assert ring.reach_pct(3.8e9, 4.04e9) == pytest.approx(1.0)
+    assert ring.reach_pct(4.1e9, 4.3e9) == pytest.approx(-2.5)
+    assert ring.reach_pct(3.6e9, 3.9e9) == pytest.approx(-2.5)
+
+
+@pytest.mark.parametrize("low, high", [(4.2e9, 3.9e9), (0.0, 4.2e9), (np.nan, 4.2e9)])
+def test_reach_refuses_bad_range(low, high):
+    with pytest.raises(measure.MeasurementError):
+        ring.reach_pct(low, high)
+
+
+def test_drift_law_fit():
+    a, b = -1.2e-3, 2e-6
+    law = {temp: 4e9 * (1 + a * (temp - 25) + b * (temp - 25) ** 2) for temp in (-40.0, 25.0, 125.0)}
+    fitted = ring.law_fit(law, 25.0)
+    assert fitted == pytest.approx((a, b), rel=1e-6)
+    hot = {temp: value for temp, value in law.items()}
+    assert ring.law_fit({temp - 100 + 100: value for temp, value in hot.items()}, 25.0)[0] < 0
+
+
+def test_drift_law_needs_three_temperatures():
+    with pytest.raises(measure.MeasurementError):
+        ring.law_fit({-40.0: 4.4e9, 25.0: 4e9}, 25.0)
+    with pytest.raises(measure.MeasurementError):
+        ring.law_fit({-40.0: 4.4e9, 60.0: 4e9, 125.0: 3.6e9}, 25.0)
+
+
+# DECKS
+
+def test_band_steps_drive_each_bit():
+    lines = osc.band_sources([(0.0, 0), (1e-9, 5), (2e-9, 4)])
+    sources = {line.split()[0]: line for line in lines if line.startswith("vband")}
+    assert len(sources) == 5
+    vdd = spice.vdd()
+    # bit 0 rises at 1 ns and falls at 2 ns; bit 1 never moves; bit 2 rises at 1 ns and stays
+    assert f"1.00000e-09 0 1.02000e-09 {vdd:g} 2.00000e-09 {vdd:g} 2.02000e-09 0" in sources["vband0"]
+    assert f" {vdd:g}" not in sources["vband1"]
+    assert sources["vband2"].endswith(f"2.02000e-09 {vdd:g})")
+    assert sum("BUFx2_ASAP7_75t_L" in line for line in lines) == 5
+
+
+def test_fixed_band_uses_ties():
+    lines = osc.band_sources(5)
+    assert sum("TIEHIx1" in line for line in lines) == 2 and sum("TIELOx1" in line for line in lines) == 3
+
+
+def test_conditions_patch_header_and_supply(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    with osc.conditions(temp=-40, supply=0.7):
+        text = osc.header()
+        assert ".temp -40" in text and ".param vdd=0.7" in text
+        assert spice.vdd() == pytest.approx(0.7)
+        assert osc.temperature() == -40
+    assert ".temp 125" in osc.header()
+    assert spice.vdd() == pytest.approx(0.665)
+    assert osc.temperature() == 125

@@ -3,195 +3,379 @@
 The oscillator is a four-stage pseudo-differential ring. Each of the eight nodes ph0 to ph7 is driven by one
 main inverter from ph_k-3 (the inverter from ph_k drives ph_k+5), so ph_k+1 lags ph_k by 45 degrees, and
 the pairs ph_k, ph_k+4 are held complementary by cross-coupled inverters at a third of the main inverter's
-strength. Every node carries the same load: a base gate capacitor, a base varactor pair, five binary bank
-branches, one phase buffer and its wires. All figures below are from the schematic.
+strength. Every node carries the same load: a base gate capacitor, a base varactor slice, five binary bank
+branches, one phase buffer and its wires. A lightly starved PMOS header feeds the ring supply vr. The control
+lines vc_p and vc_n reach the varactors only through two source followers, so the loop filter sees their
+gates and nothing of the bank. All figures below are from the schematic.
+
+circuits/ring.sp holds three small subcircuits beside `ring`: `ring_inverter` (one stage inverter, sizes n
+and p), `ring_slice` (the two varactors of one node and weight, size nv) and `ring_branch` (a bank branch of
+weight w with its own slice). Each is instantiated once per node and weight.
 
 | Part | Devices | Size | Reason |
 |---|---|---|---|
-| main inverter | 8 x (n, p) | 120 / 160 fins, l=40n | sets the top band with the base load; l=40n for flicker noise and matching |
-| cross-coupled pair | 8 x (n, p) | 40 / 54 fins, l=40n | 1:3 against the main inverter |
-| header | 1 pmos | 1600 fins, l=40n, gate on filtered vbp | about 50 mV drop at tt and ss |
+| main inverter | 8 x ring_inverter | 120 / 160 fins, l=40n | sets the top band with the base load; l=40n for flicker noise and matching |
+| cross-coupled pair | 8 x ring_inverter | 40 / 54 fins, l=40n | 1:3 against the main inverter |
+| header | 1 pmos | 1600 fins, l=40n, gate on filtered vbp | about 50 mV drop at tt |
 | vbp filter | R, C | 1 MOhm, 10 pF | 16 kHz corner |
+| filter bypass | transmission gate | 16 / 16 fins | about 1 kOhm while osc_start is high |
 | supply reservoir | C on vr | 5 pF | holds vr through each cycle's edges |
-| base capacitor | 8 nmos gates | 660 fins, l=80n | top band at 5.64 GHz (tt, window centre) |
-| base varactor pair | 8 x 2 pmos | 135 fins each, l=80n | Kvco/f of the top band equal to the bank's |
-| branch j | gate n, p; nmos gate capacitor; 2 pmos varactors | 11 x 2^j; 41 x 2^j; 6 x 2^j fins | gate time constant about 4 ps |
-| enable, start, band complements | 19 | small | see below |
+| base capacitor | 8 nmos gates | 660 fins, l=80n | top band near 5.8 GHz at tt |
+| base slice | 8 x ring_slice | nv = 94 | Kvco/f of the top band equal to the bank's |
+| branch | ring_branch, w = 1 to 16 | gate 11 w, capacitor 41 w, slice 3 w fins | gate time constant about 4 ps in every branch |
+| branch keeper | R per branch | 100 kOhm | holds an off branch at its node's mean |
+| slice varactors | 2 nmos per slice | nv fins, l=80n | overlap 13 % of the inverted capacitance |
+| slice coupling | Cc and R per varactor | 2 fF x nv, 180 kOhm / nv | Cc about ten times the varactor, R (Cc + Cv) = 0.4 ns |
+| vc_p follower | nmos, sink | 20000 fins l=20n; sink 700 fins l=40n, 35 uA | weak inversion, at most 0.13 V gate-source at ff |
+| vc_n follower | pmos, source | 20000 fins l=20n; source 700 fins l=40n, 35 uA | the same gate load as vc_p |
+| hold capacitors | C on tune_p, tune_n | 50 fF | holds the follower outputs against the slices' charge |
+| follower bias | 4 devices | 2-fin mirror of vbpf (20 uA), 400-fin diodes | weak-inversion current sources |
+| slice bias | 2 replicas, 2 taps | 80000 fins; 56 uA (vc_p), 14 uA (vc_n); taps 0.837 and 0.217 vdd | gbias follows the follower outputs over the corners |
+| clear | 8 nmos | 2 fins | every node to vss while disabled |
 
-The ring has 276 devices, 200 of them in the bank (8 nodes, 5 branches, 5 devices a branch), which is more
-than the 200 planned for ring and bank together. The gate capacitor in each branch costs the extra 40. The
-buffers have 4 devices each, 32 in all.
+The ring has 300 devices: 32 in the inverters, 200 in the bank branches (two gate devices, the capacitor and
+a slice's two varactors in each), 16 in the base slices, eight base capacitors, and 44 in the header, enable,
+start, clear, band complements, followers and their bias. The buffers add 32.
 
 ## Tuning
 
-Each varactor is a pmos_lvt with source and drain tied, at l=80n so that the fixed overlap is only 12 % of
-the inverted capacitance (0.023 against 0.19 fF a fin at tt). On the vc_p side the gate is on vc_p and the
-source and drain on the node, so the slice turns on while the node is above vc_p + |Vtp|. On the vc_n side
-the gate is on the node and the source and drain on vc_n, so the slice turns on while the node is below
-vc_n - |Vtp|. Both slices add capacitance as the control moves toward the node's rails, so frequency rises
-with vc_p - vc_n and every node is loaded alike.
+### Slices
 
-We chose pmos over the nmos arrangement (gate on the node, source and drain on vc_p; gate on vc_n, source
-and drain on the node) because the pmos turns on about 30 mV earlier. In a ring with 100 fF ideal node loads
-and 100-fin slices at tt the pmos pair gave a 5.1 % window against 4.5 % for nmos, and a Kvco ratio between
-the lowest and the highest quarter of the window of 2.5 against 3.4.
+Each slice has two nmos varactors at l=80n. The vc_p varactor has its channel (source and drain) on the vc_p
+follower's output tune_p and its gate on g_p. The vc_n varactor has its gate on the vc_n follower's output
+tune_n and its channel on g_n. Both g_p and g_n are coupled to the ring node (or the branch node) through Cc
+and biased from gbias_p and gbias_n through R. The vc_p varactor is inverted while g_p is above
+tune_p + Vtn, that is while the node is high, and the vc_n varactor while g_n is below tune_n - Vtn, while
+the node is low. A rising vc_p raises tune_p and shortens the part of the cycle in which its varactor adds
+load, and a falling vc_n does the same on the other side, so the frequency rises with vc_p - vc_n.
 
-The base varactor pair is sized against all the untuned load of a node (base capacitor, stage devices,
-buffer input, wires and the off state of the bank), and each branch pair against its on-minus-off step.
-We set the two ratios from measured Kvco/f of bands 0, 16 and 31 and checked the rest with the osc bench:
-Kvco/f at the window centre stays within 1.06 over all 32 bands at every corner.
+Because the varactors see the node through Cc, their DC levels no longer depend on the node's rails, and
+gbias is set so that each varactor switches near mid-swing at the window centre. The share of the cycle in
+which it conducts then moves with the control over the whole window, instead of only within about one
+threshold of a rail as in the first ring. Cc is about ten times the inverted varactor, so the coupled
+terminal follows about 0.9 of the node's swing. R (Cc + Cv) is 0.4 ns: long against the coupling reactance
+at 2 GHz, and short enough that a band step settles within a couple of periods.
 
-### In-band linearity
+### Followers
 
-The tuning is strongly nonlinear inside the window, and this is not set by sizing. With vcm at vdd/2 the
-slices only conduct within about one threshold of the rails: at the centre of the window the vc_p slice is on
-above 0.6 V and the vc_n slice below 0.1 V. Toward vc_p - vc_n = +0.25 V both leave the node's swing, and the
-slope falls to a fraction of its centre value. Kvco from the osc bench in the band nearest 4.0 GHz:
+The control lines carry 0.19 to 0.49 V at ff, with the pump's 50 mV common-mode dip, and 0.16 to 0.46 V
+at ss. A follower's current source needs its drain-source voltage above Vdsat (about 3 kT/q in weak
+inversion, 63 mV at ff and 100 mV at ss) at both window edges, so the NMOS follower's gate-source voltage can
+be at most about 0.13 V at ff and 0.06 V at ss. A shift of that size cancels only a fraction of the slices'
+threshold, which is why the slices are AC-coupled (see Attempts). Both followers are 20000 fins at l=20n and
+run 35 uA in weak inversion, which keeps their gate-source voltage within the headroom, puts the
+equivalent pole above 500 MHz at every corner and keeps flicker noise down by area. Their current comes from
+the filtered header reference vbpf (the constant-gm current, which rises at hot where the followers need it).
 
-| Corner | Band | Kvco at -0.25 / -0.125 / 0 / +0.125 / +0.25 V (GHz/V) | Kvco(-0.125) / Kvco(+0.125) |
-|---|---|---|---|
-| tt | 10 | 0.93 / 0.82 / 0.66 / 0.43 / 0.16 | 1.91 |
-| ss | 2 | 0.91 / 0.84 / 0.74 / 0.57 / 0.37 | 1.46 |
-| ff | 16 | 0.99 / 0.80 / 0.58 / 0.32 / 0.03 | 2.48 |
+| Corner | tune_p - vc_p | tune_n - vc_n | Least sink margin, vc_p follower | Least source margin, vc_n follower |
+|---|---|---|---|---|
+| tt | -0.075 V | +0.072 V | 28.8 mV | 80.2 mV |
+| ss | +0.005 V | -0.031 V | 69.8 mV | 137.8 mV |
+| ff | -0.121 V | +0.133 V | 15.2 mV | 55.5 mV |
 
-The band search leaves the control within about half a band spacing of the centre (near +-0.09 V at 4 GHz),
-where Kvco moves from +17 % to -25 % of its centre value at tt and from +27 % to -33 % at ff. The loop model
-must take Kvco at the settled control voltage from the tuning curves, not the centre value. A header twice as
-large (3200 fins, less starving) only moved the ff ratio from 2.48 to 2.36 (ff, band 16, exploration run). A lasting fix needs the varactor
-terminals about one threshold inside the rails, for example source followers between vc_p, vc_n and the
-slices; that changes the loop's interface and has not been done.
+The margins are Vds - Vdsat of each current source at vc_p - vc_n = -0.25 and +0.25 V, with the lines at
+vdd/2 and 50 mV below it, from operating points of the osc bench (`osc.follower_margin_p_mv` and `_n_mv`).
+Vdsat is recovered from the model's Vdseff with the card's MEXP.
+
+Each follower presents about 0.21 pF of gate-drain capacitance to its line, the same on both lines, so the
+common-mode dip stays common. That load is constant over bands, and the filter's C2 must count it.
+
+### Slice bias
+
+gbias_p is the output of a replica of the vc_p follower whose gate sits on a tap at 0.837 vdd, and gbias_n
+that of a replica of the vc_n follower on a tap at 0.217 vdd. Each replica carries nearly the gate-source
+voltage of its follower, which swings from 0.00 V at ss to 0.12 V at ff, so the step between gbias and the
+follower output stays near the varactor's threshold at every corner (0.245 to 0.260 V). The replicas run
+below their followers' current density (a tenth for vc_n, 0.4 for vc_p, whose replica needs a strong sink
+at start-up): the lower gate-source voltage, n kT/q ln(ratio), grows at hot and moves the slices'
+switching point toward the peak of the tuning curve at ss, where it otherwise sat about 0.1 V low.
+
+### Band and corner spread
+
+Kvco/f at the window centre spans 0.188 to 0.192 per V over the 32 bands at tt (0.180 to 0.188 at ss, 0.192
+to 0.203 at ff). The base slice is sized against the untuned load of a node and each branch slice against its
+on-minus-off step, so Kvco/f holds from band to band.
 
 ## Bank
 
 Branch j is a transmission gate from the node to a local branch node, which carries an nmos gate capacitor
-to vss and the varactor pair. An off branch floats behind the gate's off capacitance. The gate, the
-capacitor and the varactors all scale as 2^j, so the gate time constant (about 4 ps) is the same in every
-branch and the added tuning is in proportion to the added load.
+to vss and a slice. An off branch is held at its node's mean by a 100 kOhm keeper. Without it the branch
+node floated to a level set by leakage, and switching a large branch in kicked its slices' charge into
+gbias_p, whose replica recovered in about 15 ns (see Failures). The gate, the capacitor and the slice all
+scale as w, so the gate time constant (about 4 ps) is the same in every branch and the added tuning is in
+proportion to the added load. We use gate capacitors rather than ideal ones because they track the
+inverters' oxide over the corners.
 
-We use gate capacitors rather than ideal ones, in the base load and in every branch, because they track
-the oxide of the inverters. With ideal capacitors the bank's +-15 % spread adds to the devices' own: a ring
-with 130 fF ideal node loads ran at 0.61 of tt at ss and 1.62 at ff, so the tt span would have had to reach
-3.5 to 1 and the top band spacing about 8 %, beyond what a 25 % overlap allows with this window. With gate
-capacitors of the same load (600 + 600 fins) the ratios were 0.77 and 1.19. The bank spans 2.34 to 5.79 GHz
-at tt and the measured top band spacing is 3.9 %.
-
-## Bias, enable and start
+## Header, enable and start
 
 The header gate hg is fed from vbp through a 1 MOhm, 10 pF filter and a transmission gate. While osc_en is
-low the gate opens, hg is pulled to vdd, and vr is pulled to vss, so every ring node sits at vss and no
-current flows (ring supply 0.11 uA at tt, 4.1 uA at ss, 0.02 uA at ff, all leakage). ph0 is held low by a
-small nmos whose gate is an inverter on vr, until vr passes about 0.3 V after enable, so the ring leaves its
-symmetric state at once. Note that hg's charge (about 80 fC) is dumped into the filter capacitor at enable,
-which dips vbpf by about 8 mV and recovers with the filter's 10 us time constant.
+low the gate opens, hg is pulled to vdd, vr is pulled to vss and every node is cleared to vss, so no current
+flows. ph0 is held low by a small nmos whose gate is an inverter on vr, until vr passes about 0.3 V, so an
+enabled ring leaves its symmetric state at once.
 
-| Check (ring and buffers, band 31) | tt | ss | ff |
-|---|---|---|---|
-| first clk0 edge after osc_en rises | 0.86 ns | 1.00 ns | 0.78 ns |
-| clk180 after clk0 | 179.95 deg | 180.10 deg | 179.90 deg |
-
-The ring also starts from its DC operating point with osc_en high and no kick: every osc and quad run does,
-at every corner, with the first clk0 edge about 0.5 ns into the run. No run showed a latched pair or a
-common-mode oscillation (ph0 + ph4 stays between 0.57 and 0.82 V).
-
-Power at 4.0 GHz and tt (band 10, vc_p - vc_n = -0.05 V, 3.99 GHz) is 3.14 mW for the ring and 0.07 mW for the
-eight buffers with the serializer and divider-input loads as capacitors.
+While osc_start is high a 16-fin transmission gate shorts the filter resistor. The bias block's header
+reference now runs 100 uA (five times the current that the ring's mirrors need), because it charges the
+10 pF filter capacitor through the bypass. At 20 uA it slewed for about 250 ns at ss.
 
 ## Phase buffers and core
 
 buf is two inverters (4/5 and 6/8 fins, l=20n), with 0.6 fF of input and about 10 ps edges into 4 fF of
 serializer and 1 fF of wire. osc_core puts one on every phase, the divider on the buffered ph1 and three
-div2 replicas on ph3, ph5 and ph7. The nets between its blocks (ph0 to ph7 and the four buffered odd phases)
-carry 1 fF times osc_wire. The replica outputs carry the same 1 fF, since an output with no load switches in
-under a picosecond and stops ngspice. The level above loads clk0 to clk270, div2_out and div2_outb.
+div2 replicas on ph3, ph5 and ph7. The nets between its blocks carry 1 fF times osc_wire. Neither changed.
 
 ## Bands near 4 GHz
 
-osc bench, tt, schematic (`signoff sim signoff/mustel.toml osc --corner tt`), frequency in GHz and Kvco in
-GHz per differential volt at the window centre.
+osc bench, tt, schematic (run osc7_tt), frequency in GHz and Kvco in GHz per differential volt.
 
 | Band | f at -0.25 V | -0.125 V | 0 V | +0.125 V | +0.25 V | Kvco at 0 V |
 |---|---|---|---|---|---|---|
-| 8 | 4.068 | 4.184 | 4.285 | 4.360 | 4.399 | 0.703 |
-| 9 | 3.943 | 4.055 | 4.153 | 4.226 | 4.263 | 0.681 |
-| 10 | 3.827 | 3.936 | 4.032 | 4.102 | 4.138 | 0.662 |
-| 11 | 3.715 | 3.821 | 3.913 | 3.981 | 4.017 | 0.642 |
-| 12 | 3.613 | 3.717 | 3.806 | 3.872 | 3.907 | 0.621 |
-
-4.0 GHz lies in band 10 at about -0.05 V (the quad bench found -0.049 V). Kvco falls across each band's
-window, from about 0.92 GHz/V at -0.25 V to 0.16 GHz/V at +0.25 V in band 10 (see In-band linearity).
+| 8 | 4.063 | 4.161 | 4.263 | 4.364 | 4.458 | 0.812 |
+| 9 | 3.937 | 4.033 | 4.131 | 4.229 | 4.319 | 0.783 |
+| 10 | 3.827 | 3.920 | 4.015 | 4.110 | 4.198 | 0.761 |
+| 11 | 3.715 | 3.805 | 3.898 | 3.989 | 4.074 | 0.735 |
+| 12 | 3.625 | 3.714 | 3.804 | 3.893 | 3.976 | 0.717 |
 
 ## Results
 
+Schematic, osc_wire = 1, run directly as `SIGNOFF_CORNER=<corner> SIGNOFF_DIR=build/work/ring/<run>_<corner>
+python3 -m mustel.benches.<bench>`.
+
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| osc.fmin_ghz | 2.337 | 1.836 | 2.749 | <= 3.0 |
-| osc.fmax_ghz | 5.791 | 4.527 | 6.893 | >= 4.0 |
-| osc.overlap_pct | 49.7 | 55.6 | 43.8 | >= 25 |
-| osc.gain_ratio | 1.033 | 1.041 | 1.053 | <= 1.10 (stretch) |
-| Kvco/f at the centre, per V | 0.162 to 0.167 | 0.180 to 0.187 | 0.142 to 0.150 | |
-| osc cpu_s | 397 | 347 | 385 | |
-| quad.error_deg, worst of 16 seeds | 1.67 | 1.84 | 1.66 | <= 3.0 at ss |
-| quad band, control | 10, -0.049 V | 2, -0.086 V | 16, -0.070 V | |
-| quad cpu_s | 187 | 270 | 210 | |
+| osc.fmin_ghz | 2.350 | 1.918 | 2.683 | <= 3.0 |
+| osc.fmax_ghz | 5.785 | 4.613 | 6.803 | >= 4.0 |
+| osc.overlap_pct | 58.95 | 56.55 | 60.55 | >= 25 |
+| osc.gain_ratio | 1.020 | 1.043 | 1.059 | <= 1.10 (stretch) |
+| osc.linearity_ratio (worst band) | 1.131 (24) | 1.125 (30) | 1.124 (30) | <= 1.2 |
+| Kvco/f at the centre, per V | 0.188 to 0.192 | 0.180 to 0.188 | 0.192 to 0.203 | |
+| osc.followers_saturated, least margin | 1, 28.8 mV | 1, 69.8 mV | 1, 15.2 mV | 1 |
+| osc cpu_s | 606 | 608 | 671 | 480 |
+| quad.error_deg, worst of 16 seeds (seed) | 2.39 (12) | 2.85 (12) | 2.31 (12) | <= 3.0 at ss |
+| quad.error_nominal_deg | 0.145 | 0.220 | 0.044 | |
+| quad band, control | 10, -0.019 V | 3, +0.032 V | 15, -0.052 V | |
+| quad cpu_s | 418 | 428 | 516 | 300 at ss |
+| ring.follower_pole_p_mhz, _n_mhz | 761, 904 | 618, 747 | 732, 899 | >= 500 on the lower |
+| ring.follower_tau_ns (fitted pole) | 0.418 | 0.536 | 0.405 | |
+| ring band, control for 4.0 GHz | 10, -0.019 V | 3, +0.032 V | 15, -0.052 V | |
+| ring.drift_reach_pct | -6.22 | -16.96 | -13.38 | >= 0 |
+| ring.supply_reach_pct | 0.57 | -0.81 | 1.11 | |
+| ring.startup_error_pct (56 cycles) | 0.124 | 0.054 | 0.127 | <= 0.1 |
+| ring.stopped_holds, ring.restart_ok | 1, 1 | 1, 1 | 1, 1 | restart >= 1 |
+| ring cpu_s | 884 | 987 | 1402 | 300 |
 
-All from the schematic with osc_wire = 1: osc at tt and quad at ss by `signoff sim signoff/mustel.toml osc
---corner tt` (and `quad --corner ss`), the others by `SIGNOFF_CORNER=<corner> python3 -m mustel.benches.osc`
-(or `.quad`). Seed 14 is the worst at every corner. The quad error without mismatch is 0.015 degrees, the
-floor of the measurement, and repeated runs agree within about 0.06 degrees. Kvco/f of a single band repeats
-within about 1 %, which is the noise on gain_ratio.
+Runs: osc7, quad7 and ring7 at each corner (the run folder names above). Every bench exceeds its CPU
+budget: osc by a quarter to two fifths, quad by two fifths at ss, and ring by three to five times (the
+start-up run alone takes 224 ns of band 31, and at ff it needs a 4.5 ps step). The machine ran other
+simulations alongside, which adds to the CPU time of each.
 
-With every oscillator wire doubled (`MUSTEL_OSC_WIRE=2`), the corners that set the range move little,
-because the wires are under 1 % of a node's load:
+The quadrature error of the worst seed rose from 1.7 to 1.8 degrees in the first ring to 2.3 to 2.9
+degrees, still inside the limit at ss. The slices now conduct around mid-swing, where a varactor's threshold
+offset moves its node's load the most. Seed 12 is the worst at every corner. The error without mismatch rose
+from 0.015 to 0.04 to 0.22 degrees; its cause was not traced.
 
-| Figure | ss, osc_wire 1 | ss, osc_wire 2 | ff, osc_wire 1 | ff, osc_wire 2 |
+Nothing was rerun with the doubled oscillator wire loads.
+
+
+## Temperature and supply drift
+
+The ring bench finds the band and control voltage that give 4.0 GHz at the corner (as the quad bench does)
+and runs the same band at -0.25 V, that voltage and +0.25 V at -40 C, at 125 C and at the corner's supply
++-5 %, with the corner's process and passives. The reach is how far 4.0 GHz lies inside the band's range, in
+percent of 4.0 GHz, negative when it lies outside.
+
+| Figure | tt (25 C) | ss (125 C) | ff (-40 C) |
+|---|---|---|---|
+| reach at the corner | 4.19 % | 3.83 % | 3.71 % |
+| f move at -40 C, reach | +9.96 %, -5.21 % | +23.42 %, -16.96 % | 0, 3.71 % |
+| f move at 125 C, reach | -10.48 %, -6.22 % | 0, 3.83 % | -17.75 %, -13.38 % |
+| f move at vdd -5 %, reach | -4.11 %, 0.86 % | -4.61 %, -0.81 % | -3.08 %, 2.77 % |
+| f move at vdd +5 %, reach | +3.50 %, 0.57 % | +4.20 %, 0.53 % | +2.46 %, 1.11 % |
+
+The drift does not fit the window at any corner, as the plan expects, so the logic tracks it by band steps.
+The supply moves of 5 % fit at tt and ff and miss by 0.8 % at ss.
+
+The drift law is the fractional frequency at the preset against temperature, from runs at -40, 25 and 125 C,
+f(T) / f(T0) - 1 = a (T - T0) + b (T - T0)^2 with T0 the corner's temperature:
+
+| Corner | T0 | f(-40) / f(T0) | f(25) / f(T0) | f(125) / f(T0) | a (ppm/C) | b (ppm/C^2) |
+|---|---|---|---|---|---|---|
+| tt | 25 C | 1.0996 | 1 | 0.8952 | -1341 | 2.93 |
+| ss | 125 C | 1.2342 | 1.1166 | 1 | -777 | 3.89 |
+| ff | -40 C | 1 | 0.9172 | 0.8225 | -1402 | 1.98 |
+
+Referred to 25 C, the tt law is f(T) / f(25 C) = 1 - 1.34e-3 (T - 25) + 2.9e-6 (T - 25)^2, about -0.13 %
+a degree near room temperature and -0.08 % a degree at 125 C.
+
+
+## Start-up and restart
+
+The start-up run starts from the operating point with both enables low (vbp and the filter capacitor at
+vdd, the header off, the ring supply and every node at vss), raises the bias and oscillator enables together
+at 1 ns with osc_start high, and reads the frequency of band 31 over the last 4 ns of the wait. The settled
+frequency is a run of the same band from the operating point with osc_start low and the filter in. The wait
+is 56 reference cycles (224 ns), the sequencer's constant.
+
+The slowest part is the slice bias. At enable the nodes' mean rises from 0 to vr/2 and Cc carries that step
+into every slice's coupled terminal and through R into gbias. The vc_n replica sinks it at once; the vc_p
+replica's 56 uA sink takes about 40 ns (tt) to pull gbias_p back from 0.84 V. The filter capacitor follows
+vbp through the bypass within about 100 ns (the bias block's 100 uA charges it), and every monitored node
+has settled by about 175 ns at tt.
+
+| Corner | Error at the end of the wait | f at the end, settled f |
+|---|---|---|
+| tt | 0.124 % | 2.4660, 2.4691 GHz |
+| ss | 0.054 % | 2.0127, 2.0117 GHz |
+| ff | 0.127 % | 2.8173, 2.8209 GHz |
+
+At tt the error stays at -0.13 % from 175 ns to the end of the wait while vbpf, vbp, gbias_p, gbias_n and
+tune_p sit within 0.5 mV of their operating points. A run of the settled case held for 16 ns moved by only
+0.024 %. Continued for 14 ns past the end of the wait with the filter in, the start-up run holds
+2.4660 GHz. The residual is therefore an offset between a start from the disabled state and a start from
+the operating point (the settled reference), not a node that is still settling. Its cause was not found.
+The row is met at ss and missed at tt and ff, by about the same offset.
+
+The restart run forces the stopped state (even phases low, odd high) by .ic with osc_en high, checks over
+8 ns that no phase crosses mid-supply and that the pattern holds, then drops osc_en for eight reference
+cycles (32 ns) and counts at least four regular cycles of clk0 within 6 ns of the new enable.
+
+
+## Noise
+
+Output noise density by .noise (default solver, rshunt only), band 31 at the window centre, ring bench:
+
+| Output | Corner | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|---|
-| osc.fmin_ghz | 1.836 | 1.822 | 2.749 | 2.739 |
-| osc.fmax_ghz | 4.527 | 4.479 | 6.893 | 6.856 |
-| osc.overlap_pct | 55.6 | 54.2 | 43.8 | 43.0 |
-| osc.gain_ratio | 1.041 | 1.044 | 1.053 | 1.039 |
+| tune_p (vc_p follower output, its bias and sink) | tt | 8.98 | 5.16 | 4.74 nV/sqrt(Hz) |
+| | ss | 12.25 | 7.46 | 6.87 |
+| | ff | 7.49 | 4.02 | 3.74 |
+| tune_n (vc_n follower output) | tt | 9.44 | 6.29 | 5.98 |
+| | ss | 12.73 | 8.90 | 8.48 |
+| | ff | 7.77 | 4.91 | 4.71 |
+| hg (header gate, bias block and filter) | tt | 22.58 | 7.87 | 7.58 |
+| | ss | 22.62 | 10.21 | 10.01 |
+| | ff | 23.94 | 6.30 | 5.85 |
+
+The jitter budget takes these with Kvco (tuning) and df/dhg (header) from the ring's runs; that budget is
+not built.
+
 
 ## Benches
 
-The osc bench runs the ring with its eight buffers, the bias block and kit control buffers, one transient a
-band. The control steps through -0.25, -0.125, 0, +0.125 and +0.25 V inside the run, one period settling and
-2.2 periods measured at each level, and the frequency is the mean over the rising and falling edges of the
-four clocks. Kvco is the second-order slope of those five points. The divider inputs are capacitors
-(0.45 fF each) in these runs, because the TSPC divider stops ngspice on a too-small step at the 50 steps a
-cycle of the lower bands. Overlap between code c and the next code down is
-(f_max(c+1) - f_min(c)) / (f_max(c) - f_min(c)) x 100, after Collins (section 5.3.3), with f_min and f_max at
-the window edges. The tuning curves go to osc_tuning.csv and the band summary to osc_bands.csv in the
-bench's work folder.
+The osc bench (mustel/benches/osc.py) runs the ring with its eight buffers, the bias block and kit control
+buffers. It holds each control level for a whole transient from the operating point and steps through the
+bands inside it, because a band step settles in the slices' 0.4 ns while a control step needs five follower
+time constants (2 to 3.3 ns). Each level takes two transients, one per half of the codes in Gray order (one
+branch switches at each step), with the maximum step from the half's median frequency. After the start and
+settle_time() the first band is read; every later band holds for 1.5 periods and is read over 2.05 periods.
+The frequency is the mean over both edges of the eight ring phases: the buffered clocks switch in about two
+steps at ff, and with them short windows carried about 3 MHz of noise. The levels are -0.25, -0.125, 0,
++0.125 and +0.25 V. Kvco at each level is the second-order slope of the five points, and the linearity
+figure is the largest over the smallest Kvco of a least-squares cubic through them, between -0.2 and +0.2 V.
+It also prints the followers' saturation margins from operating points at both window edges, with and
+without the 50 mV dip. The tuning curves go to osc_tuning.csv and the band summary (with each band's
+linearity) to osc_bands.csv.
 
-The quad bench places 4.0 GHz from band 0 and band 31 at the window centre (1/f is nearly linear in the
-code), one run over the window of the chosen band, and a quadratic for the control voltage. It then runs
-osc_core with its dividers, nominal and for seeds 1 to 16 of mustel.mismatch on every device below it, at
-100 steps a cycle, and takes measure.quadrature_error_deg over four cycles.
+With the keeper in place, a band held for 1.5 periods reads within 2 MHz of one held for 6 periods, and
+mostly within 0.6 MHz (tt, -0.25 V, all bands, scratch runs of `level_runs`). The residual is nearly the same
+at every level, so it cancels in Kvco.
 
-Both benches add `.options klu rshunt=1e9`. The default solver stops on a singular matrix at the operating
-point, and the TSPC divider's dynamic nodes and the bank's off branch nodes have no DC path without the
-1 GOhm shunts (0.7 nA a node).
+`tuning_run` (one band, several levels in one transient) holds each level for settle_time(), five times the
+slower of the follower's fitted time constant at the corner (FOLLOWER_TAU, from the ring bench's
+`ring.follower_tau_ns`) and the slices' R (Cc + Cv). The loop and model benches use it.
+
+The ring bench (mustel/benches/ring.py) prints the follower poles, the drift figures, the start-up and
+restart checks and the noise densities. The follower pole is taken by .ac with band 31 (the largest slice
+load) at -0.25, 0 and +0.25 V, at the ring's operating point. Each follower's gate-source capacitance carries
+part of the input straight through (about 0.6 of it at high frequency), so its response is a pole-zero pair
+and the magnitude never falls far. The printed pole is the single pole with the same phase lag at 50 MHz,
+which is what the loop sees. The bench also fits the pole and zero, and `ring.follower_tau_ns` is the time
+constant of the lowest fitted pole, which sets how long a control step takes to settle.
+
+The quad bench places 4.0 GHz from bands 0 and 31 at the window centre, one run over the chosen band's
+window and a quadratic for the control voltage, then runs osc_core nominal and with seeds 1 to 16 of
+mustel.mismatch on every device below it, nested subcircuits included.
+
+## Attempts
+
+### Tuning linearity
+
+All in scratch tuning runs of one band (11 or 9 levels, each held for five follower time constants), Kvco
+ratio between -0.2 and +0.2 V, unless a row names the osc bench.
+
+| Attempt | tt | ss | ff | Run |
+|---|---|---|---|---|
+| First ring, no followers | 5.8 (band 10, over the window) | | | osc bench, first loop |
+| Plan's level shift: NMOS follower to the vc_p slices' gates, PMOS follower to the vc_n slices' channels, pmos varactors, shift from the headroom (0.11 V at tt) | 1.44 (band 10) | | | scratch, band 10 |
+| AC-coupled slices (pmos on vc_n), 4000-fin followers, gbias from dividers | 1.12 (band 10) | 1.14 (band 2) | 1.25 (band 16) | scratch |
+| as above, gbias from same-density replicas, 20000-fin followers | 1.12 (band 10) | 1.15 (band 2) | 1.14 (band 16) | scratch |
+| as above, whole osc bench (buffered clocks read) | 1.16 | 1.22 | 1.28 | osc bench |
+| nmos varactor on vc_n too, ring phases read | 1.17 (band 26) | 1.13 (band 26) | 1.26 (band 26) | scratch |
+| the two sides' switching points 0.15 V apart | 1.19 | 1.16 | | scratch, band 26 |
+| Cc from 4 to 10 times the varactor | 1.19 | 1.28 | 1.13 | scratch, band 26 |
+| replicas at a tenth of the followers' current density, taps re-centred | 1.13 | 1.15 | 1.13 | scratch, band 26 |
+| as above, whole osc bench | 1.18 | 1.14 | 1.20 | osc bench |
+| base slice 74 to 94 fins, R (Cc + Cv) 0.27 to 0.4 ns (the design) | see Results | | | osc bench |
+
+The plan's level shift could not meet the row. At ss the vc_p line reaches 0.16 V at the low window edge with
+the dip, and the NMOS follower's sink needs about 0.1 V, so the shift is at most about 0.06 V there and
+0.13 V at ff, against a varactor threshold of 0.26 to 0.30 V. With the largest shift that tt allows, the vc_p
+slices still switched well above mid-swing at the window's upper edge. The fallback (AC-coupled slices)
+removes the tie between the slices' DC levels and the node's rails. What remained was a peaked Kvco curve
+(about 1.13 at its best at one corner) and a shift of its peak from corner to corner, which the replicas'
+lower density cancels in part. The varactors' own thresholds move by less than 30 mV over the corners; the
+follower's gate-source voltage moves by 0.13 V.
+
+### Temperature drift
+
+Band 10 at tt, the window centre, scratch runs at -40, 25 and 125 C (same process, 0.70 V):
+
+| Header | -40 C | 125 C | f at 25 C | Note |
+|---|---|---|---|---|
+| 1600 fins (the design) | +10.2 % | -11.1 % | 4.08 GHz | about 40 mV drop |
+| 800 fins | +8.1 % | | 3.73 GHz | ss band 0 at +0.25 V falls from 4.66 to 4.33 GHz |
+| 500 fins | +4.1 % | -9.0 % | 3.31 GHz | |
+| 300 fins | -2.4 % | -5.5 % | 2.66 GHz | |
+| ideal 3.3 mA current source | +5.6 % | -7.2 % | 3.26 GHz | diagnostic only |
+| ideal supply 0.65, 0.60, 0.50 V | +10.8, +10.5, +7.6 % | -10.7, -10.0, -5.8 % | | diagnostic, the ring before the final slice sizes |
+
+The header mirrors the constant-gm current through vbp, whose rise at hot (+13 % from 25 to 125 C at tt) is
+too small to open a starved header at hot. Starving it removes most of the cold drift but costs the range at
+ss (band 0 at the window's top must stay above 4.0 GHz there, with 15 % to spare today). The ring's
+zero-temperature-coefficient drive lies below 0.5 V, so running the ring supply near 0.55 V gains only about
+3 % a side. We kept the 1600-fin header and its reference, and the drift row stays open; the logic tracks the
+drift by band steps. A header reference with a stronger temperature coefficient (a PTAT current about
+three times the constant-gm current's rise), with the header near saturation and the bank resized for
+the lower supply, is the next attempt.
+
 
 ## Failures and fixes
 
-- Ideal bank capacitors. First sizing with ideal node loads (ring characterisation decks, schematic) gave
-  0.61 of tt at ss and 1.62 at ff, which needs a 3.5:1 tt span. Cause: the ideal capacitors' +-15 % adds to the
-  devices' spread. Fix: gate capacitors, 0.77 and 1.19.
-- nmos varactors. First choice gave 4.5 % window and 3.4:1 slope ratio over the window (tt, 100 fF ideal
-  loads). Cause: later turn-on than pmos. Fix: pmos slices, 5.1 % and 2.5:1.
-- Header as a current source. 600 to 800 fins at 10 uA a fin starved the swing to 0.60 to 0.62 V at tt and
-  cut f by 15 to 20 %, and the corner ratios stayed at 0.63 and 1.54 (800 fins), because the header ran in
-  triode, not saturation. A saturated header would need vr near 0.55 V, where the vc_p slices never turn on.
-  Fix: a 1600-fin header that drops about 50 mV.
-- First bank sizing. Base 300 fins, branch unit 30 and 10 fins gave 8.46 and 3.37 GHz for bands 0 and 31 at tt
-  with windows of 9.4 and 13.1 % (exploration run, bench precursor). Cause: too little load, and the bank
-  tuned harder than the base. Fix: base 660 / 135, unit 41 / 6 fins.
-- Operating point. ngspice's default solver failed at the operating point (singular matrix), and gmin and
-  source stepping did not recover. Fix: KLU and rshunt=1e9, as above.
-- Unloaded replica outputs. osc_core with nothing on the replica div2 outputs stopped ngspice on a
-  too-small step within 1.4 ns (tt, band 0). Fix: 1 fF of wire on each.
-- Phase buffer and TSPC. With a 12/16-fin output stage and its divider load, runs stopped on a too-small
-  step whenever the maximum step passed about 5 ps (tt, band 31, 5.7 ps). The divider alone, clocked by an
-  ideal 60 ps edge, stops the same way at 11 ps steps. Fix: a 6/8-fin output stage, and capacitors for the
-  divider inputs in the osc bench, so its steps can follow the band period.
-- Settling. The first tuning segment was measured while the ring was still starting (band 0 window 8.14 %
-  against 7.46 % settled). Fix: 0.3 ns plus two periods before the first level is read.
+- Follower headroom. The plan's NMOS follower with its sink saturated at the dipped low edge allows at most
+  about 0.13 V of shift at ff (tune_p 2 mV above the sink's Vdsat with 12800 fins). Fix: 20000 fins, 15 mV
+  of margin at ff, and AC-coupled slices, so the shift no longer sets the slices' switching point.
+- Follower pole below 500 MHz at ss (493 MHz equivalent, 30 uA, scratch .ac). Fix: 35 uA.
+- Tuning curves with 3 MHz of noise at ff. Cause: the buffered clocks switch in about two time steps, so a
+  2.2-period window carried the crossing error. Fix: the frequency is read from both edges of the ring phases.
+- Band steps read up to 8 MHz off in the bands after a large branch switched in (tt, -0.25 V, 1.2 against 6
+  periods of hold). Cause: an off branch node floated at a leakage-set level, and switching it in kicked its
+  slices' charge into gbias_p, whose replica recovers in about 15 ns. Fix: a 100 kOhm keeper per branch; the
+  same comparison then agrees within 2 MHz.
+- Windows of 1.4 periods failed with one edge in a train (osc bench, every corner). Fix: 2.05 periods.
+- The pilot of band 31 at ss held two edges in 1.2 ns. Fix: 1.8 ns window.
+- Start-up slew. With the bypass closed the bias block's 20 uA charged the 10 pF filter capacitor for about
+  250 ns at ss. Fix: the header reference runs 100 uA.
+- Start-up kick. At enable the nodes' mean rises from 0 to vr/2 and Cc carries that step into every slice's
+  coupled node, which lifted gbias_p to 0.85 V at tt; its 14 uA sink took about 150 ns to pull it back. Fix:
+  a 56 uA sink (the replica then runs at 0.4 of its follower's density, and its tap moved to 0.837 vdd).
+- Filter offset at hot. The header's off switch leaked 11 nA at ss into the filtered gate, 13 mV across the
+  1 MOhm resistor, so the frequency with the filter in differed by 0.25 % from the end of the bypassed wait.
+  Fix: the switch at l=80n, one fin.
+- Restart failed (tt, restart run): after 32 ns of osc_en low the odd nodes of the stopped state still sat
+  near 0.15 V and the pattern latched again at enable. Fix: every node is cleared to vss while disabled.
+- Too-small steps. The ff start-up run and the ss restart run stopped on a too-small step at an internal node
+  of the band0 kit buffer when the ring started, at 9 ps and 18 ps maximum steps. Fix: 50 steps a cycle of the
+  slowest band in both runs, band bits from sources through buffers, and 1 fF of wire on every control net
+  between the bench's buffers and the ring.
+- Mismatch copies failed on sizes given as parameters (nfin={nv}). Fix: mustel.mismatch evaluates each
+  instance's parameters and the fin expressions in every copy.
+
