@@ -14,6 +14,9 @@ xpfd ref_in fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vc_p vc_n vcm ibias cp_en vdd vss cp
 xlf vc_p vc_n z_p z_n vcm preset presetb vss lf
 
+* EDGE COMPARATORS
+xedge z_p z_n en ref_in near_high near_low vdd vss edge
+
 * WIRES BETWEEN BLOCKS
 Cw_ibias ibias vss {1f*cap_scale}
 Cw_vbp vbp vss {1f*cap_scale}

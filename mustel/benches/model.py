@@ -1,0 +1,532 @@
+import csv
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mustel import measure, spice
+from mustel.benches import oscillator as osc
+from mustel.benches import pfdcp
+from mustel.model import LoopParameters, ModelError, crossover_hz, phase_margin_deg
+
+F_REF = 250e6
+RATIOS = (12, 14, 16)
+SELECT = {12: (0, 0), 14: (1, 0), 16: (0, 1)}  # N -> (sel0, sel1)
+LAST_BAND = 31
+
+# The loop can hold any control voltage up to the edge comparators' thresholds (80 % of the +-0.25 V window)
+# before the band steps, so every lock point in that reach counts.
+REACH = 0.2
+LEVELS = np.linspace(-REACH, REACH, 5)  # control levels of the ring, pump and line runs
+POINTS = np.linspace(-REACH, REACH, 9)  # control levels of the lock points
+BAND_TRIES = 6  # tuning runs to bracket a target after the 1/f estimate
+
+TIE = {0: "TIELOx1_ASAP7_75t_L", 1: "TIEHIx1_ASAP7_75t_L"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# TUNING
+
+def first_guess(target, centres):
+    """Band whose centre should lie nearest target, with 1/f linear in the code between measured bands.
+
+    centres maps codes to measured centre frequencies (Hz) and must hold code 0 and the last code. The
+    nearest band belongs to the bracketing pair whichever side of target it falls, so the walk of
+    bracketing_pair usually needs one more run only.
+    """
+    codes = np.array(sorted(centres))
+    if codes[0] != 0 or codes[-1] != LAST_BAND:
+        raise measure.MeasurementError("band 0 and the last band are needed for a first guess")
+    inverse = np.array([1 / centres[code] for code in codes])
+    if np.any(np.diff(inverse) <= 0):
+        raise measure.MeasurementError("band centres do not fall from code to code")
+    if not inverse[0] < 1 / target < inverse[-1]:
+        raise measure.MeasurementError(f"{target / 1e9:.3f} GHz lies outside the bank's centres")
+    return int(round(float(np.interp(1 / target, inverse, codes))))
+
+
+def tuning_gains(levels, frequencies, points):
+    """Frequency (Hz) and Kvco (Hz/V) at each of points, from a cubic least-squares fit of f(v).
+
+    levels must increase, hold at least five values, so the fit has a residual, and span the points.
+    """
+    levels, frequencies = measure._pair(("control levels", "frequencies"), levels, frequencies, 5)
+    points = measure._series("points", points)
+    if np.any(np.diff(levels) <= 0):
+        raise measure.MeasurementError("control levels do not increase")
+    if points.min() < levels[0] - 1e-9 or points.max() > levels[-1] + 1e-9:
+        raise measure.MeasurementError("points lie outside the measured levels")
+    curve = np.polynomial.Polynomial.fit(levels, frequencies, 3)
+    gains = curve.deriv()(points)
+    if np.any(gains <= 0):
+        raise measure.MeasurementError("Kvco is not positive over the reach")
+    return curve(points), gains
+
+
+def bracketing_pair(centre, target, guess, last=LAST_BAND, tries=BAND_TRIES):
+    """Bands (c, c + 1) whose centre frequencies bracket target: centre(c) > target >= centre(c + 1).
+
+    centre(band) gives a band's frequency at the window centre, and a band bit of 1 lowers it. The walk
+    starts from guess and moves one code a step, so a guess that is off by a few codes costs a few runs.
+    """
+    band = guess
+    for _ in range(tries):
+        if not 0 <= band <= last:
+            break
+        if centre(band) > target:
+            if band == last:
+                break
+            if centre(band + 1) <= target:
+                return band, band + 1
+            band += 1
+        else:
+            if band == 0:
+                break
+            if centre(band - 1) > target:
+                return band - 1, band
+            band -= 1
+    raise measure.MeasurementError(f"no two adjacent band centres bracket {target / 1e9:.3f} GHz")
+
+
+def tuning_curves(folder):
+    """f(LEVELS) of the two bands that the band search can leave for each divide ratio.
+
+    The search keeps the band whose count at the window centre lies nearest the target, so the loop can
+    run in either band of the pair whose centres bracket it. Returns {N: [(band, frequencies), ...]}.
+    Ratios run from the top, so each first guess interpolates between the bands measured so far.
+    """
+    top = osc.tuning_run(folder, 0, 3e9, 9e9, np.array([0.0]))[0]
+    bottom = osc.tuning_run(folder, LAST_BAND, top / 3.5, top / 1.8, np.array([0.0]))[0]
+    centres = {0: top, LAST_BAND: bottom}
+    middle = int(np.argmin(np.abs(LEVELS)))
+    curves = {}
+
+    def centre(band):
+        if band not in curves:
+            estimate = 1 / np.interp(band, sorted(centres), [1 / centres[code] for code in sorted(centres)])
+            frequencies = osc.tuning_run(folder, band, 0.85 * estimate, 1.15 * estimate, LEVELS)
+            if np.any(np.diff(frequencies) <= 0):
+                raise measure.MeasurementError(f"band {band}: frequency does not rise with vc_p - vc_n")
+            curves[band] = frequencies
+            centres[band] = frequencies[middle]
+        return curves[band][middle]
+
+    pairs = {}
+    for ratio in sorted(RATIOS, reverse=True):
+        target = ratio * F_REF
+        pair = bracketing_pair(centre, target, first_guess(target, centres))
+        pairs[ratio] = [(band, curves[band]) for band in pair]
+    return pairs
+
+
+# PUMP CURRENT
+
+def pump_deck(vdd):
+    """Bias and pump at each control level, twice: tails dumping, and both tails steered into the lines.
+
+    Each line sits on a source at vdd/2 +- level/2, so a tail's current is the difference of its line
+    source's current between the two copies.
+    """
+    vcm = vdd / 2
+    lines = ["model bench pump current", spice.header().rstrip(), ".param osc_wire=1",
+             spice.netlist(["bias", "cp"]).rstrip(), f"Vdd vdd 0 {vdd}", f"Vbench vddx 0 {vdd}",
+             f"Xen_tie 0 vddx en_tie {TIE[1]}", "Xen 0 vddx en_tie en BUFx2_ASAP7_75t_L",
+             f"Xhigh_tie 0 vddx high_tie {TIE[1]}", "Xhigh 0 vddx high_tie high BUFx2_ASAP7_75t_L",
+             f"Xlow_tie 0 vddx low_tie {TIE[0]}", "Xlow 0 vddx low_tie low BUFx2_ASAP7_75t_L"]
+    probes = []
+    for index, level in enumerate(LEVELS):
+        for state, steer, dump in (("idle", "low", "high"), ("on", "high", "low")):
+            name = f"{state}{index}"
+            lines += [f"Xbias_{name} en ibias_{name} vbp_{name} vcm_{name} vdd 0 bias",
+                      f"Xcp_{name} {steer} {dump} {steer} {dump} p_{name} n_{name} vcm_{name} ibias_{name} en vdd 0 cp",
+                      f"Vp_{name} p_{name} 0 {vcm + level / 2:.6f}", f"Vn_{name} n_{name} 0 {vcm - level / 2:.6f}",
+                      f"Cw_ibias_{name} ibias_{name} 0 {{1f*cap_scale}}", f"Cw_vbp_{name} vbp_{name} 0 {{1f*cap_scale}}",
+                      f"Cw_vcm_{name} vcm_{name} 0 {{1f*cap_scale}}"]
+            probes += [f"i(vp_{name})", f"i(vn_{name})"]
+    lines += [".options rshunt=1e10", ".control", "op", f"print {' '.join(probes)} > pump.txt",
+              "echo mustel: run complete", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_currents(folder):
+    """Icp (A) at each of LEVELS, the mean of the UP tail (from cp_n) and the DN tail (from cp_p)."""
+    spice.run(pump_deck(spice.vdd()), folder, "pump")
+    found = {match[1].lower(): float(match[2]) for match in
+             re.finditer(r"^(i\(\w+\))\s*=\s*(\S+)", (Path(folder) / "pump.txt").read_text(), re.M)}
+    currents = []
+    for index in range(len(LEVELS)):
+        try:
+            up = found[f"i(vn_idle{index})"] - found[f"i(vn_on{index})"]
+            down = found[f"i(vp_idle{index})"] - found[f"i(vp_on{index})"]
+        except KeyError as missing:
+            raise measure.MeasurementError(f"pump current {missing} missing") from None
+        if up <= 0 or down <= 0:
+            raise measure.MeasurementError(f"tail current not positive at {LEVELS[index]:+.2f} V")
+        currents.append((up + down) / 2)
+    return np.array(currents)
+
+
+# LINE IMPEDANCE
+
+HOLD = 1e6  # H, holds each line's DC level and is open at every frequency of the sweep
+SWEEP = "dec 10 1e4 1e9"
+LOAD_BAND = (10e6, 100e6)  # Hz, where the crossover and the C2 pole lie
+
+
+def tie(name, bit):
+    """A static input from a tie cell through a kit BUFx2, as the logic drives it, with its wire."""
+    return [f"Xtie_{name} 0 vddx {name}_tie {TIE[bit]}", f"Xbuf_{name} 0 vddx {name}_tie {name} BUFx2_ASAP7_75t_L",
+            f"Cw_{name} {name} 0 {{1f*cap_scale}}"]
+
+
+def line_deck(bands, vdd):
+    """.ac of the filter alone (a) and, for each band, of the filter with the pump's outputs and the ring's
+    tuning inputs on it.
+
+    A 1 A AC current from vc_n into vc_p gives vc_p - vc_n = 2 Z(s). The pump is disabled: with no pulses
+    to balance, its common-mode loop would rail and put the sources' full current on held lines.
+    """
+    vcm = vdd / 2
+    lines = ["model bench line impedance", spice.header().rstrip(), ".param osc_wire=1",
+             spice.netlist(["bias", "cp", "lf", "ring"]).rstrip(), f"Vdd vdd 0 {vdd}", f"Vbench vddx 0 {vdd}"]
+    levels = dict(en=1, osc_en=1, osc_start=0, preset=0, presetb=1, cp_en=0, up=0, upb=1, dn=0, dnb=1)
+    for name, bit in levels.items():
+        lines += tie(name, bit)
+    lines += ["Xbias en ibias vbp vcm vdd 0 bias", f"Vhold_p hold_p 0 {vcm}", f"Vhold_n hold_n 0 {vcm}"]
+    lines += [f"Cw_{net} {net} 0 {{1f*cap_scale}}" for net in ("ibias", "vbp", "vcm")]
+    copies = ["a"] + [f"b{band}" for band in bands]
+    for copy in copies:
+        lines += [f"Xlf_{copy} {copy}_p {copy}_n {copy}_zp {copy}_zn vcm preset presetb 0 lf",
+                  f"Lhold_{copy}p hold_p {copy}_p {HOLD:g}", f"Lhold_{copy}n hold_n {copy}_n {HOLD:g}",
+                  f"Iac_{copy} {copy}_n {copy}_p dc 0 ac 1"]
+    for band in bands:
+        codes = " ".join(f"band{index}_{band}" for index in range(5))
+        for index in range(5):
+            lines += tie(f"band{index}_{band}", (band >> index) & 1)
+        lines += [f"Xcp_{band} up upb dn dnb b{band}_p b{band}_n vcm ibias cp_en vdd 0 cp",
+                  f"Xring_{band} b{band}_p b{band}_n {codes} osc_en osc_start vbp " +
+                  " ".join(f"ph{phase}_{band}" for phase in range(8)) + " vdd 0 ring"]
+        lines += [f"Cw_b{band}{net} b{band}_{net} 0 {{1f*cap_scale}}" for net in ("p", "n", "zp", "zn")]
+    probes = " ".join(f"v({copy}_p)-v({copy}_n)" for copy in copies)
+    lines += [".options klu rshunt=1e9", ".control", "set filetype=ascii"]
+    for index, level in enumerate(LEVELS):
+        lines += [f"alter vhold_p dc = {vcm + level / 2:.6f}", f"alter vhold_n dc = {vcm - level / 2:.6f}",
+                  f"ac {SWEEP}", f"wrdata line{index}.txt {probes}"]
+    lines += ["echo mustel: run complete", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_impedances(path, copies):
+    """Frequencies and the line impedances Z = (vc_p - vc_n) / 2 of `copies` vectors in one wrdata file."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+    if table.shape[1] != 3 * copies or table.shape[0] < 20 or not np.all(np.isfinite(table)):
+        raise measure.MeasurementError(f"{path}: not a sweep of {copies} complex vectors")
+    if np.any(table[:, 3::3] != table[:, :1]):
+        raise measure.MeasurementError(f"{path}: the frequency columns differ")
+    return table[:, 0], [(table[:, 3 * copy + 1] + 1j * table[:, 3 * copy + 2]) / 2 for copy in range(copies)]
+
+
+def filter_values(frequency, z, band=(1e5, 1e9)):
+    """R, C1, C2 (and a shunt G) of Z(s) = 1 / (G + s C2 + 1 / (R + 1 / (s C1))), fitted over band.
+
+    Multiplied out, Y (1 + s R C1) = G + s (G R C1 + C1 + C2) + s^2 R C1 C2, which is linear in
+    a = R C1, b0 = G, b1 and b2; each equation is divided by |Y| so that every frequency counts alike.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if frequency.shape != z.shape or not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(z)):
+        raise measure.MeasurementError("impedance sweep is garbled")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 8 or np.any(z[inside] == 0):
+        raise measure.MeasurementError("too few points of the impedance sweep in the fit band")
+    s = 2j * np.pi * frequency[inside]
+    y = 1 / z[inside]
+    columns = np.column_stack([-s * y, np.ones_like(s), s, s**2]) / np.abs(y)[:, None]
+    scale = np.max(np.abs(columns), axis=0)
+    rows = np.vstack([(columns / scale).real, (columns / scale).imag])
+    rhs = np.concatenate([(y / np.abs(y)).real, (y / np.abs(y)).imag])
+    a, g, b1, b2 = np.linalg.lstsq(rows, rhs, rcond=None)[0] / scale
+    c2 = b2 / a
+    c1 = b1 - g * a - c2
+    r = a / c1
+    values = {"r": r, "c1": c1, "c2": c2, "g": g}
+    if not all(np.isfinite(value) for value in values.values()) or min(r, c1, c2) <= 0:
+        raise measure.MeasurementError(f"filter fit failed: {values}")
+    fitted = 1 / (g + s * c2 + 1 / (r + 1 / (s * c1)))
+    miss = np.max(np.abs(fitted / z[inside] - 1))
+    if miss > 0.01:
+        raise measure.MeasurementError(f"filter fit misses the sweep by {miss * 100:.1f} %")
+    return values
+
+
+def load_capacitance(frequency, z_filter, z_loaded, band=LOAD_BAND):
+    """Capacitance (F) that the load adds to the line: least squares of Im(Y_loaded - Y_filter) = w C."""
+    frequency = np.asarray(frequency, dtype=float)
+    z_filter = np.asarray(z_filter, dtype=complex)
+    z_loaded = np.asarray(z_loaded, dtype=complex)
+    if not (frequency.shape == z_filter.shape == z_loaded.shape) or not all(
+            np.all(np.isfinite(values)) for values in (frequency, z_filter, z_loaded)):
+        raise measure.MeasurementError("impedance sweeps are garbled")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 3 or np.any(z_filter[inside] == 0) or np.any(z_loaded[inside] == 0):
+        raise measure.MeasurementError("too few points of the impedance sweep in the load band")
+    w = 2 * np.pi * frequency[inside]
+    added = (1 / z_loaded[inside] - 1 / z_filter[inside]).imag
+    capacitance = float(np.sum(w * added) / np.sum(w * w))
+    if not capacitance >= 0:
+        raise measure.MeasurementError(f"line load of {capacitance * 1e15:.2f} fF")
+    return capacitance
+
+
+def line_loads(folder, bands):
+    """Filter values and the line load (F) of each band at each of LEVELS, from one deck."""
+    spice.run(line_deck(bands, spice.vdd()), folder, "line")
+    values, loads = None, {band: [] for band in bands}
+    for index in range(len(LEVELS)):
+        frequency, (z_filter, *z_loaded) = read_impedances(Path(folder) / f"line{index}.txt", 1 + len(bands))
+        fitted = filter_values(frequency, z_filter)
+        if values is None:
+            values = fitted
+        elif any(abs(fitted[key] / values[key] - 1) > 1e-3 for key in ("r", "c1", "c2")):
+            raise measure.MeasurementError(f"the filter alone fits differently at {LEVELS[index]:+.2f} V")
+        for band, z in zip(bands, z_loaded):
+            loads[band].append(load_capacitance(frequency, z_filter, z))
+    return values, {band: np.array(load) for band, load in loads.items()}
+
+
+# DELAYS
+
+PFD_STEP = 200e-12  # s, feedback offset of the measured cycles, each sign
+PFD_OFFSETS = (0.0, 0.0, PFD_STEP, -PFD_STEP, PFD_STEP, -PFD_STEP)
+
+
+def following(edges, after, within):
+    """The first of edges after each of after, which must come within `within` seconds."""
+    edges = measure._edge_times("following", edges)
+    after = measure._series("times", after)
+    index = np.searchsorted(edges, after, side="right")
+    if np.any(index >= edges.size):
+        raise measure.MeasurementError("an input edge has no output edge after it")
+    found = edges[index]
+    if np.any(found - after > within):
+        raise measure.MeasurementError(f"an output edge comes more than {within * 1e12:.0f} ps after its input")
+    return found
+
+
+def pfd_edge_delay(ref_edges, fb_edges, up_rises, down_rises, within=0.5e-9):
+    """Mean delay (s) from the PFD's input edges to its outputs: ref to UP rising and fb to DN rising.
+
+    Both outputs rise in every cycle, the later one for the reset pulse only, so each input edge has its
+    own output edge whatever the offset.
+    """
+    ref_edges = measure._edge_times("reference", ref_edges)
+    fb_edges = measure._edge_times("feedback", fb_edges)
+    if ref_edges.size != fb_edges.size:
+        raise measure.MeasurementError(f"{ref_edges.size} reference and {fb_edges.size} feedback edges")
+    up = following(up_rises, ref_edges, within) - ref_edges
+    down = following(down_rises, fb_edges, within) - fb_edges
+    return float(np.mean(np.concatenate([up, down])))
+
+
+def pfd_delay(folder):
+    """PFD delay from a short run of bias, PFD, pump and filter, the outputs loaded by the pump's switches.
+
+    The pump's switches add a few ps more before the charge flows (about 5 ps at tt from the charge's
+    centroid), which is left out: the centroid reads the tails' reset-pulse mismatch as delay.
+    """
+    vdd = spice.vdd()
+    waves, reference, feedback = pfdcp.transient(folder, "pfd", "", dict(pfdcp.MISMATCHED), list(PFD_OFFSETS),
+                                                 {"line": vdd / 2, "vgp": vdd / 2})
+    level = vdd / 2
+    up = measure.crossings(waves["time"], waves["v(up)"], level, "rise")
+    down = measure.crossings(waves["time"], waves["v(dn)"], level, "rise")
+    return pfd_edge_delay(reference, feedback, up, down)
+
+
+DIVIDER_RATIO = 16
+DIVIDER_STOP = 7.5e-9
+DIVIDER_SETTLE = 1e-9  # s, start of the stand-in clock and of div2
+
+# At 5 ps (50 steps a cycle) the ff run stopped on a too-small step at the tie cell's output 0.17 ns in;
+# 3 ps passed.
+DIVIDER_STEP = 2.5e-12
+
+
+def divider_deck(vdd):
+    """Phase buffer, div2 and div678 at N = 16, from a ring-node stand-in at 4.0 GHz.
+
+    Two kit inverters stand in for the ring's node, and a kit INVx1 (0.75 fF) for the PFD's fb input. The
+    delay is the same at every ratio, because the output always rises on the count from 3 to 4.
+    """
+    period = 1 / (DIVIDER_RATIO * F_REF)
+    sel0, sel1 = ("high" if bit else "low" for bit in SELECT[DIVIDER_RATIO])
+    lines = ["model bench divider delay", spice.header().rstrip(), ".param osc_wire=1",
+             spice.netlist(["buf", "div2", "div678"]).rstrip(), f"Vdd vdd 0 {vdd}", f"Vbench vddx 0 {vdd}",
+             f"Xhigh_tie 0 vddx high_tie {TIE[1]}", "Xhigh 0 vddx high_tie high BUFx2_ASAP7_75t_L",
+             f"Xlow_tie 0 vddx low_tie {TIE[0]}", "Xlow 0 vddx low_tie low BUFx2_ASAP7_75t_L",
+             f"Vosc osc 0 pulse(0 {vdd} {period / 2:.5e} {0.2 * period:.5e} {0.2 * period:.5e} {0.3 * period:.5e} "
+             f"{period:.5e})",
+             "Xdrive_a 0 vdd osc oscb INVx2_ASAP7_75t_L", "Xdrive_b 0 vdd oscb ph INVx2_ASAP7_75t_L",
+             "Xbuf ph tap vdd 0 buf", "Xdiv2 tap half halfb vdd 0 div2", f"Xdiv half {sel0} {sel1} fb vdd 0 div678",
+             "Xpfd 0 vddx fb pfd INVx1_ASAP7_75t_L"]
+    lines += [f"Cw_{net} {net} 0 {{1f*cap_scale}}" for net in ("half", "halfb", "fb", "high", "low")]
+    lines += [f"Cw_{net} {net} 0 {{1f*cap_scale*osc_wire}}" for net in ("ph", "tap")]
+
+    # The counter starts at 0, as in the divider bench, where the operating point otherwise fails.
+    counter = [f"v(xdiv.{node}{bit})={level}" for bit in range(3)
+               for node, level in (("m", 0), ("mb", vdd), ("qb", vdd), ("q", 0))]
+    step = DIVIDER_STEP
+    lines += [".nodeset " + " ".join(counter), ".options method=trap klu rshunt=1e9", ".control",
+              f"tran {step:.4e} {DIVIDER_STOP:.4e} 0 {step:.4e}", "set filetype=binary",
+              "write divider.raw v(ph) v(half) v(fb)", "echo mustel: run complete", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def divider_delay(folder):
+    """Ring node to fb delay (s), mean over the feedback edges after DIVIDER_SETTLE."""
+    spice.run(divider_deck(spice.vdd()), folder, "divider")
+    wave = spice.read_raw(Path(folder) / "divider.raw")
+    if wave["time"][-1] < DIVIDER_STOP * (1 - 1e-6):
+        raise spice.SimulationError(f"divider run ends at {wave['time'][-1]:.4e} s")
+    level = spice.vdd() / 2
+    edges = {net: measure.crossings(wave["time"], wave[f"v({net})"], level, "rise") for net in ("ph", "half", "fb")}
+    fb = edges["fb"][edges["fb"] > DIVIDER_SETTLE]
+    if fb.size < 2:
+        raise measure.MeasurementError(f"{fb.size} feedback edges after the start")
+    if np.any(np.abs(np.diff(fb) * F_REF - 1) > 0.01):
+        raise measure.MeasurementError(f"feedback period is not {1e9 / F_REF:.1f} ns")
+    clock = measure.preceding(edges["half"], fb)
+    return float(np.mean(fb - measure.preceding(edges["ph"], clock)))
+
+
+# FOLLOWER POLE
+
+def follower_pole(folder):
+    """Lowest pole (Hz) of the level-shift followers, from the ring's own measurement."""
+    measure_poles = getattr(osc, "follower_poles", None)
+    if measure_poles is None:
+        raise BenchError("mustel.benches.oscillator has no follower_poles(folder), so the followers' pole is "
+                         "not measured and the model is not run")
+    found = measure_poles(folder)
+    values = list(found.values()) if isinstance(found, dict) else \
+        list(found) if isinstance(found, (list, tuple, np.ndarray)) else [found]
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise measure.MeasurementError(f"follower poles {found!r} are not numbers") from None
+    if not values or not all(np.isfinite(value) and value > 0 for value in values):
+        raise measure.MeasurementError(f"follower poles {found!r} are not positive")
+    return min(values)
+
+
+# LOCK POINTS
+
+def lock_points(pairs, icp, filter_fit, loads, pole, delay):
+    """Crossover and margin of every lock point: each ratio, each band of its pair, each of POINTS.
+
+    Kvco comes from the band's tuning curve at the point; Icp and the line load are interpolated between
+    the measured LEVELS.
+    """
+    points = []
+    for ratio in RATIOS:
+        for band, frequencies in pairs[ratio]:
+            fitted, gains = tuning_gains(LEVELS, frequencies, POINTS)
+            for level, frequency, gain in zip(POINTS, fitted, gains):
+                current = float(np.interp(level, LEVELS, icp))
+                load = float(np.interp(level, LEVELS, loads[band]))
+                p = LoopParameters(icp=current, r=filter_fit["r"], c1=filter_fit["c1"], c2=filter_fit["c2"],
+                                   c_line=load, kvco=gain, n=ratio, f_ref=F_REF, pole_hz=pole, delay_s=delay)
+                points.append({"n": ratio, "band": band, "v_diff": level, "f_ghz": frequency / 1e9,
+                               "kvco_ghz_per_v": gain / 1e9, "icp_ua": current * 1e6, "c_line_ff": load * 1e15,
+                               "bw_mhz": crossover_hz(p) / 1e6, "pm_deg": phase_margin_deg(p)})
+    return points
+
+
+def extremes(points):
+    """The widest, the narrowest and the least-margin lock points."""
+    if not points:
+        raise measure.MeasurementError("no lock point")
+    widest = max(points, key=lambda point: point["bw_mhz"])
+    narrowest = min(points, key=lambda point: point["bw_mhz"])
+    weakest = min(points, key=lambda point: point["pm_deg"])
+    return widest, narrowest, weakest
+
+
+def nearest_of_pair(pair, target, centre):
+    """The band of a bracketing pair whose centre frequency lies nearer target, then the other."""
+    (first, upper), (second, lower) = pair
+    return (first, second) if upper[centre] - target <= target - lower[centre] else (second, first)
+
+
+def main():
+    folder = spice.work_folder(f"build/work/model/{osc.corner_tag()}")
+    pole = follower_pole(folder / "follower")
+    spent = {"follower": osc.cpu_seconds()}
+
+    pairs = tuning_curves(folder / "ring")
+    spent["ring"] = osc.cpu_seconds()
+    bands = sorted({band for pair in pairs.values() for band, _ in pair})
+    icp = pump_currents(folder / "pump")
+    spent["pump"] = osc.cpu_seconds()
+    filter_fit, loads = line_loads(folder / "line", bands)
+    spent["line"] = osc.cpu_seconds()
+    pfd = pfd_delay(folder / "pfd")
+    spent["pfd"] = osc.cpu_seconds()
+    divider = divider_delay(folder / "divider")
+    spent["divider"] = osc.cpu_seconds()
+    points = lock_points(pairs, icp, filter_fit, loads, pole, pfd + divider)
+
+    # POINTS AND EXTREMES
+    with open(folder / "model_points.csv", "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=list(points[0]))
+        writer.writeheader()
+        writer.writerows({key: f"{value:.6g}" for key, value in point.items()} for point in points)
+    widest, narrowest, weakest = extremes(points)
+    for name, point in (("widest", widest), ("narrowest", narrowest), ("least margin", weakest)):
+        print(f"{name}: N = {point['n']}, band {point['band']}, {point['v_diff']:+.2f} V, "
+              f"{point['bw_mhz']:.2f} MHz, {point['pm_deg']:.1f} deg", file=sys.stderr)
+    previous = 0.0
+    for stage, seconds in spent.items():
+        print(f"{stage}: {seconds - previous:.1f} CPU s", file=sys.stderr)
+        previous = seconds
+
+    # FIGURES
+    kvco = [point["kvco_ghz_per_v"] for point in points]
+    print(f"bw_ratio = {widest['bw_mhz'] / narrowest['bw_mhz']:.4f}")
+    print(f"pm_min_deg = {weakest['pm_deg']:.2f}")
+    print(f"bw_max_mhz = {widest['bw_mhz']:.3f}")
+    print(f"bw_min_mhz = {narrowest['bw_mhz']:.3f}")
+    print(f"icp_ua = {icp[len(LEVELS) // 2] * 1e6:.1f}")
+    print(f"icp_ua_min = {icp.min() * 1e6:.1f}")
+    print(f"icp_ua_max = {icp.max() * 1e6:.1f}")
+    print(f"r_kohm = {filter_fit['r'] / 1e3:.4f}")
+    print(f"c1_pf = {filter_fit['c1'] * 1e12:.4f}")
+    print(f"c2_pf = {filter_fit['c2'] * 1e12:.4f}")
+    print(f"c_line_ff_min = {min(load.min() for load in loads.values()) * 1e15:.1f}")
+    print(f"c_line_ff_max = {max(load.max() for load in loads.values()) * 1e15:.1f}")
+    print(f"pole_mhz = {pole / 1e6:.1f}")
+    print(f"pfd_delay_ps = {pfd * 1e12:.1f}")
+    print(f"divider_delay_ps = {divider * 1e12:.1f}")
+    print(f"kvco_ghz_per_v_min = {min(kvco):.4f}")
+    print(f"kvco_ghz_per_v_max = {max(kvco):.4f}")
+    for ratio in RATIOS:
+        nearest, other = nearest_of_pair(pairs[ratio], ratio * F_REF, len(LEVELS) // 2)
+        print(f"band_n{ratio} = {nearest}")
+        print(f"band_n{ratio}_neighbour = {other}")
+    print(f"cpu_s = {osc.cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ModelError, measure.MeasurementError, spice.SimulationError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
