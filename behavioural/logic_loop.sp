@@ -24,10 +24,11 @@ Aen_low [en any_low] next_low logic_and
 Aflop_low next_low clk null null near_low near_low_b mustel_flop
 .ends edge_behavioural
 
-* STOPPED STATE
-* With stopped=1 the ring holds its stopped state after the first enable and runs from the second, as the
-* cross-coupled pairs of the transistor ring can.
-.subckt ring_start osc_en ring_en vss stopped=0
+* RING START
+* The ring gives its first edge tstart after osc_en rises. With stopped=1 it holds its stopped state after the
+* first enable and runs from the second, as the cross-coupled pairs of the transistor ring can.
+.subckt ring_start osc_en ring_en vss stopped=0 tstart=28n
+.model ring_delay d_buffer(rise_delay={tstart} fall_delay=1e-12 input_load=1e-15)
 Vfree free_level vss {(1-stopped)*vdd}
 Asense [osc_en free_level] [enabled free] mustel_sense
 Aone one mustel_one
@@ -35,17 +36,18 @@ Aarm one enabled null null armed armed_b mustel_flop
 Arun armed enabled null null second second_b mustel_flop
 Aallow [second free] allowed logic_or
 Agate [enabled allowed] ring_en_d logic_and
-Adrive [ring_en_d] [ring_en] mustel_drive
+Adelay ring_en_d ring_en_late ring_delay
+Adrive [ring_en_late] [ring_en] mustel_drive
 .ends ring_start
 
 * HEADER SETTLING
-* err is the ring's fractional frequency error while the header gate settles. It sits at e0 while the ring
-* is off, settles with tbypass while osc_start bypasses the filter, and with the filter's tfilter after.
-.subckt header_settling osc_en osc_start err vss e0=-0.5 tbypass=80n tfilter=10u
+* err is the ring's fractional frequency error from the header's start-up. It sits at e0 until the ring runs,
+* settles toward eoff with tbypass while osc_start bypasses the filter, and toward zero with tfilter after.
+.subckt header_settling ring_en osc_start err vss e0=-0.6 eoff=0 tbypass=15n tfilter=10u
 Cerr err vss 1p
 Rfilter err vss {tfilter/1p}
-Bbypass err vss I={1p/tbypass}*V(err)*0.5*(1+tanh((V(osc_start,vss)-0.5*{vdd})/0.02))
-Bhold err vss I=1m*(V(err)-{e0})*0.5*(1-tanh((V(osc_en,vss)-0.5*{vdd})/0.02))
+Bbypass err vss I={1p/tbypass}*(V(err)-{eoff})*0.5*(1+tanh((V(osc_start,vss)-0.5*{vdd})/0.02))
+Bhold err vss I=10m*(V(err)-{e0})*0.5*(1-tanh((V(ring_en,vss)-0.5*{vdd})/0.02))
 .ends header_settling
 
 * LOOP WITH THE LOGIC
@@ -55,7 +57,8 @@ Bhold err vss I=1m*(V(err)-{e0})*0.5*(1-tanh((V(osc_en,vss)-0.5*{vdd})/0.02))
 + en osc_en osc_start preset presetb cp_en band0 band1 band2 band3 band4 sel0 sel1 vc_p vc_n z_p z_n
 + near_high near_low fb vss
 + f0=4.0246e9 k1=0.6685e9 k2=-0.795e9 code0=10 q1=0 q2=0 pole=0 vtop=1e3 ndiv=16 delay=62p
-+ icp=298u r=5.3k c1=15p c2=0.35p cline=0 a1=0 a2=0 e0=-0.5 tbypass=80n tfilter=10u stopped=0
++ icp=298u r=5.3k c1=15p c2=0.35p cline=0 a1=0 a2=0 e0=-0.6 eoff=0 tbypass=15n tfilter=10u stopped=0
++ tstart=28n
 + threshold=0.2 hysteresis=0.02
 
 * LOGIC
@@ -68,8 +71,8 @@ Adrive [osc_en_d osc_start_d preset_d presetb_d cp_en_d b4 b3 b2 b1 b0 s1 s0]
 * OSCILLATOR
 * fb is the oscillator's own divided output, so the run needs no time step on the 4 GHz clocks. The bench
 * sets ndiv to the case's ratio and checks sel0 and sel1 against it.
-Xstart osc_en ring_en vss ring_start stopped={stopped}
-Xheader osc_en osc_start err vss header_settling e0={e0} tbypass={tbypass} tfilter={tfilter}
+Xstart osc_en ring_en vss ring_start stopped={stopped} tstart={tstart}
+Xheader ring_en osc_start err vss header_settling e0={e0} eoff={eoff} tbypass={tbypass} tfilter={tfilter}
 Bshift shift vss V={a1}*(V(temp,vss)-25)+{a2}*(V(temp,vss)-25)*(V(temp,vss)-25)+V(err,vss)
 Nosc vc_p vc_n band0 band1 band2 band3 band4 ring_en shift clk0 clk90 clk180 clk270 fb vss mustel_oscillator
 + f0={f0} k1={k1} k2={k2} code0={code0} q1={q1} q2={q2} pole={pole} vtop={vtop} ndiv={ndiv} delay={delay}

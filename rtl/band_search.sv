@@ -2,7 +2,7 @@
 
 module band_search #(
     parameter int COUNT_WIDTH = 10,
-    parameter int REACH       = 8,      // counts off 256 that the chosen band may still pull in
+    parameter int REACH       = 10,     // counts off 256 that the chosen band may still pull in
     parameter int SETTLE      = 4       // cycles from a band change to the start of its count
 ) (
     input  logic                   clk,

@@ -1,8 +1,8 @@
 // Control logic of the PLL: start-up, band calibration and tracking, lock detection and registers.
 
 module control_logic #(
-    parameter int START_WAIT = 128,         // header settling at the slowest corner, reference cycles
-    parameter int REACH      = 8            // band reach at the slowest corner, counts of 256
+    parameter int START_WAIT = 56,          // header settling at the slowest corner, reference cycles
+    parameter int REACH      = 10           // band reach at the slowest corner, counts of 256
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,

@@ -2,7 +2,7 @@
 
 module sequencer #(
     parameter int BIAS_WAIT  = 16,          // cycles from bias enable to oscillator enable
-    parameter int START_WAIT = 128,         // cycles of osc_start, the header settling at the slowest corner
+    parameter int START_WAIT = 56,          // cycles of osc_start, the header settling at the slowest corner
     parameter int OFF_WAIT   = 8,           // cycles of osc_en low before a retry
     parameter int RETRIES    = 3
 ) (

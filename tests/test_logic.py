@@ -115,13 +115,12 @@ def test_pulse_lengths():
 def test_fit_reproduces_the_typed_figures():
     fit = logic.ring_fit()
     for level, hz in logic.BAND10.items():
-        assert logic.model_hz(fit, 10, level) == pytest.approx(hz, rel=0.002)
+        assert logic.model_hz(fit, 10, level) == pytest.approx(hz, rel=0.001)
     for code, hz in logic.CENTRES.items():
-        assert logic.model_hz(fit, code) == pytest.approx(hz, rel=0.002)
-    assert logic.model_hz(fit, 0, 0.25) == pytest.approx(logic.TOP_EDGE, rel=0.002)
-    assert logic.model_hz(fit, 31, -0.25) == pytest.approx(logic.BOTTOM_EDGE, rel=0.002)
-    for celsius, shift in logic.DRIFT.items():
-        assert logic.drift(fit, celsius) == pytest.approx(shift, abs=1e-9)
+        assert logic.model_hz(fit, code) == pytest.approx(hz, rel=0.004)
+    assert logic.drift(fit, -40) == pytest.approx(0.0994, abs=1e-4)
+    assert logic.drift(fit, 125) == pytest.approx(-0.105, abs=1e-4)
+    assert logic.drift(fit, 25) == 0
 
 
 def test_model_tuning_is_flat_above_the_window():
@@ -130,8 +129,22 @@ def test_model_tuning_is_flat_above_the_window():
     assert fit["vtop"] == 0.25
     assert logic.model_hz(fit, 10, 0.4) == top
     assert logic.model_hz(fit, 10, 0.2) < top
-    assert logic.reach_pct(fit) == pytest.approx((4.138 / 4.032 - 1) * 100, abs=0.2)
+    assert logic.reach_pct(fit) == pytest.approx((4.1978 / 4.0151 - 1) * 100, abs=0.05)
     assert logic.model_hz(fit, 10) > logic.model_hz(fit, 11)
+
+
+def test_header_error_known_answer():
+    header = logic.Header(dead=30e-9, start=-0.5, tau=20e-9, offset=0.001)
+    assert header.error(0.0) == header.error(30e-9) == pytest.approx(-0.5)
+    assert header.error(50e-9) == pytest.approx(0.001 - 0.501 / math.e)
+    assert header.error(1e-6) == pytest.approx(0.001, abs=1e-12)
+    assert header.error(70e-9) > header.error(50e-9)
+
+
+def test_header_case_follows_the_slow_corner():
+    wait = logic.logic_parameters()["start_wait"] / logic.REFERENCE_HZ
+    assert abs(logic.HEADER_SLOW.error(wait)) < 0.002
+    assert logic.HEADER_SLOW.error(wait / 2) < logic.HEADER_TYPICAL.error(wait / 2) < 0
 
 
 def test_search_keeps_the_nearer_band_in_both_orders():

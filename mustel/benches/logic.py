@@ -40,24 +40,47 @@ LOGIC_DELAY = 250e-12
 RESET_RELEASE = 22.3e-9
 
 # RING AT TT
-# Osc bench, tt, schematic, osc_wire 1 (note "Ring oscillator", sections Bands near 4 GHz and Results).
-# The ring is being rebuilt with level-shift followers, so these are to be refitted from its new tables.
-BAND10 = {-0.25: 3.827e9, -0.125: 3.936e9, 0.0: 4.032e9, 0.125: 4.102e9, 0.25: 4.138e9}
-CENTRES = {8: 4.285e9, 9: 4.153e9, 10: 4.032e9, 11: 3.913e9, 12: 3.806e9}
-TOP_EDGE = 5.791e9  # band 0 at +0.25 V
-BOTTOM_EDGE = 2.337e9  # band 31 at -0.25 V
-# Fractional frequency against 25 C, band 10, tt, 0.70 V, lines at vcm (Mustel architecture, Control logic).
-DRIFT = {-40: 0.111, 25: 0.0, 125: -0.122}
-FOLLOWER_POLE = 500e6  # the least pole that the level shift is sized for
+# Osc bench, tt, schematic, run osc7_tt (note "Ring oscillator", Bands near 4 GHz): band 10's tuning, and the
+# centres of the end bands, of the bands near 4.0, 3.5 and 3.0 GHz (10, 15, 21) and of bands 8 and 12.
+BAND10 = {-0.25: 3.8268e9, -0.125: 3.9196e9, 0.0: 4.0151e9, 0.125: 4.1098e9, 0.25: 4.1978e9}
+CENTRES = {0: 5.5303e9, 8: 4.2633e9, 10: 4.0151e9, 12: 3.8039e9, 15: 3.5025e9, 21: 3.0408e9, 31: 2.4665e9}
+# The osc bench measures no further, so the model holds the tuning flat above the window and its reach is
+# the measured one.
+WINDOW_TOP = 0.25
+# Ring bench, tt, run ring7_tt: f(T) / f(25 C) - 1 = DRIFT_LINEAR (T - 25) + DRIFT_SQUARE (T - 25)^2 at band
+# 10's preset, and the equivalent pole of the slower follower (vc_p).
+DRIFT_LINEAR = -1.34e-3
+DRIFT_SQUARE = 2.9e-6
+FOLLOWER_POLE = 761e6
 FB_DELAY = 62e-12  # clk0 to fb through buf, div2 and div678 at tt (note "Behavioural loop")
-LINE_LOAD = 0.0  # the followers keep the varactors off the control lines
+LINE_LOAD = 0.0  # the followers' gates are in C2
 PUMP = {"icp": 298e-6, "r": 5.3e3, "c1": 15e-12, "c2": 0.35e-12}
-# Header settling: an assumed start 50 % slow, the bypass's time constant at an assumed slowest corner
-# and a typical one, and the filter's 1 MOhm and 10 pF.
-HEADER_START = -0.5
-HEADER_SLOW = 100e-9
-HEADER_TYPICAL = 50e-9
-HEADER_FILTER = 10e-6
+
+
+@dataclasses.dataclass(frozen=True)
+class Header:
+    """Start-up of the ring from the disabled state with the filter bypassed.
+
+    The ring gives its first edge `dead` after osc_en rises, then its frequency error settles from `start`
+    toward `offset` with `tau`. After osc_start falls the error decays with the filter's time constant.
+    """
+    dead: float
+    start: float
+    tau: float
+    offset: float
+
+    def error(self, time):
+        """Fractional frequency error `time` after osc_en rises, osc_start still high."""
+        return self.offset + (self.start - self.offset) * math.exp(-max(time - self.dead, 0.0) / self.tau)
+
+
+# Fitted to the ring bench's start-up runs (band 31, runs ring7_tt and ring7_ss, schematic) from 55 ns after
+# the enable on, because the end of the wait is what matters. dead is each run's first clock edge. The cases
+# use the tt fit and the header case the ss one, the slowest corner.
+HEADER_TYPICAL = Header(dead=27.7e-9, start=-0.70, tau=12.6e-9, offset=-1.26e-3)
+HEADER_SLOW = Header(dead=31.2e-9, start=-0.39, tau=18.9e-9, offset=0.37e-3)
+HEADER_FILTER = 10e-6  # 1 MOhm and 10 pF
+SHORT_WAIT = 4  # the header case must tell a wait of a quarter of START_WAIT from the whole
 THRESHOLD = 0.2  # V on z_p - z_n, about 80 % of the window
 HYSTERESIS = 0.02
 
@@ -107,24 +130,16 @@ def logic_parameters():
 def ring_fit():
     """Oscillator parameters fitted to the typed ring figures.
 
-    The tuning is a quadratic through band 10's five points, held flat above the top of the measured
-    window, where the ring's slope is already a quarter of its centre value. The code law is a
-    quadratic in 1/f through the band centres, with bands 0 and 31 taken from the range's edges and band
-    10's window shape, since Kvco/f holds from band to band. The drift is the quadratic through the three
-    temperatures.
+    The tuning is a quadratic through band 10's five points, held flat above WINDOW_TOP. The code law is
+    a quadratic in 1/f through the band centres, which scales band 10's curve to every band, since
+    Kvco/f holds from band to band.
     """
     levels = np.array(sorted(BAND10))
     k2, k1, f0 = np.polyfit(levels, [BAND10[level] for level in levels], 2)
-    top = TOP_EDGE * BAND10[0.0] / BAND10[0.25]
-    bottom = BOTTOM_EDGE * BAND10[0.0] / BAND10[-0.25]
-    codes = np.array([0, *CENTRES, 31], dtype=float)
-    inverse = 1 / np.array([top, *CENTRES.values(), bottom])
-    c2, c1, c0 = np.polyfit(codes, inverse, 2)
-    hot, cold = (DRIFT[t] for t in (125, -40))
-    span = np.array([[125 - 25, (125 - 25) ** 2], [-40 - 25, (-40 - 25) ** 2]], dtype=float)
-    a1, a2 = np.linalg.solve(span, [hot, cold])
-    return {"f0": f0, "k1": k1, "k2": k2, "code0": 10, "q1": c1 / c0, "q2": c2 / c0, "vtop": levels[-1],
-            "a1": a1, "a2": a2}
+    codes = np.array(list(CENTRES), dtype=float)
+    c2, c1, c0 = np.polyfit(codes, 1 / np.array(list(CENTRES.values())), 2)
+    return {"f0": f0, "k1": k1, "k2": k2, "code0": 10, "q1": c1 / c0, "q2": c2 / c0, "vtop": WINDOW_TOP,
+            "a1": DRIFT_LINEAR, "a2": DRIFT_SQUARE}
 
 
 def drift(fit, celsius):
@@ -176,7 +191,7 @@ class Case:
     temperature: list = dataclasses.field(default_factory=lambda: [(0.0, 25.0)])  # (time, C), linear
     writes: list = dataclasses.field(default_factory=list)  # (time, address, data)
     stopped: int = 0
-    header: float = HEADER_TYPICAL
+    header: Header = HEADER_TYPICAL
     kind: str = "lock"
 
 
@@ -273,7 +288,8 @@ def deck(case, fit, osdi):
     temperature = " ".join(f"{time:.6e} {celsius:.3f}" for time, celsius in case.temperature)
     values = {**{key: fit[key] for key in ("f0", "k1", "k2", "code0", "q1", "q2", "vtop", "a1", "a2")},
               "pole": FOLLOWER_POLE, "ndiv": case.ratio, "delay": FB_DELAY, "cline": LINE_LOAD, **PUMP,
-              "e0": HEADER_START, "tbypass": case.header, "tfilter": HEADER_FILTER, "stopped": case.stopped,
+              "e0": case.header.start, "eoff": case.header.offset, "tbypass": case.header.tau,
+              "tstart": case.header.dead, "tfilter": HEADER_FILTER, "stopped": case.stopped,
               "threshold": THRESHOLD, "hysteresis": HYSTERESIS}
     parameters = " ".join(f"{key}={value:.8g}" for key, value in values.items())
     lines = [f"Mustel control logic on the behavioural loop, case {case.name}", f".param vdd={vdd}"]
@@ -587,13 +603,14 @@ def analyse(case, waves, rising, read_start, fit, parameters, figures):
         if case.stopped and starts[1:2] != [parameters["off_wait"]]:
             failures.append(f"osc_en low runs of {starts} cycles, one of {parameters['off_wait']} expected")
     if case.kind == "header":
-        residual = HEADER_START * math.exp(-parameters["start_wait"] / REFERENCE_HZ / case.header)
-        half = HEADER_START * math.exp(-parameters["start_wait"] / 2 / REFERENCE_HZ / case.header)
-        _, short, _ = search_outcome(fit, target, half)
+        wait = parameters["start_wait"] / REFERENCE_HZ
+        residual, early = case.header.error(wait), case.header.error(wait / SHORT_WAIT)
         _, full, _ = search_outcome(fit, target, residual)
+        _, short, _ = search_outcome(fit, target, early)
         figures["header_residual_pct"] = residual * 100
+        figures["header_short_pct"] = early * 100
         if short & full:
-            failures.append("the header case cannot tell a wait of half the count from the full one")
+            failures.append(f"the header case cannot tell a wait of 1/{SHORT_WAIT} of the count from the whole")
     if case.kind == "nearer":
         end, allowed, _ = search_outcome(fit, target)
         if end in allowed:

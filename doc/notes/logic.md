@@ -43,8 +43,8 @@ With the enable bit set, which is its reset value, the sequencer starts on its o
 en and waits 16 cycles for the bias, then raises osc_en with osc_start and preset high and holds them for
 START_WAIT cycles, so that the header's gate settles through the bypass. It then drops osc_start and runs the
 band search with the filter preset and the pump off. After the search it drops preset, raises cp_en and
-hands the band to band_track and the loop to lock_detect. A cold start at 250 MHz takes about 1460 cycles to
-the hand-over (5.8 us) and lock is read four windows later (2.05 us) when the loop pulls in within the
+hands the band to band_track and the loop to lock_detect. A cold start at 250 MHz takes 1375 cycles from en
+to the hand-over (5.5 us) and lock is read four windows later (2.05 us) when the loop pulls in within the
 first window, which it did in every case of the bench.
 
 A count that reads no feedback edge stops the search. The sequencer then holds osc_en low for eight cycles,
@@ -64,8 +64,8 @@ ends on the last band still above target (code c). Code c was counted at the ste
 bit, and code c + 1 at the step that rejected c's lowest clear bit, which is always the last rejected trial.
 The search therefore keeps the count of the last kept trial and of the last rejected one, and chooses c + 1
 when its count is nearer 256. When no bit was kept, code 0 is counted once more. A count resolves 0.4 %,
-against a band spacing of 2.0 to 3.9 % in the fitted model. cal_fail is reported when the chosen count is more than REACH
-counts from 256.
+against a band spacing of 1.8 to 3.8 % at tt (2.0 to 3.7 % in the fitted model). cal_fail is reported when
+the chosen count is more than REACH counts from 256.
 
 ## Lock detection
 
@@ -104,8 +104,8 @@ calibration are counted, saturating at 255.
 
 | Constant | Value | Set in | Basis |
 |---|---|---|---|
-| START_WAIT | 128 cycles (512 ns) | control_logic parameter | the header's settling at the slowest corner, to be reported by the ring bench; 128 until then |
-| REACH | 8 counts (3.1 % of 256) | control_logic parameter | about half the window at ss (6.4 % of f) |
+| START_WAIT | 56 cycles (224 ns) | control_logic parameter | the ring bench's start-up wait. At its end the ring is 0.124, 0.054 and 0.127 % from its settled frequency at tt, ss and ff (ring bench, runs ring7_tt, ring7_ss and ring7_ff, schematic), against a count resolution of 0.4 % |
+| REACH | 10 counts (3.9 % of 256) | control_logic parameter | below the least reach of a band from its centre at ss, 4.3 % of f (band 7, osc bench, ss, run osc7_ss), so a target that passes can be reached at every corner |
 | HOLD | 64 cycles | band_track parameter | plan |
 | BIAS_WAIT, OFF_WAIT, RETRIES | 16, 8 and 3 | sequencer parameters | bias start-up, enable discharge of the ring (about 20 ns at ss), plan |
 
@@ -125,21 +125,32 @@ osc_start, preset, presetb, cp_en, band, div_sel, bus_rdata), most significant b
 
 The top level is pll_logic_behavioural in behavioural/logic_loop.sp. It uses the PFD, the pump and filter and
 the oscillator model of behavioural/pll_behavioural.sp, and adds the logic, two edge comparators, the ring's
-stopped state and the header's settling. The model is fitted at tt from the figures below, typed in from the
-present ring tables, which are to be refitted when the rebuilt ring's tables land.
+start and stopped state and the header's settling. The model is fitted at tt to the rebuilt ring (AC-coupled
+slices behind followers), from the few figures that the bench types in. The ring's own tables stay in the
+note "Ring oscillator".
 
 | Part | Model | Values | Source |
 |---|---|---|---|
-| tuning | f0 + k1 vd + k2 vd^2 at band 10, flat above +0.25 V | f0 = 4.0316 GHz, k1 = 0.630 GHz/V, k2 = -0.786 GHz/V^2 | least squares through band 10 at -0.25 to +0.25 V (osc bench, tt, schematic) |
-| band law | 1/f goes as 1 + q1 code + q2 code^2 | q1 = 0.03926, q2 = 7.90e-5; band 0 at 5.646 GHz, band 31 at 2.462 GHz | bands 8 to 12, and bands 0 and 31 from osc.fmax_ghz and osc.fmin_ghz with band 10's window shape (osc bench, tt) |
-| drift | shift = a1 (T - 25) + a2 (T - 25)^2 | a1 = -1.516e-3 per C, a2 = 2.956e-6 per C^2 | +11.1 % at -40 C and -12.2 % at 125 C, band 10, tt, lines at vcm (Mustel architecture, Control logic) |
-| header | error e0 held while off, settling with tbypass while osc_start is high and with tfilter after | e0 = -50 %, tbypass = 50 ns (100 ns in the header case), tfilter = 10 us | assumed until the ring bench measures it; tfilter from 1 MOhm and 10 pF |
-| stopped state | the ring runs from the second rising edge of osc_en | stopped case only | Mustel architecture, Blocks (ring) |
-| follower pole | first-order lag of vd | 500 MHz | the least pole the level shift is sized for |
+| tuning | f0 + k1 vd + k2 vd^2 at band 10, flat above +0.25 V | f0 = 4.0153 GHz, k1 = 0.746 GHz/V, k2 = -0.048 GHz/V^2 | least squares through band 10 at -0.25 to +0.25 V, within 0.05 % of each point (osc bench, tt, run osc7_tt, schematic) |
+| band law | 1/f goes as 1 + q1 code + q2 code^2 | q1 = 0.03684, q2 = 1.076e-4; band 0 at 5.538 GHz, band 31 at 2.466 GHz | least squares through the centres of bands 0, 8, 10, 12, 15, 21 and 31 (run osc7_tt), within 0.32 % of every band's centre |
+| drift | shift = a1 (T - 25) + a2 (T - 25)^2 | a1 = -1.34e-3 per C, a2 = 2.9e-6 per C^2 | band 10 at its preset, +9.9 % at -40 C and -10.5 % at 125 C (ring bench, tt, run ring7_tt) |
+| header | no edge until tstart after osc_en, then the error settles from e0 toward eoff with tbypass while osc_start is high, and toward zero with tfilter after | tt: tstart 27.7 ns, e0 -70 %, tbypass 12.6 ns, eoff -0.126 %. ss (header case): 31.2 ns, -39 %, 18.9 ns, +0.037 %. tfilter 10 us | fitted to the start-up runs of the ring bench (band 31, ring7_tt and ring7_ss, schematic), see below; tfilter from 1 MOhm and 10 pF |
+| start and stopped state | the ring runs from tstart after each rising edge of osc_en, in the stopped case from the second one only | | Mustel architecture, Blocks (ring) |
+| follower pole | first-order lag of vd | 761 MHz | equivalent pole of the vc_p follower, the slower one (ring bench, tt, run ring7_tt) |
 | fb | the oscillator's divided output, ndiv = N, 62 ps after clk0 | | the divider's delay at tt (note "Behavioural loop") |
-| pump and filter | pump_filter_behavioural | Icp 298 uA, R 5.3 kOhm, C1 15 pF, C2 0.35 pF, no line load | the filter's netlist and the pfdcp bench at tt |
+| pump and filter | pump_filter_behavioural | Icp 298 uA, R 5.3 kOhm, C1 15 pF, C2 0.35 pF with the followers' gates, no other line load | the filter's netlist and the pfdcp bench at tt |
 | edge comparators | z_p - z_n against +-0.2 V, 20 mV of hysteresis, sampled on the rising reference edge | | plan |
 | logic | d_cosim on the Verilator library, 250 ps from clock to output | | see Problems met |
+
+The tuning is held flat above +0.25 V because the osc bench measures no further, so the model's reach is
+the measured one (4.57 % above band 10's centre), which the beyond_reach case needs.
+
+The header values come from a scratch fit on the raw files of the start-up runs. tstart is the run's first
+clk0 edge after the enable and eoff the mean error over the last 40 ns of the wait. e0 and tbypass are a
+least-squares fit to the error of each clk0 period from 55 ns after the enable to the end of the wait, on a
+scale that is logarithmic above 0.1 %, so that the tail counts. From 100 ns on the fit lies within 0.03 % of
+the tt run and 0.16 % of the ss run, whose tail is slower than one exponential. At ss the first cycles run
+slower than the fit (-59 % against -39 %), which matters for no count.
 
 The oscillator's fb output stands in for the divider, so the run never resolves the 4 GHz clocks. fb
 follows the case's N, and the bench checks that div_sel holds the matching code. The reference, reset and
@@ -148,19 +159,38 @@ bus come from a d_source file, with edges at exact times.
 ngspice reads events at its time points only. With a maximum step of 99.79 ps, a feedback edge far from a
 reference edge is read up to one step late. Every rising reference edge is a breakpoint, and a marker
 60 ps ahead of it is another, so the steps are small from 60 ps before each reference edge to the end of
-the pump pulse, and a locked loop's edges are read within a few ps. Each run costs about 1.4 s of CPU a
-simulated us.
+the pump pulse, and a locked loop's edges are read within a few ps. Each run costs 0.9 to 1.4 s of CPU a
+simulated us, depending on what else the machine runs.
+
+### Reference driver
+
+The reference does not pass through a kit buffer, because the buffer's transistors would take the bench to
+about 17 minutes of CPU, against the 10 that it may take. We tried it on cold_n16 in scratch runs: a
+BUFx2_ASAP7_75t_L on a bench supply, fed 20 ps edges by a dac_bridge, with a 1 fF wire on its output and
+its output sensed back into the loop.
+
+- With the bench's tolerances the buffer's internal node n_m1_g left the matrix singular, and ngspice
+  stopped on a too-small step within the first three reference cycles. It ran with `abstol=1e-11
+  rshunt=1e10` and chgtol at 1e-15 or below, as the kit cells of the pfdcp bench need.
+- cold_n16 then passed and took 60.9 s of CPU with chgtol at 1e-15 and 106.9 s at 1e-17, against 10.9 s
+  without the buffer in the run of Results. Scaled by that ratio (5.6), the whole bench would take about
+  1050 s.
+- The cost is the kit model itself. The buffer alone, clocked at 250 MHz for 3 us, took 7.6 s (about 45 us a
+  Newton iteration for its six devices). KLU and device bypass each saved less than a tenth.
+
+In this bench the reference feeds only XSPICE models, which read its threshold crossing, so the buffer would
+add its delay (26 ps from the start of the source's edge) and change no check.
 
 ### Cases
 
 | Case | Setup | Checks |
 |---|---|---|
 | cold_n12, cold_n14, cold_n16 | 250 MHz, N written at 60 ns (16 is the reset value) | calibrated band among those the search can keep from exact counts, locked within 4.5 us of cp_en and held, no band step, edges within 50 ps at the end (the loop bench's lock test over the last us) |
-| header | as cold_n16 with the slow header (tbypass 100 ns) | as cold_n16. The modelled error left after the wait is -0.30 %, while after half the wait it is -3.9 % and would choose another band |
-| nearer_band | N = 16, target 0.3 % above band 12's centre (238.75 MHz) | the binary part ends on band 11, and band 12 must be kept |
+| header | as cold_n16 with the ss start-up | as cold_n16. The modelled error left after the wait is +0.036 %, while after a quarter of the wait it is -10.5 % and would choose another band |
+| nearer_band | N = 16, target 0.3 % above band 12's centre (238.17 MHz) | the binary part ends on band 11, and band 12 must be kept |
 | stopped | the ring stays stopped on the first enable | one retry (CODE register), one osc_en low run of 8 cycles, then as cold_n16 |
 | unreachable | N = 16, 400 MHz (6.4 GHz, beyond band 0's reach) | cal_fail set, cal_done clear, pump never on, never locked |
-| beyond_reach | N = 16, 0.6 % beyond band 0's top (364.49 MHz) | never locked; cal_fail or cal_done at the end |
+| beyond_reach | N = 16, 0.6 % beyond band 0's top (363.99 MHz) | never locked; cal_fail or cal_done at the end |
 | relock | cold_n16 with the recalibrate bit set, then the reference steps by +12 % at 11 us | locked before the step, lost_lock set after it, then recalibrated to the expected band and locked with lost_lock kept |
 | ramp | calibrated at -40 C, then to 125 C in 36 us, 1 us held, back to -40 C in 36 us | ends locked, no lost_lock, track_fail or cal_fail, every step one code in the direction of the drift (faster codes while warming), steps seen equal STEPS, every relock within 2 us |
 
@@ -168,6 +198,10 @@ Every case also checks the common sequence: outputs known after reset, presetb t
 the pump never on while the filter is preset, osc_en 16 cycles after en, osc_start high for exactly
 START_WAIT cycles from each enable, the band still while osc_start is high, and no band code held for fewer
 than eight cycles.
+
+A wait of half the count cannot be told from the whole in the header case. With the measured start-up the
+error after half the wait is -0.51 % at ss, about one count from the whole wait's, so the case checks a
+quarter of the wait.
 
 A relock is the time from a band step to the reference edge from which every feedback edge stays within
 50 ps of its reference edge, for at least 0.5 us. The lock detector reads locked again four windows after
@@ -186,7 +220,7 @@ go at once.
 
 ## Results
 
-All from the behavioural model: `SIGNOFF_DIR=build/work/logic/final python3 -m mustel.benches.logic`, the
+All from the behavioural model: `SIGNOFF_DIR=build/work/logic2/run1 python3 -m mustel.benches.logic`, the
 library built in the run.
 
 | Figure | Value |
@@ -194,24 +228,28 @@ library built in the run.
 | failures | 0 |
 | cases | 10 |
 | reset_unknowns | 0 |
-| drift_steps | 15 (8 warming, 7 cooling), over a drift of 23.3 % each way (ramp_drift_pct) |
-| relock_max_us | 0.216 |
+| drift_steps | 13 (7 warming, 6 cooling), over a drift of 20.4 % each way (ramp_drift_pct) |
+| relock_max_us | 0.184 |
 | ramp_locked | 1 |
-| bands, N = 12, 14, 16 | 21, 15, 10 |
-| lock after cp_en, cold starts | 2.048 us (2.144 us for nearer_band) |
-| lock after the 12 % reference step, by recalibration | 10.96 us |
-| beyond_reach | calibrated (count within REACH), never locked |
-| cpu_s | 304.1 (ramp 125.0, relock 31.9, the other cold starts 14 to 19 each, unreachable 8.7, the library build about 20) |
+| bands, N = 12, 14, 16 | 22, 15, 10 |
+| lock after cp_en, cold starts | 2.048 us (2.150 us for nearer_band) |
+| lock after the 12 % reference step, by recalibration | 10.70 us |
+| header_residual_pct, header_short_pct | +0.036, -10.47 |
+| beyond_reach | cal_fail (band 0 counts 243.4), never locked |
+| cpu_s | 200.4 (ramp 81.3, relock 21.0, stopped 11.4, the other cold starts 9.7 to 10.9 each, beyond_reach 9.9, unreachable 5.7, the library build and the Icarus tests about 18) |
 
-Over the ramp the control stays within -0.22 and +0.24 V, inside the window, and z_p - z_n within -0.21
-and +0.23 V, up to 30 mV past a threshold while a flag is held. The calibration at -40 C ends on band 14
+A second run (build/work/logic2/final) repeated every figure but the CPU time, which was 216.1 s.
+
+Over the ramp the control stays within -0.22 and +0.22 V, inside the window, and z_p - z_n within -0.21
+and +0.21 V, up to 11 mV past a threshold while a flag is held. The calibration at -40 C ends on band 14
 and the ramp back on band 13, because a step comes only at a threshold and the two thresholds lie about
 two band spacings apart. doc/plots/logic_ramp.png shows the temperature, the band and z_p - z_n
-(`python3 -m mustel.benches.logic --plot build/work/logic/final/ramp`).
+(`python3 -m mustel.benches.logic --plot build/work/logic2/run1/ramp`).
 
-The planted fault tests/faults/band_search_neighbour.patch (the final choice keeps c - 1 for c + 1) gives 6
-failed checks on a patched copy of the tree: nearer_band calibrates to band 10 for 12, the relock case does
-not lock again, and the ramp calibrates to band 12 for 14 at -40 C and then steps against the drift.
+The planted fault tests/faults/band_search_neighbour.patch (the final choice keeps c - 1 for c + 1) gives 5
+failed checks on a patched copy of the tree (the bench run in build/work/logic2/fault): cold_n12
+calibrates to band 20 for 21 or 22, nearer_band to band 10 for 12 and then steps and loses lock, and the
+ramp calibrates to band 12 for 14 at -40 C and then steps against the drift.
 
 ## Problems met
 
@@ -243,15 +281,20 @@ not lock again, and the ramp calibrates to band 12 for 14 at -40 C and then step
 - tb/retry_test.sv first saw a full search with fb held low: reset started low with no edge, so the fb
   domain's flops, which get no clock, were never reset in simulation and the count read unknown. Reset
   now falls from unknown, as in the reset test.
+- Lags from the enable could not follow the ring bench's start-up runs, because the ring gives no edge for
+  the first 28 to 31 ns. Two lags in series, fitted to the tail, needed a start error of -122 % at tt and
+  -148 % at ff, a negative frequency. The model now starts the ring tstart after osc_en (a d_buffer delay in
+  ring_start) and holds the error until then.
 
 ## Not done
 
 - The flow (bench `flow`) has not been run. fb is a second clock, and the only path from it is fb_gray
   into the two sampling flops of freq_counter, which the constraints must declare asynchronous to ref_clk.
-- The ring model uses the present tables and the first loop's drift. The header settling (e0, tbypass) is
-  assumed, and START_WAIT stays 128 until the ring bench reports the count at the slowest corner.
-- The reference comes from a d_source without a kit buffer, and the logic's outputs reach the models
-  through dac_bridge ramps, because a kit buffer's transistors would need a 3 ps step through the run.
+- The ring model is fitted at tt alone. The header case takes the ss start-up, but on the tt ring.
+- The reference comes from a d_source without a kit buffer, for the CPU time (see Reference driver), and
+  the logic's outputs reach the models through dac_bridge ramps.
+- The start-up offset (eoff) is modelled as decaying with the filter after the wait. The ring bench saw it
+  hold for 14 ns with the filter in and did not find its cause.
 - The comparators are behavioural. Verilator is two-state with no delays, so unknowns are covered by the
   Icarus tests alone.
 - The bench runs at tt only. It has no case for the band override, the register bounds or the enable bit
