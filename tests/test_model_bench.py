@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from mustel import spice
 from mustel.benches import model
 from mustel.benches import oscillator as osc
 from mustel.measure import MeasurementError
@@ -287,3 +288,80 @@ def test_follower_pole_refuses(monkeypatch, found):
     monkeypatch.setattr(osc, "follower_poles", lambda folder: found, raising=False)
     with pytest.raises(MeasurementError):
         model.follower_pole("unused")
+
+
+# RING RUNS
+
+def test_timeline_known_answer():
+    period = 1.05 / np.array([4e9, 2e9])
+    starts, reads, ends, stop = model.timeline([4e9, 2e9], 2e-9)
+    first_read = osc.START + osc.START_PERIODS * period[0] + 2e-9
+    first_end = first_read + osc.BAND_MEASURED_PERIODS * period[0]
+    second_read = first_end + osc.BAND_SETTLE_PERIODS * period[1]
+    assert starts == pytest.approx([0, first_end], abs=1e-15)
+    assert reads == pytest.approx([first_read, second_read], abs=1e-15)
+    assert ends == pytest.approx([first_end, second_read + osc.BAND_MEASURED_PERIODS * period[1]], abs=1e-15)
+    assert stop == pytest.approx(ends[-1], rel=1e-5)
+
+
+@pytest.mark.parametrize("estimates, settle", [([4e9, 0.0], 2e-9), ([4e9, np.nan], 2e-9), ([], 2e-9), ([4e9], -1e-9)])
+def test_timeline_refuses(estimates, settle):
+    with pytest.raises(MeasurementError):
+        model.timeline(estimates, settle)
+
+
+def ring(band, level, bend=1.0):
+    """A bank whose 1/f bends with the code, rising with the control by about 0.16 per volt."""
+    centre = 1 / (1 / 5.64e9 + (band / 31) ** bend * (1 / 2.42e9 - 1 / 5.64e9))
+    return centre * (1 + 0.16 * level - 0.2 * level**2)
+
+
+class Runs:
+    def __init__(self, bend=1.0, flat=None):
+        self.bend, self.flat, self.calls = bend, flat, []
+
+    def __call__(self, folder, name, level, bands, estimates, settle=None, max_step=None):
+        self.calls.append((name, level, list(bands), np.array(estimates)))
+        found = np.array([ring(band, level, self.bend) for band in bands])
+        if self.flat is not None and self.flat in bands:
+            found[list(bands).index(self.flat)] = ring(self.flat, 0.0, self.bend)
+        return found
+
+
+@pytest.mark.parametrize("bend", [1.0, 1.3])
+def test_tuning_curves_pairs_and_levels(bend):
+    runs = Runs(bend)
+    pairs = model.tuning_curves("unused", runs)
+    for ratio in model.RATIOS:
+        (upper, high), (lower, low) = pairs[ratio]
+        assert lower == upper + 1
+        assert ring(upper, 0.0, bend) > ratio * model.F_REF >= ring(lower, 0.0, bend)
+        assert high == pytest.approx([ring(upper, level, bend) for level in model.LEVELS])
+        assert low == pytest.approx([ring(lower, level, bend) for level in model.LEVELS])
+
+    # Every level steps through the same bands on the same timeline.
+    levels = [call for call in runs.calls if call[0].startswith("level")]
+    assert [call[1] for call in levels] == pytest.approx(list(model.LEVELS))
+    assert all(call[2] == levels[0][2] and np.array_equal(call[3], levels[0][3]) for call in levels)
+    assert len(levels[0][2]) == 2 * len(model.RATIOS)
+    lowest = np.array([ring(band, -model.REACH, bend) for band in levels[0][2]])
+    assert np.all(levels[0][3] <= lowest * 1.07)
+    assert len(runs.calls) == (2 if bend == 1.0 else 3) + len(model.LEVELS)
+
+
+def test_tuning_curves_refuse_a_flat_band():
+    runs = Runs()
+    pairs = model.tuning_curves("unused", runs)
+    band = pairs[14][0][0]
+    with pytest.raises(MeasurementError, match=f"band {band}"):
+        model.tuning_curves("unused", Runs(flat=band))
+
+
+def test_tuning_curves_stop_on_a_failed_run():
+    def failing(folder, name, *args, **kwargs):
+        if name.startswith("level"):
+            raise spice.SimulationError(f"{name}: run ends early")
+        return Runs()(folder, name, *args, **kwargs)
+
+    with pytest.raises(spice.SimulationError):
+        model.tuning_curves("unused", failing)

@@ -20,7 +20,7 @@ LAST_BAND = 31
 REACH = 0.2
 LEVELS = np.linspace(-REACH, REACH, 5)  # control levels of the ring, pump and line runs
 POINTS = np.linspace(-REACH, REACH, 9)  # control levels of the lock points
-BAND_TRIES = 6  # tuning runs to bracket a target after the 1/f estimate
+BAND_TRIES = 6  # walk steps to bracket a target from the first guess
 
 TIE = {0: "TIELOx1_ASAP7_75t_L", 1: "TIEHIx1_ASAP7_75t_L"}
 
@@ -35,8 +35,8 @@ def first_guess(target, centres):
     """Band whose centre should lie nearest target, with 1/f linear in the code between measured bands.
 
     centres maps codes to measured centre frequencies (Hz) and must hold code 0 and the last code. The
-    nearest band belongs to the bracketing pair whichever side of target it falls, so the walk of
-    bracketing_pair usually needs one more run only.
+    nearest band belongs to the bracketing pair whichever side of target it falls, so the pair is usually
+    the guess and one of its two neighbours.
     """
     codes = np.array(sorted(centres))
     if codes[0] != 0 or codes[-1] != LAST_BAND:
@@ -71,7 +71,7 @@ def bracketing_pair(centre, target, guess, last=LAST_BAND, tries=BAND_TRIES):
     """Bands (c, c + 1) whose centre frequencies bracket target: centre(c) > target >= centre(c + 1).
 
     centre(band) gives a band's frequency at the window centre, and a band bit of 1 lowers it. The walk
-    starts from guess and moves one code a step, so a guess that is off by a few codes costs a few runs.
+    starts from guess and moves one code a step, so a guess that is off by a few codes costs a few reads.
     """
     band = guess
     for _ in range(tries):
@@ -92,35 +92,111 @@ def bracketing_pair(centre, target, guess, last=LAST_BAND, tries=BAND_TRIES):
     raise measure.MeasurementError(f"no two adjacent band centres bracket {target / 1e9:.3f} GHz")
 
 
-def tuning_curves(folder):
+# One run at the window centre reads band 0 and band 31 for the first guesses. Band 0 lies between 4.4 GHz
+# (ss) and 6.5 GHz (ff) there, so its read windows come from the lower bound here and the maximum step from
+# the upper one. That run is not settled, because only the guesses use it.
+TOP_RANGE = (4e9, 6.5e9)  # Hz, band 0 at the window centre
+BOTTOM_LOW = 1.8e9  # Hz, below band 31 at the window centre (2.0 GHz at ss)
+SEARCH_MARGIN = 0.97  # estimates interpolated in 1/f lie at or below the band
+LEVEL_MARGIN = 0.95  # one timeline for every level, still two periods a read at -0.2 V
+
+
+def timeline(estimates, settle):
+    """Step, read and end times of each band of one run, and its stop time (s).
+
+    The first band holds from the operating point through the ring's start and then for settle; every later
+    band holds for BAND_SETTLE_PERIODS after its step. Each read lasts BAND_MEASURED_PERIODS of 1.05 / estimate,
+    so an estimate up to 7 % above the band still leaves two edges of every train in the read.
+    """
+    estimates = measure._series("estimates", estimates, 1)
+    if np.any(estimates <= 0) or settle < 0:
+        raise measure.MeasurementError("estimates must be positive and the settle time not negative")
+    periods = 1.05 / estimates
+    starts = [0.0]
+    reads = [osc.START + osc.START_PERIODS * periods[0] + settle]
+    ends = [reads[0] + osc.BAND_MEASURED_PERIODS * periods[0]]
+    for period in periods[1:]:
+        starts.append(ends[-1])
+        reads.append(ends[-1] + osc.BAND_SETTLE_PERIODS * period)
+        ends.append(reads[-1] + osc.BAND_MEASURED_PERIODS * period)
+    return np.array(starts), np.array(reads), np.array(ends), float(f"{ends[-1]:.5e}")
+
+
+def band_run(folder, name, level, bands, estimates, settle=None, max_step=None):
+    """Frequencies (Hz) of bands, in the order given, at one control level, from one transient.
+
+    The control holds its level from the operating point on, so the followers settle once, before the first
+    read. settle defaults to oscillator.settle_time() and the maximum step to 50 steps a cycle of the
+    estimates' median, as in oscillator.level_runs.
+    """
+    bands = [int(band) for band in bands]
+    starts, reads, ends, stop = timeline(estimates, osc.settle_time() if settle is None else settle)
+    if len(bands) != len(reads):
+        raise measure.MeasurementError(f"{len(bands)} bands and {len(reads)} estimates")
+    if max_step is None:
+        max_step = 1 / (np.median(estimates) * osc.STEPS_PER_CYCLE)
+    vectors = [f"v({phase})" for phase in osc.PHASES]
+    steps = list(zip(starts, bands)) if len(bands) > 1 else bands[0]
+    body = spice.netlist(osc.BLOCKS) + "\n".join(osc.stimulus(steps, [(0.0, level)], osc.ring_and_buffers()))
+    body += "\n.save " + " ".join(vectors) + "\n"
+    title = f"model bench ring at {level:+.3f} V, bands {' '.join(map(str, bands))}"
+    text = osc.deck(title, body, stop, max_step, vectors, f"{name}.raw")
+    wave = osc.simulate(folder, name, text, stop, vectors)
+    return np.array([osc.clock_frequency(wave, read, min(end, stop)) for read, end in zip(reads, ends)])
+
+
+def bracketed(centres, target):
+    """Whether two adjacent bands among the measured centres bracket target."""
+    return any(band + 1 in centres and centres[band] > target >= centres[band + 1] for band in centres)
+
+
+def tuning_curves(folder, run=band_run):
     """f(LEVELS) of the two bands that the band search can leave for each divide ratio.
 
     The search keeps the band whose count at the window centre lies nearest the target, so the loop can
     run in either band of the pair whose centres bracket it. Returns {N: [(band, frequencies), ...]}.
-    Ratios run from the top, so each first guess interpolates between the bands measured so far.
+    Band 0 and band 31 give a first guess for every ratio, and one run at the window centre reads each guess
+    and its two neighbours. Where that misses, a second run reads around new guesses from every band read so
+    far, and the walk of bracketing_pair reads further bands only after that. The chosen bands are then
+    stepped through in one run a level, always in the same order and on the same timeline, so the small
+    remainder of each band step is alike at every level and cancels in Kvco.
     """
-    top = osc.tuning_run(folder, 0, 3e9, 9e9, np.array([0.0]))[0]
-    bottom = osc.tuning_run(folder, LAST_BAND, top / 3.5, top / 1.8, np.array([0.0]))[0]
-    centres = {0: top, LAST_BAND: bottom}
-    middle = int(np.argmin(np.abs(LEVELS)))
-    curves = {}
+    ends = run(folder, "ends", 0.0, [0, LAST_BAND], [TOP_RANGE[0], BOTTOM_LOW], settle=0.0,
+               max_step=1 / (TOP_RANGE[1] * osc.STEPS_PER_CYCLE))
+    centres = {0: ends[0], LAST_BAND: ends[1]}
+    searches = []
+
+    def search(bands):
+        bands = sorted({band for band in bands if 0 <= band <= LAST_BAND and band not in centres})
+        if not bands:
+            return
+        codes = sorted(centres)
+        estimates = SEARCH_MARGIN / np.interp(bands, codes, [1 / centres[code] for code in codes])
+        found = run(folder, f"search{len(searches)}", 0.0, bands, estimates)
+        searches.append(bands)
+        centres.update(zip(bands, found))
 
     def centre(band):
-        if band not in curves:
-            estimate = 1 / np.interp(band, sorted(centres), [1 / centres[code] for code in sorted(centres)])
-            frequencies = osc.tuning_run(folder, band, 0.85 * estimate, 1.15 * estimate, LEVELS)
-            if np.any(np.diff(frequencies) <= 0):
-                raise measure.MeasurementError(f"band {band}: frequency does not rise with vc_p - vc_n")
-            curves[band] = frequencies
-            centres[band] = frequencies[middle]
-        return curves[band][middle]
+        if band not in centres:
+            search([band - 1, band, band + 1])
+        return centres[band]
 
-    pairs = {}
-    for ratio in sorted(RATIOS, reverse=True):
-        target = ratio * F_REF
-        pair = bracketing_pair(centre, target, first_guess(target, centres))
-        pairs[ratio] = [(band, curves[band]) for band in pair]
-    return pairs
+    # BAND PAIRS
+    for _ in range(2):
+        missing = [ratio * F_REF for ratio in RATIOS if not bracketed(centres, ratio * F_REF)]
+        search([first_guess(target, centres) + shift for target in missing for shift in (-1, 0, 1)])
+    chosen = {ratio: bracketing_pair(centre, ratio * F_REF, first_guess(ratio * F_REF, centres))
+              for ratio in RATIOS}
+
+    # LEVELS
+    bands = sorted({band for pair in chosen.values() for band in pair})
+    estimates = LEVEL_MARGIN * np.array([centres[band] for band in bands])
+    curves = np.array([run(folder, f"level{index}", level, bands, estimates)
+                       for index, level in enumerate(LEVELS)]).T
+    for band, frequencies in zip(bands, curves):
+        if np.any(np.diff(frequencies) <= 0):
+            raise measure.MeasurementError(f"band {band}: frequency does not rise with vc_p - vc_n")
+    return {ratio: [(band, curves[bands.index(band)]) for band in chosen[ratio]] for ratio in RATIOS}
 
 
 # PUMP CURRENT

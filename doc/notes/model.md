@@ -63,8 +63,8 @@ evaluates the model at every lock point that the loop can hold after calibration
 
 | Parameter | Run in the bench | Source |
 |---|---|---|
-| f and Kvco | `oscillator.tuning_run`, ring and buffers, at -0.2, -0.1, 0, +0.1, +0.2 V | Kvco from a cubic least-squares fit of f(v) |
-| bands | band 0 and band 31 at the window centre, then the bands of each pair | 1/f linear in the code between measured bands for the first guess, then a walk to the pair whose centres bracket N x 250 MHz |
+| f and Kvco | ring and buffers, one transient at each of -0.2, -0.1, 0, +0.1 and +0.2 V stepping through the six chosen bands | Kvco from a cubic least-squares fit of f(v) |
+| bands | band 0 and band 31 in one run at the window centre, then one run of each first guess and its two neighbours | 1/f linear in the code between measured bands for the first guess, then the pair whose centres bracket N x 250 MHz |
 | Icp | operating point of bias and pump with the lines on sources at vdd/2 +- v/2, tails dumping and steered | mean of the UP and DN tails at each level |
 | R, C1, C2 | .ac of the filter alone, lines held at their level through 1 MH | linear least squares of Y (1 + s R C1) = G + s (G R C1 + C1 + C2) + s^2 R C1 C2, which must match within 1 % from 100 kHz to 1 GHz |
 | C_line | .ac of the filter with the pump's outputs, the ring's tuning inputs and the wires, per band and level | least squares of Im(Y - Y_filter) = w C from 10 to 100 MHz |
@@ -100,37 +100,116 @@ The bench writes every lock point to model_points.csv in its folder and names th
 the least-margin point on stderr. It stops with an error when `oscillator.follower_poles` is missing, so a
 ring without it never gives a model figure.
 
+### Ring runs
+
+Every ring run holds one control level from the operating point and steps the band code through kit
+buffers inside the transient, as `oscillator.level_runs` does for the osc bench. The followers then settle
+once a run, where a run of one band at five levels needs a settled hold after every control step. The
+runs use the osc bench's stimulus, deck and read (both edges of the eight ring phases), and save only the
+eight phases.
+
+| Run | Level | Bands | Hold before the first read |
+|---|---|---|---|
+| ends | 0 V | 0, 31 | start only |
+| search | 0 V | each first guess and its two neighbours (nine bands) | start and settle_time() |
+| levels | each of the five levels | the six chosen bands, in rising code | start and settle_time() |
+
+The start is 0.3 ns and two periods, and settle_time() is five follower time constants (2.25 ns at tt,
+3.3 ns at ss). Every later band in a run holds for 1.5 periods after its step and is read over 2.05
+periods. The maximum step is 50 steps a cycle of the run's median band.
+
+- The ends run serves the first guesses only, so it is not settled. Its read windows come from 4.0 GHz
+  for band 0 and 1.8 GHz for band 31, below their 4.4 and 2.0 GHz at ss, and its maximum step from
+  6.5 GHz, band 0 at ff.
+- A second search run is made only for a ratio whose pair is not among the bands read so far, around new
+  guesses from all of them, and the walk of `bracketing_pair` reads further bands after that. At tt, ss
+  and ff the first search found every pair.
+- The five level runs share one timeline, set from 0.95 of each band's centre, so every band is read at
+  the same times and after the same steps at every level. The small remainder of each band step is then
+  alike at every level and cancels in Kvco.
+
 ## Results
 
 `SIGNOFF_CORNER=<corner> SIGNOFF_DIR=<folder> python3 -m mustel.benches.model`, every figure from the
-model on block figures that the bench measured on the schematic at that corner. The ring was the
-level-shifted one (followers on both lines, coupled slices) while it was still being rebuilt, and lf.sp
-held C2 = 0.12 pF a line; later changes of either move these figures.
+model on block figures that the bench measured on the schematic at that corner. The ring has AC-coupled
+slices behind its followers, and lf.sp holds C2 = 0.12 pF a line, 0.357 to 0.361 pF with the line's own
+load at tt.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| bw_ratio | 1.141 | 1.154 | 1.189 | <= 1.3 |
-| pm_min_deg | 62.81 | 63.63 | 60.23 | >= 55 |
-| bw_max_mhz | 11.78 | 11.52 | 10.14 | <= 12.65 (stretch) |
-| bw_min_mhz | 10.33 | 9.99 | 8.53 | >= 7.9 (stretch) |
-| widest point (N, band, V) | 14, 14, 0 | 14, 6, 0 | 14, 20, 0 | |
-| narrowest point | 16, 11, -0.2 | 16, 3, -0.2 | 12, 29, -0.2 | |
+| bw_ratio | 1.165 | 1.155 | 1.140 | <= 1.3 |
+| pm_min_deg | 62.65 | 63.64 | 60.48 | >= 55 |
+| bw_max_mhz | 11.96 | 11.58 | 10.28 | <= 12.65 (stretch) |
+| bw_min_mhz | 10.27 | 10.02 | 9.02 | >= 7.9 (stretch) |
+| widest point (N, band, V) | 14, 14, -0.05 | 12, 12, 0 | 14, 20, -0.05 | |
+| narrowest point | 16, 11, +0.2 | 14, 8, +0.2 | 14, 21, +0.2 | |
 | least margin at | the widest | the widest | the narrowest | |
-| Kvco over the points (GHz/V) | 0.507 to 0.750 | 0.489 to 0.746 | 0.492 to 0.778 | |
+| Kvco over the points (GHz/V) | 0.511 to 0.763 | 0.493 to 0.747 | 0.524 to 0.788 | |
 | Icp at 0 V (uA), range over the reach | 297.7, 295.9 to 297.7 | 260.6, 257.7 to 260.6 | 286.4, 284.8 to 286.4 | |
 | R, C1, C2 | 5.300k, 15.00p, 0.120p | 6.095k, 17.25p, 0.138p | 4.505k, 12.75p, 0.102p | |
-| C_line (fF) | 236.9 to 240.6 | 224.2 to 227.7 | 251.6 to 255.7 | |
-| follower pole (MHz) | 780 | 586 | 783 | |
+| C_line (fF) | 236.9 to 240.7 | 223.9 to 227.2 | 251.6 to 256.0 | |
+| follower pole (MHz) | 761 | 618 | 732 | |
 | PFD and divider delay (ps) | 34.3 + 57.4 | 47.5 + 82.2 | 25.9 + 42.0 | |
-| bands, N = 12 (nearest, other) | 22, 21 | 13, 12 | 28, 29 | |
-| bands, N = 14 | 15, 14 | 7, 6 | 21, 20 | |
-| bands, N = 16 | 10, 11 | 3, 2 | 16, 15 | |
-| cpu_s (ring runs) | 458 (387) | 513 (465) | 473 (410) | 360 planned |
+| bands, N = 12 (nearest, other) | 22, 21 | 13, 12 | 28, 27 | |
+| bands, N = 14 | 15, 14 | 7, 8 | 21, 20 | |
+| bands, N = 16 | 10, 11 | 3, 2 | 15, 16 | |
+| cpu_s (ring runs) | 217 (152) | 198 (154) | 239 (180) | 300 (budget) |
 
-Over all three corners the crossover spans 8.53 to 11.78 MHz, a ratio of 1.38 against the stretch goal of
+Over all three corners the crossover spans 9.02 to 11.96 MHz, a ratio of 1.33 against the stretch goal of
 1.6. The margin is least at ff, where the passives are 15 % low: the zero (R C1 = 57 ns, 2.8 MHz) lies
-nearer the narrowest crossover there. The CPU figures are from a machine with a load average of about 7
-on its 8 cores.
+nearer the narrowest crossover there. The CPU figures are from a machine with a load average of 3 to 7
+on its 8 cores, other benches running.
+
+### Level runs against tuning runs
+
+The bench used to measure each band with `oscillator.tuning_run`, one transient a band that steps the
+control through the five levels and holds each for settle_time(), plus one run each for band 0 and band
+31. That cost 346 to 427 CPU s a corner, 295 to 384 of them in the ring runs. Both versions were run on
+the same tree, the earlier one first, with the command above.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| bw_ratio | 1.1647 | 1.1649 | 1.1713 | 1.1554 | 1.1500 | 1.1400 |
+| pm_min_deg | 62.66 | 62.65 | 63.55 | 63.64 | 60.40 | 60.48 |
+| bw_max_mhz | 11.964 | 11.961 | 11.668 | 11.576 | 10.307 | 10.278 |
+| bw_min_mhz | 10.272 | 10.268 | 9.962 | 10.019 | 8.963 | 9.016 |
+| Kvco over the points (GHz/V) | 0.505 to 0.764 | 0.511 to 0.763 | 0.494 to 0.755 | 0.493 to 0.747 | 0.519 to 0.791 | 0.524 to 0.788 |
+| ring time points | 22341 | 11578 | 29285 | 12455 | 24162 | 11892 |
+| cpu_s | 346.0 | 217.4 | 427.2 | 197.9 | 369.4 | 238.8 |
+| of which ring runs | 295.2 | 152.0 | 383.9 | 154.2 | 298.5 | 179.9 |
+
+Both versions chose the same bands at every corner. The ring runs take half the time points, mostly
+because a level run settles the followers once for six bands instead of once a level and band. A level run
+steps at 50 steps a cycle of its median band, where a tuning run took 50 steps a cycle of 1.15 times its
+own band. The coarser step reads the bands up to 8 MHz lower, nearly alike at every level, so it can move
+the bracketing only where a centre lies that close to N x 250 MHz.
+
+The runs carry some numerical noise. Two pairs of scratch runs of the new bench, whose level timelines
+differ by under 0.1 ps (tt, search estimates from an earlier version of the ends run) and by 0.01 % (ss),
+show it:
+
+| Pair | Largest read difference | bw_ratio | bw_max_mhz | bw_min_mhz | pm_min_deg |
+|---|---|---|---|---|---|
+| tt | 1.26 MHz | 1.1691, 1.1649 | 12.005, 11.961 | 10.268, 10.268 | 62.61, 62.65 |
+| ss | 0.21 MHz | 1.1549, 1.1554 | 11.579, 11.576 | 10.026, 10.019 | 63.64, 63.64 |
+
+At tt the two versions agree within that noise. At ss and ff bw_ratio fell by 1.4 and 0.9 %, which is more.
+The tuning runs read Kvco 3 to 8 % low at -0.2 V in every band, and within 5 % of the level runs
+elsewhere in the reach. The narrowest point at tt and ss, which lay at -0.2 V with tuning runs, is now the
+same band at +0.2 V, and bw_min_mhz rose by 0.6 % at ss and ff.
+
+A tuning run reads its first level (-0.2 V) from the operating point and every later one after a 0.1 V
+step, and five follower time constants leave a little of each step. Scratch runs at tt on band 10, all at
+the level runs' step (5.93 ps), compared both reads with the same band held for 9 ns from the operating
+point at each level:
+
+| Read against the 9 ns hold (MHz) | -0.2 V | -0.1 V | 0 | +0.1 V | +0.2 V | Largest Kvco error |
+|---|---|---|---|---|---|---|
+| tuning run | +1.47 | -1.31 | -2.18 | -1.82 | -1.61 | -5.7 % at -0.2 V |
+| level runs | +1.52 | +1.61 | +1.66 | +1.18 | +0.83 | -0.7 % at +0.2 V |
+
+The level runs read every level about 1.5 MHz high, because the ring's start still drifts a little at the
+first read, and that offset cancels in Kvco. Their curve is therefore the more settled one.
 
 ## Earlier ring
 
@@ -148,14 +227,16 @@ tests/faults/pump_reference_fins.patch enters the pump's reference diode with 8 
 The tails then mirror about 4.7 times the bias current, and the crossover and margin move with them, so
 `phase_margin` fails while `bandwidth_ratio`, a ratio, hardly moves. The patch applies with `patch -p1`
 from the project's root. The bench at tt with the patched cp.sp (given as $SIGNOFF_NETLIST, on the same
-ring as the tt column above):
+tree as the tt column above, 218 CPU s):
 
 | Figure | Without the fault | With the fault |
 |---|---|---|
 | icp_ua | 297.7 | 1401.0 |
-| bw_min_mhz to bw_max_mhz | 10.33 to 11.78 | 41.61 to 48.08 |
-| bw_ratio | 1.141 | 1.156 |
-| pm_min_deg | 62.81 | 18.62 |
+| bw_min_mhz to bw_max_mhz | 10.27 to 11.96 | 41.46 to 48.54 |
+| bw_ratio | 1.165 | 1.171 |
+| pm_min_deg | 62.65 | 17.95 |
+
+The fault was not run at ss and ff.
 
 ## Problems met
 
@@ -165,8 +246,9 @@ ring as the tt column above):
 - Guesses off by one band. With 1/f linear between bands 0 and 31 alone, the first guess for N = 12 fell
   on band 19 where the pair was 20 and 21, and rounding down instead put N = 16 on band 8 where the pair
   was 9 and 10 (tt), so the walk paid a whole tuning run each time. The guess is now the band nearest
-  target with 1/f interpolated between all the bands measured so far, from N = 16 down; the nearest band
-  belongs to the pair whichever side of target it falls.
+  target, which belongs to the pair whichever side of target it falls, and one search run reads it with
+  both neighbours. A second run, only where that misses, guesses again with 1/f interpolated between all
+  the bands read so far.
 - Divider run at ff. At 50 steps a cycle (5 ps) the stand-in run stopped on a too-small step at the tie
   cell's output 0.17 ns in; 3 ps passed, and the run now takes 2.5 ps. At ss the second feedback edge came
   at 6.75 ns, after the first version's stop, and the run now lasts 7.5 ns.
@@ -175,9 +257,14 @@ ring as the tt column above):
   With the planted fault's 1.4 mA tails it read -66 ps, because the tails' mismatch during the reset pulse
   carries differential charge, and the model refused the negative delay. The bench now takes the PFD's
   output edges, which leaves out the few ps that the pump's switches add.
-- CPU. Each tuning run now holds every level for five follower time constants (2 ns at tt), so a band
-  costs 14 to 16 ns of ring, 45 to 80 CPU s, and the bench 460 to 510 CPU s. That is over the 6 minutes that the
-  bench was planned for. Stepping both bands of a pair, or all six bands, inside one transient at each level
-  would remove most of the holds; it is not done, and the bench keeps `oscillator.tuning_run`.
+- CPU. With `oscillator.tuning_run` every level of every band was held for five follower time constants
+  (2.25 ns at tt), so a band cost 14 to 16 ns of ring and the bench 346 to 427 CPU s on the current tree,
+  over its budget of 300. Fix: one transient a level through all six bands, one search run at the window
+  centre for the three ratios, and one unsettled run for band 0 and band 31 in place of two settled ones.
+  The bench now takes 198 to 239 CPU s.
+- Kvco low at -0.2 V. The tuning runs read every level after the first one behind a 0.1 V step that five
+  follower time constants do not quite settle (1.3 to 2.2 MHz low at tt), and the first from the operating
+  point, slightly high. Kvco at -0.2 V read 3 to 8 % low. Fix: the level runs read every level from the
+  operating point at the same time after the start, as in Level runs against tuning runs above.
 
 Not run: the model against the settling run (the loop bench does this), jitter, and corner crossings.
