@@ -5,7 +5,7 @@ CORNER ?= tt
 VERILOG_A := $(wildcard behavioural/*.va)
 OSDI := $(patsubst behavioural/%.va,build/osdi/%.osdi,$(VERILOG_A))
 
-.PHONY: all kit osdi sizing loop loop-corners test pytest signoff bench lock
+.PHONY: all kit osdi sizing loop loop-full loop-corners test pytest signoff bench lock
 
 # Everything from source, then the typical closed loop with its figures
 all: kit osdi sizing loop
@@ -29,13 +29,17 @@ sizing: kit
 loop: kit osdi
 	signoff sim $(CONFIG) loop --corner tt
 
-# The 500 ns transistor loop at ss and ff, outside sign-off (about an hour a corner)
-loop-corners: kit osdi
+# The 500 ns closed loop on transistors from the preset, outside CI (about an hour of one core a corner).
+# Its figures, failures too, go to build/work/loop-full-CORNER.txt.
+loop-full: kit osdi
 	@mkdir -p build/work
-	for corner in ss ff; do \
-	  SIGNOFF_CORNER=$$corner SIGNOFF_DIR=build/work/loop-$$corner $(PYTHON) -m mustel.benches.loop --all-corners \
-	    > build/work/loop-$$corner.txt 2>&1; echo "$$corner: exit $$?"; tail -n 20 build/work/loop-$$corner.txt; \
-	done
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/work/loop-full-$(CORNER) $(PYTHON) -m mustel.benches.loop --full \
+	  > build/work/loop-full-$(CORNER).txt 2>&1; status=$$?; cat build/work/loop-full-$(CORNER).txt; exit $$status
+
+# The same at ss and ff
+loop-corners: kit osdi
+	status=0; for corner in ss ff; do $(MAKE) --no-print-directory loop-full CORNER=$$corner || status=1; done; \
+	  exit $$status
 
 # The test command: unit tests, then the whole sign-off and the open list
 test: pytest signoff
@@ -54,3 +58,16 @@ bench: kit osdi
 
 lock:
 	signoff lock
+
+# Verilator library of the control logic for d_cosim, and the Verilog-A models of the logic bench
+LOGIC_SOURCES := tb/control_cosim.v $(sort $(wildcard rtl/*.sv))
+
+.PHONY: logic
+logic: osdi build/logic/control_cosim.so
+
+build/logic/control_cosim.so: $(LOGIC_SOURCES)
+	rm -rf build/logic
+	mkdir -p build/logic
+	cd build/logic && ngspice vlnggen -- --top-module control_cosim $(abspath $(LOGIC_SOURCES)) > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/logic/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }

@@ -50,17 +50,20 @@ Adrive [out_d] [out] mustel_drive
 .ends divider_behavioural
 
 * OSCILLATOR
+* Defaults are the loop bench's fit at tt: band 10, the follower pole and the divider delay.
 .subckt osc_behavioural vc_p vc_n band0 band1 band2 band3 band4 en shift clk0 clk90 clk180 clk270 fb vss
-+ f0=4.0246e9 k1=0.6685e9 k2=-0.795e9 code0=10 q1=0 q2=0 pole=0 ndiv=16 delay=0 cin=0.1p
++ f0=4.01919e9 k1=0.7425e9 k2=-0.2127e9 code0=10 q1=0.02835 q2=7.0e-5 pole=826e6 ndiv=16 delay=58.5p
++ cin=0.237p
 Nosc vc_p vc_n band0 band1 band2 band3 band4 en shift clk0 clk90 clk180 clk270 fb vss mustel_oscillator f0={f0}
 + k1={k1} k2={k2} code0={code0} q1={q1} q2={q2} pole={pole} ndiv={ndiv} delay={delay} vdd={vdd} gain=4 cin={cin}
 .ends osc_behavioural
 
 * PUMP AND FILTER
 * Each line has its own network to vss, as in the transistor filter. The oscillator adds its line load.
-.subckt pump_filter_behavioural up dn cp_en preset vc_p vc_n z_p z_n vss icp=298u r=5.3k c1=15p c2=0.1p
-Npump up dn cp_en preset vc_p vc_n vss mustel_pump icp={icp} vdd={vdd} swing=0.02 gcm=0.1m thold=300n
-+ rpreset=1k
+.subckt pump_filter_behavioural up dn cp_en preset vc_p vc_n z_p z_n vss icp=298u r=5.3k c1=15p c2=0.12p
++ knee=0.102
+Npump up dn cp_en preset vc_p vc_n vss mustel_pump icp={icp} vdd={vdd} swing=0.02 knee={knee} gcm=0.1m
++ thold=300n rpreset=1k
 Rz_p vc_p z_p {r}
 C1_p z_p vss {c1}
 C2_p vc_p vss {c2}
@@ -70,14 +73,14 @@ C2_n vc_n vss {c2}
 .ends pump_filter_behavioural
 
 * PLL
-* The ports are those of pll_top. en, osc_start, presetb, sel0, sel1, near_high and near_low are not used,
-* and the band code does not move the frequency while q1 and q2 are zero: the model has one band and one
-* divide ratio.
+* The ports are those of pll_top. en, osc_start, presetb, sel0, sel1, near_high and near_low are not used, and
+* the divider counts 16: the model has one divide ratio. The band code moves the frequency by the fitted band
+* law around band 10.
 .subckt pll_behavioural ref_in en osc_en osc_start cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1
 + clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low vdd vss
-+ f0=4.0246e9 k1=0.6685e9 k2=-0.795e9 cline=0.1p icp=298u r=5.3k c1=15p c2=0.1p
++ f0=4.01919e9 k1=0.7425e9 k2=-0.2127e9 pole=826e6 cline=0.237p icp=297.7u r=5.3k c1=15p c2=0.12p knee=0.1014
 Xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en vss clk0 clk90 clk180 clk270 osc_fb vss osc_behavioural
-+ f0={f0} k1={k1} k2={k2} cin={cline}
++ f0={f0} k1={k1} k2={k2} pole={pole} cin={cline}
 * The PFD takes fb back through a bridge, so both of its inputs see the same bridge delay and the edge
 * offsets read on ref_in and fb are the ones it acts on.
 Asense [clk0 ref_in fb] [clk_d ref_d fb_sensed] mustel_sense
@@ -85,4 +88,5 @@ Xdiv clk_d fb_d divider_logic
 Xpfd ref_d fb_sensed up_d upb_d dn_d dnb_d pfd_logic
 Adrive [up_d dn_d fb_d] [up dn fb] mustel_drive
 Xpump up dn cp_en preset vc_p vc_n z_p z_n vss pump_filter_behavioural icp={icp} r={r} c1={c1} c2={c2}
++ knee={knee}
 .ends pll_behavioural

@@ -1,7 +1,7 @@
 """Plots for the documents, drawn from bench outputs under build/.
 
     python3 -m mustel.plots tuning RUN_FOLDER [RUN_FOLDER ...]   osc bench folders (osc_tuning.csv)
-    python3 -m mustel.plots lock RUN_FOLDER                      loop bench folder (closed/loop.raw)
+    python3 -m mustel.plots lock RUN_FOLDER                      loop bench folder (offsets.csv, settling/loop.raw)
 
 Each figure carries a footer naming its generator and the runs it was drawn from.
 """
@@ -29,10 +29,12 @@ def footer(figure, sources):
 
 
 def read_tuning(folder):
+    """Band -> list of (v_diff, f GHz, Kvco GHz/V) from an osc bench folder."""
     bands = {}
     with open(Path(folder) / "osc_tuning.csv", newline="") as stream:
         for row in csv.DictReader(stream):
-            bands.setdefault(int(row["band"]), []).append((float(row["v_diff"]), float(row["f_ghz"])))
+            bands.setdefault(int(row["band"]), []).append(
+                (float(row["v_diff"]), float(row["f_ghz"]), float(row["kvco_ghz_per_v"])))
     if len(bands) != 32:
         raise measure.MeasurementError(f"{folder}: {len(bands)} bands in osc_tuning.csv, expected 32")
     return bands
@@ -41,18 +43,25 @@ def read_tuning(folder):
 # TUNING CURVES
 
 def tuning(folders, corners):
-    figure, axes = plt.subplots(1, len(folders), figsize=(3.2 * len(folders), 3.6), sharey=True,
+    """Frequency and Kvco/f against the control voltage, all 32 bands, one column a corner."""
+    figure, axes = plt.subplots(2, len(folders), figsize=(3.2 * len(folders), 5.6), sharey="row",
                                 squeeze=False)
-    for axis, folder, corner in zip(axes[0], folders, corners):
+    for column, (folder, corner) in enumerate(zip(folders, corners)):
+        top, bottom = axes[0][column], axes[1][column]
         for band, points in sorted(read_tuning(folder).items()):
-            levels, frequencies = np.array(points).T
-            axis.plot(levels, frequencies, color="C0" if band % 2 else "C1", linewidth=0.9)
-        axis.axhspan(3.0, 4.0, color="0.9", zorder=0)
-        axis.set_title(f"{corner}, 32 bands", fontsize=9)
-        axis.set_xlabel("vc_p - vc_n (V)", fontsize=8)
-        axis.tick_params(labelsize=7)
-        axis.grid(alpha=0.3)
+            levels, frequencies, gains = np.array(points).T
+            color = "C0" if band % 2 else "C1"
+            top.plot(levels, frequencies, color=color, linewidth=0.9)
+            bottom.plot(levels, gains / frequencies, color=color, linewidth=0.7)
+        top.axhspan(3.0, 4.0, color="0.9", zorder=0)
+        top.set_title(f"{corner}, 32 bands", fontsize=9)
+        for axis in (top, bottom):
+            axis.axvspan(-0.2, 0.2, color="0.95", zorder=0)
+            axis.tick_params(labelsize=7)
+            axis.grid(alpha=0.3)
+        bottom.set_xlabel("vc_p - vc_n (V)", fontsize=8)
     axes[0][0].set_ylabel("f (GHz), schematic", fontsize=8)
+    axes[1][0].set_ylabel("Kvco / f (1/V)", fontsize=8)
     footer(figure, folders)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     path = OUTPUT / "tuning.png"
@@ -63,24 +72,33 @@ def tuning(folders, corners):
 # LOCK TRANSIENT
 
 def lock(folder):
-    wave = spice.read_raw(Path(folder) / "closed" / "loop.raw")
+    """Edge offsets per reference cycle of the settling run, the behavioural loop and the model, with the
+    settling run's control lines."""
+    folder = Path(folder)
+    table = np.loadtxt(folder / "offsets.csv", delimiter=",", skiprows=1, ndmin=2)
+    if table.shape[1] != 4 or table.shape[0] < 10:
+        raise measure.MeasurementError(f"{folder / 'offsets.csv'}: {table.shape} table, 4 columns expected")
+    wave = spice.read_raw(folder / "settling" / "loop.raw")
     t = wave["time"]
-    level = spice.vdd() / 2
-    reference = measure.crossings(t, wave["v(ref_in)"], level, "rise")
-    feedback = measure.crossings(t, wave["v(fb)"], level, "rise")
-    offsets = measure.edge_offsets(reference, feedback)
-    times = reference
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.4), sharex=True)
-    top.plot(times * 1e9, offsets * 1e12, marker=".", markersize=3, linewidth=0.8)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.0, 5.6), sharex=True)
+    for column, label, style in ((1, "settling run: transistor PFD, pump, filter (schematic)", "-"),
+                                 (2, "behavioural loop", "--"), (3, "model", ":")):
+        top.plot(table[:, 0] * 1e9, table[:, column] * 1e12, style, linewidth=0.9, label=label)
     top.axvspan(loop.LOCK_WINDOW[0] * 1e9, loop.LOCK_WINDOW[1] * 1e9, color="0.9", zorder=0)
     top.axhline(0, color="0.5", linewidth=0.6)
     top.set_ylabel("fb - ref edge (ps)", fontsize=8)
-    top.set_title("Closed loop on transistors, N = 16, 0.5 ns phase step (schematic)", fontsize=9)
-    bottom.plot(t * 1e9, (wave["v(vc_p)"] - wave["v(vc_n)"]) * 1e3, linewidth=0.8)
-    bottom.set_ylabel("vc_p - vc_n (mV)", fontsize=8)
+    top.legend(fontsize=7)
+    top.set_title(f"Settling run at {spice.corner_name()}, N = 16, 0.5 ns phase step, behavioural oscillator",
+                  fontsize=9)
+    middle.plot(t * 1e9, (wave["v(vc_p)"] - wave["v(vc_n)"]) * 1e3, linewidth=0.6, label="vc_p - vc_n")
+    middle.plot(t * 1e9, (wave["v(z_p)"] - wave["v(z_n)"]) * 1e3, linewidth=0.9, label="z_p - z_n")
+    middle.set_ylabel("differential (mV)", fontsize=8)
+    middle.legend(fontsize=7)
+    bottom.plot(t * 1e9, (wave["v(vc_p)"] + wave["v(vc_n)"]) / 2 * 1e3, linewidth=0.6)
+    bottom.set_ylabel("(vc_p + vc_n) / 2 (mV)", fontsize=8)
     bottom.set_xlabel("time (ns)", fontsize=8)
-    for axis in (top, bottom):
+    for axis in (top, middle, bottom):
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     footer(figure, [folder])

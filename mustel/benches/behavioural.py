@@ -6,7 +6,7 @@ import subprocess
 import sys
 
 from mustel import measure, spice
-from mustel.benches.loop import (DIVIDE_RATIO, LOCK_WINDOW, REFERENCE_PERIOD, RUN_END,
+from mustel.benches.loop import (DIVIDE_RATIO, LOCK_WINDOW, PHASE_REFERENCE, REFERENCE_PERIOD, RUN_END,
                                  SETTLED, SPUR_WINDOW, drivers, step_timing)
 
 MODELS = ["oscillator", "pump_filter"]
@@ -15,9 +15,9 @@ OSDI = spice.ROOT / "build" / "osdi"
 
 TARGET_HZ = DIVIDE_RATIO / REFERENCE_PERIOD
 BAND = 10
-FIT = {"f0": 4.0246e9, "k1": 0.6685e9, "k2": -0.795e9}  # band 10, tt, from f at -0.1, 0 and +0.1 V
-PUMP = {"icp": 298e-6, "r": 5.3e3, "c1": 15e-12, "c2": 0.1e-12}
-LINE_LOAD = 0.1e-12  # ring's load on each control line
+FIT = {"f0": 4.01919e9, "k1": 0.7425e9, "k2": -0.2127e9, "pole": 826e6}  # band 10, tt, the loop bench's fit
+PUMP = {"icp": 297.7e-6, "r": 5.3e3, "c1": 15e-12, "c2": 0.12e-12, "knee": 0.1014}
+LINE_LOAD = 0.237e-12  # ring's tuning input on each control line
 
 # The adc_bridge reads the clock and the reference at the time points only, so the step bounds the jitter
 # that the bridges add, and the TSPC divider stands no more than 3 ps. The step is not a whole number of ps:
@@ -97,8 +97,8 @@ def blocks(swap):
     if swap == "pump":
         lines = [oscillator, divider, pfd, "Xbias en ibias vbp vcm vdd 0 bias",
                  "Xcp up upb dn dnb vc_p vc_n vcm ibias cp_en vdd 0 cp",
-                 "Xlf vc_p vc_n vcm preset presetb 0 lf"]
-        return lines + wires("ibias", "vbp", "vcm", "up", "upb", "dn", "dnb", "vc_p", "vc_n")
+                 "Xlf vc_p vc_n z_p z_n vcm preset presetb 0 lf"]
+        return lines + wires("ibias", "vbp", "vcm", "up", "upb", "dn", "dnb", "vc_p", "vc_n", "z_p", "z_n")
     if swap == "ring":
         # The pump's reference diode stands in as the load of ibias.
         lines = ["Xbias en ibias vbp vcm vdd 0 bias", "Nref ibias ibias 0 0 nmos_lvt l=480n nfin=78",
@@ -134,7 +134,7 @@ def deck(stop, vdiff, swap=None, pump_start=None, reference_delay=None, save=("v
              "Vbench vddx 0 {vdd}"]
 
     # CONTROL INPUTS
-    lines += drivers(BAND, False, pump_start, reference_delay)
+    lines += drivers(BAND, False, "off" if pump_start is None else pump_start, reference_delay)
 
     # LOOP AND SERIALIZER LOAD
     lines += blocks(swap)
@@ -169,8 +169,8 @@ def simulate(text, folder):
 def phase_step(folder, swap, vdiff):
     """Reference delay and pump start for the 0.5 ns phase step, found as the loop bench finds them."""
     stop = SETTLED + 2 * REFERENCE_PERIOD + 1e-9
-    save = ("v(ref_src)", "v(ref_in)", "v(fb)")
-    wave, cpu = simulate(deck(stop, vdiff, swap, reference_delay=1e-9, save=save), folder / "phase")
+    save = ("v(ref_in)", "v(fb)")
+    wave, cpu = simulate(deck(stop, vdiff, swap, reference_delay=PHASE_REFERENCE, save=save), folder / "phase")
     delay, pump_start = step_timing(wave)
     return delay, pump_start, cpu
 

@@ -1,9 +1,14 @@
+import argparse
+import re
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from mustel import measure, spice
+from mustel import measure, model, spice
+from mustel.benches import oscillator, pfdcp
 
 REFERENCE_PERIOD = 4e-9
 DIVIDE_RATIO = 16
@@ -13,173 +18,54 @@ SELECT = {12: (0, 0), 14: (1, 0), 16: (0, 1)}  # N -> (sel0, sel1)
 RUN_END = 500e-9
 LOCK_WINDOW = (372e-9, 500e-9)
 SPUR_WINDOW = (436e-9, 500e-9)
-PHASE_STEP = 0.5e-9  # feedback edge this much after the reference edge when the pump starts
-SETTLED = 12e-9  # ring and dividers settled after enable
-BAND_RUN = (3e-9, 6e-9)  # measurement window of the band search, filter preset to the window centre
-PRESET_RUN = (8e-9, 13e-9)  # measurement window of the control-voltage runs, before the pump starts
-PRESET_SPANS = (0.1, 0.2)  # control points at -span, 0 and +span V differential, the wider if needed
-PRESET_TOLERANCE = 3e6  # open-loop error at the preset, so the run stays a phase step
+PHASE_STEP = 0.5e-9  # feedback edge this much after the reference edge at the first pulse
+SETTLED = 12e-9  # ring and dividers settled after enable, for the behavioural bench's pump start
+OSC_START = 100e-12  # osc_en source rises here
+RING_START = 1.4e-9  # the ring's first edge after enable, with margin
+PARALLEL = 3  # ngspice runs at once
+
+# PRESET
+PRESET_SPANS = (0.1, 0.2)  # control points at -span and +span V beside the centre, the wider if needed
+TOP_BAND, BOTTOM_BAND = 0, 31
+BAND_STEPS = 2  # bands measured beyond the interpolated pair
+TOP_BOUNDS = (3e9, 9e9)  # frequency bounds of the tuning runs, Hz
+BOTTOM_BOUNDS = (1.4e9, 4e9)
+
+# TEN CYCLES
+CYCLES = 10
+CYCLE_ERROR = 30e-12  # applied phase error of each sign, fb - ref
+LEAST_ERROR = 20e-12  # smallest first-cycle error that the check accepts
+PHASE_RUN_PERIODS = 12  # clock periods after the ring's first edge that the phase run covers
 
 # Longer steps let the counter's edges drive the kit model to NaN (doc/notes/loop.md). At ff a 3 ps step still
 # stopped the closed run, so the fastest corner takes 2 ps.
 MAX_STEP = {"ff": 2e-12}
 MAX_STEP_DEFAULT = 3e-12
 
+# The settling run has no ring or divider on transistors, so its step follows the PFD's and pump's edges and
+# the time between them. The PFD's devices go to NaN the same way when a feedback edge lands inside a longer
+# step (doc/notes/loop.md). The behavioural loop reads its edges through bridges at the time points, so it
+# keeps a short step, off the whole-ps grid (doc/notes/behavioural.md).
+SETTLING_STEP = {"ff": 6e-12}
+SETTLING_STEP_DEFAULT = 10e-12
+BEHAVIOURAL_STEP = 2.9979e-12
 
-# DECK
+# The 1 GOhm shunt gives the floating nodes of the off bank branches and the TSPC an operating point.
+OPTIONS = ".options method=trap klu rshunt=1e9"
+SETTLING_OPTIONS = ".options method=trap klu abstol=1e-11 chgtol=1e-17 rshunt=1e9"
 
-def drivers(band, preset_high, pump_start, reference_delay):
-    """Static levels, the enable steps and the reference, on the bench supply vddx."""
-    vdd = spice.vdd()
-    sel0, sel1 = SELECT[DIVIDE_RATIO]
-    lines = []
-    static = {f"band{index}": (band >> index) & 1 for index in range(5)}
-    static.update(sel0=sel0, sel1=sel1, en=1, osc_start=0, preset=int(preset_high), presetb=1 - int(preset_high))
-    for name, bit in static.items():
-        lines.append(f"Vlevel_{name} {name} 0 dc {vdd * bit}")
-    lines.append(f"Vosc osc_src 0 pwl(0 0 100p 0 120p {vdd})")
-    lines.append("Xosc_en 0 vddx osc_src osc_en BUFx2_ASAP7_75t_L")
-    cp_level = "dc 0" if pump_start is None else f"pwl(0 0 {pump_start} 0 {pump_start + 20e-12} {vdd})"
-    lines.append(f"Vcp cp_src 0 {cp_level}")
-    lines.append("Xcp_en 0 vddx cp_src cp_en BUFx2_ASAP7_75t_L")
-
-    # REFERENCE
-    if reference_delay is None:
-        lines.append("Vref ref_src 0 dc 0")
-    else:
-        half = REFERENCE_PERIOD / 2 - 20e-12
-        lines.append(f"Vref ref_src 0 pulse(0 {vdd} {reference_delay} 20p 20p {half} {REFERENCE_PERIOD})")
-    lines.append("Xref 0 vddx ref_src ref_in BUFx2_ASAP7_75t_L")
-    return lines
+BUFFER = "BUFx2_ASAP7_75t_L"
+WIRE = "{1f*cap_scale}"
+PLL_PORTS = ("ref_in en osc_en osc_start cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1 "
+             "clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low")
+CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 
 
-def deck(band, vdiff, stop, pump_start=None, preset_high=False, reference_delay=None, save=("v(clk0)",)):
-    """The whole PLL at the bench's corner, started with the filter at vcm +- vdiff/2 and the given band.
-
-    Bench drivers sit on a supply of their own, so the supply current of the IP is its own.
-    """
-    vdd = spice.vdd()
-
-    lines = [f"Mustel closed loop, band {band}, {vdiff:+.4f} V", spice.header(), spice.netlist(),
-             ".param osc_wire=1", "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
-
-    # CONTROL INPUTS
-    # Inputs that switch in the run come through kit buffers, the static ones are held at ideal levels.
-    lines += drivers(band, preset_high, pump_start, reference_delay)
-
-    # PLL AND SERIALIZER LOAD
-    lines.append("Xpll ref_in en osc_en osc_start cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1")
-    lines.append("+ clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low vdd 0 pll_top")
-    lines += [f"Cser{name} {name} 0 4f" for name in ("clk0", "clk90", "clk180", "clk270")]
-
-    # INITIAL STATE
-    # The PFD is held reset and the counter at zero for the operating point, which otherwise lands on a
-    # metastable latch or fails to converge.
-    held = {f"xpll.xpfd.{side}{node}": level for side in "rf"
-            for node, level in (("1", vdd), ("2", vdd), ("3", vdd), ("4", 0), ("qb", vdd))}
-    held.update({"xpll.xpfd.qr": 0, "xpll.xpfd.qf": 0, "xpll.xpfd.rst0": vdd, "xpll.xpfd.rst1": 0,
-                 "xpll.xpfd.rstb": vdd})
-    if not preset_high:
-        vcm = vdd / 2
-        held.update({"vc_p": vcm + vdiff / 2, "vc_n": vcm - vdiff / 2})
-    lines.append(".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held.items()))
-    counter = {f"xpll.xdiv.{node}{bit}": level for bit in range(3)
-               for node, level in (("m", 0), ("mb", vdd), ("qb", vdd), ("q", 0))}
-    lines.append(".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in counter.items()))
-    # The 1 GOhm shunt gives the floating nodes of the off bank branches an operating point.
-    lines.append(".options method=trap klu rshunt=1e9")
-
-    max_step = MAX_STEP.get(spice.corner_name(), MAX_STEP_DEFAULT)
-    lines += [".control", f"tran 1p {stop} 0 {max_step}", "set filetype=binary",
-              f"write loop.raw {' '.join(save)}", "echo mustel: run complete", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def max_step():
+    return MAX_STEP.get(spice.corner_name(), MAX_STEP_DEFAULT)
 
 
-# PRESET SEARCH
-
-def oscillator_hz(folder, band, vdiff=None):
-    """Open-loop frequency of the PLL with the pump off.
-
-    With vdiff None the filter is preset to vcm (the band search); otherwise the lines start at
-    vcm +- vdiff/2 and float, as they do before the pump starts in the closed run, and the frequency is
-    read over the same time.
-    """
-    if vdiff is None:
-        name, (start, stop), preset = f"band{band}", BAND_RUN, True
-    else:
-        name, (start, stop), preset = f"preset_b{band}_{vdiff:+.5f}", PRESET_RUN, False
-    spice.run(deck(band, vdiff or 0.0, stop, preset_high=preset), folder / name, "loop")
-    wave = spice.read_raw(folder / name / "loop.raw")
-    return measure.frequency(wave["time"], wave["v(clk0)"], spice.vdd() / 2, start=start)
-
-
-def find_preset(folder):
-    """Band and differential control voltage that give 4.0 GHz, from short open-loop runs.
-
-    A band bit of 1 lowers the frequency, so the bit is kept while the band is still above target, as
-    the band search of the logic does, and then the neighbour nearer target at the window centre wins.
-    The control voltage comes from a quadratic through three points of that band, because the tuning
-    curve bends inside the window, and is checked by one more run.
-    """
-    found = {}
-
-    def hz(band, vdiff=None):
-        if (band, vdiff) not in found:
-            found[band, vdiff] = oscillator_hz(folder, band, vdiff)
-        return found[band, vdiff]
-
-    code = 0
-    for bit in reversed(range(5)):
-        if hz(code | (1 << bit)) > TARGET_HZ:
-            code |= 1 << bit
-    band = min([code, code + 1] if code < 31 else [code], key=lambda key: abs(hz(key) - TARGET_HZ))
-
-    for span in PRESET_SPANS:
-        levels = [-span, 0.0, span]
-        frequencies = [hz(band, level) for level in levels]
-        if frequencies[0] <= TARGET_HZ <= frequencies[-1]:
-            break
-    vdiff = round(measure.control_voltage(levels, frequencies, TARGET_HZ), 5)
-    error = hz(band, vdiff) - TARGET_HZ
-    if abs(error) > PRESET_TOLERANCE:
-        raise measure.MeasurementError(f"band {band} at {vdiff:+.4f} V runs {error / 1e6:+.2f} MHz off 4.0 GHz")
-    return band, vdiff, error, measure.slope(levels, frequencies)[1]
-
-
-# PHASE STEP
-
-def step_timing(wave):
-    """Reference delay and pump start from a pump-off run saving ref_src, ref_in and fb."""
-    level = spice.vdd() / 2
-    source = measure.crossings(wave["time"], wave["v(ref_src)"], level, "rise")
-    buffered = measure.crossings(wave["time"], wave["v(ref_in)"], level, "rise")
-    if source.size == 0 or buffered.size == 0:
-        raise measure.MeasurementError("no reference edge in the phase run")
-    buffer_delay = buffered[0] - source[0]
-    feedback = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
-    feedback = feedback[feedback > SETTLED]
-    if feedback.size < 2:
-        raise measure.MeasurementError(f"{feedback.size} feedback edges after {SETTLED * 1e9:.0f} ns")
-    if abs(feedback[1] - feedback[0] - REFERENCE_PERIOD) > 0.1 * REFERENCE_PERIOD:
-        raise measure.MeasurementError("the preset feedback period is more than 10 % off the reference")
-    pump_start = feedback[0] + 1e-9
-    delay = (feedback[1] - PHASE_STEP - buffer_delay) % REFERENCE_PERIOD
-    return delay, pump_start
-
-
-def phase_step(folder, band, vdiff):
-    """Reference delay and pump start for a phase step of PHASE_STEP.
-
-    A run with the pump off gives the feedback edges. The pump starts 1 ns after the first feedback edge
-    past SETTLED, when the PFD has just reset, and the reference is placed PHASE_STEP ahead of every
-    feedback edge, so the first pulse that the pump acts on is an UP pulse of PHASE_STEP.
-    """
-    stop = SETTLED + 2 * REFERENCE_PERIOD + 1e-9
-    spice.run(deck(band, vdiff, stop, reference_delay=1e-9, save=("v(ref_src)", "v(ref_in)", "v(fb)")),
-              folder / "phase", "loop")
-    wave = spice.read_raw(folder / "phase" / "loop.raw")
-    return step_timing(wave)
-
+# RUNS
 
 def cpu_seconds():
     """CPU time of this process and of the ngspice runs it has waited for."""
@@ -188,51 +74,905 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main():
-    # The 500 ns transistor run costs about an hour at each corner, so sign-off runs it at tt only until the
-    # corner method (behavioural settling fitted at the corner, ten reference cycles on transistors) is
-    # built. `make loop-corners` runs it at ss and ff outside sign-off.
-    corner = spice.corner_name()
-    if corner != "tt" and "--all-corners" not in sys.argv[1:]:
-        print(f"loop: the transistor loop runs at tt only in sign-off; {corner} needs the corner method, "
-              "which is not built", file=sys.stderr)
-        return 1
+def timed(function, *args):
+    """function(*args) and the CPU seconds it took, ngspice included. Runs in a pool worker."""
+    start = cpu_seconds()
+    result = function(*args)
+    return result, cpu_seconds() - start
 
-    folder = spice.work_folder("build/work/loop")
 
-    band, vdiff, preset_error, kvco = find_preset(folder)
-    delay, pump_start = phase_step(folder, band, vdiff)
-    preset_cpu = cpu_seconds()
+def simulate(text, folder, end=None):
+    """Run a deck in folder and return its waveforms, failing when they stop before end."""
+    spice.run(text, folder, "loop")
+    wave = spice.read_raw(Path(folder) / "loop.raw")
+    if end is not None and wave["time"][-1] < end * (1 - 1e-6):
+        raise spice.SimulationError(f"{folder}: run ends at {wave['time'][-1]:.4e} s, before {end:.4e} s")
+    return wave
 
-    spice.run(deck(band, vdiff, RUN_END, pump_start=pump_start, reference_delay=delay,
-                   save=("v(ref_in)", "v(fb)", "v(clk0)", "v(vc_p)", "v(vc_n)", "i(vdd)")),
-              folder / "closed", "loop")
-    loop_cpu = cpu_seconds() - preset_cpu
-    wave = spice.read_raw(folder / "closed" / "loop.raw")
 
+def control(body, stop, step, save, models=(), options=OPTIONS, start=0.0):
+    """Options and control block of a transient deck, saving from start on."""
+    lines = [body.rstrip(), options, ".control"]
+    lines += [f"pre_osdi {path}" for path in models]
+    lines += [f"tran 1p {stop:.6e} {start:.6e} {step:.4e}", "set filetype=binary",
+              f"write loop.raw {' '.join(save)}", "echo mustel: run complete", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def osdi_models():
+    # behavioural.py shares this module's drivers and timing, so it is imported here and not at the top.
+    from mustel.benches import behavioural
+    return behavioural.compile_models()
+
+
+# DRIVERS
+
+INPUTS = ("band0", "band1", "band2", "band3", "band4", "sel0", "sel1", "en", "osc_en", "osc_start", "cp_en",
+          "preset", "presetb")
+
+
+def drivers(band, preset_high=False, pump_start=None, reference_delay=None, inputs=INPUTS, running=False):
+    """The named control inputs and the reference through kit buffers on the bench supply vddx.
+
+    Static inputs come from DC levels. osc_en rises at OSC_START, or is high from the operating point on
+    for a running ring. With pump_start None cp_en is high from the operating point on, with "off" it stays
+    low, otherwise it rises at pump_start. Without a reference delay ref_in stays low.
+    """
+    vdd = spice.vdd()
+    sel0, sel1 = SELECT[DIVIDE_RATIO]
+    static = {f"band{index}": (band >> index) & 1 for index in range(5)}
+    static.update(sel0=sel0, sel1=sel1, en=1, osc_start=0, preset=int(preset_high),
+                  presetb=1 - int(preset_high))
+    if running:
+        static["osc_en"] = 1
+    if pump_start is None or pump_start == "off":
+        static["cp_en"] = int(pump_start is None)
+
+    lines = []
+    for name, bit in static.items():
+        if name in inputs:
+            lines += [f"Vlevel_{name} {name}_src 0 dc {vdd * bit}",
+                      f"Xbuf_{name} 0 vddx {name}_src {name} {BUFFER}"]
+    if "osc_en" in inputs and not running:
+        lines += [f"Vosc osc_en_src 0 pwl(0 0 {OSC_START} 0 {OSC_START + 20e-12} {vdd})",
+                  f"Xbuf_osc_en 0 vddx osc_en_src osc_en {BUFFER}"]
+    if "cp_en" not in static:
+        lines += [f"Vcp cp_en_src 0 pwl(0 0 {pump_start} 0 {pump_start + 20e-12} {vdd})",
+                  f"Xbuf_cp_en 0 vddx cp_en_src cp_en {BUFFER}"]
+
+    # REFERENCE
+    if reference_delay is None:
+        lines.append("Vref ref_src 0 dc 0")
+    else:
+        half = REFERENCE_PERIOD / 2 - 20e-12
+        lines.append(f"Vref ref_src 0 pulse(0 {vdd} {reference_delay:.6e} 20p 20p {half} {REFERENCE_PERIOD})")
+    lines.append(f"Xbuf_ref 0 vddx ref_src ref_in {BUFFER}")
+    return lines
+
+
+def held_pfd(prefix, vdd):
+    """.ic levels that hold the PFD reset for the operating point, which otherwise lands on a metastable
+    latch."""
+    held = {f"{prefix}{side}{node}": level for side in "rf"
+            for node, level in (("1", vdd), ("2", vdd), ("3", vdd), ("4", 0), ("qb", vdd))}
+    held.update({f"{prefix}qr": 0, f"{prefix}qf": 0, f"{prefix}rst0": vdd, f"{prefix}rst1": 0,
+                 f"{prefix}rstb": vdd})
+    return held
+
+
+def lines_at(vdiff, common):
+    return {"vc_p": common + vdiff / 2, "vc_n": common - vdiff / 2}
+
+
+def pump_state(folder):
+    """Line common mode and the pump's source gate vgp in lock, from the pfdcp bench's nominal warm-up.
+
+    The runs start from them, because with the lines held at vcm for the operating point the common-mode
+    loop leaves vgp where the sources lift both lines by over 100 mV in the first nanosecond.
+    """
+    vdd = spice.vdd()
+    waves, _, _ = pfdcp.transient(Path(folder) / "pump_state", "warm", "", dict(pfdcp.MISMATCHED),
+                                  [0.0] * pfdcp.WARM_CYCLES, {"line": vdd / 2, "vgp": vdd / 2})
+    return pfdcp.end_state(waves)
+
+
+# WHOLE LOOP ON TRANSISTORS
+
+def pll_deck(band, vdiff, stop, pump_start=None, reference_delay=None, save=("v(clk0)",), state=None,
+             snapshot=None):
+    """The whole PLL at the bench's corner, started with the filter at vcm +- vdiff/2 and the given band.
+
+    With a pump state the lines start at its common mode and the pump's vgp at its level. With a snapshot
+    of the running oscillator core its nodes start there and osc_en is high throughout. Bench drivers sit
+    on a supply of their own, so the supply current of the IP is its own.
+    """
+    vdd = spice.vdd()
+    lines = [f"Mustel closed loop, band {band}, {vdiff:+.5f} V", spice.header(), spice.netlist(),
+             ".param osc_wire=1", "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
+    lines += drivers(band, False, pump_start, reference_delay, running=snapshot is not None)
+
+    # PLL AND SERIALIZER LOAD
+    lines += [f"Xpll {PLL_PORTS} vdd 0 pll_top"]
+    lines += [f"Cser_{name} {name} 0 {{4f*cap_scale}}" for name in CLOCKS]
+
+    # INITIAL STATE
+    held = held_pfd("xpll.xpfd.", vdd)
+    held.update(lines_at(vdiff, state["line"] if state else vdd / 2))
+    if state:
+        held["xpll.xcp.vgp"] = state["vgp"]
+    lines.append(".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held.items()))
+    if snapshot:
+        # A PFD released from its held reset with fb high sets DN, so the counter is held at zero too.
+        items = [f"v(xpll.xosc.{node})={level:.6g}" for node, level in snapshot.items()]
+        items += [f"v({node})={level:.6g}" for node, level in counter_reset("xpll.xdiv.", vdd).items()]
+        lines += [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+    else:
+        # The counter starts at zero, so fb starts low and first rises after eight div2 periods.
+        counter = counter_reset("xpll.xdiv.", vdd)
+        lines.append(".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in counter.items()))
+    return control("\n".join(lines), stop, max_step(), save)
+
+
+# SETTLING RUN AND BEHAVIOURAL LOOP
+
+def oscillator_line(fit, cin):
+    """The behavioural oscillator with its divided clock standing in for the ring, buffers and dividers.
+
+    Its band and enable inputs are held at ideal levels, since a model input has no load for a driver.
+    """
+    values = {"f0": fit["f0"], "k1": fit["k1"], "k2": fit["k2"], "code0": fit["code0"], "q1": fit["q1"],
+              "q2": fit["q2"], "pole": fit["pole"], "ndiv": DIVIDE_RATIO, "delay": fit["delay"], "cin": cin}
+    bits = " ".join("vdd" if (fit["band"] >> index) & 1 else "0" for index in range(5))
+    return (f"Xosc vc_p vc_n {bits} vdd 0 clk0 clk90 clk180 clk270 fb 0 osc_behavioural "
+            + " ".join(f"{key}={value:.6g}" for key, value in values.items()))
+
+
+SETTLING_INPUTS = ("en", "cp_en", "preset", "presetb")
+
+
+def settling_deck(fit, cin, state, stop, pump_start=None, reference_delay=None, pump=None,
+                  save=("v(ref_in)", "v(fb)")):
+    """PFD, pump, filter and bias on transistors around the behavioural oscillator and its divided clock.
+
+    With pump given (icp, r, c1, c2 of one line) the PFD, pump and filter are behavioural too: the
+    all-behavioural loop. Its C2 leaves out what the oscillator and the wire add to the line.
+    """
+    vdd = spice.vdd()
+    transistors = pump is None
+    title = "Mustel settling run" if transistors else "Mustel behavioural loop"
+    lines = [f"{title}, band {fit['band']}, {fit['vdiff']:+.5f} V", spice.header(),
+             spice.netlist(["bias", "cp", "lf", "pfd"]) if transistors else spice.netlist([]),
+             f".include {spice.ROOT / 'behavioural' / 'pll_behavioural.sp'}", ".param osc_wire=1",
+             "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
+    # Only the transistor blocks' inputs need the kit buffers: a model input has no load for a driver.
+    lines += drivers(fit["band"], False, pump_start, reference_delay, SETTLING_INPUTS if transistors else ())
+
+    # LOOP
+    lines.append(oscillator_line(fit, cin))
+    nets = ("ref_in", "fb", "up", "upb", "dn", "dnb", "vc_p", "vc_n", "z_p", "z_n")
+    if transistors:
+        lines += ["Xbias en ibias vbp vcm vdd 0 bias", "Xpfd ref_in fb up upb dn dnb vdd 0 pfd",
+                  "Xcp up upb dn dnb vc_p vc_n vcm ibias cp_en vdd 0 cp",
+                  "Xlf vc_p vc_n z_p z_n vcm preset presetb 0 lf"]
+        nets += ("ibias", "vbp", "vcm") + SETTLING_INPUTS
+    else:
+        values = " ".join(f"{key}={value:.6g}" for key, value in pump.items())
+        lines += ["Xpfd ref_in fb up upb dn dnb vdd 0 pfd_behavioural",
+                  f"Xpump up dn vdd 0 vc_p vc_n z_p z_n 0 pump_filter_behavioural {values}"]
+    lines += [f"Cw_{net} {net} 0 {WIRE}" for net in nets]
+
+    # INITIAL STATE
+    held = lines_at(fit["vdiff"], state["line"])
+    if transistors:
+        held.update(held_pfd("xpfd.", vdd))
+        held["xcp.vgp"] = state["vgp"]
+    lines.append(".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held.items()))
+    step = SETTLING_STEP.get(spice.corner_name(), SETTLING_STEP_DEFAULT) if transistors else BEHAVIOURAL_STEP
+    return control("\n".join(lines), stop, step, save, osdi_models(), SETTLING_OPTIONS)
+
+
+# PRESET
+
+def centre_hz(folder, band, bounds):
+    """Frequency of one band at the window centre, from a tuning run of the ring and its buffers."""
+    return oscillator.tuning_run(Path(folder) / f"centre_b{band}", band, *bounds, np.array([0.0]))[0]
+
+
+def band_hz(folder, band, levels):
+    return oscillator.tuning_run(Path(folder) / f"levels_b{band}_{levels[-1]:.2f}", band, 0.85 * TARGET_HZ,
+                                 1.15 * TARGET_HZ, np.asarray(levels))
+
+
+def band_law(centres):
+    """q1 and q2 of the oscillator's band law from centre frequencies by code, around code0 = 0.
+
+    1/f at the window centre is taken as a + b code + c code^2, so that q1 = b / a and q2 = c / a.
+    """
+    codes = np.array(sorted(centres), dtype=float)
+    if codes.size < 3:
+        raise measure.MeasurementError(f"{codes.size} bands for the band law, at least 3 needed")
+    periods = np.array([1 / measure._positive("centre frequency", centres[code]) for code in sorted(centres)])
+    c, b, a = np.polyfit(codes, periods, 2)
+    return b / a, c / a
+
+
+def pick_band(target, top, bottom):
+    """The band that 1/f interpolation between the end bands points to, and its neighbour across target."""
+    last = BOTTOM_BAND
+    guess = measure.nearest_band(target, top, bottom, last)
+    place = (1 / target - 1 / top) / (1 / bottom - 1 / top) * last
+    neighbour = guess + 1 if place > guess else guess - 1
+    return guess, min(max(neighbour, 0), last)
+
+
+def next_band(centres, target):
+    """The band to measure next, or None once the band nearest target has its neighbour across target measured.
+
+    centres maps codes to centre frequencies. A higher code runs slower.
+    """
+    nearest = min(centres, key=lambda code: abs(centres[code] - target))
+    across = nearest + 1 if centres[nearest] > target else nearest - 1
+    if across in centres or not TOP_BAND <= across <= BOTTOM_BAND:
+        return None
+    return across
+
+
+def quadratic_fit(levels, frequencies):
+    """f0, k1 and k2 of f = f0 + k1 v + k2 v^2 through the points, least squares beyond three."""
+    levels, frequencies = measure._pair(("control levels", "frequencies"), levels, frequencies, 3)
+    k2, k1, f0 = np.polyfit(levels, frequencies, 2)
+    return {"f0": float(f0), "k1": float(k1), "k2": float(k2)}
+
+
+# DIVIDER DELAY
+
+def divider_deck(stop):
+    """buf, div2 and div678 behind the behavioural oscillator at 4.0 GHz, loaded by the PFD."""
+    vdd = spice.vdd()
+    lines = ["Mustel divider delay", spice.header(), spice.netlist(["buf", "div2", "div678", "pfd"]),
+             f".include {spice.ROOT / 'behavioural' / 'pll_behavioural.sp'}", ".param osc_wire=1",
+             "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
+    lines += drivers(0, pump_start="off", inputs=("sel0", "sel1"))
+    lines += [f"Xosc 0 0 0 0 0 0 0 vdd 0 clk0 clk90 clk180 clk270 osc_fb 0 osc_behavioural "
+              f"f0={TARGET_HZ:.6g} k1=0 k2=0 code0=0 cin=0",
+              "Xtap clk0 tap1 vdd 0 buf", "Xdiv2 tap1 div2_out div2_outb vdd 0 div2",
+              "Xdiv div2_out sel0 sel1 fb vdd 0 div678", "Xpfd ref_in fb up upb dn dnb vdd 0 pfd",
+              "Cw_tap1 tap1 0 {1f*cap_scale*osc_wire}"]
+    lines += [f"Cw_{net} {net} 0 {WIRE}" for net in ("div2_out", "div2_outb", "fb", "ref_in", "up", "upb", "dn",
+                                                       "dnb")]
+    held = held_pfd("xpfd.", vdd)
+    lines.append(".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held.items()))
+    lines.append(".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in counter_reset("xdiv.", vdd).items()))
+    return control("\n".join(lines), stop, max_step(), ("v(clk0)", "v(fb)"), osdi_models())
+
+
+def divider_delay(folder):
+    """Delay from the oscillator's clock edge to the feedback edge it ends, mean over the run's fb edges."""
+    stop = 1.75 * DIVIDE_RATIO / TARGET_HZ  # the first two feedback edges
+    wave = simulate(divider_deck(stop), Path(folder) / "divider", stop)
+    level = spice.vdd() / 2
+    clock = measure.crossings(wave["time"], wave["v(clk0)"], level, "rise")
+    feedback = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
+    if feedback.size < 2:
+        raise measure.MeasurementError(f"{feedback.size} feedback edges in the divider run, 2 needed")
+    return float(np.mean(feedback - measure.preceding(clock, feedback)))
+
+
+# PUMP AND LINES
+
+def ac_sweep(title, body, probes):
+    """.ac control block writing real and imaginary parts of the probe expressions to ac.txt."""
+    lines = [title, body.rstrip(), ".options klu rshunt=1e9", ".control", "ac dec 10 1e4 1e10"]
+    names = []
+    for index, expression in enumerate(probes):
+        lines += [f"let re{index} = real({expression})", f"let im{index} = imag({expression})"]
+        names += [f"re{index}", f"im{index}"]
+    lines += [f"wrdata ac.txt {' '.join(names)}", "echo mustel: run complete", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_ac(folder, count):
+    """Frequencies and complex probe values from ac.txt (x, re, x, im columns per probe)."""
+    path = Path(folder) / "ac.txt"
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 4 * count or table.shape[0] < 10 or not np.all(np.isfinite(table)):
+        raise measure.MeasurementError(f"{path}: {table.shape} table, {4 * count} columns expected")
+    values = [table[:, 4 * index + 1] + 1j * table[:, 4 * index + 3] for index in range(count)]
+    return table[:, 0], values
+
+
+def pump_line_admittance(folder, vdiff):
+    """Differential-mode admittance of one line with the pump (enabled, idle) and the filter on it."""
+    vdd = spice.vdd()
+    lines = [spice.header(), spice.netlist(["bias", "cp", "lf"]), "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
+    for name, bit in (("en", 1), ("cp_en", 1), ("preset", 0), ("presetb", 1), ("up", 0), ("upb", 1), ("dn", 0),
+                      ("dnb", 1)):
+        lines += [f"Vlevel_{name} {name}_src 0 dc {vdd * bit}", f"Xbuf_{name} 0 vddx {name}_src {name} {BUFFER}"]
+    lines += ["Xbias en ibias vbp vcm vdd 0 bias", "Xcp up upb dn dnb vc_p vc_n vcm ibias cp_en vdd 0 cp",
+              "Xlf vc_p vc_n z_p z_n vcm preset presetb 0 lf"]
+    lines += [f"Cw_{net} {net} 0 {WIRE}" for net in ("ibias", "vbp", "vcm", "up", "upb", "dn", "dnb", "vc_p",
+                                                      "vc_n", "z_p", "z_n", "en", "cp_en", "preset", "presetb")]
+
+    # The lines float differentially, so 1 GOhm to the preset levels sets their operating point.
+    for line, level in lines_at(vdiff, vdd / 2).items():
+        lines += [f"Vhold_{line} hold_{line} 0 {level:.6f}", f"Rhold_{line} hold_{line} {line} 1e9"]
+    lines += ["Iac_p 0 vc_p dc 0 ac 0.5", "Iac_n 0 vc_n dc 0 ac 0.5 180"]
+    folder = Path(folder) / "pump_ac"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run(ac_sweep("Mustel pump and filter line impedance", "\n".join(lines), ["v(vc_p) - v(vc_n)"]), folder,
+              "ac")
+    frequency, (impedance,) = read_ac(folder, 1)
+    return frequency, 1 / impedance
+
+
+def ring_line_admittance(folder, band, vdiff):
+    """Differential-mode admittance of the ring's tuning input on one line, ring and buffers at their
+    operating point."""
+    lines = oscillator.stimulus(band, [(0.0, vdiff)], oscillator.ring_and_buffers())
+    vdd = spice.vdd()
+    for index, line in enumerate(lines):
+        name = line.split()[0]
+        if name in ("vc_p", "vc_n"):
+            level = lines_at(vdiff, vdd / 2)[name]
+            phase = 0 if name == "vc_p" else 180
+            lines[index] = f"{name} {name} 0 dc {level:.6f} ac 0.5 {phase}"
+    if not any(line.startswith("vc_p vc_p 0 dc") for line in lines):
+        raise measure.MeasurementError("the ring stimulus holds no control source named vc_p")
+    body = "\n".join([spice.header(), f".param osc_wire={oscillator.osc_wire():g}",
+                      spice.netlist(oscillator.BLOCKS)] + lines)
+    folder = Path(folder) / "ring_ac"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run(ac_sweep("Mustel ring tuning input", body, ["i(vc_p)", "i(vc_n)"]), folder, "ac")
+    frequency, (plus, minus) = read_ac(folder, 2)
+    # The line draws -i from each source, and the sources stand 1 V apart.
+    return frequency, minus - plus
+
+
+def fit_line(frequency, admittance, band=(1e5, 5e7)):
+    """R, C1, C2 and a shunt conductance g of one line from its admittance g + s C2 + 1/(R + 1/(s C1)).
+
+    Fitted over the band (Hz), by turns: C2 and g from the high and low ends, then R and C1 exactly
+    from what is left, each turn taking the others as known. The fit must reproduce the admittance
+    within 2 % over the band.
+    """
+    frequency = measure._series("frequencies", frequency, 10)
+    admittance = np.asarray(admittance, dtype=complex)
+    if admittance.shape != frequency.shape or not np.all(np.isfinite(admittance)):
+        raise measure.MeasurementError("admittance must be finite, one value per frequency")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 10:
+        raise measure.MeasurementError("fewer than 10 frequencies inside the fitted band")
+    w = 2 * np.pi * frequency[inside]
+    y = admittance[inside]
+    s = 1j * w
+    high, low = w >= w[-1] / 10, w <= w[0] * 10
+
+    g, c2 = 0.0, float(np.mean(y.imag[high] / w[high]))
+    for _ in range(20):
+        rest = 1 / (y - g - s * c2)
+        r = float(np.median(rest.real))
+        c1 = float(np.median(-1 / (w * rest.imag)))
+        branch = 1 / (r + 1 / (s * c1))
+        c2 = float(np.mean((y - branch - g).imag[high] / w[high]))
+        g = float(np.mean((y - branch - s * c2).real[low]))
+    values = {"r": r, "c1": c1, "c2": c2, "g": g}
+    if not all(np.isfinite(list(values.values()))) or min(r, c1, c2) <= 0:
+        raise measure.MeasurementError(f"line fit has no physical values: {values}")
+    fitted = g + s * c2 + 1 / (r + 1 / (s * c1))
+    miss = float(np.max(np.abs(fitted - y) / np.abs(y)))
+    if miss > 0.02:
+        raise measure.MeasurementError(f"line fit misses the admittance by {miss * 100:.1f} %")
+    return values
+
+
+KNEE_LINE = 0.15  # V, line level of the pump's compliance point
+
+
+def pump_current(folder):
+    """Icp (A) with both tails steered into lines held at vdd/2, and the compliance knee (V) of the
+    behavioural pump that keeps the same share of it at KNEE_LINE."""
+    vdd = spice.vdd()
+    currents = [np.mean(pfdcp.tail_currents(Path(folder) / name, [], line)[0])
+                for name, line in (("icp", vdd / 2), ("icp_knee", KNEE_LINE))]
+    return currents[0], knee(currents[1] / currents[0], KNEE_LINE, vdd / 2)
+
+
+KNEE_STEPS = 60
+
+
+def knee(share, line, middle):
+    """Knee v of the behavioural pump, whose current goes as tanh(line / v), giving `share` of the current at
+    `middle` at `line`."""
+    share = measure._positive("current share", share)
+    if not 0 < line < middle or not share < 1:
+        raise measure.MeasurementError(f"a share of {share:.3f} at {line} V against {middle} V has no knee")
+    low, high = 1e-3, 10.0
+    for _ in range(KNEE_STEPS):
+        guess = (low + high) / 2
+        if np.tanh(line / guess) / np.tanh(middle / guess) > share:
+            low = guess
+        else:
+            high = guess
+    return (low + high) / 2
+
+
+def follower_pole(folder):
+    """One pole for vc_p - vc_n with the same delay as the two followers' poles (harmonic mean)."""
+    poles = oscillator.follower_poles(Path(folder) / "poles")
+    return 2 / (1 / poles["p"] + 1 / poles["n"])
+
+
+# RUNNING RING
+
+SNAPSHOT_RUN = 10e-9  # ring and buffers running at the preset before their state is taken
+SNAPSHOT_READ = 2e-9  # saved at the end of it, for the frequency
+
+
+def counter_reset(prefix, vdd):
+    """Levels that start div678's counter at zero, so that fb starts low."""
+    return {f"{prefix}{node}{bit}": level for bit in range(3)
+            for node, level in (("m", 0), ("mb", vdd), ("qb", vdd), ("q", 0))}
+
+
+def ring_snapshot(folder, band, vdiff, common):
+    """Node voltages of the ring and its buffers running at the preset, and their frequency.
+
+    They run as in the tuning runs that set the preset, enabled from their operating point. The loop decks
+    start the ring from these voltages because, enabled from a disabled state, the ring's slice bias starts
+    about 150 mV away and the ring runs 3 % slow for over 100 ns, and an operating point with the ring
+    enabled inside the whole PLL can land on a stopped ring (ss).
+    """
+    vdd = spice.vdd()
+    body = spice.netlist(oscillator.BLOCKS) + "\n".join(
+        oscillator.stimulus(band, [(0.0, vdiff)], oscillator.ring_and_buffers(), offset=common - vdd / 2))
+    text = control("\n".join([f"Mustel ring at band {band}, {vdiff:+.5f} V", oscillator.header().rstrip(),
+                               f".param osc_wire={oscillator.osc_wire():g}", body]),
+                   SNAPSHOT_RUN, max_step(), ["all"], start=SNAPSHOT_RUN - SNAPSHOT_READ)
+    wave = simulate(text, Path(folder) / "snapshot", SNAPSHOT_RUN)
+    clocks = [wave[f"v({clock})"] for clock in CLOCKS]
+    frequency = measure.clock_frequency(wave["time"], clocks, vdd / 2)
+    state = {name[2:-1]: float(value[-1]) for name, value in wave.items()
+             if re.fullmatch(r"v\((xring\.[^#]*|xbuf\d\.[^#]*|ph\d|tap\d)\)", name)}
+    if not any(name.startswith("xring.") for name in state):
+        raise measure.MeasurementError("the ring's snapshot holds no node of the ring")
+    return state, frequency
+
+
+# PHASE RUNS
+
+PHASE_REFERENCE = 1e-9  # reference delay of the settling phase run
+
+
+def phase_stop(frequency):
+    """End of a phase run: the first feedback edge comes about 8 clock periods after the ring's first."""
+    return float(f"{OSC_START + RING_START + PHASE_RUN_PERIODS / frequency:.4e}")
+
+
+def first_feedback(wave):
+    feedback = measure.crossings(wave["time"], wave["v(fb)"], spice.vdd() / 2, "rise")
+    if feedback.size == 0:
+        raise measure.MeasurementError(f"no feedback edge by {wave['time'][-1] * 1e9:.2f} ns in the phase run")
+    return float(feedback[0])
+
+
+def pll_phase(folder, band, vdiff, state, snapshot):
+    """First feedback edge of the whole PLL started as the ten-cycle runs start, with ref_in held low.
+
+    The pump is on, so the lines move before that edge as they do in the ten-cycle runs. The PFD holds DN
+    after it, which the run does not reach far into.
+    """
+    stop = phase_stop(TARGET_HZ)
+    wave = simulate(pll_deck(band, vdiff, stop, save=("v(fb)",), state=state, snapshot=snapshot),
+                    Path(folder) / "pll_phase", stop)
+    return first_feedback(wave)
+
+
+def settling_phase(folder, fit, cin, state):
+    """First feedback edge of the settling run's loop with the pump off, and the delay from the reference
+    source's start to ref_in, which drives the same PFD and wire in every run."""
+    stop = phase_stop(TARGET_HZ)
+    wave = simulate(settling_deck(fit, cin, state, stop, pump_start="off", reference_delay=PHASE_REFERENCE,
+                                  save=("v(ref_in)", "v(fb)")), Path(folder) / "settling_phase", stop)
+    buffered = measure.crossings(wave["time"], wave["v(ref_in)"], spice.vdd() / 2, "rise")
+    if buffered.size == 0:
+        raise measure.MeasurementError("no reference edge in the settling phase run")
+    return {"fb": first_feedback(wave), "buffer": float(buffered[0] - PHASE_REFERENCE)}
+
+
+def reference_buffer(folder):
+    """Delay from the reference source's start to ref_in, through the kit buffer into the PFD and its wire."""
+    vdd = spice.vdd()
+    lines = ["Mustel reference buffer", spice.header(), spice.netlist(["pfd"]), "Vdd vdd 0 {vdd}",
+             "Vbench vddx 0 {vdd}"]
+    lines += drivers(0, pump_start="off", reference_delay=PHASE_REFERENCE, inputs=())
+    lines += ["Vfb fb 0 0", "Xpfd ref_in fb up upb dn dnb vdd 0 pfd", f"Cw_ref_in ref_in 0 {WIRE}"]
+    lines += [f"Cw_{net} {net} 0 {WIRE}" for net in ("up", "upb", "dn", "dnb")]
+    lines.append(".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held_pfd("xpfd.", vdd).items()))
+    stop = PHASE_REFERENCE + 0.2e-9
+    wave = simulate(control("\n".join(lines), stop, max_step(), ("v(ref_in)",)), Path(folder) / "reference", stop)
+    buffered = measure.crossings(wave["time"], wave["v(ref_in)"], vdd / 2, "rise")
+    if buffered.size == 0:
+        raise measure.MeasurementError("no reference edge in the buffer run")
+    return float(buffered[0] - PHASE_REFERENCE)
+
+
+def aligned_delay(phase, offset):
+    """Reference source delay that puts the first ref_in edge `offset` ahead of the first feedback edge."""
+    delay = phase["fb"] - offset - phase["buffer"]
+    if delay <= 0:
+        raise measure.MeasurementError(f"the first feedback edge at {phase['fb'] * 1e9:.3f} ns comes too early "
+                                       f"for an offset of {offset * 1e12:.0f} ps")
+    return delay
+
+
+# SETTLING AND BEHAVIOURAL RUNS
+
+SETTLING_SAVE = ("v(ref_in)", "v(fb)", "v(vc_p)", "v(vc_n)", "v(z_p)", "v(z_n)", "v(up)")
+
+
+def settling_run(folder, fit, cin, state, delay, pump=None):
+    name = "settling" if pump is None else "behavioural"
+    return simulate(settling_deck(fit, cin, state, RUN_END, reference_delay=delay, pump=pump, save=SETTLING_SAVE),
+                    Path(folder) / name, RUN_END)
+
+
+def cycle_offsets(wave, first_reference, run_end=RUN_END, count=None):
+    """Reference edges from first_reference on, up to the last half period or `count` of them, and their
+    offsets fb - ref."""
+    level = spice.vdd() / 2
+    reference = measure.crossings(wave["time"], wave["v(ref_in)"], level, "rise")
+    feedback = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
+    reference = reference[reference >= first_reference - REFERENCE_PERIOD / 4]
+    if count is None:
+        reference = reference[reference <= run_end - REFERENCE_PERIOD / 2]
+    elif reference.size < count:
+        raise measure.MeasurementError(f"{reference.size} reference edges, {count} needed")
+    else:
+        reference = reference[:count]
+    return reference, measure.edge_offsets(reference, feedback)
+
+
+def ripple_mv(wave, window=LOCK_WINDOW):
+    """Peak-to-peak common-mode and differential voltage of the lines over the window, in mV."""
+    t = wave["time"]
+    inside = (t >= window[0]) & (t <= window[1])
+    if np.count_nonzero(inside) < 100 or t[-1] < window[1] * (1 - 1e-6):
+        raise measure.MeasurementError("too few points in the ripple window")
+    common = (wave["v(vc_p)"][inside] + wave["v(vc_n)"][inside]) / 2
+    difference = wave["v(vc_p)"][inside] - wave["v(vc_n)"][inside]
+    return float(np.ptp(common) * 1e3), float(np.ptp(difference) * 1e3)
+
+
+def pfd_delay(wave, reference_edge):
+    """Delay from a reference edge to the rise of up that it starts."""
+    rises = measure.crossings(wave["time"], wave["v(up)"], spice.vdd() / 2, "rise")
+    rises = rises[rises > reference_edge]
+    if rises.size == 0 or rises[0] - reference_edge > REFERENCE_PERIOD / 4:
+        raise measure.MeasurementError("no up pulse follows the first reference edge")
+    return float(rises[0] - reference_edge)
+
+
+# TEN CYCLES ON TRANSISTORS
+
+CYCLE_SAVE = ("v(ref_in)", "v(fb)", "v(clk0)", "v(xpll.z_p)", "v(xpll.z_n)", "i(vdd)")
+
+
+def cycle_stop(phase):
+    return phase["fb"] + (CYCLES - 0.5) * REFERENCE_PERIOD + 20e-12
+
+
+def cycle_run(folder, band, vdiff, state, snapshot, phase, offset):
+    """The whole PLL for CYCLES reference cycles, pump on from the start, first reference edge `offset`
+    ahead of the first feedback edge."""
+    stop = cycle_stop(phase)
+    name = "late" if offset > 0 else "early"
+    return simulate(pll_deck(band, vdiff, stop, reference_delay=aligned_delay(phase, offset), save=CYCLE_SAVE,
+                             state=state, snapshot=snapshot), Path(folder) / name, stop)
+
+
+def cycle_errors(reference, feedback, clock, ratio):
+    """Reference edges without exactly one feedback edge within half a period, plus feedback periods that
+    do not hold `ratio` clock edges.
+
+    reference holds the run's reference edges, feedback and clock every rising edge of the run.
+    """
+    reference = measure._edge_times("reference", reference, 2)
+    feedback = np.asarray(feedback, dtype=float)
+    period = float(np.median(np.diff(reference)))
+    missing = 0
+    claimed = []
+    for edge in reference:
+        near = feedback[np.abs(feedback - edge) < period / 2]
+        missing += int(near.size != 1)
+        claimed += list(near[:1])
+    wrong, _ = measure.wrong_periods(clock, np.array(claimed), ratio, reference.size - 1) if len(claimed) >= 2 \
+        else (reference.size - 1, None)
+    return missing + wrong
+
+
+def correction(start, stop, late, early):
+    """Change of the integral control z_p - z_n from start to stop in the late run less that in the early
+    run, in V. A loop that corrects both signs gives a positive difference."""
+    def change(wave):
+        difference = wave["v(xpll.z_p)"] - wave["v(xpll.z_n)"]
+        return float(np.interp(stop, wave["time"], difference) - np.interp(start, wave["time"], difference))
+    return change(late) - change(early)
+
+
+def cycle_figures(waves, phase):
+    """Count errors, correction, spur and power of the two ten-cycle runs, keyed "late" and "early"."""
     vdd = spice.vdd()
     level = vdd / 2
-    t = wave["time"]
-    reference = measure.crossings(t, wave["v(ref_in)"], level, "rise")
-    feedback = measure.crossings(t, wave["v(fb)"], level, "rise")
-    report = measure.lock_report(t[-1], reference, feedback, window=LOCK_WINDOW, run_end=RUN_END)
-    spur = measure.spur_dbc(t, wave["v(clk0)"], 1 / REFERENCE_PERIOD, *SPUR_WINDOW)
-    inside = (t >= LOCK_WINDOW[0]) & (t <= LOCK_WINDOW[1])
-    current = -np.trapezoid(wave["i(vdd)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    stop = cycle_stop(phase)
+    window = (phase["fb"] + 1.5 * REFERENCE_PERIOD, phase["fb"] + (CYCLES - 0.5) * REFERENCE_PERIOD)
+    figures = {"cycle_errors": 0}
+    spurs, powers, frequencies = [], [], []
+    firsts = {}
+    for name, wave in waves.items():
+        t = wave["time"]
+        reference = measure.crossings(t, wave["v(ref_in)"], level, "rise")
+        feedback = measure.crossings(t, wave["v(fb)"], level, "rise")
+        clock = measure.crossings(t, wave["v(clk0)"], level, "rise")
+        if reference.size != CYCLES:
+            raise measure.MeasurementError(f"{name}: {reference.size} reference edges, {CYCLES} expected")
+        figures["cycle_errors"] += cycle_errors(reference, feedback, clock, DIVIDE_RATIO)
+        first = measure.edge_offsets(reference[:1], feedback)[0]
+        sign = 1 if name == "late" else -1
+        if sign * first < LEAST_ERROR:
+            raise measure.MeasurementError(f"{name}: first phase error {first * 1e12:+.1f} ps, at least "
+                                           f"{sign * LEAST_ERROR * 1e12:+.0f} ps needed")
+        firsts[name] = first
+        spurs.append(measure.spur_dbc(t, wave["v(clk0)"], 1 / REFERENCE_PERIOD, *window))
+        inside = t <= window[1]
+        powers.append(measure.supply_power(t[inside], wave["i(vdd)"][inside], vdd, window[0]))
+        frequencies.append(measure.frequency(t, wave["v(clk0)"], level, *window))
+    start = phase["fb"] - CYCLE_ERROR - 100e-12
+    figures["correction_mv"] = correction(start, stop - 20e-12, waves["late"], waves["early"]) * 1e3
+    figures["correction_ok"] = int(figures["correction_mv"] > 0)
+    figures["first_error_late_ps"] = firsts["late"] * 1e12
+    figures["first_error_early_ps"] = firsts["early"] * 1e12
+    figures["spur_dbc"] = max(spurs)
+    figures["power_mw"] = float(np.mean(powers)) * 1e3
+    figures["cycle_f_error_mhz"] = (float(np.mean(frequencies)) - TARGET_HZ) / 1e6
+    return figures
 
-    print(f"preset_band = {band}")
-    print(f"preset_vdiff_v = {vdiff:.4f}")
-    print(f"preset_error_mhz = {preset_error / 1e6:.3f}")
-    print(f"pump_start_ns = {pump_start * 1e9:.3f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"locked = {int(report.locked)}")
-    if report.settle_time is not None:
-        print(f"settle_ns = {report.settle_time * 1e9:.1f}")
-    print(f"final_offset_ps = {report.mean_offset * 1e12:.2f}")
-    print(f"spur_dbc = {spur:.1f}")
-    print(f"power_mw = {current * vdd * 1e3:.3f}")
-    print(f"preset_cpu_s = {preset_cpu:.0f}")
-    print(f"loop_cpu_s = {loop_cpu:.0f}")
+
+# CORNER METHOD
+
+class Jobs:
+    """Runs in a pool of PARALLEL workers, each with the CPU seconds it took."""
+
+    def __init__(self, pool):
+        self.pool, self.pending, self.cpu = pool, {}, {}
+
+    def submit(self, name, function, *args):
+        self.pending[name] = self.pool.submit(timed, function, *args)
+
+    def result(self, name):
+        value, cpu = self.pending.pop(name).result()
+        self.cpu[name] = cpu
+        return value
+
+
+def preset(folder, jobs, line_sweep=True):
+    """Band, control voltage and oscillator fit that give 4.0 GHz, from as few tuning runs as serve.
+
+    With line_sweep the ring's tuning input is swept (.ac) beside the control-voltage runs.
+    """
+    top, bottom = jobs.result("centre_top"), jobs.result("centre_bottom")
+    centres = {TOP_BAND: top, BOTTOM_BAND: bottom}
+    guess, neighbour = pick_band(TARGET_HZ, top, bottom)
+    for band in (guess, neighbour):
+        jobs.submit(f"centre_b{band}", centre_hz, folder, band, (0.85 * TARGET_HZ, 1.15 * TARGET_HZ))
+    for band in (guess, neighbour):
+        centres[band] = jobs.result(f"centre_b{band}")
+
+    # 1/f is not quite linear in the code, so the pair can miss target by a band or two.
+    for _ in range(BAND_STEPS):
+        band = next_band(centres, TARGET_HZ)
+        if band is None:
+            break
+        jobs.submit(f"centre_b{band}", centre_hz, folder, band, (0.85 * TARGET_HZ, 1.15 * TARGET_HZ))
+        centres[band] = jobs.result(f"centre_b{band}")
+    band = min(centres, key=lambda code: abs(centres[code] - TARGET_HZ))
+    if line_sweep:
+        jobs.submit("ring_ac", ring_line_admittance, folder, band, 0.0)
+
+    for span in PRESET_SPANS:
+        jobs.submit(f"levels_{span}", band_hz, folder, band, [-span, span])
+        low, high = jobs.result(f"levels_{span}")
+        levels, frequencies = [-span, 0.0, span], [low, centres[band], high]
+        if low <= TARGET_HZ <= high:
+            break
+    vdiff = round(measure.control_voltage(levels, frequencies, TARGET_HZ), 5)
+    fit = quadratic_fit(levels, frequencies)
+    q1, q2 = band_law({code - band: hz for code, hz in centres.items()})
+    fit.update(band=band, vdiff=vdiff, code0=band, q1=q1, q2=q2, kvco=fit["k1"] + 2 * fit["k2"] * vdiff)
+    fit["centres"] = centres
+    return fit
+
+
+def model_offsets(figures, step, cycles):
+    """Edge offsets of the phase-domain model from the bench's own block figures."""
+    parameters = model.LoopParameters(icp=figures["icp"], r=figures["r"], c1=figures["c1"],
+                                      c2=figures["c2"] - figures["cin"], c_line=figures["cin"],
+                                      kvco=figures["kvco"], n=DIVIDE_RATIO, f_ref=1 / REFERENCE_PERIOD,
+                                      pole_hz=figures["pole"] or None, delay_s=figures["loop_delay"])
+    return (model.step_offsets(parameters, step, cycles), model.crossover_hz(parameters),
+            model.phase_margin_deg(parameters))
+
+
+def corner_method(folder):
+    """Preset, settling run, ten transistor cycles of each sign, the model and the behavioural loop."""
+    with ProcessPoolExecutor(max_workers=PARALLEL) as pool:
+        jobs = Jobs(pool)
+        jobs.submit("centre_top", centre_hz, folder, TOP_BAND, TOP_BOUNDS)
+        jobs.submit("centre_bottom", centre_hz, folder, BOTTOM_BAND, BOTTOM_BOUNDS)
+        jobs.submit("divider", divider_delay, folder)
+        jobs.submit("icp", pump_current, folder)
+        jobs.submit("pump_ac", pump_line_admittance, folder, 0.0)
+        jobs.submit("poles", follower_pole, folder)
+        jobs.submit("state", pump_state, folder)
+
+        # PRESET AND BLOCK FIGURES
+        fit = preset(folder, jobs)
+        fit["delay"] = jobs.result("divider")
+        fit["pole"] = jobs.result("poles")
+        frequency, pump_admittance = jobs.result("pump_ac")
+        ring_frequency, ring_admittance = jobs.result("ring_ac")
+        if not np.allclose(frequency, ring_frequency):
+            raise measure.MeasurementError("the two line sweeps differ in frequency")
+        line = fit_line(frequency, pump_admittance + ring_admittance)
+        near = np.argmin(np.abs(frequency - 1e8))
+        cin = float(ring_admittance[near].imag / (2 * np.pi * frequency[near]))
+        icp, pump_knee = jobs.result("icp")
+        state = jobs.result("state")
+
+        # SETTLING AND BEHAVIOURAL RUNS
+        # They need only the settling phase run, so they start while the ring core runs to its snapshot.
+        jobs.submit("snapshot", ring_snapshot, folder, fit["band"], fit["vdiff"], state["line"])
+        jobs.submit("settling_phase", settling_phase, folder, fit, cin, state)
+        settling = jobs.result("settling_phase")
+        delay = aligned_delay(settling, PHASE_STEP)
+        wire = 1e-15 * float(spice.corners()[spice.corner_name()]["params"]["cap_scale"])
+        pump = {"icp": icp, "r": line["r"], "c1": line["c1"], "c2": line["c2"] - cin - wire, "knee": pump_knee}
+        jobs.submit("settling", settling_run, folder, fit, cin, state, delay)
+        jobs.submit("behavioural", settling_run, folder, fit, cin, state, delay, pump)
+
+        # TEN CYCLES OF EACH SIGN
+        snapshot, core_hz = jobs.result("snapshot")
+        jobs.submit("pll_phase", pll_phase, folder, fit["band"], fit["vdiff"], state, snapshot)
+        pll = {"fb": jobs.result("pll_phase"), "buffer": settling["buffer"]}
+        for name, offset in (("late", CYCLE_ERROR), ("early", -CYCLE_ERROR)):
+            jobs.submit(name, cycle_run, folder, fit["band"], fit["vdiff"], state, snapshot, pll, offset)
+        settled = jobs.result("settling")
+        behavioural = jobs.result("behavioural")
+        cycles = cycle_figures({"late": jobs.result("late"), "early": jobs.result("early")}, pll)
+
+    # SETTLING
+    level = spice.vdd() / 2
+    reference_edge = delay + settling["buffer"]
+    t = settled["time"]
+    report = measure.lock_report(t[-1], measure.crossings(t, settled["v(ref_in)"], level, "rise"),
+                                 measure.crossings(t, settled["v(fb)"], level, "rise"), window=LOCK_WINDOW,
+                                 run_end=RUN_END)
+    references, offsets = cycle_offsets(settled, reference_edge)
+    _, behavioural_offsets = cycle_offsets(behavioural, reference_edge, count=offsets.size)
+    common, difference = ripple_mv(settled, LOCK_WINDOW)
+    step = settling["fb"] - references[0]
+
+    # MODEL
+    figures = {"icp": icp, "cin": cin, "kvco": fit["kvco"], "pole": fit["pole"], **line,
+               "loop_delay": fit["delay"] + pfd_delay(settled, references[0])}
+    predicted, crossover, margin = model_offsets(figures, step, offsets.size)
+    np.savetxt(Path(folder) / "offsets.csv", np.column_stack([references, offsets, behavioural_offsets, predicted]),
+               delimiter=",", header="reference_s,settling_s,behavioural_s,model_s", comments="")
+
+    results = {
+        "preset_band": fit["band"], "preset_vdiff_v": fit["vdiff"], "kvco_ghz_per_v": fit["kvco"] / 1e9,
+        "preset_error_mhz": (core_hz - TARGET_HZ) / 1e6, "f0_ghz": fit["f0"] / 1e9, "k1_ghz_per_v": fit["k1"] / 1e9, "k2_ghz_per_v2": fit["k2"] / 1e9,
+        "q1": fit["q1"], "q2": fit["q2"], "pole_mhz": fit["pole"] / 1e6, "divider_delay_ps": fit["delay"] * 1e12,
+        "pfd_delay_ps": (figures["loop_delay"] - fit["delay"]) * 1e12, "icp_ua": icp * 1e6,
+        "knee_mv": pump_knee * 1e3,
+        "r_kohm": line["r"] / 1e3, "c1_pf": line["c1"] * 1e12, "c2_pf": line["c2"] * 1e12,
+        "line_load_ff": cin * 1e15, "line_leak_ns": line["g"] * 1e9,
+        "locked": int(report.locked), "settle_ns": None if report.settle_time is None else report.settle_time * 1e9,
+        "final_offset_ps": report.mean_offset * 1e12, "drift_ps": report.drift * 1e12,
+        "largest_offset_ps": float(np.max(np.abs(offsets))) * 1e12,
+        "cm_ripple_mv": common, "diff_ripple_mv": difference,
+        "model_bw_mhz": crossover / 1e6, "model_pm_deg": margin,
+        "model_error_pct": measure.agreement_pct(offsets, predicted),
+        "behavioural_error_pct": measure.agreement_pct(offsets, behavioural_offsets),
+        **cycles,
+    }
+    return results, jobs.cpu
+
+
+# WHOLE LOOP
+
+def step_timing(wave):
+    """Reference delay and pump start from a pump-off run with the reference at PHASE_REFERENCE, saving ref_in
+    and fb.
+
+    The pump starts 1 ns after the first feedback edge past SETTLED, when the PFD has just reset, and
+    the reference is placed PHASE_STEP ahead of every feedback edge, so the first pulse that the pump acts
+    on is an UP pulse of PHASE_STEP.
+    """
+    level = spice.vdd() / 2
+    buffered = measure.crossings(wave["time"], wave["v(ref_in)"], level, "rise")
+    if buffered.size == 0:
+        raise measure.MeasurementError("no reference edge in the phase run")
+    feedback = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
+    feedback = feedback[feedback > SETTLED]
+    if feedback.size < 2:
+        raise measure.MeasurementError(f"{feedback.size} feedback edges after {SETTLED * 1e9:.0f} ns")
+    if abs(feedback[1] - feedback[0] - REFERENCE_PERIOD) > 0.1 * REFERENCE_PERIOD:
+        raise measure.MeasurementError("the preset feedback period is more than 10 % off the reference")
+    buffer = buffered[0] - PHASE_REFERENCE
+    return (feedback[1] - PHASE_STEP - buffer) % REFERENCE_PERIOD, feedback[0] + 1e-9
+
+
+def whole_loop(folder):
+    """The 500 ns closed loop on transistors from the preset, started as the ten-cycle runs start but with
+    the settling run's 0.5 ns phase step. Outside CI."""
+    with ProcessPoolExecutor(max_workers=PARALLEL) as pool:
+        jobs = Jobs(pool)
+        jobs.submit("centre_top", centre_hz, folder, TOP_BAND, TOP_BOUNDS)
+        jobs.submit("centre_bottom", centre_hz, folder, BOTTOM_BAND, BOTTOM_BOUNDS)
+        jobs.submit("state", pump_state, folder)
+        jobs.submit("reference", reference_buffer, folder)
+        fit = preset(folder, jobs, line_sweep=False)
+        state = jobs.result("state")
+        jobs.submit("snapshot", ring_snapshot, folder, fit["band"], fit["vdiff"], state["line"])
+        snapshot, core_hz = jobs.result("snapshot")
+        jobs.submit("pll_phase", pll_phase, folder, fit["band"], fit["vdiff"], state, snapshot)
+        phase = {"fb": jobs.result("pll_phase"), "buffer": jobs.result("reference")}
+        delay = aligned_delay(phase, PHASE_STEP)
+        save = ("v(ref_in)", "v(fb)", "v(clk0)", "v(vc_p)", "v(vc_n)", "v(xpll.z_p)", "v(xpll.z_n)", "i(vdd)")
+        jobs.submit("closed", simulate, pll_deck(fit["band"], fit["vdiff"], RUN_END, reference_delay=delay,
+                                                  save=save, state=state, snapshot=snapshot),
+                    Path(folder) / "closed", RUN_END)
+        wave = jobs.result("closed")
+
+    vdd = spice.vdd()
+    t = wave["time"]
+    reference = measure.crossings(t, wave["v(ref_in)"], vdd / 2, "rise")
+    feedback = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    report = measure.lock_report(t[-1], reference, feedback, window=LOCK_WINDOW, run_end=RUN_END)
+    common, difference = ripple_mv(wave, LOCK_WINDOW)
+    results = {
+        "preset_band": fit["band"], "preset_vdiff_v": fit["vdiff"], "kvco_ghz_per_v": fit["kvco"] / 1e9,
+        "preset_error_mhz": (core_hz - TARGET_HZ) / 1e6, "locked": int(report.locked),
+        "settle_ns": None if report.settle_time is None else report.settle_time * 1e9,
+        "final_offset_ps": report.mean_offset * 1e12, "drift_ps": report.drift * 1e12,
+        "spur_dbc": measure.spur_dbc(t, wave["v(clk0)"], 1 / REFERENCE_PERIOD, *SPUR_WINDOW),
+        "power_mw": measure.supply_power(t, wave["i(vdd)"], vdd, LOCK_WINDOW[0]) * 1e3,
+        "cm_ripple_mv": common, "diff_ripple_mv": difference,
+    }
+    return results, jobs.cpu
+
+
+# BENCH
+
+FORMATS = {"preset_band": "d", "locked": "d", "cycle_errors": "d", "correction_ok": "d", "preset_vdiff_v": ".5f",
+           "q1": ".5f", "q2": ".6f", "kvco_ghz_per_v": ".4f", "f0_ghz": ".5f", "k1_ghz_per_v": ".4f",
+           "k2_ghz_per_v2": ".4f", "spur_dbc": ".1f", "settle_ns": ".1f"}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Closed loop at N = 16 from the preset band and control voltage")
+    parser.add_argument("--full", action="store_true",
+                        help="the 500 ns closed loop on transistors instead of the two-run form")
+    args = parser.parse_args(argv)
+
+    folder = spice.work_folder("build/work/loop")
+    results, cpu = (whole_loop if args.full else corner_method)(folder)
+    for name, value in results.items():
+        if value is not None:
+            print(f"{name} = {value:{FORMATS.get(name, '.3f')}}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

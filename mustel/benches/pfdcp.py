@@ -13,10 +13,9 @@ EDGE = 20e-12
 SEEDS = range(1, 17)
 MISMATCHED = {"xpfd": "pfd", "xcp": "cp", "xbias": "bias"}
 
-# An ideal capacitor on each control line stands in for the ring's tuning inputs, the middle of the 0.1
-# to 0.3 pF that the bands present. The ring itself would cost more CPU than the whole bench, and on the
-# nominal case it moves the offset by under 1 ps.
-LINE_LOAD = 0.2e-12
+# An ideal capacitor on each control line stands in for the ring's tuning input, the gates of its level-shift
+# followers (0.24 pF below 100 MHz at tt). The ring itself would cost more CPU than the whole bench.
+LINE_LOAD = 0.24e-12
 
 FIRST_EDGE = 2.1e-9
 WARM_CYCLES = 24  # nominal run that brings the common-mode loop to its steady state
@@ -71,10 +70,10 @@ def transient_deck(title, raw, definitions, names, offsets, start, guess=None):
               f"Xpfd ref fb up upb dn dnb vdd 0 {names['xpfd']}",
               f"Xcp up upb dn dnb cp_p cp_n vcm ibias cp_en vdd 0 {names['xcp']}",
               "Vsense_p cp_p vc_p 0", "Vsense_n cp_n vc_n 0",
-              "Xlf vc_p vc_n vcm preset presetb 0 lf",
+              "Xlf vc_p vc_n z_p z_n vcm preset presetb 0 lf",
               f"Cline_p vc_p 0 {LINE_LOAD}", f"Cline_n vc_n 0 {LINE_LOAD}"]
-    lines += [f"Cw_{net} {net} 0 {{1f*cap_scale}}"
-              for net in ("ibias", "vbp", "vcm", "ref", "fb", "up", "upb", "dn", "dnb", "cp_p", "cp_n")]
+    lines += [f"Cw_{net} {net} 0 {{1f*cap_scale}}" for net in ("ibias", "vbp", "vcm", "ref", "fb", "up", "upb",
+                                                               "dn", "dnb", "cp_p", "cp_n", "z_p", "z_n")]
 
     # INITIAL STATE
     # The flops are held reset for the operating point, which otherwise settles on a metastable latch.
@@ -82,7 +81,7 @@ def transient_deck(title, raw, definitions, names, offsets, start, guess=None):
             for node, level in (("1", vdd), ("2", vdd), ("3", vdd), ("4", 0), ("qb", vdd))}
     held.update({f"xpfd.q{side}": 0 for side in "rf"})
     held.update({"xpfd.rst0": vdd, "xpfd.rst1": 0, "xpfd.rstb": vdd, "xcp.vgp": start["vgp"]})
-    held.update({node: start["line"] for node in ("vc_p", "vc_n", "xlf.z_p", "xlf.z_n")})
+    held.update({node: start["line"] for node in ("vc_p", "vc_n", "z_p", "z_n")})
     lines.append(".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held.items()))
     if guess:
         lines += [f".nodeset v({node})={level:.6g}" for node, level in guess.items() if node not in held]
@@ -94,7 +93,7 @@ def transient_deck(title, raw, definitions, names, offsets, start, guess=None):
     lines += [".options method=trap abstol=1e-11 chgtol=1e-17 rshunt=1e10", ".control", "set filetype=binary"]
     if len(offsets):
         lines += [f"tran 1p {stop:.6e} 0 {MAX_STEP}", f"write {raw} v(ref) v(fb) v(up) v(dn) v(xcp.vgp) "
-                  "v(xlf.z_p) v(xlf.z_n) i(vsense_p) i(vsense_n)"]
+                  "v(z_p) v(z_n) i(vsense_p) i(vsense_n)"]
     else:
         lines += ["tran 1p 2p", f"write {raw} all"]
     lines += ["echo mustel: run complete", ".endc", ".end"]
@@ -128,7 +127,7 @@ def transient(folder, name, definitions, names, offsets, start, guess=None):
 def end_state(waves):
     """Common-mode state over the last period of a run."""
     last = waves["time"] >= waves["time"][-1] - REFERENCE_PERIOD
-    line = (waves["v(xlf.z_p)"][last].mean() + waves["v(xlf.z_n)"][last].mean()) / 2
+    line = (waves["v(z_p)"][last].mean() + waves["v(z_n)"][last].mean()) / 2
     return {"line": line, "vgp": waves["v(xcp.vgp)"][last].mean()}
 
 

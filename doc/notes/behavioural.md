@@ -3,28 +3,30 @@
 The behavioural loop stands in for the transistor PLL in long runs: cold start, calibration, loss of lock
 and the logic bench. It is the subcircuit pll_behavioural in behavioural/pll_behavioural.sp, with the ports
 of pll_top, so a bench can swap one for the other. The oscillator and the pump are Verilog-A (compiled by
-OpenVAF into build/osdi/), and the PFD and the divider are XSPICE gates and bridges. It is fitted at tt
-(0.70 V, 25 C, passives unscaled) for band 10 and N = 16.
+OpenVAF into build/osdi/), and the PFD and the divider are XSPICE gates and bridges. The loop bench fits it
+at each corner (note "Closed loop"), and pll_behavioural's defaults are its tt fit.
 
 The model uses ref_in, cp_en, preset, the four clocks, fb, vc_p and vc_n. en, osc_en, presetb, band0 to
-band4, sel0 and sel1 are connected but not used, because the model has one band and one divide ratio and
-runs from the start.
+band4, sel0 and sel1 of pll_behavioural are connected but not used, because that subcircuit has one band and
+one divide ratio and runs from the start. The oscillator on its own (osc_behavioural) takes the band code,
+an enable, a fractional shift and the divide ratio of its own divided clock.
 
 ## Blocks
 
 Every figure below is from the model or from the schematic, as the last column says.
 
-| Block | Model | Parameters | Source |
+| Block | Model | Parameters at tt | Source |
 |---|---|---|---|
-| oscillator | phase integrator, f = f0 + k1 vd + k2 vd^2 with vd = vc_p - vc_n, four clocks vdd/2 (1 + tanh(4 sin(phase))) | f0 = 4.0246 GHz, k1 = 0.6685 GHz/V, k2 = -0.795 GHz/V^2 | quadratic through the transistor ring's 3.9498, 4.0246 and 4.0835 GHz at -0.1, 0 and +0.1 V, band 10, from the loop bench's preset runs (schematic, osc_wire 1) |
-| line load | capacitor from each line to vss in the oscillator | 0.1 pF | assumed, not measured |
-| pump | UP sinks from vc_n and DN from vc_p, tanh switching over 20 mV of the logic input, enabled by cp_en | Icp = 298 uA at vdd/2 | pfdcp bench, nominal, tt (schematic) |
-| pump compliance | current times tanh(line / 0.102 V), normalised at vdd/2 | 0.90 of Icp at 0.15 V | DC sweep of bias and pump, tt (schematic), in the note "PFD, charge pump, loop filter and bias", section Results |
-| common-mode hold | equal currents into both lines, 0.1 mS with an integral of 300 ns, toward vdd/2 | | chosen from the pump swap below |
+| oscillator | phase integrator, f = (f0 + k1 vt + k2 vt^2) r(code) (1 + shift), with vt = vc_p - vc_n behind one pole and r(code) = (1 + q1 code0 + q2 code0^2) / (1 + q1 code + q2 code^2); four clocks vdd/2 (1 + tanh(4 sin(phase))) | FIT | the loop bench's tuning runs of the transistor ring, its band law from the centre frequencies of bands 0, 31 and the bands near 4.0 GHz, and one pole with the delay of the two followers' poles (schematic) |
+| divided clock | fb of the oscillator, ndiv clock cycles a period, rising `delay` after the clk0 edge that ends its count | ndiv 16, delay DELAY | the loop bench's run of buf, div2 and div678 behind the model oscillator (schematic) |
+| line load | capacitor cin from each line to vss in the oscillator | CIN | the ring's tuning input, .ac at its operating point, in the loop bench (schematic) |
+| pump | UP sinks from vc_n and DN from vc_p, tanh switching over 20 mV of the logic input, enabled by cp_en | Icp ICP at vdd/2 | the loop bench's operating point of bias and pump (schematic) |
+| pump compliance | current times tanh(line / knee), normalised at vdd/2 | knee KNEE | the same operating point with the lines at 0.15 V (schematic) |
+| common-mode hold | equal currents into both lines, 0.1 mS with an integral of 300 ns, toward vdd/2 | | chosen from the pump swap of the first loop |
 | preset | 1 kOhm from each line to vdd/2 while preset is high | | |
-| filter | R, C1 and C2 from each line to vss, as in lf.sp | 5.3 kOhm, 15 pF, 0.1 pF | netlist |
+| filter | R, C1 and C2 from each line to vss | 5.3 kOhm, 15 pF, 0.12 pF | the loop bench's fit of the line impedance, less the ring's load and the wire |
 | PFD | two d_dff with D high, reset through a d_and | reset pulse 55.0 ps | model run (scratch, 40 ns), against 55.4 ps from the pfdcp bench at tt (schematic) |
-| divider | d_fdiv by 16 on clk0, count starting at 9 | clk0 to fb 62.4 ps, mean of 9 periods | model run (scratch, 40 ns), against 62.0 ps for buf, div2 and div678 behind the model oscillator (scratch run of the divider swap deck, schematic) |
+| divider (pll_behavioural) | d_fdiv by 16 on clk0, count starting at 9 | clk0 to fb 62.4 ps | model run of the first loop (scratch, 40 ns) |
 | bridges | adc_bridge at vdd/2, 1 ps; dac_bridge with 20 ps ramps | | |
 
 The PFD takes fb back through an adc_bridge, like ref_in, so both of its inputs see the same bridge delay and
@@ -33,58 +35,38 @@ time points only, so every edge that enters the digital side can be late by up t
 therefore quantised to about 3 ps.
 
 The oscillator's phase is held at zero at the operating point and then integrates f. Its clocks start an
-eighth of a cycle before clk0 rises, so no clock sits at mid-rail at the operating point. With vd = -0.0353 V,
-the fit's root for 4.0 GHz, the model runs at 3.99996 GHz before the pump starts (scratch run of the
-behavioural deck, clk0 and clk90 from 3 to 15 ns).
+eighth of a cycle before clk0 rises, so no clock sits at mid-rail at the operating point, and fb starts low.
+
+The ring's frequency depends on each line's level only weakly: with both lines moved together by +-25 mV
+around vdd/2 at the preset (band BAND_CM, tt), the transistor ring moved by KCM, against a Kvco of
+KVCO_CM. The followers shift the two slices in opposite directions, so the common mode almost cancels,
+and the model keeps vc_p - vc_n alone (scratch runs of the ring and buffers, build/work/loopdev).
 
 ## Bench
 
 mustel/benches/behavioural.py compiles the two Verilog-A files when an .osdi file is missing or older than its
-source, and loads them with `pre_osdi` in each deck. It builds the loop bench's drivers around the model:
-the same static levels, osc_en, cp_en and the reference through kit BUFx2 cells on their own supply, and 4 fF
-on each clock. The lines start at vcm +- vdiff/2 by `.ic`. A 21 ns run with the pump off finds the feedback
-edges, and the reference is placed 0.5 ns ahead of the feedback edge for the pump start, as in the loop
-bench. The closed run then lasts 500 ns and is judged with the loop bench's windows and functions (lock from
-372 to 500 ns, spur on clk0 from 436 to 500 ns). The bench fails when the offset grows over the first cycle
-after the pump starts, which is what a PFD paired with the wrong edges gives.
+source, and loads them with `pre_osdi` in each deck. It builds the loop bench's drivers around the model: the
+same static levels, osc_en, cp_en and the reference through kit BUFx2 cells on their own supply, and 4 fF on
+each clock. The lines start at vcm +- vdiff/2 by `.ic`. A 21 ns run with the pump off finds the feedback
+edges, and the reference is placed 0.5 ns ahead of the feedback edge for the pump start. The closed run then
+lasts 500 ns and is judged with the loop bench's windows and functions (lock from 372 to 500 ns, spur on clk0
+from 436 to 500 ns). The bench fails when the offset grows over the first cycle after the pump starts, which
+is what a PFD paired with the wrong edges gives. Its swaps put one block on transistors: the PFD, the divider
+(buf, div2 and div678), the pump with filter and bias, or the ring with its buffers and div2.
 
-`edge_offsets(wave, pump_start)` returns the reference edges from the pump start on and the offset of each
-one's feedback edge (fb - ref), for a cycle-by-cycle comparison with the transistor loop.
-
-The options are those of the loop bench (`method=trap klu rshunt=1e9`) with a maximum step of 2.9979 ps.
+The loop bench builds its own all-behavioural loop from osc_behavioural (with its divided clock), the
+XSPICE PFD and pump_filter_behavioural, each fitted at its corner, and compares it with its settling run
+(note "Closed loop"). The options are those of the loop bench (`method=trap klu rshunt=1e9`) with a maximum
+step of 2.9979 ps.
 
 tests/test_behavioural.py compiles both files afresh and runs the oscillator and the pump alone for 3 ns
 (under a second). It checks the frequency at -0.1, 0 and +0.1 V against the fit within 0.5 %, the order of
-the three, the quadrature and swing of the clocks, the pump's rate on 15 pF lines and its current into a
-line held at 0.15 V.
+the three, the quadrature and swing of the clocks, the band law, the shift, the enable, the pole, the
+divided clock, the pump's rate on 15 pF lines and its current into a line held at 0.15 V.
 
 ## Runs
 
-Each swap replaces one block of the behavioural loop by its transistor circuit, at tt, from the same preset
-and phase step. The agreement column is the largest per-cycle difference of the offsets from those of the
-behavioural loop, as a share of its largest offset (477 ps), over all 121 cycles. CPU time is that of the
-closed run, with the 21 ns phase run in parentheses, and varies with the machine's load by tens of percent.
-All runs are from `python3 -m mustel.benches.behavioural [--swap NAME]`, the swaps on the schematic.
-
-| Case | locked | settle_ns | final_offset_ps | spur_dbc | agreement | CPU (s) |
-|---|---|---|---|---|---|---|
-| behavioural | 1 | 221.4 | -0.80 | -64.0 | | 61.8 (3.1) |
-| PFD (`--swap pfd`) | 1 | 213.4 | -1.29 | -63.9 | 0.78 % | 322.6 (18.8) |
-| div2 and div678 behind a buf (`--swap divider`) | 1 | 225.4 | +0.65 | -64.7 | 0.68 % | 561.2 (21.1) |
-| pump, filter and bias (`--swap pump`) | 1 | 225.4 | -1.46 | -85.8 | 3.77 % | 261.8 (12.5) |
-| ring with its buffers and div2 (`--swap ring`), 200 ns | 0 | | -54.86 | -33.5 | 7.63 % | 889.0 (75.3) |
-
-The PFD swap loads up, upb, dn and dnb with 4 fF each, an estimate of one 64-fin steering gate, and 1 fF of
-wire. The pump swap has the model oscillator's 0.1 pF on each line, besides the filter's own C2.
-
-The ring costs about 4.4 s of CPU a simulated ns, so its run stops at 200 ns, and its windows keep their
-lengths and end at 200 ns (lock from 72 ns, spur from 136 ns). It overshoots to -91 ps, where the behavioural
-loop reaches -64 ps, and is still drifting by 2.5 ps a cycle at 200 ns, so it does not count as locked. Two
-effects that the model lacks show in the run. The ring's open-loop frequency at the preset rises from 4.002
-to 4.008 GHz over the first 19 ns (phase run, fb periods), and the common mode of the lines falls from 0.35
-to 0.30 V under the model's weak hold, while the ring's varactor slices turn on at levels set by each line
-against the rails, not by vc_p - vc_n alone. The comparison with the transistor loop needs the ring's
-common-mode sensitivity in the model, or a stronger hold, before it can be read over the whole settling.
+SWAPS
 
 ## Problems met
 
@@ -110,5 +92,7 @@ common-mode sensitivity in the model, or a stronger hold, before it can be read 
   where the transistor pump's tails lose current and its lines stop near 0.04 V. The compliance term above
   brought the pump swap's agreement from 18.9 % to 11.3 %, and the weaker common-mode hold (0.1 mS instead of
   1 mS) to 3.8 %. A purely proportional 0.1 mS hold left the common mode 41 mV low (4.1 uA of average pulse
-  current a line), while the ring's varactor slices turn on at each line's own level (note "Ring
-  oscillator", section Tuning), so the hold has an integral.
+  current a line), so the hold has an integral.
+- In the first loop the ring's varactor slices turned on at each line's own level, and the ring swap drifted
+  away from the behavioural loop as the common mode fell (7.6 % apart over 200 ns). The level-shifted ring
+  removes most of that dependence (above).

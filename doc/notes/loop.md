@@ -1,116 +1,202 @@
-# Closed loop on transistors
+# Closed loop
 
-The loop bench (mustel/benches/loop.py) runs the whole PLL of circuits/top/pll_top.sp on transistors at
-N = 16. It first finds the band and differential control voltage that give 4.0 GHz, from short open-loop
-runs of the same deck:
+The whole PLL on transistors costs about 12 CPU seconds a simulated nanosecond at tt (3 ps steps), so a
+500 ns settling run would take over 100 CPU minutes a corner. The loop bench (mustel/benches/loop.py)
+therefore checks the loop at N = 16 in two runs at every corner: a settling run with transistor PFD, pump,
+filter and bias around a behavioural oscillator fitted at the corner, and ten reference cycles of the whole
+PLL on transistors, started in lock with a phase error of each sign. The 500 ns loop on transistors stays as
+`make loop-full`, outside CI.
 
-- a binary search over the band code with the filter preset to vcm (3 to 6 ns of each run measured),
-  then the nearer of the last code and the next one,
-- three runs of that band with the filter lines started at -0.1, 0 and +0.1 V differential and left
-  floating with the pump off (8 to 13 ns measured), widened to +-0.2 V if 4.0 GHz lies outside,
-- a quadratic through the three points for 4.0 GHz, because the tuning curve bends inside the window,
-  and one more run at that voltage, which must land within 3 MHz of 4.0 GHz.
+## Method
 
-A run with the pump off then finds the feedback edges. The closed run starts the filter at the preset
-voltage (`.ic` on vc_p and vc_n), enables the pump 1 ns after the first feedback edge past 12 ns, and
-places the reference 0.5 ns ahead of the next feedback edge. The run is therefore a 0.5 ns phase step
-with only the residual frequency error of the preset.
+### Preset
 
-The bench judges lock in fixed windows: every feedback edge within 50 ps of its reference edge and the
-offset drifting less than 1 ps a cycle from 372 to 500 ns, and the reference spur on clk0 from 436 to
-500 ns. It fails when the waveform ends before 500 ns or the log lacks the end of the run.
+The bench fits the behavioural oscillator to short runs of the transistor ring with its buffers and bias
+(`tuning_run` of mustel/benches/oscillator.py, each level held for five follower time constants):
 
-| Input | Driver in the bench |
+- bands 0 and 31 at the window centre,
+- the band that 1/f interpolation between them points to and its neighbour across 4.0 GHz, and up to two
+  more bands while the nearest one lacks a measured neighbour across 4.0 GHz,
+- the band whose centre lies nearest 4.0 GHz at -0.1 and +0.1 V (and at +-0.2 V if 4.0 GHz lies outside).
+
+A quadratic through the three control points gives f0, k1 and k2 and the control voltage for 4.0 GHz, and
+Kvco there. A quadratic in the code through the centre frequencies gives the band law (q1, q2). The
+follower pole is one pole with the delay of the two followers' poles from `follower_poles` (harmonic mean).
+
+Short runs at the corner give the other block figures:
+
+| Figure | Run |
+|---|---|
+| divider delay | buf, div2 and div678 behind the behavioural oscillator at 4.0 GHz, loaded by the PFD, clock edge to feedback edge |
+| Icp | operating point of bias and pump with both tails steered into lines held at vcm (pfdcp bench's tail deck) |
+| R, C1, C2 and the line load | .ac of one line in differential mode: pump (enabled, idle), filter and the ring's tuning input at its operating point, fitted from 100 kHz to 50 MHz |
+| pump state | the pfdcp bench's nominal warm-up, 24 cycles: the lines' common mode and the pump's source gate vgp in lock |
+
+### Settling run
+
+Transistor PFD, pump, filter and bias drive the behavioural oscillator, whose divided clock (divide ratio
+16, the measured divider delay) stands in for the ring, buffers and dividers. The lines start at the
+preset, at the pump state's common mode, with vgp at its lock level and the pump on from the operating point.
+A run with the pump off finds the first feedback edge, and the reference is placed 0.5 ns ahead of it, so
+the run is a 0.5 ns phase step with the residual frequency error of the fit only. It lasts 500 ns at a 10 ps
+maximum step (6 ps at ff).
+
+It counts as locked when, from 372 to 500 ns, every feedback edge lies within 50 ps of its reference edge
+and the offset drifts by less than 1 ps a cycle (windows fixed in time). The bench fails when a waveform
+ends early or a log lacks the end of its run. It also prints the lines' common-mode and differential ripple
+in the same window (peak to peak).
+
+### Model and behavioural loop
+
+The model (mustel/model/) takes the bench's own figures: Icp, R, C1 and C2 from the line fit (the ring's
+load as c_line), Kvco at the preset, the pole, N = 16, and the divider delay plus the PFD's delay (reference
+edge to up, read in the settling run). It starts from the pump-off offset of the settling run's first
+feedback edge. The all-behavioural loop is the settling run with the XSPICE PFD and the Verilog-A pump and
+filter (Icp, its compliance knee, R, C1 and C2 from the same figures) in place of the transistors, from the same initial state.
+Each agreement figure is the largest difference from the settling run's edge offset over the 125 reference
+cycles, as a share of the settling run's largest offset.
+
+### Ten cycles on transistors
+
+Two runs of the whole pll_top start in lock: the preset band and control voltage, the lines at the pump
+state's common mode with vgp at its lock level and the pump on, and the ring running. The ring, its
+buffers and the slices' bias start from the node voltages of a 10 ns run of the ring and buffers at the
+preset (enabled from the operating point, as in the tuning runs), and div678's counter from zero. The first
+reference edge is placed 30 ps ahead of the first feedback edge in one run (`late`, fb - ref = +30 ps) and
+30 ps behind it in the other (`early`). A run of the same deck with ref_in held low finds that edge. Both
+runs then last ten reference cycles, alongside the settling run.
+
+- `cycle_errors` counts, over both runs, the reference edges without exactly one feedback edge within half
+  a period, and the feedback periods that do not hold 16 periods of clk0.
+- `correction_ok` is 1 when the integral control z_p - z_n rises more in the late run than in the early
+  run over the same cycles (`correction_mv` is the difference). The static offset and whatever drift the
+  ring has move both runs alike.
+- `spur_dbc` is the worse reference sideband of clk0 over cycles 2 to 9 of the two runs, `power_mw` the
+  mean supply power of the IP over the same cycles, and `cycle_f_error_mhz` the mean frequency error of clk0
+  there.
+- The bench fails when a first error is under 20 ps or of the wrong sign.
+
+### Drivers
+
+| Input | Driver |
 |---|---|
 | ref_in | 250 MHz, 20 ps edges, through a kit BUFx2 |
-| osc_en, cp_en | kit BUFx2 from a step |
-| band0 to band4, sel0, sel1, en, preset, presetb | an ideal static level |
+| band0 to band4, sel0, sel1, en, osc_en, osc_start, cp_en, preset, presetb | DC level through a kit BUFx2 |
 | clk0 to clk270 | 4 fF of serializer input each |
 
-Bench drivers have a supply of their own, so power_mw is the IP's alone.
+In the settling run only the transistor blocks' inputs (en, cp_en, preset, presetb) come through kit buffers,
+and the behavioural oscillator's inputs are held at ideal levels. Bench drivers have a supply of their own, so
+power_mw is the IP's alone.
 
 ## Results
 
-| Figure | tt | ss | ff, 2 ps step |
-|---|---|---|---|
-| preset band, control (V) | 10, -0.0443 | 2, -0.0808 | 16, -0.0580 |
-| preset error (MHz) | -0.38 | -0.21 | -0.58 |
-| Kvco at the preset (GHz/V) | 0.672 | 0.749 | 0.605 |
-| locked | 1 | 1 | 1 |
-| settle_ns | 230.3 | 354.7 | 214.2 |
-| final offset, fb - ref (ps) | -6.07 | -2.01 | -6.41 |
-| spur_dbc, clk0 | -49.8 | -47.3 | -48.8 |
-| power_mw | 3.80 | 2.44 | 5.76 |
-| CPU, preset runs (s) | 552 | 713 | 830 |
-| CPU, 500 ns closed run (s) | 3179 | 3159 | 4247 |
+Each column is one run of `SIGNOFF_CORNER=<corner> python3 -m mustel.benches.loop` on the schematic with 1x
+oscillator wire loads, with the ring, bias and buffers of the tree at the time (ring.sp of the start-up fixes,
+edge comparators in pll_top). The runs shared the machine with a 500 ns run, so they had two workers instead
+of three. Figures from the model or the behavioural loop say so.
 
-tt is `signoff sim signoff/mustel.toml loop --corner tt`; ss and ff are the same bench run directly outside
-sign-off, ff with a 2 ps maximum step. A direct run of the bench at tt, with the same deck, gave the same figures for 665 and 3358 CPU
-seconds on a busier machine, and the sign-off run of a fresh clone (`.ci/run`) for 563 and 2844. Both are schematic with 1x oscillator wire loads and a 3 ps maximum step. doc/plots/lock_tt.png
-shows the tt run's edge offset per reference cycle and its differential control voltage. The offset
-falls from +500 ps to zero in about 50 ns, undershoots to about -70 ps and then creeps in on the filter
-zero's time constant (R C1 = 80 ns), which sets the settling time against the 50 ps and 1 ps a cycle
-criteria.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| preset band, control (V) | 10, -0.0257 | 3, +0.0265 | 16, +0.0544 |
+| ring and buffers at the preset after 10 ns, error (MHz) | +1.9 | +3.6 | +6.0 |
+| Kvco at the preset (GHz/V) | 0.753 | 0.701 | 0.725 |
+| follower pole, one-pole equivalent (MHz) | 826 | 676 | 807 |
+| divider delay, PFD delay (ps) | 58.5, 33.8 | 82.2, 46.8 | 42.9, 25.5 |
+| Icp (uA), compliance knee (mV) | 297.7, 101 | 260.6, 123 | 286.4, 93 |
+| R (kOhm), C1 (pF), C2 with the line load (pF) | 5.30, 15.0, 0.357 | 6.10, 17.3, 0.360 | 4.51, 12.8, 0.354 |
+| ring's load on each line (pF) | 0.237 | 0.224 | 0.251 |
+| locked (settling run) | 1 | 1 | 1 |
+| settle_ns | 189.3 | 213.4 | 169.3 |
+| final offset, fb - ref (ps) | -2.67 | +0.52 | +0.70 |
+| drift in the lock window (ps a cycle) | 0.013 | 0.040 | 0.001 |
+| common-mode, differential ripple at lock (mV peak to peak) | 35.3, 1.7 | 43.2, 2.6 | 25.7, 4.9 |
+| crossover (MHz), phase margin (deg), model | 11.6, 63.0 | 10.8, 64.5 | 9.4, 60.7 |
+| model_error_pct | 12.4 | 14.2 | 13.3 |
+| behavioural_error_pct | 2.8 | 2.3 | 5.0 |
+| cycle_errors | 0 | 0 | 0 |
+| correction_ok (correction_mv) | 1 (3.07) | 1 (2.63) | 1 (3.90) |
+| first errors, late and early (ps) | +29.6, -30.5 | +29.3, -30.7 | +29.5, -30.4 |
+| spur_dbc, clk0, cycles 2 to 9 | -50.6 | -50.9 | -44.0 |
+| power_mw | 4.53 | 3.01 | 6.70 |
+| clk0 frequency error over cycles 2 to 9 (MHz) | +0.46 | +0.96 | +0.91 |
+
+CPU seconds of each run (`cpu_*_s`) and in all (`cpu_s`):
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| tuning runs of the preset (5 to 6) | 109 | 101 | 87 |
+| block figures: divider, follower poles, line sweeps, Icp, pump state | 37 | 37 | 41 |
+| ring snapshot and the two phase runs | 91 | 92 | 129 |
+| settling run, 500 ns | 267 | 225 | 368 |
+| behavioural loop, 500 ns | 29 | 29 | 32 |
+| ten cycles, late | 395 | 308 | 546 |
+| ten cycles, early | 375 | 319 | 564 |
+| total (`cpu_s`) | 1303 | 1110 | 1767 |
+| wall (s), two workers | 739 | 638 | 1020 |
+
+A run at tt with three workers, on the ring as it stood before its start-up fixes, took 1410 CPU seconds and
+606 s of wall time. The bench misses its budget of 15 CPU minutes and about 8 wall minutes a corner: the two
+ten-cycle runs alone cost 12 to 18 CPU minutes (12 to 14 CPU seconds a simulated ns of the whole PLL with its
+edge comparators at a 3 ps step, more at ff's 2 ps), and the wall time is set by one of them plus the preset
+and phase runs before it. The settling run takes the largest step that the PFD stands, and the ten-cycle
+runs the whole PLL's.
+
+The model's error comes from the first cycles of the step: its linear pump delivers the whole Icp, while the
+transistor tails lose current as the first 0.5 ns pulses take a line down to about 0.05 V (tt). The
+behavioural pump's compliance knee, fitted at each corner, follows that, so the behavioural loop agrees
+within 5 %. doc/plots/lock_tt.png shows the tt settling run with both.
+
+## Whole loop on transistors
+
+FULL
 
 ## Simulator settings
 
-The bench uses trap integration with `klu rshunt=1e9` and a maximum step of 3 ps (2 ps at ff), about 83
-steps a cycle at 4 GHz.
-
-- The 1 GOhm shunt gives the floating nodes of the off bank branches and the TSPC's dynamic nodes an
-  operating point. It costs 0.35 nA on each control line at vcm, under 0.01 ps of static error.
-- At a 5 ps maximum step ngspice stopped with "timestep too small" within 1 to 3 ns of the ring's
-  start at tt and at ff, naming a node of a bench buffer. The TSPC and the counter set it off:
-  with the dividers left out the same ff deck ran through. The node named is only the first in
-  ngspice's order. In a short deck of the div678 counter clocked at 4 GHz through a kit buffer and
-  buf.sp (ff, 5 ps), listing the counter first moved the name to the counter's first node. There every
-  node fails the convergence test at every step, and the failure time did not move with vntol up to
-  1 mV, reltol 1e-2, the iteration limit, the pivot tolerance, bypass or the solver. With `set ngdebug`
-  the deck reports nodes at NaN in the first Newton iterations of the operating point, from which gmin
-  stepping recovers. We take it that a large Newton update in the transient also drives the kit's
-  BSIM-CMG model (OSDI) to NaN, and that no retry recovers from it. This is inferred, not seen, because
-  ngspice stops printing these warnings after ten.
-- Shorter steps keep the Newton updates small. The counter deck ran 40 ns at 3 ps and at 2 ps, and
-  failed at 5 ps with trap or gear, with xmu 0.3 or 0.4, and with chgtol 1e-15 or 1e-16. chgtol 3e-17
-  at 5 ps also passed but cost 1.5 times the 3 ps run.
-- The same bench at tt with a 2 ps step (scratch run) gave the same lock: settle_ns 230.3, final offset
-  -6.14 ps, spur -49.9 dBc, power 3.797 mW, against -6.07 ps, -49.8 dBc and 3.796 mW at 3 ps, for 4373
-  instead of 3358 CPU seconds in the closed run. Its preset landed at -0.0470 V instead of -0.0443 V.
-- In the whole PLL at ff (band 16) a 3 ps step ran the preset runs but stopped the closed run at 24.7 ns.
-  ss and ff are outside sign-off for now (see below).
-
-## Corners
-
-The 500 ns transistor run costs 53 to 56 CPU minutes at tt and 53 at ss, and the preset runs 9 to 12
-more. The specification moves the
-settling run to the behavioural loop where the transistor loop takes more than 30 minutes a corner, with
-ten reference cycles on transistors started in lock. Until that method is built, the bench runs the
-transistor loop at tt only in sign-off and exits with an error at ss and ff, so `lock` and
-`reference_spur` stay open there. `make loop-corners` runs the transistor loop at ss and ff outside
-sign-off and records its output under build/work/.
-
-At ff the closed run stopped on a too-small step at 24.7 ns with the 3 ps step (scratch run of the bench
-at ff, band 16 at -0.0549 V), and locked with a 2 ps step (table above). The bench now takes 2 ps at ff and
-3 ps elsewhere.
+- Trap integration with `klu rshunt=1e9`. The 1 GOhm shunt gives the floating nodes of the off bank branches
+  and the TSPC's dynamic nodes an operating point, and costs 0.35 nA on each control line at vcm.
+- The whole PLL takes a maximum step of 3 ps (2 ps at ff). At a 5 ps step ngspice stopped with "timestep too
+  small" within 1 to 3 ns of the ring's start at tt and at ff, set off by the TSPC and the counter, whose
+  devices go to NaN in the kit's BSIM-CMG model on a large Newton update. ngspice stops printing these
+  warnings after ten, so this is inferred, not seen. In the whole PLL at ff a 3 ps step stopped the first
+  loop's closed run at 24.7 ns.
+- The settling run has no ring or divider on transistors. Its step is set by the PFD, whose devices fail the
+  same way when a feedback edge from the oscillator model lands inside a long step: the phase run stopped at
+  the first feedback edge with 15, 20, 25 and 50 ps maximum steps (tt), also with a kit buffer between the
+  model and the PFD and with slower model edges, and ran through with 10 and 12 ps, and with 20 ps when the
+  PFD was behavioural too. It takes 10 ps (6 ps at ff, below) with abstol 1e-11 and chgtol 1e-17 (the pfdcp
+  bench's settings). Its offsets over the first 100 ns differed from those of a 3 ps run by under 0.7 ps (tt).
+- The behavioural loop reads its edges through bridges at the time points and keeps a step of 2.9979 ps, off
+  the whole-ps grid (note "Behavioural loop").
 
 ## Problems met
 
-- The open-loop preset runs first set the filter with `.ic` while the preset gates also tied it to vcm.
-  The operating point then failed at some band codes (band 8, tt). With the preset closed, the `.ic` is
-  now left out, since the gates set the control voltage.
-- The closed run stopped with "timestep too small" between 1 and 60 ns at a 5 ps step, each time naming
-  a band line or a node of its driver (a kit TIELO cell, a BUFx2, a 1 kOhm or 100 Ohm source). With
-  every static input held at an ideal level the failing cases ran through, which we first took as the
-  cure. The later NaN diagnosis above shows that the node named was only first in order and that the
-  step was the cause. With all nine static inputs through kit BUFx2 cells, the whole bench at tt ran
-  through at 3 ps and locked (scratch run, schematic): settle_ns 230.3, final offset -5.77 ps, spur
-  -49.6 dBc, power 3.796 mW, preset -0.0434 V, 3177 CPU seconds in the closed run. The bench still holds
-  them at ideal levels, and moves them to kit buffers with its next change, which its sign-off run
-  then checks.
-- The kit's extracted cells carry contact resistors down to 1e-5 ohm on nodes of a few attofarads.
-  mustel/kit.py now writes the cells with their capacitance only (every extracted resistor shorted,
-  each net keeping its capacitance). Driving 4 fF at tt, a kit BUFx2 so converted switches in 19.7 ps
-  rising and 20.1 ps falling, against 19.9 and 20.2 ps for the extracted cell (scratch ngspice runs of
-  one buffer driving another, schematic).
-- The closed loop needs `klu rshunt=1e9`: without the 1 GOhm shunt the operating point fails on the
-  floating nodes of the off bank branches.
+- Ring start-up. Enabled inside the PLL from a disabled state, the ring ran 2.5 to 3.8 % slow at first and
+  was still 1 % slow after 40 ns (scratch runs of the PLL deck at tt with the pump off, the ring of the time),
+  because the enable kicks the slices' gate bias, which then settles over about 150 ns. The ten-cycle runs
+  then started far from lock: the offsets grew from 30 to 340 ps and the spur read -20 dBc. With the ring
+  enabled at the operating point of the whole PLL, the operating point at ss landed on a dead ring (every
+  phase at 0.06 V) and fb never moved. Fix: the ring and its buffers start from a snapshot of a 10 ns run at
+  the preset, which is how the tuning runs that set the preset run them. The ring note covers the start-up
+  itself.
+- A PFD released from its held reset with fb high sets DN. Started from a snapshot that held the counter's
+  state, fb was high at the operating point and the first DN pulse lasted until the first reference edge,
+  2.2 ns, which took 13 mV off z_p - z_n before the first cycle (tt). Fix: the counter is held at zero with
+  the snapshot, so fb starts low.
+- With the pump on from the operating point and the lines held at vcm, the common-mode loop left vgp where
+  the sources lifted both lines by 170 mV in the first nanosecond (settling run, tt). Fix: the runs start from
+  the pfdcp bench's nominal warm-up state (line common mode and vgp in lock).
+- The first late run applied +17 ps instead of +30 ps. The reference buffer's delay was read from the source's
+  mid-swing, 10 ps into its 20 ps ramp, while the pulse delay sets the start of the ramp, and the first
+  feedback edge came 3 ps earlier with the pump on than in the pump-off phase run. The delay is now read from
+  the start of the ramp, and the phase run has the pump on.
+- The settling run at ff stopped on a too-small step at 23.4 ns with a 10 ps step; 7 and 5 ps ran through the
+  first 80 ns (scratch runs of the same deck). ff takes 6 ps.
+- The behavioural loop's run held one reference edge fewer than the settling run's at ss, because the last
+  edge fell within picoseconds of the cut-off half a period before the end, and ref_in carries a different
+  load in each. The behavioural loop's offsets are now taken for the settling run's edges by count.
+- 1/f is not linear enough in the code to land on the right pair of bands: at tt the interpolation between
+  bands 0 and 31 pointed to 9 and 10, and 4.0 GHz lay between 10 and 11. The bench steps on by up to two
+  bands until the nearest band has its neighbour across 4.0 GHz measured.
+- Above about 100 MHz the followers' gates show a negative conductance (-12 uS at 100 MHz, -245 uS at 1 GHz,
+  tt), which the line fit cannot follow, so the fit runs from 100 kHz to 50 MHz. The loop crosses over near
+  10 MHz and the C2 pole lies near 85 MHz.

@@ -74,28 +74,21 @@ Each line has its own network to vss, and lf.sp holds these values:
 |---|---|---|
 | R | 5.3 kOhm x res_scale | R = 5.3 kOhm |
 | C1 | 15 pF x cap_scale | C1 = 15 pF |
-| C2 | 0.1 pF x cap_scale | C2 = 0.1 pF + the ring's load on one line + 2 fF of pump and wire |
+| C2 | 0.12 pF x cap_scale | C2 = 0.12 pF + the ring's tuning input (0.24 pF at tt) + 2 fF of pump and wire |
 
 The pump sinks Icp from one line at a time, so vc_p - vc_n changes by Icp Z(s), where Z is the impedance of
 one line. The model therefore takes R, C1 and C2 of one line unchanged, with Icp as the pump current and Kvco
 per differential volt. Transmission gates (4 fins each) tie both lines to vcm while preset is high. lf.sp has
-no vdd, so their PMOS bulk sits on presetb, which is at vdd whenever the gates are off.
+no vdd, so their PMOS bulk sits on presetb, which is at vdd whenever the gates are off. The capacitor nodes
+z_p and z_n are ports, for the edge comparators.
 
-## Loop check by hand
-
-Icp R Kvco / (2 pi N) = 298 uA x 5.3 kOhm x 640 MHz/V / (2 pi x 16) = 10.05 MHz. Open loop Icp Kvco Z(s) / (s
-N) at tt, with the sampling delay of half a reference period added in the last column:
-
-| Line load | C2 | Crossover | Margin | Margin with Tref/2 | C2 pole |
-|---|---|---|---|---|---|
-| 0.1 pF | 0.20 pF | 10.1 MHz | 74.9 deg | 67.7 deg | 15 fc |
-| 0.2 pF | 0.30 pF | 10.0 MHz | 73.0 deg | 65.8 deg | 10 fc |
-| 0.3 pF | 0.40 pF | 9.9 MHz | 71.2 deg | 64.1 deg | 7.7 fc |
-
-At ss in the lowest band (line 0.3 pF, passives +15 %, Icp 261 uA) with the plan's 520 MHz/V the crossover is
-8.1 MHz, the margin 66 deg with the delay and the pole 7.9 fc. The osc bench found a higher Kvco at ss (about
-0.74 GHz/V at the centre of band 2), which moves the crossover to about 11.7 MHz. The model will settle this
-from measured values.
+The ring's tuning input is now the gates of its two level-shift followers. They load each line with about
+0.24 pF below 100 MHz (0.237 pF at tt from the loop bench's .ac of the ring at its operating point), about
+what the varactors put on the lines in the first loop. C2 is sized so that the total stays near the first
+loop's 0.35 pF a line. Both tails sink from their lines during every reset pulse, 16.5 fC a line at tt, and
+a much smaller total would take the common mode out of the pump's and the followers' range (design review,
+finding 22). The settling runs show 35 to 45 mV of common-mode ripple at lock with this total (note "Closed
+loop").
 
 ## Results
 
@@ -159,12 +152,12 @@ worst seed this gives about 25 ps at ss, still inside 50 ps.
 
 ### Ring load
 
-The ring with its buffers costs 226 to 451 s of CPU for six reference periods, more than the whole bench, so
-the bench loads each line with an ideal 0.2 pF instead. We ran the nominal case once per corner with osc_core
-on the lines instead (band 10, 2 and 16, running at 4.03, 4.07 and 4.05 GHz, vbp from the bias block, scratch
-script build/work/pump/ringload.py). The nominal offset moved from -0.30 to -1.05 ps at tt, from -0.38 to
--1.06 ps at ss and from -0.25 to -1.14 ps at ff. The shift is the same at 125 C as at 25 C, so varactor gate
-leakage is not what moves it.
+The ring costs more CPU than the whole bench, so the bench loads each line with an ideal 0.24 pF, the ring's
+tuning input below 100 MHz (the followers' gates, 0.236 to 0.237 pF at tt from the loop bench's .ac of the
+ring at its operating point). With the first loop's ring (varactors on the lines, 0.1 to 0.3 pF by band) the
+bench used 0.2 pF, and a nominal run per corner with osc_core on the lines moved the offset by under 1 ps
+(-0.30 to -1.05 ps at tt, -0.38 to -1.06 ps at ss, -0.25 to -1.14 ps at ff, scratch script
+build/work/pump/ringload.py). That check has not been repeated with the followers.
 
 ## Bench
 
