@@ -192,3 +192,53 @@ def test_conditions_patch_header_and_supply(monkeypatch):
     assert ".temp 125" in osc.header()
     assert spice.vdd() == pytest.approx(0.665)
     assert osc.temperature() == 125
+
+
+# CONTINUED RUNS
+
+def raw_file(path, names, rows):
+    """A binary raw file as ngspice writes it, with time first."""
+    head = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+            f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = np.array(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data)
+    return path
+
+
+def test_final_state_takes_the_last_point(tmp_path):
+    names = ["time", "v(ph0)", "v(xring.vr)", "v(n.xring.nhdr#di)", "i(vdd)"]
+    path = raw_file(tmp_path / "state.raw", names, [[0.0, 0.1, 0.6, 0.5, 1e-3], [1e-9, 0.2, 0.65, 0.55, 2e-3]])
+    assert osc.final_state(path) == {"ph0": pytest.approx(0.2), "xring.vr": pytest.approx(0.65)}
+
+
+def test_final_state_refuses_nan_and_truncation(tmp_path):
+    names = ["time", "v(ph0)"]
+    path = raw_file(tmp_path / "nan.raw", names, [[0.0, 0.1], [1e-9, np.nan]])
+    with pytest.raises(spice.SimulationError):
+        osc.final_state(path)
+    whole = raw_file(tmp_path / "whole.raw", names, [[0.0, 0.1], [1e-9, 0.2]]).read_bytes()
+    (tmp_path / "short.raw").write_bytes(whole[:-4])
+    with pytest.raises(spice.SimulationError):
+        osc.final_state(tmp_path / "short.raw")
+
+
+def test_held_leaves_driven_nodes_free():
+    state = {"vdd": 0.7, "vc_p": 0.35, "ph0": 0.1, "xring.vr": 0.6, "band0_drive": 0.7}
+    body = "vdd vdd 0 0.7\nvc_p vc_p 0 pwl(0 0.35)\nvband0 band0_drive vss pwl(0 0.7)\nRband0 band0_drive x 2k\n"
+    text = osc.held(state, body)
+    assert text.startswith(".ic ") and "v(ph0)=0.1" in text and "v(xring.vr)=0.6" in text
+    assert "v(vdd)" not in text and "v(vc_p)" not in text and "band0_drive" not in text
+    many = osc.held({f"n{index}": 0.1 for index in range(20)}, "")
+    assert many.count(".ic ") == 3
+    with pytest.raises(spice.SimulationError):
+        osc.held({"vdd": 0.7}, body)
+
+
+def test_level_seen_from_a_later_start():
+    assert osc.pwl(0.0, [(1e-9, 0.7)]) == "pwl(0.000000e+00 0 1.000000e-09 0 1.020000e-09 0.7)"
+    assert osc.pwl(0.0, [(1e-9, 0.7)], 5e-9) == "pwl(0.000000e+00 0.7)"
+    assert osc.pwl(0.7, [(8e-9, 0.0), (40e-9, 0.7)], 39e-9) == \
+        "pwl(0.000000e+00 0 1.000000e-09 0 1.020000e-09 0.7)"
+    with pytest.raises(ValueError):
+        osc.pwl(0.0, [(1e-9, 0.7)], 1.01e-9)

@@ -9,7 +9,7 @@ from mustel.benches import oscillator as osc
 BANDS = range(32)
 PILOT_STOP = 3.6e-9
 PILOT_START = 1.8e-9
-PILOT_STEP = 2.5e-12  # 50 steps a cycle up to 8 GHz
+PILOT_STEP = {0: 2.5e-12, 31: 5e-12}  # 50 steps a cycle up to 8 and 4 GHz
 REACH = 0.8 * osc.WINDOW  # where the edge comparators flag
 SATURATION_MARGIN = 0.0  # V, least Vds - Vdsat of a follower's current source
 
@@ -19,7 +19,7 @@ def pilot(folder, band, level):
     points = [(0.0, level)]
     name = f"pilot{band}"
     body = spice.netlist(osc.BLOCKS) + "\n".join(osc.stimulus(band, points, osc.ring_and_buffers())) + "\n"
-    text = osc.deck(f"ring pilot, band {band}", body, PILOT_STOP, PILOT_STEP, ["v(clk0)"], f"{name}.raw")
+    text = osc.deck(f"ring pilot, band {band}", body, PILOT_STOP, PILOT_STEP[band], ["v(clk0)"], f"{name}.raw")
     wave = osc.simulate(folder, name, text, PILOT_STOP, ["v(clk0)"])
     return measure.frequency(wave["time"], wave["v(clk0)"], spice.vdd() / 2, PILOT_START, PILOT_STOP, least_cycles=2)
 

@@ -192,12 +192,66 @@ def stimulus(band, control_points, core, ac=None, offset=0.0):
     return lines
 
 
-def deck(title, body, stop, max_step, vectors, raw):
-    """A complete transient deck from the operating point."""
-    lines = [title, header().rstrip(), f".param osc_wire={osc_wire():g}", body.rstrip(), OPTIONS,
-             ".control", f"tran 1p {stop:.6e} 0 {max_step:.4e}", "set filetype=binary",
-             f"write {raw} {' '.join(vectors)}", "echo mustel: run complete", ".endc", ".end"]
+def deck(title, body, stop, max_step, vectors, raw, options=OPTIONS, state=None):
+    """A complete transient deck from the operating point. With a state name it also writes every node
+    voltage at every time point to that raw file, for a run that another continues."""
+    writes = [f"write {raw} {' '.join(vectors)}"] + ([f"write {state}"] if state else [])
+    lines = [title, header().rstrip(), f".param osc_wire={osc_wire():g}", body.rstrip(), options,
+             ".control", f"tran 1p {stop:.6e} 0 {max_step:.4e}", "set filetype=binary"] + writes + [
+             "echo mustel: run complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# CONTINUED RUNS
+# A run can carry on where another stopped. The first writes every node voltage at its last time point, and
+# the second holds them by .ic through its operating point, which then settles only the devices' internal
+# nodes. The second run may take another maximum step, and the ring does not start again.
+
+def state_deck(title, body, stop, max_step, raw, options=OPTIONS):
+    """A transient deck that keeps only its last time points and writes every node voltage there."""
+    lines = [title, header().rstrip(), f".param osc_wire={osc_wire():g}", body.rstrip(), options,
+             ".control", f"tran 1p {stop:.6e} {stop - 2 * max_step:.6e} {max_step:.4e}",
+             "set filetype=binary", f"write {raw}", "echo mustel: run complete", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def final_state(path):
+    """Node voltages at the last time point of a raw file, leaving out currents and the devices' own nodes."""
+    wave = spice.read_raw(path)
+    state = {name[2:-1]: float(values[-1]) for name, values in wave.items()
+             if name.startswith("v(") and "#" not in name}
+    if not state or not all(np.isfinite(list(state.values()))):
+        raise spice.SimulationError(f"{path}: no finite node voltages at its end")
+    return state
+
+
+def held(state, body):
+    """.ic lines for every node of state that no voltage source in body drives."""
+    driven = set()
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0][0] in "vV":
+            driven.add(words[1].lower())
+    items = [f"v({node})={level:.9g}" for node, level in sorted(state.items()) if node.lower() not in driven]
+    if not items:
+        raise spice.SimulationError("no node to hold")
+    return "\n".join(".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)) + "\n"
+
+
+def pwl(initial, steps, offset=0.0, edge=20e-12):
+    """PWL text of a level that starts at initial and moves to each (time, level) of steps with a ramp of
+    edge, as seen by a run that begins at offset."""
+    level, points = float(initial), []
+    for time, new in steps:
+        if time + edge <= offset:
+            level = float(new)
+            continue
+        if time <= offset:
+            raise ValueError(f"a run beginning at {offset:.4e} s would start inside the ramp at {time:.4e} s")
+        points += [(time - offset, level), (time - offset + edge, float(new))]
+        level = float(new)
+    points = [(0.0, points[0][1] if points else level)] + points
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
 def netlist_files(blocks=BLOCKS):

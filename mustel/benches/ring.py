@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -17,15 +18,23 @@ STARTUP_BAND = 31  # the slowest band, fewest ring periods over the wait
 STARTUP_ENABLE = 1e-9  # bias and oscillator enable
 STARTUP_WINDOW = 4e-9  # frequency read over the last part of the wait
 STARTUP_STEPS = 50
-# At ff a 7 ps step stopped the start-up run on a too-small step at a band buffer's input when the ring
-# started; 4.5 ps runs through.
+SETTLED_HOLD = 8e-9  # the settled run is read from here, well after the ring's start
+# A ring edge taken in too long a step leaves NaN in an ASAP7 gate capacitor or varactor, and the run stops
+# on a too-small step: at ff above 4.5 ps, and at tt at 10 ps after 140 ns of a running ring. The whole wait
+# therefore runs at the step of its read.
 MAX_STEP = {"ff": 4.5e-12}
+# The start-up and settled runs take rshunt at 1 TOhm. The usual 1 GOhm at every node drew about 2 nA
+# through the 1 MOhm filter resistor in the settled run and moved the header gate by 2 mV, which the
+# bypassed start-up run does not see. Without rshunt the disabled state has no operating point at ff.
+STARTUP_OPTIONS = ".options method=trap klu rshunt=1e12"
 
 RESTART_HOLD = 8e-9  # forced stopped state with osc_en high
 RESTART_PULSE = 8 * REFERENCE_PERIOD  # osc_en low
 RESTART_AFTER = 6e-9
 RESTART_CYCLES = 4  # regular cycles after the pulse that count as a restart
-RESTART_STEPS = 50  # 25 stopped ss on a too-small step in a band buffer at the re-enable
+RESTART_STEPS = 50  # 25 stopped ss on a too-small step at the re-enable
+RESTART_IDLE_STEP = 20e-12  # hold and pulse, where nothing oscillates; 50 ps stopped tt and ff as osc_en fell
+RESTART_LEAD = 1e-9  # the fine-step run starts this long before the new enable
 
 NOISE_FREQUENCIES = {"100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
 
@@ -84,41 +93,48 @@ def law_fit(law, reference_temp):
 
 # START-UP
 
-def startup_deck(stop, bypass, max_step):
-    """Ring, buffers and bias from the disabled state: bias and oscillator enable at STARTUP_ENABLE, osc_start
-    high until bypass (or low throughout when bypass is None). The band bits come from sources through kit
-    buffers.
-    """
+def startup_body(enable, start):
+    """Ring, buffers and bias with osc_en and bias_en driven by enable and osc_start by start (PWL texts)."""
+    lines = [line for line in osc.stimulus(STARTUP_BAND, [(0.0, 0.0)], osc.ring_and_buffers())
+             if not line.startswith(("xtie_en ", "xtie_start "))]
+    lines += [f"ven en_tie vss {enable}", f"vstart start_tie vss {start}"]
+    return spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
+
+
+def startup_step(f_guess):
+    return min(1 / (f_guess * STARTUP_STEPS), MAX_STEP.get(spice.corner_name(), 1.0))
+
+
+def startup_run(folder, f_guess):
+    """Frequency at the end of the wait, from the disabled state: bias and oscillator enable at STARTUP_ENABLE
+    with osc_start high until the end of the wait."""
     vdd = spice.vdd()
-    lines = osc.stimulus([(0.0, STARTUP_BAND)], [(0.0, 0.0)], osc.ring_and_buffers())
-    enable = f"pwl(0 0 {STARTUP_ENABLE:.4e} 0 {STARTUP_ENABLE + 20e-12:.4e} {vdd})"
-    start = "dc 0" if bypass is None else f"pwl(0 {vdd} {bypass:.4e} {vdd} {bypass + 20e-12:.4e} 0)"
-    replaced = []
-    for line in lines:
-        if line.startswith("xtie_en ") or line.startswith("xtie_start "):
-            continue
-        replaced.append(line)
-    replaced.append(f"ven en_tie vss {enable}")
-    replaced.append(f"vstart start_tie vss {start}")
-    body = spice.netlist(osc.BLOCKS) + "\n".join(replaced) + "\n"
-    vectors = [f"v({clock})" for clock in osc.CLOCKS] + ["v(xring.vbpf)", "v(xring.vr)", "v(vbp)",
-                                                          "v(xring.gbias_p)", "v(xring.gbias_n)", "v(xring.tune_p)"]
-    text = osc.deck("ring start-up", body, stop, max_step, vectors, "startup.raw")
-    return text, vectors
+    wait = STARTUP_ENABLE + WAIT_CYCLES * REFERENCE_PERIOD
+    stop = float(f"{wait + 2 / f_guess:.5e}")
+    body = startup_body(osc.pwl(0.0, [(STARTUP_ENABLE, vdd)]), osc.pwl(vdd, [(wait, 0.0)]))
+    vectors = [f"v({phase})" for phase in osc.PHASES]
+    text = osc.deck("ring start-up from the disabled state", body, stop, startup_step(f_guess), vectors,
+                    "startup.raw", STARTUP_OPTIONS)
+    wave = osc.simulate(folder, "startup", text, stop, vectors)
+    return osc.clock_frequency(wave, wait - STARTUP_WINDOW, wait)
+
+
+def settled_run(folder, f_guess):
+    """Settled frequency: the same band from the operating point with osc_start low and the filter in, at the
+    start-up run's fine step and options, read over a window as long as its own once the ring has run
+    SETTLED_HOLD."""
+    stop = SETTLED_HOLD + STARTUP_WINDOW
+    body = spice.netlist(osc.BLOCKS) + "\n".join(osc.stimulus(STARTUP_BAND, [(0.0, 0.0)],
+                                                               osc.ring_and_buffers())) + "\n"
+    vectors = [f"v({phase})" for phase in osc.PHASES]
+    text = osc.deck("ring settled", body, stop, startup_step(f_guess), vectors, "settled.raw", STARTUP_OPTIONS)
+    wave = osc.simulate(folder, "settled", text, stop, vectors)
+    return osc.clock_frequency(wave, SETTLED_HOLD, stop)
 
 
 def startup(folder, f_guess):
-    """Frequency at the end of the wait, and the settled frequency with the filter in (operating point)."""
-    period = 1 / f_guess
-    wait = STARTUP_ENABLE + WAIT_CYCLES * REFERENCE_PERIOD
-    stop = float(f"{wait + 2 * period:.5e}")
-    # The operating point with both enables low is the disabled state: vbp and the filter capacitor at vdd,
-    # the header off and the ring supply empty.
-    text, vectors = startup_deck(stop, wait, min(period / STARTUP_STEPS, MAX_STEP.get(spice.corner_name(), 1.0)))
-    wave = osc.simulate(folder, "startup", text, stop, vectors)
-    early = osc.clock_frequency(wave, wait - STARTUP_WINDOW, wait)
-    settled = osc.tuning_run(folder / "settled", STARTUP_BAND, f_guess * 0.65, f_guess * 1.3, np.array([0.0]))[0]
-    return early, settled
+    """Frequency at the end of the wait and the settled frequency."""
+    return startup_run(folder, f_guess), settled_run(folder, f_guess)
 
 
 def stopped_state(vr):
@@ -126,32 +142,44 @@ def stopped_state(vr):
 
 
 def restart(folder, f_guess):
-    """Whether the forced stopped state holds with osc_en high, and whether an osc_en pulse restarts the ring."""
+    """Whether the forced stopped state holds with osc_en high, and whether an osc_en pulse restarts the ring.
+
+    The hold and the pulse run at RESTART_IDLE_STEP, since nothing in them oscillates, and a second run
+    continues from RESTART_LEAD before the new enable at the fine step.
+    """
     vdd = spice.vdd()
-    period = 1 / f_guess
     low, high = RESTART_HOLD, RESTART_HOLD + RESTART_PULSE
-    stop = float(f"{high + RESTART_AFTER:.5e}")
+    handoff = high - RESTART_LEAD
+    stop = float(f"{RESTART_LEAD + RESTART_AFTER:.5e}")
+    fine = min(1 / (f_guess * RESTART_STEPS), MAX_STEP.get(spice.corner_name(), 1.0))
+    phases = [f"v({phase})" for phase in osc.PHASES]
     lines = [line for line in osc.stimulus([(0.0, STARTUP_BAND)], [(0.0, 0.0)], osc.ring_and_buffers())
              if not line.startswith("xtie_en ")]
-    lines.append(f"ven en_tie vss pwl(0 {vdd} {low:.4e} {vdd} {low + 20e-12:.4e} 0 {high:.4e} 0 "
-                 f"{high + 20e-12:.4e} {vdd})")
-    initial = stopped_state(vdd)
-    body = spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
-    body += ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in initial.items()) + "\n"
-    vectors = [f"v({clock})" for clock in osc.CLOCKS] + [f"v(ph{index})" for index in range(8)]
-    max_step = min(period / RESTART_STEPS, MAX_STEP.get(spice.corner_name(), 1.0))
-    text = osc.deck("ring restart from the stopped state", body, stop, max_step, vectors,
-                    "restart.raw")
-    wave = osc.simulate(folder, "restart", text, stop, vectors)
+
+    # STOPPED STATE AND PULSE
+    enable = osc.pwl(vdd, [(low, 0.0), (high, vdd)], 0.0)
+    body = spice.netlist(osc.BLOCKS) + "\n".join(lines + [f"ven en_tie vss {enable}"]) + "\n"
+    body += ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in stopped_state(vdd).items()) + "\n"
+    text = osc.deck("ring stopped state and osc_en pulse", body, handoff, RESTART_IDLE_STEP, phases,
+                    "restart_hold.raw", state="restart_state.raw")
+    wave = osc.simulate(folder, "restart_hold", text, handoff, phases)
     time, level = wave["time"], vdd / 2
-    before = [measure.crossings(time, wave[f"v(ph{index})"], level, edge)
-              for index in range(8) for edge in ("rise", "fall")]
+    before = [measure.crossings(time, wave[name], level, edge) for name in phases for edge in ("rise", "fall")]
     settle = 1e-9
     holds = all(np.count_nonzero((edges > settle) & (edges < low)) == 0 for edges in before)
-    even_low = all(wave[f"v(ph{index})"][np.searchsorted(time, low) - 1] < level for index in (0, 2, 4, 6))
-    odd_high = all(wave[f"v(ph{index})"][np.searchsorted(time, low) - 1] > level for index in (1, 3, 5, 7))
+    even_low = all(wave[phases[index]][np.searchsorted(time, low) - 1] < level for index in (0, 2, 4, 6))
+    odd_high = all(wave[phases[index]][np.searchsorted(time, low) - 1] > level for index in (1, 3, 5, 7))
+
+    # NEW ENABLE
+    enable = osc.pwl(vdd, [(low, 0.0), (high, vdd)], handoff)
+    body = spice.netlist(osc.BLOCKS) + "\n".join(lines + [f"ven en_tie vss {enable}"]) + "\n"
+    body += osc.held(osc.final_state(folder / "restart_state.raw"), body)
+    vectors = [f"v({clock})" for clock in osc.CLOCKS]
+    text = osc.deck("ring restart after the osc_en pulse", body, stop, fine, vectors, "restart.raw")
+    wave = osc.simulate(folder, "restart", text, stop, vectors)
     try:
-        measure.frequency(time, wave["v(clk0)"], level, high + 2e-9, stop, least_cycles=RESTART_CYCLES)
+        measure.frequency(wave["time"], wave["v(clk0)"], level, RESTART_LEAD + 2e-9, stop,
+                          least_cycles=RESTART_CYCLES)
         restarted = True
     except measure.MeasurementError:
         restarted = False
@@ -162,18 +190,34 @@ def restart(folder, f_guess):
 
 def noise(folder):
     """Output noise density (V/sqrt(Hz)) of the two follower outputs and the header gate at NOISE_FREQUENCIES,
-    band 31 at the window centre, default solver."""
-    found = {}
+    band 31 at the window centre, default solver.
+
+    The three analyses share one deck. Its operating point starts from a KLU run's, given as .nodeset,
+    because the default solver reaches it only by source stepping at ss.
+    """
+    folder = Path(folder)
     probes = {"tune_p": ("xring.tune_p", "vc_p"), "tune_n": ("xring.tune_n", "vc_n"), "header": ("xring.hg", "vc_p")}
-    for name, (node, source) in probes.items():
-        body = spice.netlist(osc.BLOCKS) + "\n".join(osc.stimulus(31, [(0.0, 0.0)], osc.ring_and_buffers(),
-                                                                  ac=source)) + "\n"
-        text = "\n".join([f"ring noise at {node}", osc.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
-                          body.rstrip(), ".options method=trap rshunt=1e9", ".control",
-                          f"noise v({node}) {source} dec 10 1e4 1e8", "setplot noise1",
-                          f"wrdata noise_{name}.txt onoise_spectrum", "echo mustel: run complete", ".endc",
-                          ".end"]) + "\n"
-        spice.run(text, folder, f"noise_{name}")
+    lines = osc.stimulus(31, [(0.0, 0.0)], osc.ring_and_buffers(), ac="vc_p")
+    lines = [line + " ac 0" if line.startswith("vc_n ") else line for line in lines]
+    body = spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
+    start = "\n".join([f"ring operating point for noise", osc.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
+                       body.rstrip(), osc.OPTIONS, ".control", "op", "write noise_op.raw",
+                       "echo mustel: run complete", ".endc", ".end"]) + "\n"
+    spice.run(start, folder, "noise_op")
+    point = osc.final_state(folder / "noise_op.raw")
+    nodeset = osc.held(point, body).replace(".ic ", ".nodeset ")
+
+    # One plot pair (spectrum, integral) per analysis: noise1, noise3, noise5.
+    control = []
+    for index, (name, (node, source)) in enumerate(probes.items()):
+        control += [f"noise v({node}) {source} dec 10 1e4 1e8", f"setplot noise{2 * index + 1}",
+                    f"wrdata noise_{name}.txt onoise_spectrum"]
+    text = "\n".join(["ring noise", osc.header().rstrip(), f".param osc_wire={osc.osc_wire():g}", body.rstrip(),
+                      nodeset.rstrip(), ".options method=trap rshunt=1e9", ".control"] + control +
+                     ["echo mustel: run complete", ".endc", ".end"]) + "\n"
+    spice.run(text, folder, "noise")
+    found = {}
+    for name in probes:
         table = np.loadtxt(folder / f"noise_{name}.txt", ndmin=2)
         if table.shape[1] != 2 or table.shape[0] < 10:
             raise measure.MeasurementError(f"noise_{name}: {table.shape} table")
