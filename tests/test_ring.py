@@ -242,3 +242,18 @@ def test_level_seen_from_a_later_start():
         "pwl(0.000000e+00 0 1.000000e-09 0 1.020000e-09 0.7)"
     with pytest.raises(ValueError):
         osc.pwl(0.0, [(1e-9, 0.7)], 1.01e-9)
+
+
+def test_quiet_ring_passes_and_a_started_one_fails():
+    quiet = {"v(ph0)": np.array([0.0, 0.01, 0.02]), "v(ph1)": np.array([0.0, 0.03, 0.05])}
+    ring.check_quiet(quiet, ["v(ph0)", "v(ph1)"], 0.07)
+    with pytest.raises(measure.MeasurementError, match="ph1"):
+        ring.check_quiet(quiet, ["v(ph0)", "v(ph1)"], 0.04)
+
+
+@pytest.mark.parametrize("wave", [{"v(ph0)": np.array([0.0, 0.01])},
+                                  {"v(ph0)": np.array([0.0, 0.01]), "v(ph1)": np.array([0.0, np.nan])},
+                                  {"v(ph0)": np.array([0.0, 0.01]), "v(ph1)": np.array([0.0])}])
+def test_quiet_check_refuses_missing_or_garbled_phases(wave):
+    with pytest.raises(measure.MeasurementError):
+        ring.check_quiet(wave, ["v(ph0)", "v(ph1)"], 0.07)

@@ -24,15 +24,23 @@ def setting(folder):
     1/f is nearly linear in the code, since every branch adds the same load, so the two end bands at the
     window centre place the band. One run over its window then gives the voltage.
     """
+    found = setting_runs(folder)
+    return found["band"], found["volts"]
+
+
+def setting_runs(folder):
+    """setting() with the frequencies that its runs read: the end bands at the window centre ("top" for band 0,
+    "bottom" for band 31) and the chosen band at -WINDOW, 0 and +WINDOW ("window")."""
     top = centre_frequency(folder, 0, 3e9, 9e9)
     bottom = centre_frequency(folder, 31, top / 3.5, top / 1.8)
     band = measure.nearest_band(TARGET, top, bottom, 31)
     levels = np.array([-osc.WINDOW, 0.0, osc.WINDOW])
     frequencies = osc.tuning_run(folder, band, TARGET * 0.85, TARGET * 1.15, levels)
     try:
-        return band, measure.control_voltage(levels, frequencies, TARGET)
+        volts = measure.control_voltage(levels, frequencies, TARGET)
     except measure.MeasurementError as error:
         raise measure.MeasurementError(f"band {band}: {error}") from error
+    return {"band": band, "volts": volts, "top": top, "bottom": bottom, "window": frequencies}
 
 
 # MISMATCH RUNS

@@ -5,7 +5,7 @@ import numpy as np
 
 from mustel import measure, spice
 from mustel.benches import oscillator as osc
-from mustel.benches.quad import setting
+from mustel.benches.quad import setting_runs
 
 TARGET = 4.0e9
 COLD, HOT = -40.0, 125.0
@@ -17,11 +17,20 @@ WAIT_CYCLES = 56  # sequencer's start-up wait with osc_start high, in reference 
 STARTUP_BAND = 31  # the slowest band, fewest ring periods over the wait
 STARTUP_ENABLE = 1e-9  # bias and oscillator enable
 STARTUP_WINDOW = 4e-9  # frequency read over the last part of the wait
-STARTUP_STEPS = 50
-SETTLED_HOLD = 8e-9  # the settled run is read from here, well after the ring's start
+STARTUP_STEPS = 50  # a cycle of the start-up band at the window centre
+# The settled run is read from SETTLED_HOLD on. Once the ring runs, the slices' coupling capacitors move
+# gbias_n through its 14 uA replica with a time constant of about 7 ns at ss, and a read at 8 ns was 0.06 %
+# low there. At 40 ns every corner is within 0.001 % of a read at 60 ns.
+SETTLED_HOLD = 40e-9
+# The bias start runs at a coarse step up to STARTUP_QUIET and the rest continues from its state at the fine
+# step. The ring's nodes stay within 15 mV of vss until 16 ns at ss and start to swing after 20 ns at every
+# corner; the run fails if a phase has passed STARTUP_QUIET_LEVEL by the hand-off.
+STARTUP_QUIET = 16e-9
+STARTUP_QUIET_STEP = 20e-12
+STARTUP_QUIET_LEVEL = 0.1  # of vdd
 # A ring edge taken in too long a step leaves NaN in an ASAP7 gate capacitor or varactor, and the run stops
-# on a too-small step: at ff above 4.5 ps, and at tt at 10 ps after 140 ns of a running ring. The whole wait
-# therefore runs at the step of its read.
+# on a too-small step: at ff above 4.5 ps, and at tt at 10 ps after 140 ns of a running ring. From the
+# hand-off on, the wait therefore runs at the step of its read.
 MAX_STEP = {"ff": 4.5e-12}
 # The start-up and settled runs take rshunt at 1 TOhm. The usual 1 GOhm at every node drew about 2 nA
 # through the 1 MOhm filter resistor in the settled run and moved the header gate by 2 mV, which the
@@ -105,18 +114,39 @@ def startup_step(f_guess):
     return min(1 / (f_guess * STARTUP_STEPS), MAX_STEP.get(spice.corner_name(), 1.0))
 
 
+def check_quiet(wave, vectors, level):
+    """Raise unless every vector of wave stays below level (V), so the ring has not started."""
+    for vector in vectors:
+        values = measure._series(vector, wave.get(vector, []), 2)
+        if values.max() >= level:
+            raise measure.MeasurementError(f"{vector} reached {values.max():.3f} V before the hand-off")
+
+
 def startup_run(folder, f_guess):
     """Frequency at the end of the wait, from the disabled state: bias and oscillator enable at STARTUP_ENABLE
-    with osc_start high until the end of the wait."""
+    with osc_start high until the end of the wait. f_guess is the start-up band's frequency; it sets the step."""
     vdd = spice.vdd()
     wait = STARTUP_ENABLE + WAIT_CYCLES * REFERENCE_PERIOD
     stop = float(f"{wait + 2 / f_guess:.5e}")
-    body = startup_body(osc.pwl(0.0, [(STARTUP_ENABLE, vdd)]), osc.pwl(vdd, [(wait, 0.0)]))
+    enable, start = [(STARTUP_ENABLE, vdd)], [(wait, 0.0)]
     vectors = [f"v({phase})" for phase in osc.PHASES]
-    text = osc.deck("ring start-up from the disabled state", body, stop, startup_step(f_guess), vectors,
+
+    # BIAS START
+    body = startup_body(osc.pwl(0.0, enable), osc.pwl(vdd, start))
+    text = osc.deck("ring start-up from the disabled state, bias start", body, STARTUP_QUIET, STARTUP_QUIET_STEP,
+                    vectors, "startup_bias.raw", STARTUP_OPTIONS, state="startup_state.raw")
+    wave = osc.simulate(folder, "startup_bias", text, STARTUP_QUIET, vectors)
+    check_quiet(wave, vectors, STARTUP_QUIET_LEVEL * vdd)
+
+    # RING
+    body = startup_body(osc.pwl(0.0, enable, STARTUP_QUIET), osc.pwl(vdd, start, STARTUP_QUIET))
+    body += osc.held(osc.final_state(folder / "startup_state.raw"), body)
+    length = float(f"{stop - STARTUP_QUIET:.5e}")
+    text = osc.deck("ring start-up from the disabled state", body, length, startup_step(f_guess), vectors,
                     "startup.raw", STARTUP_OPTIONS)
-    wave = osc.simulate(folder, "startup", text, stop, vectors)
-    return osc.clock_frequency(wave, wait - STARTUP_WINDOW, wait)
+    wave = osc.simulate(folder, "startup", text, length, vectors)
+    end = wait - STARTUP_QUIET
+    return osc.clock_frequency(wave, end - STARTUP_WINDOW, end)
 
 
 def settled_run(folder, f_guess):
@@ -236,7 +266,8 @@ def main():
     slowest = min(row[2] for rows in response.values() for row in rows)
 
     # PRESET AND DRIFT
-    band, volts = setting(folder / "preset")
+    preset = setting_runs(folder / "preset")
+    band, volts = preset["band"], preset["volts"]
     nominal = window_run(folder / "nominal", band, volts)
     found, law = drift(folder, band, volts, nominal)
     reach = {name: reach_pct(row[0], row[2]) for name, row in found.items()}
@@ -244,7 +275,7 @@ def main():
     a, b = law_fit(law, corner_temp)
 
     # START-UP AND RESTART
-    early, settled = startup(folder / "startup", nominal[1] * 0.7)
+    early, settled = startup(folder / "startup", preset["bottom"])
     holds, restarted = restart(folder / "restart", nominal[1] * 0.7)
 
     # NOISE

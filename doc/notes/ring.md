@@ -137,41 +137,41 @@ osc bench, tt, schematic (run osc7_tt), frequency in GHz and Kvco in GHz per dif
 
 ## Results
 
-Schematic, osc_wire = 1, run directly as `SIGNOFF_CORNER=<corner> SIGNOFF_DIR=build/work/ring/<run>_<corner>
+Schematic, osc_wire = 1, run directly as `SIGNOFF_CORNER=<corner> SIGNOFF_DIR=build/work/ring3/<bench>_<corner>
 python3 -m mustel.benches.<bench>`.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| osc.fmin_ghz | 2.350 | 1.918 | 2.683 | <= 3.0 |
-| osc.fmax_ghz | 5.785 | 4.613 | 6.803 | >= 4.0 |
-| osc.overlap_pct | 58.95 | 56.55 | 60.55 | >= 25 |
-| osc.gain_ratio | 1.020 | 1.043 | 1.059 | <= 1.10 (stretch) |
-| osc.linearity_ratio (worst band) | 1.131 (24) | 1.125 (30) | 1.124 (30) | <= 1.2 |
-| Kvco/f at the centre, per V | 0.188 to 0.192 | 0.180 to 0.188 | 0.192 to 0.203 | |
+| osc.fmin_ghz | 2.351 | 1.918 | 2.683 | <= 3.0 |
+| osc.fmax_ghz | 5.784 | 4.613 | 6.804 | >= 4.0 |
+| osc.overlap_pct | 58.92 | 56.59 | 60.72 | >= 25 |
+| osc.gain_ratio | 1.022 | 1.041 | 1.062 | <= 1.10 (stretch) |
+| osc.linearity_ratio (worst band) | 1.134 (22) | 1.124 (31) | 1.129 (30) | <= 1.2 |
+| Kvco/f at the centre, per V | 0.188 to 0.192 | 0.181 to 0.188 | 0.192 to 0.204 | |
 | osc.followers_saturated, least margin | 1, 28.8 mV | 1, 69.8 mV | 1, 15.2 mV | 1 |
-| osc cpu_s | 606 | 608 | 671 | 480 |
+| osc cpu_s | 684 | 680 | 787 | 450 |
 | quad.error_deg, worst of 16 seeds (seed) | 2.39 (12) | 2.85 (12) | 2.31 (12) | <= 3.0 at ss |
 | quad.error_nominal_deg | 0.145 | 0.220 | 0.044 | |
 | quad band, control | 10, -0.019 V | 3, +0.032 V | 15, -0.052 V | |
-| quad cpu_s | 418 | 428 | 516 | 300 at ss |
+| quad cpu_s | 413 | 471 | 459 | 300 |
 | ring.follower_pole_p_mhz, _n_mhz | 761, 904 | 618, 747 | 732, 899 | >= 500 on the lower |
 | ring.follower_tau_ns (fitted pole) | 0.418 | 0.536 | 0.405 | |
 | ring band, control for 4.0 GHz | 10, -0.019 V | 3, +0.032 V | 15, -0.052 V | |
 | ring.drift_reach_pct | -6.22 | -16.96 | -13.38 | >= 0 |
-| ring.supply_reach_pct | 0.57 | -0.81 | 1.11 | |
-| ring.startup_error_pct (56 cycles) | 0.124 | 0.054 | 0.127 | <= 0.1 |
+| ring.supply_reach_pct | 0.57 | -0.81 | 1.11 | >= 0 |
+| ring.startup_error_pct (56 cycles) | 0.0505 | 0.0987 | 0.0298 | <= 0.1 |
 | ring.stopped_holds, ring.restart_ok | 1, 1 | 1, 1 | 1, 1 | restart >= 1 |
-| ring cpu_s | 884 | 987 | 1402 | 300 |
+| ring cpu_s | 880 | 868 | 1383 | 300 |
 
-Runs: osc7, quad7 and ring7 at each corner (the run folder names above). Every bench exceeds its CPU
-budget: osc by a quarter to two fifths, quad by two fifths at ss, and ring by three to five times (the
-start-up run alone takes 224 ns of band 31, and at ff it needs a 4.5 ps step). The machine ran other
-simulations alongside, which adds to the CPU time of each.
+Runs: osc_, quad_ and ring_ with the corner's name, under build/work/ring3. The CPU times were taken with
+seven to nine other ngspice runs on the 8 cores (see Bench cost). Under that load every bench exceeds its
+budget. In a lighter hour the osc runs took 489 s at tt, and a quad run of the same 20588 time points took
+245 s at ss (quad_b_ss), so the osc bench exceeds its budget by about a tenth and the quad bench meets its
+own; the ring bench exceeds its budget by two to three times in any case.
 
-The quadrature error of the worst seed rose from 1.7 to 1.8 degrees in the first ring to 2.3 to 2.9
-degrees, still inside the limit at ss. The slices now conduct around mid-swing, where a varactor's threshold
-offset moves its node's load the most. Seed 12 is the worst at every corner. The error without mismatch rose
-from 0.015 to 0.04 to 0.22 degrees; its cause was not traced.
+The quadrature error of the worst seed is 2.3 to 2.9 degrees, inside the limit at ss. The slices conduct
+around mid-swing, where a varactor's threshold offset moves its node's load the most. Seed 12 is the worst
+at every corner. The cause of the error without mismatch (0.04 to 0.22 degrees) was not traced.
 
 Nothing was rerun with the doubled oscillator wire loads.
 
@@ -209,30 +209,49 @@ a degree near room temperature and -0.08 % a degree at 125 C.
 
 ## Start-up and restart
 
-The start-up run starts from the operating point with both enables low (vbp and the filter capacitor at
-vdd, the header off, the ring supply and every node at vss), raises the bias and oscillator enables together
-at 1 ns with osc_start high, and reads the frequency of band 31 over the last 4 ns of the wait. The settled
-frequency is a run of the same band from the operating point with osc_start low and the filter in. The wait
-is 56 reference cycles (224 ns), the sequencer's constant.
+The start-up run begins at the operating point with both enables low (vbp and the filter capacitor at vdd,
+the header off, the ring supply and every node at vss), raises the bias and oscillator enables together at
+1 ns with osc_start high, and reads the frequency of band 31 over the last 4 ns of the wait. The wait is 56
+reference cycles (224 ns), the sequencer's constant. The settled frequency is a run of the same band from the
+operating point with osc_start low and the filter in, read from 40 to 44 ns. Both runs take 50 steps a cycle
+of band 31 at the window centre (the preset's run of that band), at most 4.5 ps at ff, and rshunt at 1 TOhm.
+Up to 16 ns the ring's nodes stay within 15 mV of vss while the bias block starts, so that part runs at a
+20 ps step and the rest continues from its last state. The run fails if a phase has passed 0.1 vdd by then.
 
-The slowest part is the slice bias. At enable the nodes' mean rises from 0 to vr/2 and Cc carries that step
-into every slice's coupled terminal and through R into gbias. The vc_n replica sinks it at once; the vc_p
-replica's 56 uA sink takes about 40 ns (tt) to pull gbias_p back from 0.84 V. The filter capacitor follows
-vbp through the bypass within about 100 ns (the bias block's 100 uA charges it), and every monitored node
-has settled by about 175 ns at tt.
+The slowest parts are the slice bias and the filter capacitor. At enable the nodes' mean rises from 0 to vr/2
+and Cc carries that step into every slice's coupled terminal and through R into gbias. The vc_n replica
+sinks it at once; the vc_p replica's 56 uA sink takes about 40 ns (tt) to pull gbias_p back from 0.84 V. The
+filter capacitor follows vbp through the bypass (the bias block's 100 uA slews it for about 100 ns), and at
+ss vbp still approaches its final level with a time constant of about 29 ns at the end of the wait.
 
-| Corner | Error at the end of the wait | f at the end, settled f |
+The error that remains is mostly the filter's own offset. The header's 1600-fin gate draws gate
+tunnelling current and the off switch Noff leaks into hg. With the filter in, both flow through the 1 MOhm
+resistor and hold vbpf above vbp, so the ring slows by that offset over the filter's 10 us after osc_start
+falls. Offsets from operating points with osc_start low and high (band 31, window centre):
+
+| Corner | vbpf - vbp, filter in | Shares at ss |
 |---|---|---|
-| tt | 0.124 % | 2.4660, 2.4691 GHz |
-| ss | 0.054 % | 2.0127, 2.0117 GHz |
-| ff | 0.127 % | 2.8173, 2.8209 GHz |
+| tt | 1.47 mV | |
+| ss | 4.00 mV | header gate 2.6 mV, Noff 1.4 mV (each device removed in a scratch copy) |
+| ff | 0.73 mV | |
 
-At tt the error stays at -0.13 % from 175 ns to the end of the wait while vbpf, vbp, gbias_p, gbias_n and
-tune_p sit within 0.5 mV of their operating points. A run of the settled case held for 16 ns moved by only
-0.024 %. Continued for 14 ns past the end of the wait with the filter in, the start-up run holds
-2.4660 GHz. The residual is therefore an offset between a start from the disabled state and a start from
-the operating point (the settled reference), not a node that is still settling. Its cause was not found.
-The row is met at ss and missed at tt and ff, by about the same offset.
+The bypassed ring itself has settled by the end of the wait. At ss, held with osc_start high for 400 ns, it
+reads 2.01274 GHz at 224 ns and 2.01302 GHz from 300 ns on (0.014 %, scratch run long_ss, 7.14 ps step).
+At tt the end of the wait lies within 0.01 % of a bypassed run from the operating point. The wait therefore
+needs no more cycles at any corner.
+
+| Corner | f at the end of the wait | Settled f | ring.startup_error_pct |
+|---|---|---|---|
+| tt | 2.4646 GHz | 2.4634 GHz | 0.0505 |
+| ss | 2.0106 GHz | 2.0086 GHz | 0.0987 |
+| ff | 2.8173 GHz | 2.8165 GHz | 0.0298 |
+
+The row is met at every corner, at ss by 1.3 % of the limit. At ss the filter offset alone moves the ring by
+0.112 % (2.01302 against 2.01077 GHz, settled runs held 60 ns in both filter states, 7.14 ps step), and the
+start-up run's last 0.014 % below its own steady state brings the error back to 0.099 %. A 250 kOhm filter
+resistor (a 64 kHz corner with the same capacitor) cuts the offset to 1.0 mV at ss, and the start-up error to
+0.013 % (scratch copy of the ring, run su_rf250k_ss). The higher corner lets more of the bias block's noise
+onto the header; that trade is open.
 
 The restart run forces the stopped state (even phases low, odd high) by .ic with osc_en high, checks over
 8 ns that no phase crosses mid-supply and that the pattern holds, then drops osc_en for eight reference
@@ -289,7 +308,9 @@ load) at -0.25, 0 and +0.25 V, at the ring's operating point. Each follower's ga
 part of the input straight through (about 0.6 of it at high frequency), so its response is a pole-zero pair
 and the magnitude never falls far. The printed pole is the single pole with the same phase lag at 50 MHz,
 which is what the loop sees. The bench also fits the pole and zero, and `ring.follower_tau_ns` is the time
-constant of the lowest fitted pole, which sets how long a control step takes to settle.
+constant of the lowest fitted pole, which sets how long a control step takes to settle. The bench places its
+preset through the quad bench's `setting_runs`, the runs of `setting` with the frequencies they read, and
+the frequency of band 31 at the window centre sets the step of the start-up and settled runs.
 
 The quad bench places 4.0 GHz from bands 0 and 31 at the window centre, one run over the chosen band's
 window and a quadratic for the control voltage, then runs osc_core nominal and with seeds 1 to 16 of
@@ -348,6 +369,79 @@ three times the constant-gm current's rise), with the header near saturation and
 the lower supply, is the next attempt.
 
 
+### Start-up offset at ss
+
+The previous bench read 0.157 % at ss against the row's 0.1 %. All runs at ss, band 31, window centre, scratch
+scripts under build/work/ring3 unless a row names the bench.
+
+| Attempt | Figure | Run |
+|---|---|---|
+| Settled run at the start-up run's step and rshunt, read from 8 ns (the previous bench) | 0.157 % | ring_b_ss (bench) |
+| Settled run with osc_start high, as at the end of the wait, read from 8 ns | 0.042 % (2.01274 against 2.01189 GHz) | sv_ss_high |
+| Settled runs held 60 ns in both filter states | bypassed 2.01189 GHz at 8 ns, 2.01302 GHz from 40 ns; filter in 2.00959 and 2.01077 GHz | sv60_ss_high, sv60_ss_low |
+| Start-up run held 400 ns with osc_start high | 2.01274 GHz at 224 ns, 2.01302 GHz from 300 ns | long_ss |
+| Bench with the settled run read from 40 ns | 0.0987 % | ring_ss (bench) |
+| As above, scratch ring with a 250 kOhm filter resistor | 0.0133 % | su_rf250k_ss |
+
+The first attempt showed that most of the offset came with the filter state, and the operating points gave
+its cause (the header's gate current through the filter resistor). The held runs showed that the settled
+reference itself was still rising at 8 ns: once the ring runs, gbias_n moves by 2.8 mV with a time constant
+of about 7 ns at ss, and the frequency with it by 0.06 %. At tt and ff the same runs settle within 16 ns. The
+bench now reads the settled run from 40 ns, which passes at ss with little margin; the filter resistor is the
+design change that would give margin.
+
+### Bench cost
+
+Every bench was run with seven to nine other ngspice runs on the 8 cores, which raised the CPU time of a time
+point by 40 to 90 % against the previous runs. The time points of all runs of a bench (from the logs) measure
+the cut without that load. The previous runs are under build/work/ring2, the new ones under build/work/ring3;
+"none" marks a corner that the previous version did not finish.
+
+| Bench | Corner | Time points before, after | cpu_s before, after | Runs |
+|---|---|---|---|---|
+| ring | tt | 55114, 53953 | 589, 880 | ring_b_tt, ring_tt |
+| ring | ss | 58338, 51377 | 691, 868 | ring_b_ss, ring_ss |
+| ring | ff | 74885, 79255 | 903, 1383 | ring_b_ff, ring_ff |
+| osc | tt | 37791, 37791 | 489, 684 | osc_c_tt, osc_tt |
+| osc | ss | none, 38362 | none, 680 | osc_ss |
+| osc | ff | none, 39281 | none, 787 | osc_ff |
+| quad | tt | none, 19340 | none, 413 | quad_tt |
+| quad | ss | 20587, 20587 | 428, 471 | quad7_ss (under build/work/ring), quad_ss |
+| quad | ff | none, 19739 | none, 459 | quad_ff |
+
+What was cut, with the figures before and after at the same corner:
+
+- The start-up run's step is 50 steps a cycle of band 31 itself (8.1 ps at tt, 9.95 ps at ss) instead of a
+  cycle of 0.7 times 4 GHz (7.14 ps). The error read 0.0580 against 0.0583 % at tt and 0.1564 against
+  0.1566 % at ss with the old 8 ns settled read (su_tt, su_ss against ring_b_tt, ring_b_ss). Both runs of the
+  row move together, by -0.05 % at tt and -0.11 % at ss in absolute frequency. ff keeps its 4.5 ps limit.
+- The first 16 ns of the start-up run, before the ring moves, run at a 20 ps step (about 1100 time points
+  fewer at tt, 800 at ss and 2700 at ff).
+- The settled run grew from 12 to 44 ns (see Start-up offset at ss), which took back most of the cut at tt
+  and more than all of it at ff. The start-up and settled runs together went from 33324 to 32163 time points
+  at tt, from 33333 to 26372 at ss and from 52857 to 57227 at ff.
+
+Nothing else in the ring bench changed: every other figure is the same to the printed digit at every corner.
+The drift runs, the preset and the restart are the same transients as before. The quad bench's runs did not
+change (its figures match the previous ring's quad7 runs to the printed digit), and neither did the osc
+bench's (osc_c_tt and osc_tt agree in every figure).
+
+Two cuts were tried and dropped. Continuing each osc level's second half from the first half's last state
+saved 5 % of the osc bench's time points (35927 against 37791 at tt), but its first band then follows the
+16-weight branch's switch after 1.5 periods and read up to 0.046 % high, and the worst linearity moved from
+1.134 (band 22) to 1.145 (band 23) (run osc_cont_tt). Larger steps in the start-up run fail: a run from the
+operating point at 7.1 ps stopped at ff with a too-small step at 1.1 ns, with the band bits from tie cells or
+from ideal sources alike, and 20 ps stopped at tt at 0.9 ns with or without 1 fF on the tie nets (runs ct_ff7,
+ct_ff7_ideal, ct_tt20_caps, ct_tt20_nocaps). ngspice names the first node of the matrix in these failures.
+
+The ring bench cannot reach 300 s with the start-up row as it stands. Its start-up and settled runs alone
+take about 32000 time points at tt and 57000 at ff (224 ns of band 31 at 50 steps a cycle, 79 at ff, and the
+44 ns settled run), three fifths to three quarters of the bench. Every run already takes its maximum step at
+nearly every time point, and 90 % of a run's time goes into loading the ASAP7 BSIM-CMG instances (rusage of a
+30 ns start-up run at tt, short_tt), so a time point costs 11 to 12 ms in a lighter hour and 16 to 17 ms
+under the load of these runs. At 300 s the whole bench would have to fit in about 27000 time points.
+
+
 ## Failures and fixes
 
 - Follower headroom. The plan's NMOS follower with its sink saturated at the dipped low edge allows at most
@@ -378,4 +472,6 @@ the lower supply, is the next attempt.
   between the bench's buffers and the ring.
 - Mismatch copies failed on sizes given as parameters (nfin={nv}). Fix: mustel.mismatch evaluates each
   instance's parameters and the fin expressions in every copy.
-
+- Settled reference read too early (ring bench, ss). The settled run was read 8 ns after the ring started from
+  its operating point, while gbias_n was still moving with a time constant of about 7 ns, and read 0.06 % low,
+  so the start-up error read 0.157 %. Fix: the settled run is read from 40 ns.
