@@ -5,7 +5,7 @@ CORNER ?= tt
 VERILOG_A := $(wildcard behavioural/*.va)
 OSDI := $(patsubst behavioural/%.va,build/osdi/%.osdi,$(VERILOG_A))
 
-.PHONY: all kit osdi sizing loop loop-full loop-corners test pytest signoff bench lock
+.PHONY: all kit osdi sizing loop loop-full loop-corners crossings test pytest signoff bench lock
 
 # Everything from source, then the typical closed loop with its figures
 all: kit osdi sizing loop
@@ -40,6 +40,11 @@ loop-full: kit osdi
 loop-corners: kit osdi
 	status=0; for corner in ss ff; do $(MAKE) --no-print-directory loop-full CORNER=$$corner || status=1; done; \
 	  exit $$status
+
+# Block benches at the four crossings outside the signed-off corners, two runs at a time, outside CI.
+# Records and summary.md go to build/work/crossings/. CROSSINGS="--benches ring" runs the ring bench.
+crossings: kit osdi
+	$(PYTHON) -m mustel.crossings $(CROSSINGS)
 
 # The test command: unit tests, then the whole sign-off and the open list
 test: pytest signoff

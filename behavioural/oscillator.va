@@ -24,8 +24,9 @@ module oscillator(vc_p, vc_n, band0, band1, band2, band3, band4, en, shift, clk0
     (* type="instance" *) parameter real gain = 4 from (0:inf);  // 10-90 % edges in 9 % of a period
     (* type="instance" *) parameter real fb_gain = 60 from (0:inf);  // about 20 ps fb edges at 250 MHz
     (* type="instance" *) parameter real cin = 0 from [0:inf);  // load on each control line
+    (* type="instance" *) parameter real edge_step = 0 from [0:inf);  // step bound at fb edges, s; 0 for none
 
-    real vd, vt, code, ratio, on, f, turn, fb_turn;
+    real vd, vt, code, ratio, on, f, turn, fb_turn, place, near;
 
     analog function real high;
         input level, vdd;
@@ -74,6 +75,16 @@ module oscillator(vc_p, vc_n, band0, band1, band2, band3, band4, en, shift, clk0
         // zero, so it starts low and no fb edge comes before the first reference edge.
         fb_turn = `M_TWO_PI * (V(phase) - 0.125 - (0.5 * ndiv - 1) - delay * f) / ndiv;
         V(fb, vss) <+ 0.5 * vdd * (1 + tanh(fb_gain * sin(fb_turn)));
+
+        // STEP BOUND
+        // A long step across an fb edge can drive a transistor PFD's devices to NaN, so the step shrinks to
+        // edge_step toward each fb edge and grows again after it, to half the time to the nearest edge.
+        if (edge_step > 0 && f > 0) begin
+            place = fb_turn / `M_TWO_PI;
+            place = place - floor(place);
+            near = min(min(place, abs(place - 0.5)), 1 - place) * ndiv / f;
+            $bound_step(max(edge_step, 0.5 * near));
+        end
 
         // CONTROL LINE LOAD
         I(vc_p, vss) <+ cin * ddt(V(vc_p, vss));

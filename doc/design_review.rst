@@ -182,7 +182,10 @@ as capacitors, built as the osc bench builds it (schematic, 1x oscillator wire l
        ring ran 2.6 % fast at tt (3.511 against 3.422 GHz after an enable). The filter resistor gets a
        bypass switch during start-up, and the sequencer starts the search only after the bypass has
        settled vbp at the slowest corner.
-     - Not built yet (comes with the sequencer); listed as ``vbp_startup`` in ``signoff/pending``.
+     - Fixed. The ring's filter resistor is bypassed while ``osc_start`` is high, and the sequencer holds
+       it high for 56 reference cycles before the first count. ``startup_error`` (bench ring) compares
+       the frequency at the end of the wait with the settled one at every corner, and the logic bench's
+       header case shows that a wait of a quarter of that length is caught.
    * - Four stages with a twist allow a stopped state with both outputs of every stage equal (even
        phases low, odd phases high), which the 1:3 cross-coupled pairs do not break.
      - high
@@ -191,8 +194,10 @@ as capacitors, built as the osc bench builds it (schematic, 1x oscillator wire l
        because it acts only while the ring supply is below about 0.3 V. Both start paths do start the
        ring at every corner: an osc_en edge (ph0 held 0.59 to 0.76 ns) and a 100 ns supply ramp.
        Recovery from a latch entered later needs osc_en to be cycled.
-     - Still open: the sequencer must cycle osc_en when the band search counts no edges, and a
-       start-up row from the latched state is to be added with it; listed as ``ring_latch``.
+     - Fixed. Every ring node is pulled to vss while ``osc_en`` is low, and the sequencer drops
+       ``osc_en`` for eight reference cycles when a count reads no edges. ``restart`` (bench ring) starts
+       the ring from the stopped state by such a pulse at every corner, and the logic bench's stopped case
+       runs the retry.
    * - Supply and temperature drift after one calibration exceeds the tuning window.
      - high
      - Holds, and by more than the case estimated. At tt in band 10 at the window centre, vdd -5 % and
@@ -200,4 +205,97 @@ as capacitors, built as the osc bench builds it (schematic, 1x oscillator wire l
        reach of +2.7 % and -5.1 %. At ss, 0.665 to 0.70 V moves f by 4.5 %. A supply regulator for the
        ring and a temperature-compensated header bias are needed, with a row for drift at a fixed band
        over the whole supply and temperature range.
-     - Still open; listed as ``drift_after_calibration``.
+     - Still open and listed, as ``drift`` and ``supply_drift`` (bench ring, every corner). The header
+       reference now starves the ring cold and opens it hot, which takes the tt drift at a fixed band
+       from +11.2 % and -12.2 % to about +10 % and -10.5 %, and the logic steps the band by one code when
+       the edge comparators flag a window edge (``drift_tracking`` and ``drift_relock``, bench logic). A
+       supply regulator for the ring, which the specification names as later work, is the remedy.
+
+Review of the revision
+----------------------
+
+After the first transistor loop the plan was revised: level-shifted varactor slices, a header whose gate
+reference has a temperature coefficient, a start-up bypass of the header filter with an osc_en retry in
+the sequencer, band tracking by the logic, and the two-run form of the closed loop at every corner. The
+revision was read against the specification and the measured notes of the first loop, by hand and without
+simulation, and then the drift measures and the first loop's waveforms once more. Each case below came with
+a worked failing case, and the plan was changed for each. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A level shift equal to the slice threshold leaves the NMOS follower's output near 0.04 V at the
+       low window edge at ss (band 2, 4.0 GHz), below what its sink needs at 125 C. The follower's gain
+       falls to a quarter or half there, and its pole to 3 to 6 times the loop bandwidth.
+     - high
+     - Size the shift from the headroom at ss and ff with each sink saturated at both window edges, recheck
+       Kvco over the reach, and take AC-coupled slices if the linearity row fails.
+     - ``tuning_linearity`` (bench osc) at every corner, and the follower saturation that the osc bench
+       prints at both window edges.
+   * - A follower pole at 10 times the bandwidth takes 1.6 ns to settle, so the osc bench's 0.79 ns levels
+       read only part of each step: the window shrinks to 60 %, Kvco seems to triple across it and the
+       least overlap reads 16 % instead of 50 %. A model without the pole reports 69 degrees where the loop
+       has about 50.
+     - high
+     - The osc bench holds each level for five follower time constants; the pole is measured by .ac with
+       its slice load at each corner and enters the model and the behavioural oscillator.
+     - ``band_overlap`` and ``tuning_linearity`` (bench osc), ``follower_pole`` (bench ring),
+       ``phase_margin`` and ``model_agreement``.
+   * - The header cannot cancel the temperature drift: +11.2 % at -40 C and -12.2 % at 125 C at tt against
+       an allowance near 2.5 %, while a fully opened 50 mV header gains at most 4.7 %.
+     - high
+     - Measure the drift with the level shift in place, let the header cancel what it can, and let the
+       logic step the band by one code when the filter's integral nears a window edge. The step is not
+       hitless and its count and longest relock are stated.
+     - ``drift`` (bench ring) at every corner, ``drift_tracking`` (bench logic).
+   * - At ff the preset runs cost 830 s, the settling run about 520 s and each ten-cycle run about 441 s,
+       about 2300 s in series while the other benches share the cores.
+     - medium
+     - Fewer preset runs (bands 0 and 31, interpolation, two or three control points), and the ten-cycle
+       runs started from the preset voltage alongside the settling run.
+     - The CPU time that the loop bench prints for each run, and the CI wall time.
+   * - The behavioural ring settles at -1.5 ps and the transistor loop at -6.1 ps at tt, so starts of
+       +-3 ps both lie on one side of the transistor equilibrium and correct the same way.
+     - medium
+     - Phase errors of at least 20 ps of each sign, judged on the difference between the two runs'
+       control changes over the same cycles.
+     - ``lock_correction`` at every corner.
+   * - A calibration at -40 C followed by 125 C needs 26.6 % plus half a band spacing. Integral slices on
+       the filter's capacitor nodes give about 7 %, the fine slices 4 % and the header 5 %.
+     - high
+     - Dual-path tuning set aside. The header reduces the drift and the logic tracks the rest by one-code
+       band steps on flags from the edge comparators.
+     - ``drift`` and ``drift_tracking``.
+   * - With unshifted integral slices at ff, calibrated hot and run cold, the zero falls to 3.8 MHz and
+       the margin to 53.5 degrees.
+     - high
+     - No integral path. The model takes the margin at both ends of each band's reach at every corner.
+     - ``phase_margin``.
+   * - A model with one tuning input fed the fine gain alone puts the zero at 0.54 MHz instead of
+       2.0 MHz, and fed the summed gain reports a 38 MHz crossover.
+     - high
+     - No integral path. The model's single input takes Kvco at the settled control voltage and includes
+       the follower pole.
+     - ``model_agreement``.
+   * - With five follower time constants a level and a 100 MHz pole, the osc bench runs eight times
+       longer.
+     - medium
+     - The followers run enough current for a pole at 500 MHz or above, so a step settles within 2 ns.
+     - The osc bench's printed CPU time and ``follower_pole``.
+   * - Comparators on vc sample the pump's pulse: at the ss edge 6.5 fC on about 0.17 pF is a 38 mV spike
+       inside a 50 mV flag zone.
+     - low
+     - The edge comparators read z_p - z_n on the filter's capacitors, whose ripple is about 0.1 mV.
+     - The logic bench's temperature ramp and the edge bench at each corner.
+   * - Behind the followers a C2 of 0.1 pF turns the 16.5 fC that both tails sink during each reset pulse
+       into a 165 mV common-mode dip, below the pump's compliance and the NMOS follower's range.
+     - high
+     - A discrete C2 of about 0.35 pF a line, near the first loop's total, with the followers' headroom
+       checked with the dip.
+     - The common-mode ripple that the settling run prints at every corner, the follower saturation check
+       and ``phase_margin``.

@@ -30,15 +30,80 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
+# CROSSINGS
+# Outside signoff, these variables move a run off the signed-off corner named by SIGNOFF_CORNER, which still
+# selects the benches' own per-corner tables (time steps, input frequencies).
+CROSSING = {"process": "MUSTEL_PROCESS", "temp": "MUSTEL_TEMP", "vdd": "MUSTEL_VDD",
+            "res_scale": "MUSTEL_RES_SCALE", "cap_scale": "MUSTEL_CAP_SCALE"}
+PROCESSES = ("tt", "ss", "ff")
+
+
+def _crossing_value(key):
+    variable = CROSSING[key]
+    text = os.environ.get(variable, "").strip()
+    if not text:
+        return None
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise SimulationError(f"{variable} is set under signoff, whose header fixes the corner")
+    if key == "process":
+        if text.lower() not in PROCESSES:
+            raise SimulationError(f"{variable}={text!r} is not one of {', '.join(PROCESSES)}")
+        return text.lower()
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{variable}={text!r} is not a number") from None
+    low, high = (-60.0, 175.0) if key == "temp" else (0.3, 1.0) if key == "vdd" else (0.5, 2.0)
+    if not low <= value <= high:
+        raise SimulationError(f"{variable}={text!r} is outside {low:g} to {high:g}")
+    return value
+
+
+def conditions(name=None):
+    """The corner's process, temperature, vdd and passive scales, moved by any crossing variable.
+
+    A named corner is returned as the limits file gives it.
+    """
+    corner = corners()[name or corner_name()]
+    result = {"name": corner["name"], "process": corner["process"], "temp": corner["temp"],
+              "vdd": corner["vdd"], "params": dict(corner.get("params", {}))}
+    if name is not None:
+        return result
+    for key in CROSSING:
+        value = _crossing_value(key)
+        if value is None:
+            continue
+        if key.endswith("_scale"):
+            result["params"][key] = value
+        else:
+            result[key] = value
+    return result
+
+
+def process():
+    return conditions()["process"]
+
+
+def temperature():
+    return float(conditions()["temp"])
+
+
+def params():
+    """res_scale and cap_scale of the runs."""
+    return {key: float(value) for key, value in conditions()["params"].items()}
+
+
 def header(name=None):
     """Models, temperature, vdd and the passive scales of a corner, as signoff writes them."""
     if name is None and os.environ.get("SIGNOFF_HEADER"):
+        for key in CROSSING:
+            _crossing_value(key)
         return f".include {os.environ['SIGNOFF_HEADER']}\n"
-    corner = corners()[name or corner_name()]
+    corner = conditions(name)
     pdk = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice"
     lines = [f".include {pdk / ('7nm_' + corner['process'].upper() + '.pm')}",
              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    lines += [f".param {key}={value}" for key, value in corner["params"].items()]
     return "\n".join(lines) + "\n"
 
 
@@ -68,7 +133,7 @@ def netlist(blocks=LEAF_BLOCKS):
 def vdd(name=None):
     if name is None and os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])
-    return float(corners()[name or corner_name()]["vdd"])
+    return float(conditions(name)["vdd"])
 
 
 def work_folder(default):

@@ -155,3 +155,40 @@ def test_pump_current_falls_near_vss(wave):
     after = wave["time"] > UP_START + 0.2e-9
     sunk = -wave["i(vknee_n)"][after]
     assert sunk == pytest.approx(0.90 * 298e-6, rel=0.01)
+
+
+
+# STEP BOUND AT THE FB EDGES
+
+BOUND_STOP = 8e-9
+EDGE_STEP = 1e-12
+
+
+@pytest.fixture(scope="module")
+def bounded(tmp_path_factory):
+    """A 2 GHz oscillator dividing by 4, its fb edges bounded to EDGE_STEP, under a 100 ps maximum step."""
+    folder = tmp_path_factory.mktemp("bound")
+    vdd = spice.vdd("tt")
+    lines = ["Oscillator step bound", f".param vdd={vdd}", ".model osc oscillator", f"Vhigh high 0 {vdd}",
+             "Vlow low 0 0", f"Vmid mid 0 {vdd / 2}",
+             "Nosc mid mid low low low low low high low c0 c90 c180 c270 fb 0 osc f0=2e9 k1=0 k2=0 code0=0 "
+             f"ndiv=4 vdd={vdd} edge_step={EDGE_STEP}",
+             ".options method=trap", ".control"]
+    lines += [f"pre_osdi {path}" for path in behavioural.compile_models(folder / "osdi")]
+    lines += [f"tran 1p {BOUND_STOP} 0 100p", "set filetype=binary", "write bound.raw v(fb)",
+              "echo mustel: run complete", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "bound")
+    return spice.read_raw(folder / "bound.raw")
+
+
+def test_oscillator_bounds_the_step_at_its_fb_edges_only(bounded):
+    time = bounded["time"]
+    level = spice.vdd("tt") / 2
+    edges = np.concatenate([measure.crossings(time, bounded["v(fb)"], level, kind) for kind in ("rise", "fall")])
+    assert edges.size >= 8
+    steps = np.diff(time)
+    distance = np.min(np.abs(time[:-1, None] - edges[None, :]), axis=1)
+    near = distance < 20e-12
+    assert np.count_nonzero(distance < 2e-12) >= 2 * edges.size
+    assert np.all(steps[near] <= 1.05 * np.maximum(EDGE_STEP, distance[near] / 2))
+    assert steps[~near].max() > 20 * EDGE_STEP

@@ -293,3 +293,27 @@ def test_cycle_offsets_by_count():
     assert found == pytest.approx(offsets, abs=0.05e-12)
     with pytest.raises(MeasurementError):
         loop.cycle_offsets(edge_wave(offsets, 22e-9), 2e-9, count=6)
+
+
+# CONTINUED RUNS
+
+def state_wave():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    return {"time": time, "v(a)": np.array([0.0, 0.1, 0.2, 0.3]), "v(b)": np.array([0.7, 0.6, 0.5, 0.4]),
+            "v(n.x#d)": np.zeros(4), "i(vdd)": np.ones(4)}
+
+
+def test_node_state_takes_the_last_point_at_or_before_the_time():
+    found = loop.node_state(state_wave(), 2.5e-9)
+    assert found["start"] == pytest.approx(2e-9)
+    assert found["state"] == pytest.approx({"a": 0.2, "b": 0.5})
+    assert loop.node_state(state_wave(), 1e-9)["state"]["a"] == pytest.approx(0.1)
+
+
+def test_node_state_refuses_a_time_before_the_run_or_a_garbled_state():
+    with pytest.raises(MeasurementError):
+        loop.node_state(state_wave(), -1e-9)
+    garbled = state_wave()
+    garbled["v(b)"][2] = np.nan
+    with pytest.raises(MeasurementError):
+        loop.node_state(garbled, 2.5e-9)

@@ -141,3 +141,91 @@ def test_raw_fewer_points_than_data(run, tmp_path):
     (tmp_path / "garbled.raw").write_bytes(header.encode() + body)
     with pytest.raises(spice.SimulationError):
         spice.read_raw(tmp_path / "garbled.raw")
+
+
+# CROSSINGS
+
+@pytest.fixture
+def plain(monkeypatch):
+    for variable in [*spice.CROSSING.values(), "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_CORNER"]:
+        monkeypatch.delenv(variable, raising=False)
+    return monkeypatch
+
+
+def header_fields(text):
+    return dict(line.split(None, 1) for line in text.splitlines())
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_header_without_crossing(plain, corner):
+    plain.setenv("SIGNOFF_CORNER", corner)
+    limits = spice.corners()[corner]
+    lines = spice.header().splitlines()
+    assert lines[0].endswith(f"7nm_{limits['process'].upper()}.pm")
+    assert lines[1:] == [f".temp {limits['temp']}", f".param vdd={limits['vdd']}",
+                         f".param res_scale={limits['params']['res_scale']}",
+                         f".param cap_scale={limits['params']['cap_scale']}"]
+    assert spice.header() == spice.header(corner)
+    assert spice.vdd() == limits["vdd"]
+    assert spice.temperature() == limits["temp"]
+    assert spice.process() == limits["process"]
+    assert spice.params() == limits["params"]
+
+
+def test_header_at_crossing(plain):
+    plain.setenv("SIGNOFF_CORNER", "ss")
+    plain.setenv("MUSTEL_TEMP", "-40")
+    plain.setenv("MUSTEL_VDD", "0.735")
+    plain.setenv("MUSTEL_RES_SCALE", "1.15")
+    plain.setenv("MUSTEL_CAP_SCALE", "0.85")
+    lines = spice.header().splitlines()
+    assert lines[0].endswith("7nm_SS.pm")
+    assert lines[1:] == [".temp -40.0", ".param vdd=0.735", ".param res_scale=1.15", ".param cap_scale=0.85"]
+    assert spice.vdd() == 0.735
+    assert spice.temperature() == -40
+    assert spice.params() == {"res_scale": 1.15, "cap_scale": 0.85}
+
+    plain.setenv("MUSTEL_PROCESS", "FF")
+    assert spice.header().splitlines()[0].endswith("7nm_FF.pm")
+    assert spice.process() == "ff"
+
+    # A named corner stays as the limits file gives it.
+    assert header_fields(spice.header("ss"))[".temp"] == "125"
+    assert spice.vdd("tt") == 0.70
+
+
+def test_crossing_one_variable(plain):
+    plain.setenv("SIGNOFF_CORNER", "ff")
+    plain.setenv("MUSTEL_CAP_SCALE", "1.15")
+    assert spice.params() == {"res_scale": 0.85, "cap_scale": 1.15}
+    assert spice.temperature() == -40
+    assert spice.vdd() == 0.735
+
+
+def test_oscillator_supply_wins(plain):
+    plain.setenv("SIGNOFF_CORNER", "tt")
+    plain.setenv("MUSTEL_VDD", "0.665")
+    plain.setenv("SIGNOFF_VDD", "0.7")
+    assert spice.vdd() == 0.7
+
+
+@pytest.mark.parametrize("variable, value", [("MUSTEL_TEMP", "cold"), ("MUSTEL_VDD", "0,665"),
+                                             ("MUSTEL_VDD", "7"), ("MUSTEL_CAP_SCALE", "-1.15"),
+                                             ("MUSTEL_RES_SCALE", "nan"), ("MUSTEL_PROCESS", "sf")])
+def test_garbled_crossing(plain, variable, value):
+    plain.setenv(variable, value)
+    with pytest.raises(spice.SimulationError):
+        spice.header()
+    with pytest.raises(spice.SimulationError):
+        spice.conditions()
+
+
+def test_crossing_under_signoff(plain, tmp_path):
+    (tmp_path / "corner.sp").write_text(".temp 25\n")
+    plain.setenv("SIGNOFF_HEADER", str(tmp_path / "corner.sp"))
+    assert spice.header() == f".include {tmp_path / 'corner.sp'}\n"
+    plain.setenv("MUSTEL_TEMP", "-40")
+    with pytest.raises(spice.SimulationError):
+        spice.header()
+    with pytest.raises(spice.SimulationError):
+        spice.temperature()

@@ -35,19 +35,22 @@ BOTTOM_BOUNDS = (1.4e9, 4e9)
 CYCLES = 10
 CYCLE_ERROR = 30e-12  # applied phase error of each sign, fb - ref
 LEAST_ERROR = 20e-12  # smallest first-cycle error that the check accepts
-PHASE_RUN_PERIODS = 12  # clock periods after the ring's first edge that the phase run covers
+PHASE_RUN_PERIODS = 12  # clock periods after the ring's first edge that the settling phase run covers
+PLL_PHASE_STOP = 2.6e-9  # from the running ring and a counter at zero, fb first rises at 1.6 to 1.8 ns
+CONTINUE_LEAD = 0.2e-9  # the ten-cycle runs carry on from the phase run this long before its feedback edge
 
-# Longer steps let the counter's edges drive the kit model to NaN (doc/notes/loop.md). At ff a 3 ps step still
-# stopped the closed run, so the fastest corner takes 2 ps.
+# Longer steps drive the kit model to NaN on the edges of the reference (doc/notes/loop.md), and they move
+# the ring's frequency. At ff a 3 ps step still stopped a ten-cycle run, so the fastest corner takes 2 ps.
 MAX_STEP = {"ff": 2e-12}
 MAX_STEP_DEFAULT = 3e-12
 
-# The settling run has no ring or divider on transistors, so its step follows the PFD's and pump's edges and
-# the time between them. The PFD's devices go to NaN the same way when a feedback edge lands inside a longer
-# step (doc/notes/loop.md). The behavioural loop reads its edges through bridges at the time points, so it
-# keeps a short step, off the whole-ps grid (doc/notes/behavioural.md).
-SETTLING_STEP = {"ff": 6e-12}
-SETTLING_STEP_DEFAULT = 10e-12
+# The settling run has no ring or divider on transistors. Its PFD's devices go to NaN the same way when a
+# feedback edge lands inside a long step (doc/notes/loop.md), so the oscillator model bounds the step to
+# SETTLING_EDGE_STEP toward each fb edge, and the step between edges is set by the pump's settling. The
+# behavioural loop reads its edges through bridges at the time points, so it keeps a short step, off the
+# whole-ps grid (doc/notes/behavioural.md).
+SETTLING_STEP = 50e-12
+SETTLING_EDGE_STEP = 3e-12
 BEHAVIOURAL_STEP = 2.9979e-12
 
 # The 1 GOhm shunt gives the floating nodes of the off bank branches and the TSPC an operating point.
@@ -179,23 +182,27 @@ def pump_state(folder):
 # WHOLE LOOP ON TRANSISTORS
 
 def pll_deck(band, vdiff, stop, pump_start=None, reference_delay=None, save=("v(clk0)",), state=None,
-             snapshot=None):
+             snapshot=None, continued=None):
     """The whole PLL at the bench's corner, started with the filter at vcm +- vdiff/2 and the given band.
 
     With a pump state the lines start at its common mode and the pump's vgp at its level. With a snapshot
-    of the running oscillator core its nodes start there and osc_en is high throughout. Bench drivers sit
-    on a supply of their own, so the supply current of the IP is its own.
+    of the running oscillator core its nodes start there and osc_en is high throughout. With continued, the
+    node voltages of another run of the same deck, every node starts there instead and the ring runs on.
+    Bench drivers sit on a supply of their own, so the supply current of the IP is its own.
     """
     vdd = spice.vdd()
     lines = [f"Mustel closed loop, band {band}, {vdiff:+.5f} V", spice.header(), spice.netlist(),
              ".param osc_wire=1", "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
-    lines += drivers(band, False, pump_start, reference_delay, running=snapshot is not None)
+    lines += drivers(band, False, pump_start, reference_delay, running=snapshot is not None or bool(continued))
 
     # PLL AND SERIALIZER LOAD
     lines += [f"Xpll {PLL_PORTS} vdd 0 pll_top"]
     lines += [f"Cser_{name} {name} 0 {{4f*cap_scale}}" for name in CLOCKS]
 
     # INITIAL STATE
+    if continued:
+        body = "\n".join(lines)
+        return control(body + "\n" + oscillator.held(continued, body), stop, max_step(), save)
     held = held_pfd("xpll.xpfd.", vdd)
     held.update(lines_at(vdiff, state["line"] if state else vdd / 2))
     if state:
@@ -215,13 +222,15 @@ def pll_deck(band, vdiff, stop, pump_start=None, reference_delay=None, save=("v(
 
 # SETTLING RUN AND BEHAVIOURAL LOOP
 
-def oscillator_line(fit, cin):
+def oscillator_line(fit, cin, edge_step=0.0):
     """The behavioural oscillator with its divided clock standing in for the ring, buffers and dividers.
 
-    Its band and enable inputs are held at ideal levels, since a model input has no load for a driver.
+    Its band and enable inputs are held at ideal levels, since a model input has no load for a driver. A
+    non-zero edge_step bounds the time step at its fb edges.
     """
     values = {"f0": fit["f0"], "k1": fit["k1"], "k2": fit["k2"], "code0": fit["code0"], "q1": fit["q1"],
-              "q2": fit["q2"], "pole": fit["pole"], "ndiv": DIVIDE_RATIO, "delay": fit["delay"], "cin": cin}
+              "q2": fit["q2"], "pole": fit["pole"], "ndiv": DIVIDE_RATIO, "delay": fit["delay"], "cin": cin,
+              "edge_step": edge_step}
     bits = " ".join("vdd" if (fit["band"] >> index) & 1 else "0" for index in range(5))
     return (f"Xosc vc_p vc_n {bits} vdd 0 clk0 clk90 clk180 clk270 fb 0 osc_behavioural "
             + " ".join(f"{key}={value:.6g}" for key, value in values.items()))
@@ -248,7 +257,7 @@ def settling_deck(fit, cin, state, stop, pump_start=None, reference_delay=None, 
     lines += drivers(fit["band"], False, pump_start, reference_delay, SETTLING_INPUTS if transistors else ())
 
     # LOOP
-    lines.append(oscillator_line(fit, cin))
+    lines.append(oscillator_line(fit, cin, SETTLING_EDGE_STEP if transistors else 0.0))
     nets = ("ref_in", "fb", "up", "upb", "dn", "dnb", "vc_p", "vc_n", "z_p", "z_n")
     if transistors:
         lines += ["Xbias en ibias vbp vcm vdd 0 bias", "Xpfd ref_in fb up upb dn dnb vdd 0 pfd",
@@ -267,7 +276,7 @@ def settling_deck(fit, cin, state, stop, pump_start=None, reference_delay=None, 
         held.update(held_pfd("xpfd.", vdd))
         held["xcp.vgp"] = state["vgp"]
     lines.append(".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held.items()))
-    step = SETTLING_STEP.get(spice.corner_name(), SETTLING_STEP_DEFAULT) if transistors else BEHAVIOURAL_STEP
+    step = SETTLING_STEP if transistors else BEHAVIOURAL_STEP
     return control("\n".join(lines), stop, step, save, osdi_models(), SETTLING_OPTIONS)
 
 
@@ -556,15 +565,29 @@ def first_feedback(wave):
 
 
 def pll_phase(folder, band, vdiff, state, snapshot):
-    """First feedback edge of the whole PLL started as the ten-cycle runs start, with ref_in held low.
+    """First feedback edge of the whole PLL started as the ten-cycle runs start, with ref_in held low, and
+    every node voltage CONTINUE_LEAD before it, where the ten-cycle runs carry on.
 
     The pump is on, so the lines move before that edge as they do in the ten-cycle runs. The PFD holds DN
     after it, which the run does not reach far into.
     """
-    stop = phase_stop(TARGET_HZ)
-    wave = simulate(pll_deck(band, vdiff, stop, save=("v(fb)",), state=state, snapshot=snapshot),
-                    Path(folder) / "pll_phase", stop)
-    return first_feedback(wave)
+    wave = simulate(pll_deck(band, vdiff, PLL_PHASE_STOP, save=("all",), state=state, snapshot=snapshot),
+                    Path(folder) / "pll_phase", PLL_PHASE_STOP)
+    feedback = first_feedback(wave)
+    return {"fb": feedback, **node_state(wave, feedback - CONTINUE_LEAD)}
+
+
+def node_state(wave, time):
+    """Node voltages at the last time point of a run at or before time, leaving out currents and the
+    devices' own nodes, and that time point."""
+    index = int(np.searchsorted(wave["time"], time, side="right")) - 1
+    if index < 0:
+        raise measure.MeasurementError(f"the run holds no time point before {time * 1e9:.3f} ns")
+    state = {name[2:-1]: float(values[index]) for name, values in wave.items()
+             if name.startswith("v(") and "#" not in name}
+    if not state or not all(np.isfinite(list(state.values()))):
+        raise measure.MeasurementError("no finite node voltages to continue from")
+    return {"start": float(wave["time"][index]), "state": state}
 
 
 def settling_phase(folder, fit, cin, state):
@@ -661,13 +684,21 @@ def cycle_stop(phase):
     return phase["fb"] + (CYCLES - 0.5) * REFERENCE_PERIOD + 20e-12
 
 
-def cycle_run(folder, band, vdiff, state, snapshot, phase, offset):
+def cycle_run(folder, band, vdiff, phase, offset):
     """The whole PLL for CYCLES reference cycles, pump on from the start, first reference edge `offset`
-    ahead of the first feedback edge."""
-    stop = cycle_stop(phase)
+    ahead of the first feedback edge.
+
+    It carries on from the phase run's state at phase["start"], and its times are returned on the phase
+    run's axis.
+    """
+    start = phase["start"]
+    stop = cycle_stop(phase) - start
     name = "late" if offset > 0 else "early"
-    return simulate(pll_deck(band, vdiff, stop, reference_delay=aligned_delay(phase, offset), save=CYCLE_SAVE,
-                             state=state, snapshot=snapshot), Path(folder) / name, stop)
+    deck = pll_deck(band, vdiff, stop, reference_delay=aligned_delay(phase, offset) - start, save=CYCLE_SAVE,
+                    continued=phase["state"])
+    wave = simulate(deck, Path(folder) / name, stop)
+    wave["time"] = wave["time"] + start
+    return wave
 
 
 def cycle_errors(reference, feedback, clock, ratio):
@@ -834,7 +865,7 @@ def corner_method(folder):
         jobs.submit("settling_phase", settling_phase, folder, fit, cin, state)
         settling = jobs.result("settling_phase")
         delay = aligned_delay(settling, PHASE_STEP)
-        wire = 1e-15 * float(spice.corners()[spice.corner_name()]["params"]["cap_scale"])
+        wire = 1e-15 * spice.params()["cap_scale"]
         pump = {"icp": icp, "r": line["r"], "c1": line["c1"], "c2": line["c2"] - cin - wire, "knee": pump_knee}
         jobs.submit("settling", settling_run, folder, fit, cin, state, delay)
         jobs.submit("behavioural", settling_run, folder, fit, cin, state, delay, pump)
@@ -842,9 +873,9 @@ def corner_method(folder):
         # TEN CYCLES OF EACH SIGN
         snapshot, core_hz = jobs.result("snapshot")
         jobs.submit("pll_phase", pll_phase, folder, fit["band"], fit["vdiff"], state, snapshot)
-        pll = {"fb": jobs.result("pll_phase"), "buffer": settling["buffer"]}
+        pll = {**jobs.result("pll_phase"), "buffer": settling["buffer"]}
         for name, offset in (("late", CYCLE_ERROR), ("early", -CYCLE_ERROR)):
-            jobs.submit(name, cycle_run, folder, fit["band"], fit["vdiff"], state, snapshot, pll, offset)
+            jobs.submit(name, cycle_run, folder, fit["band"], fit["vdiff"], pll, offset)
         settled = jobs.result("settling")
         behavioural = jobs.result("behavioural")
         cycles = cycle_figures({"late": jobs.result("late"), "early": jobs.result("early")}, pll)
@@ -926,7 +957,7 @@ def whole_loop(folder):
         jobs.submit("snapshot", ring_snapshot, folder, fit["band"], fit["vdiff"], state["line"])
         snapshot, core_hz = jobs.result("snapshot")
         jobs.submit("pll_phase", pll_phase, folder, fit["band"], fit["vdiff"], state, snapshot)
-        phase = {"fb": jobs.result("pll_phase"), "buffer": jobs.result("reference")}
+        phase = {"fb": jobs.result("pll_phase")["fb"], "buffer": jobs.result("reference")}
         delay = aligned_delay(phase, PHASE_STEP)
         save = ("v(ref_in)", "v(fb)", "v(clk0)", "v(vc_p)", "v(vc_n)", "v(xpll.z_p)", "v(xpll.z_n)", "i(vdd)")
         jobs.submit("closed", simulate, pll_deck(fit["band"], fit["vdiff"], RUN_END, reference_delay=delay,

@@ -90,7 +90,7 @@ def temperature():
         found = re.search(r"^\.temp\s+(\S+)", Path(os.environ["SIGNOFF_HEADER"]).read_text(), re.M | re.I)
         if found:
             return float(found[1])
-    return float(spice.corners()[spice.corner_name()]["temp"])
+    return spice.temperature()
 
 
 # DECKS
@@ -293,7 +293,7 @@ def settle_time():
     """Hold of a control level before its frequency is read: five time constants of the slower of the
     follower and the slices' coupling, at the current corner."""
     corner = spice.corner_name()
-    scales = spice.corners().get(corner, {}).get("params", {})
+    scales = spice.params()
     slice_tau = SLICE_TAU * scales.get("res_scale", 1.0) * scales.get("cap_scale", 1.0)
     return 5 * max(FOLLOWER_TAU.get(corner, max(FOLLOWER_TAU.values())), slice_tau)
 
@@ -399,7 +399,7 @@ POLE_PROBE = 50e6  # Hz, well below the follower pole
 
 def model_exponent(model):
     """MEXP of a kit model at the current corner, the exponent of BSIM-CMG's Vdseff smoothing."""
-    process = spice.corners()[spice.corner_name()]["process"]
+    process = spice.process()
     card = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice" / f"7nm_{process.upper()}.pm"
     text = card.read_text().lower()
     start = text.find(f".model {model} ")

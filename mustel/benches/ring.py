@@ -24,9 +24,11 @@ STARTUP_STEPS = 50  # a cycle of the start-up band at the window centre
 SETTLED_HOLD = 40e-9
 # The bias start runs at a coarse step up to STARTUP_QUIET and the rest continues from its state at the fine
 # step. The ring's nodes stay within 15 mV of vss until 16 ns at ss and start to swing after 20 ns at every
-# corner; the run fails if a phase has passed STARTUP_QUIET_LEVEL by the hand-off.
-STARTUP_QUIET = 16e-9
-STARTUP_QUIET_STEP = 20e-12
+# corner, but from 11.8 ns at ff, 125 C and 0.665 V (doc/notes/crossings.md), so the hand-off is at 10 ns. At
+# ff with 15 % high passives a 20 ps step stopped on a too-small step at the enable edge, and 5 ps runs
+# through. The run fails if a phase has passed STARTUP_QUIET_LEVEL by the hand-off.
+STARTUP_QUIET = 10e-9
+STARTUP_QUIET_STEP = 5e-12
 STARTUP_QUIET_LEVEL = 0.1  # of vdd
 # A ring edge taken in too long a step leaves NaN in an ASAP7 gate capacitor or varactor, and the run stops
 # on a too-small step: at ff above 4.5 ps, and at tt at 10 ps after 140 ns of a running ring. From the

@@ -1,0 +1,194 @@
+"""Block benches at process, temperature, supply and passive crossings that the signed-off corners leave out."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from mustel import spice
+
+CONFIG = spice.ROOT / "signoff" / "mustel.toml"
+OUTPUT = spice.ROOT / "build" / "work" / "crossings"
+
+# The benches' per-corner tables (time steps, divider input, settling holds) follow the process corner,
+# except where the ring runs nearer another corner's speed. At ff_hot_low the top band reaches about
+# 5.2 GHz, so the divider bench's ff input of 7.0 GHz would cut its run short of the counted edges.
+CASES = {
+    "ss_cold": {"process": "ss", "temp": -40, "vdd": 0.665, "res_scale": 1.15, "cap_scale": 1.15},
+    "ff_hot_low": {"process": "ff", "temp": 125, "vdd": 0.665, "res_scale": 0.85, "cap_scale": 0.85,
+                   "tables": "ss"},
+    "ss_fast_passives": {"process": "ss", "temp": 125, "vdd": 0.665, "res_scale": 0.85, "cap_scale": 0.85},
+    "ff_slow_passives": {"process": "ff", "temp": -40, "vdd": 0.735, "res_scale": 1.15, "cap_scale": 1.15},
+}
+BENCHES = ["osc", "model", "pfdcp", "divider", "edge"]  # the ring bench, 15 to 25 CPU minutes a case, on request
+
+END = "# END OF RECORD"
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+# CONFIGURATION
+
+def commands(config=CONFIG):
+    table = tomllib.loads(Path(config).read_text())
+    return {bench["name"]: bench["command"] for bench in table["bench"]}
+
+
+def rows(config=CONFIG):
+    """Every row with a figure and a limit, the locked ones first, as (name, figure, min, max, note)."""
+    found = []
+    for source in (spice.LIMITS, Path(config)):
+        for row in tomllib.loads(source.read_text()).get("spec", []):
+            if "min" not in row and "max" not in row:
+                continue
+            note = "stretch" if row.get("stretch") else ""
+            if row.get("corners"):
+                note = f"set at {', '.join(row['corners'])} only"
+            found.append((row["name"], row["figure"], row.get("min"), row.get("max"), note))
+    return found
+
+
+# FIGURES
+
+def figures(text):
+    """`name = number` lines of a bench's standard output; a repeated name keeps its last value."""
+    return {match[1]: float(match[2]) for match in FIGURE.finditer(text)}
+
+
+def judge(value, low, high):
+    if value is None:
+        return "missing"
+    if (low is not None and value < low) or (high is not None and value > high):
+        return "fails"
+    return "passes"
+
+
+def limit_text(low, high):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f">= {low:g}" if low is not None else f"<= {high:g}"
+
+
+# RUNS
+
+def environment(case):
+    conditions = CASES[case]
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")}
+    env["SIGNOFF_CORNER"] = conditions.get("tables", conditions["process"])
+    for key, variable in spice.CROSSING.items():
+        env[variable] = str(conditions[key])
+    return env
+
+
+def run_bench(case, bench, command, output=OUTPUT):
+    """Run one bench at one case and write its status, figures and output to <case>_<bench>.txt."""
+    folder = output / f"{case}_{bench}"
+    env = dict(environment(case), SIGNOFF_DIR=str(folder))
+    folder.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(command.split(), cwd=spice.ROOT, env=env, capture_output=True, text=True)
+    reason = ""
+    if result.returncode != 0:
+        tail = [line for line in result.stderr.splitlines() if line.strip()]
+        reason = tail[-1] if tail else f"exit {result.returncode}"
+    found = figures(result.stdout)
+    lines = [f"case: {case}", f"bench: {bench}", f"command: {command}", f"folder: {folder}",
+             f"tables: {env['SIGNOFF_CORNER']}",
+             f"exit: {result.returncode}", f"reason: {reason}",
+             "", "# FIGURES", *(f"{name} = {value:g}" for name, value in found.items()),
+             "", "# STANDARD OUTPUT", result.stdout.rstrip(), "", "# STANDARD ERROR", result.stderr.rstrip(),
+             "", END]
+    path = output / f"{case}_{bench}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return load(path)
+
+
+def load(path):
+    """A bench record written by run_bench. A record without its fields or end line raises CrossingError."""
+    text = Path(path).read_text(errors="replace")
+    if not text.rstrip().endswith(END):
+        raise CrossingError(f"{path}: no end line, so the record is cut short")
+    if "\n# FIGURES\n" not in text or "\n# STANDARD OUTPUT\n" not in text:
+        raise CrossingError(f"{path}: no figures section")
+    head, rest = text.split("\n# FIGURES\n", 1)
+    block = rest.split("\n# STANDARD OUTPUT\n", 1)[0]
+    fields = dict(re.findall(r"^(case|bench|exit|reason): ?(.*)$", head, re.M))
+    if set(fields) != {"case", "bench", "exit", "reason"} or not re.fullmatch(r"-?\d+", fields["exit"]):
+        raise CrossingError(f"{path}: garbled record")
+    return {"case": fields["case"], "bench": fields["bench"], "exit": int(fields["exit"]),
+            "reason": fields["reason"], "figures": figures(block)}
+
+
+def records(output=OUTPUT):
+    return [load(path) for path in sorted(output.glob("*.txt"))]
+
+
+def summary(results, limit_rows):
+    """Markdown tables: every bench run, then every row of a bench that ran, by case."""
+    results = sorted(results, key=lambda result: (list(CASES).index(result["case"]), result["bench"]))
+    cases = [case for case in CASES if any(result["case"] == case for result in results)]
+    by_key = {(result["case"], result["bench"]): result for result in results}
+    lines = ["| case | bench | status | reason |", "|---|---|---|---|"]
+    for result in results:
+        status = "ran" if result["exit"] == 0 else f"failed (exit {result['exit']})"
+        lines.append(f"| {result['case']} | {result['bench']} | {status} | {result['reason']} |")
+    lines += ["", "| row | figure | limit | note | " + " | ".join(cases) + " |",
+              "|---|---|---|---|" + "---|" * len(cases)]
+    benches = {result["bench"] for result in results}
+    for name, figure, low, high, note in limit_rows:
+        bench, _, key = figure.partition(".")
+        if bench not in benches:
+            continue
+        cells = []
+        for case in cases:
+            result = by_key.get((case, bench))
+            if result is None:
+                cells.append("not run")
+                continue
+            value = result["figures"].get(key)
+            verdict = judge(value, low, high)
+            if result["exit"] != 0 and value is None:
+                verdict = "bench failed"
+            cells.append(verdict if value is None else f"{value:g} {verdict}")
+        lines.append(f"| {name} | {figure} | {limit_text(low, high)} | {note} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cases", nargs="+", choices=list(CASES), default=list(CASES))
+    parser.add_argument("--benches", nargs="*", default=BENCHES, help="none rebuilds the summary only")
+    parser.add_argument("--jobs", type=int, default=2, help="benches run at once, one ngspice each")
+    arguments = parser.parse_args(argv)
+    known = commands()
+    unknown = [bench for bench in arguments.benches if bench not in known]
+    if unknown:
+        parser.error(f"no bench {', '.join(unknown)} in {CONFIG}")
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+
+    # Benches in the order given, the longest first by default, so the workers finish together
+    order = [(case, bench) for bench in arguments.benches for case in arguments.cases]
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        futures = [pool.submit(run_bench, case, bench, known[bench]) for case, bench in order]
+        results = []
+        for future in futures:
+            results.append(future.result())
+            result = results[-1]
+            print(f"{result['case']} {result['bench']}: exit {result['exit']} {result['reason']}", file=sys.stderr)
+
+    # Earlier runs of other benches stay in the summary.
+    text = summary(records(), rows())
+    (OUTPUT / "summary.md").write_text(text)
+    print(text)
+    return 1 if any(result["exit"] != 0 for result in results) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

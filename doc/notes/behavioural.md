@@ -37,6 +37,11 @@ therefore quantised to about 3 ps.
 The oscillator's phase is held at zero at the operating point and then integrates f. Its clocks start an
 eighth of a cycle before clk0 rises, so no clock sits at mid-rail at the operating point, and fb starts low.
 
+A non-zero `edge_step` (instance parameter of the oscillator and of osc_behavioural, 0 by default) bounds the
+time step with `$bound_step` to half the time to the nearest fb edge, and to edge_step close to it. A
+transistor PFD behind the model then sees every fb edge in short steps while the run takes long steps
+between edges. The loop bench's settling run uses 3 ps (note "Closed loop").
+
 The ring's frequency depends on each line's level only weakly: with both lines moved together by +-25 mV
 around vdd/2 at the preset (band BAND_CM, tt), the transistor ring moved by KCM, against a Kvco of
 KVCO_CM. The followers shift the two slices in opposite directions, so the common mode almost cancels,
@@ -62,7 +67,9 @@ step of 2.9979 ps.
 tests/test_behavioural.py compiles both files afresh and runs the oscillator and the pump alone for 3 ns
 (under a second). It checks the frequency at -0.1, 0 and +0.1 V against the fit within 0.5 %, the order of
 the three, the quadrature and swing of the clocks, the band law, the shift, the enable, the pole, the
-divided clock, the pump's rate on 15 pF lines and its current into a line held at 0.15 V.
+divided clock, the pump's rate on 15 pF lines and its current into a line held at 0.15 V. A second deck runs
+the oscillator alone under a 100 ps maximum step with edge_step = 1 ps and checks that every step within
+20 ps of an fb edge keeps to the bound and that the steps away from the edges grow past 20 ps.
 
 ## Runs
 

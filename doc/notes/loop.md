@@ -38,8 +38,9 @@ Transistor PFD, pump, filter and bias drive the behavioural oscillator, whose di
 16, the measured divider delay) stands in for the ring, buffers and dividers. The lines start at the
 preset, at the pump state's common mode, with vgp at its lock level and the pump on from the operating point.
 A run with the pump off finds the first feedback edge, and the reference is placed 0.5 ns ahead of it, so
-the run is a 0.5 ns phase step with the residual frequency error of the fit only. It lasts 500 ns at a 10 ps
-maximum step (6 ps at ff).
+the run is a 0.5 ns phase step with the residual frequency error of the fit only. It lasts 500 ns at a 50 ps
+maximum step, and the oscillator model bounds the step to 3 ps toward each of its fb edges (`edge_step`, note
+"Behavioural loop"), at every corner.
 
 It counts as locked when, from 372 to 500 ns, every feedback edge lies within 50 ps of its reference edge
 and the offset drifts by less than 1 ps a cycle (windows fixed in time). The bench fails when a waveform
@@ -63,8 +64,10 @@ state's common mode with vgp at its lock level and the pump on, and the ring run
 buffers and the slices' bias start from the node voltages of a 10 ns run of the ring and buffers at the
 preset (enabled from the operating point, as in the tuning runs), and div678's counter from zero. The first
 reference edge is placed 30 ps ahead of the first feedback edge in one run (`late`, fb - ref = +30 ps) and
-30 ps behind it in the other (`early`). A run of the same deck with ref_in held low finds that edge. Both
-runs then last ten reference cycles, alongside the settling run.
+30 ps behind it in the other (`early`). A 2.6 ns run of the same deck with ref_in held low (`pll_phase`)
+finds that edge, at 1.6 to 1.8 ns, and keeps every node voltage. Both runs carry on from the node voltages
+of its last time point 0.2 ns ahead of the edge, held by `.ic` through their operating point, and last ten
+reference cycles from there, alongside the settling run. Their times are read on the phase run's axis.
 
 - `cycle_errors` counts, over both runs, the reference edges without exactly one feedback edge within half
   a period, and the feedback periods that do not hold 16 periods of clk0.
@@ -90,10 +93,11 @@ power_mw is the IP's alone.
 
 ## Results
 
-Each column is one run of `SIGNOFF_CORNER=<corner> python3 -m mustel.benches.loop` on the schematic with 1x
-oscillator wire loads, with the ring, bias and buffers of the tree at the time (ring.sp of the start-up fixes,
-edge comparators in pll_top). The runs shared the machine with a 500 ns run, so they had two workers instead
-of three. Figures from the model or the behavioural loop say so.
+Each column is one run of `SIGNOFF_CORNER=<corner> SIGNOFF_DIR=build/work/loop3/final_<corner> python3 -m
+mustel.benches.loop` on the schematic with 1x oscillator wire loads, with the ring, bias and buffers of the
+tree at the time (ring.sp of the start-up fixes, edge comparators in pll_top), after the cuts of section "Run
+cost". Its output is build/work/loop3/final_<corner>.txt. The runs shared the machine with a 500 ns run and
+other benches. Figures from the model or the behavioural loop say so.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -101,45 +105,123 @@ of three. Figures from the model or the behavioural loop say so.
 | ring and buffers at the preset after 10 ns, error (MHz) | +1.9 | +3.6 | +6.0 |
 | Kvco at the preset (GHz/V) | 0.753 | 0.701 | 0.725 |
 | follower pole, one-pole equivalent (MHz) | 826 | 676 | 807 |
-| divider delay, PFD delay (ps) | 58.5, 33.8 | 82.2, 46.8 | 42.9, 25.5 |
+| divider delay, PFD delay (ps) | 58.5, 33.8 | 82.2, 46.9 | 42.9, 25.5 |
 | Icp (uA), compliance knee (mV) | 297.7, 101 | 260.6, 123 | 286.4, 93 |
 | R (kOhm), C1 (pF), C2 with the line load (pF) | 5.30, 15.0, 0.357 | 6.10, 17.3, 0.360 | 4.51, 12.8, 0.354 |
 | ring's load on each line (pF) | 0.237 | 0.224 | 0.251 |
 | locked (settling run) | 1 | 1 | 1 |
 | settle_ns | 189.3 | 213.4 | 169.3 |
-| final offset, fb - ref (ps) | -2.67 | +0.52 | +0.70 |
-| drift in the lock window (ps a cycle) | 0.013 | 0.040 | 0.001 |
+| final offset, fb - ref (ps) | -2.66 | +0.51 | +0.70 |
+| drift in the lock window (ps a cycle) | 0.014 | 0.040 | 0.001 |
 | common-mode, differential ripple at lock (mV peak to peak) | 35.3, 1.7 | 43.2, 2.6 | 25.7, 4.9 |
 | crossover (MHz), phase margin (deg), model | 11.6, 63.0 | 10.8, 64.5 | 9.4, 60.7 |
-| model_error_pct | 12.4 | 14.2 | 13.3 |
+| model_error_pct | 12.3 | 14.2 | 13.3 |
 | behavioural_error_pct | 2.8 | 2.3 | 5.0 |
 | cycle_errors | 0 | 0 | 0 |
 | correction_ok (correction_mv) | 1 (3.07) | 1 (2.63) | 1 (3.90) |
-| first errors, late and early (ps) | +29.6, -30.5 | +29.3, -30.7 | +29.5, -30.4 |
+| first errors, late and early (ps) | +29.6, -30.4 | +29.3, -30.7 | +29.5, -30.5 |
 | spur_dbc, clk0, cycles 2 to 9 | -50.6 | -50.9 | -44.0 |
 | power_mw | 4.53 | 3.01 | 6.70 |
 | clk0 frequency error over cycles 2 to 9 (MHz) | +0.46 | +0.96 | +0.91 |
 
-CPU seconds of each run (`cpu_*_s`) and in all (`cpu_s`):
+The bench misses its budget of about 700 CPU seconds and 8 wall minutes a corner, before and after the cuts
+below: the two ten-cycle runs alone cost 11 to 24 CPU minutes, as the corner and the load go, and the wall
+time is set by one of them plus the preset, snapshot and phase runs before it.
 
-| Run | tt | ss | ff |
+## Run cost
+
+The CPU seconds above are load dependent. The bench was run with other benches on the machine each time, and
+runs that did not change cost 1.2 to 1.5 times as much in the later runs, so the time points of each run (the
+raw file's rows, load independent) are given beside its CPU.
+
+What was cut:
+
+- Settling run. Its step was 10 ps (6 ps at ff) because a feedback edge inside a longer step drives the
+  PFD's devices to NaN. In lock, though, the truncation error sets the step near the edges (1 to 2 ps over
+  about 150 ps) and the maximum step only over the quiet rest of each period. The oscillator model now bounds
+  the step to 3 ps toward each fb edge, so the maximum step can be 50 ps at every corner.
+- Phase run of the whole PLL. With the ring started from its snapshot and the counter at zero, fb first
+  rises at 1.6 to 1.8 ns, so the run is 2.6 ns long instead of 4.5 ns.
+- Ten-cycle runs. Both carry on from the phase run's node voltages 0.2 ns ahead of its feedback edge, so the
+  1.4 to 1.6 ns before it are simulated once, in the phase run, instead of three times.
+
+| Run, time points | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| settling run | 63276 | 27622 | 60635 | 25620 | 97407 | 29676 |
+| phase run | 1510 | 876 | 1510 | 876 | 2259 | 1309 |
+| ten cycles, late | 13381 | 12877 | 13346 | 12877 | 20040 | 19244 |
+
+CPU seconds of each run (`cpu_*_s`) and in all (`cpu_s`), before the cuts (build/work/loopdev/final_<corner>.txt,
+two workers) and after them (build/work/loop3/final_<corner>.txt, three workers). The estimate scales the runs
+that changed by the load factor, the CPU of the unchanged runs after over before.
+
+| Run | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| tuning runs of the preset (5 to 6) | 109 | 142 | 101 | 150 | 87 | 137 |
+| block figures: divider, follower poles, line sweeps, Icp, pump state | 37 | 53 | 37 | 56 | 41 | 66 |
+| ring snapshot | 43 | 54 | 39 | 63 | 61 | 88 |
+| settling and whole-PLL phase runs | 48 | 40 | 53 | 59 | 68 | 56 |
+| settling run, 500 ns | 267 | 184 | 225 | 194 | 368 | 227 |
+| behavioural loop, 500 ns | 29 | 39 | 29 | 44 | 32 | 42 |
+| ten cycles, late | 395 | 459 | 308 | 377 | 546 | 715 |
+| ten cycles, early | 375 | 446 | 319 | 396 | 564 | 708 |
+| total (`cpu_s`) | 1303 | 1420 | 1110 | 1339 | 1767 | 2042 |
+| total at the load of the run before (estimate) |  | 1073 |  | 881 |  | 1353 |
+| load factor: unchanged runs, after over before | 1 | 1.32 | 1 | 1.52 | 1 | 1.51 |
+| wall (s) | 739 | 686 | 638 | 644 | 1020 | 995 |
+
+The figures did not move. Against the runs before the cuts at the same corner, every figure of the bench's
+output is the same at tt, ss and ff except these:
+
+| Figure | tt before, after | ss before, after | ff before, after |
 |---|---|---|---|
-| tuning runs of the preset (5 to 6) | 109 | 101 | 87 |
-| block figures: divider, follower poles, line sweeps, Icp, pump state | 37 | 37 | 41 |
-| ring snapshot and the two phase runs | 91 | 92 | 129 |
-| settling run, 500 ns | 267 | 225 | 368 |
-| behavioural loop, 500 ns | 29 | 29 | 32 |
-| ten cycles, late | 395 | 308 | 546 |
-| ten cycles, early | 375 | 319 | 564 |
-| total (`cpu_s`) | 1303 | 1110 | 1767 |
-| wall (s), two workers | 739 | 638 | 1020 |
+| final offset (ps) | -2.668, -2.660 | +0.518, +0.508 | +0.701, +0.704 |
+| drift (ps a cycle) | 0.013, 0.014 | 0.040, 0.040 | 0.001, 0.001 |
+| PFD delay (ps) | 33.798, 33.804 | 46.835, 46.852 | 25.503, 25.494 |
+| common-mode ripple (mV) | 35.298, 35.307 | 43.168, 43.170 | 25.662, 25.652 |
+| differential ripple (mV) | 1.662, 1.660 | 2.555, 2.561 | 4.888, 4.885 |
+| largest offset (ps) | 494.846, 495.143 | 497.082, 497.138 | 495.170, 495.144 |
+| model_error_pct | 12.361, 12.301 | 14.188, 14.175 | 13.343, 13.341 |
+| behavioural_error_pct | 2.776, 2.755 | 2.285, 2.260 | 5.004, 4.987 |
+| first error, late (ps) | 29.586, 29.596 | 29.283, 29.275 | 29.493, 29.477 |
+| first error, early (ps) | -30.522, -30.439 | -30.701, -30.701 | -30.414, -30.498 |
+| clk0 frequency error (MHz) | 0.462, 0.460 | 0.958, 0.958 | 0.912, 0.913 |
 
-A run at tt with three workers, on the ring as it stood before its start-up fixes, took 1410 CPU seconds and
-606 s of wall time. The bench misses its budget of 15 CPU minutes and about 8 wall minutes a corner: the two
-ten-cycle runs alone cost 12 to 18 CPU minutes (12 to 14 CPU seconds a simulated ns of the whole PLL with its
-edge comparators at a 3 ps step, more at ff's 2 ps), and the wall time is set by one of them plus the preset
-and phase runs before it. The settling run takes the largest step that the PFD stands, and the ten-cycle
-runs the whole PLL's.
+locked, settle_ns, cycle_errors, correction_ok, correction_mv (within 0.001 mV), spur_dbc and power_mw are
+unchanged at every corner.
+
+Steps and options that were tried and not kept (scratch copies of the bench's own decks under
+build/work/loop3/, one run each, figures from the schematic):
+
+| Run | Change | Result |
+|---|---|---|
+| settling, tt | 50 ps, bound 3 ps | offsets within 0.55 ps of the 10 ps run over 125 cycles, settle_ns 189.3 as before, 27574 points (kept) |
+| settling, tt | 50 ps, bound 5 ps | offsets within 0.48 ps, but settle_ns 185.3 |
+| settling, tt | 200 ps, bound 3 ps | stopped ("timestep too small") at 5.313 ns, on a reference edge |
+| settling, tt and ff | 200 ps, bound 3 ps, and 3 ps for 60 ps ahead of to 150 ps after each reference source edge (a scratch Verilog-A step guard) | ran through, but 31987 and 35023 points, more than at 50 ps |
+| settling, ff | 50 ps, bound 3 ps | offsets within 0.18 ps of the 6 ps run, settle_ns 169.3 as before, 29698 points (kept) |
+| ten cycles late, tt | 2 ps | fb 5.4 ps earlier after ten cycles, clk0 error 3.21 MHz against 2.97 MHz, spur of this run -51.9 dBc against -57.6 dBc |
+| ten cycles late, tt | 4 ps | fb 7.2 ps later, 2.73 MHz, -52.2 dBc, 10063 points and 43114 Newton iterations (1086 a simulated ns, against 1380 over the first 10 ns at 3 ps) |
+| ten cycles late, tt | 5 ps | stopped at 3.70 ns, just after a falling edge of the reference |
+| ten cycles late, tt | 5 ps, 2 ps guard at the reference edges | fb 13.8 ps later, 2.48 MHz, -46.1 dBc |
+| ten cycles late, tt | 7 ps, 2 ps guard | stopped at 0.04 ns, in the ring |
+| ten cycles late, ss | 4 ps | fb 7.7 ps later, 3.14 MHz against 3.52 MHz, -55.3 dBc against -59.8 dBc |
+| ten cycles late, ff | 1.5 ps | fb 2.3 ps earlier, 3.77 MHz against 3.67 MHz, -47.0 dBc against -48.5 dBc |
+| ten cycles late, ff | 3 ps | stopped at 31.77 ns, on a falling edge of the reference |
+| ten cycles late, ff | 3 ps, 2 ps guard | fb 5.8 ps later, 3.39 MHz, -54.4 dBc, 14098 points |
+| whole PLL, first 10 ns, tt | reltol 2e-3 or 3e-3, or abstol 1e-10 with vntol 1e-5 | 13488, 13379 and 13284 Newton iterations against 13805: no gain |
+| whole PLL, first 10 ns, tt | abstol 1e-11, chgtol 1e-17 (the settling run's), 10 ps | slower than 3 ps without them (stopped after twice the time), since the truncation error then sets steps under 3 ps |
+| ring snapshot, tt | the tuning runs' step (4.35 ps) | ring at 3998.0 MHz after 10 ns against 4001.9 MHz at 3 ps, and no saving |
+
+The ring's frequency follows the step by about 0.24 MHz a ps at tt (2, 3 and 4 ps runs above), so each step
+moves the ten-cycle edges, and a 4 ps step doubles the 3 ps run's distance from a 2 ps run. The spur of one
+run moves by 5 to 6 dB between any two of these steps, which is the scatter of a figure 18 dB inside its
+limit. A longer step saves 20 to 26 % of the Newton iterations (tt 3 to 4 ps, ff 2 to 3 ps over the same
+10 ns: 19762 and 14608), but moves the ring further from the finer run, and at ff it needs the step guard.
+The ten-cycle runs therefore keep 3 ps (2 ps at ff). With them at 4 ps (3 ps at ff, guarded) the bench would
+still cost about 930 CPU seconds at tt and 1110 at ff at the load of the runs before the cuts (estimate from
+the iteration counts). Within the budget, the two ten-cycle runs would need a whole PLL about twice as cheap
+a simulated ns, or fewer cycles, which the bench's rows do not allow.
 
 The model's error comes from the first cycles of the step: its linear pump delivers the whole Icp, while the
 transistor tails lose current as the first 0.5 ns pulses take a line down to about 0.05 V (tt). The
@@ -148,7 +230,26 @@ within 5 %. doc/plots/lock_tt.png shows the tt settling run with both.
 
 ## Whole loop on transistors
 
-FULL
+`make loop-full CORNER=tt` runs the whole PLL on transistors (ring, buffers, dividers, PFD, pump, filter,
+bias and edge comparators, static inputs through kit buffers) for 500 ns at a 3 ps maximum step, from the
+same preset band, control voltage and 0.5 ns phase error as the settling run. It was run once on the netlists
+of the results above (schematic, 1x oscillator wire loads; output build/work/loop-full-tt.txt), while the
+machine carried seven other ngspice runs:
+
+| Figure | tt, whole loop | tt, settling run (above) |
+|---|---|---|
+| locked | 1 | 1 |
+| settle_ns | 185.2 | 189.3 |
+| final offset, fb - ref (ps) | -3.18 | -2.66 |
+| drift in the lock window (ps a cycle) | 0.012 | 0.014 |
+| common-mode, differential ripple at lock (mV peak to peak) | 29.7, 2.9 | 35.3, 1.7 |
+| spur_dbc, clk0 | -55.8 (436 to 500 ns) | -50.6 (ten-cycle runs) |
+| power_mw | 4.53 | 4.53 |
+| CPU of the 500 ns run (s) | 5912 | |
+
+The settling run's settling time is within 2.2 % of the whole loop's, and its offset at lock within 0.6 ps.
+The spur of the whole loop is read later in the lock, after the lines have settled further, and is lower by
+5 dB. The run was not repeated at ss and ff (`make loop-corners`), which would cost about two more CPU hours.
 
 ## Simulator settings
 
@@ -158,13 +259,19 @@ FULL
   small" within 1 to 3 ns of the ring's start at tt and at ff, set off by the TSPC and the counter, whose
   devices go to NaN in the kit's BSIM-CMG model on a large Newton update. ngspice stops printing these
   warnings after ten, so this is inferred, not seen. In the whole PLL at ff a 3 ps step stopped the first
-  loop's closed run at 24.7 ns.
+  loop's closed run at 24.7 ns. Started from the ring's snapshot, the ten-cycle runs stopped on a falling
+  edge of the reference instead, at 5 ps (tt, 3.70 ns) and at 3 ps (ff, 31.77 ns). ngspice names the first
+  node of the deck (a bench buffer's) in its message whatever node fails.
 - The settling run has no ring or divider on transistors. Its step is set by the PFD, whose devices fail the
   same way when a feedback edge from the oscillator model lands inside a long step: the phase run stopped at
   the first feedback edge with 15, 20, 25 and 50 ps maximum steps (tt), also with a kit buffer between the
   model and the PFD and with slower model edges, and ran through with 10 and 12 ps, and with 20 ps when the
-  PFD was behavioural too. It takes 10 ps (6 ps at ff, below) with abstol 1e-11 and chgtol 1e-17 (the pfdcp
-  bench's settings). Its offsets over the first 100 ns differed from those of a 3 ps run by under 0.7 ps (tt).
+  PFD was behavioural too. With abstol 1e-11 and chgtol 1e-17 (the pfdcp bench's settings) it first took
+  10 ps (6 ps at ff), whose offsets over the first 100 ns differed from those of a 3 ps run by under 0.7 ps
+  (tt). Between edges nothing in it needs a short step: in lock the truncation error holds the step to 1 to
+  2 ps for about 150 ps around each reference edge and lets it grow to the maximum over the rest of the
+  period. The oscillator model now bounds the step to 3 ps toward each fb edge, and the maximum step is
+  50 ps at every corner (section "Run cost").
 - The behavioural loop reads its edges through bridges at the time points and keeps a step of 2.9979 ps, off
   the whole-ps grid (note "Behavioural loop").
 
