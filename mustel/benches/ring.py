@@ -276,10 +276,6 @@ def main():
     move = {name: (row[1] / nominal[1] - 1) * 100 for name, row in found.items()}
     a, b = law_fit(law, corner_temp)
 
-    # START-UP AND RESTART
-    early, settled = startup(folder / "startup", preset["bottom"])
-    holds, restarted = restart(folder / "restart", nominal[1] * 0.7)
-
     # NOISE
     densities = noise(folder / "noise")
 
@@ -300,12 +296,6 @@ def main():
         print(f"law_{'m' if temp < 0 else 'p'}{abs(temp):.0f}c_ratio = {law[temp] / law[corner_temp]:.5f}")
     print(f"law_a_ppm_per_c = {a * 1e6:.1f}")
     print(f"law_b_ppm_per_c2 = {b * 1e6:.4f}")
-    print(f"wait_cycles = {WAIT_CYCLES}")
-    print(f"startup_error_pct = {abs(early / settled - 1) * 100:.4f}")
-    print(f"startup_f_ghz = {early / 1e9:.4f}")
-    print(f"settled_f_ghz = {settled / 1e9:.4f}")
-    print(f"stopped_holds = {holds}")
-    print(f"restart_ok = {restarted}")
     for name, values in densities.items():
         for label, value in values.items():
             print(f"noise_{name}_{label}_nv = {value * 1e9:.2f}")

@@ -1,0 +1,36 @@
+import sys
+
+from mustel import spice
+from mustel.benches import oscillator as osc
+from mustel.benches import quad
+from mustel.benches import ring
+
+
+# The start-up and restart runs cost about as much as the rest of the ring bench, so they are a bench of
+# their own and run beside it. They take the start-up band's step from the same two pilot runs as the ring
+# bench's preset.
+
+def main():
+    folder = spice.work_folder(f"build/work/ring/start_{osc.corner_tag()}")
+
+    # PILOTS
+    top = quad.centre_frequency(folder / "pilot", 0, 3e9, 9e9)
+    bottom = quad.centre_frequency(folder / "pilot", ring.STARTUP_BAND, top / 3.5, top / 1.8)
+
+    # START-UP AND RESTART
+    early, settled = ring.startup(folder / "startup", bottom)
+    holds, restarted = ring.restart(folder / "restart", ring.TARGET * 0.7)
+
+    print(f"f_top_ghz = {top / 1e9:.4f}")
+    print(f"f_bottom_ghz = {bottom / 1e9:.4f}")
+    print(f"wait_cycles = {ring.WAIT_CYCLES}")
+    print(f"startup_error_pct = {abs(early / settled - 1) * 100:.4f}")
+    print(f"startup_f_ghz = {early / 1e9:.4f}")
+    print(f"settled_f_ghz = {settled / 1e9:.4f}")
+    print(f"stopped_holds = {holds}")
+    print(f"restart_ok = {restarted}")
+    print(f"cpu_s = {osc.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
