@@ -205,11 +205,13 @@ as capacitors, built as the osc bench builds it (schematic, 1x oscillator wire l
        reach of +2.7 % and -5.1 %. At ss, 0.665 to 0.70 V moves f by 4.5 %. A supply regulator for the
        ring and a temperature-compensated header bias are needed, with a row for drift at a fixed band
        over the whole supply and temperature range.
-     - Still open and listed, as ``drift`` and ``supply_drift`` (bench ring, every corner). The header
-       reference now starves the ring cold and opens it hot, which takes the tt drift at a fixed band
-       from +11.2 % and -12.2 % to about +10 % and -10.5 %, and the logic steps the band by one code when
-       the edge comparators flag a window edge (``drift_tracking`` and ``drift_relock``, bench logic). A
-       supply regulator for the ring, which the specification names as later work, is the remedy.
+     - Still open and listed, as ``drift`` and ``supply_drift`` (bench ring, every corner). The rebuilt
+       ring still drifts by about +10 % and -10.5 % at tt from -40 to 125 C at a fixed band. Smaller
+       headers, an ideal current source in place of the header and a lower ring supply were tried (scratch
+       runs in doc/notes/ring.md) and none keeps 4.0 GHz in the window without losing the range at ss, so
+       the header keeps its constant-gm reference. The logic steps the band by one code when the edge
+       comparators flag a window edge (``drift_tracking`` and ``drift_relock``, bench logic). A supply
+       regulator for the ring, which the specification names as later work, is the remedy.
 
 Review of the revision
 ----------------------
@@ -299,3 +301,29 @@ a worked failing case, and the plan was changed for each. No requirement was eas
        checked with the dip.
      - The common-mode ripple that the settling run prints at every corner, the follower saturation check
        and ``phase_margin``.
+
+Where the revision stands
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Figures below are from the schematic with 1x oscillator wire loads, from one run of the test command on a
+fresh clone (``make test``, commit 8c2a6b7), unless they name another run.
+
+- The AC-coupled slices were taken in place of the level shift. A shift that keeps the NMOS follower's sink
+  saturated at the low window edge is at most about 0.06 V at ss and 0.13 V at ff, against a varactor
+  threshold of 0.26 to 0.30 V, and the plan's shift gave a Kvco ratio of 1.44 in band 10 at tt (scratch
+  runs, doc/notes/ring.md). ``tuning_linearity`` is 1.134, 1.124 and 1.129 at tt, ss and ff against
+  1.2, and ``followers_saturated`` holds at every corner with at least 15 mV to spare.
+- ``follower_pole`` reads 761, 618 and 732 MHz. The osc bench holds each level for five time constants.
+- ``drift`` stays open at -6.2 %, -17.0 % and -13.4 %, and ``supply_drift`` at -0.8 % at ss. The logic
+  tracks the drift by band steps: ``drift_tracking`` is met, with 13 steps and a longest relock of 0.18 us
+  in the -40 to 125 C ramp (logic bench, behavioural loop fitted to the ring's tt drift law).
+- The loop bench prints the CPU of each run. The whole bench costs 25 to 34 CPU minutes a corner in the
+  test command, over its budget, and two thirds of it go to the two ten-cycle runs at 3 ps (2 ps at ff)
+  (doc/notes/loop.md, Run cost; doc/notes/ci.md).
+- ``lock_correction`` is met at every corner with first errors of about +29.5 and -30.5 ps.
+- ``bandwidth_ratio`` is 1.165, 1.155 and 1.140 and ``phase_margin`` 62.7, 63.6 and 60.5 degrees over
+  every band that the search can leave and the whole reach (model bench).
+- ``model_agreement`` is 12.3, 14.2 and 13.3 % and ``behavioural_agreement`` 2.8, 2.3 and 5.0 %.
+- The settling run's common-mode ripple at lock is 35, 43 and 26 mV peak to peak with C2 of 0.357 pF a line,
+  and the followers stay saturated (loop bench runs in doc/notes/loop.md).
+- The edge comparators trip at +0.195 to +0.215 V and -0.195 to -0.22 V with at least 15 mV of hysteresis.

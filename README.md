@@ -3,67 +3,88 @@
 Mustel is a 3.0 to 4.0 GHz integer-N charge-pump PLL, delivered as hard IP for ASAP7 low-threshold
 FinFETs at 0.7 V. It multiplies a 250 MHz reference by N = 12, 14 or 16 and gives four quadrature
 clocks to a quarter-rate serializer at 12, 14 or 16 Gb/s. The loop is differential from the pump
-through the filter to a four-stage pseudo-differential ring oscillator. The ring's 5-bit capacitor bank
-carries a varactor slice in every branch, so the tuning capacitance stays a fixed fraction of each node's
-capacitance and Kvco/f holds from band to band. Because N tracks the frequency, the loop bandwidth barely
-moves with band or divide ratio.
+through the filter to a four-stage pseudo-differential ring oscillator. A 5-bit capacitor bank sets the
+band, and the control lines reach the ring's varactor slices through two source followers, each slice
+AC-coupled to its node so that it switches near mid-swing. Kvco then holds within 1.2 : 1 across each
+band's reach, and because the slices follow the bank's weights, Kvco/f and with it the loop bandwidth
+barely move with band or divide ratio.
 
 ```
             up, dn              vc_p, vc_n
 ref_in --> PFD -------> pump --------+--------> ring --------> buf x 8 --> clk0, clk90,
             ^            ^           |           ^   |                      clk180, clk270
             |            | ibias   filter        |   | ph1
-            |            |                   vbp |   v
-            |           bias --------------------+  div2 (TSPC, /2)
-            |                                         |
-            +------------------ div678 (/6, /7, /8) <-+
-           fb
+            |            |         z_p, z_n  vbp |   v
+            |           bias         |  ---------+  div2 (TSPC, /2)
+            |                       edge                  |
+            |                        | near_high, near_low|
+            +------------------------|--- div678 (/6, /7, /8) <-+
+           fb                        v
+                              control logic (band, osc_en, osc_start, preset, cp_en, sel)
 ```
 
 The bias block (constant-gm, strong inversion) feeds the pump tails, the ring header (vbp, filtered in
-the ring) and the filter's common mode (vcm). The filter's preset gates hold both lines at vcm during band
-search. The design is pre-layout, on the kit's predictive models.
+the ring and bypassed during start-up) and the filter's common mode (vcm). The control logic (rtl/,
+synthesisable SystemVerilog) starts the ring, waits for the header to settle, picks the band by a
+binary search on 256-cycle counts, hands over to the loop, reads lock, and steps the band by one code
+when the edge comparators flag that the filter's integral nears a window edge, which tracks the ring's
+temperature drift. The design is pre-layout, on the kit's predictive models.
 
 ## Results
 
-Every figure is from the schematic with 1x oscillator wire loads, unless a row says otherwise, and names
-the run that made it. Limits are the specification's; "open" rows are on the open list
-(signoff/pending) and are printed by every sign-off run.
+Every figure is from the schematic with 1x oscillator wire loads unless its row says model, and comes
+from one run of the test command, `make test` on a fresh clone (commit 8c2a6b7, 2026-12-21), whose report is
+build/signoff/mustel/report.json. Limits are the specification's, or the project's own where marked.
+Rows on the open list (signoff/pending) are run and printed by every sign-off run.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, bottom band (GHz) | 2.339 | 1.836 | 2.749 | <= 3.0 | osc bench (1) |
-| Highest frequency, top band (GHz) | 5.791 | 4.527 | 6.893 | >= 4.0 | osc bench (1) |
-| Least band overlap (%) | 49.65 | 55.6 | 43.8 | >= 25 | osc bench (1) |
-| Kvco/f spread over bands | 1.040 | 1.041 | 1.053 | <= 1.10 (stretch) | osc bench (1) |
-| Quadrature error, worst of 16 seeds (deg) | 1.67 | 1.84 | 1.66 | <= 3.0 at ss | quad bench (1) |
-| PFD and pump static error, worst of 16 seeds (ps) | 8.11 | 7.03 | 9.90 | <= 50 | pfdcp bench (2) |
-| Divider count errors, N = 12, 14, 16 | 0 | 0 | 0 | 0 | divider bench (2) |
-| Closed loop at N = 16 locked | 1 | 1 (4) | 1 (5) | 1 | loop bench (3) |
-| Settling time (ns) | 230.3 | 354.7 (4) | 214.2 (5) | stretch | loop bench (3) |
-| Reference spur on clk0 (dBc) | -49.8 | -47.3 (4) | -48.8 (5) | <= -32 | loop bench (3) |
-| Power at 4.0 GHz (mW) | 3.80 | 2.44 (4) | 5.76 (5) | <= 20 at tt | loop bench (3) |
-| CPU time of the 500 ns transistor run (min) | 53 | 53 (4) | 71 (5) | | loop bench (3) |
+| Lowest frequency, bottom band at the window edge (GHz) | 2.351 | 1.918 | 2.683 | <= 3.0 | osc |
+| Highest frequency, top band at the window edge (GHz) | 5.784 | 4.613 | 6.804 | >= 4.0 | osc |
+| Least band overlap (%) | 58.92 | 56.59 | 60.72 | >= 25 | osc |
+| Kvco/f spread over bands | 1.022 | 1.041 | 1.062 | <= 1.10 (stretch) | osc |
+| Kvco max/min over each band's reach, worst band | 1.134 | 1.124 | 1.129 | <= 1.2 (own) | osc |
+| Tuning followers saturated at both window edges | 1 | 1 | 1 | 1 (own) | osc |
+| Tuning follower pole, one-pole equivalent (MHz) | 761 | 618 | 732 | >= 500 (own) | ring |
+| Least reach left at -40 C and 125 C, fixed band (%) | -6.22 | -16.96 | -13.38 | >= 0 (own), open | ring |
+| Least reach left at vdd -5 % and +5 %, fixed band (%) | 0.57 | -0.81 | 1.11 | >= 0 (own), open | ring |
+| Frequency error at the end of the start-up wait (%) | 0.050 | 0.099 | 0.030 | <= 0.1 (own) | start |
+| Restart from the stopped state by an osc_en pulse | 1 | 1 | 1 | 1 (own) | start |
+| Quadrature error, worst of 16 seeds (deg) | | 2.85 | | <= 3.0 at ss | quad |
+| PFD and pump static error, worst of 16 seeds (ps) | 8.11 | 7.05 | 9.86 | <= 50 | pfdcp |
+| Divider count errors, N = 12, 14, 16 | 0 | 0 | 0 | 0 | divider |
+| Loop bandwidth max/min over bands, ratios and reach (model) | 1.165 | 1.155 | 1.140 | <= 1.3 | model |
+| Least phase margin (deg, model) | 62.7 | 63.6 | 60.5 | >= 55 | model |
+| Largest and smallest loop bandwidth (MHz, model) | 11.96, 10.27 | 11.58, 10.02 | 10.28, 9.02 | <= 12.65, >= 7.9 (stretch) | model |
+| Settling run locked at N = 16 | 1 | 1 | 1 | 1 | loop |
+| Settling time (ns) | 189.3 | 213.4 | 169.3 | stretch | loop |
+| Ten transistor cycles: feedback periods off N | 0 | 0 | 0 | 0 | loop |
+| Ten transistor cycles: control corrects either sign | 1 | 1 | 1 | 1 | loop |
+| Reference spur on clk0 (dBc) | -50.6 | -50.9 | -44.0 | <= -32 | loop |
+| Power at 4.0 GHz (mW) | 4.53 | 3.01 | 6.70 | <= 20 at tt | loop |
+| Phase-step response, model against settling run (%) | 12.3 | 14.2 | 13.3 | <= 20 | loop |
+| Phase-step response, behavioural loop against settling run (%) | 2.8 | 2.3 | 5.0 | <= 20 | loop |
+| Common-mode ripple of the control lines at lock (mV p-p) | 35.3 | 43.2 | 25.7 | | loop |
+| Edge comparator trips on z_p - z_n (V) | +0.205, -0.210 | +0.195, -0.195 | +0.215, -0.220 | +-0.17 to +-0.23 (own) | edge |
+| Edge comparator least hysteresis (mV), power (uW) | 15.0, 5.5 | 15.1, 4.7 | 15.0, 6.9 | >= 5, <= 50 (own) | edge |
+| Logic bench failures, cases, unknowns after reset | 0, 10, 0 | | | 0, >= 6, 0 | logic |
+| Temperature ramp: locked at the end, band steps, longest relock (us) | 1, 13, 0.18 | | | 1, 2 us (own) | logic |
 
-1. `signoff sim signoff/mustel.toml osc --corner tt` (tt column of the osc rows) and `quad --corner
-   ss`, and the same benches run directly at the other corners (doc/notes/ring.md).
-2. `signoff sim signoff/mustel.toml pfdcp` and `divider`, at each corner (doc/notes/pump.md,
-   doc/notes/divider.md).
-3. `signoff sim signoff/mustel.toml loop --corner tt`: the whole PLL on transistors at N = 16, started
-   from the preset band and control voltage with a 0.5 ns phase step, 500 ns at a 3 ps maximum step.
-   The 9 CPU minutes of preset runs come on top (doc/notes/loop.md, doc/plots/lock_tt.png).
-4. The same bench run directly at ss, outside sign-off, as `make loop-corners` runs it. Sign-off runs
-   the transistor loop at tt only until the corner method is built.
-5. As (4) at ff, but with a 2 ps maximum step, because at 3 ps the closed run stopped on a too-small
-   step at 24.7 ns (doc/notes/loop.md).
+The logic bench runs the RTL through d_cosim (Verilator) in the behavioural loop fitted at tt, with the
+ring's measured drift law, and reads no corner. The open rows are the drift at a fixed band, the jitter
+(the noise budget is not built) and the logic's flow.
 
-The behavioural loop (Verilog-A oscillator and pump, XSPICE PFD and divider) locks at tt from the same
-preset, and so does each swap of its PFD, divider, or pump and filter for transistors
-(doc/notes/behavioural.md, model and schematic runs of `python3 -m mustel.benches.behavioural`).
+The closed loop is signed off in two runs a corner: a 500 ns settling run with the transistor PFD, pump,
+filter and bias around a behavioural oscillator fitted at that corner, and ten reference cycles of the
+whole PLL on transistors started in lock with a phase error of each sign (doc/notes/loop.md). The 500 ns
+run of the whole PLL on transistors stays outside CI as `make loop-full`; at tt it locked with a settling
+time of 185.2 ns, a spur of -55.8 dBc and 4.53 mW, in 5912 CPU seconds (schematic, doc/notes/loop.md).
+`make crossings` runs each block's shortest bench at four pairings of process, temperature, supply and
+passives that the signed-off corners do not cover (doc/notes/crossings.md); its open cases are listed.
 
-Not built yet, and open: the loop model (bandwidth, phase margin, jitter), the behavioural loop's
-comparison with the transistors, the control logic and its flow, the corner method for the closed loop,
-and three of the four planted faults. doc/design_review.rst holds the project's review of the plan.
+Open: the ring's drift at a fixed band over temperature (tracked by band steps; a ring supply regulator is
+the remedy), the jitter budget, the logic's OpenROAD flow and its layout fault, and the rows with doubled
+oscillator wire loads. doc/design_review.rst holds the project's reviews of the plan and their answers.
 
 ## Running
 
@@ -73,23 +94,27 @@ make test     # the Python tests, then signoff run signoff/mustel.toml and the o
 ```
 
 `make test` is the test command, and `.ci/run` runs it on a fresh clone. `make bench BENCH=osc
-CORNER=ss` runs one bench at one corner.
+CORNER=ss` runs one bench at one corner, `make logic` builds the logic's Verilator library for the logic
+bench, `make loop-full` runs the 500 ns transistor loop (about an hour of one core), and `make crossings`
+runs the corner crossings.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI (the kit's BSIM-CMG model), OpenVAF, Python 3.11 with the packages
-in requirements.txt, GNU make, and the ASAP7 kit under `$PDK_ROOT/asap7`. Sign-off is the machine's
-`signoff` command (`signoff help`), which the project uses as it is and does not wrap or test. The last
-line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-every failure is on the open list, signoff/pending.
+The project needs ngspice 45 with OSDI (the kit's BSIM-CMG model) and XSPICE d_cosim, OpenVAF, Verilator
+and Icarus Verilog, Python 3.11 with the packages in requirements.txt, GNU make, and the ASAP7 kit under
+`$PDK_ROOT/asap7`. Sign-off is the machine's `signoff` command (`signoff help`), which the project uses as
+it is and does not wrap or test. The last line of its output is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failure is on the open list, signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
-| circuits/ | one leaf block a file (bias, buf, cp, div2, div678, lf, pfd, ring); circuits/top/ for the levels above |
-| behavioural/ | Verilog-A oscillator and pump-filter, XSPICE PFD and divider |
-| mustel/ | Python: kit cell conversion, ngspice runs, measurements, mismatch, sizing tables, command benches |
+| circuits/ | one leaf block a file (bias, buf, cp, div2, div678, edge, lf, pfd, ring); circuits/top/ for the levels above |
+| behavioural/ | Verilog-A oscillator and pump-filter, XSPICE PFD and divider, the logic bench's loop |
+| rtl/ | control logic, one module a file |
+| tb/ | the logic's d_cosim wrapper and its Icarus tests |
+| mustel/ | Python: kit cell conversion, ngspice runs, measurements, mismatch, sizing tables, the loop model (mustel/model/), command benches |
 | signoff/ | the sign-off configuration, the locked limits (a copy) and the open items (pending) |
 | tests/ | pytest; tests/cases holds own inputs, tests/fixtures outside files, tests/faults planted bugs |
-| doc/ | design review, sizing tables, design notes |
+| doc/ | design review, sizing tables, design notes, plots |

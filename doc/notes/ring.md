@@ -441,6 +441,14 @@ nearly every time point, and 90 % of a run's time goes into loading the ASAP7 BS
 30 ns start-up run at tt, short_tt), so a time point costs 11 to 12 ms in a lighter hour and 16 to 17 ms
 under the load of these runs. At 300 s the whole bench would have to fit in about 27000 time points.
 
+The start-up, settled and restart runs therefore became a bench of their own, `start`
+(mustel/benches/start.py), which signoff runs beside the ring bench. It takes the start-up band's step from
+the same two pilot runs (bands 0 and 31 at the window centre) as the ring bench's preset, so the start-up
+step and error are unchanged (0.0504 % at tt against 0.0505 %, run build/work/split/start_tt), and the
+restart's step from 0.7 times 4.0 GHz instead of the preset frequency, within 0.2 % of it. In the test
+command the ring bench cost 371 to 424 CPU s and the start bench 612 to 1120 (doc/notes/ci.md). The split
+shortens the wall time, not the CPU.
+
 
 ## Failures and fixes
 
