@@ -583,9 +583,8 @@ def node_state(wave, time):
     index = int(np.searchsorted(wave["time"], time, side="right")) - 1
     if index < 0:
         raise measure.MeasurementError(f"the run holds no time point before {time * 1e9:.3f} ns")
-    state = {name[2:-1]: float(values[index]) for name, values in wave.items()
-             if name.startswith("v(") and "#" not in name}
-    if not state or not all(np.isfinite(list(state.values()))):
+    state = oscillator.node_voltages(wave, index)
+    if state is None:
         raise measure.MeasurementError("no finite node voltages to continue from")
     return {"start": float(wave["time"][index]), "state": state}
 

@@ -215,12 +215,20 @@ def state_deck(title, body, stop, max_step, raw, options=OPTIONS):
     return "\n".join(lines) + "\n"
 
 
-def final_state(path):
-    """Node voltages at the last time point of a raw file, leaving out currents and the devices' own nodes."""
-    wave = spice.read_raw(path)
-    state = {name[2:-1]: float(values[-1]) for name, values in wave.items()
+def node_voltages(wave, index):
+    """Node voltages of wave at one time point, leaving out currents and the devices' own nodes; None when
+    there is none or one is not finite."""
+    state = {name[2:-1]: float(values[index]) for name, values in wave.items()
              if name.startswith("v(") and "#" not in name}
     if not state or not all(np.isfinite(list(state.values()))):
+        return None
+    return state
+
+
+def final_state(path):
+    """Node voltages at the last time point of a raw file, leaving out currents and the devices' own nodes."""
+    state = node_voltages(spice.read_raw(path), -1)
+    if state is None:
         raise spice.SimulationError(f"{path}: no finite node voltages at its end")
     return state
 

@@ -18,6 +18,12 @@ def centre_frequency(folder, band, f_low, f_high):
     return osc.tuning_run(folder, band, f_low, f_high, np.array([0.0]))[0]
 
 
+def end_bands(folder):
+    """Frequencies of bands 0 and 31 at the window centre."""
+    top = centre_frequency(folder, 0, 3e9, 9e9)
+    return top, centre_frequency(folder, 31, top / 3.5, top / 1.8)
+
+
 def setting(folder):
     """The band whose window centre lies nearest TARGET, and the control voltage that gives TARGET.
 
@@ -31,8 +37,7 @@ def setting(folder):
 def setting_runs(folder):
     """setting() with the frequencies that its runs read: the end bands at the window centre ("top" for band 0,
     "bottom" for band 31) and the chosen band at -WINDOW, 0 and +WINDOW ("window")."""
-    top = centre_frequency(folder, 0, 3e9, 9e9)
-    bottom = centre_frequency(folder, 31, top / 3.5, top / 1.8)
+    top, bottom = end_bands(folder)
     band = measure.nearest_band(TARGET, top, bottom, 31)
     levels = np.array([-osc.WINDOW, 0.0, osc.WINDOW])
     frequencies = osc.tuning_run(folder, band, TARGET * 0.85, TARGET * 1.15, levels)

@@ -8,14 +8,13 @@ from mustel.benches import ring
 
 # The start-up and restart runs cost about as much as the rest of the ring bench, so they are a bench of
 # their own and run beside it. They take the start-up band's step from the same two pilot runs as the ring
-# bench's preset.
+# bench's preset (bands 0 and 31; band 31 is the start-up band).
 
 def main():
     folder = spice.work_folder(f"build/work/ring/start_{osc.corner_tag()}")
 
     # PILOTS
-    top = quad.centre_frequency(folder / "pilot", 0, 3e9, 9e9)
-    bottom = quad.centre_frequency(folder / "pilot", ring.STARTUP_BAND, top / 3.5, top / 1.8)
+    top, bottom = quad.end_bands(folder / "pilot")
 
     # START-UP AND RESTART
     early, settled = ring.startup(folder / "startup", bottom)
