@@ -51,3 +51,10 @@ largest items still open:
 - The start-up run covers the whole 56-cycle wait at 50 steps a ring cycle. A shorter wait, if the header
   settles within it at every corner, shortens it in proportion.
 - The faults rerun the divider bench and the model bench at three corners each, about 32 CPU minutes.
+
+## Problems met
+
+- In the first fresh-clone run (commit ff4305e) the osc bench at ff had not finished after its 20 minutes of
+  wall time, with the other benches loading the machine, so signoff failed its rows there (3686 s in all,
+  exit 2). Fix: the osc bench is allowed 30 minutes, as the ring and start benches are. The same run showed
+  the ring bench at ff near its own 30 minutes, which moved the start-up and restart runs into the start bench.
