@@ -15,8 +15,9 @@ CONFIG = spice.ROOT / "signoff" / "mustel.toml"
 OUTPUT = spice.ROOT / "build" / "work" / "crossings"
 
 # The benches' per-corner tables (time steps, divider input, settling holds) follow the process corner,
-# except where the ring runs nearer another corner's speed. At ff_hot_low the top band reaches about
-# 5.2 GHz, so the divider bench's ff input of 7.0 GHz would cut its run short of the counted edges.
+# except where the ring runs nearer another corner's speed, as at ff_hot_low. Its top band reaches about
+# 5.2 GHz there, above the 4.7 GHz that the ss table gives the divider bench's stand-in, so that case's
+# divider figures do not cover the top band.
 CASES = {
     "ss_cold": {"process": "ss", "temp": -40, "vdd": 0.665, "res_scale": 1.15, "cap_scale": 1.15},
     "ff_hot_low": {"process": "ff", "temp": 125, "vdd": 0.665, "res_scale": 0.85, "cap_scale": 0.85,

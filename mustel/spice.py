@@ -3,7 +3,9 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -156,7 +158,13 @@ def _environment(folder):
         return dict(os.environ)
     osdi = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", f"osdi {osdi}"]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    # Runs of one folder may start together, so the file is replaced whole and never seen half written.
+    text = "\n".join(init) + "\n"
+    path = folder / ".spiceinit"
+    if not path.is_file() or path.read_text() != text:
+        partial = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        partial.write_text(text)
+        os.replace(partial, path)
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
 
 
@@ -178,6 +186,17 @@ def run(deck, folder, name):
         reason = errors[0] if errors else f"exit {result.returncode}" if result.returncode else "no end marker"
         raise SimulationError(f"{log}: {reason}")
     return text
+
+
+def together(calls, workers=5):
+    """Return values of calls, each a (function, argument, ...) tuple, run in threads, in the given order.
+
+    Each call runs its own ngspice, so independent runs finish in about the time of the longest. The calls
+    must not change module state (the drift conditions of the ring benches do, and run in processes).
+    """
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(calls)))) as pool:
+        futures = [pool.submit(call[0], *call[1:]) for call in calls]
+        return [future.result() for future in futures]
 
 
 def measures(text):

@@ -192,3 +192,43 @@ def test_oscillator_bounds_the_step_at_its_fb_edges_only(bounded):
     assert np.count_nonzero(distance < 2e-12) >= 2 * edges.size
     assert np.all(steps[near] <= 1.05 * np.maximum(EDGE_STEP, distance[near] / 2))
     assert steps[~near].max() > 20 * EDGE_STEP
+
+
+# STEP GUARD
+
+GUARD_FIRST, GUARD_SPACING, GUARD_STEP = 0.3e-9, 1e-9, 1e-12
+GUARD_BEFORE, GUARD_AFTER, GUARD_MAX = 50e-12, 100e-12, 20e-12
+
+
+def guard_points(folder, guarded):
+    lines = ["Step guard alone", "Vin in 0 sin(0 1 0.3g)", "Rin in 0 1k"]
+    if guarded:
+        lines += [".model guard step_guard",
+                  f"Nguard 0 guard first={GUARD_FIRST} spacing={GUARD_SPACING} step={GUARD_STEP} "
+                  f"before={GUARD_BEFORE} after={GUARD_AFTER}"]
+    lines += [".options method=trap", ".control"]
+    lines += [f"pre_osdi {path}" for path in behavioural.compile_models(folder / "osdi")]
+    lines += [f"tran 1p 3e-9 0 {GUARD_MAX}", "set filetype=binary", "write guard.raw v(in)",
+              "echo mustel: run complete", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "guard")
+    return spice.read_raw(folder / "guard.raw")["time"]
+
+
+def guard_windows(time):
+    """Steps of a run and whether each lies in a guard window."""
+    steps, middle = np.diff(time), (time[1:] + time[:-1]) / 2
+    since = np.mod(middle - GUARD_FIRST, GUARD_SPACING)
+    inside = (middle > GUARD_FIRST - GUARD_BEFORE) & ((since < GUARD_AFTER) | (since > GUARD_SPACING - GUARD_BEFORE))
+    return steps, inside
+
+
+def test_step_guard_bounds_the_step_around_each_edge_only(tmp_path):
+    steps, inside = guard_windows(guard_points(tmp_path / "on", True))
+    assert np.count_nonzero(inside) > 3 * 100
+    assert steps[inside].max() <= GUARD_STEP * 1.01
+    assert steps[~inside].max() > 10 * GUARD_STEP
+
+
+def test_step_guard_absent_leaves_the_maximum_step(tmp_path):
+    steps, inside = guard_windows(guard_points(tmp_path / "off", False))
+    assert np.median(steps[inside]) > 10 * GUARD_STEP

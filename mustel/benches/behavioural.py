@@ -9,7 +9,7 @@ from mustel import measure, spice
 from mustel.benches.loop import (DIVIDE_RATIO, LOCK_WINDOW, PHASE_REFERENCE, REFERENCE_PERIOD, RUN_END,
                                  SETTLED, SPUR_WINDOW, drivers, step_timing)
 
-MODELS = ["oscillator", "pump_filter"]
+MODELS = ["oscillator", "pump_filter", "step_guard"]
 SOURCE = spice.ROOT / "behavioural"
 OSDI = spice.ROOT / "build" / "osdi"
 

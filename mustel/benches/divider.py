@@ -6,42 +6,23 @@ import numpy as np
 
 from mustel import measure, spice
 
-# The top band's highest frequency at each corner, from the ring rounded up (ff keeps 7.0 GHz).
-# With the oscillator core in the tree the ring drives div2 and these set the step and the run length.
-# Without it, a source at these frequencies drives div2 through two kit inverters in place of the phase
-# buffer.
-INPUT_GHZ = {"tt": 5.9, "ss": 4.6, "ff": 7.0}
-CORE_FILES = [spice.ROOT / "circuits" / "ring.sp", spice.ROOT / "circuits" / "buf.sp",
-              spice.ROOT / "circuits" / "top" / "osc_core.sp"]
-CORE_DIV2_INPUT = "xosc.tap1"
+# A pulse source through two kit inverters drives div2 at the top band's highest frequency at each corner
+# (osc bench fmax, rounded up: 5.784, 4.613 and 6.804 GHz), so the counters see the fastest input the band
+# search can give them. Driving div2 from the ring itself cost three times the CPU for the same delays
+# within 0.4 ps.
+INPUT_GHZ = {"tt": 5.9, "ss": 4.7, "ff": 7.0}
 RATIOS = (12, 14, 16)
 ALLOWED_PERIODS = 2
 COUNTED_PERIODS = 8
 STEPS_PER_CYCLE = 50
-ENABLE = 100e-12  # osc_en rises after the operating point
-RING_START = 2e-9  # from t = 0 to a frequency within 0.5 %, the counters running meanwhile
-WINDOW = 0.25  # vc_p - vc_n at the top edge of the control window
-RING_SLOW = 0.9  # the run is long enough for a ring this far below INPUT_GHZ
 DIV2_CYCLES = 24  # input cycles of a div2 range run, the first quarter allowed for start-up
 
 # Kit cells hold 1e-5 ohm resistors, and a run can then stop on a too-small step. Runs of 50 steps a
 # cycle pass at the bench frequencies, but the slower div2 range runs need steps of 2 ps or less.
 RANGE_STEP = 1e-12
 
-# rshunt gives the dynamic and floating nodes a DC path, and KLU finds operating points where the default
-# solver stops on a singular matrix, as in the osc bench.
-CORE_OPTIONS = ".options method=trap klu rshunt=1e9"
-
 
 # DECK
-
-def core_present():
-    return all(path.is_file() for path in CORE_FILES)
-
-
-def input_probe(core):
-    return f"v({CORE_DIV2_INPUT})" if core else "v(phase)"
-
 
 def stand_in(frequency, vdd):
     period = 1 / frequency
@@ -55,55 +36,13 @@ xdiv2 phase half half_b vdd_div2 vss div2
 """
 
 
-def oscillator_core(vdd):
-    """The core in its top band at the top edge of the control window, loaded as in the PLL.
-
-    osc_en rises after the operating point. With osc_en high from the start, the operating point at ss
-    lands on a state with ph0 and ph4 both low, from which the ring never starts.
-    """
-    return f"""* OSCILLATOR CORE
-Vosc_en osc_en_src 0 pwl(0 0 {ENABLE} 0 {ENABLE + 20e-12} {vdd})
-Rosc_en osc_en_src osc_en_in 1k
-xosc_en vss vdd osc_en_in osc_en BUFx2_ASAP7_75t_L
-xbias high ibias vbp vcm vdd vss bias
-Nref ibias ibias vss vss nmos_lvt l=480n nfin=39
-Vc_p vc_p 0 {vdd / 2 + WINDOW / 2}
-Vc_n vc_n 0 {vdd / 2 - WINDOW / 2}
-xosc vc_p vc_n low low low low low osc_en low vbp clk0 clk90 clk180 clk270 half half_b vdd vss osc_core
-Cw_osc_en osc_en vss {{1f*cap_scale}}
-Cw_ibias ibias vss {{1f*cap_scale}}
-Cw_vbp vbp vss {{1f*cap_scale}}
-Cw_vcm vcm vss {{1f*cap_scale}}
-Cser_clk0 clk0 vss {{4f*cap_scale}}
-Cser_clk90 clk90 vss {{4f*cap_scale}}
-Cser_clk180 clk180 vss {{4f*cap_scale}}
-Cser_clk270 clk270 vss {{4f*cap_scale}}
-"""
-
-
-def nodeset(vdd):
-    """Counter state 0 in every div678 copy, without which the operating point with the core fails at tt."""
-    levels = [f"v(xn{ratio}.{node}{bit})={value}" for ratio in RATIOS for bit in range(3)
-              for node, value in (("m", 0), ("mb", vdd), ("qb", vdd), ("q", 0))]
-    return ".nodeset " + " ".join(levels) + "\n"
-
-
-def deck(frequency, stop, step, core):
+def deck(frequency, stop, step):
     """div2 with three div678 copies. N = 12 and 14 are clocked from outb, so out carries its loop load."""
     vdd = spice.vdd()
-    blocks = ["bias", "buf", "div2", "div678", "ring"] if core else ["div2", "div678"]
-    if core:
-        title, drive, start = "oscillator core in its top band", oscillator_core(vdd), ""
-        options = nodeset(vdd) + CORE_OPTIONS
-        vectors = f"v({CORE_DIV2_INPUT})"
-    else:
-        title, drive, start = f"{frequency / 1e9:.3f} GHz stand-in", stand_in(frequency, vdd), " uic"
-        options = ".options method=trap"
-        vectors = "v(phase) i(Vdd_div2)"
-    vectors += " v(half) v(fb12) v(fb14) v(fb16) i(Vdd_n12) i(Vdd_n14) i(Vdd_n16)"
-    return f"""divider at N = 12, 14 and 16, {title}
+    vectors = "v(phase) i(Vdd_div2) v(half) v(fb12) v(fb14) v(fb16) i(Vdd_n12) i(Vdd_n14) i(Vdd_n16)"
+    return f"""divider at N = 12, 14 and 16, {frequency / 1e9:.3f} GHz stand-in
 {spice.header()}.param osc_wire=1
-{spice.netlist(blocks)}
+{spice.netlist(["div2", "div678"])}
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -123,7 +62,7 @@ xlow vss vdd low_in low BUFx2_ASAP7_75t_L
 Cw_high high vss {{1f*cap_scale}}
 Cw_low low vss {{1f*cap_scale}}
 
-{drive}
+{stand_in(frequency, vdd)}
 * DIVIDE BY 6, 7 AND 8
 xn12 half_b low low fb12 vdd_n12 vss div678
 xn14 half_b high low fb14 vdd_n14 vss div678
@@ -139,40 +78,35 @@ Cw_fb12 fb12 vss {{1f*cap_scale}}
 Cw_fb14 fb14 vss {{1f*cap_scale}}
 Cw_fb16 fb16 vss {{1f*cap_scale}}
 
-{options}
+.options method=trap
 .control
 set filetype=binary
-tran {step} {stop}{start}
-write {'core' if core else 'divider'}.raw {vectors}
+tran {step} {stop} uic
+write divider.raw {vectors}
 echo mustel: run complete
 .endc
 .end
 """
 
 
-def simulate(folder, frequency, stop, step, core):
-    name = "core" if core else "divider"
-    spice.run(deck(frequency, stop, step, core), folder, name)
-    wave = spice.read_raw(folder / f"{name}.raw")
+def simulate(folder, frequency, stop, step):
+    spice.run(deck(frequency, stop, step), folder, "divider")
+    wave = spice.read_raw(folder / "divider.raw")
     if wave["time"][-1] < stop * 0.999:
         raise spice.SimulationError(f"run ended at {wave['time'][-1]:.3e} s of {stop:.3e} s")
     level = spice.vdd() / 2
     edges = {name: measure.crossings(wave["time"], wave[f"v({name})"], level, "rise")
              for name in ("half", "fb12", "fb14", "fb16")}
-    edges["in"] = measure.crossings(wave["time"], wave[input_probe(core)], level, "rise")
+    edges["in"] = measure.crossings(wave["time"], wave["v(phase)"], level, "rise")
     return wave, edges
 
 
 # RUNS
 
-def ratios_run(folder, frequency, core):
-    slowest = frequency * RING_SLOW if core else frequency
-    if core:
-        allowance = RING_START + (ALLOWED_PERIODS - 1) * max(RATIOS) / slowest
-    else:
-        allowance = ALLOWED_PERIODS * max(RATIOS) / slowest
-    stop = allowance + (COUNTED_PERIODS + 1.25) * max(RATIOS) / slowest
-    wave, edges = simulate(folder, frequency, stop, 1 / (frequency * STEPS_PER_CYCLE), core)
+def ratios_run(folder, frequency):
+    allowance = ALLOWED_PERIODS * max(RATIOS) / frequency
+    stop = allowance + (COUNTED_PERIODS + 1.25) * max(RATIOS) / frequency
+    wave, edges = simulate(folder, frequency, stop, 1 / (frequency * STEPS_PER_CYCLE))
     vdd = spice.vdd()
 
     counted = edges["in"][edges["in"] > allowance]
@@ -193,9 +127,8 @@ def ratios_run(folder, frequency, core):
         clock = measure.preceding(edges["half"], fb)
         print(f"delay_ps = {np.mean(fb - clock) * 1e12:.2f}")
         print(f"total_delay_ps = {np.mean(fb - measure.preceding(edges['in'], clock)) * 1e12:.2f}")
-    if not core:
-        div2_power = measure.supply_power(wave["time"], wave["i(vdd_div2)"], vdd, allowance)
-        print(f"div2_power_uw = {div2_power * 1e6:.1f}")
+    div2_power = measure.supply_power(wave["time"], wave["i(vdd_div2)"], vdd, allowance)
+    print(f"div2_power_uw = {div2_power * 1e6:.1f}")
     power = max(measure.supply_power(wave["time"], wave[f"i(vdd_n{ratio})"], vdd, allowance) for ratio in RATIOS)
     print(f"div678_power_uw = {power * 1e6:.1f}")
 
@@ -204,7 +137,7 @@ def div2_run(folder, frequency):
     """div2 alone on the stand-in at one input frequency, loaded as in the ratio run."""
     stop = DIV2_CYCLES / frequency
     step = min(1 / (frequency * STEPS_PER_CYCLE), RANGE_STEP)
-    wave, edges = simulate(folder, frequency, stop, step, False)
+    wave, edges = simulate(folder, frequency, stop, step)
     half = edges["half"][edges["half"] > stop / 4]
     least = DIV2_CYCLES * 3 // 8 - 1
     wrong, counts = measure.wrong_periods(edges["in"], half, 2, least)
@@ -223,7 +156,7 @@ def main():
     if len(sys.argv) > 1:
         div2_run(folder, float(sys.argv[1]) * 1e9)
     else:
-        ratios_run(folder, frequency, core_present())
+        ratios_run(folder, frequency)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
 

@@ -25,7 +25,7 @@ NETLISTS = [ROOT / "behavioural" / "pll_behavioural.sp", ROOT / "behavioural" / 
 
 REFERENCE_HZ = 250e6
 SELECT = {12: 0b00, 14: 0b01, 16: 0b10}  # div_sel = {sel1, sel0} of div678
-WORKERS = 2  # simultaneous ngspice runs
+WORKERS = 4  # simultaneous ngspice runs
 RESET_SETTINGS = 4  # of tb/reset_test.sv: inputs unknown, low, high, low with fb running
 
 # Events are read at the time points only, so the step bounds the error of a feedback edge far from a
@@ -876,6 +876,8 @@ def main(argv=None):
     osdi = build(folder)
     figures = {"reset_unknowns": reset_test(folder), "retry_failures": retry_test(folder)}
     failures, ran, broken = [], 0, []
+    # The ramp takes as long as the other cases together, so it starts first.
+    selected.sort(key=lambda case: case.kind != "ramp")
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {pool.submit(run_case, case, fit, osdi, folder): case for case in selected}
         for future in concurrent.futures.as_completed(futures):

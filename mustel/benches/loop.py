@@ -44,6 +44,14 @@ CONTINUE_LEAD = 0.2e-9  # the ten-cycle runs carry on from the phase run this lo
 MAX_STEP = {"ff": 2e-12}
 MAX_STEP_DEFAULT = 3e-12
 
+# The ten-cycle runs take a longer step between reference edges and GUARD_STEP from GUARD_BEFORE ahead of
+# each edge of the reference source to GUARD_AFTER behind it, where the PFD's devices need it. The feedback
+# edges in lock lie within 30 ps of the reference edges.
+CYCLE_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 3e-12}
+GUARD_STEP = 2e-12
+GUARD_BEFORE = 60e-12
+GUARD_AFTER = 150e-12
+
 # The settling run has no ring or divider on transistors. Its PFD's devices go to NaN the same way when a
 # feedback edge lands inside a long step (doc/notes/loop.md), so the oscillator model bounds the step to
 # SETTLING_EDGE_STEP toward each fb edge, and the step between edges is set by the pump's settling. The
@@ -182,13 +190,14 @@ def pump_state(folder):
 # WHOLE LOOP ON TRANSISTORS
 
 def pll_deck(band, vdiff, stop, pump_start=None, reference_delay=None, save=("v(clk0)",), state=None,
-             snapshot=None, continued=None):
+             snapshot=None, continued=None, guarded=False):
     """The whole PLL at the bench's corner, started with the filter at vcm +- vdiff/2 and the given band.
 
     With a pump state the lines start at its common mode and the pump's vgp at its level. With a snapshot
     of the running oscillator core its nodes start there and osc_en is high throughout. With continued, the
     node voltages of another run of the same deck, every node starts there instead and the ring runs on.
-    Bench drivers sit on a supply of their own, so the supply current of the IP is its own.
+    Bench drivers sit on a supply of their own, so the supply current of the IP is its own. guarded takes
+    the ten-cycle runs' step, bounded around the reference edges.
     """
     vdd = spice.vdd()
     lines = [f"Mustel closed loop, band {band}, {vdiff:+.5f} V", spice.header(), spice.netlist(),
@@ -199,10 +208,19 @@ def pll_deck(band, vdiff, stop, pump_start=None, reference_delay=None, save=("v(
     lines += [f"Xpll {PLL_PORTS} vdd 0 pll_top"]
     lines += [f"Cser_{name} {name} 0 {{4f*cap_scale}}" for name in CLOCKS]
 
+    # STEP GUARD
+    step, models = max_step(), ()
+    if guarded:
+        step = CYCLE_STEP.get(spice.corner_name(), min(CYCLE_STEP.values()))
+        models = [path for path in osdi_models() if path.stem == "step_guard"]
+        lines += [".model mustel_step_guard step_guard",
+                  f"Nguard 0 mustel_step_guard first={reference_delay:.6e} spacing={REFERENCE_PERIOD / 2:.6e} "
+                  f"step={GUARD_STEP:.3e} before={GUARD_BEFORE:.3e} after={GUARD_AFTER:.3e}"]
+
     # INITIAL STATE
     if continued:
         body = "\n".join(lines)
-        return control(body + "\n" + oscillator.held(continued, body), stop, max_step(), save)
+        return control(body + "\n" + oscillator.held(continued, body), stop, step, save, models)
     held = held_pfd("xpll.xpfd.", vdd)
     held.update(lines_at(vdiff, state["line"] if state else vdd / 2))
     if state:
@@ -217,7 +235,7 @@ def pll_deck(band, vdiff, stop, pump_start=None, reference_delay=None, save=("v(
         # The counter starts at zero, so fb starts low and first rises after eight div2 periods.
         counter = counter_reset("xpll.xdiv.", vdd)
         lines.append(".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in counter.items()))
-    return control("\n".join(lines), stop, max_step(), save)
+    return control("\n".join(lines), stop, step, save, models)
 
 
 # SETTLING RUN AND BEHAVIOURAL LOOP
@@ -694,7 +712,7 @@ def cycle_run(folder, band, vdiff, phase, offset):
     stop = cycle_stop(phase) - start
     name = "late" if offset > 0 else "early"
     deck = pll_deck(band, vdiff, stop, reference_delay=aligned_delay(phase, offset) - start, save=CYCLE_SAVE,
-                    continued=phase["state"])
+                    continued=phase["state"], guarded=True)
     wave = simulate(deck, Path(folder) / name, stop)
     wave["time"] = wave["time"] + start
     return wave

@@ -1,6 +1,7 @@
 import csv
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -159,7 +160,7 @@ def tuning_curves(folder, run=band_run):
     and its two neighbours. Where that misses, a second run reads around new guesses from every band read so
     far, and the walk of bracketing_pair reads further bands only after that. The chosen bands are then
     stepped through in one run a level, always in the same order and on the same timeline, so the small
-    remainder of each band step is alike at every level and cancels in Kvco.
+    remainder of each band step is alike at every level and cancels in Kvco. The level runs go at once.
     """
     ends = run(folder, "ends", 0.0, [0, LAST_BAND], [TOP_RANGE[0], BOTTOM_LOW], settle=0.0,
                max_step=1 / (TOP_RANGE[1] * osc.STEPS_PER_CYCLE))
@@ -191,8 +192,8 @@ def tuning_curves(folder, run=band_run):
     # LEVELS
     bands = sorted({band for pair in chosen.values() for band in pair})
     estimates = LEVEL_MARGIN * np.array([centres[band] for band in bands])
-    curves = np.array([run(folder, f"level{index}", level, bands, estimates)
-                       for index, level in enumerate(LEVELS)]).T
+    curves = np.array(spice.together([(run, folder, f"level{index}", level, bands, estimates)
+                                      for index, level in enumerate(LEVELS)])).T
     for band, frequencies in zip(bands, curves):
         if np.any(np.diff(frequencies) <= 0):
             raise measure.MeasurementError(f"band {band}: frequency does not rise with vc_p - vc_n")
@@ -543,20 +544,16 @@ def nearest_of_pair(pair, target, centre):
 
 def main():
     folder = spice.work_folder(f"build/work/model/{osc.corner_tag()}")
-    pole = follower_pole(folder / "follower")
-    spent = {"follower": osc.cpu_seconds()}
 
-    pairs = tuning_curves(folder / "ring")
-    spent["ring"] = osc.cpu_seconds()
-    bands = sorted({band for pair in pairs.values() for band, _ in pair})
-    icp = pump_currents(folder / "pump")
-    spent["pump"] = osc.cpu_seconds()
-    filter_fit, loads = line_loads(folder / "line", bands)
-    spent["line"] = osc.cpu_seconds()
-    pfd = pfd_delay(folder / "pfd")
-    spent["pfd"] = osc.cpu_seconds()
-    divider = divider_delay(folder / "divider")
-    spent["divider"] = osc.cpu_seconds()
+    # BLOCKS AND TUNING
+    # The block runs need nothing from the ring's, so they go beside the tuning runs.
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        blocks = [pool.submit(follower_pole, folder / "follower"), pool.submit(pump_currents, folder / "pump"),
+                  pool.submit(pfd_delay, folder / "pfd"), pool.submit(divider_delay, folder / "divider")]
+        pairs = tuning_curves(folder / "ring")
+        bands = sorted({band for pair in pairs.values() for band, _ in pair})
+        filter_fit, loads = line_loads(folder / "line", bands)
+        pole, icp, pfd, divider = [job.result() for job in blocks]
     points = lock_points(pairs, icp, filter_fit, loads, pole, pfd + divider)
 
     # POINTS AND EXTREMES
@@ -568,10 +565,6 @@ def main():
     for name, point in (("widest", widest), ("narrowest", narrowest), ("least margin", weakest)):
         print(f"{name}: N = {point['n']}, band {point['band']}, {point['v_diff']:+.2f} V, "
               f"{point['bw_mhz']:.2f} MHz, {point['pm_deg']:.1f} deg", file=sys.stderr)
-    previous = 0.0
-    for stage, seconds in spent.items():
-        print(f"{stage}: {seconds - previous:.1f} CPU s", file=sys.stderr)
-        previous = seconds
 
     # FIGURES
     kvco = [point["kvco_ghz_per_v"] for point in points]

@@ -33,7 +33,7 @@ def main():
     # LEVELS
     # 1/f steps almost evenly from code to code, so the two end bands at the lowest level bound every band
     # for the first run, and each level's frequencies bound the next.
-    top, bottom = pilot(folder, 0, levels[0]), pilot(folder, 31, levels[0])
+    top, bottom = spice.together([(pilot, folder, 0, levels[0]), (pilot, folder, 31, levels[0])])
     estimates = 1 / np.linspace(1 / top, 1 / bottom, len(BANDS)) * 0.97
     columns = []
     for level in levels:

@@ -348,7 +348,7 @@ def level_runs(folder, level, estimates):
 
     The control holds its level from the operating point on, so the followers settle only once, before the
     first band is read. Each run takes one half of the codes in Gray order (one branch switches at each step),
-    and each later band holds for BAND_SETTLE_PERIODS before BAND_MEASURED_PERIODS are read. estimates holds
+    the two at once, and each later band holds for BAND_SETTLE_PERIODS before BAND_MEASURED_PERIODS are read. estimates holds
     each band's frequency at or below this level (Hz); it sets the segment lengths, and the half's median sets
     the maximum step.
     """
@@ -356,26 +356,32 @@ def level_runs(folder, level, estimates):
     frequencies = np.zeros(len(estimates))
     order = [code ^ (code >> 1) for code in range(len(estimates))]
     half = len(order) // 2
-    for part, codes in enumerate((order[:half], order[half:])):
-        periods = 1.05 / estimates[codes]
-        starts, reads, ends = [0.0], [START + START_PERIODS * periods[0] + settle_time()], []
-        for index, period in enumerate(periods):
-            if index:
-                starts.append(ends[-1])
-                reads.append(ends[-1] + BAND_SETTLE_PERIODS * period)
-            ends.append(reads[-1] + BAND_MEASURED_PERIODS * period)
-        stop = float(f"{ends[-1]:.5e}")
-        steps = list(zip(starts, codes))
-        body = spice.netlist(BLOCKS) + "\n".join(stimulus(steps, [(0.0, level)], ring_and_buffers())) + "\n"
-        vectors = [f"v({phase})" for phase in PHASES]
-        name = f"level{level:+.3f}_{part}".replace("+", "p").replace("-", "m")
-        max_step = 1 / (np.median(estimates[codes]) * STEPS_PER_CYCLE)
-        text = deck(f"ring at {level:+.3f} V, bands {codes[0]} to {codes[-1]}", body, stop, max_step, vectors,
-                    f"{name}.raw")
-        wave = simulate(folder, name, text, stop, vectors)
-        for code, read, end in zip(codes, reads, ends):
-            frequencies[code] = clock_frequency(wave, read, min(end, stop))
+    parts = [(level_part, folder, level, codes, estimates, part)
+             for part, codes in enumerate((order[:half], order[half:]))]
+    for codes, found in zip((order[:half], order[half:]), spice.together(parts)):
+        frequencies[codes] = found
     return frequencies
+
+
+def level_part(folder, level, codes, estimates, part):
+    """Frequencies of codes, in order, at one control level from one transient (see level_runs)."""
+    periods = 1.05 / estimates[codes]
+    starts, reads, ends = [0.0], [START + START_PERIODS * periods[0] + settle_time()], []
+    for index, period in enumerate(periods):
+        if index:
+            starts.append(ends[-1])
+            reads.append(ends[-1] + BAND_SETTLE_PERIODS * period)
+        ends.append(reads[-1] + BAND_MEASURED_PERIODS * period)
+    stop = float(f"{ends[-1]:.5e}")
+    steps = list(zip(starts, codes))
+    body = spice.netlist(BLOCKS) + "\n".join(stimulus(steps, [(0.0, level)], ring_and_buffers())) + "\n"
+    vectors = [f"v({phase})" for phase in PHASES]
+    name = f"level{level:+.3f}_{part}".replace("+", "p").replace("-", "m")
+    max_step = 1 / (np.median(estimates[codes]) * STEPS_PER_CYCLE)
+    text = deck(f"ring at {level:+.3f} V, bands {codes[0]} to {codes[-1]}", body, stop, max_step, vectors,
+                f"{name}.raw")
+    wave = simulate(folder, name, text, stop, vectors)
+    return [clock_frequency(wave, read, min(end, stop)) for read, end in zip(reads, ends)]
 
 
 # TUNING LINEARITY

@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,6 +49,7 @@ RESTART_IDLE_STEP = 20e-12  # hold and pulse, where nothing oscillates; 50 ps st
 RESTART_LEAD = 1e-9  # the fine-step run starts this long before the new enable
 
 NOISE_FREQUENCIES = {"100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
+WORKERS = 6  # the window, drift and noise runs at once
 
 
 # DRIFT
@@ -69,26 +71,38 @@ def window_run(folder, band, volts):
     return frequencies
 
 
-def drift(folder, band, volts, nominal):
-    """Reach and frequency move at the preset voltage for cold, hot, low and high supply, and the drift law."""
+def window_at(folder, band, volts, case):
+    """window_run() at the temperature or supply of case."""
+    with osc.conditions(**case):
+        return window_run(folder, band, volts)
+
+
+def law_point(folder, band, volts, temp):
+    """Frequency at volts and temp."""
+    with osc.conditions(temp=temp):
+        return osc.tuning_run(folder, band, TARGET * 0.75, TARGET * 1.3, np.array([volts]))[0]
+
+
+def drift(pool, folder, band, volts):
+    """Window at the corner, reach and frequency move at the preset voltage for cold, hot, low and high supply,
+    and the drift law. The runs are independent and go to pool, in processes, since each sets its own
+    conditions."""
     corner_temp, vdd = osc.temperature(), spice.vdd()
     cases = {"cold": {"temp": COLD}, "hot": {"temp": HOT},
              "vdd_low": {"supply": vdd * (1 - SUPPLY_STEP)}, "vdd_high": {"supply": vdd * (1 + SUPPLY_STEP)}}
-    found = {}
+    jobs = {"nominal": pool.submit(window_run, folder / "nominal", band, volts)}
     for name, case in cases.items():
-        if case.get("temp") == corner_temp:
-            found[name] = nominal
-            continue
-        with osc.conditions(**case):
-            found[name] = window_run(folder / name, band, volts)
-    law = {corner_temp: nominal[1]}
-    law.update({COLD: found["cold"][1], HOT: found["hot"][1]})
-    for temp in LAW_TEMPERATURES:
-        if temp not in law:
-            with osc.conditions(temp=temp):
-                law[temp] = osc.tuning_run(folder / f"law{temp:+.0f}", band, TARGET * 0.75, TARGET * 1.3,
-                                           np.array([volts]))[0]
-    return found, law
+        if case.get("temp") != corner_temp:
+            jobs[name] = pool.submit(window_at, folder / name, band, volts, case)
+    extra = [temp for temp in LAW_TEMPERATURES if temp not in (corner_temp, COLD, HOT)]
+    for temp in extra:
+        jobs[temp] = pool.submit(law_point, folder / f"law{temp:+.0f}", band, volts, temp)
+
+    nominal = jobs["nominal"].result()
+    found = {name: jobs[name].result() if name in jobs else nominal for name in cases}
+    law = {corner_temp: nominal[1], COLD: found["cold"][1], HOT: found["hot"][1]}
+    law.update({temp: jobs[temp].result() for temp in extra})
+    return nominal, found, law
 
 
 def law_fit(law, reference_temp):
@@ -162,11 +176,6 @@ def settled_run(folder, f_guess):
     text = osc.deck("ring settled", body, stop, startup_step(f_guess), vectors, "settled.raw", STARTUP_OPTIONS)
     wave = osc.simulate(folder, "settled", text, stop, vectors)
     return osc.clock_frequency(wave, SETTLED_HOLD, stop)
-
-
-def startup(folder, f_guess):
-    """Frequency at the end of the wait and the settled frequency."""
-    return startup_run(folder, f_guess), settled_run(folder, f_guess)
 
 
 def stopped_state(vr):
@@ -267,17 +276,16 @@ def main():
     poles = {side: min(row[1] for row in rows) for side, rows in response.items()}
     slowest = min(row[2] for rows in response.values() for row in rows)
 
-    # PRESET AND DRIFT
+    # PRESET, DRIFT AND NOISE
     preset = setting_runs(folder / "preset")
     band, volts = preset["band"], preset["volts"]
-    nominal = window_run(folder / "nominal", band, volts)
-    found, law = drift(folder, band, volts, nominal)
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        noise_job = pool.submit(noise, folder / "noise")
+        nominal, found, law = drift(pool, folder, band, volts)
+        densities = noise_job.result()
     reach = {name: reach_pct(row[0], row[2]) for name, row in found.items()}
     move = {name: (row[1] / nominal[1] - 1) * 100 for name, row in found.items()}
     a, b = law_fit(law, corner_temp)
-
-    # NOISE
-    densities = noise(folder / "noise")
 
     print(f"follower_pole_p_mhz = {poles['p'] / 1e6:.1f}")
     print(f"follower_pole_n_mhz = {poles['n'] / 1e6:.1f}")

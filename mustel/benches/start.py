@@ -8,7 +8,8 @@ from mustel.benches import ring
 
 # The start-up and restart runs cost about as much as the rest of the ring bench, so they are a bench of
 # their own and run beside it. They take the start-up band's step from the same two pilot runs as the ring
-# bench's preset (bands 0 and 31; band 31 is the start-up band).
+# bench's preset (bands 0 and 31; band 31 is the start-up band). The three runs after the pilots are
+# independent and run at once, because the start-up run alone sets the bench's time.
 
 def main():
     folder = spice.work_folder(f"build/work/ring/start_{osc.corner_tag()}")
@@ -17,8 +18,9 @@ def main():
     top, bottom = quad.end_bands(folder / "pilot")
 
     # START-UP AND RESTART
-    early, settled = ring.startup(folder / "startup", bottom)
-    holds, restarted = ring.restart(folder / "restart", ring.TARGET * 0.7)
+    early, settled, (holds, restarted) = spice.together([(ring.startup_run, folder / "startup", bottom),
+                                                        (ring.settled_run, folder / "settled", bottom),
+                                                        (ring.restart, folder / "restart", ring.TARGET * 0.7)])
 
     print(f"f_top_ghz = {top / 1e9:.4f}")
     print(f"f_bottom_ghz = {bottom / 1e9:.4f}")

@@ -111,7 +111,7 @@ signed off. `SIGNOFF OPEN` means that every failure is on the open list, signoff
 | Folder | Holds |
 |---|---|
 | circuits/ | one leaf block a file (bias, buf, cp, div2, div678, edge, lf, pfd, ring); circuits/top/ for the levels above |
-| behavioural/ | Verilog-A oscillator and pump-filter, XSPICE PFD and divider, the logic bench's loop |
+| behavioural/ | Verilog-A oscillator, pump-filter and step guard, XSPICE PFD and divider, the logic bench's loop |
 | rtl/ | control logic, one module a file |
 | tb/ | the logic's d_cosim wrapper and its Icarus tests |
 | mustel/ | Python: kit cell conversion, ngspice runs, measurements, mismatch, sizing tables, the loop model (mustel/model/), command benches |

@@ -69,9 +69,7 @@ The next state is d2 = q2 xor (q0 and q1), d1 = (q1 xor q0) or (7 and M = 6), d0
 
 mustel/benches/divider.py runs div2 and three copies of div678 (N = 12, 14 and 16) in one transient. The N = 16 copy is clocked from div2 `out` and the other two from `outb`, so `out` carries exactly its load in the loop (one div678 and 1 fF). The copies on `outb` count the same input edges, half a div2 period later. Each div678 output drives a kit INVx1 (0.75 fF, standing in for the PFD's flop clock) and 1 fF of wire. sel0 and sel1 come from kit BUFx2 cells fed through 1 kOhm.
 
-With circuits/ring.sp, circuits/buf.sp and circuits/top/osc_core.sp in the tree, as now, the bench runs the oscillator core in its top band (band code 0) at the top edge of the control window (vc_p - vc_n = 0.25 V around vdd/2), with the bias block, the pump's reference diode on ibias and 4 fF on each clock output, and counts rising edges at the div2 input (xosc.tap1). osc_en rises 100 ps into the run, after the operating point. Without the core files, a pulse source through two kit INVx2 cells (edges of 20 % of the period) drives div2 from `uic` instead, at the top-band frequencies of 5.9 GHz (tt), 4.6 GHz (ss) and 7.0 GHz (ff). The same frequencies set the step with the core.
-
-The steps are 1/50 of the nominal input period. After a start-up allowance of two N = 16 periods (with the core, 2 ns for the ring to settle and one period more), the bench counts input rising edges between successive output rising edges over at least 8 output periods of each copy. A period missing from the 8 counts as wrong.
+A pulse source through two kit INVx2 cells (edges of 20 % of the period) drives div2 from `uic`, at the top band's highest frequency at each corner rounded up: 5.9 GHz (tt), 4.7 GHz (ss) and 7.0 GHz (ff), against the osc bench's fmax of 5.784, 4.613 and 6.804 GHz. The steps are 1/50 of the input period. After a start-up allowance of two N = 16 periods, the bench counts input rising edges between successive output rising edges over at least 8 output periods of each copy. A period missing from the 8 counts as wrong.
 
 | Figure | Meaning |
 |---|---|
@@ -80,29 +78,19 @@ The steps are 1/50 of the nominal input period. After a start-up allowance of tw
 | ratios | ratios run and measured |
 | delay_ps | div678 `in` rising edge to `out` rising edge, N = 16 copy, mean |
 | total_delay_ps | div2 `in` rising edge to div678 `out` rising edge, N = 16 copy, mean |
-| div2_power_uw | div2 supply power (stand-in runs only, div2 sits on the core's supply otherwise) |
+| div2_power_uw | div2 supply power |
 | div678_power_uw | supply power of the busiest div678 copy |
 | cpu_s | CPU time of the bench and its ngspice run |
 
-`signoff sim signoff/mustel.toml divider --corner <corner>`, oscillator core as in the tree:
-
-| Corner | input_ghz | errors | ratios | delay_ps | total_delay_ps | div678_power_uw | cpu_s |
-|---|---|---|---|---|---|---|---|
-| tt | 5.784 | 0 | 3 | 33.33 | 49.66 | 8.4 | 215.6 |
-| ss | 4.525 | 0 | 3 | 47.23 | 71.11 | 6.3 | 155.3 |
-| ff | 6.875 | 0 | 3 | 24.39 | 36.11 | 11.4 | 218.6 |
-
-The run costs 2.5 to 3.6 minutes a corner, almost all of it in the ring (about 9500 steps of 2.9 to 4.3 ps), which is more than the 2 minutes planned for this bench. One run serves all three ratios, because the ring's start-up and a whole N = 16 count would otherwise be paid three times.
-
-The same bench on the kit-cell stand-in (scratch build/work/divider/standin.py, which hides the core files from it):
-
 | Corner | input_ghz | errors | ratios | delay_ps | total_delay_ps | div2_power_uw | div678_power_uw | cpu_s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.900 | 0 | 3 | 33.21 | 49.79 | 6.9 | 8.6 | 77.6 |
-| ss | 4.600 | 0 | 3 | 47.17 | 71.47 | 5.2 | 6.4 | 118.9 |
-| ff | 7.000 | 0 | 3 | 24.38 | 36.17 | 8.8 | 11.6 | 90.8 |
+| tt | 5.900 | 0 | 3 | 33.21 | 49.79 | 6.9 | 8.6 | 146.5 |
+| ss | 4.700 | 0 | 3 | 47.14 | 71.48 | 5.3 | 6.5 | 150.6 |
+| ff | 7.000 | 0 | 3 | 24.38 | 36.17 | 8.8 | 11.6 | 150.4 |
 
-delay_ps is the divider's share of the loop delay that the model takes, and total_delay_ps adds div2. The stand-in's edges give delays within 0.4 ps of the ring's. CPU time varies with the load on the machine by up to a factor of 1.7 for the same run. The stand-in ratio runs at higher inputs (ff at 10 GHz, ss at 6.5 GHz, scratch build/work/divider/margin.py) also gave errors = 0, so div678 has more than 40 % margin on its speed.
+The ss row is `signoff sim signoff/mustel.toml divider --corner ss`, the tt and ff rows the bench run directly in build/work/ci_div/ (SIGNOFF_CORNER=tt and ff), all on the schematic, with about ten other ngspice runs on the machine.
+
+Until the loop was signed off at every corner, the bench ran the oscillator core in its top band at the top edge of the control window and counted edges at the div2 input (xosc.tap1). That gave the same counts and delays within 0.4 ps (the fresh-clone run of commit 8c2a6b7: total_delay_ps 49.58, 71.14 and 36.04 at 5.778, 4.603 and 6.779 GHz), at 350 to 377 CPU seconds a corner against about 150 here, almost all of it in the ring. The divider fault reruns this bench at every corner, so the stand-in saves about 20 CPU minutes of the test command. The stand-in ratio runs at higher inputs (ff at 10 GHz, ss at 6.5 GHz, scratch build/work/divider/margin.py) also gave errors = 0, so div678 has more than 40 % margin on its speed.
 
 The counting function `edge_counts(input_edges, output_edges)` in mustel/measure.py is a pure function of numpy arrays. It returns the number of input edges in each output period, with an input edge at exactly an output edge counted in the period that this output edge ends.
 

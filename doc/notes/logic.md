@@ -215,8 +215,8 @@ eight cycles, then cal_fail and a retry count of 3.
 
 The bench prints failures (failed checks of every case and test), cases (cases that ran), reset_unknowns,
 drift_steps, relock_max_us, ramp_locked and cpu_s, then a band, lock time and CPU time for each case. It
-exits non-zero when a case cannot run, a log lacks its end or the library cannot be built. Two ngspice runs
-go at once.
+exits non-zero when a case cannot run, a log lacks its end or the library cannot be built. Four ngspice
+runs go at once, the ramp first, because it takes about as long as the other cases together.
 
 ## Results
 

@@ -67,7 +67,10 @@ reference edge is placed 30 ps ahead of the first feedback edge in one run (`lat
 30 ps behind it in the other (`early`). A 2.6 ns run of the same deck with ref_in held low (`pll_phase`)
 finds that edge, at 1.6 to 1.8 ns, and keeps every node voltage. Both runs carry on from the node voltages
 of its last time point 0.2 ns ahead of the edge, held by `.ic` through their operating point, and last ten
-reference cycles from there, alongside the settling run. Their times are read on the phase run's axis.
+reference cycles from there, alongside the settling run. Their times are read on the phase run's axis. They
+take a 4 ps step (3 ps at ff), bounded to 2 ps from 60 ps ahead of to 150 ps after each edge of the
+reference source by a step guard (behavioural/step_guard.va, a Verilog-A element that carries no current),
+because the PFD's devices go to NaN when a reference edge falls inside a long step.
 
 - `cycle_errors` counts, over both runs, the reference edges without exactly one feedback edge within half
   a period, and the feedback periods that do not hold 16 periods of clk0.
@@ -93,11 +96,12 @@ power_mw is the IP's alone.
 
 ## Results
 
-Each column is one run of `SIGNOFF_CORNER=<corner> SIGNOFF_DIR=build/work/loop3/final_<corner> python3 -m
-mustel.benches.loop` on the schematic with 1x oscillator wire loads, with the ring, bias and buffers of the
-tree at the time (ring.sp of the start-up fixes, edge comparators in pll_top), after the cuts of section "Run
-cost". Its output is build/work/loop3/final_<corner>.txt. The runs shared the machine with a 500 ns run and
-other benches. Figures from the model or the behavioural loop say so.
+Each column is one run of `SIGNOFF_CORNER=<corner> SIGNOFF_DIR=build/work/ci_loop/<corner> python3 -m
+mustel.benches.loop` on the schematic with 1x oscillator wire loads, after the cuts of section "Run cost",
+with the guarded step of the ten-cycle runs. Its output is build/work/ci_loop/<corner>.txt. The three ran at
+once, beside other benches. Figures from the model or the behavioural loop say so. Against the runs before
+the guarded step (build/work/loop3/final_<corner>.txt, which the fresh-clone run of commit 8c2a6b7 repeated
+figure for figure), only the rows of the ten-cycle runs moved, and those before are given in brackets.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -118,15 +122,15 @@ other benches. Figures from the model or the behavioural loop say so.
 | model_error_pct | 12.3 | 14.2 | 13.3 |
 | behavioural_error_pct | 2.8 | 2.3 | 5.0 |
 | cycle_errors | 0 | 0 | 0 |
-| correction_ok (correction_mv) | 1 (3.07) | 1 (2.63) | 1 (3.90) |
-| first errors, late and early (ps) | +29.6, -30.4 | +29.3, -30.7 | +29.5, -30.5 |
-| spur_dbc, clk0, cycles 2 to 9 | -50.6 | -50.9 | -44.0 |
-| power_mw | 4.53 | 3.01 | 6.70 |
-| clk0 frequency error over cycles 2 to 9 (MHz) | +0.46 | +0.96 | +0.91 |
+| correction_ok (correction_mv) | 1 (3.06) [3.07] | 1 (2.63) [2.63] | 1 (3.91) [3.90] |
+| first errors, late and early (ps) | +29.2, -30.7 [+29.6, -30.4] | +29.2, -30.7 [+29.3, -30.7] | +29.5, -30.4 [+29.5, -30.5] |
+| spur_dbc, clk0, cycles 2 to 9 | -53.7 [-50.6] | -54.8 [-50.9] | -46.7 [-44.0] |
+| power_mw | 4.53 [4.53] | 3.01 [3.01] | 6.71 [6.70] |
+| clk0 frequency error over cycles 2 to 9 (MHz) | +0.15 [+0.46] | +0.51 [+0.96] | +0.54 [+0.91] |
 
 The bench misses its budget of about 700 CPU seconds and 8 wall minutes a corner, before and after the cuts
-below: the two ten-cycle runs alone cost 11 to 24 CPU minutes, as the corner and the load go, and the wall
-time is set by one of them plus the preset, snapshot and phase runs before it.
+below: the two ten-cycle runs alone cost 11 to 16 CPU minutes (ci_loop runs: 716, 705 and 952 CPU seconds at
+tt, ss and ff), and the wall time is set by one of them plus the preset, snapshot and phase runs before it.
 
 ## Run cost
 
@@ -218,10 +222,24 @@ moves the ten-cycle edges, and a 4 ps step doubles the 3 ps run's distance from 
 run moves by 5 to 6 dB between any two of these steps, which is the scatter of a figure 18 dB inside its
 limit. A longer step saves 20 to 26 % of the Newton iterations (tt 3 to 4 ps, ff 2 to 3 ps over the same
 10 ns: 19762 and 14608), but moves the ring further from the finer run, and at ff it needs the step guard.
-The ten-cycle runs therefore keep 3 ps (2 ps at ff). With them at 4 ps (3 ps at ff, guarded) the bench would
-still cost about 930 CPU seconds at tt and 1110 at ff at the load of the runs before the cuts (estimate from
-the iteration counts). Within the budget, the two ten-cycle runs would need a whole PLL about twice as cheap
-a simulated ns, or fewer cycles, which the bench's rows do not allow.
+None of the ten-cycle rows reads the ring's absolute phase: the count is exact to a clock period, and the
+correction is the difference between two runs that take the same step. The ten-cycle runs therefore first
+kept 3 ps (2 ps at ff), and now take 4 ps (3 ps at ff) with the 2 ps guard at every reference edge, to bring
+the test command nearer its 30 minutes (doc/notes/ci.md). The figures before come from the fresh-clone run of
+commit 8c2a6b7 (eight benches at once), those after from the ci_loop runs (the three corners at once, beside
+up to two other benches):
+
+| Ten-cycle runs | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| step | 3 ps, 4 ps guarded | 3 ps, 4 ps guarded | 2 ps, 3 ps guarded |
+| CPU s, late | 466, 365 | 449, 334 | 692, 466 |
+| CPU s, early | 464, 351 | 452, 371 | 685, 486 |
+| bench CPU s, wall s | 1496, 999 | 1467, 997 | 2031, 1242 |
+| bench CPU s, wall s, after | 1212, 579 | 1180, 581 | 1546, 746 |
+
+The wall times after also gain from the lighter load. cycle_errors, correction_ok,
+power and the settling run's figures did not move (Results). Within the budget, the two ten-cycle runs would
+need a whole PLL about twice as cheap a simulated ns, or fewer cycles, which the bench's rows do not allow.
 
 The model's error comes from the first cycles of the step: its linear pump delivers the whole Icp, while the
 transistor tails lose current as the first 0.5 ns pulses take a line down to about 0.05 V (tt). The
@@ -243,19 +261,20 @@ machine carried seven other ngspice runs:
 | final offset, fb - ref (ps) | -3.18 | -2.66 |
 | drift in the lock window (ps a cycle) | 0.012 | 0.014 |
 | common-mode, differential ripple at lock (mV peak to peak) | 29.7, 2.9 | 35.3, 1.7 |
-| spur_dbc, clk0 | -55.8 (436 to 500 ns) | -50.6 (ten-cycle runs) |
+| spur_dbc, clk0 | -55.8 (436 to 500 ns) | -50.6 (ten-cycle runs at 3 ps; -53.7 with the guarded 4 ps) |
 | power_mw | 4.53 | 4.53 |
 | CPU of the 500 ns run (s) | 5912 | |
 
 The settling run's settling time is within 2.2 % of the whole loop's, and its offset at lock within 0.6 ps.
 The spur of the whole loop is read later in the lock, after the lines have settled further, and is lower by
-5 dB. The run was not repeated at ss and ff (`make loop-corners`), which would cost about two more CPU hours.
+5 dB than the ten-cycle runs at the same 3 ps step. The run was not repeated at ss and ff (`make loop-corners`), which would cost about two more CPU hours.
 
 ## Simulator settings
 
 - Trap integration with `klu rshunt=1e9`. The 1 GOhm shunt gives the floating nodes of the off bank branches
   and the TSPC's dynamic nodes an operating point, and costs 0.35 nA on each control line at vcm.
-- The whole PLL takes a maximum step of 3 ps (2 ps at ff). At a 5 ps step ngspice stopped with "timestep too
+- The whole PLL takes a maximum step of 3 ps (2 ps at ff), and the ten-cycle runs 4 ps (3 ps at ff) with
+  the 2 ps guard at the reference edges. At a 5 ps step ngspice stopped with "timestep too
   small" within 1 to 3 ns of the ring's start at tt and at ff, set off by the TSPC and the counter, whose
   devices go to NaN in the kit's BSIM-CMG model on a large Newton update. ngspice stops printing these
   warnings after ten, so this is inferred, not seen. In the whole PLL at ff a 3 ps step stopped the first
