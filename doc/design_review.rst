@@ -319,7 +319,9 @@ fresh clone (``make test``, commit 8c2a6b7), unless they name another run.
   in the -40 to 125 C ramp (logic bench, behavioural loop fitted to the ring's tt drift law).
 - The loop bench prints the CPU of each run. The whole bench costs 25 to 34 CPU minutes a corner in the
   test command, over its budget, and two thirds of it go to the two ten-cycle runs at 3 ps (2 ps at ff)
-  (doc/notes/loop.md, Run cost; doc/notes/ci.md).
+  (doc/notes/loop.md, Run cost; doc/notes/ci.md). With the ten-cycle runs at 4 ps (3 ps at ff) and a 2 ps
+  guard at the reference edges (commit 37e30fd) it costs 23 to 29 CPU minutes, and only the ten-cycle
+  figures moved (spur -53.7, -54.8 and -46.7 dBc against -50.6, -50.9 and -44.0).
 - ``lock_correction`` is met at every corner with first errors of about +29.5 and -30.5 ps.
 - ``bandwidth_ratio`` is 1.165, 1.155 and 1.140 and ``phase_margin`` 62.7, 63.6 and 60.5 degrees over
   every band that the search can leave and the whole reach (model bench).

@@ -33,7 +33,7 @@ temperature drift. The design is pre-layout, on the kit's predictive models.
 ## Results
 
 Every figure is from the schematic with 1x oscillator wire loads unless its row says model, and comes
-from one run of the test command, `make test` on a fresh clone (commit 8c2a6b7, 2026-12-21), whose report is
+from one run of the test command, `make test` on a fresh clone (commit 37e30fd, 2026-12-21), whose report is
 build/signoff/mustel/report.json. Limits are the specification's, or the project's own where marked.
 Rows on the open list (signoff/pending) are run and printed by every sign-off run.
 
@@ -60,8 +60,8 @@ Rows on the open list (signoff/pending) are run and printed by every sign-off ru
 | Settling time (ns) | 189.3 | 213.4 | 169.3 | stretch | loop |
 | Ten transistor cycles: feedback periods off N | 0 | 0 | 0 | 0 | loop |
 | Ten transistor cycles: control corrects either sign | 1 | 1 | 1 | 1 | loop |
-| Reference spur on clk0 (dBc) | -50.6 | -50.9 | -44.0 | <= -32 | loop |
-| Power at 4.0 GHz (mW) | 4.53 | 3.01 | 6.70 | <= 20 at tt | loop |
+| Reference spur on clk0 (dBc) | -53.7 | -54.8 | -46.7 | <= -32 | loop |
+| Power at 4.0 GHz (mW) | 4.53 | 3.01 | 6.71 | <= 20 at tt | loop |
 | Phase-step response, model against settling run (%) | 12.3 | 14.2 | 13.3 | <= 20 | loop |
 | Phase-step response, behavioural loop against settling run (%) | 2.8 | 2.3 | 5.0 | <= 20 | loop |
 | Common-mode ripple of the control lines at lock (mV p-p) | 35.3 | 43.2 | 25.7 | | loop |
@@ -93,7 +93,9 @@ make          # kit cells, Verilog-A models, sizing tables, then the typical clo
 make test     # the Python tests, then signoff run signoff/mustel.toml and the open list
 ```
 
-`make test` is the test command, and `.ci/run` runs it on a fresh clone. `make bench BENCH=osc
+`make test` is the test command, and `.ci/run` runs it on a fresh clone. On 8 cores it took 41 minutes of
+wall time and 255 CPU minutes (commit 37e30fd), against an aim of 30 minutes and about 150 CPU minutes,
+which stays on the open list (doc/notes/ci.md). `make bench BENCH=osc
 CORNER=ss` runs one bench at one corner, `make logic` builds the logic's Verilator library for the logic
 bench, `make loop-full` runs the 500 ns transistor loop (about an hour of one core), and `make crossings`
 runs the corner crossings.

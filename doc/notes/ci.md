@@ -2,55 +2,88 @@
 
 `make test` runs the Python tests and then `signoff run signoff/mustel.toml`, which runs every bench at each
 corner where a row needs it, then the three planted faults, each rerunning its row's bench at that row's
-corners. In the runs here signoff ran the benches in parallel, started them in the order of the rows that
-need them (the locked rows first, then the project's own rows), and ran the faults after every bench.
+corners. signoff runs eight benches at once and starts them in the order of the rows that need them (the
+locked rows first, then the project's own rows). The faults run one after another once every bench has
+finished, each at its corners at once.
 
 ## Measured
 
-Each figure below is the CPU seconds that the bench printed (`cpu_s`, the bench's Python and every ngspice
-run), from one run of `.ci/run` on a fresh clone of commit 8c2a6b7 with an empty HOME on this 8-core
-machine (2026-12-21). An earlier run's last fault runs shared the machine for its first few minutes, and
-the benches load each other, so each costs 1.2 to 1.5 times what it costs alone (doc/notes/ring.md and
-doc/notes/loop.md compare the two).
+Each figure is the CPU seconds that the bench printed (`cpu_s`, the bench's Python and every ngspice run),
+from `.ci/run` on a fresh clone with an empty HOME on this 8-core machine (2026-12-21): commit 8c2a6b7
+before the cuts below, commit 37e30fd after them.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| osc | 730 | 709 | 839 |
-| ring | 371 | 424 | 376 |
-| start | 765 | 612 | 1120 |
-| quad | | 471 | |
-| pfdcp | 237 | 198 | 255 |
-| divider | 352 | 359 | 379 |
-| model | 296 | 300 | 352 |
-| edge | 59 | 56 | 60 |
-| loop | 1545 | 1498 | 2036 |
-| logic | 291 | | |
-| fault band_search_neighbour (logic) | 290 | | |
-| fault div7_select_polarity (divider) | 348 | 351 | 333 |
-| fault pump_reference_fins (model) | 303 | 273 | 306 |
+| Bench | tt | ss | ff | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| | 8c2a6b7 | | | 37e30fd | | |
+| osc | 730 | 709 | 839 | 726 | 709 | 831 |
+| ring | 371 | 424 | 376 | 359 | 414 | 369 |
+| start | 765 | 612 | 1120 | 768 | 622 | 1225 |
+| quad | | 471 | | | 462 | |
+| pfdcp | 237 | 198 | 255 | 235 | 199 | 253 |
+| divider | 352 | 359 | 379 | 158 | 154 | 165 |
+| model | 296 | 300 | 352 | 304 | 287 | 349 |
+| edge | 59 | 56 | 60 | 60 | 59 | 64 |
+| loop | 1545 | 1498 | 2036 | 1406 | 1359 | 1724 |
+| logic | 291 | | | 289 | | |
+| fault band_search_neighbour (logic) | 290 | | | 291 | | |
+| fault div7_select_polarity (divider) | 348 | 351 | 333 | 159 | 155 | 163 |
+| fault pump_reference_fins (model) | 303 | 273 | 306 | 325 | 307 | 348 |
 
-| | |
-|---|---|
-| wall time of .ci/run | 3261 s (54.4 minutes), exit 0, SIGNOFF OPEN |
-| spec check (benches) | 2562 s |
-| faults check | 685 s |
-| CPU of the benches and faults, sum of the above | 282 min |
+| | 8c2a6b7 | 37e30fd |
+|---|---|---|
+| wall time of .ci/run | 3261 s (54.4 minutes) | 2487 s (41.5 minutes) |
+| exit, verdict | 0, SIGNOFF OPEN | 0, SIGNOFF OPEN |
+| spec check (benches) | 2562 s | 2103 s |
+| faults check | 685 s | 369 s |
+| CPU of the benches and faults | 282 min | 255 min |
 
-## Against the aim
+## Attempts
 
 CI aims at 30 minutes of wall time on 8 cores and about 150 CPU minutes, so that a machine with 2 cores
-finishes within 120 minutes. The present test command misses both, by about a factor of two. The loop bench
-alone costs 25 to 34 CPU minutes a corner, of which the two ten-cycle transistor runs take two thirds, and
-the ring, start, osc and divider benches each start the transistor ring again at every corner. What was cut
-so far and what did not work is in doc/notes/loop.md (Run cost) and doc/notes/ring.md (Bench cost). The
-largest items still open:
+finishes within its 120 minutes. Three attempts were made.
 
-- The two ten-cycle runs at a 3 ps step (2 ps at ff), which the kit's models need near each reference edge.
-  Longer steps with a step bound around each reference edge ran through, but moved the feedback edges by
-  5.8 ps (ff, 3 ps) to 13.8 ps (tt, 5 ps) over ten cycles against the present runs (doc/notes/loop.md).
-- The start-up run covers the whole 56-cycle wait at 50 steps a ring cycle. A shorter wait, if the header
-  settles within it at every corner, shortens it in proportion.
-- The faults rerun the divider bench and the model bench at three corners each, about 32 CPU minutes.
+1. The loop bench's settling run at a 50 ps step bounded to 3 ps at each feedback edge, a shorter whole-PLL
+   phase run, and ten-cycle runs continued from that run's state (doc/notes/loop.md, Run cost). The start-up
+   and restart runs became a bench of their own beside the ring bench. The test command went from 78 minutes
+   at an earlier stop to 54.4 minutes (commit 8c2a6b7, 282 CPU minutes), and 53.8 minutes on commit 5367209.
+2. The divider bench drives div2 from its kit-cell stand-in at the top band's frequency instead of from the
+   ring, which gives the same counts and delays within 0.4 ps (doc/notes/divider.md). Runs that need nothing
+   from each other now go at once: the two halves of each osc level, the ring bench's window, drift and noise
+   runs, the start bench's start-up, settled and restart runs, the model bench's level runs beside its block
+   runs, and four logic cases with the longest first. The start bench's rows come first among the own rows,
+   so it starts before the ring and edge benches.
+3. The loop's ten-cycle runs take 4 ps (3 ps at ff) with a 2 ps step guard around each reference edge,
+   which moved only the ten-cycle figures (doc/notes/loop.md).
+
+Attempts 2 and 3 went into one fresh-clone run (commit 37e30fd): 41.5 minutes and 255 CPU minutes. The
+divider's stand-in saved 19.5 CPU minutes (bench and fault) and the guarded step 9.8 (loop bench), and the
+other benches cost 2 minutes more under the heavier load of the runs at once. The faults took 6.2 minutes
+instead of 11.4.
+
+## Where the time goes
+
+The benches alone cost 226 CPU minutes, which is 28 minutes on 8 cores even with none idle, before the 6
+minutes of faults that follow them. The aim therefore needs the CPU itself to come down: by a quarter or
+more for 30 minutes on 8 cores, and by 41 % for about 150 CPU minutes. On 2 cores the present 255 CPU
+minutes would take about 128 minutes (estimate, not run), past the 120-minute stop.
+
+The largest items, in CPU minutes over the three corners:
+
+| Item | CPU minutes | What bounds it |
+|---|---|---|
+| loop, two ten-cycle runs of the whole PLL a corner | 44 | ten reference cycles at 4 ps (3 ps at ff), the step the kit's models allow (doc/notes/loop.md) |
+| start bench, mostly its 224 ns start-up run | 44 | the sequencer's 56-cycle wait at 50 steps a ring cycle, at most 4.5 ps at ff, where a longer step leaves NaN in the kit model (doc/notes/ring.md) |
+| osc, 32 bands at 5 control levels | 38 | 3.55 ring periods a band and level, of which 1.5 settle a band step and 2.05 give two edges of every train |
+| ring, drift and window runs | 19 | six window runs a corner |
+| faults | 29 | the model bench and the divider bench at three corners each, and the logic bench |
+
+The wall time is set by the start bench at ff: it starts after the seventeen runs of the locked rows' benches
+(at 756 s in the run of 37e30fd) and then takes 1347 s with the machine full.
+
+Not tried, because each would weaken a row: fewer control levels in the osc or model bench (the linearity
+and bandwidth rows read Kvco from a cubic fit), fewer mismatch seeds, or fewer cycles in the loop's
+transistor runs. A shorter start-up wait needs the header's filter to settle faster, which is a change to
+the ring and its bias, not to the bench.
 
 ## Problems met
 
@@ -58,3 +91,5 @@ largest items still open:
   wall time, with the other benches loading the machine, so signoff failed its rows there (3686 s in all,
   exit 2). Fix: the osc bench is allowed 30 minutes, as the ring and start benches are. The same run showed
   the ring bench at ff near its own 30 minutes, which moved the start-up and restart runs into the start bench.
+- Runs of one bench that start together share their folder's ngspice start-up file. It is now written aside
+  and moved into place, so a run that starts meanwhile never reads it half written.
