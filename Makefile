@@ -5,7 +5,7 @@ CORNER ?= tt
 VERILOG_A := $(wildcard behavioural/*.va)
 OSDI := $(patsubst behavioural/%.va,build/osdi/%.osdi,$(VERILOG_A))
 
-.PHONY: all kit osdi sizing loop loop-full loop-corners crossings test pytest signoff bench lock
+.PHONY: all kit osdi sizing loop loop-full loop-corners crossings wire-report ring-noise test pytest signoff bench lock
 
 # Everything from source, then the typical closed loop with its figures
 all: kit osdi sizing loop
@@ -45,6 +45,20 @@ loop-corners: kit osdi
 # Records and summary.md go to build/work/crossings/. CROSSINGS="--benches ring" runs the ring bench.
 crossings: kit osdi
 	$(PYTHON) -m mustel.crossings $(CROSSINGS)
+
+# The osc, quad, loop and model benches at every corner with 1x and 2x oscillator wire loads, outside CI.
+# Records go to build/work/wire/ and the table to doc/notes/wire_loads.md.
+wire-report: kit osdi
+	$(PYTHON) -m mustel.wire_report $(WIRE)
+
+# The ring's impulse sensitivity and device noise at 4.0 GHz, outside CI. Run with -j3 for the three corners at
+# once; each corner's figures, failures too, go to build/work/ring_noise_CORNER.txt.
+ring-noise: ring-noise-tt ring-noise-ss ring-noise-ff
+
+ring-noise-%: kit osdi
+	@mkdir -p build/work
+	SIGNOFF_CORNER=$* $(PYTHON) -m mustel.noise.ring_noise > build/work/ring_noise_$*.txt 2>&1; status=$$?; \
+	  cat build/work/ring_noise_$*.txt; exit $$status
 
 # The test command: unit tests, then the whole sign-off and the open list
 test: pytest signoff

@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 from mustel import measure, spice
+from mustel.benches import oscillator
 from mustel.benches.loop import (DIVIDE_RATIO, LOCK_WINDOW, PHASE_REFERENCE, REFERENCE_PERIOD, RUN_END,
                                  SETTLED, SPUR_WINDOW, drivers, step_timing)
 
@@ -130,7 +131,7 @@ def deck(stop, vdiff, swap=None, pump_start=None, reference_delay=None, save=("v
     vdd = spice.vdd()
     title = "Mustel behavioural loop" + (f", {swap} on transistors" if swap else "")
     lines = [f"{title}, {vdiff:+.4f} V", spice.header(), spice.netlist(SWAPS[swap]),
-             f".include {SOURCE / 'pll_behavioural.sp'}", ".param osc_wire=1", "Vdd vdd 0 {vdd}",
+             f".include {SOURCE / 'pll_behavioural.sp'}", f".param osc_wire={oscillator.osc_wire():g}", "Vdd vdd 0 {vdd}",
              "Vbench vddx 0 {vdd}"]
 
     # CONTROL INPUTS

@@ -40,19 +40,21 @@ LOGIC_DELAY = 250e-12
 RESET_RELEASE = 22.3e-9
 
 # RING AT TT
-# Osc bench, tt, schematic, run osc7_tt (note "Ring oscillator", Bands near 4 GHz): band 10's tuning, and the
-# centres of the end bands, of the bands near 4.0, 3.5 and 3.0 GHz (10, 15, 21) and of bands 8 and 12.
-BAND10 = {-0.25: 3.8268e9, -0.125: 3.9196e9, 0.0: 4.0151e9, 0.125: 4.1098e9, 0.25: 4.1978e9}
-CENTRES = {0: 5.5303e9, 8: 4.2633e9, 10: 4.0151e9, 12: 3.8039e9, 15: 3.5025e9, 21: 3.0408e9, 31: 2.4665e9}
+# Schematic with doubled oscillator wire loads. Osc bench, tt, run build/work/wire/2x_tt_osc (make wire-report):
+# band 10's tuning, and the centres of the end bands, of the bands nearest 4.0, 3.5 and 3.0 GHz (10, 15, 21)
+# and of bands 8 and 12.
+BAND10 = {-0.25: 3.7859e9, -0.125: 3.8764e9, 0.0: 3.9699e9, 0.125: 4.0620e9, 0.25: 4.1478e9}
+CENTRES = {0: 5.4771e9, 8: 4.2218e9, 10: 3.9699e9, 12: 3.7631e9, 15: 3.4545e9, 21: 3.0087e9, 31: 2.4379e9}
 # The osc bench measures no further, so the model holds the tuning flat above the window and its reach is
 # the measured one.
 WINDOW_TOP = 0.25
-# Ring bench, tt, run ring7_tt: f(T) / f(25 C) - 1 = DRIFT_LINEAR (T - 25) + DRIFT_SQUARE (T - 25)^2 at band
-# 10's preset, and the equivalent pole of the slower follower (vc_p).
-DRIFT_LINEAR = -1.34e-3
-DRIFT_SQUARE = 2.9e-6
+# Ring bench, tt, run build/work/wire2_ring/tt: f(T) / f(25 C) - 1 = DRIFT_LINEAR (T - 25) + DRIFT_SQUARE
+# (T - 25)^2 at its preset (band 9, -0.112 V), and the equivalent pole of the slower follower (vc_p). Loop
+# bench, tt, run build/work/wire/2x_tt_loop: clk0 to fb through buf, div2 and div678.
+DRIFT_LINEAR = -1.331e-3
+DRIFT_SQUARE = 2.96e-6
 FOLLOWER_POLE = 761e6
-FB_DELAY = 62e-12  # clk0 to fb through buf, div2 and div678 at tt (note "Behavioural loop")
+FB_DELAY = 61.3e-12
 LINE_LOAD = 0.0  # the followers' gates are in C2
 PUMP = {"icp": 298e-6, "r": 5.3e3, "c1": 15e-12, "c2": 0.35e-12}
 

@@ -201,7 +201,7 @@ def pll_deck(band, vdiff, stop, pump_start=None, reference_delay=None, save=("v(
     """
     vdd = spice.vdd()
     lines = [f"Mustel closed loop, band {band}, {vdiff:+.5f} V", spice.header(), spice.netlist(),
-             ".param osc_wire=1", "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
+             f".param osc_wire={oscillator.osc_wire():g}", "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
     lines += drivers(band, False, pump_start, reference_delay, running=snapshot is not None or bool(continued))
 
     # PLL AND SERIALIZER LOAD
@@ -269,7 +269,7 @@ def settling_deck(fit, cin, state, stop, pump_start=None, reference_delay=None, 
     title = "Mustel settling run" if transistors else "Mustel behavioural loop"
     lines = [f"{title}, band {fit['band']}, {fit['vdiff']:+.5f} V", spice.header(),
              spice.netlist(["bias", "cp", "lf", "pfd"]) if transistors else spice.netlist([]),
-             f".include {spice.ROOT / 'behavioural' / 'pll_behavioural.sp'}", ".param osc_wire=1",
+             f".include {spice.ROOT / 'behavioural' / 'pll_behavioural.sp'}", f".param osc_wire={oscillator.osc_wire():g}",
              "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
     # Only the transistor blocks' inputs need the kit buffers: a model input has no load for a driver.
     lines += drivers(fit["band"], False, pump_start, reference_delay, SETTLING_INPUTS if transistors else ())
@@ -357,7 +357,7 @@ def divider_deck(stop):
     """buf, div2 and div678 behind the behavioural oscillator at 4.0 GHz, loaded by the PFD."""
     vdd = spice.vdd()
     lines = ["Mustel divider delay", spice.header(), spice.netlist(["buf", "div2", "div678", "pfd"]),
-             f".include {spice.ROOT / 'behavioural' / 'pll_behavioural.sp'}", ".param osc_wire=1",
+             f".include {spice.ROOT / 'behavioural' / 'pll_behavioural.sp'}", f".param osc_wire={oscillator.osc_wire():g}",
              "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
     lines += drivers(0, pump_start="off", inputs=("sel0", "sel1"))
     lines += [f"Xosc 0 0 0 0 0 0 0 vdd 0 clk0 clk90 clk180 clk270 osc_fb 0 osc_behavioural "

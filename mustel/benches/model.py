@@ -209,7 +209,7 @@ def pump_deck(vdd):
     source's current between the two copies.
     """
     vcm = vdd / 2
-    lines = ["model bench pump current", spice.header().rstrip(), ".param osc_wire=1",
+    lines = ["model bench pump current", spice.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
              spice.netlist(["bias", "cp"]).rstrip(), f"Vdd vdd 0 {vdd}", f"Vbench vddx 0 {vdd}",
              f"Xen_tie 0 vddx en_tie {TIE[1]}", "Xen 0 vddx en_tie en BUFx2_ASAP7_75t_L",
              f"Xhigh_tie 0 vddx high_tie {TIE[1]}", "Xhigh 0 vddx high_tie high BUFx2_ASAP7_75t_L",
@@ -268,7 +268,7 @@ def line_deck(bands, vdd):
     to balance, its common-mode loop would rail and put the sources' full current on held lines.
     """
     vcm = vdd / 2
-    lines = ["model bench line impedance", spice.header().rstrip(), ".param osc_wire=1",
+    lines = ["model bench line impedance", spice.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
              spice.netlist(["bias", "cp", "lf", "ring"]).rstrip(), f"Vdd vdd 0 {vdd}", f"Vbench vddx 0 {vdd}"]
     levels = dict(en=1, osc_en=1, osc_start=0, preset=0, presetb=1, cp_en=0, up=0, upb=1, dn=0, dnb=1)
     for name, bit in levels.items():
@@ -444,7 +444,7 @@ def divider_deck(vdd):
     """
     period = 1 / (DIVIDER_RATIO * F_REF)
     sel0, sel1 = ("high" if bit else "low" for bit in SELECT[DIVIDER_RATIO])
-    lines = ["model bench divider delay", spice.header().rstrip(), ".param osc_wire=1",
+    lines = ["model bench divider delay", spice.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
              spice.netlist(["buf", "div2", "div678"]).rstrip(), f"Vdd vdd 0 {vdd}", f"Vbench vddx 0 {vdd}",
              f"Xhigh_tie 0 vddx high_tie {TIE[1]}", "Xhigh 0 vddx high_tie high BUFx2_ASAP7_75t_L",
              f"Xlow_tie 0 vddx low_tie {TIE[0]}", "Xlow 0 vddx low_tie low BUFx2_ASAP7_75t_L",

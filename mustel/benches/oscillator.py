@@ -25,9 +25,14 @@ TIE = {0: "TIELOx1_ASAP7_75t_L", 1: "TIEHIx1_ASAP7_75t_L"}
 BAND_EDGE = 20e-12  # edge of a band step at the buffer input
 
 
+# No analog block is drawn, so every wire load of the oscillator (ring, phase buffers, osc_core) is doubled as
+# the layout estimate. MUSTEL_OSC_WIRE=1 gives the bare schematic for the wire-load report.
+OSC_WIRE = 2.0
+
+
 def osc_wire():
-    """Oscillator wire load factor, 1 unless the doubled-wire study sets MUSTEL_OSC_WIRE."""
-    return float(os.environ.get("MUSTEL_OSC_WIRE", "1"))
+    """Oscillator wire load factor: OSC_WIRE unless MUSTEL_OSC_WIRE sets another."""
+    return float(os.environ.get("MUSTEL_OSC_WIRE", OSC_WIRE))
 
 
 def cpu_seconds():
