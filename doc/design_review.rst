@@ -329,3 +329,8 @@ fresh clone (``make test``, commit 8c2a6b7), unless they name another run.
 - The settling run's common-mode ripple at lock is 35, 43 and 26 mV peak to peak with C2 of 0.357 pF a line,
   and the followers stay saturated (loop bench runs in doc/notes/loop.md).
 - The edge comparators trip at +0.195 to +0.215 V and -0.195 to -0.22 V with at least 15 mV of hysteresis.
+- With the oscillator's wire loads doubled as the layout estimate (the fresh-clone run of commit 6c2a42f),
+  every row met at 1x is still met, and doc/notes/wire_loads.md gives the movement at each corner. The
+  start-up error at ss reads 0.0995 % against 0.1 %, so that row has almost no margin. A 250 kOhm filter
+  resistor took it to 0.013 % at 1x (doc/notes/ring.md, scratch run su_rf250k_ss), at the cost of a higher
+  filter corner, and is not taken yet.

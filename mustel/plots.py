@@ -2,6 +2,7 @@
 
     python3 -m mustel.plots tuning RUN_FOLDER [RUN_FOLDER ...]   osc bench folders (osc_tuning.csv)
     python3 -m mustel.plots lock RUN_FOLDER                      loop bench folder (offsets.csv, settling/loop.raw)
+    python3 -m mustel.plots isf RUN_FOLDER [RUN_FOLDER ...]      ring-noise folders (isf.csv, node_noise.csv)
 
 Each figure carries a footer naming its generator and the runs it was drawn from.
 """
@@ -108,6 +109,43 @@ def lock(folder):
     return path
 
 
+# RING NOISE
+
+def read_isf(folder):
+    """(phase rad, gamma) of every kick and (phase rad, noise density at 10 MHz) of every bias point."""
+    with open(Path(folder) / "isf.csv", newline="") as stream:
+        kicks = [(float(row["phase_rad"]), float(row["gamma"])) for row in csv.DictReader(stream)]
+    with open(Path(folder) / "node_noise.csv", newline="") as stream:
+        points = [(float(row["phase_rad"]), float(row["in_10mhz_a_per_rthz"])) for row in csv.DictReader(stream)]
+    if len(kicks) < 10 or len(points) < 4:
+        raise measure.MeasurementError(f"{folder}: {len(kicks)} kicks and {len(points)} bias points")
+    return np.array(sorted(kicks)), np.array(points)
+
+
+def isf(folders, corners):
+    """The ISF samples of the phase nodes, each at its own phase, and the noise current into ph0 along the cycle."""
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.8), sharex=True)
+    for folder, corner in zip(folders, corners):
+        kicks, points = read_isf(folder)
+        top.plot(kicks[:, 0] / (2 * np.pi), kicks[:, 1], "o-", markersize=3, linewidth=0.8, label=corner)
+        bottom.plot(points[:, 0] / (2 * np.pi), points[:, 1] * 1e12, "o-", markersize=3, linewidth=0.8,
+                    label=corner)
+    top.axhline(0, color="0.5", linewidth=0.6)
+    top.set_ylabel("ISF, q_max = C_node vdd", fontsize=8)
+    top.set_title("Ring phase nodes at 4.0 GHz, schematic with doubled oscillator wire loads", fontsize=9)
+    bottom.set_ylabel("noise into ph0 at 10 MHz (pA/rtHz)", fontsize=8)
+    bottom.set_xlabel("place in the cycle from the node's rising edge (cycles)", fontsize=8)
+    for axis in (top, bottom):
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+    footer(figure, folders)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    path = OUTPUT / "ring_isf.png"
+    figure.savefig(path, dpi=DPI)
+    return path
+
+
 def main(arguments):
     OUTPUT.mkdir(parents=True, exist_ok=True)
     if len(arguments) >= 2 and arguments[0] == "tuning":
@@ -116,6 +154,9 @@ def main(arguments):
         print(tuning(folders, corners))
     elif len(arguments) == 2 and arguments[0] == "lock":
         print(lock(arguments[1]))
+    elif len(arguments) >= 2 and arguments[0] == "isf":
+        folders = arguments[1:]
+        print(isf(folders, [Path(folder).name for folder in folders]))
     else:
         print(__doc__, file=sys.stderr)
         return 2

@@ -28,47 +28,48 @@ the ring and bypassed during start-up) and the filter's common mode (vcm). The c
 synthesisable SystemVerilog) starts the ring, waits for the header to settle, picks the band by a
 binary search on 256-cycle counts, hands over to the loop, reads lock, and steps the band by one code
 when the edge comparators flag that the filter's integral nears a window edge, which tracks the ring's
-temperature drift. The design is pre-layout, on the kit's predictive models.
+temperature drift. The design is pre-layout, on the kit's predictive models. No analog block is drawn, so
+every wire load of the oscillator (ring, phase buffers and osc_core) is doubled as the layout estimate.
 
 ## Results
 
-Every figure is from the schematic with 1x oscillator wire loads unless its row says model, and comes
-from one run of the test command, `make test` on a fresh clone (commit 37e30fd, 2026-12-21), whose report is
+Every figure is from the schematic with doubled oscillator wire loads unless its row says model, and comes
+from one run of the test command, `make test` on a fresh clone (commit 6c2a42f, 2026-12-21), whose report is
 build/signoff/mustel/report.json. Limits are the specification's, or the project's own where marked.
 Rows on the open list (signoff/pending) are run and printed by every sign-off run.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, bottom band at the window edge (GHz) | 2.351 | 1.918 | 2.683 | <= 3.0 | osc |
-| Highest frequency, top band at the window edge (GHz) | 5.784 | 4.613 | 6.804 | >= 4.0 | osc |
-| Least band overlap (%) | 58.92 | 56.59 | 60.72 | >= 25 | osc |
-| Kvco/f spread over bands | 1.022 | 1.041 | 1.062 | <= 1.10 (stretch) | osc |
-| Kvco max/min over each band's reach, worst band | 1.134 | 1.124 | 1.129 | <= 1.2 (own) | osc |
+| Lowest frequency, bottom band at the window edge (GHz) | 2.325 | 1.888 | 2.665 | <= 3.0 | osc |
+| Highest frequency, top band at the window edge (GHz) | 5.726 | 4.549 | 6.758 | >= 4.0 | osc |
+| Least band overlap (%) | 56.29 | 52.69 | 59.08 | >= 25 | osc |
+| Kvco/f spread over bands | 1.028 | 1.047 | 1.060 | <= 1.10 (stretch) | osc |
+| Kvco max/min over each band's reach, worst band | 1.140 | 1.126 | 1.135 | <= 1.2 (own) | osc |
 | Tuning followers saturated at both window edges | 1 | 1 | 1 | 1 (own) | osc |
 | Tuning follower pole, one-pole equivalent (MHz) | 761 | 618 | 732 | >= 500 (own) | ring |
-| Least reach left at -40 C and 125 C, fixed band (%) | -6.22 | -16.96 | -13.38 | >= 0 (own), open | ring |
-| Least reach left at vdd -5 % and +5 %, fixed band (%) | 0.57 | -0.81 | 1.11 | >= 0 (own), open | ring |
-| Frequency error at the end of the start-up wait (%) | 0.050 | 0.099 | 0.030 | <= 0.1 (own) | start |
+| Least reach left at -40 C and 125 C, fixed band (%) | -7.06 | -19.32 | -14.16 | >= 0 (own), open | ring |
+| Least reach left at vdd -5 % and +5 %, fixed band (%) | -1.23 | -1.60 | 1.76 | >= 0 (own), open | ring |
+| Frequency error at the end of the start-up wait (%) | 0.051 | 0.0995 | 0.030 | <= 0.1 (own) | start |
 | Restart from the stopped state by an osc_en pulse | 1 | 1 | 1 | 1 (own) | start |
-| Quadrature error, worst of 16 seeds (deg) | | 2.85 | | <= 3.0 at ss | quad |
+| Quadrature error, worst of 16 seeds (deg) | | 2.91 | | <= 3.0 at ss | quad |
 | PFD and pump static error, worst of 16 seeds (ps) | 8.11 | 7.05 | 9.86 | <= 50 | pfdcp |
 | Divider count errors, N = 12, 14, 16 | 0 | 0 | 0 | 0 | divider |
-| Loop bandwidth max/min over bands, ratios and reach (model) | 1.165 | 1.155 | 1.140 | <= 1.3 | model |
-| Least phase margin (deg, model) | 62.7 | 63.6 | 60.5 | >= 55 | model |
-| Largest and smallest loop bandwidth (MHz, model) | 11.96, 10.27 | 11.58, 10.02 | 10.28, 9.02 | <= 12.65, >= 7.9 (stretch) | model |
+| Loop bandwidth max/min over bands, ratios and reach (model) | 1.162 | 1.157 | 1.143 | <= 1.3 | model |
+| Least phase margin (deg, model) | 62.8 | 64.0 | 60.4 | >= 55 | model |
+| Largest and smallest loop bandwidth (MHz, model) | 11.78, 10.13 | 11.23, 9.71 | 10.15, 8.88 | <= 12.65, >= 7.9 (stretch) | model |
 | Settling run locked at N = 16 | 1 | 1 | 1 | 1 | loop |
-| Settling time (ns) | 189.3 | 213.4 | 169.3 | stretch | loop |
+| Settling time (ns) | 189.3 | 213.4 | 165.3 | stretch | loop |
 | Ten transistor cycles: feedback periods off N | 0 | 0 | 0 | 0 | loop |
 | Ten transistor cycles: control corrects either sign | 1 | 1 | 1 | 1 | loop |
-| Reference spur on clk0 (dBc) | -53.7 | -54.8 | -46.7 | <= -32 | loop |
-| Power at 4.0 GHz (mW) | 4.53 | 3.01 | 6.71 | <= 20 at tt | loop |
-| Phase-step response, model against settling run (%) | 12.3 | 14.2 | 13.3 | <= 20 | loop |
-| Phase-step response, behavioural loop against settling run (%) | 2.8 | 2.3 | 5.0 | <= 20 | loop |
-| Common-mode ripple of the control lines at lock (mV p-p) | 35.3 | 43.2 | 25.7 | | loop |
+| Reference spur on clk0 (dBc) | -53.0 | -54.1 | -50.2 | <= -32 | loop |
+| Power at 4.0 GHz (mW) | 4.55 | 3.01 | 6.68 | <= 20 at tt | loop |
+| Phase-step response, model against settling run (%) | 15.1 | 8.8 | 10.8 | <= 20 | loop |
+| Phase-step response, behavioural loop against settling run (%) | 2.8 | 2.0 | 4.6 | <= 20 | loop |
+| Common-mode ripple of the control lines at lock (mV p-p) | 35.4 | 43.7 | 25.2 | | loop |
 | Edge comparator trips on z_p - z_n (V) | +0.205, -0.210 | +0.195, -0.195 | +0.215, -0.220 | +-0.17 to +-0.23 (own) | edge |
 | Edge comparator least hysteresis (mV), power (uW) | 15.0, 5.5 | 15.1, 4.7 | 15.0, 6.9 | >= 5, <= 50 (own) | edge |
 | Logic bench failures, cases, unknowns after reset | 0, 10, 0 | | | 0, >= 6, 0 | logic |
-| Temperature ramp: locked at the end, band steps, longest relock (us) | 1, 13, 0.18 | | | 1, 2 us (own) | logic |
+| Temperature ramp: locked at the end, band steps, longest relock (us) | 1, 11, 0.18 | | | 1, 2 us (own) | logic |
 
 The logic bench runs the RTL through d_cosim (Verilator) in the behavioural loop fitted at tt, with the
 ring's measured drift law, and reads no corner. The open rows are the drift at a fixed band, the jitter
@@ -81,10 +82,27 @@ run of the whole PLL on transistors stays outside CI as `make loop-full`; at tt 
 time of 185.2 ns, a spur of -55.8 dBc and 4.53 mW, in 5912 CPU seconds (schematic, doc/notes/loop.md).
 `make crossings` runs each block's shortest bench at four pairings of process, temperature, supply and
 passives that the signed-off corners do not cover (doc/notes/crossings.md); its open cases are listed.
+They were run with 1x oscillator wire loads, as was the 500 ns loop.
 
-Open: the ring's drift at a fixed band over temperature (tracked by band steps; a ring supply regulator is
-the remedy), the jitter budget, the logic's OpenROAD flow and its layout fault, and the rows with doubled
-oscillator wire loads. doc/design_review.rst holds the project's reviews of the plan and their answers.
+`make wire-report` runs the osc, quad, loop and model benches at every corner with the oscillator's wire
+loads at 1x and at 2x (doc/notes/wire_loads.md, generated). Going to 2x lowered the bands by 0.7 to 1.6 %,
+the least band overlap by 1.6 to 3.9 points (52.7 % at ss) and the loop bandwidths by 1.3 to 3.1 %. The
+bandwidth ratio, phase margin, tuning linearity and gain spread moved by under 0.01 or half a degree, the
+quadrature error at ss rose from 2.85 to 2.91 degrees against 3.0, and the loop locked at every corner with
+its settling time within 4 ns and its spur within 4 dB. The model's agreement with the settling run moved
+to 15.1, 8.8 and 10.8 % (from 12.3, 14.2 and 13.3). In the test command's run, every row met at 1x is met
+at 2x, the start-up error at ss with 0.0995 % against 0.1 (0.0985 % at 1x). Of the open rows, the supply
+drift now misses at tt as well as at ss.
+
+`make -j3 ring-noise` measures the ring's noise sources at 4.0 GHz, outside CI (doc/notes/ring_noise.md,
+doc/plots/ring_isf.png): the phase nodes' impulse sensitivity, with an rms of 0.353, 0.395 and 0.319 and a
+dc term under 0.025 at tt, ss and ff, and their device noise along the cycle. The jitter budget that
+combines them is not built yet.
+
+Open: the ring's drift at a fixed band over temperature and supply (tracked by band steps; a ring supply
+regulator is the remedy), the jitter budget, the logic's OpenROAD flow and its layout fault, and the cost of
+the test command. doc/design_review.rst holds the project's reviews of the plan
+and their answers.
 
 ## Running
 
@@ -93,11 +111,12 @@ make          # kit cells, Verilog-A models, sizing tables, then the typical clo
 make test     # the Python tests, then signoff run signoff/mustel.toml and the open list
 ```
 
-`make test` is the test command, and `.ci/run` runs it on a fresh clone. On 8 cores it took 41 minutes of
-wall time and 255 CPU minutes (commit 37e30fd), against an aim of 30 minutes and about 150 CPU minutes,
+`make test` is the test command, and `.ci/run` runs it on a fresh clone. On 8 cores it took 38 minutes of
+wall time and 236 CPU minutes (commit 6c2a42f), against an aim of 30 minutes and about 150 CPU minutes,
 which stays on the open list (doc/notes/ci.md). `make bench BENCH=osc
 CORNER=ss` runs one bench at one corner, `make logic` builds the logic's Verilator library for the logic
-bench, `make loop-full` runs the 500 ns transistor loop (about an hour of one core), and `make crossings`
+bench, `make loop-full` runs the 500 ns transistor loop (about an hour of one core), `make wire-report` the
+wire-load report, `make -j3 ring-noise` the ring's noise sources at the three corners, and `make crossings`
 runs the corner crossings.
 
 ## Tools

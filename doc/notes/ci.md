@@ -60,12 +60,19 @@ divider's stand-in saved 19.5 CPU minutes (bench and fault) and the guarded step
 other benches cost 2 minutes more under the heavier load of the runs at once. The faults took 6.2 minutes
 instead of 11.4.
 
+The switch to doubled oscillator wire loads (commit 6c2a42f) left the benches' content as it was. Its
+fresh-clone run took 2260 s (37.7 minutes, exit 0, SIGNOFF OPEN, spec 1964 s, faults 280 s) and 236 CPU
+minutes. Three ring-noise runs at nice 19 (`make -j3 ring-noise`) shared the machine during it, so its
+benches met a slightly different load from the run of 37e30fd, and the difference between the two runs is
+within the spread that the load gives.
+
 ## Where the time goes
 
-The benches alone cost 226 CPU minutes, which is 28 minutes on 8 cores even with none idle, before the 6
-minutes of faults that follow them. The aim therefore needs the CPU itself to come down: by a quarter or
-more for 30 minutes on 8 cores, and by 41 % for about 150 CPU minutes. On 2 cores the present 255 CPU
-minutes would take about 128 minutes (estimate, not run), past the 120-minute stop.
+In the run of 37e30fd the benches alone cost 226 CPU minutes (212 in that of 6c2a42f), which is 28 (26.5)
+minutes on 8 cores even with none idle, before the 5 to 6 minutes of faults that follow them. The aim
+therefore needs the CPU itself to come down: by a fifth or more for 30 minutes on 8 cores, and by 37 to 41 %
+for about 150 CPU minutes. On 2 cores, 236 to 255 CPU minutes would take about 120 to 128 minutes (estimate,
+not run), at or past the 120-minute stop.
 
 The largest items, in CPU minutes over the three corners:
 

@@ -38,7 +38,9 @@ divider's input frequency and run length, the ring bench's largest start-up step
 the tuning runs. The runner sets it to the case's process corner, except for ff_hot_low, whose top band
 reaches only 5.23 GHz. The divider bench at that case with ff's 7.0 GHz input stopped with "123 input edges
 after the start-up allowance", because its run is only long enough for a ring above 6.3 GHz. With ss's
-table (4.6 GHz input, runs long enough for 4.14 GHz) it ran. The osc and model benches at ff_hot_low ran with
+table (4.6 GHz input, runs long enough for 4.14 GHz) it ran. The divider bench has since moved to its
+kit-cell stand-in at the table's input (doc/notes/divider.md), so with ss's table it would now run at
+4.7 GHz, below that case's top band. The divider figures here come from the bench that the ring drove. The osc and model benches at ff_hot_low ran with
 ff's table before that choice was made; their only table entry is the follower hold, 2.5 ns at ff against
 3.3 ns at ss, which is still about five follower time constants at ff_hot_low (pole 695 MHz in the model
 bench).
