@@ -203,7 +203,7 @@ def main(argv=None):
     for label in NOISE_FREQUENCIES:
         values = [row[label] for row in densities]
         print(f"in_{label}_max_pa = {max(values) * 1e12:.3f}")
-        print(f"in_{label}_mean_pa = {float(np.sqrt(np.mean(np.square(values)))) * 1e12:.3f}")
+        print(f"in_{label}_rms_pa = {float(np.sqrt(np.mean(np.square(values)))) * 1e12:.3f}")
     print(f"cpu_s = {osc.cpu_seconds():.1f}")
     return 0
 

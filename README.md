@@ -111,8 +111,8 @@ make          # kit cells, Verilog-A models, sizing tables, then the typical clo
 make test     # the Python tests, then signoff run signoff/mustel.toml and the open list
 ```
 
-`make test` is the test command, and `.ci/run` runs it on a fresh clone. On 8 cores it took 38 minutes of
-wall time and 236 CPU minutes (commit 6c2a42f), against an aim of 30 minutes and about 150 CPU minutes,
+`make test` is the test command, and `.ci/run` runs it on a fresh clone. On 8 cores it took 36 minutes of
+wall time and 223 CPU minutes (commit 4393149), against an aim of 30 minutes and about 150 CPU minutes,
 which stays on the open list (doc/notes/ci.md). `make bench BENCH=osc
 CORNER=ss` runs one bench at one corner, `make logic` builds the logic's Verilator library for the logic
 bench, `make loop-full` runs the 500 ns transistor loop (about an hour of one core), `make wire-report` the

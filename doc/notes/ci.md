@@ -64,15 +64,17 @@ The switch to doubled oscillator wire loads (commit 6c2a42f) left the benches' c
 fresh-clone run took 2260 s (37.7 minutes, exit 0, SIGNOFF OPEN, spec 1964 s, faults 280 s) and 236 CPU
 minutes. Three ring-noise runs at nice 19 (`make -j3 ring-noise`) shared the machine during it, so its
 benches met a slightly different load from the run of 37e30fd, and the difference between the two runs is
-within the spread that the load gives.
+within the spread that the load gives. The next commit (4393149) added the ring-noise runner, notes and open
+list and changed no bench. Its fresh-clone run, alone on the machine, took 2150 s (35.8 minutes, exit 0,
+SIGNOFF OPEN, spec 1872 s, faults 264 s) and 223 CPU minutes, with every figure as in the run before.
 
 ## Where the time goes
 
-In the run of 37e30fd the benches alone cost 226 CPU minutes (212 in that of 6c2a42f), which is 28 (26.5)
-minutes on 8 cores even with none idle, before the 5 to 6 minutes of faults that follow them. The aim
-therefore needs the CPU itself to come down: by a fifth or more for 30 minutes on 8 cores, and by 37 to 41 %
-for about 150 CPU minutes. On 2 cores, 236 to 255 CPU minutes would take about 120 to 128 minutes (estimate,
-not run), at or past the 120-minute stop.
+In the run of 37e30fd the benches alone cost 226 CPU minutes (200 in that of 4393149), which is 28 (25)
+minutes on 8 cores even with none idle, before the 4.5 to 6 minutes of faults that follow them. The aim
+therefore needs the CPU itself to come down: by a sixth or more for 30 minutes on 8 cores, and by a third
+for about 150 CPU minutes. On 2 cores, 223 to 255 CPU minutes would take about 112 to 128 minutes (estimate,
+not run), near or past the 120-minute stop.
 
 The largest items, in CPU minutes over the three corners:
 

@@ -54,6 +54,9 @@ oscillator wire loads):
 | at 100 MHz | 27.5, 20.7 | 19.2, 16.8 | 53.9, 33.7 |
 | CPU of the corner (s) | 1284 | 1192 | 1364 |
 
+The runs' files print the rms over the cycle as in_<frequency>_mean_pa; the runner now names it
+in_<frequency>_rms_pa.
+
 The ISF peaks at the node's edges and is near zero while it rests at a rail. Its dc term is under 0.025 in
 magnitude (4 % of its peak or less) at every corner, so flicker noise upconverts little. The noise current
 into ph0 is largest from about 0.1 to 0.3 of the cycle after its rising edge, while the node sits high,
