@@ -150,7 +150,8 @@ def main(arguments):
     OUTPUT.mkdir(parents=True, exist_ok=True)
     if len(arguments) >= 2 and arguments[0] == "tuning":
         folders = arguments[1:]
-        corners = [Path(folder).name.split("_")[-1] for folder in folders]
+        corners = [next((part for part in Path(folder).name.split("_") if part in ("tt", "ss", "ff")),
+                        Path(folder).name) for folder in folders]
         print(tuning(folders, corners))
     elif len(arguments) == 2 and arguments[0] == "lock":
         print(lock(arguments[1]))

@@ -92,7 +92,8 @@ quadrature error at ss rose from 2.85 to 2.91 degrees against 3.0, and the loop 
 its settling time within 4 ns and its spur within 4 dB. The model's agreement with the settling run moved
 to 15.1, 8.8 and 10.8 % (from 12.3, 14.2 and 13.3). In the test command's run, every row met at 1x is met
 at 2x, the start-up error at ss with 0.0995 % against 0.1 (0.0985 % at 1x). Of the open rows, the supply
-drift now misses at tt as well as at ss.
+drift now misses at tt as well as at ss. doc/plots/tuning.png (all bands at each corner) and doc/plots/lock_tt.png (the tt
+settling run against the behavioural loop and the model) are drawn from the report's 2x runs.
 
 `make -j3 ring-noise` measures the ring's noise sources at 4.0 GHz, outside CI (doc/notes/ring_noise.md,
 doc/plots/ring_isf.png): the phase nodes' impulse sensitivity, with an rms of 0.353, 0.395 and 0.319 and a

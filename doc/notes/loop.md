@@ -244,7 +244,8 @@ need a whole PLL about twice as cheap a simulated ns, or fewer cycles, which the
 The model's error comes from the first cycles of the step: its linear pump delivers the whole Icp, while the
 transistor tails lose current as the first 0.5 ns pulses take a line down to about 0.05 V (tt). The
 behavioural pump's compliance knee, fitted at each corner, follows that, so the behavioural loop agrees
-within 5 %. doc/plots/lock_tt.png shows the tt settling run with both.
+within 5 %. doc/plots/lock_tt.png shows the tt settling run with both, from the wire-load report's run with
+doubled oscillator wire loads (build/work/wire/2x_tt_loop).
 
 ## Whole loop on transistors
 
