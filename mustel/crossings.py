@@ -95,19 +95,23 @@ def run_bench(case, bench, command, output=OUTPUT):
     env = dict(environment(case), SIGNOFF_DIR=str(folder))
     folder.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(command.split(), cwd=spice.ROOT, env=env, capture_output=True, text=True)
+    fields = {"case": case, "bench": bench, "command": command, "folder": folder, "tables": env["SIGNOFF_CORNER"]}
+    return write_record(output / f"{case}_{bench}.txt", fields, result)
+
+
+def write_record(path, fields, result):
+    """Write a bench run's record (fields, exit, reason, figures and output) to path and read it back."""
     reason = ""
     if result.returncode != 0:
         tail = [line for line in result.stderr.splitlines() if line.strip()]
         reason = tail[-1] if tail else f"exit {result.returncode}"
     found = figures(result.stdout)
-    lines = [f"case: {case}", f"bench: {bench}", f"command: {command}", f"folder: {folder}",
-             f"tables: {env['SIGNOFF_CORNER']}",
-             f"exit: {result.returncode}", f"reason: {reason}",
-             "", "# FIGURES", *(f"{name} = {value:g}" for name, value in found.items()),
-             "", "# STANDARD OUTPUT", result.stdout.rstrip(), "", "# STANDARD ERROR", result.stderr.rstrip(),
-             "", END]
-    path = output / f"{case}_{bench}.txt"
-    path.write_text("\n".join(lines) + "\n")
+    lines = [f"{key}: {value}" for key, value in fields.items()]
+    lines += [f"exit: {result.returncode}", f"reason: {reason}",
+              "", "# FIGURES", *(f"{name} = {value:g}" for name, value in found.items()),
+              "", "# STANDARD OUTPUT", result.stdout.rstrip(), "", "# STANDARD ERROR", result.stderr.rstrip(),
+              "", END]
+    Path(path).write_text("\n".join(lines) + "\n")
     return load(path)
 
 

@@ -52,19 +52,9 @@ def run_bench(wire, corner, bench, command, output=OUTPUT):
            if key not in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")}
     env.update(SIGNOFF_CORNER=corner, SIGNOFF_DIR=str(folder), MUSTEL_OSC_WIRE=str(wire))
     result = subprocess.run(command.split(), cwd=spice.ROOT, env=env, capture_output=True, text=True)
-    reason = ""
-    if result.returncode != 0:
-        tail = [line for line in result.stderr.splitlines() if line.strip()]
-        reason = tail[-1] if tail else f"exit {result.returncode}"
-    found = crossings.figures(result.stdout)
-    lines = [f"case: {case}", f"bench: {bench}", f"command: MUSTEL_OSC_WIRE={wire} SIGNOFF_CORNER={corner} {command}",
-             f"folder: {folder}", f"exit: {result.returncode}", f"reason: {reason}",
-             "", "# FIGURES", *(f"{name} = {value:g}" for name, value in found.items()),
-             "", "# STANDARD OUTPUT", result.stdout.rstrip(), "", "# STANDARD ERROR", result.stderr.rstrip(),
-             "", crossings.END]
-    path = output / f"{case}_{bench}.txt"
-    path.write_text("\n".join(lines) + "\n")
-    return crossings.load(path)
+    fields = {"case": case, "bench": bench, "command": f"MUSTEL_OSC_WIRE={wire} SIGNOFF_CORNER={corner} {command}",
+              "folder": folder}
+    return crossings.write_record(output / f"{case}_{bench}.txt", fields, result)
 
 
 def cell(records, wire, corner, bench, key, style):
