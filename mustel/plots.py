@@ -3,6 +3,7 @@
     python3 -m mustel.plots tuning RUN_FOLDER [RUN_FOLDER ...]   osc bench folders (osc_tuning.csv)
     python3 -m mustel.plots lock RUN_FOLDER                      loop bench folder (offsets.csv, settling/loop.raw)
     python3 -m mustel.plots isf RUN_FOLDER [RUN_FOLDER ...]      ring-noise folders (isf.csv, node_noise.csv)
+    python3 -m mustel.plots noise RUN_FOLDER                     model bench folder (phase_noise.csv)
 
 Each figure carries a footer naming its generator and the runs it was drawn from.
 """
@@ -146,6 +147,45 @@ def isf(folders, corners):
     return path
 
 
+# PHASE NOISE BY SOURCE
+
+def read_phase_noise(folder):
+    """Offset frequencies (Hz) and {source: L in dBc/Hz} of the model bench's noisiest lock point."""
+    with open(Path(folder) / "phase_noise.csv", newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if len(rows) < 10:
+        raise measure.MeasurementError(f"{folder}: {len(rows)} rows in phase_noise.csv")
+    frequency = np.array([float(row["frequency_hz"]) for row in rows])
+    names = [key[:-len("_dbc_per_hz")] for key in rows[0] if key.endswith("_dbc_per_hz")]
+    spectra = {name: np.array([float(row[f"{name}_dbc_per_hz"]) for row in rows]) for name in names}
+    if not names or not all(np.all(np.isfinite(values)) for values in spectra.values()):
+        raise measure.MeasurementError(f"{folder}: phase_noise.csv holds no finite spectrum")
+    return frequency, spectra
+
+
+def phase_noise(folder, corner):
+    """Output phase noise of each source through the loop and their sum, at the noisiest N = 16 lock point."""
+    frequency, spectra = read_phase_noise(folder)
+    figure, axis = plt.subplots(figsize=(6.0, 3.8))
+    for name, level in spectra.items():
+        axis.semilogx(frequency, level, linewidth=1.0, label=name)
+    total = 10 * np.log10(sum(10 ** (level / 10) for level in spectra.values()))
+    axis.semilogx(frequency, total, "k", linewidth=1.6, label="total")
+    axis.set_xlabel("offset from 4.0 GHz (Hz)", fontsize=8)
+    axis.set_ylabel("L(f) (dBc/Hz)", fontsize=8)
+    axis.set_title(f"Phase noise by source at {corner}, estimate from simulated sensitivities and device noise",
+                   fontsize=8)
+    axis.set_ylim(max(total.max() + 5, -80) - 80, max(total.max() + 5, -80))
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, ncol=3)
+    footer(figure, [folder])
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    path = OUTPUT / f"phase_noise_{corner}.png"
+    figure.savefig(path, dpi=DPI)
+    return path
+
+
 def main(arguments):
     OUTPUT.mkdir(parents=True, exist_ok=True)
     if len(arguments) >= 2 and arguments[0] == "tuning":
@@ -158,6 +198,8 @@ def main(arguments):
     elif len(arguments) >= 2 and arguments[0] == "isf":
         folders = arguments[1:]
         print(isf(folders, [Path(folder).name for folder in folders]))
+    elif len(arguments) == 2 and arguments[0] == "noise":
+        print(phase_noise(arguments[1], Path(arguments[1]).name))
     else:
         print(__doc__, file=sys.stderr)
         return 2

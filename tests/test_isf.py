@@ -73,3 +73,18 @@ def test_phases_outside_the_cycle_or_too_few_samples_fail():
         isf.fourier(np.linspace(0, 6, 7), np.zeros(7), harmonics=3)
     with pytest.raises(measure.MeasurementError):
         isf.kick_phases([1e-9, 2e-9], [3e-9])
+
+
+def test_close_kicks_read_from_one_period_on():
+    """Kicks three periods apart, each read from one period after it over one edge a train at least."""
+    reference = 1e-9 + PERIOD * np.arange(80)
+    places = (0.618 * np.arange(20)) % 1.0
+    kicks = reference[2 + 3 * np.arange(20)] + places * PERIOD
+    shifts = (DC + AMPLITUDE * np.sin(2 * np.pi * places)) * CHARGE
+    kicked = reference.copy()
+    for time, shift in zip(kicks, shifts):
+        kicked[reference > time] -= shift * PERIOD / (2 * np.pi)
+    found = isf.phase_shifts(reference, kicked, kicks, settle=1.0, least=1)
+    assert found == pytest.approx(shifts, rel=1e-6)
+    with pytest.raises(measure.MeasurementError):
+        isf.phase_shifts(reference, kicked, kicks, settle=1.0, least=3)

@@ -365,3 +365,40 @@ def test_tuning_curves_stop_on_a_failed_run():
 
     with pytest.raises(spice.SimulationError):
         model.tuning_curves("unused", failing)
+
+
+# JITTER
+
+def flat_ring(white, points=16):
+    """Ring figures whose device noise is white and the same at every bias point, with Gamma = 0.5 cos x."""
+    frequencies = np.logspace(4, 8.3, 44)
+    return {"dc": 0.0, "pairs": [(0.5, 0.0)], "q_max": 100e-15,
+            "spectra": [(frequencies, np.full(frequencies.size, white)) for _ in range(points)]}
+
+
+def flat_tuning(output, referred):
+    frequencies = np.logspace(4, 8, 41)
+    return {name: (frequencies, np.full(41, output), np.full(41, referred)) for name in ("tune_p", "tune_n", "header")}
+
+
+def test_oscillator_noise_known_answer():
+    frequency = np.array([1e6, 1e7])
+    found = model.oscillator_noise(frequency, flat_ring(20e-12), flat_tuning(8e-9, 10e-9), -2e9, 0.6e9)
+    ring = 8 * (20e-12 ** 2 * 0.5 ** 2 / 2) / (100e-15 * 2 * np.pi * frequency) ** 2
+    assert found["ring"] == pytest.approx(ring, rel=1e-9)
+    assert found["header"] == pytest.approx((2e9 * 8e-9 / frequency) ** 2, rel=1e-9)
+    assert found["followers"] == pytest.approx(2 * (0.6e9 * 10e-9 / frequency) ** 2, rel=1e-9)
+
+
+def test_jitter_takes_the_noisiest_n16_point():
+    base = dict(icp=260e-6, r=6e3, c1=17e-12, c2=0.14e-12, c_line=0.22e-12, n=16, f_ref=model.F_REF, pole_hz=600e6,
+                delay_s=130 * PS)
+    parameters = [LoopParameters(kvco=kvco, **base) for kvco in (0.5e9, 0.7e9)]
+    parameters.append(LoopParameters(kvco=0.6e9, **{**base, "n": 12}))
+    points = [{"n": p.n, "band": 2, "v_diff": 0.0} for p in parameters]
+    pump = (np.logspace(4, 8.3, 44), np.full(44, 5e-12), np.full(44, 10e-12))
+    for order in (slice(None), slice(None, None, -1)):
+        found = model.jitter(points[order], parameters[order], flat_ring(20e-12), flat_tuning(8e-9, 10e-9), -2e9,
+                             pump, 0.02)
+        assert len(found) == 2 and all(item[1]["n"] == 16 for item in found)
+        assert found[0][0]["total"] >= found[1][0]["total"] > 0

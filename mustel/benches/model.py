@@ -9,7 +9,9 @@ import numpy as np
 from mustel import measure, spice
 from mustel.benches import oscillator as osc
 from mustel.benches import pfdcp
+from mustel.benches.ring import noise_spectra
 from mustel.model import LoopParameters, ModelError, crossover_hz, phase_margin_deg
+from mustel.noise import budget, isf, ring_noise, sources
 
 F_REF = 250e6
 RATIOS = (12, 14, 16)
@@ -413,7 +415,8 @@ def pfd_edge_delay(ref_edges, fb_edges, up_rises, down_rises, within=0.5e-9):
 
 
 def pfd_delay(folder):
-    """PFD delay from a short run of bias, PFD, pump and filter, the outputs loaded by the pump's switches.
+    """PFD delay from a short run of bias, PFD, pump and filter, the outputs loaded by the pump's switches, with
+    the reset pulse width (s) and the supply power (W) of bias, PFD and pump.
 
     The pump's switches add a few ps more before the charge flows (about 5 ps at tt from the charge's
     centroid), which is left out: the centroid reads the tails' reset-pulse mismatch as delay.
@@ -424,7 +427,9 @@ def pfd_delay(folder):
     level = vdd / 2
     up = measure.crossings(waves["time"], waves["v(up)"], level, "rise")
     down = measure.crossings(waves["time"], waves["v(dn)"], level, "rise")
-    return pfd_edge_delay(reference, feedback, up, down)
+    pulse = measure.reset_pulse_width(waves["time"], waves["v(up)"], waves["v(dn)"], level, len(PFD_OFFSETS) - 1)
+    power = measure.supply_power(waves["time"], waves["i(vdd)"], vdd, reference[0])
+    return pfd_edge_delay(reference, feedback, up, down), pulse, power
 
 
 DIVIDER_RATIO = 16
@@ -450,7 +455,7 @@ def divider_deck(vdd):
              f"Xlow_tie 0 vddx low_tie {TIE[0]}", "Xlow 0 vddx low_tie low BUFx2_ASAP7_75t_L",
              f"Vosc osc 0 pulse(0 {vdd} {period / 2:.5e} {0.2 * period:.5e} {0.2 * period:.5e} {0.3 * period:.5e} "
              f"{period:.5e})",
-             "Xdrive_a 0 vdd osc oscb INVx2_ASAP7_75t_L", "Xdrive_b 0 vdd oscb ph INVx2_ASAP7_75t_L",
+             "Xdrive_a 0 vddx osc oscb INVx2_ASAP7_75t_L", "Xdrive_b 0 vddx oscb ph INVx2_ASAP7_75t_L",
              "Xbuf ph tap vdd 0 buf", "Xdiv2 tap half halfb vdd 0 div2", f"Xdiv half {sel0} {sel1} fb vdd 0 div678",
              "Xpfd 0 vddx fb pfd INVx1_ASAP7_75t_L"]
     lines += [f"Cw_{net} {net} 0 {{1f*cap_scale}}" for net in ("half", "halfb", "fb", "high", "low")]
@@ -462,12 +467,13 @@ def divider_deck(vdd):
     step = DIVIDER_STEP
     lines += [".nodeset " + " ".join(counter), ".options method=trap klu rshunt=1e9", ".control",
               f"tran {step:.4e} {DIVIDER_STOP:.4e} 0 {step:.4e}", "set filetype=binary",
-              "write divider.raw v(ph) v(half) v(fb)", "echo mustel: run complete", ".endc", ".end"]
+              "write divider.raw v(ph) v(half) v(fb) i(vdd)", "echo mustel: run complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def divider_delay(folder):
-    """Ring node to fb delay (s), mean over the feedback edges after DIVIDER_SETTLE."""
+    """Ring node to fb delay (s), mean over the feedback edges after DIVIDER_SETTLE, and the supply power (W) of
+    the phase buffer and dividers over the same time."""
     spice.run(divider_deck(spice.vdd()), folder, "divider")
     wave = spice.read_raw(Path(folder) / "divider.raw")
     if wave["time"][-1] < DIVIDER_STOP * (1 - 1e-6):
@@ -480,7 +486,8 @@ def divider_delay(folder):
     if np.any(np.abs(np.diff(fb) * F_REF - 1) > 0.01):
         raise measure.MeasurementError(f"feedback period is not {1e9 / F_REF:.1f} ns")
     clock = measure.preceding(edges["half"], fb)
-    return float(np.mean(fb - measure.preceding(edges["ph"], clock)))
+    power = measure.supply_power(wave["time"], wave["i(vdd)"], spice.vdd(), DIVIDER_SETTLE)
+    return float(np.mean(fb - measure.preceding(edges["ph"], clock))), power
 
 
 # FOLLOWER POLE
@@ -542,18 +549,101 @@ def nearest_of_pair(pair, target, centre):
     return (first, second) if upper[centre] - target <= target - lower[centre] else (second, first)
 
 
+# NOISE
+
+TARGET = 4.0e9  # Hz, output of the jitter budget, N = 16
+NOISE_RATIO = 16
+KICKS = 20
+# A kick falls within the first period of its slot of three, and its shift is read from one period after it,
+# over at least one edge of each of the sixteen edge trains. Against slots of five periods and a read from 1.5
+# periods on, the ISF's rms and the ring's jitter moved by under 1 % at ss.
+KICK_SPACING = 3
+KICK_SETTLE = 1.0
+NOISE_WORKERS = 3
+
+
+def noise_setting(pairs):
+    """Band and control level that give TARGET: the band of the N = 16 pair nearer it at the window centre."""
+    band, _ = nearest_of_pair(pairs[NOISE_RATIO], TARGET, len(LEVELS) // 2)
+    frequencies = dict(pairs[NOISE_RATIO])[band]
+    return band, measure.control_voltage(LEVELS, frequencies, TARGET)
+
+
+def noise_sources(folder, band, level):
+    """The ring's ISF and device noise, the followers' and header's noise and gain, and the pump's noise."""
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        tuning = pool.submit(noise_spectra, folder / "tuning", band, level)
+        gain = pool.submit(sources.header_gain, folder / "header", band, level, TARGET)
+        pump = pool.submit(sources.pump_noise, folder / "pump", level)
+        ring = ring_noise.sources(folder / "ring", band, level, KICKS, KICK_SPACING, KICK_SETTLE, least=1,
+                                 workers=NOISE_WORKERS)
+        return ring, tuning.result(), gain.result(), pump.result()
+
+
+def oscillator_noise(frequency, ring, tuning, header_gain, kvco):
+    """Free-running S_phi (rad^2/Hz) of the ring, the header and the two followers at frequency.
+
+    The ISF comes from its Fourier fit at the device noise's bias points. The white part of each point's
+    noise current is its density at the sweep's top, and the rest is flicker. A follower's noise is referred to
+    its own control line, where the frequency moves by Kvco per volt as for the differential control.
+    """
+    points = len(ring["spectra"])
+    phases = 2 * np.pi * np.arange(points) / points
+    gamma = ring["dc"] + sum(a * np.cos((order + 1) * phases) + b * np.sin((order + 1) * phases)
+                             for order, (a, b) in enumerate(ring["pairs"]))
+    white = np.array([spectrum[1][-1] ** 2 for spectrum in ring["spectra"]])
+    total = np.array([budget.log_interp(frequency, *spectrum) ** 2 for spectrum in ring["spectra"]])
+    flicker = np.maximum(total - white[:, None], 0.0)
+    found = {"ring": budget.ring_phase(frequency, gamma, white, flicker, ring["q_max"])}
+    frequencies, output, _ = tuning["header"]
+    found["header"] = budget.tuning_phase(frequency, header_gain, budget.log_interp(frequency, frequencies, output) ** 2)
+    followers = sum(budget.log_interp(frequency, tuning[name][0], tuning[name][2]) ** 2 for name in ("tune_p", "tune_n"))
+    found["followers"] = budget.tuning_phase(frequency, kvco, followers)
+    return found
+
+
+def jitter(points, parameters, ring, tuning, header_gain, pump, duty):
+    """Jitter by source at every N = 16 lock point, the worst first, and its output spectra."""
+    frequency = budget.grid()
+    reference = budget.reference_phase(frequency)
+    pump_current = budget.log_interp(frequency, pump[0], sources.pump_density(pump[1], pump[2], duty))
+    found = []
+    for point, p in zip(points, parameters):
+        if point["n"] != NOISE_RATIO:
+            continue
+        oscillator = oscillator_noise(frequency, ring, tuning, header_gain, p.kvco)
+        jitters = budget.jitter_by_source(p, frequency, TARGET, reference, pump_current, oscillator)
+        spectra = budget.output_noise(p, frequency, reference, pump_current, oscillator)
+        found.append((jitters, point, frequency, spectra))
+    if not found:
+        raise measure.MeasurementError(f"no lock point at N = {NOISE_RATIO}")
+    return sorted(found, key=lambda item: -item[0]["total"])
+
+
+def write_spectra(path, frequency, spectra):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["frequency_hz"] + [f"{name}_dbc_per_hz" for name in spectra])
+        for index, value in enumerate(frequency):
+            writer.writerow([f"{value:.6e}"] + [f"{10 * np.log10(spectra[name][index] / 2):.3f}" for name in spectra])
+
+
 def main():
     folder = spice.work_folder(f"build/work/model/{osc.corner_tag()}")
 
     # BLOCKS AND TUNING
-    # The block runs need nothing from the ring's, so they go beside the tuning runs.
+    # The block runs need nothing from the ring's, so they go beside the tuning runs, and the noise runs go
+    # beside the line runs.
     with ThreadPoolExecutor(max_workers=4) as pool:
         blocks = [pool.submit(follower_pole, folder / "follower"), pool.submit(pump_currents, folder / "pump"),
                   pool.submit(pfd_delay, folder / "pfd"), pool.submit(divider_delay, folder / "divider")]
         pairs = tuning_curves(folder / "ring")
         bands = sorted({band for pair in pairs.values() for band, _ in pair})
+        noise_band, noise_level = noise_setting(pairs)
+        noise = pool.submit(noise_sources, folder / "noise", noise_band, noise_level)
         filter_fit, loads = line_loads(folder / "line", bands)
-        pole, icp, pfd, divider = [job.result() for job in blocks]
+        pole, icp, (pfd, pulse, pfd_power), (divider, divider_power) = [job.result() for job in blocks]
+        ring, tuning, header_gain, pump = noise.result()
     points = lock_points(pairs, icp, filter_fit, loads, pole, pfd + divider)
 
     # POINTS AND EXTREMES
@@ -566,12 +656,40 @@ def main():
         print(f"{name}: N = {point['n']}, band {point['band']}, {point['v_diff']:+.2f} V, "
               f"{point['bw_mhz']:.2f} MHz, {point['pm_deg']:.1f} deg", file=sys.stderr)
 
+    # JITTER
+    parameters = [LoopParameters(icp=point["icp_ua"] * 1e-6, r=filter_fit["r"], c1=filter_fit["c1"],
+                                 c2=filter_fit["c2"], c_line=point["c_line_ff"] * 1e-15,
+                                 kvco=point["kvco_ghz_per_v"] * 1e9, n=point["n"], f_ref=F_REF, pole_hz=pole,
+                                 delay_s=pfd + divider) for point in points]
+    duty = pulse * F_REF
+    (jitters, worst, frequency, spectra), *_ = jitter(points, parameters, ring, tuning, header_gain, pump, duty)
+    write_spectra(folder / "phase_noise.csv", frequency, spectra)
+    power = ring["power"] + pfd_power + divider_power
+    print(f"noisiest: N = {worst['n']}, band {worst['band']}, {worst['v_diff']:+.2f} V, "
+          f"{jitters['total'] * 1e12:.3f} ps", file=sys.stderr)
+
     # FIGURES
     kvco = [point["kvco_ghz_per_v"] for point in points]
     print(f"bw_ratio = {widest['bw_mhz'] / narrowest['bw_mhz']:.4f}")
     print(f"pm_min_deg = {weakest['pm_deg']:.2f}")
     print(f"bw_max_mhz = {widest['bw_mhz']:.3f}")
     print(f"bw_min_mhz = {narrowest['bw_mhz']:.3f}")
+    print(f"jitter_ps = {jitters['total'] * 1e12:.4f}")
+    print(f"fom_db = {budget.fom_db(jitters['total'], power):.2f}")
+    for name in ("ring", "pump", "reference", "header", "followers"):
+        print(f"jitter_{name}_ps = {jitters[name] * 1e12:.4f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"power_osc_mw = {ring['power'] * 1e3:.3f}")
+    print(f"power_pump_mw = {pfd_power * 1e3:.3f}")
+    print(f"power_divider_mw = {divider_power * 1e3:.3f}")
+    print(f"noise_band = {noise_band}")
+    print(f"noise_v_diff = {noise_level:.4f}")
+    print(f"noise_f_ghz = {ring['frequency'] / 1e9:.4f}")
+    print(f"isf_rms = {isf.rms(ring['dc'], ring['pairs']):.4f}")
+    print(f"isf_dc = {ring['dc']:.4f}")
+    print(f"q_max_fc = {ring['q_max'] * 1e15:.2f}")
+    print(f"header_gain_ghz_per_v = {header_gain / 1e9:.3f}")
+    print(f"reset_pulse_ps = {pulse * 1e12:.1f}")
     print(f"icp_ua = {icp[len(LEVELS) // 2] * 1e6:.1f}")
     print(f"icp_ua_min = {icp.min() * 1e6:.1f}")
     print(f"icp_ua_max = {icp.max() * 1e6:.1f}")

@@ -93,7 +93,7 @@ def transient_deck(title, raw, definitions, names, offsets, start, guess=None):
     lines += [".options method=trap abstol=1e-11 chgtol=1e-17 rshunt=1e10", ".control", "set filetype=binary"]
     if len(offsets):
         lines += [f"tran 1p {stop:.6e} 0 {MAX_STEP}", f"write {raw} v(ref) v(fb) v(up) v(dn) v(xcp.vgp) "
-                  "v(z_p) v(z_n) i(vsense_p) i(vsense_n)"]
+                  "v(z_p) v(z_n) i(vsense_p) i(vsense_n) i(vdd)"]
     else:
         lines += ["tran 1p 2p", f"write {raw} all"]
     lines += ["echo mustel: run complete", ".endc", ".end"]

@@ -229,16 +229,17 @@ def restart(folder, f_guess):
 
 # NOISE
 
-def noise(folder):
-    """Output noise density (V/sqrt(Hz)) of the two follower outputs and the header gate at NOISE_FREQUENCIES,
-    band 31 at the window centre, default solver.
+def noise_spectra(folder, band=31, level=0.0):
+    """Output and input-referred noise spectra (V/sqrt(Hz)) of the two follower outputs and the header gate,
+    at a band and differential control level, default solver.
 
-    The three analyses share one deck. Its operating point starts from a KLU run's, given as .nodeset,
-    because the default solver reaches it only by source stepping at ss.
+    Each follower is referred to its own control line; the header gate's input spectrum has no meaning. The
+    three analyses share one deck. Its operating point starts from a KLU run's, given as .nodeset, because the
+    default solver reaches it only by source stepping at ss. Returns {name: (frequencies, output, input)}.
     """
     folder = Path(folder)
     probes = {"tune_p": ("xring.tune_p", "vc_p"), "tune_n": ("xring.tune_n", "vc_n"), "header": ("xring.hg", "vc_p")}
-    lines = osc.stimulus(31, [(0.0, 0.0)], osc.ring_and_buffers(), ac="vc_p")
+    lines = osc.stimulus(band, [(0.0, level)], osc.ring_and_buffers(), ac="vc_p")
     lines = [line + " ac 0" if line.startswith("vc_n ") else line for line in lines]
     body = spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
     start = "\n".join([f"ring operating point for noise", osc.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
@@ -252,19 +253,30 @@ def noise(folder):
     control = []
     for index, (name, (node, source)) in enumerate(probes.items()):
         control += [f"noise v({node}) {source} dec 10 1e4 1e8", f"setplot noise{2 * index + 1}",
-                    f"wrdata noise_{name}.txt onoise_spectrum"]
+                    f"wrdata noise_{name}.txt onoise_spectrum inoise_spectrum"]
     text = "\n".join(["ring noise", osc.header().rstrip(), f".param osc_wire={osc.osc_wire():g}", body.rstrip(),
                       nodeset.rstrip(), ".options method=trap rshunt=1e9", ".control"] + control +
                      ["echo mustel: run complete", ".endc", ".end"]) + "\n"
     spice.run(text, folder, "noise")
     found = {}
     for name in probes:
-        table = np.loadtxt(folder / f"noise_{name}.txt", ndmin=2)
-        if table.shape[1] != 2 or table.shape[0] < 10:
+        try:
+            table = np.loadtxt(folder / f"noise_{name}.txt", ndmin=2)
+        except (OSError, ValueError) as error:
+            raise measure.MeasurementError(f"noise_{name}: {error}") from None
+        if table.shape[1] != 4 or table.shape[0] < 10 or not np.all(np.isfinite(table)) or \
+                np.any(table[:, 2] != table[:, 0]) or np.any(table[:, [1, 3]] <= 0):
             raise measure.MeasurementError(f"noise_{name}: {table.shape} table")
-        found[name] = {label: float(np.exp(np.interp(np.log(frequency), np.log(table[:, 0]), np.log(table[:, 1]))))
-                       for label, frequency in NOISE_FREQUENCIES.items()}
+        found[name] = (table[:, 0], table[:, 1], table[:, 3])
     return found
+
+
+def noise(folder):
+    """Output noise density (V/sqrt(Hz)) of the two follower outputs and the header gate at NOISE_FREQUENCIES,
+    band 31 at the window centre."""
+    return {name: {label: float(np.exp(np.interp(np.log(frequency), np.log(frequencies), np.log(output))))
+                   for label, frequency in NOISE_FREQUENCIES.items()}
+            for name, (frequencies, output, _) in noise_spectra(folder).items()}
 
 
 def main():

@@ -3,11 +3,11 @@ import numpy as np
 from mustel import measure
 
 
-def phase_shifts(reference, kicked, kicks, settle=2.0):
+def phase_shifts(reference, kicked, kicks, settle=2.0, least=2):
     """Phase shift (rad) that each kick leaves, from the edges of a kicked run against an unkicked one.
 
     reference and kicked hold the same edge train of the two runs, edge for edge; kicks holds the kick times,
-    increasing, with at least settle periods plus two edges between one kick and the next and after the last.
+    increasing, with at least settle periods plus `least` edges between one kick and the next and after the last.
     The offset kicked - reference is averaged over the edges from settle periods after a kick to the next
     kick, and each kick's shift is the step in that offset, positive when the edges come earlier.
     """
@@ -25,8 +25,8 @@ def phase_shifts(reference, kicked, kicks, settle=2.0):
     for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
         first = start + (settle * period if index else 0.0)
         inside = (reference > first) & (reference < stop)
-        if np.count_nonzero(inside) < 2:
-            raise measure.MeasurementError(f"fewer than two settled edges after kick {index}")
+        if np.count_nonzero(inside) < least:
+            raise measure.MeasurementError(f"fewer than {least} settled edges after kick {index}")
         levels.append(float(np.mean(offset[inside])))
     return -2 * np.pi * np.diff(levels) / period
 

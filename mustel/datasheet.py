@@ -1,0 +1,261 @@
+"""Writes doc/datasheet.md from a sign-off run's report.
+
+    python3 -m mustel.datasheet REPORT_FOLDER "RUN"
+
+REPORT_FOLDER is build/signoff/mustel of a whole `signoff run signoff/mustel.toml` (report.json,
+spec/values.csv and each bench's spec/BENCH/CORNER/command.log), and RUN names that run in the text, for
+example "fresh-clone .ci/run of commit abc1234".
+"""
+
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from mustel import spice
+
+CORNERS = ("tt", "ss", "ff")
+OUTPUT = spice.ROOT / "doc" / "datasheet.md"
+PLOTS = [("tuning.png", "Tuning curves of all 32 bands at tt, ss and ff (osc bench)"),
+         ("lock_tt.png", "Settling run at tt against the behavioural loop and the model (loop bench)"),
+         ("phase_noise_ss.png", "Phase noise by source at ss, estimate (model bench)"),
+         ("ring_isf.png", "Impulse sensitivity of the ring's phase nodes (make ring-noise)"),
+         ("logic_layout.png", "The control logic after routing (flow bench)")]
+SOURCE = {"osc": "schematic", "ring": "schematic", "start": "schematic", "quad": "schematic",
+          "pfdcp": "schematic", "divider": "schematic", "edge": "schematic", "loop": "schematic",
+          "model": "model", "logic": "RTL in the behavioural loop", "flow": "routed layout of the logic"}
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# INPUTS
+
+def rows(root=spice.ROOT):
+    """Every [[spec]] of the locked limits and the project's configuration, in file order."""
+    found = []
+    for name in ("signoff/mustel.limits.toml", "signoff/mustel.toml"):
+        with open(root / name, "rb") as stream:
+            found += tomllib.load(stream).get("spec", [])
+    if not found:
+        raise DatasheetError("no [[spec]] rows in the configuration")
+    return found
+
+
+def read_values(folder):
+    """{(row, corner): (value, unit)} from spec/values.csv."""
+    path = Path(folder) / "spec" / "values.csv"
+    try:
+        with open(path, newline="") as stream:
+            table = list(csv.DictReader(stream))
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    values = {}
+    for line in table:
+        try:
+            values[(line["row"], line["where"])] = (float(line["value"]), line["unit"])
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{path}: garbled line {line}") from None
+    if not values:
+        raise DatasheetError(f"{path}: no values")
+    return values
+
+
+def read_status(folder):
+    """(verdict, {row: status}) from report.json."""
+    path = Path(folder) / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        items = report["checks"]["spec"]["items"]
+        return report["verdict"], {item["name"]: item["status"] for item in items}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def read_figures(folder, bench, corner):
+    """{name: value} of the `name = number` lines that a bench printed at a corner."""
+    path = Path(folder) / "spec" / bench / corner / "command.log"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    figures = {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", text, re.M)
+               if re.fullmatch(r"[-+0-9.eE]+|nan", match[2])}
+    if not figures:
+        raise DatasheetError(f"{path}: no figures")
+    return figures
+
+
+# TABLES
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    text = ", ".join(parts) or "printed"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def number(value):
+    if value is None:
+        return ""
+    if value == int(value) and abs(value) < 1e6:
+        return f"{int(value)}"
+    return f"{value:.4g}"
+
+
+def row_table(specs, values, status):
+    lines = ["| Row | Limit | Unit | tt | ss | ff | Source | Status |", "|---|---|---|---|---|---|---|---|"]
+    for row in specs:
+        bench = row["figure"].split(".")[0]
+        cells = [number(values.get((row["name"], corner), (None, ""))[0]) for corner in CORNERS]
+        source = f"{bench} bench, {SOURCE.get(bench, 'schematic')}"
+        state = status.get(row["name"], "not run")
+        lines.append(f"| {row['about']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) +
+                     f" | {source} | {state} |")
+    return "\n".join(lines)
+
+
+def jitter_table(folder):
+    lines = ["| Source (ps rms, 100 kHz to 100 MHz) | tt | ss | ff |", "|---|---|---|---|"]
+    figures = {corner: read_figures(folder, "model", corner) for corner in CORNERS}
+    for name, label in (("ring", "ring devices (ISF and .noise)"), ("pump", "pump and filter"),
+                        ("reference", "reference input profile"), ("header", "header bias"),
+                        ("followers", "tuning followers"), (None, "total")):
+        key = f"jitter_{name}_ps" if name else "jitter_ps"
+        try:
+            lines.append(f"| {label} | " + " | ".join(f"{figures[corner][key]:.3f}" for corner in CORNERS) + " |")
+        except KeyError:
+            raise DatasheetError(f"the model bench printed no {key}") from None
+    for key, label in (("power_mw", "power of the blocks at 4.0 GHz (mW)"), ("fom_db", "figure of merit (dB)")):
+        lines.append(f"| {label} | " + " | ".join(f"{figures[corner][key]:.2f}" for corner in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+# TEXT
+
+INTRO = """\
+Mustel is a 3.0 to 4.0 GHz integer-N charge-pump PLL, delivered as hard IP for ASAP7 low-threshold FinFETs at
+0.7 V. It multiplies a 250 MHz reference by 12, 14 or 16 and drives four quadrature clocks into a quarter-rate
+serializer. The loop is differential from the pump through the filter to a four-stage pseudo-differential
+ring oscillator. A 5-bit capacitor bank sets the band, and the control lines tune the ring through two source
+followers and AC-coupled varactor slices, so that Kvco holds within 1.2 : 1 across each band's reach. A
+digital controller starts the ring, calibrates the band, hands over to the loop, reports lock and steps the
+band when temperature drift takes the control near a window edge.
+
+The design is pre-layout on the kit's predictive models. No analog block is drawn, so every wire load of the
+oscillator is doubled as the layout estimate, and every schematic figure below includes it. Random jitter is an
+estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis.
+"""
+
+PORTS = """\
+| Port | Direction | Description |
+|---|---|---|
+| ref_in | input | 250 MHz reference clock |
+| clk0, clk90, clk180, clk270 | output | quadrature clocks at N x 250 MHz, 4 fF serializer load each |
+| fb | output | divided clock to the controller's counter |
+| en, osc_en, osc_start, cp_en, preset, presetb | input | enables and start-up controls from the controller |
+| band0 to band4 | input | band code, a bit of 1 lowers the frequency |
+| sel0, sel1 | input | divide ratio of div678 (N = 12, 14 or 16 after div2) |
+| near_high, near_low | output | edge comparator flags on the filter's integral |
+| vc_p, vc_n | analog | control lines, for test only |
+| vdd, vss | supply | 0.70 V, +-5 % |
+
+The controller (control_logic) takes ref_in, rst_n, fb, the two edge flags and an 8-bit register bus
+(bus_write, bus_addr[2:0], bus_wdata[7:0], bus_rdata[7:0]), and drives every control input above.
+
+| Register | Address | Fields |
+|---|---|---|
+| CONTROL | 0 | enable (0), restart (1, self-clearing), recalibrate on loss of lock (2), track_enable (3), clear lost_lock (4) |
+| DIVIDE | 1 | div_sel[1:0]: 0 for N = 12, 1 for 14, 2 for 16 (reset) |
+| BAND | 2 | override_code[4:0], override (7) |
+| LOCK | 3 | lock_bound[3:0], loss_bound[7:4] |
+| STATUS | 4 | locked, cal_done, cal_fail, lost_lock, track_fail (bits 0 to 4) |
+| CODE | 5 | band[4:0], retries[6:5] |
+| STEPS | 6 | band steps taken by tracking |
+"""
+
+CONDITIONS = """\
+| Condition | Value |
+|---|---|
+| Supply | 0.70 V, 0.665 to 0.735 V |
+| Temperature | -40 to 125 C |
+| Reference | 250 MHz, phase noise -140 dBc/Hz at 100 kHz falling to -160 dBc/Hz above 1 MHz |
+| Output | 3.0 to 4.0 GHz at N = 12, 14, 16 |
+| Corners signed off | tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +15 %), ff (0.735 V, -40 C, passives -15 %) |
+"""
+
+SEQUENCE = """\
+After reset the controller enables the bias, and 16 reference cycles later the oscillator with osc_start
+high. osc_start bypasses the ring's header filter, so the header gate settles within the start-up wait of 56
+reference cycles. The band search then counts feedback edges over 256 reference cycles for each bit, from
+the most significant down, and keeps the band whose count lies nearest the target. A count with no edges
+cycles osc_en low for eight reference cycles and retries, up to three times, which clears the ring's stopped
+state. With the band chosen, the filter is preset to its centre, the pump is enabled and the loop locks in
+about 2 us. The lock detector compares counts against lock_bound and loss_bound. A reference that no band
+reaches ends in cal_fail.
+
+While locked, the edge comparators watch the integral voltage z_p - z_n against two thresholds about 20 %
+inside the window's edges. When one trips, the controller steps the band by one code toward the centre and
+lets the loop relock. The step is not hitless.
+"""
+
+
+def tracking_text(folder):
+    figures = read_figures(folder, "logic", "tt")
+    try:
+        return (f"In the logic bench's temperature ramp from -40 to 125 C and back (behavioural loop fitted to the "
+                f"ring's measured drift), the loop took {number(figures['drift_steps'])} band steps, ended locked "
+                f"({number(figures['ramp_locked'])}), and its longest relock took {figures['relock_max_us']:.3g} us.")
+    except KeyError as missing:
+        raise DatasheetError(f"the logic bench printed no {missing}") from None
+
+
+def write(folder, run, output=OUTPUT, root=spice.ROOT):
+    folder = Path(folder)
+    verdict, status = read_status(folder)
+    values = read_values(folder)
+    specs = rows(root)
+    plots = "\n".join(f"![{caption}](plots/{name})\n\n{caption}.\n" for name, caption in PLOTS
+                      if (root / "doc" / "plots" / name).exists())
+    text = "\n".join([
+        "# Mustel datasheet", "",
+        f"Generated by mustel/datasheet.py from the report of `signoff run signoff/mustel.toml` ({run}), "
+        f"whose verdict was SIGNOFF {verdict}. Every figure comes from that run. Edit the generator, not this "
+        "file.", "",
+        INTRO, "## Ports", "", PORTS, "## Operating conditions", "", CONDITIONS,
+        "## Calibration and band tracking", "", SEQUENCE, tracking_text(folder), "",
+        "## Figures at each corner", "",
+        "Schematic figures are from the transistor schematic with doubled oscillator wire loads. Model figures "
+        "are from the phase-domain model with every parameter from block simulations of that schematic at the "
+        "same corner. A status other than pass is on the project's open list with its reason.", "",
+        row_table(specs, values, status), "",
+        "## Jitter by source", "",
+        "An estimate from the ring's impulse sensitivity function and device noise, the pump's and filter's "
+        ".noise at the lock bias, the header bias and followers' .noise, and the reference profile, each "
+        "through the model's loop transfer at the noisiest N = 16 lock point (model bench).", "",
+        jitter_table(folder), "",
+        "## Plots", "", plots])
+    output.write_text(text.rstrip() + "\n")
+    return output
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        print(write(arguments[0], arguments[1]))
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -3,8 +3,8 @@
 The ring's phase noise comes from the noise current of its devices on each phase node, weighted by the
 node's impulse sensitivity function (ISF) at the moment it flows. Both are measured here at 4.0 GHz at tt, ss
 and ff, on the schematic with doubled oscillator wire loads, by `make -j3 ring-noise`
-(mustel/noise/ring_noise.py). The jitter budget combines them with the loop's transfer functions; it is not
-built yet. Each corner's figures are in build/work/ring_noise_<corner>.txt, its samples in isf.csv and
+(mustel/noise/ring_noise.py). The jitter budget (doc/notes/jitter.md) combines them with the loop's transfer
+functions. Each corner's figures are in build/work/ring_noise_<corner>.txt, its samples in isf.csv and
 node_noise.csv under build/work/ring_noise/<corner>/, and doc/plots/ring_isf.png draws both.
 
 ## Method
@@ -17,7 +17,10 @@ periods, one plain and one with kicks.
 The kicked run puts 32 triangular current pulses of 1 fC over 2 ps on the phase nodes in turn (ph0, ph1 to
 ph7, then ph0 again), one every six periods. Each lands at a place in its node's own cycle, counted from
 that node's rising edge in the plain run, that moves on by 0.618 of a cycle from kick to kick, so the 32
-places cover the cycle evenly. A kick's phase shift is the step in the offset between the kicked and plain
+places cover the cycle evenly. The runs recorded below placed each kick at that place after the node's first
+rising edge in its slot, up to two periods into the slot. The runner now takes the first rising edge that
+puts the kick inside the slot's first period, so that the model bench can use shorter slots; the recorded
+figures were not rerun with it. A kick's phase shift is the step in the offset between the kicked and plain
 edges, taken over both edges of all eight phase nodes from 1.5 periods after the kick to the next kick.
 The ISF is that shift times q_max over the kick's charge, with q_max = C_node vdd, and C_node is the median
 of the kick's charge over the voltage step it leaves on its node at the end of the pulse. A positive ISF
@@ -73,9 +76,9 @@ commit 6c2a42f):
 | tune_n (vc_n follower) | 9.45, 6.30, 5.98 | 12.73, 8.90, 8.48 | 7.77, 4.91, 4.71 |
 | header gate | 22.58, 7.87, 7.58 | 22.62, 10.21, 10.01 | 23.94, 6.30, 5.85 |
 
-Not done here: a second kick charge to confirm that 1 fC (under 1 % of q_max) is in the linear range, the
-noise of the nodes other than ph0 (taken from ph0's by the symmetry above), and the phase noise and jitter
-that these give, which is the jitter budget's.
+Not done here: a second kick charge to confirm that 1 fC (under 1 % of q_max) is in the linear range, and the
+noise of the nodes other than ph0 (taken from ph0's by the symmetry above). The model bench repeats a shorter
+form of these runs at every corner for the jitter budget (doc/notes/jitter.md).
 
 ## Problems met
 
