@@ -5,7 +5,8 @@ CORNER ?= tt
 VERILOG_A := $(wildcard behavioural/*.va)
 OSDI := $(patsubst behavioural/%.va,build/osdi/%.osdi,$(VERILOG_A))
 
-.PHONY: all kit osdi sizing loop loop-full loop-corners crossings wire-report ring-noise test pytest signoff bench lock
+.PHONY: all kit osdi sizing loop loop-full loop-corners crossings wire-report ring-noise flow datasheet test pytest \
+	signoff bench lock
 
 # Everything from source, then the typical closed loop with its figures
 all: kit osdi sizing loop
@@ -59,6 +60,18 @@ ring-noise-%: kit osdi
 	@mkdir -p build/work
 	SIGNOFF_CORNER=$* $(PYTHON) -m mustel.noise.ring_noise > build/work/ring_noise_$*.txt 2>&1; status=$$?; \
 	  cat build/work/ring_noise_$*.txt; exit $$status
+
+# The logic through the stock ASAP7 OpenROAD flow, with the routed layout drawn to doc/plots/logic_layout.png.
+# Its files go to build/work/flow/run.
+flow:
+	SIGNOFF_DIR=build/work/flow/run $(PYTHON) flow/run.py --plot doc/plots/logic_layout.png
+
+# doc/datasheet.md from the report of a whole sign-off run, e.g.
+# make datasheet REPORT=build/signoff/mustel RUN="fresh-clone .ci/run of commit abc1234"
+REPORT ?= build/signoff/mustel
+datasheet:
+	$(PYTHON) -m mustel.plots noise $(REPORT)/spec/model/ss
+	$(PYTHON) -m mustel.datasheet $(REPORT) "$(RUN)"
 
 # The test command: unit tests, then the whole sign-off and the open list
 test: pytest signoff
