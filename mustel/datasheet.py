@@ -3,7 +3,7 @@
     python3 -m mustel.datasheet REPORT_FOLDER "RUN"
 
 REPORT_FOLDER is build/signoff/mustel of a whole `signoff run signoff/mustel.toml` (report.json,
-spec/values.csv and each bench's spec/BENCH/CORNER/command.log), and RUN names that run in the text, for
+spec/values.csv, spec/table.md and each bench's spec/BENCH/CORNER/command.log), and RUN names that run in the text, for
 example "fresh-clone .ci/run of commit abc1234".
 """
 
@@ -64,15 +64,29 @@ def read_values(folder):
     return values
 
 
-def read_status(folder):
-    """(verdict, {row: status}) from report.json."""
+def read_verdict(folder):
+    """The run's verdict from report.json."""
     path = Path(folder) / "report.json"
     try:
-        report = json.loads(path.read_text())
-        items = report["checks"]["spec"]["items"]
-        return report["verdict"], {item["name"]: item["status"] for item in items}
+        return json.loads(path.read_text())["verdict"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path}: {error}") from None
+
+
+def read_status(folder, specs):
+    """Each row's status as sign-off's spec/table.md gives it, row for row in the configuration's order."""
+    path = Path(folder) / "spec" / "table.md"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    table = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines[2:] if line.startswith("|")]
+    if len(table) != len(specs) or any(len(cells) != 8 for cells in table):
+        raise DatasheetError(f"{path}: {len(table)} rows for {len(specs)} in the configuration")
+    for cells, row in zip(table, specs):
+        if cells[0] != row["about"]:
+            raise DatasheetError(f"{path}: '{cells[0]}' where '{row['about']}' was expected")
+    return [cells[7] for cells in table]
 
 
 def read_figures(folder, bench, corner):
@@ -111,11 +125,10 @@ def number(value):
 
 def row_table(specs, values, status):
     lines = ["| Row | Limit | Unit | tt | ss | ff | Source | Status |", "|---|---|---|---|---|---|---|---|"]
-    for row in specs:
+    for row, state in zip(specs, status):
         bench = row["figure"].split(".")[0]
         cells = [number(values.get((row["name"], corner), (None, ""))[0]) for corner in CORNERS]
         source = f"{bench} bench, {SOURCE.get(bench, 'schematic')}"
-        state = status.get(row["name"], "not run")
         lines.append(f"| {row['about']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) +
                      f" | {source} | {state} |")
     return "\n".join(lines)
@@ -218,9 +231,10 @@ def tracking_text(folder):
 
 def write(folder, run, output=OUTPUT, root=spice.ROOT):
     folder = Path(folder)
-    verdict, status = read_status(folder)
+    verdict = read_verdict(folder)
     values = read_values(folder)
     specs = rows(root)
+    status = read_status(folder, specs)
     plots = "\n".join(f"![{caption}](plots/{name})\n\n{caption}.\n" for name, caption in PLOTS
                       if (root / "doc" / "plots" / name).exists())
     text = "\n".join([
@@ -233,7 +247,8 @@ def write(folder, run, output=OUTPUT, root=spice.ROOT):
         "## Figures at each corner", "",
         "Schematic figures are from the transistor schematic with doubled oscillator wire loads. Model figures "
         "are from the phase-domain model with every parameter from block simulations of that schematic at the "
-        "same corner. A status other than pass is on the project's open list with its reason.", "",
+        "same corner. The status is sign-off's, and a row that it gives as missed is on the project's open list with its "
+        "reason.", "",
         row_table(specs, values, status), "",
         "## Jitter by source", "",
         "An estimate from the ring's impulse sensitivity function and device noise, the pump's and filter's "

@@ -34,8 +34,9 @@ every wire load of the oscillator (ring, phase buffers and osc_core) is doubled 
 ## Results
 
 Every figure is from the schematic with doubled oscillator wire loads unless its row says model, and comes
-from one run of the test command, `make test` on a fresh clone (commit 6c2a42f, 2026-12-21), whose report is
-build/signoff/mustel/report.json. Limits are the specification's, or the project's own where marked.
+from one run of the test command, `make test` on a fresh clone (commit d4cf354, 2026-12-22), whose report is
+build/signoff/mustel/report.json. Every figure that the earlier fresh-clone run of commit 2eced2f also gave is the same in
+both runs. Limits are the specification's, or the project's own where marked.
 Rows on the open list (signoff/pending) are run and printed by every sign-off run.
 
 | Figure | tt | ss | ff | Limit | Bench |
@@ -70,10 +71,14 @@ Rows on the open list (signoff/pending) are run and printed by every sign-off ru
 | Edge comparator least hysteresis (mV), power (uW) | 15.0, 5.5 | 15.1, 4.7 | 15.0, 6.9 | >= 5, <= 50 (own) | edge |
 | Logic bench failures, cases, unknowns after reset | 0, 10, 0 | | | 0, >= 6, 0 | logic |
 | Temperature ramp: locked at the end, band steps, longest relock (us) | 1, 11, 0.18 | | | 1, 2 us (own) | logic |
+| Random jitter, 100 kHz to 100 MHz (ps, model estimate) | 0.895 | 0.972 | 0.616 | <= 4.0 at ss, <= 3.0 (stretch) | model |
+| Jitter-power figure of merit (dB, model estimate) | -234.2 | -235.3 | -235.8 | <= -230 (stretch) | model |
+| Logic flow: route violations, worst setup and hold slack (ns) | 0, 0.838, 0.018 | | | 0, >= 0, >= 0 | flow |
 
 The logic bench runs the RTL through d_cosim (Verilator) in the behavioural loop fitted at tt, with the
-ring's measured drift law, and reads no corner. The open rows are the drift at a fixed band, the jitter
-(the noise budget is not built) and the logic's flow.
+ring's measured drift law, and reads no corner. The flow bench takes the logic through the stock ASAP7
+OpenROAD flow at 250 MHz with slow and fast corners and 5 % derates (doc/notes/flow.md,
+doc/plots/logic_layout.png). The open rows are the drift at a fixed band over temperature and supply.
 
 The closed loop is signed off in two runs a corner: a 500 ns settling run with the transistor PFD, pump,
 filter and bias around a behavioural oscillator fitted at that corner, and ten reference cycles of the
@@ -95,15 +100,18 @@ at 2x, the start-up error at ss with 0.0995 % against 0.1 (0.0985 % at 1x). Of t
 drift now misses at tt as well as at ss. doc/plots/tuning.png (all bands at each corner) and doc/plots/lock_tt.png (the tt
 settling run against the behavioural loop and the model) are drawn from the report's 2x runs.
 
-`make -j3 ring-noise` measures the ring's noise sources at 4.0 GHz, outside CI (doc/notes/ring_noise.md,
-doc/plots/ring_isf.png): the phase nodes' impulse sensitivity, with an rms of 0.353, 0.395 and 0.319 and a
-dc term under 0.025 at tt, ss and ff, and their device noise along the cycle. The jitter budget that
-combines them is not built yet.
+The jitter is an estimate from simulated sensitivities and device noise (doc/notes/jitter.md). At every
+corner the model bench measures the ring's impulse sensitivity from 20 charge kicks and its device noise
+along the cycle, the pump and filter's noise at the lock level, and the header's and followers' noise with
+their gains, and carries each through the model's loop transfer at the noisiest N = 16 lock point. At ss
+the pump and filter give 0.789 ps and the ring's devices 0.523 ps of the 0.972 ps (doc/plots/phase_noise_ss.png).
+The figure of merit takes the power of the model bench's own block runs. `make -j3 ring-noise` measures the
+ring's noise sources with 32 kicks, outside CI (doc/notes/ring_noise.md, doc/plots/ring_isf.png).
 
 Open: the ring's drift at a fixed band over temperature and supply (tracked by band steps; a ring supply
-regulator is the remedy), the jitter budget, the logic's OpenROAD flow and its layout fault, and the cost of
-the test command. doc/design_review.rst holds the project's reviews of the plan
-and their answers.
+regulator is the remedy), the corner crossings that missed once, and the cost of the test command.
+doc/datasheet.md gathers every row at every corner from the test command's run, and doc/design_review.rst
+holds the project's reviews of the plan and their answers.
 
 ## Running
 
@@ -112,19 +120,21 @@ make          # kit cells, Verilog-A models, sizing tables, then the typical clo
 make test     # the Python tests, then signoff run signoff/mustel.toml and the open list
 ```
 
-`make test` is the test command, and `.ci/run` runs it on a fresh clone. On 8 cores it took 36 minutes of
-wall time and 223 CPU minutes (commit 4393149), against an aim of 30 minutes and about 150 CPU minutes,
+`make test` is the test command, and `.ci/run` runs it on a fresh clone. On 8 cores it took 52 minutes of
+wall time and 299 CPU minutes (commit d4cf354), against an aim of 30 minutes and about 150 CPU minutes,
 which stays on the open list (doc/notes/ci.md). `make bench BENCH=osc
 CORNER=ss` runs one bench at one corner, `make logic` builds the logic's Verilator library for the logic
 bench, `make loop-full` runs the 500 ns transistor loop (about an hour of one core), `make wire-report` the
 wire-load report, `make -j3 ring-noise` the ring's noise sources at the three corners, and `make crossings`
-runs the corner crossings.
+runs the corner crossings. `make flow` runs the logic's flow and redraws its layout plot, and `make datasheet
+REPORT=build/signoff/mustel RUN="..."` writes doc/datasheet.md and the phase-noise plot from a whole sign-off
+run's report.
 
 ## Tools
 
 The project needs ngspice 45 with OSDI (the kit's BSIM-CMG model) and XSPICE d_cosim, OpenVAF, Verilator
-and Icarus Verilog, Python 3.11 with the packages in requirements.txt, GNU make, and the ASAP7 kit under
-`$PDK_ROOT/asap7`. Sign-off is the machine's `signoff` command (`signoff help`), which the project uses as
+and Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with the
+packages in requirements.txt, GNU make, and the ASAP7 kit under `$PDK_ROOT/asap7`. Sign-off is the machine's `signoff` command (`signoff help`), which the project uses as
 it is and does not wrap or test. The last line of its output is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failure is on the open list, signoff/pending.
 
@@ -136,7 +146,8 @@ signed off. `SIGNOFF OPEN` means that every failure is on the open list, signoff
 | behavioural/ | Verilog-A oscillator, pump-filter and step guard, XSPICE PFD and divider, the logic bench's loop |
 | rtl/ | control logic, one module a file |
 | tb/ | the logic's d_cosim wrapper and its Icarus tests |
-| mustel/ | Python: kit cell conversion, ngspice runs, measurements, mismatch, sizing tables, the loop model (mustel/model/), command benches |
+| mustel/ | Python: kit cell conversion, ngspice runs, measurements, mismatch, sizing tables, the loop model (mustel/model/), the noise budget (mustel/noise/), command benches, the datasheet generator |
+| flow/ | the logic's OpenROAD configuration, constraints, pin placement and flow script |
 | signoff/ | the sign-off configuration, the locked limits (a copy) and the open items (pending) |
 | tests/ | pytest; tests/cases holds own inputs, tests/fixtures outside files, tests/faults planted bugs |
-| doc/ | design review, sizing tables, design notes, plots |
+| doc/ | datasheet (generated), design review, sizing tables, design notes, plots |

@@ -1,10 +1,10 @@
 # Cost of the test command
 
 `make test` runs the Python tests and then `signoff run signoff/mustel.toml`, which runs every bench at each
-corner where a row needs it, then the three planted faults, each rerunning its row's bench at that row's
-corners. signoff runs eight benches at once and starts them in the order of the rows that need them (the
-locked rows first, then the project's own rows). The faults run one after another once every bench has
-finished, each at its corners at once.
+corner where a row needs it, then the planted faults (four since commit d4cf354), each rerunning its row's
+bench at that row's corners. signoff runs eight benches at once and starts them in the order of the rows
+that need them (the locked rows first, then the project's own rows). The faults start once every bench has
+finished. In the run of d4cf354 their runs started together as far as the slots allowed.
 
 ## Measured
 
@@ -67,6 +67,42 @@ benches met a slightly different load from the run of 37e30fd, and the differenc
 within the spread that the load gives. The next commit (4393149) added the ring-noise runner, notes and open
 list and changed no bench. Its fresh-clone run, alone on the machine, took 2150 s (35.8 minutes, exit 0,
 SIGNOFF OPEN, spec 1872 s, faults 264 s) and 223 CPU minutes, with every figure as in the run before.
+
+## With the whole specification built
+
+Commit d4cf354 adds the jitter budget to the model bench (doc/notes/jitter.md), the flow bench
+(doc/notes/flow.md) and its planted fault. Its fresh-clone run with an empty HOME (2026-12-22): exit 0,
+3128 s (52.1 minutes), SIGNOFF OPEN, spec 35 of 37 (2249 s), faults 4 of 4 (867 s), 299 CPU minutes.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 608 | 595 | 704 |
+| ring | 329 | 385 | 337 |
+| start | 698 | 590 | 1069 |
+| quad | | 505 | |
+| pfdcp | 191 | 155 | 212 |
+| divider | 121 | 140 | 150 |
+| model | 763 | 759 | 844 |
+| edge | 57 | 56 | 59 |
+| loop | 1231 | 1253 | 1602 |
+| logic | 277 | | |
+| flow | 921 | | |
+| fault band_search_neighbour (logic) | 248 | | |
+| fault div7_select_polarity (divider) | 132 | 129 | 110 |
+| fault pump_reference_fins (model) | 668 | 652 | 661 |
+| fault flow_gray_bound_ns (flow) | 732 | | |
+
+Against the run of 37e30fd the model bench costs 7.5 to 8.3 CPU minutes more a corner, and its planted
+fault about as much again, and the flow and its fault add 27.5 CPU minutes. The wall time grew by 16
+minutes against the run of 4393149. The start bench at ff began 19.7 minutes into the sign-off, after the
+runs of the locked rows' benches, which now include the flow, and took 17.7 minutes. In this run the
+faults' runs started together as far as the slots allowed (the command files' times): the flow's fault
+took 8.8 minutes, and the model bench's fault run at ff started 7.4 minutes in, when a slot came free, and
+ended the faults at 14.4 minutes.
+
+What could come off next, none of it tried yet: the flow's threads (two now, beside the other benches); a shorter ISF window in the model bench, which would need the kick
+count or the read window cut below what the ring's noise note found sound; and the start bench's place in
+the schedule, which the order of the rows sets.
 
 ## Where the time goes
 

@@ -60,7 +60,9 @@ parameter from block simulations of the schematic with doubled oscillator wire l
 | df/dvbp (GHz/V) | -1.309 | -0.912 | -2.434 |
 | CPU of the bench (s) | 663 | 597 | 750 |
 
-The jitter row (4 ps at ss) and its stretch (3 ps) are met with a wide margin, as is the figure of merit
+The fresh-clone run of the test command on commit d4cf354 printed the same figures to the last digit, with
+763, 759 and 844 CPU seconds under its heavier load, and doc/plots/phase_noise_ss.png is drawn from its ss
+run. The jitter row (4 ps at ss) and its stretch (3 ps) are met with a wide margin, as is the figure of merit
 (-230 dB, stretch) at every corner. The tt and ff runs shared the machine with each other.
 
 The pump and filter lead at ss. Below about 3 MHz their output noise is the pump's flicker (the differential
