@@ -51,6 +51,17 @@ The controller (control_logic) takes ref_in, rst_n, fb, the two edge flags and a
 | Output | 3.0 to 4.0 GHz at N = 12, 14, 16 |
 | Corners signed off | tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +15 %), ff (0.735 V, -40 C, passives -15 %) |
 
+## Modes
+
+| Mode | Set by | Behaviour |
+|---|---|---|
+| Calibrated (after reset) | CONTROL enable = 1, BAND override = 0 | start-up, band search, lock, then band tracking |
+| Fixed band | BAND override = 1 with override_code | the search is skipped and the loop locks in the register's band, with no band tracking |
+| Tracking off | CONTROL track_enable = 0 | no band steps, so drift beyond the band's reach loses lock |
+| Recalibration on loss of lock | CONTROL recalibrate = 1 | a loss of lock starts a new calibration from the oscillator's restart |
+| Restart | CONTROL restart | a new calibration from the oscillator's restart, taken while locked or failed |
+| Off | CONTROL enable = 0 | bias, oscillator and pump off |
+
 ## Calibration and band tracking
 
 After reset the controller enables the bias, and 16 reference cycles later the oscillator with osc_start
