@@ -267,4 +267,5 @@ The fault was not run at ss and ff.
   point, slightly high. Kvco at -0.2 V read 3 to 8 % low. Fix: the level runs read every level from the
   operating point at the same time after the start, as in Level runs against tuning runs above.
 
-Not run: the model against the settling run (the loop bench does this), jitter, and corner crossings.
+Not run: the model against the settling run (the loop bench does this) and corner crossings. The model bench
+now also carries the jitter budget (doc/notes/jitter.md).

@@ -274,8 +274,8 @@ Output noise density by .noise (default solver, rshunt only), band 31 at the win
 | | ss | 22.62 | 10.21 | 10.01 |
 | | ff | 23.94 | 6.30 | 5.85 |
 
-The jitter budget takes these with Kvco (tuning) and df/dhg (header) from the ring's runs; that budget is
-not built.
+The jitter budget (doc/notes/jitter.md) takes the same noise at the 4.0 GHz band and control voltage from
+the model bench's own run of this deck, with Kvco for the followers and df/dvbp for the header.
 
 
 ## Benches
