@@ -168,10 +168,10 @@ def sources(folder, band, volts, kicks, spacing=KICK_SPACING, read_from=KICK_SET
     """ISF samples and device noise of the ring at one band and control voltage, and its supply power.
 
     Kicks come every spacing periods, and each shift is read from read_from periods after its kick on, over at
-    least `least` edges of each edge train. The kicked window runs beside the device noise. Returns a dict: kicks [(time, node, place)], shifts (rad),
-    node capacitance and q_max (F, C), phases and gamma sorted by phase, the Fourier dc term and pairs,
-    frequency (Hz), power (W, ring, buffers and bias over the plain window), and spectra, one
-    (frequencies, densities) per bias point along ph0's cycle.
+    least `least` edges of each edge train. The kicked window runs beside the device noise. Returns a dict:
+    kicks [(time, node, place)], shifts (rad), node capacitance and q_max (F, C), phases and gamma sorted by
+    phase, the Fourier dc term and pairs, frequency (Hz), power (W, ring, buffers and bias over the plain
+    window), and spectra, one (frequencies, densities) per bias point along ph0's cycle.
     """
     folder = Path(folder)
     state = settle(folder / "settle", band, volts)
