@@ -92,6 +92,10 @@ Commit d4cf354 adds the jitter budget to the model bench (doc/notes/jitter.md), 
 | fault pump_reference_fins (model) | 668 | 652 | 661 |
 | fault flow_gray_bound_ns (flow) | 732 | | |
 
+The next fresh-clone run, of commit 13dfb33 (notes and the datasheet's modes on top of d4cf354), took
+3027 s (50.5 minutes), exit 0, SIGNOFF OPEN, spec 35 of 37 (2125 s), faults 4 of 4 (888 s), 287 CPU
+minutes, with every figure as in the run of d4cf354.
+
 Against the run of 37e30fd the model bench costs 7.5 to 8.3 CPU minutes more a corner, and its planted
 fault about as much again, and the flow and its fault add 27.5 CPU minutes. The wall time grew by 16
 minutes against the run of 4393149. The start bench at ff began 19.7 minutes into the sign-off, after the

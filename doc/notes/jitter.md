@@ -70,6 +70,14 @@ current into the held lines falls from 47 pA/rtHz at 100 kHz to 5 pA/rtHz at 10 
 and the ring's devices lead from about 5 MHz up (doc/plots/phase_noise_ss.png). The header sits in triode
 behind its filter, so its gain is under 1 GHz/V and its noise adds little.
 
+Against the plan's budget at ss (budget, aim), every source is inside its budget, and all but the pump and
+filter inside their aims: ring devices 0.52 ps (2.5, 0.7), pump and filter 0.79 ps (1.5, 0.4), header bias
+0.17 ps (1.5, 0.3), reference 0.05 ps (1.0, 0.3), followers 0.13 ps (1.0, 0.3), total 0.97 ps (3.6, 1.0).
+The pump's excess over its aim comes from the pump's own devices with their tails dumped, whose noise rises
+toward low frequency and which the loop passes below its bandwidth. The filter resistors' share of the held
+lines' current is under 2 pA/rtHz at 1 MHz (hand estimate from 4kTR through R and C1), against 26 pA/rtHz
+in all. Which of the pump's devices dominates was not isolated.
+
 ## Cost
 
 The noise runs cost the model bench 310 to 400 CPU seconds a corner: 663, 597 and 750 s at tt, ss and ff in the
