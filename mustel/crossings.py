@@ -42,17 +42,22 @@ def commands(config=CONFIG):
     return {bench["name"]: bench["command"] for bench in table["bench"]}
 
 
+def specs(config=CONFIG):
+    """Every [[spec]] row as the configuration gives it, the locked ones first."""
+    return [row for source in (spice.LIMITS, Path(config))
+            for row in tomllib.loads(source.read_text()).get("spec", [])]
+
+
 def rows(config=CONFIG):
     """Every row with a figure and a limit, the locked ones first, as (name, figure, min, max, note)."""
     found = []
-    for source in (spice.LIMITS, Path(config)):
-        for row in tomllib.loads(source.read_text()).get("spec", []):
-            if "min" not in row and "max" not in row:
-                continue
-            note = "stretch" if row.get("stretch") else ""
-            if row.get("corners"):
-                note = f"set at {', '.join(row['corners'])} only"
-            found.append((row["name"], row["figure"], row.get("min"), row.get("max"), note))
+    for row in specs(config):
+        if "min" not in row and "max" not in row:
+            continue
+        note = "stretch" if row.get("stretch") else ""
+        if row.get("corners"):
+            note = f"set at {', '.join(row['corners'])} only"
+        found.append((row["name"], row["figure"], row.get("min"), row.get("max"), note))
     return found
 
 

@@ -9,12 +9,10 @@ example "fresh-clone .ci/run of commit abc1234".
 
 import csv
 import json
-import re
 import sys
-import tomllib
 from pathlib import Path
 
-from mustel import spice
+from mustel import crossings, spice
 
 CORNERS = ("tt", "ss", "ff")
 OUTPUT = spice.ROOT / "doc" / "datasheet.md"
@@ -34,12 +32,9 @@ class DatasheetError(ValueError):
 
 # INPUTS
 
-def rows(root=spice.ROOT):
+def rows():
     """Every [[spec]] of the locked limits and the project's configuration, in file order."""
-    found = []
-    for name in ("signoff/mustel.limits.toml", "signoff/mustel.toml"):
-        with open(root / name, "rb") as stream:
-            found += tomllib.load(stream).get("spec", [])
+    found = crossings.specs()
     if not found:
         raise DatasheetError("no [[spec]] rows in the configuration")
     return found
@@ -96,8 +91,7 @@ def read_figures(folder, bench, corner):
         text = path.read_text()
     except OSError as error:
         raise DatasheetError(f"{path}: {error}") from None
-    figures = {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", text, re.M)
-               if re.fullmatch(r"[-+0-9.eE]+|nan", match[2])}
+    figures = crossings.figures(text)
     if not figures:
         raise DatasheetError(f"{path}: no figures")
     return figures
@@ -244,7 +238,7 @@ def write(folder, run, output=OUTPUT, root=spice.ROOT):
     folder = Path(folder)
     verdict = read_verdict(folder)
     values = read_values(folder)
-    specs = rows(root)
+    specs = rows()
     status = read_status(folder, specs)
     plots = "\n".join(f"![{caption}](plots/{name})\n\n{caption}.\n" for name, caption in PLOTS
                       if (root / "doc" / "plots" / name).exists())

@@ -395,10 +395,9 @@ def test_jitter_takes_the_noisiest_n16_point():
                 delay_s=130 * PS)
     parameters = [LoopParameters(kvco=kvco, **base) for kvco in (0.5e9, 0.7e9)]
     parameters.append(LoopParameters(kvco=0.6e9, **{**base, "n": 12}))
-    points = [{"n": p.n, "band": 2, "v_diff": 0.0} for p in parameters]
+    points = [{"n": p.n, "band": 2, "v_diff": 0.0, "parameters": p} for p in parameters]
     pump = (np.logspace(4, 8.3, 44), np.full(44, 5e-12), np.full(44, 10e-12))
     for order in (slice(None), slice(None, None, -1)):
-        found = model.jitter(points[order], parameters[order], flat_ring(20e-12), flat_tuning(8e-9, 10e-9), -2e9,
-                             pump, 0.02)
+        found = model.jitter(points[order], flat_ring(20e-12), flat_tuning(8e-9, 10e-9), -2e9, pump, 0.02)
         assert len(found) == 2 and all(item[1]["n"] == 16 for item in found)
         assert found[0][0]["total"] >= found[1][0]["total"] > 0

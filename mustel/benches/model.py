@@ -513,7 +513,8 @@ def follower_pole(folder):
 # LOCK POINTS
 
 def lock_points(pairs, icp, filter_fit, loads, pole, delay):
-    """Crossover and margin of every lock point: each ratio, each band of its pair, each of POINTS.
+    """Crossover and margin of every lock point: each ratio, each band of its pair, each of POINTS, with the
+    point's LoopParameters under "parameters".
 
     Kvco comes from the band's tuning curve at the point; Icp and the line load are interpolated between
     the measured LEVELS.
@@ -529,7 +530,7 @@ def lock_points(pairs, icp, filter_fit, loads, pole, delay):
                                    c_line=load, kvco=gain, n=ratio, f_ref=F_REF, pole_hz=pole, delay_s=delay)
                 points.append({"n": ratio, "band": band, "v_diff": level, "f_ghz": frequency / 1e9,
                                "kvco_ghz_per_v": gain / 1e9, "icp_ua": current * 1e6, "c_line_ff": load * 1e15,
-                               "bw_mhz": crossover_hz(p) / 1e6, "pm_deg": phase_margin_deg(p)})
+                               "bw_mhz": crossover_hz(p) / 1e6, "pm_deg": phase_margin_deg(p), "parameters": p})
     return points
 
 
@@ -602,19 +603,19 @@ def oscillator_noise(frequency, ring, tuning, header_gain, kvco):
     return found
 
 
-def jitter(points, parameters, ring, tuning, header_gain, pump, duty):
+def jitter(points, ring, tuning, header_gain, pump, duty):
     """Jitter by source at every N = 16 lock point, the worst first, and its output spectra."""
     frequency = budget.grid()
     reference = budget.reference_phase(frequency)
     pump_current = budget.log_interp(frequency, pump[0], sources.pump_density(pump[1], pump[2], duty))
     found = []
-    for point, p in zip(points, parameters):
+    for point in points:
         if point["n"] != NOISE_RATIO:
             continue
+        p = point["parameters"]
         oscillator = oscillator_noise(frequency, ring, tuning, header_gain, p.kvco)
-        jitters = budget.jitter_by_source(p, frequency, TARGET, reference, pump_current, oscillator)
         spectra = budget.output_noise(p, frequency, reference, pump_current, oscillator)
-        found.append((jitters, point, frequency, spectra))
+        found.append((budget.jitters(frequency, spectra, TARGET), point, frequency, spectra))
     if not found:
         raise measure.MeasurementError(f"no lock point at N = {NOISE_RATIO}")
     return sorted(found, key=lambda item: -item[0]["total"])
@@ -648,21 +649,18 @@ def main():
 
     # POINTS AND EXTREMES
     with open(folder / "model_points.csv", "w", newline="") as stream:
-        writer = csv.DictWriter(stream, fieldnames=list(points[0]))
+        fields = [key for key in points[0] if key != "parameters"]
+        writer = csv.DictWriter(stream, fieldnames=fields)
         writer.writeheader()
-        writer.writerows({key: f"{value:.6g}" for key, value in point.items()} for point in points)
+        writer.writerows({key: f"{point[key]:.6g}" for key in fields} for point in points)
     widest, narrowest, weakest = extremes(points)
     for name, point in (("widest", widest), ("narrowest", narrowest), ("least margin", weakest)):
         print(f"{name}: N = {point['n']}, band {point['band']}, {point['v_diff']:+.2f} V, "
               f"{point['bw_mhz']:.2f} MHz, {point['pm_deg']:.1f} deg", file=sys.stderr)
 
     # JITTER
-    parameters = [LoopParameters(icp=point["icp_ua"] * 1e-6, r=filter_fit["r"], c1=filter_fit["c1"],
-                                 c2=filter_fit["c2"], c_line=point["c_line_ff"] * 1e-15,
-                                 kvco=point["kvco_ghz_per_v"] * 1e9, n=point["n"], f_ref=F_REF, pole_hz=pole,
-                                 delay_s=pfd + divider) for point in points]
     duty = pulse * F_REF
-    (jitters, worst, frequency, spectra), *_ = jitter(points, parameters, ring, tuning, header_gain, pump, duty)
+    (jitters, worst, frequency, spectra), *_ = jitter(points, ring, tuning, header_gain, pump, duty)
     write_spectra(folder / "phase_noise.csv", frequency, spectra)
     power = ring["power"] + pfd_power + divider_power
     print(f"noisiest: N = {worst['n']}, band {worst['band']}, {worst['v_diff']:+.2f} V, "

@@ -7,6 +7,7 @@ import numpy as np
 from mustel import measure, spice
 from mustel.benches import oscillator as osc
 from mustel.benches.quad import setting_runs
+from mustel.noise import budget
 
 TARGET = 4.0e9
 COLD, HOT = -40.0, 125.0
@@ -274,7 +275,7 @@ def noise_spectra(folder, band=31, level=0.0):
 def noise(folder):
     """Output noise density (V/sqrt(Hz)) of the two follower outputs and the header gate at NOISE_FREQUENCIES,
     band 31 at the window centre."""
-    return {name: {label: float(np.exp(np.interp(np.log(frequency), np.log(frequencies), np.log(output))))
+    return {name: {label: float(budget.log_interp(frequency, frequencies, output))
                    for label, frequency in NOISE_FREQUENCIES.items()}
             for name, (frequencies, output, _) in noise_spectra(folder).items()}
 

@@ -126,10 +126,14 @@ def output_noise(p, frequency, reference, pump, oscillator):
     return found
 
 
+def jitters(frequency, spectra, f_out):
+    """RMS jitter (s) of each output spectrum over the band of frequency, and of all together (key "total")."""
+    variances = {name: integrate(frequency, density) for name, density in spectra.items()}
+    found = {name: jitter_s(variance, f_out) for name, variance in variances.items()}
+    found["total"] = jitter_s(sum(variances.values()), f_out)
+    return found
+
+
 def jitter_by_source(p, frequency, f_out, reference, pump, oscillator):
-    """RMS jitter (s) of each source over the band of frequency, and of all together (key "total")."""
-    found = output_noise(p, frequency, reference, pump, oscillator)
-    variances = {name: integrate(frequency, density) for name, density in found.items()}
-    jitters = {name: jitter_s(variance, f_out) for name, variance in variances.items()}
-    jitters["total"] = jitter_s(sum(variances.values()), f_out)
-    return jitters
+    """RMS jitter (s) of each source through the loop over the band of frequency, and of all together."""
+    return jitters(frequency, output_noise(p, frequency, reference, pump, oscillator), f_out)

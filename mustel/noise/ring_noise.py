@@ -15,7 +15,7 @@ import numpy as np
 from mustel import measure, spice
 from mustel.benches import oscillator as osc
 from mustel.benches.quad import setting
-from mustel.noise import isf
+from mustel.noise import budget, isf
 
 TARGET = 4.0e9
 SETTLE_RUN = 10e-9  # ring and buffers at the preset before the kicked window
@@ -155,12 +155,6 @@ def read_spectrum(path, least=10):
     return table[:, 0], table[:, 1]
 
 
-def at(spectrum, frequency):
-    """A spectrum's density at frequency, interpolated in log-log."""
-    frequencies, densities = spectrum
-    return float(np.exp(np.interp(np.log(frequency), np.log(frequencies), np.log(densities))))
-
-
 # MEASUREMENT
 
 def sources(folder, band, volts, kicks, spacing=KICK_SPACING, read_from=KICK_SETTLE, least=2,
@@ -218,8 +212,8 @@ def main(argv=None):
         for (time, node, place), shift in zip(found["kicks"], found["shifts"]):
             writer.writerow([node, f"{time:.6e}", f"{2 * np.pi * place:.5f}", f"{shift:.6e}",
                              f"{shift * q_max / KICK_CHARGE:.5f}"])
-    densities = [{label: at(spectrum, frequency) for label, frequency in NOISE_FREQUENCIES.items()}
-                 for spectrum in found["spectra"]]
+    densities = [{label: float(budget.log_interp(frequency, *spectrum))
+                  for label, frequency in NOISE_FREQUENCIES.items()} for spectrum in found["spectra"]]
     with open(folder / "node_noise.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["point", "phase_rad"] + [f"in_{label}_a_per_rthz" for label in NOISE_FREQUENCIES])

@@ -6,7 +6,6 @@ from mustel import measure, spice
 from mustel.benches import oscillator as osc
 from mustel.noise.ring_noise import read_spectrum
 
-TIE = {0: "TIELOx1_ASAP7_75t_L", 1: "TIEHIx1_ASAP7_75t_L"}
 SWEEP = "dec 10 1e4 2e8"
 
 
@@ -23,7 +22,7 @@ def pump_deck(vdd, level):
     lines = ["pump and filter noise", spice.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
              spice.netlist(["bias", "cp", "lf"]).rstrip(), f"Vdd vdd 0 {vdd}", f"Vbench vddx 0 {vdd}"]
     for name, bit in (("en", 1), ("high", 1), ("low", 0), ("preset", 0), ("presetb", 1)):
-        lines += [f"X{name}_tie 0 vddx {name}_tie {TIE[bit]}", f"X{name} 0 vddx {name}_tie {name} BUFx2_ASAP7_75t_L",
+        lines += [f"X{name}_tie 0 vddx {name}_tie {osc.TIE[bit]}", f"X{name} 0 vddx {name}_tie {name} BUFx2_ASAP7_75t_L",
                   f"Cw_{name} {name} 0 {{1f*cap_scale}}"]
     for state, steer, dump in (("idle", "low", "high"), ("on", "high", "low")):
         lines += [f"Xbias_{state} en ibias_{state} vbp_{state} vcm_{state} vdd 0 bias",
