@@ -33,7 +33,8 @@ every wire load of the oscillator (ring, phase buffers and osc_core) is doubled 
 
 ## Results
 
-Every figure is from the schematic with doubled oscillator wire loads unless its row says model, and comes
+Every figure is from the schematic with doubled oscillator wire loads unless its row says model or belongs to
+the logic (its RTL bench or its routed layout), and comes
 from one run of the test command, `make test` on a fresh clone (commit d4cf354, 2026-12-22), whose report is
 build/signoff/mustel/report.json. Every figure that the earlier fresh-clone run of commit 2eced2f also gave is the same in
 both runs. Limits are the specification's, or the project's own where marked.
