@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from mustel.sizing import fo4, gmid
+from mustel import spice
+from mustel.sizing import check_end, fo4, gmid
 
 THERMAL = 0.025852                # kT/q at 300 K, V
 
@@ -49,3 +50,24 @@ def test_resistance_and_charge():
     time = np.linspace(0, 40e-12, 401)
     current = np.where((time >= 10e-12) & (time <= 30e-12), -50e-18 * 0.7 / 20e-12, 0.0)
     assert fo4.gate_charge(time, current, 5e-12, 35e-12) == pytest.approx(50e-18 * 0.7, rel=1e-2)
+
+
+def test_fo4_deck_sets_every_stage_to_its_level():
+    deck = fo4.fo4_deck("ff")
+    nodeset = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    levels = dict(item[2:].split(")=") for item in nodeset.split()[1:])
+    stages = {line.split()[4] for line in deck.splitlines() if line.startswith("Xs")}
+    assert set(levels) == stages and len(stages) == 3 * 29
+    assert levels["s0a"] == "0.735" and levels["s1b3"] == "0" and levels["s2c0"] == "0.735"
+    assert levels["s0d2"] == "0" and levels["s2e31"] == "0.735"
+
+
+def test_check_end():
+    time = np.linspace(0, 480e-12, 2401)
+    check_end(time, 480e-12, 1e-15, "fo4")
+    with pytest.raises(spice.SimulationError, match="fo4 ends at"):
+        check_end(time[:1200], 480e-12, 1e-15, "fo4")
+    with pytest.raises(spice.SimulationError):
+        check_end(np.array([]), 0.7, 1e-3, "gmid")
+    with pytest.raises(spice.SimulationError):
+        check_end(np.array([0.0, 0.1, np.nan]), 0.7, 1e-3, "gmid")

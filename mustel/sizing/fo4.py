@@ -8,8 +8,8 @@ import numpy as np
 
 from mustel import spice
 from mustel.measure import crossings
-from mustel.sizing import (BUILD, CORNERS, DOCUMENT, WORK, markdown_table, number, paragraph, publish,
-                           write_csv)
+from mustel.sizing import (BUILD, CORNERS, DOCUMENT, WORK, check_end, markdown_table, number, paragraph,
+                           publish, write_csv)
 
 INVERTERS = {"inv20": "nfin=2, l=20n", "inv40": "nfin=2, l=40n", "INVx1_ASAP7_75t_L": "INVx1_ASAP7_75t_L"}
 PERIOD = 240e-12
@@ -38,15 +38,29 @@ def _chain(cell, tag):
     return lines
 
 
+def _levels(tag, supply):
+    """The level of every stage of a chain while the input is low."""
+    found = {f"{tag}a": supply}
+    for k in range(4):
+        found.update({f"{tag}b{k}": 0.0, f"{tag}c{k}": supply, f"{tag}d{k}": 0.0})
+        found.update({f"{tag}e{k}{j}": supply for j in range(4)})
+    return found
+
+
 def fo4_deck(corner):
     supply = spice.vdd(corner)
     lines = [f"FO4 delay, {corner}", spice.header(corner).rstrip(), f".include {spice.KIT_CELLS}",
              _inverter("inv20", 20), _inverter("inv40", 40), f"Vdd vdd 0 {supply}",
              f"Vin in 0 PULSE(0 {supply} 20p 10p 10p {PERIOD / 2 - 10e-12:.4g} {PERIOD:.4g})"]
-    writes = []
+    writes, levels = [], {}
     for tag, cell in enumerate(INVERTERS):
         lines += _chain(cell, f"s{tag}")
+        levels.update(_levels(f"s{tag}", supply))
         writes += [f"v(s{tag}b0)", f"v(s{tag}c0)"]
+
+    # From every node at 0 V the operating point needs gmin stepping at tt and ss and fails at ff, where the
+    # kit model returns NaN. The stage levels with the input low let it converge directly at every corner.
+    lines.append(".nodeset " + " ".join(f"v({node})={level:g}" for node, level in levels.items()))
     lines += [".options method=trap", ".control", "set filetype=binary",
               f"tran {STEP:.4g} {2 * PERIOD:.4g} 0 {STEP:.4g}",
               f"write fo4_{corner}.raw " + " ".join(writes), "echo mustel: run complete", ".endc", ".end"]
@@ -122,6 +136,7 @@ def gate_charge(time, current, start, stop):
 def fo4(corner):
     spice.run(fo4_deck(corner), WORK, f"fo4_{corner}")
     raw = spice.read_raw(WORK / f"fo4_{corner}.raw")
+    check_end(raw["time"], 2 * PERIOD, STEP / 100, f"fo4_{corner}")
     level = spice.vdd(corner) / 2
     return {cell: delays(raw["time"], raw[f"v(s{tag}b0)"], raw[f"v(s{tag}c0)"], level, after=PERIOD)
             for tag, cell in enumerate(INVERTERS)}
@@ -131,10 +146,12 @@ def devices(corner):
     spice.run(device_deck(corner), WORK, f"devices_{corner}")
     supply = spice.vdd(corner)
     switch = spice.read_raw(WORK / f"switch_{corner}.raw")
+    check_end(switch["v(x)"], SWITCH_SPAN, 1e-6, f"switch_{corner}")
     ammeters = {"nmos_rail": "vanl", "nmos_mid": "vanm", "pmos_rail": "vaph", "pmos_mid": "vapm"}
     result = {key: resistance(switch["v(x)"], switch[f"i({source})"]) for key, source in ammeters.items()}
     gate = spice.read_raw(WORK / f"gate_{corner}.raw")
     start, stop = RAMP
+    check_end(gate["time"], 2 * stop, 1e-15, f"gate_{corner}")
     for device, length in CAPACITORS:
         name = f"{device[0]}{length}"
         charge = gate_charge(gate["time"], gate[f"i(vg{name})"], start / 2, stop + (stop - start) / 2)

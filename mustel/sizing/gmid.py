@@ -7,8 +7,8 @@ import time
 import numpy as np
 
 from mustel import spice
-from mustel.sizing import (BUILD, CORNERS, DOCUMENT, WORK, markdown_table, number, paragraph, publish,
-                           write_csv)
+from mustel.sizing import (BUILD, CORNERS, DOCUMENT, WORK, check_end, markdown_table, number, paragraph,
+                           publish, write_csv)
 
 DEVICES = [("nmos_lvt", 20), ("nmos_lvt", 40), ("pmos_lvt", 20), ("pmos_lvt", 40)]
 STEP = 2.5e-3
@@ -81,6 +81,7 @@ def sweep(corner):
     spice.run(deck(corner), WORK, f"gmid_{corner}")
     raw = spice.read_raw(WORK / f"gmid_{corner}.raw")
     vgs = raw["v(x)"]
+    check_end(vgs, spice.vdd(corner), STEP / 2, f"gmid_{corner}")
     tables = {}
     for device, length in DEVICES:
         name = _name(device, length)

@@ -71,9 +71,9 @@ is 1.9 times slower than the bare two-fin inverter at l=20n.
 | nfin=2, l=40n | tt | 15.4 | 14.2 | 14.8 |
 | nfin=2, l=40n | ss | 19.7 | 18.9 | 19.3 |
 | nfin=2, l=40n | ff | 12.6 | 11.4 | 12.0 |
-| INVx1_ASAP7_75t_L | tt | 15.0 | 14.7 | 14.8 |
-| INVx1_ASAP7_75t_L | ss | 20.2 | 20.2 | 20.2 |
-| INVx1_ASAP7_75t_L | ff | 11.4 | 11.0 | 11.2 |
+| INVx1_ASAP7_75t_L | tt | 14.9 | 14.6 | 14.7 |
+| INVx1_ASAP7_75t_L | ss | 20.1 | 20.1 | 20.1 |
+| INVx1_ASAP7_75t_L | ff | 11.3 | 10.9 | 11.1 |
 
 ## Switch on-resistance
 
