@@ -70,7 +70,7 @@ flow:
 # make datasheet REPORT=build/signoff/mustel RUN="fresh-clone .ci/run of commit abc1234"
 REPORT ?= build/signoff/mustel
 datasheet:
-	$(PYTHON) -m mustel.plots noise $(REPORT)/spec/model/ss
+	$(PYTHON) -m mustel.plots noise $(REPORT)/spec/jitter/ss
 	$(PYTHON) -m mustel.datasheet $(REPORT) "$(RUN)"
 
 # The test command: unit tests, then the whole sign-off and the open list

@@ -18,12 +18,12 @@ CORNERS = ("tt", "ss", "ff")
 OUTPUT = spice.ROOT / "doc" / "datasheet.md"
 PLOTS = [("tuning.png", "Tuning curves of all 32 bands at tt, ss and ff (osc bench)"),
          ("lock_tt.png", "Settling run at tt against the behavioural loop and the model (loop bench)"),
-         ("phase_noise_ss.png", "Phase noise by source at ss, estimate (model bench)"),
+         ("phase_noise_ss.png", "Phase noise by source at ss, estimate (jitter bench)"),
          ("ring_isf.png", "Impulse sensitivity of the ring's phase nodes (make ring-noise)"),
          ("logic_layout.png", "The control logic after routing (flow bench)")]
 SOURCE = {"osc": "schematic", "ring": "schematic", "start": "schematic", "quad": "schematic",
           "pfdcp": "schematic", "divider": "schematic", "edge": "schematic", "loop": "schematic",
-          "model": "model", "logic": "RTL in the behavioural loop", "flow": "routed layout of the logic"}
+          "model": "model", "jitter": "model", "logic": "RTL in the behavioural loop", "flow": "routed layout of the logic"}
 
 
 class DatasheetError(ValueError):
@@ -130,7 +130,7 @@ def row_table(specs, values, status):
 
 def jitter_table(folder):
     lines = ["| Source (ps rms, 100 kHz to 100 MHz) | tt | ss | ff |", "|---|---|---|---|"]
-    figures = {corner: read_figures(folder, "model", corner) for corner in CORNERS}
+    figures = {corner: read_figures(folder, "jitter", corner) for corner in CORNERS}
     for name, label in (("ring", "ring devices (ISF and .noise)"), ("pump", "pump and filter"),
                         ("reference", "reference input profile"), ("header", "header bias"),
                         ("followers", "tuning followers"), (None, "total")):
@@ -138,7 +138,7 @@ def jitter_table(folder):
         try:
             lines.append(f"| {label} | " + " | ".join(f"{figures[corner][key]:.3f}" for corner in CORNERS) + " |")
         except KeyError:
-            raise DatasheetError(f"the model bench printed no {key}") from None
+            raise DatasheetError(f"the jitter bench printed no {key}") from None
     for key, label in (("power_mw", "power of the blocks at 4.0 GHz (mW)"), ("fom_db", "figure of merit (dB)")):
         lines.append(f"| {label} | " + " | ".join(f"{figures[corner][key]:.2f}" for corner in CORNERS) + " |")
     return "\n".join(lines)
@@ -258,7 +258,7 @@ def write(folder, run, output=OUTPUT, root=spice.ROOT):
         "## Jitter by source", "",
         "An estimate from the ring's impulse sensitivity function and device noise, the pump's and filter's "
         ".noise at the lock bias, the header bias and followers' .noise, and the reference profile, each "
-        "through the model's loop transfer at the noisiest N = 16 lock point (model bench).", "",
+        "through the model's loop transfer at the noisiest N = 16 lock point (jitter bench).", "",
         jitter_table(folder), "",
         "## Plots", "", plots])
     output.write_text(text.rstrip() + "\n")

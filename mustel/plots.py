@@ -3,7 +3,7 @@
     python3 -m mustel.plots tuning RUN_FOLDER [RUN_FOLDER ...]   osc bench folders (osc_tuning.csv)
     python3 -m mustel.plots lock RUN_FOLDER                      loop bench folder (offsets.csv, settling/loop.raw)
     python3 -m mustel.plots isf RUN_FOLDER [RUN_FOLDER ...]      ring-noise folders (isf.csv, node_noise.csv)
-    python3 -m mustel.plots noise RUN_FOLDER                     model bench folder (phase_noise.csv)
+    python3 -m mustel.plots noise RUN_FOLDER                     jitter bench folder (phase_noise.csv)
 
 Each figure carries a footer naming its generator and the runs it was drawn from.
 """
@@ -150,7 +150,7 @@ def isf(folders, corners):
 # PHASE NOISE BY SOURCE
 
 def read_phase_noise(folder):
-    """Offset frequencies (Hz) and {source: L in dBc/Hz} of the model bench's noisiest lock point."""
+    """Offset frequencies (Hz) and {source: L in dBc/Hz} of the jitter bench's noisiest lock point."""
     with open(Path(folder) / "phase_noise.csv", newline="") as stream:
         rows = list(csv.DictReader(stream))
     if len(rows) < 10:

@@ -26,7 +26,7 @@ def test_datasheet_from_a_typed_in_report(tmp_path):
     line = next(line for line in text.splitlines() if line.startswith("| Lowest frequency reached"))
     assert "| 2.325 | 1.888 | 2.665 |" in line and "| met on the schematic |" in line and "osc bench, schematic" in line
     jitter = next(line for line in text.splitlines() if line.startswith("| Integrated random jitter 100 kHz"))
-    assert "| missed on the schematic |" in jitter and "| 5.1 |" in jitter and "model bench, model" in jitter
+    assert "| missed on the schematic |" in jitter and "| 5.1 |" in jitter and "jitter bench, model" in jitter
     assert "| total | 5.100 | 5.100 | 5.100 |" in text
     assert "took 11 band steps" in text and "0.18 us" in text
     # every row of the configuration has its line, measured or not
@@ -43,7 +43,7 @@ def test_datasheet_refuses_a_missing_or_garbled_report(tmp_path, garble):
     elif garble == "logic":
         (folder / "spec" / "logic" / "tt" / "command.log").write_text("failures = 0\n")
     elif garble == "jitter":
-        (folder / "spec" / "model" / "ss" / "command.log").write_text("jitter_ps = 1.0\n")
+        (folder / "spec" / "jitter" / "ss" / "command.log").write_text("jitter_ps = 1.0\n")
     elif garble == "value":
         (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nrange_low,tt,abc,GHz,schematic\n")
     else:

@@ -268,6 +268,17 @@ def test_lock_points_use_kvco_at_each_level():
     assert widest["v_diff"] == pytest.approx(-0.2) and narrowest["v_diff"] == pytest.approx(0.2)
 
 
+def test_lock_points_of_one_ratio():
+    levels = model.LEVELS
+    curve = 4.0e9 + 0.9e9 * levels
+    pairs = {16: [(2, curve), (3, curve * 0.97)]}
+    loads = {2: np.full(levels.size, 220e-15), 3: np.full(levels.size, 225e-15)}
+    points = model.lock_points(pairs, np.full(levels.size, 260e-6), {"r": R, "c1": C1, "c2": C2}, loads, 600e6,
+                               130 * PS)
+    assert len(points) == 2 * model.POINTS.size and all(point["n"] == 16 for point in points)
+    assert all(point["c_line_ff"] == pytest.approx(225.0) for point in points if point["band"] == 3)
+
+
 # FOLLOWER POLE
 
 def test_follower_pole_missing(monkeypatch):
@@ -321,7 +332,7 @@ class Runs:
         self.bend, self.flat, self.calls = bend, flat, []
 
     def __call__(self, folder, name, level, bands, estimates, settle=None, max_step=None):
-        self.calls.append((name, level, list(bands), np.array(estimates)))
+        self.calls.append((name, level, list(bands), np.array(estimates), max_step))
         found = np.array([ring(band, level, self.bend) for band in bands])
         if self.flat is not None and self.flat in bands:
             found[list(bands).index(self.flat)] = ring(self.flat, 0.0, self.bend)
@@ -349,6 +360,22 @@ def test_tuning_curves_pairs_and_levels(bend):
     assert len(runs.calls) == (2 if bend == 1.0 else 3) + len(model.LEVELS)
 
 
+def test_tuning_curves_of_one_ratio():
+    runs = Runs()
+    pairs = model.tuning_curves("unused", runs, ratios=(16,))
+    assert list(pairs) == [16]
+    (upper, _), (lower, _) = pairs[16]
+    assert ring(upper, 0.0) > 16 * model.F_REF >= ring(lower, 0.0)
+
+    # The search reads the guess and its neighbours, and the level runs only the pair.
+    searches = [call for call in runs.calls if call[0].startswith("search")]
+    levels = [call for call in runs.calls if call[0].startswith("level")]
+    assert len(searches) == 1 and len(searches[0][2]) == 3
+    assert all(call[2] == [upper, lower] for call in levels) and len(levels) == len(model.LEVELS)
+    assert all(call[4] == model.LEVEL_STEP for call in levels)
+    assert model.LEVEL_STEP == pytest.approx(1 / (0.95 * 3.5e9 * 50), rel=1e-12)
+
+
 def test_tuning_curves_refuse_a_flat_band():
     runs = Runs()
     pairs = model.tuning_curves("unused", runs)
@@ -365,39 +392,3 @@ def test_tuning_curves_stop_on_a_failed_run():
 
     with pytest.raises(spice.SimulationError):
         model.tuning_curves("unused", failing)
-
-
-# JITTER
-
-def flat_ring(white, points=16):
-    """Ring figures whose device noise is white and the same at every bias point, with Gamma = 0.5 cos x."""
-    frequencies = np.logspace(4, 8.3, 44)
-    return {"dc": 0.0, "pairs": [(0.5, 0.0)], "q_max": 100e-15,
-            "spectra": [(frequencies, np.full(frequencies.size, white)) for _ in range(points)]}
-
-
-def flat_tuning(output, referred):
-    frequencies = np.logspace(4, 8, 41)
-    return {name: (frequencies, np.full(41, output), np.full(41, referred)) for name in ("tune_p", "tune_n", "header")}
-
-
-def test_oscillator_noise_known_answer():
-    frequency = np.array([1e6, 1e7])
-    found = model.oscillator_noise(frequency, flat_ring(20e-12), flat_tuning(8e-9, 10e-9), -2e9, 0.6e9)
-    ring = 8 * (20e-12 ** 2 * 0.5 ** 2 / 2) / (100e-15 * 2 * np.pi * frequency) ** 2
-    assert found["ring"] == pytest.approx(ring, rel=1e-9)
-    assert found["header"] == pytest.approx((2e9 * 8e-9 / frequency) ** 2, rel=1e-9)
-    assert found["followers"] == pytest.approx(2 * (0.6e9 * 10e-9 / frequency) ** 2, rel=1e-9)
-
-
-def test_jitter_takes_the_noisiest_n16_point():
-    base = dict(icp=260e-6, r=6e3, c1=17e-12, c2=0.14e-12, c_line=0.22e-12, n=16, f_ref=model.F_REF, pole_hz=600e6,
-                delay_s=130 * PS)
-    parameters = [LoopParameters(kvco=kvco, **base) for kvco in (0.5e9, 0.7e9)]
-    parameters.append(LoopParameters(kvco=0.6e9, **{**base, "n": 12}))
-    points = [{"n": p.n, "band": 2, "v_diff": 0.0, "parameters": p} for p in parameters]
-    pump = (np.logspace(4, 8.3, 44), np.full(44, 5e-12), np.full(44, 10e-12))
-    for order in (slice(None), slice(None, None, -1)):
-        found = model.jitter(points[order], flat_ring(20e-12), flat_tuning(8e-9, 10e-9), -2e9, pump, 0.02)
-        assert len(found) == 2 and all(item[1]["n"] == 16 for item in found)
-        assert found[0][0]["total"] >= found[1][0]["total"] > 0

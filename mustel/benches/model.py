@@ -9,9 +9,7 @@ import numpy as np
 from mustel import measure, spice
 from mustel.benches import oscillator as osc
 from mustel.benches import pfdcp
-from mustel.benches.ring import noise_spectra
 from mustel.model import LoopParameters, ModelError, crossover_hz, phase_margin_deg
-from mustel.noise import budget, isf, ring_noise, sources
 
 F_REF = 250e6
 RATIOS = (12, 14, 16)
@@ -102,6 +100,10 @@ TOP_RANGE = (4e9, 6.5e9)  # Hz, band 0 at the window centre
 BOTTOM_LOW = 1.8e9  # Hz, below band 31 at the window centre (2.0 GHz at ss)
 SEARCH_MARGIN = 0.97  # estimates interpolated in 1/f lie at or below the band
 LEVEL_MARGIN = 0.95  # one timeline for every level, still two periods a read at -0.2 V
+# The level runs step at 50 a cycle of 0.95 x 3.5 GHz, about the median of the six bands, whichever ratios a
+# bench reads. At the N = 16 pair's own median the jitter bench's control level at 4.0 GHz moved by 4 mV at
+# ss, and with it the pump's noise by 6 % and the jitter by 3.7 %.
+LEVEL_STEP = 1 / (LEVEL_MARGIN * float(np.median(RATIOS)) * F_REF * osc.STEPS_PER_CYCLE)
 
 
 def timeline(estimates, settle):
@@ -153,8 +155,8 @@ def bracketed(centres, target):
     return any(band + 1 in centres and centres[band] > target >= centres[band + 1] for band in centres)
 
 
-def tuning_curves(folder, run=band_run):
-    """f(LEVELS) of the two bands that the band search can leave for each divide ratio.
+def tuning_curves(folder, run=band_run, ratios=RATIOS):
+    """f(LEVELS) of the two bands that the band search can leave for each of ratios.
 
     The search keeps the band whose count at the window centre lies nearest the target, so the loop can
     run in either band of the pair whose centres bracket it. Returns {N: [(band, frequencies), ...]}.
@@ -186,20 +188,20 @@ def tuning_curves(folder, run=band_run):
 
     # BAND PAIRS
     for _ in range(2):
-        missing = [ratio * F_REF for ratio in RATIOS if not bracketed(centres, ratio * F_REF)]
+        missing = [ratio * F_REF for ratio in ratios if not bracketed(centres, ratio * F_REF)]
         search([first_guess(target, centres) + shift for target in missing for shift in (-1, 0, 1)])
     chosen = {ratio: bracketing_pair(centre, ratio * F_REF, first_guess(ratio * F_REF, centres))
-              for ratio in RATIOS}
+              for ratio in ratios}
 
     # LEVELS
     bands = sorted({band for pair in chosen.values() for band in pair})
     estimates = LEVEL_MARGIN * np.array([centres[band] for band in bands])
-    curves = np.array(spice.together([(run, folder, f"level{index}", level, bands, estimates)
+    curves = np.array(spice.together([(run, folder, f"level{index}", level, bands, estimates, None, LEVEL_STEP)
                                       for index, level in enumerate(LEVELS)])).T
     for band, frequencies in zip(bands, curves):
         if np.any(np.diff(frequencies) <= 0):
             raise measure.MeasurementError(f"band {band}: frequency does not rise with vc_p - vc_n")
-    return {ratio: [(band, curves[bands.index(band)]) for band in chosen[ratio]] for ratio in RATIOS}
+    return {ratio: [(band, curves[bands.index(band)]) for band in chosen[ratio]] for ratio in ratios}
 
 
 # PUMP CURRENT
@@ -513,14 +515,14 @@ def follower_pole(folder):
 # LOCK POINTS
 
 def lock_points(pairs, icp, filter_fit, loads, pole, delay):
-    """Crossover and margin of every lock point: each ratio, each band of its pair, each of POINTS, with the
-    point's LoopParameters under "parameters".
+    """Crossover and margin of every lock point: each ratio of pairs, each band of its pair, each of POINTS, with
+    the point's LoopParameters under "parameters".
 
     Kvco comes from the band's tuning curve at the point; Icp and the line load are interpolated between
     the measured LEVELS.
     """
     points = []
-    for ratio in RATIOS:
+    for ratio in sorted(pairs):
         for band, frequencies in pairs[ratio]:
             fitted, gains = tuning_gains(LEVELS, frequencies, POINTS)
             for level, frequency, gain in zip(POINTS, fitted, gains):
@@ -550,121 +552,34 @@ def nearest_of_pair(pair, target, centre):
     return (first, second) if upper[centre] - target <= target - lower[centre] else (second, first)
 
 
-# NOISE
-
-TARGET = 4.0e9  # Hz, output of the jitter budget, N = 16
-NOISE_RATIO = 16
-KICKS = 20
-# A kick falls within the first period of its slot of three, and its shift is read from one period after it,
-# over at least one edge of each of the sixteen edge trains. Against slots of five periods and a read from 1.5
-# periods on, the ISF's rms and the ring's jitter moved by under 1 % at ss.
-KICK_SPACING = 3
-KICK_SETTLE = 1.0
-NOISE_WORKERS = 3
-
-
-def noise_setting(pairs):
-    """Band and control level that give TARGET: the band of the N = 16 pair nearer it at the window centre."""
-    band, _ = nearest_of_pair(pairs[NOISE_RATIO], TARGET, len(LEVELS) // 2)
-    frequencies = dict(pairs[NOISE_RATIO])[band]
-    return band, measure.control_voltage(LEVELS, frequencies, TARGET)
-
-
-def noise_sources(folder, band, level):
-    """The ring's ISF and device noise, the followers' and header's noise and gain, and the pump's noise."""
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        tuning = pool.submit(noise_spectra, folder / "tuning", band, level)
-        gain = pool.submit(sources.header_gain, folder / "header", band, level, TARGET)
-        pump = pool.submit(sources.pump_noise, folder / "pump", level)
-        ring = ring_noise.sources(folder / "ring", band, level, KICKS, KICK_SPACING, KICK_SETTLE, least=1,
-                                 workers=NOISE_WORKERS)
-        return ring, tuning.result(), gain.result(), pump.result()
-
-
-def oscillator_noise(frequency, ring, tuning, header_gain, kvco):
-    """Free-running S_phi (rad^2/Hz) of the ring, the header and the two followers at frequency.
-
-    The ISF comes from its Fourier fit at the device noise's bias points. The white part of each point's
-    noise current is its density at the sweep's top, and the rest is flicker. A follower's noise is referred to
-    its own control line, where the frequency moves by Kvco per volt as for the differential control.
-    """
-    points = len(ring["spectra"])
-    phases = 2 * np.pi * np.arange(points) / points
-    gamma = ring["dc"] + sum(a * np.cos((order + 1) * phases) + b * np.sin((order + 1) * phases)
-                             for order, (a, b) in enumerate(ring["pairs"]))
-    white = np.array([spectrum[1][-1] ** 2 for spectrum in ring["spectra"]])
-    total = np.array([budget.log_interp(frequency, *spectrum) ** 2 for spectrum in ring["spectra"]])
-    flicker = np.maximum(total - white[:, None], 0.0)
-    found = {"ring": budget.ring_phase(frequency, gamma, white, flicker, ring["q_max"])}
-    frequencies, output, _ = tuning["header"]
-    found["header"] = budget.tuning_phase(frequency, header_gain, budget.log_interp(frequency, frequencies, output) ** 2)
-    followers = sum(budget.log_interp(frequency, tuning[name][0], tuning[name][2]) ** 2 for name in ("tune_p", "tune_n"))
-    found["followers"] = budget.tuning_phase(frequency, kvco, followers)
-    return found
-
-
-def jitter(points, ring, tuning, header_gain, pump, duty):
-    """Jitter by source at every N = 16 lock point, the worst first, and its output spectra."""
-    frequency = budget.grid()
-    reference = budget.reference_phase(frequency)
-    pump_current = budget.log_interp(frequency, pump[0], sources.pump_density(pump[1], pump[2], duty))
-    found = []
-    for point in points:
-        if point["n"] != NOISE_RATIO:
-            continue
-        p = point["parameters"]
-        oscillator = oscillator_noise(frequency, ring, tuning, header_gain, p.kvco)
-        spectra = budget.output_noise(p, frequency, reference, pump_current, oscillator)
-        found.append((budget.jitters(frequency, spectra, TARGET), point, frequency, spectra))
-    if not found:
-        raise measure.MeasurementError(f"no lock point at N = {NOISE_RATIO}")
-    return sorted(found, key=lambda item: -item[0]["total"])
-
-
-def write_spectra(path, frequency, spectra):
+def write_points(path, points):
     with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["frequency_hz"] + [f"{name}_dbc_per_hz" for name in spectra])
-        for index, value in enumerate(frequency):
-            writer.writerow([f"{value:.6e}"] + [f"{10 * np.log10(spectra[name][index] / 2):.3f}" for name in spectra])
+        fields = [key for key in points[0] if key != "parameters"]
+        writer = csv.DictWriter(stream, fieldnames=fields)
+        writer.writeheader()
+        writer.writerows({key: f"{point[key]:.6g}" for key in fields} for point in points)
 
 
 def main():
     folder = spice.work_folder(f"build/work/model/{osc.corner_tag()}")
 
     # BLOCKS AND TUNING
-    # The block runs need nothing from the ring's, so they go beside the tuning runs, and the noise runs go
-    # beside the line runs.
+    # The block runs need nothing from the ring's, so they go beside the tuning runs.
     with ThreadPoolExecutor(max_workers=4) as pool:
         blocks = [pool.submit(follower_pole, folder / "follower"), pool.submit(pump_currents, folder / "pump"),
                   pool.submit(pfd_delay, folder / "pfd"), pool.submit(divider_delay, folder / "divider")]
         pairs = tuning_curves(folder / "ring")
         bands = sorted({band for pair in pairs.values() for band, _ in pair})
-        noise_band, noise_level = noise_setting(pairs)
-        noise = pool.submit(noise_sources, folder / "noise", noise_band, noise_level)
         filter_fit, loads = line_loads(folder / "line", bands)
         pole, icp, (pfd, pulse, pfd_power), (divider, divider_power) = [job.result() for job in blocks]
-        ring, tuning, header_gain, pump = noise.result()
     points = lock_points(pairs, icp, filter_fit, loads, pole, pfd + divider)
 
     # POINTS AND EXTREMES
-    with open(folder / "model_points.csv", "w", newline="") as stream:
-        fields = [key for key in points[0] if key != "parameters"]
-        writer = csv.DictWriter(stream, fieldnames=fields)
-        writer.writeheader()
-        writer.writerows({key: f"{point[key]:.6g}" for key in fields} for point in points)
+    write_points(folder / "model_points.csv", points)
     widest, narrowest, weakest = extremes(points)
     for name, point in (("widest", widest), ("narrowest", narrowest), ("least margin", weakest)):
         print(f"{name}: N = {point['n']}, band {point['band']}, {point['v_diff']:+.2f} V, "
               f"{point['bw_mhz']:.2f} MHz, {point['pm_deg']:.1f} deg", file=sys.stderr)
-
-    # JITTER
-    duty = pulse * F_REF
-    (jitters, worst, frequency, spectra), *_ = jitter(points, ring, tuning, header_gain, pump, duty)
-    write_spectra(folder / "phase_noise.csv", frequency, spectra)
-    power = ring["power"] + pfd_power + divider_power
-    print(f"noisiest: N = {worst['n']}, band {worst['band']}, {worst['v_diff']:+.2f} V, "
-          f"{jitters['total'] * 1e12:.3f} ps", file=sys.stderr)
 
     # FIGURES
     kvco = [point["kvco_ghz_per_v"] for point in points]
@@ -672,21 +587,8 @@ def main():
     print(f"pm_min_deg = {weakest['pm_deg']:.2f}")
     print(f"bw_max_mhz = {widest['bw_mhz']:.3f}")
     print(f"bw_min_mhz = {narrowest['bw_mhz']:.3f}")
-    print(f"jitter_ps = {jitters['total'] * 1e12:.4f}")
-    print(f"fom_db = {budget.fom_db(jitters['total'], power):.2f}")
-    for name in ("ring", "pump", "reference", "header", "followers"):
-        print(f"jitter_{name}_ps = {jitters[name] * 1e12:.4f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"power_osc_mw = {ring['power'] * 1e3:.3f}")
     print(f"power_pump_mw = {pfd_power * 1e3:.3f}")
     print(f"power_divider_mw = {divider_power * 1e3:.3f}")
-    print(f"noise_band = {noise_band}")
-    print(f"noise_v_diff = {noise_level:.4f}")
-    print(f"noise_f_ghz = {ring['frequency'] / 1e9:.4f}")
-    print(f"isf_rms = {isf.rms(ring['dc'], ring['pairs']):.4f}")
-    print(f"isf_dc = {ring['dc']:.4f}")
-    print(f"q_max_fc = {ring['q_max'] * 1e15:.2f}")
-    print(f"header_gain_ghz_per_v = {header_gain / 1e9:.3f}")
     print(f"reset_pulse_ps = {pulse * 1e12:.1f}")
     print(f"icp_ua = {icp[len(LEVELS) // 2] * 1e6:.1f}")
     print(f"icp_ua_min = {icp.min() * 1e6:.1f}")

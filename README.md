@@ -102,11 +102,12 @@ drift now misses at tt as well as at ss. doc/plots/tuning.png (all bands at each
 settling run against the behavioural loop and the model) are drawn from the report's 2x runs.
 
 The jitter is an estimate from simulated sensitivities and device noise (doc/notes/jitter.md). At every
-corner the model bench measures the ring's impulse sensitivity from 20 charge kicks and its device noise
+corner the jitter bench measures the ring's impulse sensitivity from 20 charge kicks and its device noise
 along the cycle, the pump and filter's noise at the lock level, and the header's and followers' noise with
-their gains, and carries each through the model's loop transfer at the noisiest N = 16 lock point. At ss
+their gains, and carries each through the model's loop transfer at the noisiest N = 16 lock point, whose
+loop parameters it measures with the model bench's runs for the N = 16 band pair. At ss
 the pump and filter give 0.789 ps and the ring's devices 0.523 ps of the 0.972 ps (doc/plots/phase_noise_ss.png).
-The figure of merit takes the power of the model bench's own block runs. `make -j3 ring-noise` measures the
+The figure of merit takes the power of the jitter bench's own block runs. `make -j3 ring-noise` measures the
 ring's noise sources with 32 kicks, outside CI (doc/notes/ring_noise.md, doc/plots/ring_isf.png).
 
 Open: the ring's drift at a fixed band over temperature and supply (tracked by band steps; a ring supply

@@ -104,7 +104,7 @@ faults' runs started together as far as the slots allowed (the command files' ti
 took 8.8 minutes, and the model bench's fault run at ff started 7.4 minutes in, when a slot came free, and
 ended the faults at 14.4 minutes.
 
-What could come off next, none of it tried yet: the flow's threads (two now, beside the other benches); a shorter ISF window in the model bench, which would need the kick
+What could come off next, none of it tried yet: the flow's threads (two now, beside the other benches); a shorter ISF window in the jitter bench, which would need the kick
 count or the read window cut below what the ring's noise note found sound; and the start bench's place in
 the schedule, which the order of the rows sets.
 

@@ -126,7 +126,7 @@ runs also show the ring, buf and bias running at each case.
 | bands at N = 12, 14, 16 | 22, 15, 10 | 17, 11, 6 | 12, 7, 3 | 27, 20, 14 | |
 | cpu_s | 324 | 278 | 325 | 331 | |
 
-The jitter rows (model.jitter_ps, model.fom_db) are not printed by the model bench yet, at any corner.
+The jitter rows (jitter.jitter_ps, jitter.fom_db) come from the jitter bench, which the crossings do not run.
 
 ### Ring, ring bench
 

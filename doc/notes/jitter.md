@@ -1,11 +1,36 @@
 # Jitter budget
 
 The random jitter of the PLL is an estimate from simulated sensitivities and device noise, since ngspice has
-no periodic noise analysis and its devices are silent in transient. The model bench measures every source at
-its own corner on the schematic with doubled oscillator wire loads, carries each through the phase-domain
-model's loop transfer (mustel/noise/budget.py) and integrates the output phase noise from 100 kHz to 100 MHz
-at 4.0 GHz. It prints `jitter_ps` (the jitter row, at ss), `fom_db` (every corner) and the share of each
-source.
+no periodic noise analysis and its devices are silent in transient. The jitter bench
+(mustel/benches/jitter.py, bench `jitter`, every corner) measures every source at its own corner on the
+schematic with doubled oscillator wire loads, carries each through the phase-domain model's loop transfer
+(mustel/noise/budget.py) and integrates the output phase noise from 100 kHz to 100 MHz at 4.0 GHz. It
+prints `jitter_ps` (the jitter row, at ss), `fom_db` (every corner), the share of each source
+(`jitter_ring_ps` and so on), the ISF, q_max and df/dvbp, the power, the noisiest point and `cpu_s`, and
+writes phase_noise.csv (the noisiest point's spectra) and jitter_points.csv (every N = 16 point) to its
+folder.
+
+## Loop parameters
+
+Benches share no results, so the jitter bench measures its own loop at the N = 16 lock points. It calls the
+model bench's functions (doc/notes/model.md) for the N = 16 pair only:
+
+| Parameter | Runs |
+|---|---|
+| bands and f(v) | the ends run, one search run of the N = 16 guess and its two neighbours, five level runs of the pair |
+| Icp | the pump's operating points at the five levels |
+| R, C1, C2 and C_line | the line run with the pair's two bands |
+| follower pole | `oscillator.follower_poles` |
+| PFD and divider delays, reset pulse, power | the PFD run and the divider run |
+
+The level runs take the model bench's step (6.015 ps, 50 a cycle of 0.95 x 3.5 GHz) whatever bands they read.
+At the pair's own median step (5.29 ps at ss) the jitter bench read the pair's curves slightly higher, so
+the control level at 4.0 GHz moved from -0.0776 to -0.0820 V. The pump's noise at the held lines rose by
+6 % at 100 kHz with it, and the jitter from 0.972 to 1.007 ps (run /work/runs/jitter/median_step/jitter_ss).
+The pump's noise is that sensitive to the line level at ss, and the budget measures it at this one level for
+every lock point.
+
+As in the model bench, the block runs go beside the tuning runs, and the noise runs go beside the line run.
 
 ## Sources
 
@@ -21,6 +46,10 @@ G is the model's open loop (pump, filter with the line loads, Kvco, follower pol
 N = 16 lock point, and the figure is that of the noisiest point: both bands that the search can leave for
 4.0 GHz and every control level within the band's reach.
 
+The header bias is one line of the budget: `header_gain` measures df/dvbp, `header_phase` turns the header
+gate's noise into S_phi, and the budget holds it as the entry `header`. A regulator's output noise at vr
+with df/dvr can replace these two functions and the entry without touching the other sources.
+
 The ring's phase noise follows Hajimiri and Lee's impulse sensitivity model. For the white part of the noise
 current, each of the eight phase nodes contributes the mean over the cycle of Gamma^2 times the density at
 each bias point, divided by q_max^2 and (2 pi f)^2. The flicker part (the density above its value at
@@ -28,42 +57,58 @@ each bias point, divided by q_max^2 and (2 pi f)^2. The flicker part (the densit
 modulated by the cycle. The ISF is read as in doc/notes/ring_noise.md, with kicks every three periods
 instead of six and each shift read from one period after its kick. At ss that moved the ISF's rms from 0.3762
 to 0.3757 and the ring's jitter from 0.5234 to 0.5230 ps against kicks every five periods read from 1.5
-periods on (both direct runs of the model bench at ss).
+periods on (both direct runs at ss of the model bench, which held the budget then).
 
 The pump's tails reach the lines only during the PFD's reset pulse at lock, so their extra noise is weighted
-by the pulse's share of the reference period (77.9 ps of 4 ns at ss, from the model bench's PFD run). The
+by the pulse's share of the reference period (77.9 ps of 4 ns at ss, from the jitter bench's PFD run). The
 static phase error, which would lengthen one tail's share by up to 10 ps, is left out.
 
-The power in the figure of merit is the sum of three of the model bench's own runs: ring, phase buffers and
+The power in the figure of merit is the sum of three of the jitter bench's own runs: ring, phase buffers and
 bias in the plain ISF window, bias, PFD and pump in the PFD run, and one phase buffer, div2 and div678 in
 the divider run. The bias block and one phase buffer are counted twice, so the sum is slightly high. At ss
 it reads 3.15 mW against the loop bench's 3.01 mW for the whole PLL.
 
 ## Results
 
-From `SIGNOFF_CORNER=<corner> python3 -m mustel.benches.model` run directly on this tree (model, with every
-parameter from block simulations of the schematic with doubled oscillator wire loads):
+From `SIGNOFF_CORNER=<corner> SIGNOFF_DIR=/work/runs/jitter/after_jitter_<corner> python3 -m
+mustel.benches.jitter` run directly on this tree, three cores, other jobs sharing the machine. Every figure
+is a model estimate from simulated sensitivities and device noise, with every parameter from block
+simulations of the schematic with doubled oscillator wire loads.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| jitter, total (ps) | 0.895 | 0.972 | 0.616 |
-| ring devices (ps) | 0.384 | 0.523 | 0.391 |
-| pump and filter (ps) | 0.782 | 0.789 | 0.379 |
+| jitter, total (ps) | 0.897 | 0.970 | 0.614 |
+| ring devices (ps) | 0.384 | 0.523 | 0.392 |
+| pump and filter (ps) | 0.784 | 0.787 | 0.374 |
 | reference (ps) | 0.050 | 0.049 | 0.049 |
-| header bias (ps) | 0.176 | 0.167 | 0.272 |
+| header bias (ps) | 0.176 | 0.167 | 0.273 |
 | tuning followers (ps) | 0.095 | 0.133 | 0.083 |
-| power of the blocks (mW) | 4.718 | 3.148 | 6.866 |
-| figure of merit (dB) | -234.22 | -235.27 | -235.84 |
-| band, control voltage (V) | 10, +0.046 | 2, -0.078 | 15, -0.003 |
-| ISF rms, dc | 0.344, -0.017 | 0.376, -0.001 | 0.309, -0.023 |
-| q_max (fC) | 128.5 | 88.9 | 179.9 |
-| df/dvbp (GHz/V) | -1.309 | -0.912 | -2.434 |
-| CPU of the bench (s) | 663 | 597 | 750 |
+| power of the blocks (mW) | 4.718 | 3.149 | 6.866 |
+| figure of merit (dB) | -234.21 | -235.28 | -235.87 |
+| band, control voltage (V) | 10, +0.046 | 2, -0.077 | 15, -0.003 |
+| noisiest point (band, V) | 10, +0.20 | 3, +0.20 | 16, +0.20 |
+| ISF rms, dc | 0.343, -0.016 | 0.375, -0.001 | 0.311, -0.022 |
+| q_max (fC) | 127.9 | 88.7 | 180.8 |
+| df/dvbp (GHz/V) | -1.307 | -0.913 | -2.437 |
+| CPU of the bench (s) | 422 | 392 | 612 |
 
-The fresh-clone run of the test command on commit d4cf354 printed the same figures to the last digit, with
-763, 759 and 844 CPU seconds under its heavier load, and doc/plots/phase_noise_ss.png is drawn from its ss
+Before the split, the model bench carried the budget. Run on an export of commit b163a54 in the same hour and
+in the same way (/work/runs/jitter/before_<corner>), it gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| jitter, combined bench (ps) | 0.8952 | 0.9715 | 0.6163 |
+| jitter, jitter bench (ps) | 0.8966 | 0.9700 | 0.6139 |
+| change (%) | +0.16 | -0.15 | -0.39 |
+| noisiest point, combined bench | 10, +0.20 | 3, +0.20 | 15, +0.20 |
+| figure of merit, combined bench (dB) | -234.22 | -235.27 | -235.84 |
+
+Both benches chose the same N = 16 pair at every corner, so the lock points are the same. At ff the
+noisiest point moved from band 15 to band 16 at +0.2 V, where the two differ by 0.3 % in jitter, because the
+level runs' step changed (doc/notes/model.md). The fresh-clone run of the test command on commit d4cf354
+printed the combined bench's figures to the last digit, and doc/plots/phase_noise_ss.png is drawn from its ss
 run. The jitter row (4 ps at ss) and its stretch (3 ps) are met with a wide margin, as is the figure of merit
-(-230 dB, stretch) at every corner. The tt and ff runs shared the machine with each other.
+(-230 dB, stretch) at every corner.
 
 The pump and filter lead at ss. Below about 3 MHz their output noise is the pump's flicker (the differential
 current into the held lines falls from 47 pA/rtHz at 100 kHz to 5 pA/rtHz at 10 MHz with the tails dumped),
@@ -80,7 +125,15 @@ in all. Which of the pump's devices dominates was not isolated.
 
 ## Cost
 
-The noise runs cost the model bench 310 to 400 CPU seconds a corner: 663, 597 and 750 s at tt, ss and ff in the
-runs above, against 304, 287 and 349 s without them in the fresh-clone run of commit 37e30fd (doc/notes/ci.md).
-The two ISF windows take most of it. They run beside the
-line runs. The planted pump fault reruns the model bench at every corner, so the test command pays this twice.
+| Bench (CPU s) | tt | ss | ff |
+|---|---|---|---|
+| combined model bench, before the split | 523 | 671 | 669 |
+| model bench | 253 | 166 | 260 |
+| jitter bench | 422 | 392 | 612 |
+
+All are direct runs on three cores within one hour, with a load average of 3 to 7 on the machine's 8 cores
+(runs named above and in doc/notes/model.md). The jitter bench repeats the model bench's block runs and
+its tuning runs for one band pair, so the two cost more than the combined bench did. The planted pump fault
+reruns only the model bench, which no longer carries the noise runs (233 CPU s at tt with the fault). Over
+the three corners and the fault, the test command's share drops from about 3720 to 2780 CPU s (estimate from
+these runs with the fault's runs taken as the model bench's, not a sign-off run).

@@ -59,7 +59,8 @@ first offset after a frequency error, the sign of the response, and garbled or m
 ## Model bench
 
 mustel/benches/model.py (bench `model`, every corner) measures the blocks at its own corner and then
-evaluates the model at every lock point that the loop can hold after calibration.
+evaluates the model at every lock point that the loop can hold after calibration. It runs no noise analysis.
+The jitter bench (doc/notes/jitter.md) calls its functions for the N = 16 pair and adds the noise runs.
 
 | Parameter | Run in the bench | Source |
 |---|---|---|
@@ -116,7 +117,9 @@ eight phases.
 
 The start is 0.3 ns and two periods, and settle_time() is five follower time constants (2.25 ns at tt,
 3.3 ns at ss). Every later band in a run holds for 1.5 periods after its step and is read over 2.05
-periods. The maximum step is 50 steps a cycle of the run's median band.
+periods. The maximum step is 50 steps a cycle of the run's median band, except in the level runs, which
+take 50 steps a cycle of 0.95 x 3.5 GHz (6.015 ps, `LEVEL_STEP`) whatever bands they read, so that the jitter
+bench reads the N = 16 pair at the same step.
 
 - The ends run serves the first guesses only, so it is not settled. Its read windows come from 4.0 GHz
   for band 0 and 1.8 GHz for band 31, below their 4.4 and 2.0 GHz at ss, and its maximum step from
@@ -159,6 +162,28 @@ Over all three corners the crossover spans 9.02 to 11.96 MHz, a ratio of 1.33 ag
 1.6. The margin is least at ff, where the passives are 15 % low: the zero (R C1 = 57 ns, 2.8 MHz) lies
 nearer the narrowest crossover there. The CPU figures are from a machine with a load average of 3 to 7
 on its 8 cores, other benches running.
+
+### The split from the jitter bench
+
+The noise runs moved to the jitter bench, and the level runs' step went from the median of the six bands'
+estimates (6.011, 6.009 and 5.991 ps at tt, ss and ff) to `LEVEL_STEP` (6.015 ps). Both versions were run
+directly on three cores within one hour, the combined bench on an export of commit b163a54
+(/work/runs/jitter/before_<corner>) and the model bench on this tree (/work/runs/jitter/after_model_<corner>):
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| bw_ratio | 1.1622 | 1.1529 | 1.1568 | 1.1536 | 1.1430 | 1.1393 |
+| pm_min_deg | 62.76 | 62.77 | 63.95 | 63.96 | 60.41 | 60.43 |
+| bw_max_mhz | 11.777 | 11.758 | 11.232 | 11.227 | 10.151 | 10.167 |
+| bw_min_mhz | 10.134 | 10.199 | 9.710 | 9.732 | 8.881 | 8.923 |
+| Kvco over the points (GHz/V) | 0.493 to 0.765 | 0.496 to 0.764 | 0.478 to 0.726 | 0.479 to 0.723 | 0.514 to 0.773 | 0.517 to 0.771 |
+| cpu_s | 523 | 253 | 671 | 166 | 669 | 260 |
+
+Every band, Icp, filter value, line load, pole and delay is the same. The bandwidths moved by up to 0.6 % and
+bw_ratio by up to 0.8 %, all at the ends of the reach, where the cubic fit's Kvco follows a small change of
+the reads. At ff, band 15's Kvco at +0.2 V moved from 0.690 to 0.709 GHz/V. That is about twice the
+spread of the scratch pairs below. The model bench alone at ss with the old step
+(/work/runs/jitter/median_step/model_ss) printed the combined bench's figures to the last digit in 175 CPU s.
 
 ### Level runs against tuning runs
 
@@ -236,7 +261,9 @@ tree as the tt column above, 218 CPU s):
 | bw_ratio | 1.165 | 1.171 |
 | pm_min_deg | 62.65 | 17.95 |
 
-The fault was not run at ss and ff.
+The fault was not run at ss and ff. After the split from the jitter bench, the patched tree's model bench at
+tt (/work/runs/jitter/fault_model_tt) gave icp_ua 1401.0, bw 41.21 to 47.88 MHz, bw_ratio 1.162 and
+pm_min_deg 18.74 in 233 CPU s, so the fault is still caught by the short bench.
 
 ## Problems met
 
@@ -267,5 +294,5 @@ The fault was not run at ss and ff.
   point, slightly high. Kvco at -0.2 V read 3 to 8 % low. Fix: the level runs read every level from the
   operating point at the same time after the start, as in Level runs against tuning runs above.
 
-Not run: the model against the settling run (the loop bench does this) and corner crossings. The model bench
-now also carries the jitter budget (doc/notes/jitter.md).
+Not run: the model against the settling run (the loop bench does this) and corner crossings. The jitter
+budget is a bench of its own (doc/notes/jitter.md), which reuses this bench's runs for the N = 16 pair.

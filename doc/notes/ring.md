@@ -275,7 +275,7 @@ Output noise density by .noise (default solver, rshunt only), band 31 at the win
 | | ff | 23.94 | 6.30 | 5.85 |
 
 The jitter budget (doc/notes/jitter.md) takes the same noise at the 4.0 GHz band and control voltage from
-the model bench's own run of this deck, with Kvco for the followers and df/dvbp for the header.
+the jitter bench's own run of this deck, with Kvco for the followers and df/dvbp for the header.
 
 
 ## Benches

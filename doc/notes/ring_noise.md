@@ -19,7 +19,7 @@ ph7, then ph0 again), one every six periods. Each lands at a place in its node's
 that node's rising edge in the plain run, that moves on by 0.618 of a cycle from kick to kick, so the 32
 places cover the cycle evenly. The runs recorded below placed each kick at that place after the node's first
 rising edge in its slot, up to two periods into the slot. The runner now takes the first rising edge that
-puts the kick inside the slot's first period, so that the model bench can use shorter slots; the recorded
+puts the kick inside the slot's first period, so that the jitter bench can use shorter slots; the recorded
 figures were not rerun with it. A kick's phase shift is the step in the offset between the kicked and plain
 edges, taken over both edges of all eight phase nodes from 1.5 periods after the kick to the next kick.
 The ISF is that shift times q_max over the kick's charge, with q_max = C_node vdd, and C_node is the median
@@ -77,7 +77,7 @@ commit 6c2a42f):
 | header gate | 22.58, 7.87, 7.58 | 22.62, 10.21, 10.01 | 23.94, 6.30, 5.85 |
 
 Not done here: a second kick charge to confirm that 1 fC (under 1 % of q_max) is in the linear range, and the
-noise of the nodes other than ph0 (taken from ph0's by the symmetry above). The model bench repeats a shorter
+noise of the nodes other than ph0 (taken from ph0's by the symmetry above). The jitter bench repeats a shorter
 form of these runs at every corner for the jitter budget (doc/notes/jitter.md).
 
 ## Problems met
