@@ -108,7 +108,8 @@ noisiest point moved from band 15 to band 16 at +0.2 V, where the two differ by 
 level runs' step changed (doc/notes/model.md). The fresh-clone run of the test command on commit d4cf354
 printed the combined bench's figures to the last digit, and doc/plots/phase_noise_ss.png is drawn from its ss
 run. The jitter row (4 ps at ss) and its stretch (3 ps) are met with a wide margin, as is the figure of merit
-(-230 dB, stretch) at every corner.
+(-230 dB, stretch) at every corner. `signoff sim signoff/mustel.toml jitter --corner tt` (cell ring, run under
+build/signoff/mustel.sim.jitter) printed the same figures as the direct run at tt, in 486 CPU s.
 
 The pump and filter lead at ss. Below about 3 MHz their output noise is the pump's flicker (the differential
 current into the held lines falls from 47 pA/rtHz at 100 kHz to 5 pA/rtHz at 10 MHz with the tails dumped),
