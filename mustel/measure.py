@@ -265,8 +265,23 @@ def control_voltage(levels, frequencies, target):
         raise MeasurementError(f"frequencies span {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} "
                                f"GHz, without {target / 1e9} GHz")
     curve = np.polynomial.Polynomial.fit(levels, frequencies - target, 2)
-    roots = [root.real for root in curve.roots()
-             if abs(root.imag) < 1e-12 and levels[0] <= root.real <= levels[-1]]
+
+    # Roots by bisection of the fitted curve between sign changes. The closed-form roots lose the one inside
+    # the window to cancellation when the curve is nearly straight.
+    grid = np.linspace(levels[0], levels[-1], 257)
+    values = curve(grid)
+    roots = []
+    for index in np.flatnonzero(values[:-1] * values[1:] <= 0):
+        if index > 0 and values[index] == 0:
+            continue
+        low, high = grid[index], grid[index + 1]
+        for _ in range(60):
+            middle = (low + high) / 2
+            if curve(low) * curve(middle) <= 0:
+                high = middle
+            else:
+                low = middle
+        roots.append((low + high) / 2)
     if len(roots) != 1:
         raise MeasurementError(f"{len(roots)} control voltages give {target / 1e9} GHz")
     return float(roots[0])

@@ -369,6 +369,14 @@ def test_control_voltage(target):
     assert control_voltage(levels, frequencies, target) == pytest.approx(expected, abs=1e-9)
 
 
+@pytest.mark.parametrize("target", [3.9375e9, 4.0e9, 4.1e9])
+def test_control_voltage_straight(target):
+    # A straight curve, where the closed-form roots of the fit lose the one inside the window
+    levels = np.array([-0.25, 0.0, 0.25])
+    frequencies = 4e9 + 0.75e9 * levels
+    assert control_voltage(levels, frequencies, target) == pytest.approx((target - 4e9) / 0.75e9, abs=1e-9)
+
+
 @pytest.mark.parametrize("garble", ["above", "below", "falling", "nan", "two", "backwards", "target"])
 def test_control_voltage_refuses(garble):
     levels = np.array([-0.25, 0.0, 0.25])
