@@ -35,9 +35,9 @@ every wire load of the oscillator (ring, phase buffers and osc_core) is doubled 
 
 Every figure is from the schematic with doubled oscillator wire loads unless its row says model or belongs to
 the logic (its RTL bench or its routed layout), and comes
-from one run of the test command, `make test` on a fresh clone (commit d4cf354, 2026-12-22), whose report is
-build/signoff/mustel/report.json. Every figure that the earlier fresh-clone run of commit 2eced2f also gave is the same in
-both runs. Limits are the specification's, or the project's own where marked.
+from one run of the test command, `make test` on a fresh clone (commit e0c21b4, 2026-12-22), whose report is
+build/signoff/mustel/report.json. Every figure outside the model and jitter benches is the same as in the earlier
+fresh-clone run of commit d4cf354. Limits are the specification's, or the project's own where marked.
 Rows on the open list (signoff/pending) are run and printed by every sign-off run.
 
 | Figure | tt | ss | ff | Limit | Bench |
@@ -56,9 +56,9 @@ Rows on the open list (signoff/pending) are run and printed by every sign-off ru
 | Quadrature error, worst of 16 seeds (deg) | | 2.91 | | <= 3.0 at ss | quad |
 | PFD and pump static error, worst of 16 seeds (ps) | 8.11 | 7.05 | 9.86 | <= 50 | pfdcp |
 | Divider count errors, N = 12, 14, 16 | 0 | 0 | 0 | 0 | divider |
-| Loop bandwidth max/min over bands, ratios and reach (model) | 1.162 | 1.157 | 1.143 | <= 1.3 | model |
+| Loop bandwidth max/min over bands, ratios and reach (model) | 1.153 | 1.154 | 1.139 | <= 1.3 | model |
 | Least phase margin (deg, model) | 62.8 | 64.0 | 60.4 | >= 55 | model |
-| Largest and smallest loop bandwidth (MHz, model) | 11.78, 10.13 | 11.23, 9.71 | 10.15, 8.88 | <= 12.65, >= 7.9 (stretch) | model |
+| Largest and smallest loop bandwidth (MHz, model) | 11.76, 10.20 | 11.23, 9.73 | 10.17, 8.92 | <= 12.65, >= 7.9 (stretch) | model |
 | Settling run locked at N = 16 | 1 | 1 | 1 | 1 | loop |
 | Settling time (ns) | 189.3 | 213.4 | 165.3 | stretch | loop |
 | Ten transistor cycles: feedback periods off N | 0 | 0 | 0 | 0 | loop |
@@ -72,8 +72,8 @@ Rows on the open list (signoff/pending) are run and printed by every sign-off ru
 | Edge comparator least hysteresis (mV), power (uW) | 15.0, 5.5 | 15.1, 4.7 | 15.0, 6.9 | >= 5, <= 50 (own) | edge |
 | Logic bench failures, cases, unknowns after reset | 0, 10, 0 | | | 0, >= 6, 0 | logic |
 | Temperature ramp: locked at the end, band steps, longest relock (us) | 1, 11, 0.18 | | | 1, 2 us (own) | logic |
-| Random jitter, 100 kHz to 100 MHz (ps, model estimate) | 0.895 | 0.972 | 0.616 | <= 4.0 at ss, <= 3.0 (stretch) | model |
-| Jitter-power figure of merit (dB, model estimate) | -234.2 | -235.3 | -235.8 | <= -230 (stretch) | model |
+| Random jitter, 100 kHz to 100 MHz (ps, estimate) | 0.897 | 0.970 | 0.614 | <= 4.0 at ss, <= 3.0 (stretch) | jitter |
+| Jitter-power figure of merit (dB, estimate) | -234.2 | -235.3 | -235.9 | <= -230 (stretch) | jitter |
 | Logic flow: route violations, worst setup and hold slack (ns) | 0, 0.838, 0.018 | | | 0, >= 0, >= 0 | flow |
 
 The logic bench runs the RTL through d_cosim (Verilator) in the behavioural loop fitted at tt, with the
@@ -106,8 +106,11 @@ corner the jitter bench measures the ring's impulse sensitivity from 20 charge k
 along the cycle, the pump and filter's noise at the lock level, and the header's and followers' noise with
 their gains, and carries each through the model's loop transfer at the noisiest N = 16 lock point, whose
 loop parameters it measures with the model bench's runs for the N = 16 band pair. At ss
-the pump and filter give 0.789 ps and the ring's devices 0.523 ps of the 0.972 ps (doc/plots/phase_noise_ss.png).
-The figure of merit takes the power of the jitter bench's own block runs. `make -j3 ring-noise` measures the
+the pump and filter give 0.787 ps and the ring's devices 0.523 ps of the 0.970 ps (doc/plots/phase_noise_ss.png).
+The figure of merit takes the power of the jitter bench's own block runs. The noise runs left the model bench for the
+jitter bench at commit d09638c, so the model bench holds only the block runs and the loop model, and the planted pump
+fault reruns no noise run. Against the run of d4cf354, the model bench's bandwidth figures moved by at most 0.07 MHz
+and its ratio by under 0.01, and the jitter by at most 0.002 ps. `make -j3 ring-noise` measures the
 ring's noise sources with 32 kicks, outside CI (doc/notes/ring_noise.md, doc/plots/ring_isf.png).
 
 Open: the ring's drift at a fixed band over temperature and supply (tracked by band steps; a ring supply
