@@ -266,22 +266,17 @@ def control_voltage(levels, frequencies, target):
                                f"GHz, without {target / 1e9} GHz")
     curve = np.polynomial.Polynomial.fit(levels, frequencies - target, 2)
 
-    # Roots by bisection of the fitted curve between sign changes. The closed-form roots lose the one inside
-    # the window to cancellation when the curve is nearly straight.
-    grid = np.linspace(levels[0], levels[-1], 257)
-    values = curve(grid)
-    roots = []
-    for index in np.flatnonzero(values[:-1] * values[1:] <= 0):
-        if index > 0 and values[index] == 0:
-            continue
-        low, high = grid[index], grid[index + 1]
-        for _ in range(60):
-            middle = (low + high) / 2
-            if curve(low) * curve(middle) <= 0:
-                high = middle
-            else:
-                low = middle
-        roots.append((low + high) / 2)
+    # Roots in the cancellation-free form, since the textbook formula loses the root inside the window when
+    # the curve is nearly straight.
+    c, b, a = np.pad(curve.convert().coef, (0, 3))[:3]
+    discriminant = b * b - 4 * a * c
+    candidates = []
+    if discriminant >= 0:
+        q = -(b + np.copysign(np.sqrt(discriminant), b)) / 2
+        candidates = [c / q] if q != 0 else []
+        if a != 0:
+            candidates.append(q / a)
+    roots = sorted({float(root) for root in candidates if levels[0] <= root <= levels[-1]})
     if len(roots) != 1:
         raise MeasurementError(f"{len(roots)} control voltages give {target / 1e9} GHz")
     return float(roots[0])
