@@ -1,6 +1,6 @@
 * INVERTER
 * One stage inverter on the starved supply vr. l=40n for flicker noise and matching.
-.subckt ring_inverter in out vr vdd vss n=120 p=160
+.subckt ring_inverter in out vr vdd vss n=180 p=240
 Nn out in vss vss nmos_lvt l=40n nfin={n}
 Np out in vr vdd pmos_lvt l=40n nfin={p} $ pmos l=40n gives about 0.77 of the nmos current a fin
 .ends ring_inverter
@@ -29,20 +29,20 @@ Cw_g_n g_n vss {0.15f*cap_scale*osc_wire}
 Ns_n node band br vss nmos_lvt l=20n nfin={11*w}
 Ns_p node bandb br vdd pmos_lvt l=20n nfin={11*w}
 Rkeep node br {100k*res_scale} $ holds an off branch at the node's mean, so switching it in does not kick gbias
-Nq vss br vss vss nmos_lvt l=80n nfin={41*w} $ gate capacitor, tracks the inverters' oxide
-xslice br tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv={3*w}
+Nq vss br vss vss nmos_lvt l=80n nfin={36*w} $ gate capacitor, tracks the inverters' oxide
+xslice br tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv={2*w}
 Cw_br br vss {0.15f*cap_scale*osc_wire}
 .ends ring_branch
 
-.subckt ring vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt ring vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp vr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
-* HEADER BIAS FILTER
-* 16 kHz corner keeps the bias node's own noise off the header.
+* FOLLOWER BIAS FILTER
+* 16 kHz corner keeps the bias node's noise off the followers, whose currents set the lines' level shift.
 Rf vbp vbpf {1e6*res_scale}
 Cf vbpf vss {10p*cap_scale}
 
 * FILTER BYPASS
-* Shorts the filter resistor while osc_start is high, so the header gate settles within the start-up wait.
+* Shorts the filter resistor while osc_start is high, so the followers settle within the start-up wait.
 Nsta_i osc_startb osc_start vss vss nmos_lvt l=20n nfin=1
 Nsta_ip osc_startb osc_start vdd vdd pmos_lvt l=20n nfin=1
 Nbyp_n vbp osc_start vbpf vss nmos_lvt l=20n nfin=16 $ about 1 kOhm, 12 ns with the filter capacitor at ss
@@ -51,9 +51,6 @@ Nbyp_p vbp osc_startb vbpf vdd pmos_lvt l=20n nfin=16
 * ENABLE
 Nen_n osc_enb osc_en vss vss nmos_lvt l=20n nfin=2
 Nen_p osc_enb osc_en vdd vdd pmos_lvt l=20n nfin=2
-Ngate_n vbpf osc_en hg vss nmos_lvt l=20n nfin=2 $ passes vbpf to the header gate, no DC current
-Ngate_p vbpf osc_enb hg vdd pmos_lvt l=20n nfin=2
-Noff hg osc_en vdd vdd pmos_lvt l=80n nfin=1 $ header off while disabled; at 20n its 11 nA leak at ss moved vbpf 13 mV through Rf
 Ndis vr osc_enb vss vss nmos_lvt l=20n nfin=4 $ empties the ring supply while disabled
 
 * CLEAR
@@ -67,10 +64,6 @@ Nclr4 ph4 osc_enb vss vss nmos_lvt l=20n nfin=2
 Nclr5 ph5 osc_enb vss vss nmos_lvt l=20n nfin=2
 Nclr6 ph6 osc_enb vss vss nmos_lvt l=20n nfin=2
 Nclr7 ph7 osc_enb vss vss nmos_lvt l=20n nfin=2
-
-* HEADER
-Nhdr vr hg vdd vdd pmos_lvt l=40n nfin=1600 $ lightly starved, about 50 mV drop at tt
-Cr vr vss {5p*cap_scale} $ holds vr through each cycle's edges
 
 * START
 * ph0 is held low until vr passes about 0.3 V, so an enabled ring leaves its symmetric state at once.
@@ -116,13 +109,13 @@ Chold_n tune_n vss {50f*cap_scale}
 * for vc_n, 0.4 for vc_p), which lowers their gate-source voltage by n kT/q ln(ratio) and so raises the step
 * between gbias and the follower output at hot, as the slices need at ss. The taps are stiff, because the
 * replicas' gates are large.
-Rtap_p1 vdd tap_p {1.63k*res_scale}
-Rtap_p2 tap_p vss {8.37k*res_scale} $ 0.837 vdd
+Rtap_p1 vdd tap_p {1.3k*res_scale}
+Rtap_p2 tap_p vss {8.7k*res_scale} $ 0.87 vdd
 Nrep_p vdd tap_p gbias_p vss nmos_lvt l=20n nfin=80000
 Nrsink_p gbias_p fb_n vss vss nmos_lvt l=40n nfin=1120 $ 56 uA, pulls gbias_p down after the enable kicks it up
 Cgb_p gbias_p vss {0.2p*cap_scale}
-Rtap_n1 vdd tap_n {7.826k*res_scale}
-Rtap_n2 tap_n vss {2.174k*res_scale} $ 0.217 vdd
+Rtap_n1 vdd tap_n {8.2k*res_scale}
+Rtap_n2 tap_n vss {1.8k*res_scale} $ 0.18 vdd
 Nrep_n vss tap_n gbias_n vdd pmos_lvt l=20n nfin=80000
 Nrsource_n gbias_n fb_p vdd vdd pmos_lvt l=40n nfin=280 $ 14 uA; the replica itself sinks the enable's kick
 Cgb_n gbias_n vss {0.2p*cap_scale}
@@ -130,43 +123,43 @@ Cgb_n gbias_n vss {0.2p*cap_scale}
 * STAGES
 * Inverter ph_k to ph_k+5, so ph_k+1 lags ph_k by 45 degrees. Cross-coupled pairs on ph_k, ph_k+4 at a third
 * of the main inverter, strong enough to hold the pair complementary and too weak to latch it.
-xmain0 ph0 ph5 vr vdd vss ring_inverter n=120 p=160
-xmain1 ph1 ph6 vr vdd vss ring_inverter n=120 p=160
-xmain2 ph2 ph7 vr vdd vss ring_inverter n=120 p=160
-xmain3 ph3 ph0 vr vdd vss ring_inverter n=120 p=160
-xmain4 ph4 ph1 vr vdd vss ring_inverter n=120 p=160
-xmain5 ph5 ph2 vr vdd vss ring_inverter n=120 p=160
-xmain6 ph6 ph3 vr vdd vss ring_inverter n=120 p=160
-xmain7 ph7 ph4 vr vdd vss ring_inverter n=120 p=160
-xcross0 ph0 ph4 vr vdd vss ring_inverter n=40 p=54
-xcross1 ph1 ph5 vr vdd vss ring_inverter n=40 p=54
-xcross2 ph2 ph6 vr vdd vss ring_inverter n=40 p=54
-xcross3 ph3 ph7 vr vdd vss ring_inverter n=40 p=54
-xcross4 ph4 ph0 vr vdd vss ring_inverter n=40 p=54
-xcross5 ph5 ph1 vr vdd vss ring_inverter n=40 p=54
-xcross6 ph6 ph2 vr vdd vss ring_inverter n=40 p=54
-xcross7 ph7 ph3 vr vdd vss ring_inverter n=40 p=54
+xmain0 ph0 ph5 vr vdd vss ring_inverter n=180 p=240
+xmain1 ph1 ph6 vr vdd vss ring_inverter n=180 p=240
+xmain2 ph2 ph7 vr vdd vss ring_inverter n=180 p=240
+xmain3 ph3 ph0 vr vdd vss ring_inverter n=180 p=240
+xmain4 ph4 ph1 vr vdd vss ring_inverter n=180 p=240
+xmain5 ph5 ph2 vr vdd vss ring_inverter n=180 p=240
+xmain6 ph6 ph3 vr vdd vss ring_inverter n=180 p=240
+xmain7 ph7 ph4 vr vdd vss ring_inverter n=180 p=240
+xcross0 ph0 ph4 vr vdd vss ring_inverter n=60 p=81
+xcross1 ph1 ph5 vr vdd vss ring_inverter n=60 p=81
+xcross2 ph2 ph6 vr vdd vss ring_inverter n=60 p=81
+xcross3 ph3 ph7 vr vdd vss ring_inverter n=60 p=81
+xcross4 ph4 ph0 vr vdd vss ring_inverter n=60 p=81
+xcross5 ph5 ph1 vr vdd vss ring_inverter n=60 p=81
+xcross6 ph6 ph2 vr vdd vss ring_inverter n=60 p=81
+xcross7 ph7 ph3 vr vdd vss ring_inverter n=60 p=81
 
 * BASE LOAD
 * Gate capacitors, not ideal ones, so the load tracks the oxide of the inverters that drive it. The base
 * slice is sized against all the untuned load of the node (base capacitor, devices, buffer, wires, the
 * bank's off state), so Kvco/f of the top band matches the bank's.
-Nbase0 vss ph0 vss vss nmos_lvt l=80n nfin=660 $ l=80n keeps the overlap share small
-Nbase1 vss ph1 vss vss nmos_lvt l=80n nfin=660
-Nbase2 vss ph2 vss vss nmos_lvt l=80n nfin=660
-Nbase3 vss ph3 vss vss nmos_lvt l=80n nfin=660
-Nbase4 vss ph4 vss vss nmos_lvt l=80n nfin=660
-Nbase5 vss ph5 vss vss nmos_lvt l=80n nfin=660
-Nbase6 vss ph6 vss vss nmos_lvt l=80n nfin=660
-Nbase7 vss ph7 vss vss nmos_lvt l=80n nfin=660
-xbase0 ph0 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
-xbase1 ph1 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
-xbase2 ph2 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
-xbase3 ph3 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
-xbase4 ph4 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
-xbase5 ph5 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
-xbase6 ph6 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
-xbase7 ph7 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=94
+Nbase0 vss ph0 vss vss nmos_lvt l=80n nfin=760 $ l=80n keeps the overlap share small
+Nbase1 vss ph1 vss vss nmos_lvt l=80n nfin=760
+Nbase2 vss ph2 vss vss nmos_lvt l=80n nfin=760
+Nbase3 vss ph3 vss vss nmos_lvt l=80n nfin=760
+Nbase4 vss ph4 vss vss nmos_lvt l=80n nfin=760
+Nbase5 vss ph5 vss vss nmos_lvt l=80n nfin=760
+Nbase6 vss ph6 vss vss nmos_lvt l=80n nfin=760
+Nbase7 vss ph7 vss vss nmos_lvt l=80n nfin=760
+xbase0 ph0 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
+xbase1 ph1 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
+xbase2 ph2 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
+xbase3 ph3 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
+xbase4 ph4 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
+xbase5 ph5 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
+xbase6 ph6 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
+xbase7 ph7 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
 
 * BANK
 * A band bit of 1 switches its branch in and lowers the frequency.
@@ -215,7 +208,6 @@ xbank7_4 ph7 band4 band4b tune_p tune_n gbias_p gbias_n vdd vss ring_branch w=16
 Cw_vbpf vbpf vss {0.15f*cap_scale*osc_wire}
 Cw_osc_enb osc_enb vss {0.15f*cap_scale*osc_wire}
 Cw_osc_startb osc_startb vss {0.15f*cap_scale*osc_wire}
-Cw_hg hg vss {0.15f*cap_scale*osc_wire}
 Cw_vr vr vss {0.15f*cap_scale*osc_wire}
 Cw_hold hold vss {0.15f*cap_scale*osc_wire}
 Cw_band0b band0b vss {0.15f*cap_scale*osc_wire}

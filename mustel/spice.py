@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mustel.limits.toml"
 KIT_CELLS = ROOT / "build" / "kit" / "asap7_cells.sp"
-LEAF_BLOCKS = ["bias", "buf", "cp", "div2", "div678", "edge", "lf", "pfd", "ring"]
+LEAF_BLOCKS = ["bias", "buf", "cp", "div2", "div678", "edge", "lf", "pfd", "reg", "ring"]
 
 
 class SimulationError(RuntimeError):

@@ -1,8 +1,8 @@
-.subckt osc_core vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp clk0 clk90 clk180 clk270 div2_out div2_outb
+.subckt osc_core vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp vr clk0 clk90 clk180 clk270 div2_out div2_outb
 + vdd vss
 
 * RING
-xring vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
+xring vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp vr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
 
 * PHASE BUFFERS
 * One on every phase, so every ring node carries the same load.

@@ -1,9 +1,10 @@
 .subckt pll_top ref_in en osc_en osc_start cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1
-+ clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low vdd vss
++ clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low track_en track_high track_low vdd vss
 
-* BIAS AND OSCILLATOR
+* BIAS, RING SUPPLY AND OSCILLATOR
 xbias en ibias vbp vcm vdd vss bias
-xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp clk0 clk90 clk180 clk270 div2_out div2_outb
+xreg vbp osc_en osc_start preset track_en z_p z_n vr track_high track_low vdd vss reg
+xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp vr clk0 clk90 clk180 clk270 div2_out div2_outb
 + vdd vss osc_core
 
 * FEEDBACK
@@ -21,6 +22,10 @@ xedge z_p z_n en ref_in near_high near_low vdd vss edge
 Cw_ibias ibias vss {1f*cap_scale}
 Cw_vbp vbp vss {1f*cap_scale}
 Cw_vcm vcm vss {1f*cap_scale}
+Cw_vr vr vss {1f*cap_scale}
+Cw_track_en track_en vss {1f*cap_scale}
+Cw_track_high track_high vss {1f*cap_scale}
+Cw_track_low track_low vss {1f*cap_scale}
 Cw_div2_out div2_out vss {1f*cap_scale}
 Cw_div2_outb div2_outb vss {1f*cap_scale}
 Cw_fb fb vss {1f*cap_scale}

@@ -8,7 +8,7 @@ import numpy as np
 
 from mustel import measure, spice
 
-BLOCKS = ["bias", "buf", "div2", "ring"]
+BLOCKS = ["bias", "buf", "div2", "reg", "ring"]
 DIVIDER_INPUT = "0.45f"  # div2 clock input, four 2-fin gates
 CLOCKS = ["clk0", "clk90", "clk180", "clk270"]
 PHASES = [f"ph{index}" for index in range(8)]
@@ -106,7 +106,7 @@ def ring_and_buffers():
     The tuning runs leave the TSPC dividers out: they only load the buffer outputs, and at 50 steps a cycle in
     the lower bands they stop ngspice on a too-small step.
     """
-    lines = ["xring vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring"]
+    lines = ["xring vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp vr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring"]
     outputs = {0: "clk0", 1: "tap1", 2: "clk90", 3: "tap3", 4: "clk180", 5: "tap5", 6: "clk270", 7: "tap7"}
     for phase, output in outputs.items():
         lines.append(f"xbuf{phase} ph{phase} {output} vdd vss buf")
@@ -119,7 +119,7 @@ def ring_and_buffers():
 
 def osc_core(name="osc_core"):
     """The oscillator core level with its divider outputs wired and loaded as in the PLL."""
-    return ["xcore vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp clk0 clk90 clk180 clk270 div2_out",
+    return ["xcore vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp vr clk0 clk90 clk180 clk270 div2_out",
             f"+ div2_outb vdd vss {name}",
             "Cw_div2_out div2_out vss {1f*cap_scale}",
             "Cdiv_div2_out div2_out vss 0.25f",  # div678 clock input, 4 fins
@@ -174,11 +174,17 @@ def stimulus(band, control_points, core, ac=None, offset=0.0):
     lines.append("xbuf_start vss vdd start_tie osc_start BUFx2_ASAP7_75t_L")
     lines.append("xbuf_bias_en vss vdd en_tie bias_en BUFx2_ASAP7_75t_L")
 
-    # BIAS
-    # The pump's reference input, a diode of 39 fins at l=480n, loads ibias.
+    # BIAS AND RING SUPPLY
+    # The pump's reference input, a diode of 39 fins at l=480n, loads ibias. With no filter here, the slow
+    # path's inputs sit at vcm, and it is held (track_en low) and out of preset, as after calibration.
     lines.append("xbias bias_en ibias vbp vcm vdd vss bias")
     lines.append("Nref ibias ibias vss vss nmos_lvt l=480n nfin=39")
-    lines.append("Cw_vbp vbp vss {1f*cap_scale}")
+    lines.append(f"xtie_preset vss vdd preset_tie {TIE[0]}")
+    lines.append("xbuf_preset vss vdd preset_tie preset BUFx2_ASAP7_75t_L")
+    lines.append("xbuf_track vss vdd preset_tie track_en BUFx2_ASAP7_75t_L")
+    lines.append("xreg vbp osc_en osc_start preset track_en vcm vcm vr track_high track_low vdd vss reg")
+    lines += [f"Cw_{net} {net} vss {{1f*cap_scale}}" for net in ("vbp", "vcm", "vr", "preset", "track_en",
+                                                                  "track_high", "track_low")]
 
     # CONTROL VOLTAGES
     plus = " ".join(f"{time:.5e} {vcm + volts / 2:.6f}" for time, volts in control_points)
@@ -192,7 +198,11 @@ def stimulus(band, control_points, core, ac=None, offset=0.0):
         lines.append(f"Cw_{net} {net} vss {{1f*cap_scale}}")
 
     # OSCILLATOR AND SERIALIZER LOAD
+    # The operating point holds ph0 low and ph4 high, so the ring leaves its symmetric state at once. On vr
+    # near 0.45 V (ff, -40 C) the symmetric state took 3 ns to decay.
     lines += core
+    prefix = "" if any(line.startswith("xring ") for line in core) else "xcore."
+    lines.append(f".ic v({prefix}ph0)=0 v({prefix}ph4)={0.45 * vdd / 0.7:.4f}")
     lines += [f"Cser_{clock} {clock} vss {{{SERIALIZER_LOAD}*cap_scale}}" for clock in CLOCKS]
     return lines
 

@@ -1,0 +1,144 @@
+* END COMPARATOR
+* out is high while inp is above inn.
+.subckt reg_compare inp inn out nb vdd vss
+Ntail tail nb vss vss nmos_lvt l=200n nfin=1 $ an eighth of the core current
+Nin_p dp inp tail vss nmos_lvt l=200n nfin=4
+Nin_n on inn tail vss nmos_lvt l=200n nfin=4
+Nload_d dp dp vdd vdd pmos_lvt l=200n nfin=2
+Nload_m on dp vdd vdd pmos_lvt l=200n nfin=2
+Ninv1_n onb on vss vss nmos_lvt l=80n nfin=1 $ weak, so a slowly moving input draws little crowbar current
+Ninv1_p onb on vdd vdd pmos_lvt l=20n nfin=1
+Ninv2_n out onb vss vss nmos_lvt l=20n nfin=1
+Ninv2_p out onb vdd vdd pmos_lvt l=20n nfin=1
+Cw_tail tail vss {0.15f*cap_scale}
+Cw_dp dp vss {0.15f*cap_scale}
+Cw_on on vss {0.15f*cap_scale}
+Cw_onb onb vss {0.15f*cap_scale}
+.ends reg_compare
+
+.subckt reg vbp en osc_start preset track_en z_p z_n vr track_high track_low vdd vss
+
+* CONTROL COMPLEMENTS
+Nen_n enb en vss vss nmos_lvt l=20n nfin=1
+Nen_p enb en vdd vdd pmos_lvt l=20n nfin=1
+Nsta_n startb osc_start vss vss nmos_lvt l=20n nfin=1
+Nsta_p startb osc_start vdd vdd pmos_lvt l=20n nfin=1
+Ntrk_n trackb track_en vss vss nmos_lvt l=20n nfin=1
+Ntrk_p trackb track_en vdd vdd pmos_lvt l=20n nfin=1
+Npre_n presetb preset vss vss nmos_lvt l=20n nfin=1
+Npre_p presetb preset vdd vdd pmos_lvt l=20n nfin=1
+
+* REFERENCE CORE
+* Weak-inversion beta multiplier. Nc2 runs at an eighth of Nc1's density, so Rc1 carries about
+* n kT/q ln(8) and the core current is proportional to absolute temperature.
+Nc1 xc xc vss vss nmos_lvt l=200n nfin=8
+Nc2 n2 xc sc vss nmos_lvt l=200n nfin=64
+Ncc pc vraw n2 vss nmos_lvt l=40n nfin=32 $ cascode, holds the drain of Nc2 against the supply
+Rc1 sc vss {35k*res_scale}
+Nc3 xc pc vdd vdd pmos_lvt l=800n nfin=16 $ long, so the supply moves the core current little
+Nc4 pc pc vdd vdd pmos_lvt l=800n nfin=16
+
+* START-UP
+* kick stays high while xc is at zero and pulls pc into xc. Once the core runs, Nsd holds kick low.
+Nsu kick vbp vdd vdd pmos_lvt l=800n nfin=1
+Nsd kick xc vss vss nmos_lvt l=20n nfin=4
+Ns pc kick xc vss nmos_lvt l=20n nfin=1
+
+* REFERENCE
+* A diode at the core current, whose gate voltage hardly moves with temperature at this density. A PMOS
+* source's current moves about 3 % a 100 mV of supply, and the diode turns that into about 1 mV.
+Nc5 vraw pc vdd vdd pmos_lvt l=800n nfin=16
+Nd vraw vraw vss vss nmos_lvt l=200n nfin=1
+
+* REFERENCE FILTER
+* 16 kHz corner; the bypass settles the reference within the start-up wait.
+Rf vraw vref {1e6*res_scale}
+Cf vref vss {10p*cap_scale}
+Nbyp_n vraw osc_start vref vss nmos_lvt l=20n nfin=8
+Nbyp_p vraw startb vref vdd pmos_lvt l=20n nfin=8
+
+* SLOW PATH LEVELS
+* The slow node rests at vmid, and vhi and vlo mark the ends of the range, where the steering pair below has
+* moved most of its current.
+Nc6 vhi pc vdd vdd pmos_lvt l=800n nfin=16
+Rs1 vhi vmid {40k*res_scale}
+Rs2 vmid vlo {40k*res_scale}
+Nsd2 vlo vlo vss vss nmos_lvt l=40n nfin=1
+
+* SLOW PATH INTEGRATOR
+* z_n on the mirror's diode side, so vs falls while z_p is above z_n, and vr rises.
+Nsi_t st xc vss vss nmos_lvt l=200n nfin=1
+Nsi_on si track_en st vss nmos_lvt l=20n nfin=1 $ the transconductor idles while held
+Nsi_n sd z_n si vss nmos_lvt l=200n nfin=4
+Nsi_p so z_p si vss nmos_lvt l=200n nfin=4
+Nsi_d sd sd vdd vdd pmos_lvt l=200n nfin=2
+Nsi_m so sd vdd vdd pmos_lvt l=200n nfin=2
+Ntg_n so track_en vs vss nmos_lvt l=20n nfin=1
+Ntg_p so trackb vs vdd pmos_lvt l=20n nfin=1
+Cs vs vss {20p*cap_scale} $ crossover with the fast path near fc/100
+Rkeep vs vmid {10e6*res_scale} $ DC path while held; 0.2 ms, far below the crossover
+Npr_n vs preset vmid vss nmos_lvt l=20n nfin=2
+Npr_p vs presetb vmid vdd pmos_lvt l=20n nfin=2
+
+* TEMPERATURE COEFFICIENT AND SLOW PATH OUTPUT
+* fb sinks a fixed share of the core current and the pair's share, so vr = vref + (If + Is) Rfa sits above
+* the reference by a part proportional to absolute temperature. The pair steers its tail out of fb as vs
+* falls below vmid. Both sinks are NMOS, so the supply does not reach them.
+Nfix fb xc vss vss nmos_lvt l=200n nfin=4
+Nso_t so_t xc vss vss nmos_lvt l=200n nfin=8
+Nso_a fb vmid so_t vss nmos_lvt l=200n nfin=16
+Nso_b vdd vs so_t vss nmos_lvt l=200n nfin=16
+
+* END FLAGS
+xhigh vlo vs track_high xc vdd vss reg_compare
+xlow vs vhi track_low xc vdd vss reg_compare
+
+* ERROR AMPLIFIER
+Nb_ref nb vbp vdd vdd pmos_lvt l=40n nfin=2 $ 20 uA from the bias block
+Nb_d nb nb vss vss nmos_lvt l=40n nfin=2
+Nb_off nb enb vss vss nmos_lvt l=20n nfin=2 $ amplifier off while disabled
+Na_t ta nb vss vss nmos_lvt l=40n nfin=20 $ 200 uA
+Na_f pd fb ta vss nmos_lvt l=80n nfin=80
+Na_r pg vref ta vss nmos_lvt l=80n nfin=80
+Na_d pd pd vdd vdd pmos_lvt l=200n nfin=48
+Na_m pg pd vdd vdd pmos_lvt l=200n nfin=48
+Cm pg vr {1.5p*cap_scale} $ Miller compensation, crossover near 100 MHz
+
+* PASS DEVICE
+Np vr pg vdd vdd pmos_lvt l=20n nfin=4800
+Np_off pg en vdd vdd pmos_lvt l=20n nfin=8 $ pass device off while disabled
+
+* FEEDBACK
+* Cfa carries vr to fb above 0.6 MHz, so the slow path's resistor and currents are filtered.
+Rfa vr fb {50k*res_scale}
+Cfa vr fb {10p*cap_scale}
+
+* OUTPUT CAPACITOR
+Nco vss vr vss vss nmos_lvt l=200n nfin=2000
+
+* WIRES
+Cw_enb enb vss {0.15f*cap_scale}
+Cw_startb startb vss {0.15f*cap_scale}
+Cw_trackb trackb vss {0.15f*cap_scale}
+Cw_presetb presetb vss {0.15f*cap_scale}
+Cw_xc xc vss {0.15f*cap_scale}
+Cw_pc pc vss {0.15f*cap_scale}
+Cw_sc sc vss {0.15f*cap_scale}
+Cw_vraw vraw vss {0.15f*cap_scale}
+Cw_kick kick vss {0.15f*cap_scale}
+Cw_vhi vhi vss {0.15f*cap_scale}
+Cw_vmid vmid vss {0.15f*cap_scale}
+Cw_vlo vlo vss {0.15f*cap_scale}
+Cw_st st vss {0.15f*cap_scale}
+Cw_si si vss {0.15f*cap_scale}
+Cw_sd sd vss {0.15f*cap_scale}
+Cw_so so vss {0.15f*cap_scale}
+Cw_vs vs vss {0.15f*cap_scale}
+Cw_so_t so_t vss {0.15f*cap_scale}
+Cw_vref vref vss {0.15f*cap_scale}
+Cw_nb nb vss {0.15f*cap_scale}
+Cw_ta ta vss {0.15f*cap_scale}
+Cw_pd pd vss {0.15f*cap_scale}
+Cw_pg pg vss {0.15f*cap_scale}
+Cw_fb fb vss {0.15f*cap_scale}
+.ends reg
