@@ -102,7 +102,7 @@ Na_f pd fb ta vss nmos_lvt l=80n nfin=80
 Na_r pg vref ta vss nmos_lvt l=80n nfin=80
 Na_d pd pd vdd vdd pmos_lvt l=200n nfin=48
 Na_m pg pd vdd vdd pmos_lvt l=200n nfin=48
-Cm pg vr {1.5p*cap_scale} $ Miller compensation, crossover near 100 MHz
+Cg pg vdd {5p*cap_scale} $ dominant pole at the gate, which follows vdd, so the supply does not move Vsg
 
 * PASS DEVICE
 Np vr pg vdd vdd pmos_lvt l=20n nfin=4800

@@ -605,3 +605,74 @@ def supply_power(time, current, vdd, start):
         raise MeasurementError("fewer than two points after start")
     charge = -np.trapezoid(current[window], time[window])
     return float(vdd * charge / (time[window][-1] - time[window][0]))
+
+
+# REGULATOR
+
+def loop_gain_margin(frequency, gain):
+    """DC gain (dB, at the first frequency), unity-gain frequency (Hz) and phase margin (degrees) of a loop
+    gain sampled at rising frequencies. The loop must be negative feedback at the first frequency, and the
+    crossover is the first fall through unity, interpolated in log frequency."""
+    frequency = _series("frequencies", frequency, 3)
+    gain = np.asarray(gain, dtype=complex)
+    if gain.shape != frequency.shape or not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise MeasurementError("loop gain must be finite, non-zero and match the frequencies")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("frequencies must be positive and rise")
+    magnitude = np.log(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= 90:
+        raise MeasurementError(f"phase {phase[0]:.1f} deg at {frequency[0]:.3g} Hz: not negative feedback")
+    if magnitude[0] <= 0:
+        raise MeasurementError("loop gain is below unity at the first frequency")
+    below = np.nonzero(magnitude < 0)[0]
+    if below.size == 0:
+        raise MeasurementError("loop gain never falls below unity")
+    index = below[0]
+    share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
+    log_f = np.log(frequency)
+    unity = float(np.exp(log_f[index - 1] + share * (log_f[index] - log_f[index - 1])))
+    crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return float(20 * magnitude[0] / np.log(10)), unity, float(180 + crossing)
+
+
+def sine_amplitude(times, values, frequency):
+    """Amplitude of the component of values at frequency (Hz), by least squares with an offset and a linear
+    drift, over at least nine tenths of a period."""
+    times = _series("times", times, 8)
+    values = _series("values", values, 8)
+    frequency = _positive("frequency", frequency)
+    if times.size != values.size or np.any(np.diff(times) <= 0):
+        raise MeasurementError("times must rise and match the values")
+    if (times[-1] - times[0]) * frequency < 0.9:
+        raise MeasurementError("the samples span less than nine tenths of a period")
+    omega = 2 * np.pi * frequency
+    centred = times - times.mean()
+    basis = np.column_stack([np.ones_like(times), centred, np.sin(omega * times), np.cos(omega * times)])
+    coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+    return float(np.hypot(coefficients[2], coefficients[3]))
+
+
+def step_ringing(time, value, edges, step_at, tolerance):
+    """Response of a supply to a load step, averaged over each period between edges: the largest excursion
+    from the final level (V), the number of lobes beyond tolerance (one for a settling without ringing) and
+    the settling time after step_at (s). The final level is the mean of the last quarter of the periods."""
+    time, value = _checked(time, value)
+    edges = _edge_times("edges", edges, 3)
+    tolerance = _positive("tolerance", tolerance)
+    starts, stops = edges[:-1], edges[1:]
+    if starts[0] < time[0] or stops[-1] > time[-1]:
+        raise MeasurementError("edges lie outside the waveform")
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    means = (np.interp(stops, time, integral) - np.interp(starts, time, integral)) / (stops - starts)
+    after = starts >= step_at
+    if np.count_nonzero(after) < 8 or np.count_nonzero(~after) < 2:
+        raise MeasurementError("fewer than two periods before the step or eight after it")
+    samples, centres = means[after], ((starts + stops) / 2)[after]
+    final = samples[-max(2, samples.size // 4):].mean()
+    deviation = samples - final
+    outside = np.abs(deviation) > tolerance
+    signs = np.sign(deviation[outside])
+    lobes = int(signs.size and 1 + np.count_nonzero(np.diff(signs)))
+    settle = float(centres[outside][-1] - step_at) if outside.any() else 0.0
+    return float(np.abs(deviation).max()), lobes, settle
