@@ -48,7 +48,7 @@ Ns pc kick xc vss nmos_lvt l=20n nfin=1
 * A diode at the core current, whose gate voltage hardly moves with temperature at this density. A PMOS
 * source's current moves about 3 % a 100 mV of supply, and the diode turns that into about 1 mV.
 Nc5 vraw pc vdd vdd pmos_lvt l=800n nfin=16
-Nd vraw vraw vss vss nmos_lvt l=200n nfin=1
+Nd vraw vraw vss vss nmos_lvt l=200n nfin=2
 
 * REFERENCE FILTER
 * 16 kHz corner; the bypass settles the reference within the start-up wait.
@@ -84,8 +84,8 @@ Npr_p vs presetb vmid vdd pmos_lvt l=20n nfin=2
 * fb sinks a fixed share of the core current and the pair's share, so vr = vref + (If + Is) Rfa sits above
 * the reference by a part proportional to absolute temperature. The pair steers its tail out of fb as vs
 * falls below vmid. Both sinks are NMOS, so the supply does not reach them.
-Nfix fb xc vss vss nmos_lvt l=200n nfin=4
-Nso_t so_t xc vss vss nmos_lvt l=200n nfin=8
+Nfix fb xc vss vss nmos_lvt l=200n nfin=5
+Nso_t so_t xc vss vss nmos_lvt l=200n nfin=6
 Nso_a fb vmid so_t vss nmos_lvt l=200n nfin=16
 Nso_b vdd vs so_t vss nmos_lvt l=200n nfin=16
 
@@ -95,23 +95,24 @@ xlow vs vhi track_low xc vdd vss reg_compare
 
 * ERROR AMPLIFIER
 Nb_ref nb vbp vdd vdd pmos_lvt l=40n nfin=2 $ 20 uA from the bias block
-Nb_d nb nb vss vss nmos_lvt l=40n nfin=2
+Nb_d nb nb vss vss nmos_lvt l=40n nfin=6
 Nb_off nb enb vss vss nmos_lvt l=20n nfin=2 $ amplifier off while disabled
-Na_t ta nb vss vss nmos_lvt l=40n nfin=20 $ 200 uA
-Na_f pd fb ta vss nmos_lvt l=80n nfin=80
-Na_r pg vref ta vss nmos_lvt l=80n nfin=80
-Na_d pd pd vdd vdd pmos_lvt l=200n nfin=48
-Na_m pg pd vdd vdd pmos_lvt l=200n nfin=48
-Cg pg vdd {5p*cap_scale} $ dominant pole at the gate, which follows vdd, so the supply does not move Vsg
+Na_t ta nb vss vss nmos_lvt l=40n nfin=60 $ 200 uA, wide for a low saturation voltage
+Na_f pd fb ta vss nmos_lvt l=160n nfin=200
+Na_r pg vref ta vss nmos_lvt l=160n nfin=200
+Na_d pd pd vdd vdd pmos_lvt l=400n nfin=120
+Na_m pg pd vdd vdd pmos_lvt l=400n nfin=120
+Cg pg vdd {2p*cap_scale} $ dominant pole at the gate, which follows vdd, so the supply does not move Vsg
 
 * PASS DEVICE
-Np vr pg vdd vdd pmos_lvt l=20n nfin=4800
+Np vr pg vdd vdd pmos_lvt l=80n nfin=14400
 Np_off pg en vdd vdd pmos_lvt l=20n nfin=8 $ pass device off while disabled
 
 * FEEDBACK
-* Cfa carries vr to fb above 0.6 MHz, so the slow path's resistor and currents are filtered.
+* Cfa carries vr to fb above 0.1 MHz, so the noise of Rfa and of the sinks on fb (about 40 nV/rtHz) is
+* filtered.
 Rfa vr fb {50k*res_scale}
-Cfa vr fb {10p*cap_scale}
+Cfa vr fb {40p*cap_scale}
 
 * OUTPUT CAPACITOR
 Nco vss vr vss vss nmos_lvt l=200n nfin=2000

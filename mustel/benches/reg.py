@@ -8,6 +8,7 @@ import numpy as np
 
 from mustel import measure, spice
 from mustel.benches import oscillator as osc
+from mustel.benches.ring import MAX_STEP
 
 DECKS = spice.ROOT / "benches"
 
@@ -48,7 +49,7 @@ def reg_text():
 
 
 def opened_reg():
-    """reg_open: reg with the gate of its fb input on a new port fbx, and fb brought out, for the loop gain."""
+    """reg_open: reg with the gate of its fb input (Na_f) on a new port fbx, and fb brought out, for the loop gain."""
     text = reg_text()
     lines = text.splitlines()
     lines[0] = re.sub(r"^\.subckt\s+reg\b", ".subckt reg_open", lines[0], flags=re.I) + " fb fbx"
@@ -118,6 +119,11 @@ def load_case(end, resistance, source, opened):
     return lines + slow_inputs(end)
 
 
+def time_step(f_guess):
+    """STEPS_PER_CYCLE of the ring, no longer than the corner's largest safe step."""
+    return min(1 / (f_guess * osc.STEPS_PER_CYCLE), MAX_STEP.get(spice.corner_name(), 1.0))
+
+
 def write_case(folder, lines, extra="", **csparams):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -143,7 +149,7 @@ def printed(log, name):
 
 def running(folder, band, level, end, f_guess, stop, supply=None):
     """Waveforms of the ring on reg, failing when the run ends early or lacks a vector."""
-    write_case(folder, ring_case(band, level, end, supply), tstop=stop, tstep=1 / (f_guess * osc.STEPS_PER_CYCLE))
+    write_case(folder, ring_case(band, level, end, supply), tstop=stop, tstep=time_step(f_guess))
     run_deck(folder, "reg_tran")
     wave = spice.read_raw(Path(folder) / "reg_tran.raw")
     if wave["time"][-1] < stop * (1 - 1e-6):
@@ -171,7 +177,7 @@ def forced(folder, band, level, end, f_guess, volts):
     """Frequency and current of the ring on a forced vr."""
     stop = SETTLE + READ_PERIODS / f_guess * 1.3
     write_case(folder, ring_case(band, level, end, forced=volts), tstop=stop,
-               tstep=1 / (f_guess * osc.STEPS_PER_CYCLE))
+               tstep=time_step(f_guess))
     run_deck(folder, "reg_force")
     wave = spice.read_raw(Path(folder) / "reg_force.raw")
     if wave["time"][-1] < stop * (1 - 1e-6):
