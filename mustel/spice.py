@@ -1,5 +1,6 @@
 """ngspice runs for the command benches: header, netlist, batch run, log check and raw reading."""
 
+import contextlib
 import os
 import re
 import subprocess
@@ -152,6 +153,11 @@ _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     r"^Too (few|many) parameters for subcircuit|doAnalyses: .*failed", re.M)
 DONE = "mustel: run complete"
 
+# MUSTEL_WORKERS caps the ngspice runs that one bench process has going at once, whatever its thread pools
+# ask for, on a machine shared with other work.
+_LIMIT = os.environ.get("MUSTEL_WORKERS", "").strip()
+_SLOTS = threading.BoundedSemaphore(int(_LIMIT)) if _LIMIT else None
+
 
 def _environment(folder):
     if os.environ.get("SPICE_USERINIT_DIR"):
@@ -177,7 +183,7 @@ def run(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
-    with open(log, "w") as stream:
+    with open(log, "w") as stream, _SLOTS or contextlib.nullcontext():
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT, env=_environment(folder))
     text = log.read_text(errors="replace")

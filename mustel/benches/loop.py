@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import resource
 import sys
@@ -22,7 +23,7 @@ PHASE_STEP = 0.5e-9  # feedback edge this much after the reference edge at the f
 SETTLED = 12e-9  # ring and dividers settled after enable, for the behavioural bench's pump start
 OSC_START = 100e-12  # osc_en source rises here
 RING_START = 1.4e-9  # the ring's first edge after enable, with margin
-PARALLEL = 3  # ngspice runs at once
+PARALLEL = int(os.environ.get("MUSTEL_WORKERS", "3"))  # ngspice runs at once
 
 # PRESET
 PRESET_SPANS = (0.1, 0.2)  # control points at -span and +span V beside the centre, the wider if needed
@@ -68,7 +69,7 @@ SETTLING_OPTIONS = ".options method=trap klu abstol=1e-11 chgtol=1e-17 rshunt=1e
 BUFFER = "BUFx2_ASAP7_75t_L"
 WIRE = "{1f*cap_scale}"
 PLL_PORTS = ("ref_in en osc_en osc_start cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1 "
-             "clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low")
+             "clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low track_en track_high track_low")
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 
 
@@ -119,7 +120,7 @@ def osdi_models():
 # DRIVERS
 
 INPUTS = ("band0", "band1", "band2", "band3", "band4", "sel0", "sel1", "en", "osc_en", "osc_start", "cp_en",
-          "preset", "presetb")
+          "preset", "presetb", "track_en")
 
 
 def drivers(band, preset_high=False, pump_start=None, reference_delay=None, inputs=INPUTS, running=False):
@@ -133,7 +134,7 @@ def drivers(band, preset_high=False, pump_start=None, reference_delay=None, inpu
     sel0, sel1 = SELECT[DIVIDE_RATIO]
     static = {f"band{index}": (band >> index) & 1 for index in range(5)}
     static.update(sel0=sel0, sel1=sel1, en=1, osc_start=0, preset=int(preset_high),
-                  presetb=1 - int(preset_high))
+                  presetb=1 - int(preset_high), track_en=0)
     if running:
         static["osc_en"] = 1
     if pump_start is None or pump_start == "off":
@@ -204,9 +205,10 @@ def pll_deck(band, vdiff, stop, pump_start=None, reference_delay=None, save=("v(
              f".param osc_wire={oscillator.osc_wire():g}", "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
     lines += drivers(band, False, pump_start, reference_delay, running=snapshot is not None or bool(continued))
 
-    # PLL AND SERIALIZER LOAD
+    # PLL, SERIALIZER LOAD AND SLOW PATH FLAGS
     lines += [f"Xpll {PLL_PORTS} vdd 0 pll_top"]
     lines += [f"Cser_{name} {name} 0 {{4f*cap_scale}}" for name in CLOCKS]
+    lines += [f"Cw_{name} {name} 0 {WIRE}" for name in ("track_high", "track_low")]
 
     # STEP GUARD
     step, models = max_step(), ()
@@ -220,7 +222,9 @@ def pll_deck(band, vdiff, stop, pump_start=None, reference_delay=None, save=("v(
     # INITIAL STATE
     if continued:
         body = "\n".join(lines)
-        return control(body + "\n" + oscillator.held(continued, body), stop, step, save, models)
+        held = oscillator.held(continued, body)
+        carried(held)
+        return control(body + "\n" + held, stop, step, save, models)
     held = held_pfd("xpll.xpfd.", vdd)
     held.update(lines_at(vdiff, state["line"] if state else vdd / 2))
     if state:
@@ -228,7 +232,7 @@ def pll_deck(band, vdiff, stop, pump_start=None, reference_delay=None, save=("v(
     lines.append(".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held.items()))
     if snapshot:
         # A PFD released from its held reset with fb high sets DN, so the counter is held at zero too.
-        items = [f"v(xpll.xosc.{node})={level:.6g}" for node, level in snapshot.items()]
+        items = [f"v({pll_node(node)})={level:.6g}" for node, level in snapshot.items()]
         items += [f"v({node})={level:.6g}" for node, level in counter_reset("xpll.xdiv.", vdd).items()]
         lines += [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
     else:
@@ -236,6 +240,30 @@ def pll_deck(band, vdiff, stop, pump_start=None, reference_delay=None, save=("v(
         counter = counter_reset("xpll.xdiv.", vdd)
         lines.append(".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in counter.items()))
     return control("\n".join(lines), stop, step, save, models)
+
+
+# STATE HAND-OFF
+# The ten-cycle runs carry on from the phase run, so the ring supply must come with the ring. Without vr,
+# the pass device's gate and the slow path's capacitor the operating point would set the regulator afresh
+# against the ring's state of that instant.
+REGULATOR_STATE = ("xpll.vr", "xpll.xreg.pg", "xpll.xreg.vs")
+
+
+def carried(held):
+    """Fail unless the .ic lines hold the regulator's output, pass gate and slow path node."""
+    nodes = set(re.findall(r"v\(([^)]+)\)=", held.lower()))
+    missing = [node for node in REGULATOR_STATE if node not in nodes]
+    if missing:
+        raise measure.MeasurementError(f"the carried state lacks {', '.join(missing)}")
+
+
+def pll_node(node):
+    """The PLL's name of a node of the ring snapshot's deck."""
+    if node == "vr":
+        return "xpll.vr"
+    if node.startswith("xreg."):
+        return f"xpll.{node}"
+    return f"xpll.xosc.{node}"
 
 
 # SETTLING RUN AND BEHAVIOURAL LOOP
@@ -559,9 +587,12 @@ def ring_snapshot(folder, band, vdiff, common):
     clocks = [wave[f"v({clock})"] for clock in CLOCKS]
     frequency = measure.clock_frequency(wave["time"], clocks, vdd / 2)
     state = {name[2:-1]: float(value[-1]) for name, value in wave.items()
-             if re.fullmatch(r"v\((xring\.[^#]*|xbuf\d\.[^#]*|ph\d|tap\d)\)", name)}
+             if re.fullmatch(r"v\((xring\.[^#]*|xreg\.[^#]*|xbuf\d\.[^#]*|ph\d|tap\d|vr)\)", name)}
     if not any(name.startswith("xring.") for name in state):
         raise measure.MeasurementError("the ring's snapshot holds no node of the ring")
+    for node in ("vr", "xreg.pg", "xreg.vs"):
+        if node not in state:
+            raise measure.MeasurementError(f"the ring's snapshot holds no {node}")
     return state, frequency
 
 
@@ -694,7 +725,7 @@ def pfd_delay(wave, reference_edge):
 
 # TEN CYCLES ON TRANSISTORS
 
-CYCLE_SAVE = ("v(ref_in)", "v(fb)", "v(clk0)", "v(xpll.z_p)", "v(xpll.z_n)", "i(vdd)")
+CYCLE_SAVE = ("v(ref_in)", "v(fb)", "v(clk0)", "v(xpll.z_p)", "v(xpll.z_n)", "v(xpll.vr)", "i(vdd)")
 
 
 def cycle_stop(phase):
@@ -754,7 +785,7 @@ def cycle_figures(waves, phase):
     stop = cycle_stop(phase)
     window = (phase["fb"] + 1.5 * REFERENCE_PERIOD, phase["fb"] + (CYCLES - 0.5) * REFERENCE_PERIOD)
     figures = {"cycle_errors": 0}
-    spurs, powers, frequencies = [], [], []
+    spurs, powers, frequencies, supplies = [], [], [], []
     firsts = {}
     for name, wave in waves.items():
         t = wave["time"]
@@ -774,6 +805,9 @@ def cycle_figures(waves, phase):
         inside = t <= window[1]
         powers.append(measure.supply_power(t[inside], wave["i(vdd)"][inside], vdd, window[0]))
         frequencies.append(measure.frequency(t, wave["v(clk0)"], level, *window))
+        within = (t >= window[0]) & inside
+        if "v(xpll.vr)" in wave and np.any(within):
+            supplies.append(float(np.mean(wave["v(xpll.vr)"][within])))
     start = phase["fb"] - CYCLE_ERROR - 100e-12
     figures["correction_mv"] = correction(start, stop - 20e-12, waves["late"], waves["early"]) * 1e3
     figures["correction_ok"] = int(figures["correction_mv"] > 0)
@@ -782,6 +816,8 @@ def cycle_figures(waves, phase):
     figures["spur_dbc"] = max(spurs)
     figures["power_mw"] = float(np.mean(powers)) * 1e3
     figures["cycle_f_error_mhz"] = (float(np.mean(frequencies)) - TARGET_HZ) / 1e6
+    if supplies:
+        figures["vr_v"] = float(np.mean(supplies))
     return figures
 
 
@@ -976,7 +1012,8 @@ def whole_loop(folder):
         jobs.submit("pll_phase", pll_phase, folder, fit["band"], fit["vdiff"], state, snapshot)
         phase = {"fb": jobs.result("pll_phase")["fb"], "buffer": jobs.result("reference")}
         delay = aligned_delay(phase, PHASE_STEP)
-        save = ("v(ref_in)", "v(fb)", "v(clk0)", "v(vc_p)", "v(vc_n)", "v(xpll.z_p)", "v(xpll.z_n)", "i(vdd)")
+        save = ("v(ref_in)", "v(fb)", "v(clk0)", "v(vc_p)", "v(vc_n)", "v(xpll.z_p)", "v(xpll.z_n)", "v(xpll.vr)",
+                "i(vdd)")
         jobs.submit("closed", simulate, pll_deck(fit["band"], fit["vdiff"], RUN_END, reference_delay=delay,
                                                   save=save, state=state, snapshot=snapshot),
                     Path(folder) / "closed", RUN_END)
@@ -996,6 +1033,7 @@ def whole_loop(folder):
         "spur_dbc": measure.spur_dbc(t, wave["v(clk0)"], 1 / REFERENCE_PERIOD, *SPUR_WINDOW),
         "power_mw": measure.supply_power(t, wave["i(vdd)"], vdd, LOCK_WINDOW[0]) * 1e3,
         "cm_ripple_mv": common, "diff_ripple_mv": difference,
+        "vr_v": float(np.mean(wave["v(xpll.vr)"][t >= LOCK_WINDOW[0]])),
     }
     return results, jobs.cpu
 
@@ -1004,7 +1042,7 @@ def whole_loop(folder):
 
 FORMATS = {"preset_band": "d", "locked": "d", "cycle_errors": "d", "correction_ok": "d", "preset_vdiff_v": ".5f",
            "q1": ".5f", "q2": ".6f", "kvco_ghz_per_v": ".4f", "f0_ghz": ".5f", "k1_ghz_per_v": ".4f",
-           "k2_ghz_per_v2": ".4f", "spur_dbc": ".1f", "settle_ns": ".1f"}
+           "k2_ghz_per_v2": ".4f", "spur_dbc": ".1f", "settle_ns": ".1f", "vr_v": ".4f"}
 
 
 def main(argv=None):

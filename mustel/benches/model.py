@@ -269,16 +269,19 @@ def line_deck(bands, vdd):
     tuning inputs on it.
 
     A 1 A AC current from vc_n into vc_p gives vc_p - vc_n = 2 Z(s). The pump is disabled: with no pulses
-    to balance, its common-mode loop would rail and put the sources' full current on held lines.
+    to balance, its common-mode loop would rail and put the sources' full current on held lines. Every ring
+    copy runs from one regulator, whose slow path is held (track_en low) with its inputs at vcm.
     """
     vcm = vdd / 2
     lines = ["model bench line impedance", spice.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
-             spice.netlist(["bias", "cp", "lf", "ring"]).rstrip(), f"Vdd vdd 0 {vdd}", f"Vbench vddx 0 {vdd}"]
-    levels = dict(en=1, osc_en=1, osc_start=0, preset=0, presetb=1, cp_en=0, up=0, upb=1, dn=0, dnb=1)
+             spice.netlist(["bias", "cp", "lf", "reg", "ring"]).rstrip(), f"Vdd vdd 0 {vdd}", f"Vbench vddx 0 {vdd}"]
+    levels = dict(en=1, osc_en=1, osc_start=0, preset=0, presetb=1, track_en=0, cp_en=0, up=0, upb=1, dn=0, dnb=1)
     for name, bit in levels.items():
         lines += tie(name, bit)
     lines += ["Xbias en ibias vbp vcm vdd 0 bias", f"Vhold_p hold_p 0 {vcm}", f"Vhold_n hold_n 0 {vcm}"]
-    lines += [f"Cw_{net} {net} 0 {{1f*cap_scale}}" for net in ("ibias", "vbp", "vcm")]
+    lines += ["Xreg vbp osc_en osc_start preset track_en vcm vcm vr track_high track_low vdd 0 reg"]
+    lines += [f"Cw_{net} {net} 0 {{1f*cap_scale}}" for net in ("ibias", "vbp", "vcm", "vr", "track_high",
+                                                                "track_low")]
     copies = ["a"] + [f"b{band}" for band in bands]
     for copy in copies:
         lines += [f"Xlf_{copy} {copy}_p {copy}_n {copy}_zp {copy}_zn vcm preset presetb 0 lf",
@@ -289,11 +292,11 @@ def line_deck(bands, vdd):
         for index in range(5):
             lines += tie(f"band{index}_{band}", (band >> index) & 1)
         lines += [f"Xcp_{band} up upb dn dnb b{band}_p b{band}_n vcm ibias cp_en vdd 0 cp",
-                  f"Xring_{band} b{band}_p b{band}_n {codes} osc_en osc_start vbp " +
+                  f"Xring_{band} b{band}_p b{band}_n {codes} osc_en osc_start vbp vr " +
                   " ".join(f"ph{phase}_{band}" for phase in range(8)) + " vdd 0 ring"]
         lines += [f"Cw_b{band}{net} b{band}_{net} 0 {{1f*cap_scale}}" for net in ("p", "n", "zp", "zn")]
     probes = " ".join(f"v({copy}_p)-v({copy}_n)" for copy in copies)
-    lines += [".options klu rshunt=1e9", ".control", "set filetype=ascii"]
+    lines += [".options klu rshunt=1e9", ".control", "set filetype=ascii", "op", "let line_vr = v(vr)", "print line_vr"]
     for index, level in enumerate(LEVELS):
         lines += [f"alter vhold_p dc = {vcm + level / 2:.6f}", f"alter vhold_n dc = {vcm - level / 2:.6f}",
                   f"ac {SWEEP}", f"wrdata line{index}.txt {probes}"]
@@ -367,8 +370,12 @@ def load_capacitance(frequency, z_filter, z_loaded, band=LOAD_BAND):
 
 
 def line_loads(folder, bands):
-    """Filter values and the line load (F) of each band at each of LEVELS, from one deck."""
-    spice.run(line_deck(bands, spice.vdd()), folder, "line")
+    """Filter values, the line load (F) of each band at each of LEVELS and the ring copies' supply vr (V),
+    from one deck."""
+    log = spice.run(line_deck(bands, spice.vdd()), folder, "line")
+    supply = spice.measures(log).get("line_vr")
+    if supply is None:
+        raise measure.MeasurementError("the line deck's log holds no line_vr")
     values, loads = None, {band: [] for band in bands}
     for index in range(len(LEVELS)):
         frequency, (z_filter, *z_loaded) = read_impedances(Path(folder) / f"line{index}.txt", 1 + len(bands))
@@ -379,7 +386,7 @@ def line_loads(folder, bands):
             raise measure.MeasurementError(f"the filter alone fits differently at {LEVELS[index]:+.2f} V")
         for band, z in zip(bands, z_loaded):
             loads[band].append(load_capacitance(frequency, z_filter, z))
-    return values, {band: np.array(load) for band, load in loads.items()}
+    return values, {band: np.array(load) for band, load in loads.items()}, supply
 
 
 # DELAYS
@@ -570,7 +577,7 @@ def main():
                   pool.submit(pfd_delay, folder / "pfd"), pool.submit(divider_delay, folder / "divider")]
         pairs = tuning_curves(folder / "ring")
         bands = sorted({band for pair in pairs.values() for band, _ in pair})
-        filter_fit, loads = line_loads(folder / "line", bands)
+        filter_fit, loads, line_supply = line_loads(folder / "line", bands)
         pole, icp, (pfd, pulse, pfd_power), (divider, divider_power) = [job.result() for job in blocks]
     points = lock_points(pairs, icp, filter_fit, loads, pole, pfd + divider)
 
@@ -598,6 +605,7 @@ def main():
     print(f"c2_pf = {filter_fit['c2'] * 1e12:.4f}")
     print(f"c_line_ff_min = {min(load.min() for load in loads.values()) * 1e15:.1f}")
     print(f"c_line_ff_max = {max(load.max() for load in loads.values()) * 1e15:.1f}")
+    print(f"line_vr_v = {line_supply:.4f}")
     print(f"pole_mhz = {pole / 1e6:.1f}")
     print(f"pfd_delay_ps = {pfd * 1e12:.1f}")
     print(f"divider_delay_ps = {divider * 1e12:.1f}")
