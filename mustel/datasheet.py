@@ -132,7 +132,7 @@ def jitter_table(folder):
     lines = ["| Source (ps rms, 100 kHz to 100 MHz) | tt | ss | ff |", "|---|---|---|---|"]
     figures = {corner: read_figures(folder, "jitter", corner) for corner in CORNERS}
     for name, label in (("ring", "ring devices (ISF and .noise)"), ("pump", "pump and filter"),
-                        ("reference", "reference input profile"), ("header", "header bias"),
+                        ("reference", "reference input profile"), ("regulator", "ring supply (reg at vr)"),
                         ("followers", "tuning followers"), (None, "total")):
         key = f"jitter_{name}_ps" if name else "jitter_ps"
         try:

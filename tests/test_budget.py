@@ -54,12 +54,12 @@ def test_a_doubled_source_doubles_its_variance_and_adds_to_the_total():
     frequency = budget.grid()
     ring = 1e3 / frequency ** 2
     single = budget.jitter_by_source(p, frequency, F_OUT, np.zeros_like(frequency), np.zeros_like(frequency),
-                                     {"ring": ring, "header": ring})
+                                     {"ring": ring, "regulator": ring})
     double = budget.jitter_by_source(p, frequency, F_OUT, np.zeros_like(frequency), np.zeros_like(frequency),
-                                     {"ring": 2 * ring, "header": ring})
+                                     {"ring": 2 * ring, "regulator": ring})
     assert double["ring"] == pytest.approx(math.sqrt(2) * single["ring"], rel=1e-9)
-    assert double["header"] == pytest.approx(single["header"], rel=1e-9)
-    assert double["total"] ** 2 == pytest.approx(3 * single["header"] ** 2, rel=1e-9)
+    assert double["regulator"] == pytest.approx(single["regulator"], rel=1e-9)
+    assert double["total"] ** 2 == pytest.approx(3 * single["regulator"] ** 2, rel=1e-9)
 
 
 def test_integrate_known_answer():

@@ -22,7 +22,7 @@ def flat_ring(white, points=16):
 
 def flat_tuning(output, referred):
     frequencies = np.logspace(4, 8, 41)
-    return {name: (frequencies, np.full(41, output), np.full(41, referred)) for name in ("tune_p", "tune_n", "header")}
+    return {name: (frequencies, np.full(41, output), np.full(41, referred)) for name in ("tune_p", "tune_n", "regulator")}
 
 
 def lock_points():
@@ -66,16 +66,16 @@ def test_oscillator_noise_known_answer():
     frequency = np.array([1e6, 1e7])
     found = jitter.oscillator_noise(frequency, flat_ring(20e-12), flat_tuning(8e-9, 10e-9), -2e9, 0.6e9)
     ring = 8 * (20e-12 ** 2 * 0.5 ** 2 / 2) / (100e-15 * 2 * np.pi * frequency) ** 2
-    assert set(found) == {"ring", "header", "followers"}
+    assert set(found) == {"ring", "regulator", "followers"}
     assert found["ring"] == pytest.approx(ring, rel=1e-9)
-    assert found["header"] == pytest.approx((2e9 * 8e-9 / frequency) ** 2, rel=1e-9)
+    assert found["regulator"] == pytest.approx((2e9 * 8e-9 / frequency) ** 2, rel=1e-9)
     assert found["followers"] == pytest.approx(2 * (0.6e9 * 10e-9 / frequency) ** 2, rel=1e-9)
 
 
 @pytest.mark.parametrize("garble", ["zero", "nan", "short"])
-def test_header_phase_refuses(garble):
+def test_regulator_phase_refuses(garble):
     tuning = flat_tuning(8e-9, 10e-9)
-    frequencies, output, referred = tuning["header"]
+    frequencies, output, referred = tuning["regulator"]
     if garble == "zero":
         output = output.copy()
         output[5] = 0.0
@@ -84,11 +84,11 @@ def test_header_phase_refuses(garble):
         output[5] = np.nan
     else:
         frequencies, output, referred = frequencies[:1], output[:1], referred[:1]
-    tuning["header"] = (frequencies, output, referred)
+    tuning["regulator"] = (frequencies, output, referred)
     with pytest.raises(MeasurementError):
-        jitter.header_phase(np.array([1e6]), tuning, -2e9)
+        jitter.regulator_phase(np.array([1e6]), tuning, -2e9)
     with pytest.raises(MeasurementError):
-        jitter.header_phase(np.array([1e6]), flat_tuning(8e-9, 10e-9), np.nan)
+        jitter.regulator_phase(np.array([1e6]), flat_tuning(8e-9, 10e-9), np.nan)
 
 
 # BUDGET

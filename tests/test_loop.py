@@ -317,3 +317,24 @@ def test_node_state_refuses_a_time_before_the_run_or_a_garbled_state():
     garbled["v(b)"][2] = np.nan
     with pytest.raises(MeasurementError):
         loop.node_state(garbled, 2.5e-9)
+
+
+# STATE HAND-OFF
+
+def test_carried_accepts_a_state_with_the_regulator():
+    held = ".ic v(xpll.vr)=0.49 v(xpll.xreg.pg)=0.12\n.ic v(xpll.xreg.vs)=0.3 v(xpll.xosc.ph0)=0.1\n"
+    loop.carried(held)
+
+
+@pytest.mark.parametrize("node", loop.REGULATOR_STATE)
+def test_carried_refuses_a_state_without_a_regulator_node(node):
+    nodes = [name for name in loop.REGULATOR_STATE if name != node] + ["xpll.xosc.ph0"]
+    with pytest.raises(MeasurementError):
+        loop.carried(".ic " + " ".join(f"v({name})=0.3" for name in nodes) + "\n")
+
+
+def test_pll_node_places_the_snapshot_in_the_pll():
+    assert loop.pll_node("vr") == "xpll.vr"
+    assert loop.pll_node("xreg.vs") == "xpll.xreg.vs"
+    assert loop.pll_node("xring.tune_p") == "xpll.xosc.xring.tune_p"
+    assert loop.pll_node("ph3") == "xpll.xosc.ph3"

@@ -31,7 +31,7 @@ SWAPS = {
     "pfd": ["pfd"],
     "divider": ["buf", "div2", "div678"],
     "pump": ["bias", "cp", "lf"],
-    "ring": ["bias", "buf", "div2", "ring"],
+    "ring": ["bias", "buf", "div2", "reg", "ring"],
 }
 SWITCH_GATE = "4f"  # one 64-fin steering gate of the pump, estimate
 
@@ -101,11 +101,14 @@ def blocks(swap):
                  "Xlf vc_p vc_n z_p z_n vcm preset presetb 0 lf"]
         return lines + wires("ibias", "vbp", "vcm", "up", "upb", "dn", "dnb", "vc_p", "vc_n", "z_p", "z_n")
     if swap == "ring":
-        # The pump's reference diode stands in as the load of ibias.
+        # The pump's reference diode stands in as the load of ibias. The regulator's slow path reads the
+        # behavioural filter's z_p and z_n and is held, as after calibration.
         lines = ["Xbias en ibias vbp vcm vdd 0 bias", "Nref ibias ibias 0 0 nmos_lvt l=480n nfin=78",
-                 "Xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp clk0 clk90 clk180 clk270 div2_out",
-                 "+ div2_outb vdd 0 osc_core", "Cdiv_div2_out div2_out 0 0.25f", divider, pfd, pump]
-        return lines + wires("ibias", "vbp", "vcm", "div2_out", "div2_outb", "fb", "vc_p", "vc_n")
+                 "Xreg vbp osc_en osc_start preset track_en z_p z_n vr track_high track_low vdd 0 reg",
+                 "Xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp vr clk0 clk90 clk180 clk270",
+                 "+ div2_out div2_outb vdd 0 osc_core", "Cdiv_div2_out div2_out 0 0.25f", divider, pfd, pump]
+        return lines + wires("ibias", "vbp", "vcm", "vr", "track_high", "track_low", "div2_out", "div2_outb", "fb",
+                             "vc_p", "vc_n", "z_p", "z_n")
     raise ValueError(f"unknown swap {swap!r}")
 
 

@@ -7,13 +7,12 @@ import numpy as np
 from mustel import measure, spice
 from mustel.benches import model
 from mustel.benches import oscillator as osc
-from mustel.benches.ring import noise_spectra
 from mustel.model import ModelError
 from mustel.noise import budget, isf, ring_noise, sources
 
 TARGET = 4.0e9  # Hz, output of the jitter budget
 NOISE_RATIO = 16
-SOURCES = ("ring", "pump", "reference", "header", "followers")
+SOURCES = ("ring", "pump", "reference", "regulator", "followers")
 KICKS = 20
 # A kick falls within the first period of its slot of three, and its shift is read from one period after it,
 # over at least one edge of each of the sixteen edge trains. Against slots of five periods and a read from 1.5
@@ -37,20 +36,20 @@ def noise_setting(pairs):
 # SOURCES
 
 def noise_sources(folder, band, level):
-    """The ring's ISF and device noise, the followers' and header's noise, the header's gain and the pump's
+    """The ring's ISF and device noise, the followers' noise and vr's, the ring's df/dvr and the pump's
     noise."""
     with ThreadPoolExecutor(max_workers=3) as pool:
-        tuning = pool.submit(noise_spectra, folder / "tuning", band, level)
-        gain = pool.submit(header_gain, folder / "header", band, level)
+        tuning = pool.submit(sources.tuning_noise, folder / "tuning", band, level)
+        gain = pool.submit(regulator_gain, folder / "regulator", band, level)
         pump = pool.submit(sources.pump_noise, folder / "pump", level)
         ring = ring_noise.sources(folder / "ring", band, level, KICKS, KICK_SPACING, KICK_SETTLE, least=1,
                                  workers=NOISE_WORKERS)
         return ring, tuning.result(), gain.result(), pump.result()
 
 
-def header_gain(folder, band, level):
-    """df/dvbp (Hz/V) of the ring at the noise setting."""
-    return sources.header_gain(folder, band, level, TARGET)
+def regulator_gain(folder, band, level):
+    """df/dvr (Hz/V) of the ring at the noise setting."""
+    return sources.regulator_gain(folder, band, level, TARGET)
 
 
 def ring_phase(frequency, ring):
@@ -69,9 +68,9 @@ def ring_phase(frequency, ring):
     return budget.ring_phase(frequency, gamma, white, flicker, ring["q_max"])
 
 
-def header_phase(frequency, tuning, gain):
-    """Free-running S_phi (rad^2/Hz) of the header bias: the header gate's noise times df/dvbp."""
-    frequencies, output, _ = tuning["header"]
+def regulator_phase(frequency, tuning, gain):
+    """Free-running S_phi (rad^2/Hz) of the ring supply: vr's noise times df/dvr."""
+    frequencies, output, _ = tuning["regulator"]
     return budget.tuning_phase(frequency, gain, budget.log_interp(frequency, frequencies, output) ** 2)
 
 
@@ -84,7 +83,7 @@ def follower_phase(frequency, tuning, kvco):
 
 def oscillator_noise(frequency, ring, tuning, gain, kvco):
     """Free-running S_phi (rad^2/Hz) at frequency of each source at the oscillator, by name."""
-    return {"ring": ring_phase(frequency, ring), "header": header_phase(frequency, tuning, gain),
+    return {"ring": ring_phase(frequency, ring), "regulator": regulator_phase(frequency, tuning, gain),
             "followers": follower_phase(frequency, tuning, kvco)}
 
 
@@ -140,7 +139,7 @@ def main():
         bands = [band for band, _ in pairs[NOISE_RATIO]]
         noise_band, noise_level = noise_setting(pairs)
         noise = pool.submit(noise_sources, folder / "noise", noise_band, noise_level)
-        filter_fit, loads = model.line_loads(folder / "line", bands)
+        filter_fit, loads, _ = model.line_loads(folder / "line", bands)
         pole, icp, (pfd, pulse, pfd_power), (divider, divider_power) = [job.result() for job in blocks]
         ring, tuning, gain, pump = noise.result()
     points = model.lock_points(pairs, icp, filter_fit, loads, pole, pfd + divider)
@@ -170,7 +169,11 @@ def main():
     print(f"isf_rms = {isf.rms(ring['dc'], ring['pairs']):.4f}")
     print(f"isf_dc = {ring['dc']:.4f}")
     print(f"q_max_fc = {ring['q_max'] * 1e15:.2f}")
-    print(f"header_gain_ghz_per_v = {gain / 1e9:.3f}")
+    print(f"regulator_gain_ghz_per_v = {gain / 1e9:.3f}")
+    print(f"regulator_vr_v = {tuning['vr']:.4f}")
+    frequencies, output, _ = tuning["regulator"]
+    for label, offset in (("1mhz", 1e6), ("10mhz", 1e7), ("100mhz", 1e8)):
+        print(f"regulator_noise_{label}_nv = {float(budget.log_interp(offset, frequencies, output)) * 1e9:.2f}")
     print(f"reset_pulse_ps = {pulse * 1e12:.1f}")
     print(f"noisiest_band = {worst['band']}")
     print(f"noisiest_v_diff = {worst['v_diff']:.3f}")

@@ -111,7 +111,7 @@ def output_noise(p, frequency, reference, pump, oscillator):
 
     reference is the reference's S_phi, pump the pump and filter's differential noise current (A^2/Hz) into
     the lines, and oscillator maps names to the free-running S_phi of each source at the oscillator (ring,
-    header, followers). The reference is multiplied by N^2 and low-passed, the pump current reaches the
+    regulator, followers). The reference is multiplied by N^2 and low-passed, the pump current reaches the
     output as (2 pi N / Icp) G / (1 + G), and the oscillator's sources are high-passed by 1 / (1 + G).
     """
     through, inside = transfers(p, frequency)

@@ -60,33 +60,84 @@ def pump_density(idle, on, duty):
     return idle ** 2 + duty * np.maximum(on ** 2 - idle ** 2, 0.0)
 
 
-# HEADER GAIN
+# REGULATOR GAIN
 
-HEADER_STEP = 5e-3  # V, either way on vbp
-HEADER_PERIODS = 12  # read after the followers and the slices settle
+REGULATOR_STEP = 5e-3  # V, either way between reg's vr and the ring's
+REGULATOR_PERIODS = 12  # read after the followers and the slices settle
 
 
-def header_run(folder, name, band, level, shift, estimate):
-    """Ring frequency (Hz) with vbp moved by shift at the ring's input, from the operating point.
-
-    The header gate follows vbp through the filter, which the operating point has already settled.
-    """
-    core = [line.replace(" osc_start vbp ", " osc_start vbp_ring ", 1) if line.startswith("xring ") else line
+def regulator_run(folder, name, band, level, shift, estimate):
+    """Ring frequency (Hz) with a source of shift volts in series between reg's vr and the ring's vr port,
+    from the operating point."""
+    core = [line.replace(" vbp vr ", " vbp vr_ring ", 1) if line.startswith("xring ") else line
             for line in osc.ring_and_buffers()]
-    core.append(f"Vshift vbp_ring vbp dc {shift:.6f}")
+    if not any(" vr_ring " in line for line in core):
+        raise spice.SimulationError("the ring's instance has no vr port after vbp")
+    core.append(f"Vshift vr_ring vr dc {shift:.6f}")
     body = spice.netlist(osc.BLOCKS) + "\n".join(osc.stimulus(band, [(0.0, level)], core)) + "\n"
     period = 1 / estimate
     read = osc.START + osc.START_PERIODS * period + osc.settle_time()
-    stop = float(f"{read + HEADER_PERIODS * period:.5e}")
+    stop = float(f"{read + REGULATOR_PERIODS * period:.5e}")
     vectors = [f"v({phase})" for phase in osc.PHASES]
-    text = osc.deck(f"ring with vbp moved {shift * 1e3:+.1f} mV", body, stop, period / osc.STEPS_PER_CYCLE,
+    text = osc.deck(f"ring with vr moved {shift * 1e3:+.1f} mV", body, stop, period / osc.STEPS_PER_CYCLE,
                     vectors, f"{name}.raw")
     wave = osc.simulate(folder, name, text, stop, vectors)
     return osc.clock_frequency(wave, read, stop)
 
 
-def header_gain(folder, band, level, estimate):
-    """df/dvbp (Hz/V) of the ring at a band and control level, from two runs HEADER_STEP either side."""
-    low, high = spice.together([(header_run, Path(folder), name, band, level, shift, estimate)
-                                for name, shift in (("low", -HEADER_STEP), ("high", HEADER_STEP))])
-    return (high - low) / (2 * HEADER_STEP)
+def regulator_gain(folder, band, level, estimate):
+    """df/dvr (Hz/V) of the ring at a band and control level, from two runs REGULATOR_STEP either side."""
+    low, high = spice.together([(regulator_run, Path(folder), name, band, level, shift, estimate)
+                                for name, shift in (("low", -REGULATOR_STEP), ("high", REGULATOR_STEP))])
+    return (high - low) / (2 * REGULATOR_STEP)
+
+
+# TUNING AND SUPPLY NOISE
+
+def tuning_noise(folder, band, level):
+    """Output and input-referred noise spectra (V/sqrt(Hz)) of the two follower outputs and of vr, with reg and
+    the ring, buffers and bias at their operating point, default solver.
+
+    Each follower is referred to its own control line. vr's output spectrum carries reg's noise (reference,
+    amplifier and held slow path) as the ring loads it; its input spectrum has no meaning. The operating point
+    starts from a KLU run's, given as .nodeset, because the default solver reaches it only by source stepping
+    at ss. Returns {name: (frequencies, output, input)}.
+    """
+    folder = Path(folder)
+    probes = {"tune_p": ("xring.tune_p", "vc_p"), "tune_n": ("xring.tune_n", "vc_n"), "regulator": ("vr", "vc_p")}
+    lines = osc.stimulus(band, [(0.0, level)], osc.ring_and_buffers(), ac="vc_p")
+    lines = [line + " ac 0" if line.startswith("vc_n ") else line for line in lines]
+    body = spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
+    start = "\n".join(["ring and regulator operating point for noise", osc.header().rstrip(),
+                       f".param osc_wire={osc.osc_wire():g}", body.rstrip(), osc.OPTIONS, ".control", "op",
+                       "write noise_op.raw", "echo mustel: run complete", ".endc", ".end"]) + "\n"
+    spice.run(start, folder, "noise_op")
+    point = osc.final_state(folder / "noise_op.raw")
+    if "vr" not in point:
+        raise measure.MeasurementError("the noise operating point holds no vr")
+    nodeset = osc.held(point, body).replace(".ic ", ".nodeset ")
+
+    # One plot pair (spectrum, integral) per analysis: noise1, noise3, noise5.
+    control = []
+    for index, (name, (node, source)) in enumerate(probes.items()):
+        control += [f"noise v({node}) {source} {SWEEP}", f"setplot noise{2 * index + 1}",
+                    f"wrdata noise_{name}.txt onoise_spectrum inoise_spectrum"]
+    text = "\n".join(["ring and regulator noise", osc.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
+                      body.rstrip(), nodeset.rstrip(), ".options method=trap rshunt=1e9", ".control"] + control +
+                     ["echo mustel: run complete", ".endc", ".end"]) + "\n"
+    spice.run(text, folder, "noise")
+    found = {name: read_pair(folder / f"noise_{name}.txt") for name in probes}
+    found["vr"] = point["vr"]
+    return found
+
+
+def read_pair(path):
+    """Frequencies, output and input densities of a wrdata file of onoise_spectrum and inoise_spectrum."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+    if table.shape[1] != 4 or table.shape[0] < 10 or not np.all(np.isfinite(table)) or \
+            np.any(table[:, 2] != table[:, 0]) or np.any(table[:, [1, 3]] <= 0):
+        raise measure.MeasurementError(f"{path}: {table.shape} table")
+    return table[:, 0], table[:, 1], table[:, 3]
