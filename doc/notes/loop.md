@@ -132,6 +132,51 @@ The bench misses its budget of about 700 CPU seconds and 8 wall minutes a corner
 below: the two ten-cycle runs alone cost 11 to 16 CPU minutes (ci_loop runs: 716, 705 and 952 CPU seconds at
 tt, ss and ff), and the wall time is set by one of them plus the preset, snapshot and phase runs before it.
 
+## Results with reg
+
+The ring now runs from vr, the output of reg, in every run where it is on transistors: the tuning runs, the
+line sweep and the follower runs of the preset (through `oscillator.stimulus`, with the slow path held and
+its inputs at vcm), the ring snapshot, the phase run and the two ten-cycle runs (pll_top, with track_en low
+from a kit BUFx2 as the logic drives it, and track_high and track_low each loaded by a 1 fF wire). The
+settling run and the behavioural loop have no transistor ring and no reg. The snapshot carries reg's nodes
+and vr with the ring's, and the ten-cycle runs carry on from the phase run's state. `carried` fails the bench
+when the held state lacks vr, the pass device's gate (xreg.pg) or the slow path's capacitor node (xreg.vs),
+and the snapshot fails the same way. `vr_v` is the mean of vr over cycles 2 to 9 of the two runs.
+
+Each column is one run of `signoff sim signoff/mustel.toml loop --corner <corner>` on the schematic with the
+doubled oscillator wire loads, with MUSTEL_WORKERS at 3 (tt, ss) or 2 (ff), beside other benches. The run
+folder is build/signoff/mustel.sim.loop/spec/loop/<corner>, and its output is kept as
+build/work/runs/loop_<corner>.log.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| preset band, control (V) | 8, +0.0245 | 10, -0.0256 | 4, +0.0188 |
+| ring and buffers at the preset after 10 ns, error (MHz) | +10.6 | +13.5 | +8.6 |
+| Kvco at the preset (GHz/V) | 0.775 | 0.540 | 1.015 |
+| follower pole, one-pole equivalent (MHz) | 965 | 795 | 936 |
+| divider delay, PFD delay (ps) | 61.3, 33.8 | 86.6, 46.8 | 44.5, 25.5 |
+| Icp (uA), ring's load on each line (fF) | 297.7, 237 | 260.6, 224 | 286.4, 251 |
+| locked (settling run), settle_ns | 1, 177.3 | 1, 233.4 | 1, 145.3 |
+| final offset (ps), drift (ps a cycle) | -0.47, 0.013 | -1.66, 0.045 | -1.24, 0.002 |
+| common-mode, differential ripple at lock (mV peak to peak) | 35.3, 2.8 | 43.4, 2.5 | 25.2, 2.4 |
+| crossover (MHz), phase margin (deg), model | 11.9, 62.9 | 8.4, 66.2 | 12.9, 60.3 |
+| model_error_pct (limit 20) | 11.0 | 5.6 | 10.5 |
+| behavioural_error_pct (limit 20) | 3.2 | 2.2 | 5.4 |
+| cycle_errors | 0 | 0 | 0 |
+| correction_ok (correction_mv) | 1 (3.17) | 1 (3.47) | 1 (2.88) |
+| first errors, late and early (ps) | +28.3, -30.5 | +29.2, -30.7 | +29.5, -30.4 |
+| spur_dbc (limit -32) | -43.2 | -39.1 | -43.4 |
+| power_mw (limit 20 at tt) | 3.58 | 3.80 | 3.48 |
+| clk0 frequency error over cycles 2 to 9 (MHz) | +1.1 | +7.0 | +0.6 |
+| vr at lock (V) | 0.507 | 0.595 | 0.454 |
+| CPU s, bench (late, early) | 556 (168, 167) | 582 (161, 162) | 791 (255, 245) |
+
+Every row is met at every corner. Against the runs before reg, power fell at ff from 6.71 to 3.48 mW, because
+the ring no longer runs from vdd. The ring at the preset after 10 ns now runs 8.6 to 13.5 MHz above the
+fitted 4.0 GHz (0.2 to 0.3 %), against 1.9 to 6.0 MHz before, and at ss the ten-cycle runs' clk0 runs 7 MHz
+high. The cause was not isolated. Over the ten cycles vr moved by under 3 mV peak to peak (ff), and the
+ten-cycle runs' vr lay 1 mV below the snapshot's at ff.
+
 ## Run cost
 
 The CPU seconds above are load dependent. The bench was run with other benches on the machine each time, and

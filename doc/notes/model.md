@@ -163,6 +163,41 @@ Over all three corners the crossover spans 9.02 to 11.96 MHz, a ratio of 1.33 ag
 nearer the narrowest crossover there. The CPU figures are from a machine with a load average of 3 to 7
 on its 8 cores, other benches running.
 
+### Results with reg
+
+The line deck's ring copies (`Xring_<band>`) now run from one reg instance, with its slow path held
+(track_en low from a kit BUFx2) and its inputs at vcm. The deck prints vr at its operating point
+(`line_vr_v`), where every copy sits in its static state, so vr lies up to 22 mV below the single running
+ring's. The tuning runs go through `oscillator.stimulus`, which places reg beside the ring.
+
+Each column is one run of `signoff sim signoff/mustel.toml model --corner <corner>` on the schematic with the
+doubled oscillator wire loads, MUSTEL_WORKERS at 1, beside the loop and jitter benches. The run folder is
+build/signoff/mustel.sim.model/spec/model/<corner>, and its output is kept as
+build/work/runs/model_<corner>.log.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bw_ratio | 1.173 | 1.158 | 1.172 | <= 1.3 |
+| pm_min_deg | 63.04 | 66.17 | 60.09 | >= 55 |
+| bw_max_mhz | 11.55 | 8.33 | 13.14 (missed) | <= 12.65 |
+| bw_min_mhz | 9.85 | 7.20 (missed) | 11.21 | >= 7.9 |
+| widest point (N, band, V) | 16, 7, -0.05 | 12, 25, 0 | 14, 8, -0.05 | |
+| narrowest point | 16, 7, +0.2 | 14, 17, +0.2 | 12, 16, +0.2 | |
+| Kvco over the points (GHz/V) | 0.496 to 0.750 | 0.358 to 0.522 | 0.662 to 1.025 | |
+| bands, N = 12, 14, 16 (nearest) | 21, 13, 8 | 26, 17, 10 | 15, 9, 4 | |
+| follower pole (MHz) | 892 | 726 | 857 | |
+| C_line (fF) | 236.9 to 240.0 | 223.8 to 226.2 | 251.5 to 255.3 | |
+| vr at the line deck's operating point (V) | 0.506 | 0.574 | 0.454 | |
+| cpu_s | 175 | 200 | 199 | |
+
+Two rows are missed, and the cause is the ring's Kvco on vr, not the bench. At ss Kvco over the lock points
+fell from 0.49 to 0.75 GHz/V before reg to 0.36 to 0.52 GHz/V, under the plan's Kvco/f of 0.13 per volt
+(0.52 GHz/V at 4.0 GHz), and the narrowest crossover (N = 14, band 17, +0.2 V) reads 7.20 MHz. At ff it rose
+from 0.52 to 0.79 GHz/V to 0.66 to 1.03 GHz/V, and the widest crossover reads 13.14 MHz. The spread of Kvco
+over the corners (2.9 from the ss low to the ff high) is now wider than the bandwidth rows allow. Icp, the
+filter and the delays are as before. No limit was eased, and the pump and filter were left as they are,
+since the ring's gain spread is the ring's to close.
+
 ### The split from the jitter bench
 
 The noise runs moved to the jitter bench, and the level runs' step went from the median of the six bands'
