@@ -38,7 +38,7 @@ As in the model bench, the block runs go beside the tuning runs, and the noise r
 |---|---|---|
 | ring devices | ISF from 20 kicks of 1 fC in one 200-steps-a-cycle window, device noise into a phase node by .noise at 16 bias points along the cycle | 1 / (1 + G) |
 | pump and filter | .noise of bias, pump and filter with both lines held at the lock level, as the differential current into the lines, with the tails dumped and with both tails steered into the lines | (2 pi N / Icp) G / (1 + G) |
-| header bias | .noise at the header gate, times df/dvbp from two ring runs with vbp moved by 5 mV either way | 1 / (1 + G) |
+| regulator | .noise of vr with reg and the ring, buffers and bias at their operating point (vr's output spectrum), times df/dvr from two ring runs with a source of +-5 mV in series between reg's vr and the ring's vr port | 1 / (1 + G) |
 | tuning followers | .noise of each follower output referred to its own control line, times Kvco | 1 / (1 + G) |
 | reference | the input profile, -140 dBc/Hz at 100 kHz falling to a floor of -160 dBc/Hz above 1 MHz, times N^2 | G / (1 + G) |
 
@@ -46,9 +46,10 @@ G is the model's open loop (pump, filter with the line loads, Kvco, follower pol
 N = 16 lock point, and the figure is that of the noisiest point: both bands that the search can leave for
 4.0 GHz and every control level within the band's reach.
 
-The header bias is one line of the budget: `header_gain` measures df/dvbp, `header_phase` turns the header
-gate's noise into S_phi, and the budget holds it as the entry `header`. A regulator's output noise at vr
-with df/dvr can replace these two functions and the entry without touching the other sources.
+The ring supply is one line of the budget: `regulator_gain` measures df/dvr, `regulator_phase` turns vr's
+noise into S_phi, and the budget holds it as the entry `regulator`. vr's output spectrum carries every
+device's noise at vr, the ring's too, but at the operating point the ring's devices add under 1 % of it from
+1 to 100 MHz (tt, a scratch .noise of the same deck with each device's share written out).
 
 The ring's phase noise follows Hajimiri and Lee's impulse sensitivity model. For the white part of the noise
 current, each of the eight phase nodes contributes the mean over the cycle of Gamma^2 times the density at

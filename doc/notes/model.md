@@ -300,6 +300,11 @@ The fault was not run at ss and ff. After the split from the jitter bench, the p
 tt (/work/runs/jitter/fault_model_tt) gave icp_ua 1401.0, bw 41.21 to 47.88 MHz, bw_ratio 1.162 and
 pm_min_deg 18.74 in 233 CPU s, so the fault is still caught by the short bench.
 
+With reg in the line deck, the patch applied to a scratch export of the tree and `signoff sim
+signoff/mustel.toml model --corner tt` run there gave icp_ua 1401, bw 39.96 to 47.21 MHz, bw_ratio 1.182 and
+pm_min_deg 20.12 in 162 CPU s (output kept as build/work/runs/model_tt_fault.log), so `phase_margin` still
+fails on the fault. It was not run at ss and ff.
+
 ## Problems met
 
 - Three reach levels. A first version measured f at -0.2, 0 and +0.2 V only. Its Kvco is linear in v and
