@@ -87,8 +87,9 @@ because the PFD's devices go to NaN when a reference edge falls inside a long st
 | Input | Driver |
 |---|---|
 | ref_in | 250 MHz, 20 ps edges, through a kit BUFx2 |
-| band0 to band4, sel0, sel1, en, osc_en, osc_start, cp_en, preset, presetb | DC level through a kit BUFx2 |
+| band0 to band4, sel0, sel1, en, osc_en, osc_start, cp_en, preset, presetb, track_en (low) | DC level through a kit BUFx2 |
 | clk0 to clk270 | 4 fF of serializer input each |
+| track_high, track_low | 1 fF wire each |
 
 In the settling run only the transistor blocks' inputs (en, cp_en, preset, presetb) come through kit buffers,
 and the behavioural oscillator's inputs are held at ideal levels. Bench drivers have a supply of their own, so
