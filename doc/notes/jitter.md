@@ -125,6 +125,44 @@ toward low frequency and which the loop passes below its bandwidth. The filter r
 lines' current is under 2 pA/rtHz at 1 MHz (hand estimate from 4kTR through R and C1), against 26 pA/rtHz
 in all. Which of the pump's devices dominates was not isolated.
 
+## Results with reg
+
+The ring runs from vr, the output of reg, and the header line of the budget is now the regulator's (section
+"Sources"). Each column is one run of `signoff sim signoff/mustel.toml jitter --corner <corner>` on the
+schematic with the doubled oscillator wire loads, MUSTEL_WORKERS at 2 (tt, ss) or 3 (ff), beside other
+benches. The run folder is build/signoff/mustel.sim.jitter/spec/jitter/<corner>, and its output and
+phase_noise.csv are kept as build/work/runs/jitter_<corner>.log and jitter_<corner>_phase_noise.csv. Every
+figure is an estimate, as above.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| jitter, total (ps) | 3.078 | 2.256 | 4.047 |
+| ring devices (ps) | 1.292 | 0.997 | 1.718 |
+| pump and filter (ps) | 0.567 | 0.278 | 1.070 |
+| reference (ps) | 0.049 | 0.044 | 0.055 |
+| regulator (ps) | 2.734 | 2.001 | 3.502 |
+| tuning followers (ps) | 0.092 | 0.109 | 0.101 |
+| power of the blocks (mW) | 3.752 | 3.935 | 3.661 |
+| figure of merit (dB) | -224.49 | -226.99 | -222.22 |
+| df/dvr (GHz/V) | 13.19 | 7.29 | 21.44 |
+| vr at the noise operating point (V) | 0.509 | 0.597 | 0.456 |
+| vr noise at 1, 10, 100 MHz (nV/rtHz) | 52.2, 7.1, 3.2 | 39.6, 9.5, 2.3 | 57.7, 7.2, 3.2 |
+| band, control voltage (V) | 8, +0.031 | 10, -0.014 | 4, +0.022 |
+| noisiest point (band, V) | 7, +0.20 | 11, +0.20 | 4, +0.20 |
+| ISF rms, dc | 0.390, -0.025 | 0.342, -0.011 | 0.617, -0.039 |
+| q_max (fC) | 110.4 | 111.7 | 153.7 |
+| CPU of the bench (s) | 475 | 392 | 480 |
+
+The jitter row (4 ps, ss only) and its stretch (3 ps) are met at ss, 2.26 ps. The figure of merit misses
+-230 dB at every corner, and ff reads 4.05 ps, above the ss row's limit. The regulator leads at every
+corner, against 0.17 to 0.27 ps for the header bias before. About 70 % of its variance lies between 1 and
+10 MHz (tt and ss), where vr carries 7 to 58 nV/rtHz against the plan's 5 nV/rtHz, and df/dvr is 7.3 to
+21.4 GHz/V against the plan's 5 GHz/V. A scratch .noise of the tt deck with each device's share written out
+puts the reference core (Nc1 to Nc4 and Rc1) first at 1 MHz and the error amplifier's pair and load (Na_f,
+Na_r, Na_d, Na_m) first at 100 MHz. The ring's devices doubled at ss (0.52 to 1.00 ps) and at ff (0.39 to
+1.72 ps), with the ISF rms at ff at 0.62 against 0.31 before, on the ring resized for vr. Neither was
+changed here: the regulator's noise and gain and the ring's sensitivity belong to those blocks.
+
 ## Cost
 
 | Bench (CPU s) | tt | ss | ff |
