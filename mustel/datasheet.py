@@ -257,7 +257,7 @@ def write(folder, run, output=OUTPUT, root=spice.ROOT):
         row_table(specs, values, status), "",
         "## Jitter by source", "",
         "An estimate from the ring's impulse sensitivity function and device noise, the pump's and filter's "
-        ".noise at the lock bias, the header bias and followers' .noise, and the reference profile, each "
+        ".noise at the lock bias, vr's .noise with reg and the ring in place, the followers' .noise, and the reference profile, each "
         "through the model's loop transfer at the noisiest N = 16 lock point (jitter bench).", "",
         jitter_table(folder), "",
         "## Plots", "", plots])

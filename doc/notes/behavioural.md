@@ -103,3 +103,10 @@ SWAPS
 - In the first loop the ring's varactor slices turned on at each line's own level, and the ring swap drifted
   away from the behavioural loop as the common mode fell (7.6 % apart over 200 ns). The level-shifted ring
   removes most of that dependence (above).
+
+## Ring swap on reg
+
+The ring swap (`--swap ring`) now places reg beside osc_core, with vr between them, the regulator's slow
+path reading the behavioural filter's z_p and z_n, and track_en held low from a kit BUFx2. The swap was not
+rerun after this change (about 1000 CPU s for its 200 ns), so its figures above are those of the ring on
+its own header.
