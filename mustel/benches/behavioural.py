@@ -121,6 +121,8 @@ def initial_state(swap, vdiff, vdd):
         held.update({f"xpfd.{side}{node}": level for side in "rf"
                      for node, level in (("1", vdd), ("2", vdd), ("3", vdd), ("4", 0), ("qb", vdd))})
         held.update({"xpfd.qr": 0, "xpfd.qf": 0, "xpfd.rst0": vdd, "xpfd.rst1": 0, "xpfd.rstb": vdd})
+    if swap == "ring":
+        held.update({"xosc.ph0": 0, "xosc.ph4": 0.45 * vdd / 0.7})
     lines.append(".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held.items()))
     if swap == "divider":
         counter = {f"xdiv.{node}{bit}": level for bit in range(3)
@@ -138,7 +140,10 @@ def deck(stop, vdiff, swap=None, pump_start=None, reference_delay=None, save=("v
              "Vbench vddx 0 {vdd}"]
 
     # CONTROL INPUTS
-    lines += drivers(BAND, False, "off" if pump_start is None else pump_start, reference_delay)
+    # The transistor ring runs from its operating point, as in the tuning runs that give its fit. Enabled at
+    # OSC_START, reg had brought vr only to 0.29 V after 8 ns and the ring had not started (tt).
+    running = swap == "ring"
+    lines += drivers(BAND, False, "off" if pump_start is None else pump_start, reference_delay, running=running)
 
     # LOOP AND SERIALIZER LOAD
     lines += blocks(swap)
