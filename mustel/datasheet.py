@@ -132,7 +132,7 @@ def jitter_table(folder):
     lines = ["| Source (ps rms, 100 kHz to 100 MHz) | tt | ss | ff |", "|---|---|---|---|"]
     figures = {corner: read_figures(folder, "jitter", corner) for corner in CORNERS}
     for name, label in (("ring", "ring devices (ISF and .noise)"), ("pump", "pump and filter"),
-                        ("reference", "reference input profile"), ("header", "header bias"),
+                        ("reference", "reference input profile"), ("regulator", "ring supply (reg at vr)"),
                         ("followers", "tuning followers"), (None, "total")):
         key = f"jitter_{name}_ps" if name else "jitter_ps"
         try:
@@ -257,7 +257,7 @@ def write(folder, run, output=OUTPUT, root=spice.ROOT):
         row_table(specs, values, status), "",
         "## Jitter by source", "",
         "An estimate from the ring's impulse sensitivity function and device noise, the pump's and filter's "
-        ".noise at the lock bias, the header bias and followers' .noise, and the reference profile, each "
+        ".noise at the lock bias, vr's .noise with reg and the ring in place, the followers' .noise, and the reference profile, each "
         "through the model's loop transfer at the noisiest N = 16 lock point (jitter bench).", "",
         jitter_table(folder), "",
         "## Plots", "", plots])

@@ -31,7 +31,7 @@ SWAPS = {
     "pfd": ["pfd"],
     "divider": ["buf", "div2", "div678"],
     "pump": ["bias", "cp", "lf"],
-    "ring": ["bias", "buf", "div2", "ring"],
+    "ring": ["bias", "buf", "div2", "reg", "ring"],
 }
 SWITCH_GATE = "4f"  # one 64-fin steering gate of the pump, estimate
 
@@ -101,11 +101,14 @@ def blocks(swap):
                  "Xlf vc_p vc_n z_p z_n vcm preset presetb 0 lf"]
         return lines + wires("ibias", "vbp", "vcm", "up", "upb", "dn", "dnb", "vc_p", "vc_n", "z_p", "z_n")
     if swap == "ring":
-        # The pump's reference diode stands in as the load of ibias.
+        # The pump's reference diode stands in as the load of ibias. The regulator's slow path reads the
+        # behavioural filter's z_p and z_n and is held, as after calibration.
         lines = ["Xbias en ibias vbp vcm vdd 0 bias", "Nref ibias ibias 0 0 nmos_lvt l=480n nfin=78",
-                 "Xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp clk0 clk90 clk180 clk270 div2_out",
-                 "+ div2_outb vdd 0 osc_core", "Cdiv_div2_out div2_out 0 0.25f", divider, pfd, pump]
-        return lines + wires("ibias", "vbp", "vcm", "div2_out", "div2_outb", "fb", "vc_p", "vc_n")
+                 "Xreg vbp osc_en osc_start preset track_en z_p z_n vr track_high track_low vdd 0 reg",
+                 "Xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en osc_start vbp vr clk0 clk90 clk180 clk270",
+                 "+ div2_out div2_outb vdd 0 osc_core", "Cdiv_div2_out div2_out 0 0.25f", divider, pfd, pump]
+        return lines + wires("ibias", "vbp", "vcm", "vr", "track_high", "track_low", "div2_out", "div2_outb", "fb",
+                             "vc_p", "vc_n", "z_p", "z_n")
     raise ValueError(f"unknown swap {swap!r}")
 
 
@@ -118,6 +121,8 @@ def initial_state(swap, vdiff, vdd):
         held.update({f"xpfd.{side}{node}": level for side in "rf"
                      for node, level in (("1", vdd), ("2", vdd), ("3", vdd), ("4", 0), ("qb", vdd))})
         held.update({"xpfd.qr": 0, "xpfd.qf": 0, "xpfd.rst0": vdd, "xpfd.rst1": 0, "xpfd.rstb": vdd})
+    if swap == "ring":
+        held.update({"xosc.ph0": 0, "xosc.ph4": 0.45 * vdd / 0.7})
     lines.append(".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held.items()))
     if swap == "divider":
         counter = {f"xdiv.{node}{bit}": level for bit in range(3)
@@ -135,7 +140,10 @@ def deck(stop, vdiff, swap=None, pump_start=None, reference_delay=None, save=("v
              "Vbench vddx 0 {vdd}"]
 
     # CONTROL INPUTS
-    lines += drivers(BAND, False, "off" if pump_start is None else pump_start, reference_delay)
+    # The transistor ring runs from its operating point, as in the tuning runs that give its fit. Enabled at
+    # OSC_START, reg had brought vr only to 0.29 V after 8 ns and the ring had not started (tt).
+    running = swap == "ring"
+    lines += drivers(BAND, False, "off" if pump_start is None else pump_start, reference_delay, running=running)
 
     # LOOP AND SERIALIZER LOAD
     lines += blocks(swap)

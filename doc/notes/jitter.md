@@ -38,7 +38,7 @@ As in the model bench, the block runs go beside the tuning runs, and the noise r
 |---|---|---|
 | ring devices | ISF from 20 kicks of 1 fC in one 200-steps-a-cycle window, device noise into a phase node by .noise at 16 bias points along the cycle | 1 / (1 + G) |
 | pump and filter | .noise of bias, pump and filter with both lines held at the lock level, as the differential current into the lines, with the tails dumped and with both tails steered into the lines | (2 pi N / Icp) G / (1 + G) |
-| header bias | .noise at the header gate, times df/dvbp from two ring runs with vbp moved by 5 mV either way | 1 / (1 + G) |
+| regulator | .noise of vr with reg and the ring, buffers and bias at their operating point (vr's output spectrum), times df/dvr from two ring runs with a source of +-5 mV in series between reg's vr and the ring's vr port | 1 / (1 + G) |
 | tuning followers | .noise of each follower output referred to its own control line, times Kvco | 1 / (1 + G) |
 | reference | the input profile, -140 dBc/Hz at 100 kHz falling to a floor of -160 dBc/Hz above 1 MHz, times N^2 | G / (1 + G) |
 
@@ -46,9 +46,10 @@ G is the model's open loop (pump, filter with the line loads, Kvco, follower pol
 N = 16 lock point, and the figure is that of the noisiest point: both bands that the search can leave for
 4.0 GHz and every control level within the band's reach.
 
-The header bias is one line of the budget: `header_gain` measures df/dvbp, `header_phase` turns the header
-gate's noise into S_phi, and the budget holds it as the entry `header`. A regulator's output noise at vr
-with df/dvr can replace these two functions and the entry without touching the other sources.
+The ring supply is one line of the budget: `regulator_gain` measures df/dvr, `regulator_phase` turns vr's
+noise into S_phi, and the budget holds it as the entry `regulator`. vr's output spectrum carries every
+device's noise at vr, the ring's too, but at the operating point the ring's devices add under 1 % of it from
+1 to 100 MHz (tt, a scratch .noise of the same deck with each device's share written out).
 
 The ring's phase noise follows Hajimiri and Lee's impulse sensitivity model. For the white part of the noise
 current, each of the eight phase nodes contributes the mean over the cycle of Gamma^2 times the density at
@@ -123,6 +124,44 @@ The pump's excess over its aim comes from the pump's own devices with their tail
 toward low frequency and which the loop passes below its bandwidth. The filter resistors' share of the held
 lines' current is under 2 pA/rtHz at 1 MHz (hand estimate from 4kTR through R and C1), against 26 pA/rtHz
 in all. Which of the pump's devices dominates was not isolated.
+
+## Results with reg
+
+The ring runs from vr, the output of reg, and the header line of the budget is now the regulator's (section
+"Sources"). Each column is one run of `signoff sim signoff/mustel.toml jitter --corner <corner>` on the
+schematic with the doubled oscillator wire loads, MUSTEL_WORKERS at 2 (tt, ss) or 3 (ff), beside other
+benches. The run folder is build/signoff/mustel.sim.jitter/spec/jitter/<corner>, and its output and
+phase_noise.csv are kept as build/work/runs/jitter_<corner>.log and jitter_<corner>_phase_noise.csv. Every
+figure is an estimate, as above.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| jitter, total (ps) | 3.078 | 2.256 | 4.047 |
+| ring devices (ps) | 1.292 | 0.997 | 1.718 |
+| pump and filter (ps) | 0.567 | 0.278 | 1.070 |
+| reference (ps) | 0.049 | 0.044 | 0.055 |
+| regulator (ps) | 2.734 | 2.001 | 3.502 |
+| tuning followers (ps) | 0.092 | 0.109 | 0.101 |
+| power of the blocks (mW) | 3.752 | 3.935 | 3.661 |
+| figure of merit (dB) | -224.49 | -226.99 | -222.22 |
+| df/dvr (GHz/V) | 13.19 | 7.29 | 21.44 |
+| vr at the noise operating point (V) | 0.509 | 0.597 | 0.456 |
+| vr noise at 1, 10, 100 MHz (nV/rtHz) | 52.2, 7.1, 3.2 | 39.6, 9.5, 2.3 | 57.7, 7.2, 3.2 |
+| band, control voltage (V) | 8, +0.031 | 10, -0.014 | 4, +0.022 |
+| noisiest point (band, V) | 7, +0.20 | 11, +0.20 | 4, +0.20 |
+| ISF rms, dc | 0.390, -0.025 | 0.342, -0.011 | 0.617, -0.039 |
+| q_max (fC) | 110.4 | 111.7 | 153.7 |
+| CPU of the bench (s) | 475 | 392 | 480 |
+
+The jitter row (4 ps, ss only) and its stretch (3 ps) are met at ss, 2.26 ps. The figure of merit misses
+-230 dB at every corner, and ff reads 4.05 ps, above the ss row's limit. The regulator leads at every
+corner, against 0.17 to 0.27 ps for the header bias before. About 70 % of its variance lies between 1 and
+10 MHz (tt and ss), where vr carries 7 to 58 nV/rtHz against the plan's 5 nV/rtHz, and df/dvr is 7.3 to
+21.4 GHz/V against the plan's 5 GHz/V. A scratch .noise of the tt deck with each device's share written out
+puts the reference core (Nc1 to Nc4 and Rc1) first at 1 MHz and the error amplifier's pair and load (Na_f,
+Na_r, Na_d, Na_m) first at 100 MHz. The ring's devices doubled at ss (0.52 to 1.00 ps) and at ff (0.39 to
+1.72 ps), with the ISF rms at ff at 0.62 against 0.31 before, on the ring resized for vr. Neither was
+changed here: the regulator's noise and gain and the ring's sensitivity belong to those blocks.
 
 ## Cost
 
