@@ -48,7 +48,7 @@ Ns pc kick xc vss nmos_lvt l=20n nfin=1
 * A diode at the core current, whose gate voltage hardly moves with temperature at this density. A PMOS
 * source's current moves about 3 % a 100 mV of supply, and the diode turns that into about 1 mV.
 Nc5 vraw pc vdd vdd pmos_lvt l=800n nfin=16
-Nd vraw vraw vss vss nmos_lvt l=200n nfin=2
+Nd vraw vraw vss vss nmos_lvt l=200n nfin=1
 
 * REFERENCE FILTER
 * 16 kHz corner; the bypass settles the reference within the start-up wait.

@@ -334,3 +334,52 @@ fresh clone (``make test``, commit 8c2a6b7), unless they name another run.
   start-up error at ss reads 0.0995 % against 0.1 %, so that row has almost no margin. A 250 kOhm filter
   resistor took it to 0.013 % at 1x (doc/notes/ring.md, scratch run su_rf250k_ss), at the cost of a higher
   filter corner, and is not taken yet.
+
+Review of the regulator revision
+--------------------------------
+
+The revision adds the ring supply regulator (block ``reg``): a reference with a temperature coefficient, a
+wide-band loop with a PMOS pass device, and a slow integral path from z_p - z_n into the reference, with
+``track_en`` and the split of the model bench. It was read against the specification and the measured
+drift, supply and CPU figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss, 125 C, 0.665 V with the slow path at the top of its range, vr near 0.6 V leaves the pass
+       device 33 to 65 mV, in its linear region, so a low-bandwidth regulator passes 55 to 87 % of a
+       10 MHz ripple (2.7 to 4.3 GHz/V of pushing against 0.5).
+     - high
+     - The loop closes near 100 MHz with its dominant pole at the pass gate, a capacitor from the gate to
+       vdd so the gate follows the supply above the crossover, and vr lowered so the top of the range
+       leaves the pass device about 80 mV at that corner.
+     - ``reg_pushing`` at DC and 10 MHz and ``reg_phase_margin``, both at every corner with the slow path
+       at both ends and at the ring's lightest and heaviest load; ``startup_error``.
+   * - The per-corner CPU budgets summed to more than the stated target, and the loop bench alone exceeded
+       its budget at ff.
+     - high
+     - The target is stated against the measured command; the model bench's split pays for the jitter
+       runs that its fault no longer repeats.
+     - The CPU time that every bench prints and the fresh-clone runs tabled in doc/notes/ci.md.
+   * - One ten-cycle run with a mid-run reference step passes a pump whose up and down are swapped.
+     - high
+     - The two ten-cycle runs stay, from one saved state that includes vr, the pass gate and the slow
+       path's capacitor; the loop bench fails when the state lacks them.
+     - ``lock_correction`` and ``lock_count`` at every corner.
+   * - The slow path integrates through a loss of lock while ``track_en`` waits for lock_detect's window,
+       and can move the frequency 2 to 4 % beyond the loop's reach.
+     - high
+     - ``track_en`` falls on a fast slip indicator, the slow path re-centres while ``preset`` is high, and
+       band_track steps only when the slow path's end flag agrees with the edge flag. The hardware
+       (preset, hold, end flags) is in ``reg``; the logic is not built yet.
+     - Listed in signoff/pending as ``slow_path_logic`` until the logic bench's cases run.
+
+Where the regulator revision stands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+STANDING
