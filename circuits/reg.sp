@@ -84,8 +84,8 @@ Npr_p vs presetb vmid vdd pmos_lvt l=20n nfin=2
 * fb sinks a fixed share of the core current and the pair's share, so vr = vref + (If + Is) Rfa sits above
 * the reference by a part proportional to absolute temperature. The pair steers its tail out of fb as vs
 * falls below vmid. Both sinks are NMOS, so the supply does not reach them.
-Nfix fb xc vss vss nmos_lvt l=200n nfin=5
-Nso_t so_t xc vss vss nmos_lvt l=200n nfin=6
+Nfix fb xc vss vss nmos_lvt l=200n nfin=50
+Nso_t so_t xc vss vss nmos_lvt l=200n nfin=60
 Nso_a fb vmid so_t vss nmos_lvt l=200n nfin=16
 Nso_b vdd vs so_t vss nmos_lvt l=200n nfin=16
 
@@ -109,10 +109,10 @@ Np vr pg vdd vdd pmos_lvt l=80n nfin=14400
 Np_off pg en vdd vdd pmos_lvt l=20n nfin=8 $ pass device off while disabled
 
 * FEEDBACK
-* Cfa carries vr to fb above 0.1 MHz, so the noise of Rfa and of the sinks on fb (about 40 nV/rtHz) is
-* filtered.
-Rfa vr fb {50k*res_scale}
-Cfa vr fb {40p*cap_scale}
+* Cfa carries vr to fb above 5 MHz, which filters the noise of Rfa and of the sinks on fb. At the enable
+* Cfa starts empty and charges to the drop through Rfa.
+Rfa vr fb {5k*res_scale} $ with Cfa 30 ns, so the drop is charged within the start-up wait
+Cfa vr fb {6p*cap_scale}
 
 * OUTPUT CAPACITOR
 Nco vss vr vss vss nmos_lvt l=200n nfin=2000
