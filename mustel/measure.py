@@ -605,3 +605,13 @@ def supply_power(time, current, vdd, start):
         raise MeasurementError("fewer than two points after start")
     charge = -np.trapezoid(current[window], time[window])
     return float(vdd * charge / (time[window][-1] - time[window][0]))
+
+
+def mean_level(time, value, start, stop):
+    """Time-weighted mean of value between start and stop, with the ends interpolated."""
+    time, value = _checked(time, value)
+    start, stop = _window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    levels = np.interp(points, time, value)
+    return float(np.trapezoid(levels, points) / (stop - start))

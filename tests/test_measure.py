@@ -1086,3 +1086,11 @@ def test_supply_power_refuses(garble):
         time = time[::-1].copy()
     with pytest.raises(MeasurementError):
         supply_power(time, current, vdd, start)
+
+
+def test_mean_level_interpolates_the_window_ends():
+    time = np.linspace(0.0, 1.0, 11)
+    assert measure.mean_level(time, time, 0.25, 0.75) == pytest.approx(0.5)
+    assert measure.mean_level(time, 2 * time + 1, 0.0, 1.0) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.mean_level(time, time, 0.5, 1.5)

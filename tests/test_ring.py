@@ -160,7 +160,68 @@ def test_drift_law_needs_three_temperatures():
         ring.law_fit({-40.0: 4.4e9, 60.0: 4e9, 125.0: 3.6e9}, 25.0)
 
 
+def test_end_reach_takes_the_high_edge_at_the_top_and_the_low_edge_at_the_bottom():
+    windows = {"centre": (np.array([3.9e9, 4.0e9, 4.1e9]), np.full(3, 0.49)),
+               "top": (np.array([4.1e9, 4.2e9, 4.3e9]), np.full(3, 0.52)),
+               "bottom": (np.array([3.7e9, 3.8e9, 3.9e9]), np.full(3, 0.46))}
+    assert ring.end_reach_pct(windows) == pytest.approx(7.5)
+    windows["top"] = (np.array([3.8e9, 3.9e9, 4.02e9]), np.full(3, 0.52))
+    assert ring.end_reach_pct(windows) == pytest.approx(0.5)
+
+
+def test_drift_cases_fold_the_corner_temperature_into_nominal(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    cases = ring.drift_cases()
+    assert cases["hot"] is None and cases["cold"] == {"temp": -40.0}
+    assert cases["vdd_low"]["supply"] == pytest.approx(0.665 * 0.95)
+    assert cases["nominal"] == {}
+
+
 # DECKS
+
+def reg_line(lines):
+    return next(line for line in lines if line.startswith("xreg "))
+
+
+def test_slow_path_held_at_its_centre_by_default():
+    lines = osc.stimulus(31, [(0.0, 0.0)], osc.ring_and_buffers())
+    assert reg_line(lines).split()[6:8] == ["vcm", "vcm"]
+    assert "xbuf_track vss vdd preset_tie track_en BUFx2_ASAP7_75t_L" in lines
+    assert not any(line.startswith("vz_") for line in lines)
+
+
+@pytest.mark.parametrize("slow, sign", [("top", 1), ("bottom", -1)])
+def test_slow_path_driven_to_an_end(slow, sign):
+    lines = osc.stimulus(31, [(0.0, 0.0)], osc.ring_and_buffers(), slow=slow)
+    assert reg_line(lines).split()[6:8] == ["z_p", "z_n"]
+    levels = {line.split()[0]: float(line.split()[3]) for line in lines if line.startswith("vz_")}
+    assert levels["vz_p"] - levels["vz_n"] == pytest.approx(sign * osc.SLOW_DRIVE)
+    assert (levels["vz_p"] + levels["vz_n"]) / 2 == pytest.approx(spice.vdd() / 2)
+    track = next(line for line in lines if line.startswith("xbuf_track "))
+    tie = next(line for line in lines if line.startswith("xtie_track "))
+    assert track.split()[3] == tie.split()[3] and "TIEHIx1" in tie
+
+
+def test_unknown_slow_state_is_refused():
+    with pytest.raises(ValueError):
+        osc.stimulus(31, [(0.0, 0.0)], osc.ring_and_buffers(), slow="middle")
+
+
+def test_band_search_state_raises_preset_only():
+    lines = ring.band_search_state(osc.stimulus(31, [(0.0, 0.0)], osc.ring_and_buffers()))
+    preset = [line for line in lines if line.startswith("xbuf_preset ")]
+    assert preset == ["xbuf_preset vss vdd preset_high preset BUFx2_ASAP7_75t_L"]
+    assert any(line.startswith("xtie_preset_high ") and "TIEHIx1" in line for line in lines)
+    assert "xbuf_track vss vdd preset_tie track_en BUFx2_ASAP7_75t_L" in lines
+
+
+def test_stopped_state_takes_the_ring_supply():
+    state = ring.stopped_state(0.48)
+    assert [state[f"ph{index}"] for index in range(8)] == [0.0, 0.48] * 4
+
 
 def test_band_steps_drive_each_bit():
     lines = osc.band_sources([(0.0, 0), (1e-9, 5), (2e-9, 4)])

@@ -23,6 +23,8 @@ OPTIONS = ".options method=trap klu rshunt=1e9"
 
 TIE = {0: "TIELOx1_ASAP7_75t_L", 1: "TIEHIx1_ASAP7_75t_L"}
 BAND_EDGE = 20e-12  # edge of a band step at the buffer input
+SLOW_DRIVE = 0.25  # z_p - z_n that drives the slow path to an end of its range, V
+SLOW_DRIVE_SIGN = {None: 0, "top": 1, "bottom": -1}  # z_p above z_n raises vr
 
 
 # No analog block is drawn, so every wire load of the oscillator (ring, phase buffers, osc_core) is doubled as
@@ -153,15 +155,19 @@ def band_sources(band):
     return lines
 
 
-def stimulus(band, control_points, core, ac=None, offset=0.0):
+def stimulus(band, control_points, core, ac=None, offset=0.0, slow=None):
     """Supplies, bias, control inputs and serializer loads around an oscillator (lines in core).
 
     band is a code, or a list of (time, code) steps. control_points is a list of (time, differential volts)
     for the PWL control sources. Every control input comes from a kit BUFx2, as the logic drives it, and
     osc_en is high from the start, so the ring has to leave its DC operating point by itself. ac names the
     control line ("vc_p" or "vc_n") that carries a unit AC source, for the follower analysis, and offset
-    moves both lines together from vdd/2.
+    moves both lines together from vdd/2. slow None holds the regulator's slow path at its centre; "top" or
+    "bottom" lets it track a filter voltage of +SLOW_DRIVE or -SLOW_DRIVE, so the operating point leaves it
+    at that end of its range.
     """
+    if slow not in SLOW_DRIVE_SIGN:
+        raise ValueError(f"slow path state {slow!r} is not one of {list(SLOW_DRIVE_SIGN)}")
     vdd = spice.vdd()
     vcm = vdd / 2 + offset
     lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0"]
@@ -176,13 +182,22 @@ def stimulus(band, control_points, core, ac=None, offset=0.0):
 
     # BIAS AND RING SUPPLY
     # The pump's reference input, a diode of 39 fins at l=480n, loads ibias. With no filter here, the slow
-    # path's inputs sit at vcm, and it is held (track_en low) and out of preset, as after calibration.
+    # path's inputs sit at vcm, and it is held (track_en low) and out of preset, as after calibration. To
+    # reach an end of its range it tracks a fixed z_p - z_n instead.
     lines.append("xbias bias_en ibias vbp vcm vdd vss bias")
     lines.append("Nref ibias ibias vss vss nmos_lvt l=480n nfin=39")
     lines.append(f"xtie_preset vss vdd preset_tie {TIE[0]}")
     lines.append("xbuf_preset vss vdd preset_tie preset BUFx2_ASAP7_75t_L")
-    lines.append("xbuf_track vss vdd preset_tie track_en BUFx2_ASAP7_75t_L")
-    lines.append("xreg vbp osc_en osc_start preset track_en vcm vcm vr track_high track_low vdd vss reg")
+    if slow is None:
+        lines.append("xbuf_track vss vdd preset_tie track_en BUFx2_ASAP7_75t_L")
+        lines.append("xreg vbp osc_en osc_start preset track_en vcm vcm vr track_high track_low vdd vss reg")
+    else:
+        drive = SLOW_DRIVE_SIGN[slow] * SLOW_DRIVE / 2
+        lines.append(f"xtie_track vss vdd track_tie {TIE[1]}")
+        lines.append("xbuf_track vss vdd track_tie track_en BUFx2_ASAP7_75t_L")
+        lines.append(f"vz_p z_p 0 {vdd / 2 + drive:.6f}")
+        lines.append(f"vz_n z_n 0 {vdd / 2 - drive:.6f}")
+        lines.append("xreg vbp osc_en osc_start preset track_en z_p z_n vr track_high track_low vdd vss reg")
     lines += [f"Cw_{net} {net} vss {{1f*cap_scale}}" for net in ("vbp", "vcm", "vr", "preset", "track_en",
                                                                   "track_high", "track_low")]
 
@@ -333,13 +348,19 @@ def clock_frequency(wave, start, stop):
     return measure.clock_frequency(wave["time"], waves, spice.vdd() / 2, start, stop)
 
 
-def tuning_run(folder, band, f_low, f_high, levels):
+def tuning_run(folder, band, f_low, f_high, levels, slow=None):
     """Frequencies of one band at each control level, from one transient.
 
     f_low and f_high bound the band's frequency over the window; they set the segment lengths and the step.
     The first level holds from the operating point through the ring's start; every later level holds for
-    settle_time() before MEASURED_PERIODS of the slowest period are read.
+    settle_time() before MEASURED_PERIODS of the slowest period are read. slow sets the regulator's slow path
+    as in stimulus().
     """
+    return tuning_points(folder, band, f_low, f_high, levels, slow)[0]
+
+
+def tuning_points(folder, band, f_low, f_high, levels, slow=None):
+    """tuning_run() with the mean ring supply vr over each read: (frequencies, supplies)."""
     period = 1.05 / f_low
     hold = settle_time()
     measured = MEASURED_PERIODS * period
@@ -351,11 +372,14 @@ def tuning_run(folder, band, f_low, f_high, levels):
     points = [(0.0, levels[0])]
     for start, level in zip(starts[1:], levels[1:]):
         points += [(start - 20e-12, points[-1][1]), (start, level)]
-    body = spice.netlist(BLOCKS) + "\n".join(stimulus(band, points, ring_and_buffers())) + "\n"
-    vectors = [f"v({phase})" for phase in PHASES]
+    body = spice.netlist(BLOCKS) + "\n".join(stimulus(band, points, ring_and_buffers(), slow=slow)) + "\n"
+    vectors = [f"v({phase})" for phase in PHASES] + ["v(vr)"]
     text = deck(f"ring band {band} tuning", body, stop, 1 / (f_high * STEPS_PER_CYCLE), vectors, f"band{band}.raw")
     wave = simulate(folder, f"band{band}", text, stop, vectors)
-    return np.array([clock_frequency(wave, read, min(read + measured, stop)) for read in reads])
+    frequencies = np.array([clock_frequency(wave, read, min(read + measured, stop)) for read in reads])
+    supplies = np.array([measure.mean_level(wave["time"], wave["v(vr)"], read, min(read + measured, stop))
+                         for read in reads])
+    return frequencies, supplies
 
 
 def level_runs(folder, level, estimates):

@@ -1,3 +1,4 @@
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -48,9 +49,10 @@ RESTART_CYCLES = 4  # regular cycles after the pulse that count as a restart
 RESTART_STEPS = 50  # 25 stopped ss on a too-small step at the re-enable
 RESTART_IDLE_STEP = 20e-12  # hold and pulse, where nothing oscillates; 50 ps stopped tt and ff as osc_en fell
 RESTART_LEAD = 1e-9  # the fine-step run starts this long before the new enable
+RESTART_EMPTY = 0.05  # V, vr and every node below this by the end of the pulse
 
 NOISE_FREQUENCIES = {"100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
-WORKERS = 6  # the window, drift and noise runs at once
+WORKERS = 3  # the drift and noise runs at once
 
 
 # DRIFT
@@ -63,19 +65,26 @@ def reach_pct(f_low, f_high, target=TARGET):
     return min(f_high - target, target - f_low) / target * 100
 
 
-def window_run(folder, band, volts):
-    """Frequencies at the window's low edge, at volts and at the high edge."""
+SLOW_STATES = (None, "top", "bottom")  # slow path held at its centre, at the top and at the bottom of its range
+
+
+def state_name(slow):
+    return slow or "centre"
+
+
+def window_run(folder, band, volts, slow=None):
+    """Frequencies and ring supplies at the window's low edge, at volts and at the high edge."""
     levels = np.array([-osc.WINDOW, volts, osc.WINDOW])
-    frequencies = osc.tuning_run(folder, band, TARGET * 0.75, TARGET * 1.3, levels)
+    frequencies, supplies = osc.tuning_points(folder, band, TARGET * 0.75, TARGET * 1.3, levels, slow)
     if np.any(np.diff(frequencies) <= 0):
         raise measure.MeasurementError(f"{folder}: frequency does not rise across the window")
-    return frequencies
+    return frequencies, supplies
 
 
-def window_at(folder, band, volts, case):
+def window_at(folder, band, volts, case, slow=None):
     """window_run() at the temperature or supply of case."""
     with osc.conditions(**case):
-        return window_run(folder, band, volts)
+        return window_run(folder, band, volts, slow)
 
 
 def law_point(folder, band, volts, temp):
@@ -84,26 +93,47 @@ def law_point(folder, band, volts, temp):
         return osc.tuning_run(folder, band, TARGET * 0.75, TARGET * 1.3, np.array([volts]))[0]
 
 
-def drift(pool, folder, band, volts):
-    """Window at the corner, reach and frequency move at the preset voltage for cold, hot, low and high supply,
-    and the drift law. The runs are independent and go to pool, in processes, since each sets its own
-    conditions."""
+def drift_cases():
+    """The nominal case and the cold, hot, low and high supply cases, as conditions; a case at the corner's
+    own temperature is the nominal one and maps to None."""
     corner_temp, vdd = osc.temperature(), spice.vdd()
-    cases = {"cold": {"temp": COLD}, "hot": {"temp": HOT},
+    cases = {"nominal": {}, "cold": {"temp": COLD}, "hot": {"temp": HOT},
              "vdd_low": {"supply": vdd * (1 - SUPPLY_STEP)}, "vdd_high": {"supply": vdd * (1 + SUPPLY_STEP)}}
-    jobs = {"nominal": pool.submit(window_run, folder / "nominal", band, volts)}
+    return {name: (None if case.get("temp") == corner_temp else case) for name, case in cases.items()}
+
+
+def drift(pool, folder, band, volts):
+    """Windows of every drift case with the slow path at its centre and at both ends, and the drift law.
+
+    Returns ({case: {state: (frequencies, supplies)}}, law). The runs are independent and go to pool, in
+    processes, since each sets its own conditions.
+    """
+    corner_temp = osc.temperature()
+    cases = drift_cases()
+    jobs = {}
     for name, case in cases.items():
-        if case.get("temp") != corner_temp:
-            jobs[name] = pool.submit(window_at, folder / name, band, volts, case)
+        if case is None:
+            continue
+        for slow in SLOW_STATES:
+            jobs[name, slow] = pool.submit(window_at, folder / f"{name}_{state_name(slow)}", band, volts, case, slow)
     extra = [temp for temp in LAW_TEMPERATURES if temp not in (corner_temp, COLD, HOT)]
     for temp in extra:
         jobs[temp] = pool.submit(law_point, folder / f"law{temp:+.0f}", band, volts, temp)
 
-    nominal = jobs["nominal"].result()
-    found = {name: jobs[name].result() if name in jobs else nominal for name in cases}
-    law = {corner_temp: nominal[1], COLD: found["cold"][1], HOT: found["hot"][1]}
+    found = {}
+    for name, case in cases.items():
+        source = name if case is not None else "nominal"
+        found[name] = {state_name(slow): jobs[source, slow].result() for slow in SLOW_STATES}
+    law = {corner_temp: found["nominal"]["centre"][0][1], COLD: found["cold"]["centre"][0][1],
+           HOT: found["hot"]["centre"][0][1]}
     law.update({temp: jobs[temp].result() for temp in extra})
-    return nominal, found, law
+    return found, law
+
+
+def end_reach_pct(windows):
+    """Reach of TARGET with the slow path at its ends: the high edge with the path at the top of its range and
+    the low edge with it at the bottom."""
+    return reach_pct(windows["bottom"][0][0], windows["top"][0][2])
 
 
 def law_fit(law, reference_temp):
@@ -119,11 +149,20 @@ def law_fit(law, reference_temp):
 
 # START-UP
 
+def band_search_state(lines):
+    """Stimulus lines with preset high, as the sequencer holds it through the start-up wait and the band search,
+    so the slow path sits at the centre of its range from the start."""
+    lines = [line for line in lines if not line.startswith("xbuf_preset ")]
+    return lines + [f"xtie_preset_high vss vdd preset_high {osc.TIE[1]}",
+                    "xbuf_preset vss vdd preset_high preset BUFx2_ASAP7_75t_L"]
+
+
 def startup_body(enable, start):
-    """Ring, buffers and bias with osc_en and bias_en driven by enable and osc_start by start (PWL texts)."""
+    """Ring, buffers, bias and regulator with osc_en and bias_en driven by enable and osc_start by start (PWL
+    texts), preset high."""
     lines = [line for line in osc.stimulus(STARTUP_BAND, [(0.0, 0.0)], osc.ring_and_buffers())
              if not line.startswith(("xtie_en ", "xtie_start "))]
-    lines += [f"ven en_tie vss {enable}", f"vstart start_tie vss {start}"]
+    lines = band_search_state(lines) + [f"ven en_tie vss {enable}", f"vstart start_tie vss {start}"]
     return spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
 
 
@@ -167,12 +206,12 @@ def startup_run(folder, f_guess):
 
 
 def settled_run(folder, f_guess):
-    """Settled frequency: the same band from the operating point with osc_start low and the filter in, at the
-    start-up run's fine step and options, read over a window as long as its own once the ring has run
-    SETTLED_HOLD."""
+    """Settled frequency: the same band from the operating point with osc_start low and the filters in, preset
+    high as in the band search, at the start-up run's fine step and options, read over a window as long as its
+    own once the ring has run SETTLED_HOLD."""
     stop = SETTLED_HOLD + STARTUP_WINDOW
-    body = spice.netlist(osc.BLOCKS) + "\n".join(osc.stimulus(STARTUP_BAND, [(0.0, 0.0)],
-                                                               osc.ring_and_buffers())) + "\n"
+    lines = band_search_state(osc.stimulus(STARTUP_BAND, [(0.0, 0.0)], osc.ring_and_buffers()))
+    body = spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
     vectors = [f"v({phase})" for phase in osc.PHASES]
     text = osc.deck("ring settled", body, stop, startup_step(f_guess), vectors, "settled.raw", STARTUP_OPTIONS)
     wave = osc.simulate(folder, "settled", text, stop, vectors)
@@ -183,11 +222,25 @@ def stopped_state(vr):
     return {f"ph{index}": (0.0 if index % 2 == 0 else vr) for index in range(8)}
 
 
-def restart(folder, f_guess):
-    """Whether the forced stopped state holds with osc_en high, and whether an osc_en pulse restarts the ring.
+def supply_level(folder, body):
+    """vr (V) at the operating point of body."""
+    text = "\n".join(["ring supply operating point", osc.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
+                      body.rstrip(), osc.OPTIONS, ".control", "op", "print v(vr)", "echo mustel: run complete",
+                      ".endc", ".end"]) + "\n"
+    log = spice.run(text, folder, "restart_op")
+    found = re.search(r"^v\(vr\)\s*=\s*(\S+)", log, re.M | re.I)
+    if not found:
+        raise spice.SimulationError("restart_op: v(vr) missing from the log")
+    return float(found[1])
 
-    The hold and the pulse run at RESTART_IDLE_STEP, since nothing in them oscillates, and a second run
-    continues from RESTART_LEAD before the new enable at the fine step.
+
+def restart(folder, f_guess):
+    """Whether the forced stopped state holds with osc_en high, how far vr and the nodes are emptied while
+    osc_en is low, and whether the new enable restarts the ring: (holds, emptied, restarted, vr, node).
+
+    The stopped state takes the ring supply of the operating point on its odd nodes. The hold and the pulse
+    run at RESTART_IDLE_STEP, since nothing in them oscillates, and a second run continues from RESTART_LEAD
+    before the new enable at the fine step.
     """
     vdd = spice.vdd()
     low, high = RESTART_HOLD, RESTART_HOLD + RESTART_PULSE
@@ -196,21 +249,25 @@ def restart(folder, f_guess):
     fine = min(1 / (f_guess * RESTART_STEPS), MAX_STEP.get(spice.corner_name(), 1.0))
     phases = [f"v({phase})" for phase in osc.PHASES]
     lines = [line for line in osc.stimulus([(0.0, STARTUP_BAND)], [(0.0, 0.0)], osc.ring_and_buffers())
-             if not line.startswith("xtie_en ")]
+             if not line.startswith(("xtie_en ", ".ic "))]
 
     # STOPPED STATE AND PULSE
     enable = osc.pwl(vdd, [(low, 0.0), (high, vdd)], 0.0)
     body = spice.netlist(osc.BLOCKS) + "\n".join(lines + [f"ven en_tie vss {enable}"]) + "\n"
-    body += ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in stopped_state(vdd).items()) + "\n"
-    text = osc.deck("ring stopped state and osc_en pulse", body, handoff, RESTART_IDLE_STEP, phases,
+    supply = supply_level(folder, body)
+    body += ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in stopped_state(supply).items()) + "\n"
+    text = osc.deck("ring stopped state and osc_en pulse", body, handoff, RESTART_IDLE_STEP, phases + ["v(vr)"],
                     "restart_hold.raw", state="restart_state.raw")
-    wave = osc.simulate(folder, "restart_hold", text, handoff, phases)
+    wave = osc.simulate(folder, "restart_hold", text, handoff, phases + ["v(vr)"])
     time, level = wave["time"], vdd / 2
     before = [measure.crossings(time, wave[name], level, edge) for name in phases for edge in ("rise", "fall")]
     settle = 1e-9
     holds = all(np.count_nonzero((edges > settle) & (edges < low)) == 0 for edges in before)
     even_low = all(wave[phases[index]][np.searchsorted(time, low) - 1] < level for index in (0, 2, 4, 6))
     odd_high = all(wave[phases[index]][np.searchsorted(time, low) - 1] > level for index in (1, 3, 5, 7))
+    vr_left = float(wave["v(vr)"][-1])
+    node_left = max(float(wave[name][-1]) for name in phases)
+    emptied = vr_left < RESTART_EMPTY and node_left < RESTART_EMPTY
 
     # NEW ENABLE
     enable = osc.pwl(vdd, [(low, 0.0), (high, vdd)], handoff)
@@ -225,21 +282,20 @@ def restart(folder, f_guess):
         restarted = True
     except measure.MeasurementError:
         restarted = False
-    return int(holds and even_low and odd_high), int(restarted)
+    return int(holds and even_low and odd_high), int(emptied), int(restarted), vr_left, node_left
 
 
 # NOISE
 
 def noise_spectra(folder, band=31, level=0.0):
-    """Output and input-referred noise spectra (V/sqrt(Hz)) of the two follower outputs and the header gate,
-    at a band and differential control level, default solver.
+    """Output and input-referred noise spectra (V/sqrt(Hz)) of the two follower outputs, at a band and
+    differential control level, default solver.
 
-    Each follower is referred to its own control line; the header gate's input spectrum has no meaning. The
-    three analyses share one deck. Its operating point starts from a KLU run's, given as .nodeset, because the
+    Each follower is referred to its own control line. The two analyses share one deck. Its operating point starts from a KLU run's, given as .nodeset, because the
     default solver reaches it only by source stepping at ss. Returns {name: (frequencies, output, input)}.
     """
     folder = Path(folder)
-    probes = {"tune_p": ("xring.tune_p", "vc_p"), "tune_n": ("xring.tune_n", "vc_n"), "header": ("xring.hg", "vc_p")}
+    probes = {"tune_p": ("xring.tune_p", "vc_p"), "tune_n": ("xring.tune_n", "vc_n")}
     lines = osc.stimulus(band, [(0.0, level)], osc.ring_and_buffers(), ac="vc_p")
     lines = [line + " ac 0" if line.startswith("vc_n ") else line for line in lines]
     body = spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
@@ -250,7 +306,7 @@ def noise_spectra(folder, band=31, level=0.0):
     point = osc.final_state(folder / "noise_op.raw")
     nodeset = osc.held(point, body).replace(".ic ", ".nodeset ")
 
-    # One plot pair (spectrum, integral) per analysis: noise1, noise3, noise5.
+    # One plot pair (spectrum, integral) per analysis: noise1, noise3.
     control = []
     for index, (name, (node, source)) in enumerate(probes.items()):
         control += [f"noise v({node}) {source} dec 10 1e4 1e8", f"setplot noise{2 * index + 1}",
@@ -273,8 +329,8 @@ def noise_spectra(folder, band=31, level=0.0):
 
 
 def noise(folder):
-    """Output noise density (V/sqrt(Hz)) of the two follower outputs and the header gate at NOISE_FREQUENCIES,
-    band 31 at the window centre."""
+    """Output noise density (V/sqrt(Hz)) of the two follower outputs at NOISE_FREQUENCIES, band 31 at the window
+    centre."""
     return {name: {label: float(budget.log_interp(frequency, frequencies, output))
                    for label, frequency in NOISE_FREQUENCIES.items()}
             for name, (frequencies, output, _) in noise_spectra(folder).items()}
@@ -294,10 +350,12 @@ def main():
     band, volts = preset["band"], preset["volts"]
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         noise_job = pool.submit(noise, folder / "noise")
-        nominal, found, law = drift(pool, folder, band, volts)
+        found, law = drift(pool, folder, band, volts)
         densities = noise_job.result()
-    reach = {name: reach_pct(row[0], row[2]) for name, row in found.items()}
-    move = {name: (row[1] / nominal[1] - 1) * 100 for name, row in found.items()}
+    nominal = found["nominal"]["centre"][0]
+    centre = {name: reach_pct(windows["centre"][0][0], windows["centre"][0][2]) for name, windows in found.items()}
+    ends = {name: end_reach_pct(windows) for name, windows in found.items()}
+    move = {name: (windows["centre"][0][1] / nominal[1] - 1) * 100 for name, windows in found.items()}
     a, b = law_fit(law, corner_temp)
 
     print(f"follower_pole_p_mhz = {poles['p'] / 1e6:.1f}")
@@ -307,12 +365,18 @@ def main():
     print(f"band = {band}")
     print(f"v_diff = {volts:.4f}")
     print(f"f_preset_ghz = {nominal[1] / 1e9:.4f}")
-    print(f"nominal_reach_pct = {reach_pct(nominal[0], nominal[2]):.2f}")
-    print(f"drift_reach_pct = {min(reach['cold'], reach['hot']):.2f}")
-    print(f"supply_reach_pct = {min(reach['vdd_low'], reach['vdd_high']):.2f}")
-    for name in ("cold", "hot", "vdd_low", "vdd_high"):
-        print(f"drift_{name}_pct = {move[name]:.2f}")
-        print(f"reach_{name}_pct = {reach[name]:.2f}")
+    print(f"drift_reach_pct = {min(ends['cold'], ends['hot']):.2f}")
+    print(f"supply_reach_pct = {min(ends['vdd_low'], ends['vdd_high']):.2f}")
+    print(f"drift_reach_centre_pct = {min(centre['cold'], centre['hot']):.2f}")
+    print(f"supply_reach_centre_pct = {min(centre['vdd_low'], centre['vdd_high']):.2f}")
+    for name, windows in found.items():
+        if name != "nominal":
+            print(f"drift_{name}_pct = {move[name]:.2f}")
+        print(f"reach_{name}_pct = {ends[name]:.2f}")
+        print(f"reach_{name}_centre_pct = {centre[name]:.2f}")
+        for state, (frequencies, supplies) in windows.items():
+            print(f"f_{name}_{state}_ghz = {frequencies[1] / 1e9:.4f}")
+            print(f"vr_{name}_{state}_v = {supplies[1]:.4f}")
     for temp in sorted(law):
         print(f"law_{'m' if temp < 0 else 'p'}{abs(temp):.0f}c_ratio = {law[temp] / law[corner_temp]:.5f}")
     print(f"law_a_ppm_per_c = {a * 1e6:.1f}")
