@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mustel.measure import (MeasurementError, agreement_pct, clock_frequency, control_voltage, crossings,
+from mustel.measure import (MeasurementError, mean_level, agreement_pct, clock_frequency, control_voltage, crossings,
                             current_mismatch_pct, cycle_charges, edge_counts, edge_offsets, frequency,
                             gain_ratio, lock_report, nearest_band, overlap_pct, phase_spacing, preceding,
                             pulse_widths, quadrature_error_deg, relative_gain, reset_pulse_width, slope,
@@ -1090,7 +1090,7 @@ def test_supply_power_refuses(garble):
 
 def test_mean_level_interpolates_the_window_ends():
     time = np.linspace(0.0, 1.0, 11)
-    assert measure.mean_level(time, time, 0.25, 0.75) == pytest.approx(0.5)
-    assert measure.mean_level(time, 2 * time + 1, 0.0, 1.0) == pytest.approx(2.0)
-    with pytest.raises(measure.MeasurementError):
-        measure.mean_level(time, time, 0.5, 1.5)
+    assert mean_level(time, time, 0.25, 0.75) == pytest.approx(0.5)
+    assert mean_level(time, 2 * time + 1, 0.0, 1.0) == pytest.approx(2.0)
+    with pytest.raises(MeasurementError):
+        mean_level(time, time, 0.5, 1.5)
