@@ -152,14 +152,14 @@ Nbase4 vss ph4 vss vss nmos_lvt l=80n nfin=760
 Nbase5 vss ph5 vss vss nmos_lvt l=80n nfin=760
 Nbase6 vss ph6 vss vss nmos_lvt l=80n nfin=760
 Nbase7 vss ph7 vss vss nmos_lvt l=80n nfin=760
-xbase0 ph0 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase1 ph1 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase2 ph2 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase3 ph3 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase4 ph4 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase5 ph5 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase6 ph6 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase7 ph7 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
+xbase0 ph0 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78 $ 82 gave Kvco/f 10 % higher in the top band than in band 31 at ff
+xbase1 ph1 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
+xbase2 ph2 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
+xbase3 ph3 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
+xbase4 ph4 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
+xbase5 ph5 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
+xbase6 ph6 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
+xbase7 ph7 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
 
 * BANK
 * A band bit of 1 switches its branch in and lowers the frequency.

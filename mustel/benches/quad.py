@@ -9,7 +9,10 @@ TARGET = 4.0e9
 SEEDS = range(1, 17)
 STEPS_PER_CYCLE = 100  # edge times to well under 0.1 degree
 MEASURED_CYCLES = 4.2
-SETTLE_PERIODS = 1.0  # the followers start at their operating point, and the error is a phase spacing
+# The followers start at their operating point, but the ring's phase pattern settles with a time constant of
+# about 0.5 ns on vr. A read after one period was 1.0 to 1.2 degrees high at ss; from 3 ns on the read holds
+# within 0.1 degree of one at 11 ns.
+SETTLE_PERIODS = 10.0
 
 
 # BAND AND CONTROL VOLTAGE

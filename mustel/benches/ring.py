@@ -44,8 +44,11 @@ STARTUP_OPTIONS = ".options method=trap klu rshunt=1e12"
 
 RESTART_HOLD = 8e-9  # forced stopped state with osc_en high
 RESTART_PULSE = 8 * REFERENCE_PERIOD  # osc_en low
-RESTART_AFTER = 6e-9
-RESTART_CYCLES = 4  # regular cycles after the pulse that count as a restart
+# At the new enable the regulator's amplifier slews the pass gate down from vdd against its Miller capacitor,
+# and vr rises at about 60 mV/ns (tt), so the ring runs from about 8 ns on. The cycles are counted at the end.
+RESTART_AFTER = 20e-9
+RESTART_READ = 3e-9
+RESTART_CYCLES = 4  # regular cycles in the last RESTART_READ that count as a restart
 RESTART_STEPS = 50  # 25 stopped ss on a too-small step at the re-enable
 RESTART_IDLE_STEP = 20e-12  # hold and pulse, where nothing oscillates; 50 ps stopped tt and ff as osc_en fell
 RESTART_LEAD = 1e-9  # the fine-step run starts this long before the new enable
@@ -159,9 +162,10 @@ def band_search_state(lines):
 
 def startup_body(enable, start):
     """Ring, buffers, bias and regulator with osc_en and bias_en driven by enable and osc_start by start (PWL
-    texts), preset high."""
+    texts), preset high. The disabled ring needs no initial state: the enable clears it and ph0 is held low
+    while vr rises."""
     lines = [line for line in osc.stimulus(STARTUP_BAND, [(0.0, 0.0)], osc.ring_and_buffers())
-             if not line.startswith(("xtie_en ", "xtie_start "))]
+             if not line.startswith(("xtie_en ", "xtie_start ", ".ic "))]
     lines = band_search_state(lines) + [f"ven en_tie vss {enable}", f"vstart start_tie vss {start}"]
     return spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
 
@@ -236,7 +240,8 @@ def supply_level(folder, body):
 
 def restart(folder, f_guess):
     """Whether the forced stopped state holds with osc_en high, how far vr and the nodes are emptied while
-    osc_en is low, and whether the new enable restarts the ring: (holds, emptied, restarted, vr, node).
+    osc_en is low, and whether the new enable restarts the ring: (holds, emptied, restarted, vr, node, first),
+    with first the time from the new enable to the first rising edge of clk0.
 
     The stopped state takes the ring supply of the operating point on its odd nodes. The hold and the pulse
     run at RESTART_IDLE_STEP, since nothing in them oscillates, and a second run continues from RESTART_LEAD
@@ -277,12 +282,14 @@ def restart(folder, f_guess):
     text = osc.deck("ring restart after the osc_en pulse", body, stop, fine, vectors, "restart.raw")
     wave = osc.simulate(folder, "restart", text, stop, vectors)
     try:
-        measure.frequency(wave["time"], wave["v(clk0)"], level, RESTART_LEAD + 2e-9, stop,
+        measure.frequency(wave["time"], wave["v(clk0)"], level, stop - RESTART_READ, stop,
                           least_cycles=RESTART_CYCLES)
         restarted = True
     except measure.MeasurementError:
         restarted = False
-    return int(holds and even_low and odd_high), int(emptied), int(restarted), vr_left, node_left
+    edges = measure.crossings(wave["time"], wave["v(clk0)"], level, "rise")
+    first = float(edges[0] - RESTART_LEAD) if edges.size else float("nan")
+    return int(holds and even_low and odd_high), int(emptied), int(restarted), vr_left, node_left, first
 
 
 # NOISE

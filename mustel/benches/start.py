@@ -18,7 +18,7 @@ def main():
     top, bottom = quad.end_bands(folder / "pilot")
 
     # START-UP AND RESTART
-    early, settled, (holds, emptied, restarted, vr_left, node_left) = spice.together([(ring.startup_run, folder / "startup", bottom),
+    early, settled, (holds, emptied, restarted, vr_left, node_left, first) = spice.together([(ring.startup_run, folder / "startup", bottom),
                                                         (ring.settled_run, folder / "settled", bottom),
                                                         (ring.restart, folder / "restart", ring.TARGET * 0.7)])
 
@@ -33,6 +33,7 @@ def main():
     print(f"restart_node_mv = {node_left * 1e3:.2f}")
     print(f"restart_emptied = {emptied}")
     print(f"restart_started = {restarted}")
+    print(f"restart_first_edge_ns = {first * 1e9:.2f}")
     print(f"restart_ok = {int(emptied and restarted)}")
     print(f"cpu_s = {osc.cpu_seconds():.1f}")
 
