@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -55,7 +56,7 @@ RESTART_LEAD = 1e-9  # the fine-step run starts this long before the new enable
 RESTART_EMPTY = 0.05  # V, vr and every node below this by the end of the pulse
 
 NOISE_FREQUENCIES = {"100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
-WORKERS = 3  # the drift and noise runs at once
+WORKERS = int(os.environ.get("MUSTEL_WORKERS", 3))  # the drift and noise runs at once
 
 
 # DRIFT

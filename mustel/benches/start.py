@@ -18,9 +18,9 @@ def main():
     top, bottom = quad.end_bands(folder / "pilot")
 
     # START-UP AND RESTART
-    early, settled, (holds, emptied, restarted, vr_left, node_left, first) = spice.together([(ring.startup_run, folder / "startup", bottom),
-                                                        (ring.settled_run, folder / "settled", bottom),
-                                                        (ring.restart, folder / "restart", ring.TARGET * 0.7)])
+    runs = [(ring.startup_run, folder / "startup", bottom), (ring.settled_run, folder / "settled", bottom),
+            (ring.restart, folder / "restart", ring.TARGET * 0.7)]
+    early, settled, (holds, emptied, restarted, vr_left, node_left, first) = spice.together(runs, ring.WORKERS)
 
     print(f"f_top_ghz = {top / 1e9:.4f}")
     print(f"f_bottom_ghz = {bottom / 1e9:.4f}")
