@@ -51,7 +51,7 @@ Nbyp_p vbp osc_startb vbpf vdd pmos_lvt l=20n nfin=16
 * ENABLE
 Nen_n osc_enb osc_en vss vss nmos_lvt l=20n nfin=2
 Nen_p osc_enb osc_en vdd vdd pmos_lvt l=20n nfin=2
-Ndis vr osc_enb vss vss nmos_lvt l=20n nfin=4 $ empties the ring supply while disabled
+Ndis vr osc_enb vss vss nmos_lvt l=20n nfin=16 $ empties the ring supply while disabled; 4 fins left 68 mV against the pass device leakage at ss
 
 * CLEAR
 * Every node is pulled to vss while disabled. The supply alone leaves the stopped state's odd nodes near

@@ -70,6 +70,9 @@ def reach_pct(f_low, f_high, target=TARGET):
 
 
 SLOW_STATES = (None, "top", "bottom")  # slow path held at its centre, at the top and at the bottom of its range
+# Bounds of a window run's frequency, as shares of TARGET, by slow path state. With the slow path at the bottom
+# of its range the low edge fell to 2.3 GHz at ss and -40 C.
+WINDOW_BOUNDS = {None: (0.75, 1.3), "top": (0.75, 1.45), "bottom": (0.5, 1.3)}
 
 
 def state_name(slow):
@@ -79,7 +82,8 @@ def state_name(slow):
 def window_run(folder, band, volts, slow=None):
     """Frequencies and ring supplies at the window's low edge, at volts and at the high edge."""
     levels = np.array([-osc.WINDOW, volts, osc.WINDOW])
-    frequencies, supplies = osc.tuning_points(folder, band, TARGET * 0.75, TARGET * 1.3, levels, slow)
+    low, high = WINDOW_BOUNDS[slow]
+    frequencies, supplies = osc.tuning_points(folder, band, TARGET * low, TARGET * high, levels, slow)
     if np.any(np.diff(frequencies) <= 0):
         raise measure.MeasurementError(f"{folder}: frequency does not rise across the window")
     return frequencies, supplies

@@ -4,7 +4,8 @@ The oscillator is a four-stage pseudo-differential ring. Each of the eight nodes
 main inverter from ph_k-3 (the inverter from ph_k drives ph_k+5), so ph_k+1 lags ph_k by 45 degrees, and
 the pairs ph_k, ph_k+4 are held complementary by cross-coupled inverters at a third of the main inverter's
 strength. Every node carries the same load: a base gate capacitor, a base varactor slice, five binary bank
-branches, one phase buffer and its wires. A lightly starved PMOS header feeds the ring supply vr. The control
+branches, one phase buffer and its wires. The ring runs from vr, the output of the regulator reg (see Ring on
+vr); the tables up to Attempts that name a header are those of the earlier ring with its own PMOS header. The control
 lines vc_p and vc_n reach the varactors only through two source followers, so the loop filter sees their
 gates and nothing of the bank. All figures below are from the schematic.
 
@@ -119,9 +120,10 @@ reference now runs 100 uA (five times the current that the ring's mirrors need),
 
 ## Phase buffers and core
 
-buf is two inverters (4/5 and 6/8 fins, l=20n), with 0.6 fF of input and about 10 ps edges into 4 fF of
+buf is two inverters (12/16 and 6/8 fins, l=20n), with 1.8 fF of input and about 10 ps edges into 4 fF of
 serializer and 1 fF of wire. osc_core puts one on every phase, the divider on the buffered ph1 and three
-div2 replicas on ph3, ph5 and ph7. The nets between its blocks carry 1 fF times osc_wire. Neither changed.
+div2 replicas on ph3, ph5 and ph7. The nets between its blocks carry 1 fF times osc_wire. The first stage was
+4/5 fins on the header ring and grew for the quadrature row on vr (see Ring on vr).
 
 ## Bands near 4 GHz
 
