@@ -72,7 +72,7 @@ def reach_pct(f_low, f_high, target=TARGET):
 SLOW_STATES = (None, "top", "bottom")  # slow path held at its centre, at the top and at the bottom of its range
 # Bounds of a window run's frequency, as shares of TARGET, by slow path state. With the slow path at the bottom
 # of its range the low edge fell to 2.3 GHz at ss and -40 C.
-WINDOW_BOUNDS = {None: (0.75, 1.3), "top": (0.75, 1.45), "bottom": (0.5, 1.3)}
+WINDOW_BOUNDS = {None: (0.75, 1.3), "top": (0.75, 1.3), "bottom": (0.5, 1.3)}
 
 
 def state_name(slow):
