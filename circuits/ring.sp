@@ -51,7 +51,7 @@ Nbyp_p vbp osc_startb vbpf vdd pmos_lvt l=20n nfin=16
 * ENABLE
 Nen_n osc_enb osc_en vss vss nmos_lvt l=20n nfin=2
 Nen_p osc_enb osc_en vdd vdd pmos_lvt l=20n nfin=2
-Ndis vr osc_enb vss vss nmos_lvt l=20n nfin=4 $ empties the ring supply while disabled
+Ndis vr osc_enb vss vss nmos_lvt l=20n nfin=16 $ empties the ring supply while disabled; 4 fins left 68 mV against the pass device leakage at ss
 
 * CLEAR
 * Every node is pulled to vss while disabled. The supply alone leaves the stopped state's odd nodes near
@@ -152,14 +152,14 @@ Nbase4 vss ph4 vss vss nmos_lvt l=80n nfin=760
 Nbase5 vss ph5 vss vss nmos_lvt l=80n nfin=760
 Nbase6 vss ph6 vss vss nmos_lvt l=80n nfin=760
 Nbase7 vss ph7 vss vss nmos_lvt l=80n nfin=760
-xbase0 ph0 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase1 ph1 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase2 ph2 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase3 ph3 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase4 ph4 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase5 ph5 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase6 ph6 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
-xbase7 ph7 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=82
+xbase0 ph0 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78 $ 82 gave Kvco/f 10 % higher in the top band than in band 31 at ff
+xbase1 ph1 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
+xbase2 ph2 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
+xbase3 ph3 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
+xbase4 ph4 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
+xbase5 ph5 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
+xbase6 ph6 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
+xbase7 ph7 tune_p tune_n gbias_p gbias_n vdd vss ring_slice nv=78
 
 * BANK
 * A band bit of 1 switches its branch in and lowers the frequency.
