@@ -51,9 +51,10 @@ Nc5 vraw pc vdd vdd pmos_lvt l=800n nfin=16
 Nd vraw vraw vss vss nmos_lvt l=200n nfin=1
 
 * REFERENCE FILTER
-* 16 kHz corner; the bypass settles the reference within the start-up wait.
-Rf vraw vref {1e6*res_scale}
-Cf vref vss {10p*cap_scale}
+* 16 kHz corner. Rf is low so that the amplifier input's gate leakage moves vref by little (1 MOhm put
+* 0.04 % on the start-up error at tt); the bypass settles the reference within the start-up wait.
+Rf vraw vref {100k*res_scale}
+Cf vref vss {100p*cap_scale}
 Nbyp_n vraw osc_start vref vss nmos_lvt l=20n nfin=8
 Nbyp_p vraw startb vref vdd pmos_lvt l=20n nfin=8
 
@@ -80,12 +81,20 @@ Rkeep vs vmid {10e6*res_scale} $ DC path while held; 0.2 ms, far below the cross
 Npr_n vs preset vmid vss nmos_lvt l=20n nfin=2
 Npr_p vs presetb vmid vdd pmos_lvt l=20n nfin=2
 
+* SINK BIAS FILTER
+* The sinks on fb carry 14 times the core current, so the core's noise would reach vr through Rfa. The
+* filter keeps it off above 16 kHz, and the bypass settles it within the start-up wait.
+Rsg xc xcf {100k*res_scale}
+Csg xcf vss {100p*cap_scale}
+Nsby_n xc osc_start xcf vss nmos_lvt l=20n nfin=8
+Nsby_p xc startb xcf vdd pmos_lvt l=20n nfin=8
+
 * TEMPERATURE COEFFICIENT AND SLOW PATH OUTPUT
 * fb sinks a fixed share of the core current and the pair's share, so vr = vref + (If + Is) Rfa sits above
 * the reference by a part proportional to absolute temperature. The pair steers its tail out of fb as vs
 * falls below vmid. Both sinks are NMOS, so the supply does not reach them.
-Nfix fb xc vss vss nmos_lvt l=200n nfin=50
-Nso_t so_t xc vss vss nmos_lvt l=200n nfin=60
+Nfix fb xcf vss vss nmos_lvt l=200n nfin=50
+Nso_t so_t xcf vss vss nmos_lvt l=200n nfin=60
 Nso_a fb vmid so_t vss nmos_lvt l=200n nfin=16
 Nso_b vdd vs so_t vss nmos_lvt l=200n nfin=16
 
@@ -109,10 +118,19 @@ Np vr pg vdd vdd pmos_lvt l=80n nfin=14400
 Np_off pg en vdd vdd pmos_lvt l=20n nfin=8 $ pass device off while disabled
 
 * FEEDBACK
-* Cfa carries vr to fb above 5 MHz, which filters the noise of Rfa and of the sinks on fb. At the enable
-* Cfa starts empty and charges to the drop through Rfa.
-Rfa vr fb {5k*res_scale} $ with Cfa 30 ns, so the drop is charged within the start-up wait
-Cfa vr fb {6p*cap_scale}
+* Cfa carries vr to fb above 0.8 MHz, which filters the noise of Rfa and of the sinks on fb.
+Rfa vr fb {5k*res_scale}
+Cfa vr fb {40p*cap_scale}
+
+* START-UP PRECHARGE
+* At the enable Cfa is empty and would charge to the drop through Rfa in microseconds. While osc_start is
+* high a replica at a tenth of Rfa and ten times the sinks' current at the slow path's centre holds rb at
+* the same drop below vr, and fb is tied to it, so Cfa charges within the start-up wait.
+Rrep vr rb {500*res_scale}
+Nrep_on rb osc_start rb_s vss nmos_lvt l=20n nfin=64 $ off, and the replica idle, after start-up
+Nrep rb_s xcf vss vss nmos_lvt l=200n nfin=800
+Npc_n fb osc_start rb vss nmos_lvt l=20n nfin=16
+Npc_p fb startb rb vdd pmos_lvt l=20n nfin=16
 
 * OUTPUT CAPACITOR
 Nco vss vr vss vss nmos_lvt l=200n nfin=2000
@@ -126,6 +144,9 @@ Cw_xc xc vss {0.15f*cap_scale}
 Cw_pc pc vss {0.15f*cap_scale}
 Cw_sc sc vss {0.15f*cap_scale}
 Cw_vraw vraw vss {0.15f*cap_scale}
+Cw_xcf xcf vss {0.15f*cap_scale}
+Cw_rb rb vss {0.15f*cap_scale}
+Cw_rb_s rb_s vss {0.15f*cap_scale}
 Cw_kick kick vss {0.15f*cap_scale}
 Cw_vhi vhi vss {0.15f*cap_scale}
 Cw_vmid vmid vss {0.15f*cap_scale}

@@ -45,9 +45,10 @@ STARTUP_OPTIONS = ".options method=trap klu rshunt=1e12"
 
 RESTART_HOLD = 8e-9  # forced stopped state with osc_en high
 RESTART_PULSE = 8 * REFERENCE_PERIOD  # osc_en low
-# At the new enable the regulator's amplifier slews the pass gate down from vdd against its Miller capacitor,
-# and vr rises at about 60 mV/ns (tt), so the ring runs from about 8 ns on. The cycles are counted at the end.
-RESTART_AFTER = 20e-9
+# At the new enable the regulator's amplifier slews the pass gate down from vdd against the gate capacitance,
+# so the ring runs from about 6 ns on (tt) and at ff, -40 C its band 31 still ran at 1.4 GHz, with three
+# cycles in the last 3 ns, after 20 ns. The cycles are counted at the end of 30 ns.
+RESTART_AFTER = 30e-9
 RESTART_READ = 3e-9
 RESTART_CYCLES = 4  # regular cycles in the last RESTART_READ that count as a restart
 RESTART_STEPS = 50  # 25 stopped ss on a too-small step at the re-enable

@@ -11,24 +11,28 @@ barely move with band or divide ratio.
 
 ```
             up, dn              vc_p, vc_n
-ref_in --> PFD -------> pump --------+--------> ring --------> buf x 8 --> clk0, clk90,
-            ^            ^           |           ^   |                      clk180, clk270
-            |            | ibias   filter        |   | ph1
-            |            |         z_p, z_n  vbp |   v
-            |           bias         |  ---------+  div2 (TSPC, /2)
-            |                       edge                  |
-            |                        | near_high, near_low|
-            +------------------------|--- div678 (/6, /7, /8) <-+
-           fb                        v
-                              control logic (band, osc_en, osc_start, preset, cp_en, sel)
+ref_in --> PFD -------> pump --------+--------------------> ring --------> buf x 8 --> clk0, clk90,
+(250 MHz)   ^            ^           |                      ^    |                     clk180, clk270
+            |            | ibias   filter                vr |    | ph1
+            |            |         z_p, z_n --+---------->  reg   v
+            |           bias -- vbp ----------|----------->  ^   div2 (TSPC, /2)
+            |                                 |              |    |
+            |                                edge            |    |
+            |                                 | near_high,   |    |
+            +---- fb -------------------------|--------------|- div678 (/6, /7, /8)
+                                              v              |
+                      control logic (band, osc_en, osc_start, track_en, preset, cp_en, sel)
 ```
 
-The bias block (constant-gm, strong inversion) feeds the pump tails, the ring header (vbp, filtered in
-the ring and bypassed during start-up) and the filter's common mode (vcm). The control logic (rtl/,
-synthesisable SystemVerilog) starts the ring, waits for the header to settle, picks the band by a
-binary search on 256-cycle counts, hands over to the loop, reads lock, and steps the band by one code
-when the edge comparators flag that the filter's integral nears a window edge, which tracks the ring's
-temperature drift. The design is pre-layout, on the kit's predictive models. No analog block is drawn, so
+The ring runs from its own supply vr, which the regulator reg holds against vdd with a loop that crosses
+near 100 MHz, and which rises with temperature to cancel part of the ring's own drift. reg also holds a
+slow integral path from the filter's integral (z_p - z_n) into its reference, with end flags; it is held
+(track_en low) until the logic drives it. The bias block (constant-gm, strong inversion) feeds the pump
+tails, reg's amplifier and the ring's tuning followers (vbp), and the filter's common mode (vcm). The
+control logic (rtl/, synthesisable SystemVerilog) starts the ring, waits for its supply and followers to
+settle, picks the band by a binary search on 256-cycle counts, hands over to the loop, reads lock, and steps
+the band by one code when the edge comparators flag that the filter's integral nears a window edge. The
+design is pre-layout, on the kit's predictive models. No analog block is drawn, so
 every wire load of the oscillator (ring, phase buffers and osc_core) is doubled as the layout estimate.
 
 ## Results

@@ -69,6 +69,37 @@ FIGURES
   diode now has two fins (23 mV lower), the slow path's range is +-37 mV (tail 6 fins, fixed sink 5), and
   the pass device is 14400 fins at l=80n, whose drain-induced barrier lowering at l=20n had held its own gain
   near 2.
+- **Start-up error of 55 % at tt.** Cfa (10 pF) across Rfa (50 kOhm) starts empty at the enable and must
+  charge to the drop through Rfa, 0.5 us against the 224 ns wait, so vr crept up through the wait (start
+  bench on the first cut, doc/notes/ring.md). With Rfa at 5 kOhm, ten times the sink currents and Cfa at
+  6 pF (30 ns) the error read 0.107 % at tt and 0.192 % at ss (start bench), and the sinks' noise, no
+  longer filtered below 5 MHz, put 59 nV/rtHz on vr at 10 MHz at ff (reg bench). Two more parts of the
+  error were found on the way: the amplifier input's gate leakage through the 1 MOhm reference filter
+  resistor, which the bypass removes during the wait (100 kOhm and 100 pF gave 0.068 % at tt against
+  0.107 %), and the time constant of Rfa and Cfa itself at ss (40 ns). Fix: the reference filter at
+  100 kOhm and 100 pF, the sinks' gate filtered (100 kOhm, 100 pF, bypassed during start-up), and a replica
+  of the drop (a tenth of Rfa at ten times the current) to which fb is tied while osc_start is high, so
+  Cfa (now 40 pF) charges within the wait.
+- **Loop gain below 30 dB at ss.** At ss, 125 C, 0.665 V the loop gain stays near 26 dB with the slow path
+  at the top of its range. Attempts, each on the reg bench's load line at ss (top and bottom ends):
+  1. 5-transistor amplifier at l=80n and 200n with a 4800-fin pass device at l=20n: 4.7 and 21.3 dB, the
+     pass device in its linear region at 35 mV of drop.
+  2. vr lowered, the range narrowed to +-37 mV, the pass device 7200 fins at l=40n and the amplifier at
+     l=160n and 400n: 21.3 and 20.2 dB, the amplifier's gain 6.5 with its tail in the linear region.
+  3. Input pair 200 fins, load 120 fins, a 60-fin tail, the pass device 14400 fins at l=80n: 26.9 and
+     25.2 dB, the amplifier's gain 11 and the pass stage's 2.1; the same at l=400n and 800n gave 27.4 and
+     25.4 dB, so channel length does not hold it.
+  4. A preamplifier with current-source loads: 46 to 49 dB at ss, but 61 to 69 dB with a crossover of 0.6
+     to 1 GHz and 30 to -8 degrees of margin at tt and ff, since its diodes' share of the branch current
+     moves with the corner; with diode loads only, the output stage's inputs sat too low and the
+     crossover fell to 0.3 MHz at ss. Not kept.
+- **Temperature coefficient too large.** vr moves about 0.56 mV/C at tt, set from the plan's 5 GHz/V of
+  df/dvr, but the ring on vr measures 8 to 20 GHz/V (reg bench) and its own drift at a fixed vr is about
+  +3 % at -40 C and -10 % at 125 C at tt (ring bench, doc/notes/ring.md), which 0.15 to 0.3 mV/C would
+  cancel. Lower coefficients were tried on the reference alone (DC, tt, ss and ff): a diode at twice the
+  current or at l=300n to 400n raises its own coefficient to 0.33 to 0.53 mV/C; a diode of two fins
+  lowers vr by 50 mV, out of the ring's range at ff; a gate-voltage multiplier of 1.5 MOhm and 300 kOhm
+  gave 0.51 mV/C at tt and an erratic operating point at ss, 125 C. The drift row stays open.
 - **.noise found no operating point.** The default solver that .noise needs stops in the operating point;
   the noise run takes a KLU run's point as .nodeset.
 - **Ring's own supply sensitivity.** With vr forced (tt, 0.538 V) the ring moves -0.60 GHz/V (band 0,
