@@ -118,19 +118,10 @@ Np vr pg vdd vdd pmos_lvt l=80n nfin=14400
 Np_off pg en vdd vdd pmos_lvt l=20n nfin=8 $ pass device off while disabled
 
 * FEEDBACK
-* Cfa carries vr to fb above 0.8 MHz, which filters the noise of Rfa and of the sinks on fb.
-Rfa vr fb {5k*res_scale}
-Cfa vr fb {40p*cap_scale}
-
-* START-UP PRECHARGE
-* At the enable Cfa is empty and would charge to the drop through Rfa in microseconds. While osc_start is
-* high a replica at a tenth of Rfa and ten times the sinks' current at the slow path's centre holds rb at
-* the same drop below vr, and fb is tied to it, so Cfa charges within the start-up wait.
-Rrep vr rb {500*res_scale}
-Nrep_on rb osc_start rb_s vss nmos_lvt l=20n nfin=64 $ off, and the replica idle, after start-up
-Nrep rb_s xcf vss vss nmos_lvt l=200n nfin=800
-Npc_n fb osc_start rb vss nmos_lvt l=20n nfin=16
-Npc_p fb startb rb vdd pmos_lvt l=20n nfin=16
+* Cfa carries vr to fb above 7 MHz, which filters the noise of Rfa and of the sinks on fb. At the enable
+* Cfa starts empty and charges to the drop through Rfa.
+Rfa vr fb {5k*res_scale} $ with Cfa 23 ns, so the drop is charged within the start-up wait
+Cfa vr fb {4.5p*cap_scale}
 
 * OUTPUT CAPACITOR
 Nco vss vr vss vss nmos_lvt l=200n nfin=2000
@@ -145,8 +136,6 @@ Cw_pc pc vss {0.15f*cap_scale}
 Cw_sc sc vss {0.15f*cap_scale}
 Cw_vraw vraw vss {0.15f*cap_scale}
 Cw_xcf xcf vss {0.15f*cap_scale}
-Cw_rb rb vss {0.15f*cap_scale}
-Cw_rb_s rb_s vss {0.15f*cap_scale}
 Cw_kick kick vss {0.15f*cap_scale}
 Cw_vhi vhi vss {0.15f*cap_scale}
 Cw_vmid vmid vss {0.15f*cap_scale}
