@@ -15,8 +15,8 @@ SOURCE = spice.ROOT / "behavioural"
 OSDI = spice.ROOT / "build" / "osdi"
 
 TARGET_HZ = DIVIDE_RATIO / REFERENCE_PERIOD
-BAND = 10
-FIT = {"f0": 4.01919e9, "k1": 0.7425e9, "k2": -0.2127e9, "pole": 826e6}  # band 10, tt, the loop bench's fit
+BAND = 8
+FIT = {"f0": 3.9812e9, "k1": 0.7654e9, "k2": 0.1971e9, "pole": 965e6}  # band 8, tt, the loop bench's fit on reg
 PUMP = {"icp": 297.7e-6, "r": 5.3e3, "c1": 15e-12, "c2": 0.12e-12, "knee": 0.1014}
 LINE_LOAD = 0.237e-12  # ring's tuning input on each control line
 
