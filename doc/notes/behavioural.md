@@ -106,7 +106,14 @@ SWAPS
 
 ## Ring swap on reg
 
-The ring swap (`--swap ring`) now places reg beside osc_core, with vr between them, the regulator's slow
-path reading the behavioural filter's z_p and z_n, and track_en held low from a kit BUFx2. The swap was not
-rerun after this change (about 1000 CPU s for its 200 ns), so its figures above are those of the ring on
-its own header.
+The ring swap (`--swap ring`) places reg beside osc_core, with vr between them, the regulator's slow path
+reading the behavioural filter's z_p and z_n, and track_en held low from a kit BUFx2. The ring and reg run
+enabled from the operating point, with ph0 held low and ph4 high there, as in the tuning runs.
+
+- Enabled at 0.1 ns from the disabled state, reg brought vr only to 0.29 V after 8 ns, and the ring had not
+  started, so the phase run saw no feedback edge after 12 ns (tt, build/work/behavioural_ring_band10). vr
+  also dipped to -0.10 V in the first 0.4 ns after the enable, with osc_start low. Fix: the ring and reg
+  start enabled from the operating point.
+- With the fit of the ring before reg (band 10), the transistor ring ran at 3.78 GHz before the pump
+  started, the control went to +0.48 V, beyond the window, and the loop slipped cycles over 200 ns, so the
+  first-cycle check failed. Fix: BAND and FIT follow the loop bench's tt fit on reg (band 8).
