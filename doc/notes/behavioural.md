@@ -117,3 +117,13 @@ enabled from the operating point, with ph0 held low and ph4 high there, as in th
 - With the fit of the ring before reg (band 10), the transistor ring ran at 3.78 GHz before the pump
   started, the control went to +0.48 V, beyond the window, and the loop slipped cycles over 200 ns, so the
   first-cycle check failed. Fix: BAND and FIT follow the loop bench's tt fit on reg (band 8).
+
+With both fixes the ring swap at tt (build/work/behavioural_ring/ring, 765 CPU s) ran its 200 ns but did not
+read locked: the offset went from +495 ps through -82 ps near 45 ns to -17 ps at 199 ns, drifting 2.3 ps a
+cycle in the lock window shifted to 72 to 200 ns, and the spur read -42.1 dBc. The loop bench's settling run
+at tt settles only at 177 ns, so a window from 72 ns asks more of this loop than the 500 ns rows do. The
+all-behavioural loop on the same fit (build/work/behavioural_ring/behavioural, 205 CPU s) locked at
+268.7 ns with a final offset of -0.23 ps, but its offset overshot to -900 ps near 60 ns, where the ring swap's
+reached -82 ps, so the two differ by up to 836 ps (92 % of the behavioural loop's largest offset). The cause
+of the difference was not isolated. The loop bench's own all-behavioural loop, built from its measured
+figures, agrees with its settling run within 2.2 to 5.4 % at every corner (note "Closed loop").
