@@ -127,3 +127,9 @@ all-behavioural loop on the same fit (build/work/behavioural_ring/behavioural, 2
 reached -82 ps, so the two differ by up to 836 ps (92 % of the behavioural loop's largest offset). The cause
 of the difference was not isolated. The loop bench's own all-behavioural loop, built from its measured
 figures, agrees with its settling run within 2.2 to 5.4 % at every corner (note "Closed loop").
+
+On the fit of the ring before reg (band 10, the same bench at tt, build/work/behavioural_oldfit, 195 CPU s)
+the all-behavioural loop locked at 201.5 ns, and its offset followed the ring swap's shape (+492 ps, then
+-58 ps near 60 ns, -13 ps at 199 ns), so the overshoot comes with the new fit. Passing the new fit's band
+law (code0 8, q1 0.02405, q2 2e-5) to the behavioural oscillator left every figure unchanged to the last
+digit, so the band law is not its cause either.
