@@ -106,7 +106,30 @@ SWAPS
 
 ## Ring swap on reg
 
-The ring swap (`--swap ring`) now places reg beside osc_core, with vr between them, the regulator's slow
-path reading the behavioural filter's z_p and z_n, and track_en held low from a kit BUFx2. The swap was not
-rerun after this change (about 1000 CPU s for its 200 ns), so its figures above are those of the ring on
-its own header.
+The ring swap (`--swap ring`) places reg beside osc_core, with vr between them, the regulator's slow path
+reading the behavioural filter's z_p and z_n, and track_en held low from a kit BUFx2. The ring and reg run
+enabled from the operating point, with ph0 held low and ph4 high there, as in the tuning runs.
+
+- Enabled at 0.1 ns from the disabled state, reg brought vr only to 0.29 V after 8 ns, and the ring had not
+  started, so the phase run saw no feedback edge after 12 ns (tt, build/work/behavioural_ring_band10). vr
+  also dipped to -0.10 V in the first 0.4 ns after the enable, with osc_start low. Fix: the ring and reg
+  start enabled from the operating point.
+- With the fit of the ring before reg (band 10), the transistor ring ran at 3.78 GHz before the pump
+  started, the control went to +0.48 V, beyond the window, and the loop slipped cycles over 200 ns, so the
+  first-cycle check failed. Fix: BAND and FIT follow the loop bench's tt fit on reg (band 8).
+
+With both fixes the ring swap at tt (build/work/behavioural_ring/ring, 765 CPU s) ran its 200 ns but did not
+read locked: the offset went from +495 ps through -82 ps near 45 ns to -17 ps at 199 ns, drifting 2.3 ps a
+cycle in the lock window shifted to 72 to 200 ns, and the spur read -42.1 dBc. The loop bench's settling run
+at tt settles only at 177 ns, so a window from 72 ns asks more of this loop than the 500 ns rows do. The
+all-behavioural loop on the same fit (build/work/behavioural_ring/behavioural, 205 CPU s) locked at
+268.7 ns with a final offset of -0.23 ps, but its offset overshot to -900 ps near 60 ns, where the ring swap's
+reached -82 ps, so the two differ by up to 836 ps (92 % of the behavioural loop's largest offset). The cause
+of the difference was not isolated. The loop bench's own all-behavioural loop, built from its measured
+figures, agrees with its settling run within 2.2 to 5.4 % at every corner (note "Closed loop").
+
+On the fit of the ring before reg (band 10, the same bench at tt, build/work/behavioural_oldfit, 195 CPU s)
+the all-behavioural loop locked at 201.5 ns, and its offset followed the ring swap's shape (+492 ps, then
+-58 ps near 60 ns, -13 ps at 199 ns), so the overshoot comes with the new fit. Passing the new fit's band
+law (code0 8, q1 0.02405, q2 2e-5) to the behavioural oscillator left every figure unchanged to the last
+digit, so the band law is not its cause either.
