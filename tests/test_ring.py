@@ -318,3 +318,12 @@ def test_quiet_ring_passes_and_a_started_one_fails():
 def test_quiet_check_refuses_missing_or_garbled_phases(wave):
     with pytest.raises(measure.MeasurementError):
         ring.check_quiet(wave, ["v(ph0)", "v(ph1)"], 0.07)
+
+
+def test_ring_frequency_crosses_at_mid_swing():
+    time = np.linspace(0.0, 10e-9, 20001)
+    frequency, swing = 1.5e9, 0.3  # a ring on a low vr, all below vdd/2
+    wave = {"time": time}
+    for index in range(8):
+        wave[f"v(ph{index})"] = swing / 2 * (1 + np.sin(2 * np.pi * frequency * time - index * np.pi / 4))
+    assert ring.ring_frequency(wave, 2e-9, 9e-9) == pytest.approx(frequency, rel=1e-3)

@@ -175,6 +175,18 @@ def startup_body(enable, start):
     return spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
 
 
+def ring_frequency(wave, start, stop):
+    """Frequency from both edges of the eight ring phases, crossing at the middle of their swing over the read.
+
+    A ring on a rising vr can swing below vdd/2, where the tuning runs' level would find no edge.
+    """
+    time = wave["time"]
+    inside = (time >= start) & (time <= stop)
+    waves = [wave[f"v({phase})"] for phase in osc.PHASES]
+    level = float(np.mean([(values[inside].max() + values[inside].min()) / 2 for values in waves]))
+    return measure.clock_frequency(time, waves, level, start, stop)
+
+
 def startup_step(f_guess):
     return min(1 / (f_guess * STARTUP_STEPS), MAX_STEP.get(spice.corner_name(), 1.0))
 
@@ -211,7 +223,7 @@ def startup_run(folder, f_guess):
                     "startup.raw", STARTUP_OPTIONS)
     wave = osc.simulate(folder, "startup", text, length, vectors)
     end = wait - STARTUP_QUIET
-    return osc.clock_frequency(wave, end - STARTUP_WINDOW, end)
+    return ring_frequency(wave, end - STARTUP_WINDOW, end)
 
 
 def settled_run(folder, f_guess):
@@ -224,7 +236,7 @@ def settled_run(folder, f_guess):
     vectors = [f"v({phase})" for phase in osc.PHASES]
     text = osc.deck("ring settled", body, stop, startup_step(f_guess), vectors, "settled.raw", STARTUP_OPTIONS)
     wave = osc.simulate(folder, "settled", text, stop, vectors)
-    return osc.clock_frequency(wave, SETTLED_HOLD, stop)
+    return ring_frequency(wave, SETTLED_HOLD, stop)
 
 
 def stopped_state(vr):
