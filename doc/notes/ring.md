@@ -137,6 +137,112 @@ osc bench, tt, schematic (run osc7_tt), frequency in GHz and Kvco in GHz per dif
 | 11 | 3.715 | 3.805 | 3.898 | 3.989 | 4.074 | 0.735 |
 | 12 | 3.625 | 3.714 | 3.804 | 3.893 | 3.976 | 0.717 |
 
+## Ring on vr
+
+The ring has no header of its own. It runs from vr, the output of block reg, which sits near 0.45 V at ff and
+-40 C, 0.51 V at tt and 25 C and 0.59 V at ss and 125 C with the slow path at its centre (ring bench). While
+osc_en is low the regulator's pass device is off and the ring empties vr through Ndis and clears its nodes.
+The sizes below differ from the header ring's table above.
+
+| Part | Size | Reason |
+|---|---|---|
+| main inverter | 180 / 240 fins, l=40n | range on the lower supply |
+| cross-coupled pair | 60 / 81 fins, l=40n | a third of the main inverter |
+| base capacitor | 760 fins, l=80n | |
+| base slice | nv = 78 | Kvco/f of the top band against the bank's at every corner |
+| branch | gate 11 w, capacitor 36 w, slice 2 w fins | |
+| slice taps | 0.87 and 0.18 vdd | the node swing ends at vr |
+| supply discharge Ndis | 16 fins | vr below 50 mV after the eight-cycle osc_en pulse at ss |
+| phase buffer first stage | 12 / 16 fins | quadrature row |
+
+### Benches on vr
+
+Every deck places reg with the bias block. Its slow path is held at its centre (track_en and preset low,
+z_p = z_n = vcm) unless a drift run asks for an end: track_en is then high and z_p - z_n is +0.25 V (top) or
+-0.25 V (bottom), and the operating point leaves the path's capacitor at that rail. The start-up and settled
+runs hold preset high, as the sequencer does through the wait and the band search, so the slow path starts
+at its centre, and they read the ring phases at the middle of their swing. The restart run puts the odd
+nodes of the stopped state at vr from an operating point, and counts the restart only if vr and every node
+are below 50 mV by the end of the osc_en pulse (`start.restart_vr_mv`, `start.restart_node_mv`). The quad
+bench reads after ten periods. The ring bench's noise runs keep only the two followers.
+
+### Results on vr
+
+Schematic with the doubled oscillator wire loads (osc_wire = 2), each bench run alone at one corner with
+`signoff sim`. The run folders are under build/work/vr, named by bench, version and corner (ring_c_tt is
+the ring bench's third version at tt). The osc and quad figures are from version b, which is the final ring
+except for the 4-fin Ndis, an off device while the ring runs.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| osc.fmin_ghz | 2.417 | 2.656 | 2.061 | <= 3.0 |
+| osc.fmax_ghz | 5.065 | 5.213 | 4.719 | >= 4.0 |
+| osc.overlap_pct | 62.38 | 50.00 | 70.84 | >= 25 |
+| osc.gain_ratio | 1.021 | 1.031 | 1.082 | <= 1.10 |
+| osc.linearity_ratio (worst band) | 1.131 (0) | 1.096 (27) | 1.135 (30) | <= 1.2 |
+| osc.followers_saturated, least margin | 1, 28.8 mV | 1, 69.3 mV | 1, 15.4 mV | 1 |
+| osc cpu_s | 462.5 | 367.3 | 425.3 | |
+| quad.error_deg, worst of 16 seeds (seed) | | 1.571 (9) | | <= 3.0 at ss |
+| quad.error_nominal_deg, band, control | | 0.239, 10, -0.010 V | | |
+| quad cpu_s | | 400.6 | | |
+| ring.follower_pole_mhz (p, n) | 909.8, 1072.7 | 739.3, 895.0 | 876.1, 1054.3 | >= 500 on the lower |
+| ring band, control for 4.0 GHz | 7, -0.033 V | 10, -0.010 V | 3, -0.064 V | |
+| ring.drift_reach_pct | 4.89 | -5.34 | -2.33 | >= 0 |
+| ring.supply_reach_pct | 15.15 | 7.22 | 19.87 | >= 0 |
+| ring.drift_reach_centre_pct | -6.82 | -13.54 | -20.58 | |
+| ring.supply_reach_centre_pct | 3.76 | 2.98 | 4.03 | |
+| ring cpu_s | 550.3 | 499.4 | 427.9 | |
+| start.startup_error_pct | 55.22 | 35.47 | FF_ERR | <= 0.1 |
+| start.restart_ok (vr left, first clk0 edge) | 1 (6.1 mV, 10.9 ns) | 1 (25.0 mV, 11.1 ns) | FF_RESTART | 1 |
+| start cpu_s | 382.4 | 392.5 | FF_CPU | |
+
+The CPU times were taken with up to eight other ngspice runs on the 8 cores, so they compare only with each
+other. The quad bench now reads after ten periods, which doubled its run length.
+
+The drift rows are judged at the band and control that give 4.0 GHz with the slow path held at its centre.
+Each case then runs that band's window with the slow path at the top and at the bottom of its range, and the
+reach is the lesser of the top's high edge above 4.0 GHz and the bottom's low edge below it. With the slow
+path held at its centre the band alone misses 4.0 GHz by 5 to 21 % over temperature.
+
+| Case | vr at the preset, bottom / centre / top | f at the preset, bottom / centre / top |
+|---|---|---|
+| tt, 25 C | 0.450 / 0.507 / 0.539 V | 3.185 / 4.002 / 4.412 GHz |
+| tt, -40 C | 0.421 / 0.466 / 0.488 V | 2.676 / 3.582 / 3.987 GHz |
+| tt, 125 C | 0.503 / 0.574 / 0.621 V | 3.738 / 4.403 / 4.776 GHz |
+| ss, 125 C | 0.524 / 0.594 / 0.631 V | 3.427 / 4.002 / 4.271 GHz |
+| ss, -40 C | 0.434 / 0.481 / 0.501 V | 2.486 / 3.309 / 3.633 GHz |
+| ss, 0.632 V | 0.525 / 0.588 / 0.611 V | 3.468 / 3.993 / 4.165 GHz |
+| ff, -40 C | 0.410 / 0.454 / 0.478 V | 2.988 / 4.000 / 4.509 GHz |
+| ff, 125 C | 0.488 / 0.558 / 0.609 V | 4.219 / 4.954 / 5.405 GHz |
+
+The regulator's temperature coefficient now overshoots the ring's own drift. At the preset the frequency
+falls by 10.5 % from 25 C to -40 C at tt and rises by 10.0 % to 125 C (ring_c_tt), by 17.3 % from 125 C to
+-40 C at ss and by 23.8 % from -40 C to 125 C at ff, each with the slow path at its centre. vr moves by
+0.66 mV/C at tt, and the ring by about 0.33 % a millivolt of vr near the preset (13 GHz/V: the slow path's
+top end adds 32 mV and 10.3 %), well above the 5 GHz/V that the coefficient was set from. Taken apart
+linearly, the ring's own drift at a fixed vr is about +3 % at -40 C and -10 % at 125 C at tt, which a
+coefficient of about 0.15 to 0.3 mV/C would cancel. The drift row at ss and ff waits for that change in reg. The slow path's range is also uneven about its centre (+32 and -57 mV at tt),
+and at ss and 0.632 V its top end is 20 mV short of the nominal supply's, where the pass device runs out of
+drop. The supply cases still keep 7 % of reach.
+
+The start-up error is far outside its row at every corner, for a reason in reg. Its feedback capacitor Cfa
+(10 pF) lies across Rfa (50 kOhm), and must charge to Rfa times the feedback current, about 0.11 V with vr
+above fb. At the enable it starts near -0.08 V, because vr is empty and fb rests on its sinks, and it can
+charge only through Rfa, with a time constant of 0.5 us. At tt, vr rose to 0.38 V by the end of the 224 ns
+wait and crept on at 0.25 mV/ns towards 0.51 V, so the ring read 1.08 GHz against 2.41 GHz settled
+(start_tt_a, a run that saved vr, fb and the reference nodes). vref had settled by 10 ns and vbp by about
+100 ns. No change in reg's enable lines reaches that charge, since vr must be emptied while
+osc_en is low. A scratch copy of reg with Cfa at 0.5 pF (25 ns) read 0.048 % at tt (scratch start_cfa_tt),
+but its restart gave the first clk0 edge 14.9 ns after the new enable and no four regular cycles within
+20 ns, so the capacitor's part in the regulator's loop needs its own study on reg's bench. At ff vr stayed
+near 0.35 V at the end of the wait and the ring ran at 0.62 GHz, below the buffers' threshold.
+
+After the eight-cycle osc_en pulse the ring restarts at every corner. The regulator's amplifier slews the pass
+gate down from vdd against its 1.5 pF Miller capacitor, so vr rises at about 60 mV/ns and the first clk0
+edge comes 10.5 to 11.1 ns after the new enable, which the sequencer's count after a restart must allow. The
+restart run therefore lasts 20 ns and counts its four regular cycles over the last 3 ns.
+
+
 ## Results
 
 Schematic, osc_wire = 1, run directly as `SIGNOFF_CORNER=<corner> SIGNOFF_DIR=build/work/ring3/<bench>_<corner>
@@ -485,3 +591,26 @@ shortens the wall time, not the CPU.
 - Settled reference read too early (ring bench, ss). The settled run was read 8 ns after the ring started from
   its operating point, while gbias_n was still moving with a time constant of about 7 ns, and read 0.06 % low,
   so the start-up error read 0.157 %. Fix: the settled run is read from 40 ns.
+- Quadrature read too early on vr (quad, ss, 3.63 degrees in quad_a_ss). The ring's phase pattern settles with
+  a time constant of about 0.5 ns on vr, and the read after one period carried 1.2 degrees of it without
+  mismatch. Seed 9 read 3.63 degrees there and 2.60 from 6 ns on (scratch s9long). Fix: the read starts after
+  ten periods (0.24 degrees nominal).
+- Quadrature margin (ss, band 10). With the phase buffers' first stage at 4/5 fins seed 9 read 2.69 degrees
+  after the longer settle (scratch q_base), at 12/16 fins 1.58 (q_buf12). Fix: 12/16 fins, 1.571 degrees
+  worst in the bench (quad_b_ss), at 0.6 % lower frequency in that band.
+- Gain spread at ff, 1.1058 against 1.10 (osc_a_ff, base slice 82 fins). Kvco/f fell steadily from 0.258 in
+  band 0 to 0.233 in band 31, because at ff the bank's tuning share is 18 % below the base's, while tt and
+  ss were flat. Fix: base slice 78 fins, 1.082 at ff, 1.021 at tt and 1.031 at ss (osc_b).
+- Start-up quiet check failed at tt (start bench). The tuning runs' initial state (ph4 high) also reached the
+  disabled start-up run. Fix: the start-up run takes no initial state.
+- Restart at tt counted no cycles within 6 ns of the new enable, because vr rises at about 60 mV/ns through
+  the regulator. Fix: a 20 ns run with the cycles counted over its last 3 ns (start_c_tt).
+- vr not emptied at ss: 68 mV after the 32 ns osc_en pulse with a 4-fin Ndis against the pass device's
+  leakage at 125 C (start_b_ss). Fix: Ndis at 16 fins, 25 mV (start_c_ss).
+- Drift window at ss read one edge at -40 C with the slow path at its bottom, where the low edge is 2.3 GHz
+  against the run's 3.0 GHz bound (ring_b_ss). Fix: bottom-end windows bounded at 2.0 GHz.
+- Start-up error 55 % at tt, 35 % at ss (start_c): Cfa in reg charges through Rfa with 0.5 us against the
+  224 ns wait (see Ring on vr). Open.
+- Start-up run at ff found no clk0 edge at the end of the wait (start_c_ff). The ring ran on a vr of about
+  0.35 V, below the vdd/2 level of the tuning runs. Fix: the start-up and settled frequencies cross at the
+  middle of the ring phases' swing; the ring then read 0.62 GHz there, and the error stays open with Cfa.
