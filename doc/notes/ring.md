@@ -169,9 +169,9 @@ bench reads after ten periods. The ring bench's noise runs keep only the two fol
 ### Results on vr
 
 Schematic with the doubled oscillator wire loads (osc_wire = 2), each bench run alone at one corner with
-`signoff sim`. The run folders are under build/work/vr, named by bench, version and corner (ring_c_tt is
-the ring bench's third version at tt). The osc and quad figures are from version b, which is the final ring
-except for the 4-fin Ndis, an off device while the ring runs.
+`signoff sim`. The run folders are under build/work/vr, named by bench, a version letter and corner: osc_b,
+quad_b_ss, ring_c and start_d hold the figures below. The osc and quad runs had the final ring except for the
+4-fin Ndis, an off device while the ring runs.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -192,9 +192,9 @@ except for the 4-fin Ndis, an off device while the ring runs.
 | ring.drift_reach_centre_pct | -6.82 | -13.54 | -20.58 | |
 | ring.supply_reach_centre_pct | 3.76 | 2.98 | 4.03 | |
 | ring cpu_s | 550.3 | 499.4 | 427.9 | |
-| start.startup_error_pct | 55.22 | 35.47 | FF_ERR | <= 0.1 |
-| start.restart_ok (vr left, first clk0 edge) | 1 (6.1 mV, 10.9 ns) | 1 (25.0 mV, 11.1 ns) | FF_RESTART | 1 |
-| start cpu_s | 382.4 | 392.5 | FF_CPU | |
+| start.startup_error_pct (f at the end of the wait, settled) | 55.24 (1.081, 2.414 GHz) | 35.47 (1.728, 2.677 GHz) | 69.72 (0.620, 2.048 GHz) | <= 0.1 |
+| start.restart_ok (vr left, first clk0 edge) | 1 (6.1 mV, 10.9 ns) | 1 (25.0 mV, 11.1 ns) | 0 (3.0 mV, 15.1 ns) | 1 |
+| start cpu_s | 354.8 | 439.7 | 528.3 | |
 
 The CPU times were taken with up to eight other ngspice runs on the 8 cores, so they compare only with each
 other. The quad bench now reads after ten periods, which doubled its run length.
@@ -237,10 +237,13 @@ but its restart gave the first clk0 edge 14.9 ns after the new enable and no fou
 20 ns, so the capacitor's part in the regulator's loop needs its own study on reg's bench. At ff vr stayed
 near 0.35 V at the end of the wait and the ring ran at 0.62 GHz, below the buffers' threshold.
 
-After the eight-cycle osc_en pulse the ring restarts at every corner. The regulator's amplifier slews the pass
-gate down from vdd against its 1.5 pF Miller capacitor, so vr rises at about 60 mV/ns and the first clk0
-edge comes 10.5 to 11.1 ns after the new enable, which the sequencer's count after a restart must allow. The
-restart run therefore lasts 20 ns and counts its four regular cycles over the last 3 ns.
+The osc_en pulse empties vr to 3 to 25 mV at every corner. At the new enable the regulator's amplifier slews
+the pass gate down from vdd against its 1.5 pF Miller capacitor, so vr rises at about 60 mV/ns and the first
+clk0 edge comes 10.9 ns (tt) and 11.1 ns (ss) after the enable, which the sequencer's count after a restart
+must allow. The restart run therefore lasts 20 ns and counts four regular cycles over its last 3 ns. At ff
+the ring restarts but the row fails: vr settles at 0.375 V with fb on vref, 80 mV below its operating level,
+because Cfa was emptied with vr, and clk0 runs at 0.85 GHz, two and a half cycles in the last 3 ns (scratch
+rff, the bench's restart run with vr and the regulator's nodes saved).
 
 
 ## Results
@@ -609,8 +612,10 @@ shortens the wall time, not the CPU.
   leakage at 125 C (start_b_ss). Fix: Ndis at 16 fins, 25 mV (start_c_ss).
 - Drift window at ss read one edge at -40 C with the slow path at its bottom, where the low edge is 2.3 GHz
   against the run's 3.0 GHz bound (ring_b_ss). Fix: bottom-end windows bounded at 2.0 GHz.
-- Start-up error 55 % at tt, 35 % at ss (start_c): Cfa in reg charges through Rfa with 0.5 us against the
+- Start-up error 55 % at tt, 35 % at ss and 70 % at ff (start_d): Cfa in reg charges through Rfa with 0.5 us against the
   224 ns wait (see Ring on vr). Open.
 - Start-up run at ff found no clk0 edge at the end of the wait (start_c_ff). The ring ran on a vr of about
   0.35 V, below the vdd/2 level of the tuning runs. Fix: the start-up and settled frequencies cross at the
   middle of the ring phases' swing; the ring then read 0.62 GHz there, and the error stays open with Cfa.
+- Restart at ff (start_d_ff): the ring restarts at 0.85 GHz on a vr 80 mV short of its level, for the same
+  Cfa charge as the start-up error. Open.
