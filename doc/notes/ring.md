@@ -169,22 +169,22 @@ bench reads after ten periods. The ring bench's noise runs keep only the two fol
 ### Results on vr
 
 Schematic with the doubled oscillator wire loads (osc_wire = 2), each bench run alone at one corner with
-`signoff sim`. The run folders are under build/work/vr, named by bench, a version letter and corner: osc_b,
-quad_b_ss, ring_c and start_d hold the figures below. The osc and quad runs had the final ring except for the
-4-fin Ndis, an off device while the ring runs.
+`signoff sim`. The run folders are under build/work/vr, named by bench, a version letter and corner: osc_e,
+quad_e_ss, ring_c and start_d hold the figures below. The ring runs had the final circuits; the osc and quad
+runs of version b, before Ndis grew from 4 to 16 fins, agree with version e within 0.0008 in every ratio.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | osc.fmin_ghz | 2.417 | 2.656 | 2.061 | <= 3.0 |
 | osc.fmax_ghz | 5.065 | 5.213 | 4.719 | >= 4.0 |
-| osc.overlap_pct | 62.38 | 50.00 | 70.84 | >= 25 |
+| osc.overlap_pct | 62.38 | 50.00 | 70.85 | >= 25 |
 | osc.gain_ratio | 1.021 | 1.031 | 1.082 | <= 1.10 |
-| osc.linearity_ratio (worst band) | 1.131 (0) | 1.096 (27) | 1.135 (30) | <= 1.2 |
+| osc.linearity_ratio (worst band) | 1.131 (31) | 1.096 (27) | 1.136 (30) | <= 1.2 |
 | osc.followers_saturated, least margin | 1, 28.8 mV | 1, 69.3 mV | 1, 15.4 mV | 1 |
-| osc cpu_s | 462.5 | 367.3 | 425.3 | |
+| osc cpu_s | 370.0 | 340.6 | 359.2 | |
 | quad.error_deg, worst of 16 seeds (seed) | | 1.571 (9) | | <= 3.0 at ss |
 | quad.error_nominal_deg, band, control | | 0.239, 10, -0.010 V | | |
-| quad cpu_s | | 400.6 | | |
+| quad cpu_s | | 353.2 | | |
 | ring.follower_pole_mhz (p, n) | 909.8, 1072.7 | 739.3, 895.0 | 876.1, 1054.3 | >= 500 on the lower |
 | ring band, control for 4.0 GHz | 7, -0.033 V | 10, -0.010 V | 3, -0.064 V | |
 | ring.drift_reach_pct | 4.89 | -5.34 | -2.33 | >= 0 |
@@ -600,10 +600,10 @@ shortens the wall time, not the CPU.
   ten periods (0.24 degrees nominal).
 - Quadrature margin (ss, band 10). With the phase buffers' first stage at 4/5 fins seed 9 read 2.69 degrees
   after the longer settle (scratch q_base), at 12/16 fins 1.58 (q_buf12). Fix: 12/16 fins, 1.571 degrees
-  worst in the bench (quad_b_ss), at 0.6 % lower frequency in that band.
+  worst in the bench (quad_b_ss, quad_e_ss), at 0.6 % lower frequency in that band.
 - Gain spread at ff, 1.1058 against 1.10 (osc_a_ff, base slice 82 fins). Kvco/f fell steadily from 0.258 in
   band 0 to 0.233 in band 31, because at ff the bank's tuning share is 18 % below the base's, while tt and
-  ss were flat. Fix: base slice 78 fins, 1.082 at ff, 1.021 at tt and 1.031 at ss (osc_b).
+  ss were flat. Fix: base slice 78 fins, 1.082 at ff, 1.021 at tt and 1.031 at ss (osc_b, osc_e).
 - Start-up quiet check failed at tt (start bench). The tuning runs' initial state (ph4 high) also reached the
   disabled start-up run. Fix: the start-up run takes no initial state.
 - Restart at tt counted no cycles within 6 ns of the new enable, because vr rises at about 60 mV/ns through
