@@ -202,7 +202,7 @@ other. The quad bench now reads after ten periods, which doubled its run length.
 The drift rows are judged at the band and control that give 4.0 GHz with the slow path held at its centre.
 Each case then runs that band's window with the slow path at the top and at the bottom of its range, and the
 reach is the lesser of the top's high edge above 4.0 GHz and the bottom's low edge below it. With the slow
-path held at its centre the band alone misses 4.0 GHz by 5 to 21 % over temperature.
+path held at its centre the band alone misses 4.0 GHz by 7 to 21 % over temperature.
 
 | Case | vr at the preset, bottom / centre / top | f at the preset, bottom / centre / top |
 |---|---|---|
@@ -221,9 +221,10 @@ falls by 10.5 % from 25 C to -40 C at tt and rises by 10.0 % to 125 C (ring_c_tt
 0.66 mV/C at tt, and the ring by about 0.33 % a millivolt of vr near the preset (13 GHz/V: the slow path's
 top end adds 32 mV and 10.3 %), well above the 5 GHz/V that the coefficient was set from. Taken apart
 linearly, the ring's own drift at a fixed vr is about +3 % at -40 C and -10 % at 125 C at tt, which a
-coefficient of about 0.15 to 0.3 mV/C would cancel. The drift row at ss and ff waits for that change in reg. The slow path's range is also uneven about its centre (+32 and -57 mV at tt),
-and at ss and 0.632 V its top end is 20 mV short of the nominal supply's, where the pass device runs out of
-drop. The supply cases still keep 7 % of reach.
+coefficient of about 0.15 to 0.3 mV/C would cancel. The drift row at ss and ff waits for that change in
+reg. The slow path's range is also uneven about its centre (+32 and -57 mV at tt), and at ss and 0.632 V
+its top end is 20 mV short of the nominal supply's, where the pass device runs out of drop. The supply cases
+still keep 7 % of reach.
 
 The start-up error is far outside its row at every corner, for a reason in reg. Its feedback capacitor Cfa
 (10 pF) lies across Rfa (50 kOhm), and must charge to Rfa times the feedback current, about 0.11 V with vr
@@ -231,8 +232,8 @@ above fb. At the enable it starts near -0.08 V, because vr is empty and fb rests
 charge only through Rfa, with a time constant of 0.5 us. At tt, vr rose to 0.38 V by the end of the 224 ns
 wait and crept on at 0.25 mV/ns towards 0.51 V, so the ring read 1.08 GHz against 2.41 GHz settled
 (start_tt_a, a run that saved vr, fb and the reference nodes). vref had settled by 10 ns and vbp by about
-100 ns. No change in reg's enable lines reaches that charge, since vr must be emptied while
-osc_en is low. A scratch copy of reg with Cfa at 0.5 pF (25 ns) read 0.048 % at tt (scratch start_cfa_tt),
+100 ns. No change in reg's enable lines reaches that charge, since vr must be emptied while osc_en is low.
+A scratch copy of reg with Cfa at 0.5 pF (25 ns) read 0.048 % at tt (scratch start_cfa_tt),
 but its restart gave the first clk0 edge 14.9 ns after the new enable and no four regular cycles within
 20 ns, so the capacitor's part in the regulator's loop needs its own study on reg's bench. At ff vr stayed
 near 0.35 V at the end of the wait and the ring ran at 0.62 GHz, below the buffers' threshold.
