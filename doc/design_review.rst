@@ -382,4 +382,17 @@ drift, supply and CPU figures.
 Where the regulator revision stands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-STANDING
+Figures are from the schematic with doubled oscillator wire loads, from one fresh-clone run of the test
+command (commit fd735fd), unless they name another run. That run ended in SIGNOFF FAIL: the ring bench could
+not find its operating point at ss in the -40 C case and the model bench's line deck at ff did not finish
+(doc/notes/reg.md, Failures and fixes).
+
+- The regulator's loop crosses at 245 and 320 MHz at tt and ff with 80 and 76 degrees of margin, and at
+  24 MHz with 17.6 dB of loop gain at ss with the slow path at the top of its range, short of finding 23's
+  60 MHz and the row's 30 dB. ``reg_loop_gain`` and ``reg_pushing`` (0.88 to 1.73 GHz/V against 0.5) are
+  open. The ring alone, on a held vr, moves -0.60 to -0.89 GHz/V with vdd at tt through its slice taps.
+- ``startup_error`` reads 0.0095, 0.0429 and 0.0068 % and ``restart`` is met at every corner.
+- ``drift`` reads -0.13 % (tt) and -9.81 % (ff) at the ends of the slow path's range, and ``supply_drift``
+  10.61 and 14.43 %. The coefficient of about 0.56 mV/C overshoots the ring's own drift on a held vr.
+- The loop locks at every corner, with model and behavioural agreement within 11.7 and 4.7 %.
+- The jitter estimate at ss is 3.76 ps against 4, with the regulator's noise at vr leading it.

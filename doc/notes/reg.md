@@ -48,7 +48,26 @@ end, and vr, averaged over each ring period, must show the excursion and at most
 
 ## Results
 
-FIGURES
+Figures from the reg bench in one fresh-clone run of the test command (commit fd735fd, 2026-12-22,
+build/signoff/mustel/spec/reg), on the schematic with doubled oscillator wire loads. Each is the worst of the
+four cases at the corner.
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| phase margin (deg) | 79.6 | 91.2 | 75.6 | >= 45, met |
+| least crossover (MHz) | 245 | 24.3 | 320 | |
+| loop gain at 1 kHz (dB) | 39.0 | 17.6 | 44.0 | >= 30, open at ss |
+| pushing, largest of DC and 10 MHz (GHz/V) | 0.880 | 1.729 | 0.879 | <= 0.5, open |
+| band step: lobes beyond 1 mV | 2 | 2 | 1 | <= 2, met |
+| vr noise at 1, 10, 100 MHz (nV/rtHz) | 31.5, 18.4, 4.4 | 30.0, 15.3, 7.3 | 26.1, 18.2, 3.7 | |
+| quiescent power (uW), drop power (mW) | 146, 0.72 | 130, 0.44 | 147, 0.95 | |
+| CPU of the bench (s) | 980 | 966 | 1162 | |
+
+At ss the slow path's top end leaves the pass device too little drop, so the loop gain and the crossover
+fall there (17.6 dB and 24 MHz against 26.5 dB and 85 MHz before the sinks grew tenfold, which raised vr's
+top end). The start bench of the same run gives a start-up error of 0.0095, 0.0429 and 0.0068 % and a
+restart at every corner. The jitter bench's regulator line is 5.6 ps (tt), 3.3 ps (ss) and 7.9 ps (ff)
+of 6.4, 3.8 and 9.2 ps (estimates); only the ss figure has a row (4 ps), and it is met with 6 % to spare.
 
 ## Failures and fixes
 
@@ -100,6 +119,13 @@ FIGURES
   current or at l=300n to 400n raises its own coefficient to 0.33 to 0.53 mV/C; a diode of two fins
   lowers vr by 50 mV, out of the ring's range at ff; a gate-voltage multiplier of 1.5 MOhm and 300 kOhm
   gave 0.51 mV/C at tt and an erratic operating point at ss, 125 C. The drift row stays open.
+- **Operating point at -40 C (open).** In the same run the ring bench stopped at ss in its -40 C case with
+  the slow path at its centre ("timestep too small" in the transient operating point), and the model bench
+  at ff (-40 C) fell back to a transient operating point in its line deck and did not finish within its
+  time. With reg's track_high comparator taken out, the ring deck's operating point converges; with
+  track_low taken out instead it does not. A symmetric inverter, a fourfold tail, shorter loads, the
+  comparators' tails on the filtered sink bias, vs on the comparator's diode side, and vlo raised by a
+  longer diode each left it failing (ring deck of that case, ss, -40 C). The cause is not found yet.
 - **.noise found no operating point.** The default solver that .noise needs stops in the operating point;
   the noise run takes a KLU run's point as .nodeset.
 - **Ring's own supply sensitivity.** With vr forced (tt, 0.538 V) the ring moves -0.60 GHz/V (band 0,
