@@ -6,8 +6,8 @@ Nin_p dp inp tail vss nmos_lvt l=200n nfin=4
 Nin_n on inn tail vss nmos_lvt l=200n nfin=4
 Nload_d dp dp vdd vdd pmos_lvt l=200n nfin=2
 Nload_m on dp vdd vdd pmos_lvt l=200n nfin=2
-Ninv1_n onb on vss vss nmos_lvt l=80n nfin=1 $ weak, so a slowly moving input draws little crowbar current
-Ninv1_p onb on vdd vdd pmos_lvt l=20n nfin=1
+Ninv1_n onb on vss vss nmos_lvt l=20n nfin=2
+Ninv1_p onb on vdd vdd pmos_lvt l=20n nfin=2 $ a weak, skewed first inverter left the -40 C operating point unsolved
 Ninv2_n out onb vss vss nmos_lvt l=20n nfin=1
 Ninv2_p out onb vdd vdd pmos_lvt l=20n nfin=1
 Cw_tail tail vss {0.15f*cap_scale}

@@ -122,10 +122,13 @@ of 6.4, 3.8 and 9.2 ps (estimates); only the ss figure has a row (4 ps), and it 
 - **Operating point at -40 C (open).** In the same run the ring bench stopped at ss in its -40 C case with
   the slow path at its centre ("timestep too small" in the transient operating point), and the model bench
   at ff (-40 C) fell back to a transient operating point in its line deck and did not finish within its
-  time. With reg's track_high comparator taken out, the ring deck's operating point converges; with
-  track_low taken out instead it does not. A symmetric inverter, a fourfold tail, shorter loads, the
-  comparators' tails on the filtered sink bias, vs on the comparator's diode side, and vlo raised by a
-  longer diode each left it failing (ring deck of that case, ss, -40 C). The cause is not found yet.
+  time. In the ring deck of that case the operating point converged with reg's track_high comparator taken
+  out, and not with track_low taken out, nor with a fourfold comparator tail, shorter loads, the tails on
+  the filtered sink bias, vs on the comparator's diode side or vlo raised by a longer diode. It converged
+  with the comparator's first inverter at two fins each at l=20n in place of a weak 80n NMOS, which reg now
+  has. The model bench's line deck at ff (17 ring copies on one reg) still fell back to a transient
+  operating point with that change and did not finish in 400 s; its cause is not found, and neither bench
+  has been rerun whole with the change.
 - **.noise found no operating point.** The default solver that .noise needs stops in the operating point;
   the noise run takes a KLU run's point as .nodeset.
 - **Ring's own supply sensitivity.** With vr forced (tt, 0.538 V) the ring moves -0.60 GHz/V (band 0,
