@@ -38,58 +38,65 @@ every wire load of the oscillator (ring, phase buffers and osc_core) is doubled 
 ## Results
 
 Every figure is from the schematic with doubled oscillator wire loads unless its row says model or belongs to
-the logic (its RTL bench or its routed layout), and comes
-from one run of the test command, `make test` on a fresh clone (commit e0c21b4, 2026-12-22), whose report is
-build/signoff/mustel/report.json. Every figure outside the model and jitter benches is the same as in the earlier
-fresh-clone run of commit d4cf354. Limits are the specification's, or the project's own where marked.
-Rows on the open list (signoff/pending) are run and printed by every sign-off run.
+the logic (its RTL bench or its routed layout), and comes from one run of the test command on a fresh clone
+(commit fd735fd, 2026-12-22), the first with the ring on reg. That run ended in SIGNOFF FAIL: the ring bench
+found no operating point at ss in its -40 C case and the model bench did not finish at ff (doc/notes/reg.md),
+so those cells read n/a. Limits are the specification's, or the project's own where marked. Rows on the open
+list (signoff/pending) are run and printed by every sign-off run.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, bottom band at the window edge (GHz) | 2.325 | 1.888 | 2.665 | <= 3.0 | osc |
-| Highest frequency, top band at the window edge (GHz) | 5.726 | 4.549 | 6.758 | >= 4.0 | osc |
-| Least band overlap (%) | 56.29 | 52.69 | 59.08 | >= 25 | osc |
-| Kvco/f spread over bands | 1.028 | 1.047 | 1.060 | <= 1.10 (stretch) | osc |
-| Kvco max/min over each band's reach, worst band | 1.140 | 1.126 | 1.135 | <= 1.2 (own) | osc |
+| Lowest frequency, bottom band at the window edge (GHz) | 2.335 | 2.586 | 1.975 | <= 3.0 | osc |
+| Highest frequency, top band at the window edge (GHz) | 4.932 | 5.081 | 4.572 | >= 4.0 | osc |
+| Least band overlap (%) | 62.31 | 49.32 | 70.72 | >= 25 | osc |
+| Kvco/f spread over bands | 1.025 | 1.033 | 1.088 | <= 1.10 (stretch) | osc |
+| Kvco max/min over each band's reach, worst band | 1.149 | 1.104 | 1.147 | <= 1.2 (own) | osc |
 | Tuning followers saturated at both window edges | 1 | 1 | 1 | 1 (own) | osc |
-| Tuning follower pole, one-pole equivalent (MHz) | 761 | 618 | 732 | >= 500 (own) | ring |
-| Least reach left at -40 C and 125 C, fixed band (%) | -7.06 | -19.32 | -14.16 | >= 0 (own), open | ring |
-| Least reach left at vdd -5 % and +5 %, fixed band (%) | -1.23 | -1.60 | 1.76 | >= 0 (own), open | ring |
-| Frequency error at the end of the start-up wait (%) | 0.051 | 0.0995 | 0.030 | <= 0.1 (own) | start |
+| Tuning follower pole, one-pole equivalent (MHz) | 910 | n/a | 876 | >= 500 (own) | ring |
+| Least reach left at -40 C and 125 C, preset band, slow path at its ends (%) | -0.13 | n/a | -9.81 | >= 0 (own), open | ring |
+| Least reach left at vdd -5 % and +5 %, preset band, slow path at its ends (%) | 10.61 | n/a | 14.43 | >= 0 (own) | ring |
+| Frequency error at the end of the start-up wait (%) | 0.0095 | 0.0429 | 0.0068 | <= 0.1 (own) | start |
 | Restart from the stopped state by an osc_en pulse | 1 | 1 | 1 | 1 (own) | start |
-| Quadrature error, worst of 16 seeds (deg) | | 2.91 | | <= 3.0 at ss | quad |
+| Ring supply loop: least phase margin (deg), least crossover (MHz) | 79.6, 245.1 | 91.2, 24.3 | 75.6, 319.9 | >= 45 (own) | reg |
+| Ring supply loop gain, worst case (dB) | 39.0 | 17.6 | 44.0 | >= 30 (own), open | reg |
+| Pushing, largest of DC and 10 MHz (GHz/V) | 0.880 | 1.729 | 0.879 | <= 0.5 (own), open | reg |
+| vr after a band step: lobes beyond 1 mV | 2 | 2 | 1 | <= 2 (own) | reg |
+| vr noise at 1, 10, 100 MHz (nV/rtHz) | 31.5, 18.4, 4.4 | 30.0, 15.3, 7.3 | 26.1, 18.2, 3.7 |  | reg |
+| Quadrature error, worst of 16 seeds (deg) |  | 1.66 |  | <= 3.0 at ss | quad |
 | PFD and pump static error, worst of 16 seeds (ps) | 8.11 | 7.05 | 9.86 | <= 50 | pfdcp |
 | Divider count errors, N = 12, 14, 16 | 0 | 0 | 0 | 0 | divider |
-| Loop bandwidth max/min over bands, ratios and reach (model) | 1.153 | 1.154 | 1.139 | <= 1.3 | model |
-| Least phase margin (deg, model) | 62.8 | 64.0 | 60.4 | >= 55 | model |
-| Largest and smallest loop bandwidth (MHz, model) | 11.76, 10.20 | 11.23, 9.73 | 10.17, 8.92 | <= 12.65, >= 7.9 (stretch) | model |
+| Loop bandwidth max/min over bands, ratios and reach (model) | 1.256 | 1.157 | n/a | <= 1.3 | model |
+| Least phase margin (deg, model) | 62.5 | 66.2 | n/a | >= 55 | model |
+| Largest and smallest loop bandwidth (MHz, model) | 12.28, 9.78 | 8.27, 7.14 | n/a | <= 12.65, >= 7.9 (stretch) | model |
 | Settling run locked at N = 16 | 1 | 1 | 1 | 1 | loop |
-| Settling time (ns) | 189.3 | 213.4 | 165.3 | stretch | loop |
+| Settling time (ns) | 189.3 | 205.4 | 153.3 | stretch | loop |
 | Ten transistor cycles: feedback periods off N | 0 | 0 | 0 | 0 | loop |
 | Ten transistor cycles: control corrects either sign | 1 | 1 | 1 | 1 | loop |
-| Reference spur on clk0 (dBc) | -53.0 | -54.1 | -50.2 | <= -32 | loop |
-| Power at 4.0 GHz (mW) | 4.55 | 3.01 | 6.68 | <= 20 at tt | loop |
-| Phase-step response, model against settling run (%) | 15.1 | 8.8 | 10.8 | <= 20 | loop |
-| Phase-step response, behavioural loop against settling run (%) | 2.8 | 2.0 | 4.6 | <= 20 | loop |
-| Common-mode ripple of the control lines at lock (mV p-p) | 35.4 | 43.7 | 25.2 | | loop |
+| Reference spur on clk0 (dBc) | -48.4 | -38.6 | -54.3 | <= -32 | loop |
+| Power at 4.0 GHz (mW) | 3.49 | 3.68 | 3.45 | <= 20 at tt | loop |
+| Phase-step response, model against settling run (%) | 11.7 | 7.1 | 9.7 | <= 20 | loop |
+| Phase-step response, behavioural loop against settling run (%) | 2.7 | 2.8 | 4.7 | <= 20 | loop |
+| Common-mode ripple of the control lines at lock (mV p-p) | 35.3 | 43.3 | 25.5 |  | loop |
 | Edge comparator trips on z_p - z_n (V) | +0.205, -0.210 | +0.195, -0.195 | +0.215, -0.220 | +-0.17 to +-0.23 (own) | edge |
 | Edge comparator least hysteresis (mV), power (uW) | 15.0, 5.5 | 15.1, 4.7 | 15.0, 6.9 | >= 5, <= 50 (own) | edge |
-| Logic bench failures, cases, unknowns after reset | 0, 10, 0 | | | 0, >= 6, 0 | logic |
-| Temperature ramp: locked at the end, band steps, longest relock (us) | 1, 11, 0.18 | | | 1, 2 us (own) | logic |
-| Random jitter, 100 kHz to 100 MHz (ps, estimate) | 0.897 | 0.970 | 0.614 | <= 4.0 at ss, <= 3.0 (stretch) | jitter |
-| Jitter-power figure of merit (dB, estimate) | -234.2 | -235.3 | -235.9 | <= -230 (stretch) | jitter |
-| Logic flow: route violations, worst setup and hold slack (ns) | 0, 0.838, 0.018 | | | 0, >= 0, >= 0 | flow |
+| Logic bench failures, cases, unknowns after reset | 0, 10, 0 |  |  | 0, >= 6, 0 | logic |
+| Temperature ramp: locked at the end, band steps, longest relock (us) | 1, 11, 0.1798 |  |  | 1, 2 us (own) | logic |
+| Random jitter, 100 kHz to 100 MHz (ps, estimate) | 6.388 | 3.758 | 9.223 | <= 4.0 at ss, <= 3.0 (stretch) | jitter |
+| Jitter-power figure of merit (dB, estimate) | -218.2 | -222.7 | -215.1 | <= -230 (stretch) | jitter |
+| Logic flow: route violations, worst setup and hold slack (ns) | 0, 0.8383, 0.0179 |  |  | 0, >= 0, >= 0 | flow |
 
 The logic bench runs the RTL through d_cosim (Verilator) in the behavioural loop fitted at tt, with the
 ring's measured drift law, and reads no corner. The flow bench takes the logic through the stock ASAP7
 OpenROAD flow at 250 MHz with slow and fast corners and 5 % derates (doc/notes/flow.md,
-doc/plots/logic_layout.png). The open rows are the drift at a fixed band over temperature and supply.
+doc/plots/logic_layout.png). The open rows are the drift over temperature with the slow path at the ends of
+its range, the regulator's loop gain at ss and its pushing, and the slow path's logic (signoff/pending).
 
 The closed loop is signed off in two runs a corner: a 500 ns settling run with the transistor PFD, pump,
 filter and bias around a behavioural oscillator fitted at that corner, and ten reference cycles of the
 whole PLL on transistors started in lock with a phase error of each sign (doc/notes/loop.md). The 500 ns
 run of the whole PLL on transistors stays outside CI as `make loop-full`; at tt it locked with a settling
-time of 185.2 ns, a spur of -55.8 dBc and 4.53 mW, in 5912 CPU seconds (schematic, doc/notes/loop.md).
+time of 185.2 ns, a spur of -55.8 dBc and 4.53 mW, in 5912 CPU seconds (schematic, doc/notes/loop.md), on the
+earlier ring with its own header; it has not been run on reg.
 `make crossings` runs each block's shortest bench at four pairings of process, temperature, supply and
 passives that the signed-off corners do not cover (doc/notes/crossings.md); its open cases are listed.
 They were run with 1x oscillator wire loads, as was the 500 ns loop.
@@ -110,7 +117,9 @@ corner the jitter bench measures the ring's impulse sensitivity from 20 charge k
 along the cycle, the pump and filter's noise at the lock level, and the header's and followers' noise with
 their gains, and carries each through the model's loop transfer at the noisiest N = 16 lock point, whose
 loop parameters it measures with the model bench's runs for the N = 16 band pair. At ss
-the pump and filter give 0.787 ps and the ring's devices 0.523 ps of the 0.970 ps (doc/plots/phase_noise_ss.png).
+the run of fd735fd gives 3.76 ps, of which the regulator's noise at vr gives 3.28 ps and the ring's devices
+1.75 ps (jitter bench). doc/plots/phase_noise_ss.png is from the earlier run of e0c21b4 on the header ring, where
+the pump and filter gave 0.787 ps and the ring's devices 0.523 ps of 0.970 ps.
 The figure of merit takes the power of the jitter bench's own block runs. The noise runs left the model bench for the
 jitter bench at commit d09638c, so the model bench holds only the block runs and the loop model, and the planted pump
 fault reruns no noise run. Against the run of d4cf354, the model bench's bandwidth figures moved by at most 0.07 MHz
