@@ -126,9 +126,10 @@ of 6.4, 3.8 and 9.2 ps (estimates); only the ss figure has a row (4 ps), and it 
   out, and not with track_low taken out, nor with a fourfold comparator tail, shorter loads, the tails on
   the filtered sink bias, vs on the comparator's diode side or vlo raised by a longer diode. It converged
   with the comparator's first inverter at two fins each at l=20n in place of a weak 80n NMOS, which reg now
-  has. The model bench's line deck at ff (17 ring copies on one reg) still fell back to a transient
-  operating point with that change and did not finish in 400 s; its cause is not found, and neither bench
-  has been rerun whole with the change.
+  has. The model bench's line deck at ff (seven ring copies on one reg) still fell back to a transient
+  operating point with that change and did not finish in 400 s, and with one reg for each copy the first
+  operating point came only from a transient one (vr 0.447 V) and the deck did not finish in 600 s. Its
+  cause is not found, and neither bench has been rerun whole with the change.
 - **.noise found no operating point.** The default solver that .noise needs stops in the operating point;
   the noise run takes a KLU run's point as .nodeset.
 - **Ring's own supply sensitivity.** With vr forced (tt, 0.538 V) the ring moves -0.60 GHz/V (band 0,
