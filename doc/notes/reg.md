@@ -128,8 +128,10 @@ of 6.4, 3.8 and 9.2 ps (estimates); only the ss figure has a row (4 ps), and it 
   with the comparator's first inverter at two fins each at l=20n in place of a weak 80n NMOS, which reg now
   has. The model bench's line deck at ff (seven ring copies on one reg) still fell back to a transient
   operating point with that change and did not finish in 400 s, and with one reg for each copy the first
-  operating point came only from a transient one (vr 0.447 V) and the deck did not finish in 600 s. Its
-  cause is not found, and neither bench has been rerun whole with the change.
+  operating point came only from a transient one (vr 0.447 V) and the deck did not finish in 600 s. In the
+  fresh-clone run of 788b211 the ring bench's -40 C case at ss ran through with the slow path at its
+  centre and stopped the same way with it at the top of its range, and the model bench at ff had not
+  finished after 28 minutes. The cause is not found.
 - **.noise found no operating point.** The default solver that .noise needs stops in the operating point;
   the noise run takes a KLU run's point as .nodeset.
 - **Ring's own supply sensitivity.** With vr forced (tt, 0.538 V) the ring moves -0.60 GHz/V (band 0,
