@@ -615,6 +615,8 @@ def mean_level(time, value, start, stop):
     points = np.concatenate([[start], time[inside], [stop]])
     levels = np.interp(points, time, value)
     return float(np.trapezoid(levels, points) / (stop - start))
+
+
 # REGULATOR
 
 def loop_gain_margin(frequency, gain):

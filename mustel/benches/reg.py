@@ -158,11 +158,7 @@ def running(folder, band, level, end, f_guess, stop, supply=None):
 
 
 def mean_after(wave, name, start):
-    time = wave["time"]
-    window = time >= start
-    if np.count_nonzero(window) < 2:
-        raise measure.MeasurementError(f"{name}: no points after {start:.3e} s")
-    return float(np.trapezoid(wave[name][window], time[window]) / (time[window][-1] - time[window][0]))
+    return measure.mean_level(wave["time"], wave[name], start, None)
 
 
 def operating(folder, band, level, end, f_guess, supply=None):
