@@ -139,7 +139,8 @@ def main():
         bands = [band for band, _ in pairs[NOISE_RATIO]]
         noise_band, noise_level = noise_setting(pairs)
         noise = pool.submit(noise_sources, folder / "noise", noise_band, noise_level)
-        filter_fit, loads, _ = model.line_loads(folder / "line", bands)
+        supply = model.running_supply(folder / "ring", f"level{len(model.LEVELS) // 2}")
+        filter_fit, loads = model.line_loads(folder / "line", bands, supply)
         pole, icp, (pfd, pulse, pfd_power), (divider, divider_power) = [job.result() for job in blocks]
         ring, tuning, gain, pump = noise.result()
     points = model.lock_points(pairs, icp, filter_fit, loads, pole, pfd + divider)

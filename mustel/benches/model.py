@@ -140,7 +140,7 @@ def band_run(folder, name, level, bands, estimates, settle=None, max_step=None):
         raise measure.MeasurementError(f"{len(bands)} bands and {len(reads)} estimates")
     if max_step is None:
         max_step = 1 / (np.median(estimates) * osc.STEPS_PER_CYCLE)
-    vectors = [f"v({phase})" for phase in osc.PHASES]
+    vectors = [f"v({phase})" for phase in osc.PHASES] + ["v(vr)"]
     steps = list(zip(starts, bands)) if len(bands) > 1 else bands[0]
     body = spice.netlist(osc.BLOCKS) + "\n".join(osc.stimulus(steps, [(0.0, level)], osc.ring_and_buffers()))
     body += "\n.save " + " ".join(vectors) + "\n"
@@ -148,6 +148,16 @@ def band_run(folder, name, level, bands, estimates, settle=None, max_step=None):
     text = osc.deck(title, body, stop, max_step, vectors, f"{name}.raw")
     wave = osc.simulate(folder, name, text, stop, vectors)
     return np.array([osc.clock_frequency(wave, read, min(end, stop)) for read, end in zip(reads, ends)])
+
+
+def running_supply(folder, name):
+    """Mean vr (V) that reg holds under the running ring over the read windows of a band_run, from its raw
+    file: from the first read to the end of the run."""
+    wave = spice.read_raw(Path(folder) / f"{name}.raw")
+    if "v(vr)" not in wave:
+        raise measure.MeasurementError(f"{name}: no v(vr) in the raw file")
+    time = wave["time"]
+    return measure.mean_level(time, wave["v(vr)"], time[-1] / 2, time[-1])
 
 
 def bracketed(centres, target):
@@ -264,13 +274,16 @@ def tie(name, bit):
             f"Cw_{name} {name} 0 {{1f*cap_scale}}"]
 
 
-def line_deck(bands, vdd):
+def line_deck(bands, vdd, supply):
     """.ac of the filter alone (a) and, for each band, of the filter with the pump's outputs and the ring's
     tuning inputs on it.
 
     A 1 A AC current from vc_n into vc_p gives vc_p - vc_n = 2 Z(s). The pump is disabled: with no pulses
-    to balance, its common-mode loop would rail and put the sources' full current on held lines. Every ring
-    copy runs from one regulator, whose slow path is held (track_en low) with its inputs at vcm.
+    to balance, its common-mode loop would rail and put the sources' full current on held lines. The .ac
+    linearises each ring copy at its stopped operating point, where it draws no running ring's current, so
+    the copies sit on a source at `supply`, the vr that reg holds under the running ring (running_supply).
+    With reg itself on the stopped copies, the operating point at ff, -40 C found no solution within 400 s
+    for bands 7 and 8 (doc/notes/model.md); with the source it takes 22 s for six copies.
     """
     vcm = vdd / 2
     lines = ["model bench line impedance", spice.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
@@ -279,9 +292,8 @@ def line_deck(bands, vdd):
     for name, bit in levels.items():
         lines += tie(name, bit)
     lines += ["Xbias en ibias vbp vcm vdd 0 bias", f"Vhold_p hold_p 0 {vcm}", f"Vhold_n hold_n 0 {vcm}"]
-    lines += ["Xreg vbp osc_en osc_start preset track_en vcm vcm vr track_high track_low vdd 0 reg"]
-    lines += [f"Cw_{net} {net} 0 {{1f*cap_scale}}" for net in ("ibias", "vbp", "vcm", "vr", "track_high",
-                                                                "track_low")]
+    lines += [f"Vr vr 0 {supply:.6f}"]
+    lines += [f"Cw_{net} {net} 0 {{1f*cap_scale}}" for net in ("ibias", "vbp", "vcm", "vr")]
     copies = ["a"] + [f"b{band}" for band in bands]
     for copy in copies:
         lines += [f"Xlf_{copy} {copy}_p {copy}_n {copy}_zp {copy}_zn vcm preset presetb 0 lf",
@@ -296,7 +308,7 @@ def line_deck(bands, vdd):
                   " ".join(f"ph{phase}_{band}" for phase in range(8)) + " vdd 0 ring"]
         lines += [f"Cw_b{band}{net} b{band}_{net} 0 {{1f*cap_scale}}" for net in ("p", "n", "zp", "zn")]
     probes = " ".join(f"v({copy}_p)-v({copy}_n)" for copy in copies)
-    lines += [".options klu rshunt=1e9", ".control", "set filetype=ascii", "op", "let line_vr = v(vr)", "print line_vr"]
+    lines += [".options klu rshunt=1e9", ".control", "set filetype=ascii", "op"]
     for index, level in enumerate(LEVELS):
         lines += [f"alter vhold_p dc = {vcm + level / 2:.6f}", f"alter vhold_n dc = {vcm - level / 2:.6f}",
                   f"ac {SWEEP}", f"wrdata line{index}.txt {probes}"]
@@ -369,13 +381,10 @@ def load_capacitance(frequency, z_filter, z_loaded, band=LOAD_BAND):
     return capacitance
 
 
-def line_loads(folder, bands):
-    """Filter values, the line load (F) of each band at each of LEVELS and the ring copies' supply vr (V),
-    from one deck."""
-    log = spice.run(line_deck(bands, spice.vdd()), folder, "line")
-    supply = spice.measures(log).get("line_vr")
-    if supply is None:
-        raise measure.MeasurementError("the line deck's log holds no line_vr")
+def line_loads(folder, bands, supply):
+    """Filter values and the line load (F) of each band at each of LEVELS, from one deck with the ring copies
+    on vr = supply (V)."""
+    spice.run(line_deck(bands, spice.vdd(), supply), folder, "line")
     values, loads = None, {band: [] for band in bands}
     for index in range(len(LEVELS)):
         frequency, (z_filter, *z_loaded) = read_impedances(Path(folder) / f"line{index}.txt", 1 + len(bands))
@@ -386,7 +395,7 @@ def line_loads(folder, bands):
             raise measure.MeasurementError(f"the filter alone fits differently at {LEVELS[index]:+.2f} V")
         for band, z in zip(bands, z_loaded):
             loads[band].append(load_capacitance(frequency, z_filter, z))
-    return values, {band: np.array(load) for band, load in loads.items()}, supply
+    return values, {band: np.array(load) for band, load in loads.items()}
 
 
 # DELAYS
@@ -577,7 +586,8 @@ def main():
                   pool.submit(pfd_delay, folder / "pfd"), pool.submit(divider_delay, folder / "divider")]
         pairs = tuning_curves(folder / "ring")
         bands = sorted({band for pair in pairs.values() for band, _ in pair})
-        filter_fit, loads, line_supply = line_loads(folder / "line", bands)
+        line_supply = running_supply(folder / "ring", f"level{len(LEVELS) // 2}")
+        filter_fit, loads = line_loads(folder / "line", bands, line_supply)
         pole, icp, (pfd, pulse, pfd_power), (divider, divider_power) = [job.result() for job in blocks]
     points = lock_points(pairs, icp, filter_fit, loads, pole, pfd + divider)
 

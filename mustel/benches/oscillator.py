@@ -155,6 +155,18 @@ def band_sources(band):
     return lines
 
 
+def slow_nodeset(slow, vdd, prefix="xreg"):
+    """A .nodeset that starts the operating point with reg's slow node and end flags at the end of the range
+    that the slow path is driven to. From every node at 0 V, the operating point at ss, -40 C with the slow
+    path at its top found no solution, the kit model going to NaN (doc/notes/reg.md); with this start it
+    converges. The solution is the same: a nodeset only starts Newton's iterations."""
+    top = SLOW_DRIVE_SIGN[slow] > 0
+    high, low = (vdd, 0.0) if top else (0.0, vdd)
+    levels = {f"{prefix}.vs": 0.02 if top else vdd - 0.02, "track_high": high, "track_low": low,
+              f"{prefix}.xhigh.onb": vdd - high, f"{prefix}.xlow.onb": vdd - low}
+    return ".nodeset " + " ".join(f"v({node})={level:g}" for node, level in levels.items())
+
+
 def stimulus(band, control_points, core, ac=None, offset=0.0, slow=None):
     """Supplies, bias, control inputs and serializer loads around an oscillator (lines in core).
 
@@ -198,6 +210,7 @@ def stimulus(band, control_points, core, ac=None, offset=0.0, slow=None):
         lines.append(f"vz_p z_p 0 {vdd / 2 + drive:.6f}")
         lines.append(f"vz_n z_n 0 {vdd / 2 - drive:.6f}")
         lines.append("xreg vbp osc_en osc_start preset track_en z_p z_n vr track_high track_low vdd vss reg")
+        lines.append(slow_nodeset(slow, vdd))
     lines += [f"Cw_{net} {net} vss {{1f*cap_scale}}" for net in ("vbp", "vcm", "vr", "preset", "track_en",
                                                                   "track_high", "track_low")]
 
