@@ -45,10 +45,11 @@ Nsd kick xc vss vss nmos_lvt l=20n nfin=4
 Ns pc kick xc vss nmos_lvt l=20n nfin=1
 
 * REFERENCE
-* A diode at the core current, whose gate voltage hardly moves with temperature at this density. A PMOS
-* source's current moves about 3 % a 100 mV of supply, and the diode turns that into about 1 mV.
+* A diode at the core current. At two fins its density lies near the zero-temperature point, so its gate
+* voltage moves about 0.07 mV/C (0.22 mV/C at one fin). A PMOS source's current moves about 3 % a 100 mV
+* of supply, and the diode turns that into about 1 mV.
 Nc5 vraw pc vdd vdd pmos_lvt l=800n nfin=16
-Nd vraw vraw vss vss nmos_lvt l=200n nfin=1
+Nd vraw vraw vss vss nmos_lvt l=200n nfin=2
 
 * REFERENCE FILTER
 * 16 kHz corner. Rf is low so that the amplifier input's gate leakage moves vref by little (1 MOhm put
@@ -82,18 +83,20 @@ Npr_n vs preset vmid vss nmos_lvt l=20n nfin=2
 Npr_p vs presetb vmid vdd pmos_lvt l=20n nfin=2
 
 * SINK BIAS FILTER
-* The sinks on fb carry 14 times the core current, so the core's noise would reach vr through Rfa. The
+* The pair's tail on fb carries 7.5 times the core current, so the core's noise would reach vr through Rfa. The
 * filter keeps it off above 16 kHz, and the bypass settles it within the start-up wait.
 Rsg xc xcf {100k*res_scale}
 Csg xcf vss {100p*cap_scale}
 Nsby_n xc osc_start xcf vss nmos_lvt l=20n nfin=8
 Nsby_p xc startb xcf vdd pmos_lvt l=20n nfin=8
 
-* TEMPERATURE COEFFICIENT AND SLOW PATH OUTPUT
-* fb sinks a fixed share of the core current and the pair's share, so vr = vref + (If + Is) Rfa sits above
-* the reference by a part proportional to absolute temperature. The pair steers its tail out of fb as vs
-* falls below vmid. Both sinks are NMOS, so the supply does not reach them.
-Nfix fb xcf vss vss nmos_lvt l=200n nfin=50
+* GAIN, TEMPERATURE COEFFICIENT AND SLOW PATH OUTPUT
+* vr = vref (1 + Rfa/Rfb) + Is Rfa. The gain of 1.32 lifts the nearly flat reference to the ring's level,
+* and the pair's share Is of the core current, proportional to absolute temperature, adds the rest of the
+* coefficient: about 0.23 mV/C at every corner, which the ring's own drift on a held vr asks for (+3 % at
+* -40 C and -10 % at 125 C, tt, at 14 GHz/V). The pair steers its tail out of fb as vs falls below vmid.
+* The sink is NMOS, so the supply does not reach it.
+Rfb fb vss {15.5k*res_scale} $ vr at 0.49 V at tt, 25 C; a fixed sink on fb in its place gave 0.56 mV/C
 Nso_t so_t xcf vss vss nmos_lvt l=200n nfin=60
 Nso_a fb vmid so_t vss nmos_lvt l=200n nfin=16
 Nso_b vdd vs so_t vss nmos_lvt l=200n nfin=16
@@ -120,7 +123,7 @@ Np_off pg en vdd vdd pmos_lvt l=20n nfin=8 $ pass device off while disabled
 * FEEDBACK
 * Cfa carries vr to fb above 7 MHz, which filters the noise of Rfa and of the sinks on fb. At the enable
 * Cfa starts empty and charges to the drop through Rfa.
-Rfa vr fb {5k*res_scale} $ with Cfa 23 ns, so the drop is charged within the start-up wait
+Rfa vr fb {5k*res_scale} $ with Cfa and Rfb 17 ns, so the drop is charged within the start-up wait
 Cfa vr fb {4.5p*cap_scale}
 
 * OUTPUT CAPACITOR

@@ -205,6 +205,40 @@ def test_slow_path_driven_to_an_end(slow, sign):
     assert track.split()[3] == tie.split()[3] and "TIEHIx1" in tie
 
 
+@pytest.mark.parametrize("slow, high", [("top", "track_high"), ("bottom", "track_low")])
+def test_slow_end_starts_from_its_flag(slow, high):
+    lines = osc.stimulus(31, [(0.0, 0.0)], osc.ring_and_buffers(), slow=slow)
+    nodeset = next(line for line in lines if line.startswith(".nodeset "))
+    levels = dict(item.split("=") for item in nodeset.split()[1:])
+    vdd = spice.vdd()
+    low = "track_low" if high == "track_high" else "track_high"
+    assert float(levels[f"v({high})"]) == pytest.approx(vdd) and float(levels[f"v({low})"]) == 0
+    assert (float(levels["v(xreg.vs)"]) < vdd / 2) == (slow == "top")
+    assert not any(line.startswith(".nodeset ") for line in osc.stimulus(31, [(0.0, 0.0)], osc.ring_and_buffers()))
+
+
+def test_held_supply_takes_the_place_of_reg():
+    lines = osc.stimulus(31, [(0.0, 0.1)], osc.ring_and_buffers(), ac="vc_p", supply=0.4825)
+    assert "vr_held vr vss 0.482500" in lines
+    assert not any(line.startswith("xreg ") for line in lines)
+
+
+def test_deck_temperature_is_the_last_temp_line():
+    assert osc.deck_temperature("title\n.temp 25\n* note\n.temp -40\nR1 a 0 1\n") == -40
+    assert osc.deck_temperature("title\nR1 a 0 1\n") is None
+
+
+def test_continuation_deck_sweeps_from_25_c_with_the_ic_nodes_held():
+    text = ("title\n.temp -40\nR1 a 0 1k\n.ic v(ph0)=0 v(ph4)=0.4275\n.options klu\n.control\n"
+            "tran 1p 2n\nwrite x.raw v(a)\necho mustel: run complete\n.endc\n.end\n")
+    deck = osc.continuation_deck(text, -40.0, "start.raw")
+    assert ".ic" not in deck and "tran" not in deck
+    assert "dc temp 25 -40 -5" in deck and "write start.raw" in deck and "echo mustel: run complete" in deck
+    assert "vcont_0 ph0 0 0" in deck and "vcont_1 ph4 0 0.4275" in deck
+    assert deck.index("vcont_1") < deck.index("\n.end\n") and "R1 a 0 1k" in deck
+    assert "dc temp 25 125 5" in osc.continuation_deck(text.replace("-40", "125"), 125.0, "start.raw")
+
+
 def test_unknown_slow_state_is_refused():
     with pytest.raises(ValueError):
         osc.stimulus(31, [(0.0, 0.0)], osc.ring_and_buffers(), slow="middle")

@@ -167,7 +167,7 @@ def slow_nodeset(slow, vdd, prefix="xreg"):
     return ".nodeset " + " ".join(f"v({node})={level:g}" for node, level in levels.items())
 
 
-def stimulus(band, control_points, core, ac=None, offset=0.0, slow=None):
+def stimulus(band, control_points, core, ac=None, offset=0.0, slow=None, supply=None):
     """Supplies, bias, control inputs and serializer loads around an oscillator (lines in core).
 
     band is a code, or a list of (time, code) steps. control_points is a list of (time, differential volts)
@@ -176,7 +176,8 @@ def stimulus(band, control_points, core, ac=None, offset=0.0, slow=None):
     control line ("vc_p" or "vc_n") that carries a unit AC source, for the follower analysis, and offset
     moves both lines together from vdd/2. slow None holds the regulator's slow path at its centre; "top" or
     "bottom" lets it track a filter voltage of +SLOW_DRIVE or -SLOW_DRIVE, so the operating point leaves it
-    at that end of its range.
+    at that end of its range. supply, for the .ac decks of a stopped ring only, puts vr on a source at that
+    level in place of reg (stopped_supply).
     """
     if slow not in SLOW_DRIVE_SIGN:
         raise ValueError(f"slow path state {slow!r} is not one of {list(SLOW_DRIVE_SIGN)}")
@@ -200,7 +201,9 @@ def stimulus(band, control_points, core, ac=None, offset=0.0, slow=None):
     lines.append("Nref ibias ibias vss vss nmos_lvt l=480n nfin=39")
     lines.append(f"xtie_preset vss vdd preset_tie {TIE[0]}")
     lines.append("xbuf_preset vss vdd preset_tie preset BUFx2_ASAP7_75t_L")
-    if slow is None:
+    if supply is not None:
+        lines.append(f"vr_held vr vss {supply:.6f}")
+    elif slow is None:
         lines.append("xbuf_track vss vdd preset_tie track_en BUFx2_ASAP7_75t_L")
         lines.append("xreg vbp osc_en osc_start preset track_en vcm vcm vr track_high track_low vdd vss reg")
     else:
@@ -310,9 +313,65 @@ def netlist_files(blocks=BLOCKS):
     return [Path(line.split(None, 1)[1]) for line in spice.netlist(blocks).splitlines() if line.startswith(".include")]
 
 
+# OPERATING POINT BY TEMPERATURE CONTINUATION
+# At -40 C on the slow corner the transient operating point of a deck with reg often finds no solution from
+# every node at 0 V: dynamic and true gmin stepping, source stepping and the transient operating point all
+# fail, the kit model going to NaN on the way, while the same deck converges at 25 C (doc/notes/reg.md). A
+# .dc sweep of the temperature from 25 C starts each point from the one before, so it walks the solution to
+# the deck's temperature. The deck then runs again from that solution, given as .nodeset, which only starts
+# Newton's iterations; the circuit and its operating point are the same.
+
+CONTINUATION_START = 25.0  # C, where the operating point converges from 0 V
+CONTINUATION_STEP = 5.0  # C
+OPERATING_POINT_FAILED = ("Transient op failed", "DC solution failed",
+                          "operating point could not be simulated")
+
+
+def deck_temperature(text):
+    """The temperature of a deck's last .temp line, or None."""
+    found = re.findall(r"^\.temp\s+(\S+)", text, re.M | re.I)
+    return float(found[-1]) if found else None
+
+
+def continuation_deck(text, temperature, raw):
+    """The deck as a .dc sweep of the temperature from CONTINUATION_START to temperature that writes every
+    node voltage, with each .ic node held by a source at its level, as the transient operating point holds
+    it."""
+    sources = []
+    for line in re.findall(r"^\.ic\s+(.*)$", text, re.M | re.I):
+        for index, (node, level) in enumerate(re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", line)):
+            sources.append(f"vcont_{len(sources)} {node} 0 {level}")
+    body = re.sub(r"^\.ic\s.*$\n?", "", text, flags=re.M | re.I)
+    step = CONTINUATION_STEP if temperature > CONTINUATION_START else -CONTINUATION_STEP
+    control = "\n".join([".control", f"dc temp {CONTINUATION_START:g} {temperature:g} {step:g}",
+                         f"write {raw}", "echo mustel: run complete", ".endc"])
+    body = re.sub(r"^\.control\b.*?^\.endc\b", lambda _: control, body, flags=re.M | re.S | re.I)
+    return body.replace("\n.end\n", "\n" + "\n".join(sources) + "\n.end\n") if sources else body
+
+
+def run_continued(folder, name, text):
+    """Run a deck; when its operating point fails away from CONTINUATION_START, run it again from the
+    solution that a temperature continuation finds."""
+    folder = Path(folder)
+    try:
+        return spice.run(text, folder, name)
+    except spice.SimulationError:
+        log = (folder / f"{name}.log").read_text(errors="replace")
+        temperature = deck_temperature(text)
+        if not any(mark in log for mark in OPERATING_POINT_FAILED) or temperature is None or \
+                abs(temperature - CONTINUATION_START) < CONTINUATION_STEP:
+            raise
+    start = f"{name}_start"
+    spice.run(continuation_deck(text, temperature, f"{start}.raw"), folder, start)
+    state = final_state(folder / f"{start}.raw")
+    nodeset = held(state, text).replace(".ic ", ".nodeset ")
+    return spice.run(re.sub(r"^\.control\b", lambda _: nodeset + ".control", text, count=1, flags=re.M),
+                     folder, name)
+
+
 def simulate(folder, name, text, stop, vectors):
-    """Run a deck and return its waveforms, failing when the run ends before stop."""
-    spice.run(text, folder, name)
+    """Run a deck (run_continued) and return its waveforms, failing when the run ends before stop."""
+    run_continued(folder, name, text)
     wave = spice.read_raw(Path(folder) / f"{name}.raw")
     if wave["time"][-1] < stop * (1 - 1e-6):
         raise spice.SimulationError(f"{name}: run ends at {wave['time'][-1]:.4e} s, before {stop:.4e} s")
@@ -567,16 +626,33 @@ def read_ac(path):
     return table[:, 0], table[:, 1], table[:, 3]
 
 
+def stopped_supply(folder, band, level):
+    """vr (V) that reg holds at the operating point of a ring deck, where the .ic holds ph0 low and ph4 high.
+
+    The .ac decks linearise the ring in its stopped state, which draws no running ring's current. With reg
+    on that state the operating point at ff, -40 C found no solution (doc/notes/reg.md), so those decks hold
+    vr on a source at the level that reg gives the held ring, within a few mV of the running ring's. The
+    followers run from vdd, and vr only sets the DC level of the stopped ring's nodes there."""
+    name = "supply_op"
+    body = spice.netlist(BLOCKS) + "\n".join(stimulus(band, [(0.0, level)], ring_and_buffers())) + "\n"
+    body += ".save v(vr)\n"
+    text = deck(f"ring supply at the operating point, band {band}", body, 2e-12, 1e-12, ["v(vr)"], f"{name}.raw")
+    wave = simulate(folder, name, text, 2e-12, ["v(vr)"])
+    return float(wave["v(vr)"][0])
+
+
 def follower_response(folder, band=31, levels=(-WINDOW, 0.0, WINDOW)):
     """Equivalent pole, fitted pole and zero of each follower at each control level, from .ac runs of the
-    ring and buffers at the current corner. Returns {side: [(level, equivalent, pole, zero), ...]}."""
+    ring and buffers at the current corner, with vr held at stopped_supply. Returns
+    {side: [(level, equivalent, pole, zero), ...]}."""
     folder = Path(folder)
     found = {"p": [], "n": []}
+    supply = stopped_supply(folder, band, 0.0)
     for side, (_, node, _) in SINKS.items():
         for index, level in enumerate(levels):
             name = f"follower_ac_{side}{index}"
             body = spice.netlist(BLOCKS) + "\n".join(stimulus(band, [(0.0, level)], ring_and_buffers(),
-                                                               ac=f"vc_{side}")) + "\n"
+                                                               ac=f"vc_{side}", supply=supply)) + "\n"
             text = "\n".join([f"ring follower {side} at {level:+.3f} V", header().rstrip(),
                               f".param osc_wire={osc_wire():g}", body.rstrip(), OPTIONS, ".control",
                               "ac dec 20 1e6 1e11",

@@ -316,18 +316,21 @@ def noise_spectra(folder, band=31, level=0.0):
     """Output and input-referred noise spectra (V/sqrt(Hz)) of the two follower outputs, at a band and
     differential control level, default solver.
 
-    Each follower is referred to its own control line. The two analyses share one deck. Its operating point starts from a KLU run's, given as .nodeset, because the
-    default solver reaches it only by source stepping at ss. Returns {name: (frequencies, output, input)}.
+    Each follower is referred to its own control line. The two analyses share one deck, with vr held at
+    osc.stopped_supply as in the followers' .ac decks. Its operating point starts from a KLU run's, given as
+    .nodeset, because the default solver reaches it only by source stepping at ss. Returns
+    {name: (frequencies, output, input)}.
     """
     folder = Path(folder)
     probes = {"tune_p": ("xring.tune_p", "vc_p"), "tune_n": ("xring.tune_n", "vc_n")}
-    lines = osc.stimulus(band, [(0.0, level)], osc.ring_and_buffers(), ac="vc_p")
+    supply = osc.stopped_supply(folder, band, level)
+    lines = osc.stimulus(band, [(0.0, level)], osc.ring_and_buffers(), ac="vc_p", supply=supply)
     lines = [line + " ac 0" if line.startswith("vc_n ") else line for line in lines]
     body = spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
     start = "\n".join([f"ring operating point for noise", osc.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
                        body.rstrip(), osc.OPTIONS, ".control", "op", "write noise_op.raw",
                        "echo mustel: run complete", ".endc", ".end"]) + "\n"
-    spice.run(start, folder, "noise_op")
+    osc.run_continued(folder, "noise_op", start)
     point = osc.final_state(folder / "noise_op.raw")
     nodeset = osc.held(point, body).replace(".ic ", ".nodeset ")
 
