@@ -174,7 +174,82 @@ def _environment(folder):
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
 
 
+# OPERATING POINT BY TEMPERATURE CONTINUATION
+# At -40 C the operating point of a deck with reg often finds no solution from every node at 0 V: dynamic and
+# true gmin stepping, source stepping and the transient operating point all fail, the kit model going to NaN
+# on the way, while the same deck converges at 25 C (doc/notes/reg.md). A .dc sweep of the temperature from
+# 25 C starts each point from the one before, so it walks the solution to the deck's temperature. The deck
+# then runs again from that solution, given as .nodeset, which only starts Newton's iterations; the circuit
+# and its operating point are the same.
+
+CONTINUATION_START = 25.0  # C, where the operating point converges from 0 V
+CONTINUATION_STEP = 5.0  # C
+OPERATING_POINT_FAILED = ("Transient op failed", "DC solution failed", "operating point could not be simulated",
+                          "AC operating point failed")
+
+
+def deck_temperature(text, folder="."):
+    """The temperature of a deck's last .temp line, else of the last .temp line in a file it includes, or
+    None."""
+    found = re.findall(r"^\.temp\s+(\S+)", text, re.M | re.I)
+    if found:
+        return float(found[-1])
+    for include in reversed(re.findall(r"^\.include\s+(\S+)", text, re.M | re.I)):
+        path = Path(folder) / include
+        if path.suffix != ".pm" and path.is_file():
+            found = re.findall(r"^\.temp\s+(\S+)", path.read_text(errors="replace"), re.M | re.I)
+            if found:
+                return float(found[-1])
+    return None
+
+
+def continuation_deck(text, temperature, raw):
+    """The deck as a .dc sweep of the temperature from CONTINUATION_START to temperature that writes every
+    node voltage, with each .ic node held by a source at its level, as the transient operating point holds
+    it."""
+    sources = []
+    for line in re.findall(r"^\.ic\s+(.*)$", text, re.M | re.I):
+        for node, level in re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", line):
+            sources.append(f"vcont_{len(sources)} {node} 0 {level}")
+    body = re.sub(r"^\.ic\s.*$\n?", "", text, flags=re.M | re.I)
+    step = CONTINUATION_STEP if temperature > CONTINUATION_START else -CONTINUATION_STEP
+    control = "\n".join([".control", f"dc temp {CONTINUATION_START:g} {temperature:g} {step:g}",
+                         f"write {raw}", f"echo {DONE}", ".endc"])
+    body = re.sub(r"^\.control\b.*?^\.endc\b", lambda _: control, body, flags=re.M | re.S | re.I)
+    return body.replace("\n.end\n", "\n" + "\n".join(sources) + "\n.end\n") if sources else body
+
+
+def nodeset(state, text):
+    """.nodeset lines for every node voltage of state that no voltage source in text drives."""
+    driven = {line.split()[1].lower() for line in text.splitlines()
+              if len(line.split()) > 2 and line[0] in "vV"}
+    items = [f"v({node})={level:.9g}" for node, level in sorted(state.items()) if node.lower() not in driven]
+    return "".join(".nodeset " + " ".join(items[index:index + 8]) + "\n" for index in range(0, len(items), 8))
+
+
 def run(deck, folder, name):
+    """Run a deck in batch mode (run_once). Where its operating point fails at a temperature away from
+    CONTINUATION_START, run it again from the solution that a temperature continuation finds."""
+    folder = Path(folder)
+    try:
+        return run_once(deck, folder, name)
+    except SimulationError:
+        log = (folder / f"{name}.log").read_text(errors="replace")
+        temperature = deck_temperature(deck, folder)
+        if not any(mark in log for mark in OPERATING_POINT_FAILED) or temperature is None or \
+                abs(temperature - CONTINUATION_START) < CONTINUATION_STEP:
+            raise
+    start = f"{name}_start"
+    run_once(continuation_deck(deck, temperature, f"{start}.raw"), folder, start)
+    wave = read_raw(folder / f"{start}.raw")
+    state = {key[2:-1]: float(values[-1]) for key, values in wave.items() if key.startswith("v(") and "#" not in key}
+    if not state or not all(np.isfinite(list(state.values()))):
+        raise SimulationError(f"{folder / start}.raw: no finite node voltages at {temperature:g} C")
+    return run_once(re.sub(r"^\.control\b", lambda _: nodeset(state, deck) + ".control", deck, count=1,
+                           flags=re.M | re.I), folder, name)
+
+
+def run_once(deck, folder, name):
     """Run a deck in batch mode. The deck's control block must end with `echo mustel: run complete`.
 
     Returns the log text. Any error line, a missing end marker or a non-zero exit raises SimulationError.

@@ -223,22 +223,6 @@ def test_held_supply_takes_the_place_of_reg():
     assert not any(line.startswith("xreg ") for line in lines)
 
 
-def test_deck_temperature_is_the_last_temp_line():
-    assert osc.deck_temperature("title\n.temp 25\n* note\n.temp -40\nR1 a 0 1\n") == -40
-    assert osc.deck_temperature("title\nR1 a 0 1\n") is None
-
-
-def test_continuation_deck_sweeps_from_25_c_with_the_ic_nodes_held():
-    text = ("title\n.temp -40\nR1 a 0 1k\n.ic v(ph0)=0 v(ph4)=0.4275\n.options klu\n.control\n"
-            "tran 1p 2n\nwrite x.raw v(a)\necho mustel: run complete\n.endc\n.end\n")
-    deck = osc.continuation_deck(text, -40.0, "start.raw")
-    assert ".ic" not in deck and "tran" not in deck
-    assert "dc temp 25 -40 -5" in deck and "write start.raw" in deck and "echo mustel: run complete" in deck
-    assert "vcont_0 ph0 0 0" in deck and "vcont_1 ph4 0 0.4275" in deck
-    assert deck.index("vcont_1") < deck.index("\n.end\n") and "R1 a 0 1k" in deck
-    assert "dc temp 25 125 5" in osc.continuation_deck(text.replace("-40", "125"), 125.0, "start.raw")
-
-
 def test_unknown_slow_state_is_refused():
     with pytest.raises(ValueError):
         osc.stimulus(31, [(0.0, 0.0)], osc.ring_and_buffers(), slow="middle")

@@ -229,3 +229,26 @@ def test_crossing_under_signoff(plain, tmp_path):
         spice.header()
     with pytest.raises(spice.SimulationError):
         spice.temperature()
+
+
+def test_deck_temperature_is_the_last_temp_line(tmp_path):
+    assert spice.deck_temperature("title\n.temp 25\n* note\n.temp -40\nR1 a 0 1\n") == -40
+    assert spice.deck_temperature("title\nR1 a 0 1\n") is None
+    (tmp_path / "header.spice").write_text("* ss\n.temp 125\n")
+    assert spice.deck_temperature("title\n.include header.spice\nR1 a 0 1\n", tmp_path) == 125
+
+
+def test_nodeset_leaves_driven_nodes_free():
+    text = spice.nodeset({"vdd": 0.7, "a": 0.1, "xreg.pg": 0.4}, "title\nvdd vdd 0 0.7\nR1 a 0 1\n")
+    assert text == ".nodeset v(a)=0.1 v(xreg.pg)=0.4\n"
+
+
+def test_continuation_deck_sweeps_from_25_c_with_the_ic_nodes_held():
+    text = ("title\n.temp -40\nR1 a 0 1k\n.ic v(ph0)=0 v(ph4)=0.4275\n.options klu\n.control\n"
+            "tran 1p 2n\nwrite x.raw v(a)\necho mustel: run complete\n.endc\n.end\n")
+    deck = spice.continuation_deck(text, -40.0, "start.raw")
+    assert ".ic" not in deck and "tran" not in deck
+    assert "dc temp 25 -40 -5" in deck and "write start.raw" in deck and "echo mustel: run complete" in deck
+    assert "vcont_0 ph0 0 0" in deck and "vcont_1 ph4 0 0.4275" in deck
+    assert deck.index("vcont_1") < deck.index("\n.end\n") and "R1 a 0 1k" in deck
+    assert "dc temp 25 125 5" in spice.continuation_deck(text.replace("-40", "125"), 125.0, "start.raw")

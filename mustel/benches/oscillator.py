@@ -313,65 +313,9 @@ def netlist_files(blocks=BLOCKS):
     return [Path(line.split(None, 1)[1]) for line in spice.netlist(blocks).splitlines() if line.startswith(".include")]
 
 
-# OPERATING POINT BY TEMPERATURE CONTINUATION
-# At -40 C on the slow corner the transient operating point of a deck with reg often finds no solution from
-# every node at 0 V: dynamic and true gmin stepping, source stepping and the transient operating point all
-# fail, the kit model going to NaN on the way, while the same deck converges at 25 C (doc/notes/reg.md). A
-# .dc sweep of the temperature from 25 C starts each point from the one before, so it walks the solution to
-# the deck's temperature. The deck then runs again from that solution, given as .nodeset, which only starts
-# Newton's iterations; the circuit and its operating point are the same.
-
-CONTINUATION_START = 25.0  # C, where the operating point converges from 0 V
-CONTINUATION_STEP = 5.0  # C
-OPERATING_POINT_FAILED = ("Transient op failed", "DC solution failed",
-                          "operating point could not be simulated")
-
-
-def deck_temperature(text):
-    """The temperature of a deck's last .temp line, or None."""
-    found = re.findall(r"^\.temp\s+(\S+)", text, re.M | re.I)
-    return float(found[-1]) if found else None
-
-
-def continuation_deck(text, temperature, raw):
-    """The deck as a .dc sweep of the temperature from CONTINUATION_START to temperature that writes every
-    node voltage, with each .ic node held by a source at its level, as the transient operating point holds
-    it."""
-    sources = []
-    for line in re.findall(r"^\.ic\s+(.*)$", text, re.M | re.I):
-        for index, (node, level) in enumerate(re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", line)):
-            sources.append(f"vcont_{len(sources)} {node} 0 {level}")
-    body = re.sub(r"^\.ic\s.*$\n?", "", text, flags=re.M | re.I)
-    step = CONTINUATION_STEP if temperature > CONTINUATION_START else -CONTINUATION_STEP
-    control = "\n".join([".control", f"dc temp {CONTINUATION_START:g} {temperature:g} {step:g}",
-                         f"write {raw}", "echo mustel: run complete", ".endc"])
-    body = re.sub(r"^\.control\b.*?^\.endc\b", lambda _: control, body, flags=re.M | re.S | re.I)
-    return body.replace("\n.end\n", "\n" + "\n".join(sources) + "\n.end\n") if sources else body
-
-
-def run_continued(folder, name, text):
-    """Run a deck; when its operating point fails away from CONTINUATION_START, run it again from the
-    solution that a temperature continuation finds."""
-    folder = Path(folder)
-    try:
-        return spice.run(text, folder, name)
-    except spice.SimulationError:
-        log = (folder / f"{name}.log").read_text(errors="replace")
-        temperature = deck_temperature(text)
-        if not any(mark in log for mark in OPERATING_POINT_FAILED) or temperature is None or \
-                abs(temperature - CONTINUATION_START) < CONTINUATION_STEP:
-            raise
-    start = f"{name}_start"
-    spice.run(continuation_deck(text, temperature, f"{start}.raw"), folder, start)
-    state = final_state(folder / f"{start}.raw")
-    nodeset = held(state, text).replace(".ic ", ".nodeset ")
-    return spice.run(re.sub(r"^\.control\b", lambda _: nodeset + ".control", text, count=1, flags=re.M),
-                     folder, name)
-
-
 def simulate(folder, name, text, stop, vectors):
-    """Run a deck (run_continued) and return its waveforms, failing when the run ends before stop."""
-    run_continued(folder, name, text)
+    """Run a deck and return its waveforms, failing when the run ends before stop."""
+    spice.run(text, folder, name)
     wave = spice.read_raw(Path(folder) / f"{name}.raw")
     if wave["time"][-1] < stop * (1 - 1e-6):
         raise spice.SimulationError(f"{name}: run ends at {wave['time'][-1]:.4e} s, before {stop:.4e} s")

@@ -330,7 +330,7 @@ def noise_spectra(folder, band=31, level=0.0):
     start = "\n".join([f"ring operating point for noise", osc.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
                        body.rstrip(), osc.OPTIONS, ".control", "op", "write noise_op.raw",
                        "echo mustel: run complete", ".endc", ".end"]) + "\n"
-    osc.run_continued(folder, "noise_op", start)
+    spice.run(start, folder, "noise_op")
     point = osc.final_state(folder / "noise_op.raw")
     nodeset = osc.held(point, body).replace(".ic ", ".nodeset ")
 

@@ -100,9 +100,8 @@ def tuning_noise(folder, band, level):
 
     Each follower is referred to its own control line. vr's output spectrum carries reg's noise (reference,
     amplifier and held slow path) as the ring loads it; its input spectrum has no meaning. The operating point
-    starts from a KLU run's (osc.run_continued, which walks it from 25 C where it fails at -40 C), given as
-    .nodeset, because the default solver reaches it only by source stepping at ss. Returns
-    {name: (frequencies, output, input)}.
+    starts from a KLU run's, given as .nodeset, because the default solver reaches it only by source stepping
+    at ss. Returns {name: (frequencies, output, input)}.
     """
     folder = Path(folder)
     probes = {"tune_p": ("xring.tune_p", "vc_p"), "tune_n": ("xring.tune_n", "vc_n"), "regulator": ("vr", "vc_p")}
@@ -112,7 +111,7 @@ def tuning_noise(folder, band, level):
     start = "\n".join(["ring and regulator operating point for noise", osc.header().rstrip(),
                        f".param osc_wire={osc.osc_wire():g}", body.rstrip(), osc.OPTIONS, ".control", "op",
                        "write noise_op.raw", "echo mustel: run complete", ".endc", ".end"]) + "\n"
-    osc.run_continued(folder, "noise_op", start)
+    spice.run(start, folder, "noise_op")
     point = osc.final_state(folder / "noise_op.raw")
     if "vr" not in point:
         raise measure.MeasurementError("the noise operating point holds no vr")

@@ -165,10 +165,15 @@ on its 8 cores, other benches running.
 
 ### Results with reg
 
-The line deck's ring copies (`Xring_<band>`) now run from one reg instance, with its slow path held
-(track_en low from a kit BUFx2) and its inputs at vcm. The deck prints vr at its operating point
-(`line_vr_v`), where every copy sits in its static state, so vr lies up to 22 mV below the single running
-ring's. The tuning runs go through `oscillator.stimulus`, which places reg beside the ring.
+The tuning runs go through `oscillator.stimulus`, which places reg beside the ring. The line deck's ring
+copies (`Xring_<band>`) first ran from one reg instance with its slow path held; there every copy sits in
+its stopped state, so vr lay up to 22 mV below the single running ring's, and at ff (-40 C) the operating
+point with reg on six stopped copies found no solution (one copy of bands 2, or of 13 and 14, converged in
+13 and 26 s; bands 7 and 8 did not in 400 s, with or without a .nodeset of vr or of reg's nodes). The
+copies now sit on a source at the vr that reg holds under the running ring, the mean of v(vr) over the
+second half of the centre level's tuning run (`model.running_supply`), printed as `line_vr_v`; with it
+the line deck at ff takes 22 s and the model bench at ff 94 s of wall time (signoff sim model --corner ff,
+commit eea459d).
 
 Each column is one run of `signoff sim signoff/mustel.toml model --corner <corner>` on the schematic with the
 doubled oscillator wire loads, MUSTEL_WORKERS at 1, beside the loop and jitter benches. The run folder is

@@ -10,12 +10,15 @@ held (track_en low) until the logic drives it.
 - **Reference.** A weak-inversion beta multiplier (Nc1, Nc2 at an eighth of the density, Rc1) makes a
   current proportional to absolute temperature. An NMOS cascode (Ncc) holds the drain of Nc2, whose
   subthreshold drain dependence otherwise moved the core current by 1.9 % over vdd +-5 %. The reference
-  itself is a diode (Nd, l=200n) at the core current, whose gate voltage hardly moves with temperature at
-  that density, filtered by 1 MOhm and 10 pF (16 kHz) and bypassed while osc_start is high.
-- **Coefficient.** vr = vref + (If + Is) Rfa. The amplifier holds fb at vref, and fb sinks a fixed share of
-  the core current (Nfix) and the slow path's share (the pair Nso_a, Nso_b), so the drop across Rfa is
-  proportional to absolute temperature and set by the ratio Rfa/Rc1 and the fin ratios. Both sinks are NMOS
-  on fb, so the supply does not reach them. Cfa carries vr to fb above 0.6 MHz, which filters Rfa's noise.
+  itself is a diode (Nd, two fins at l=200n) at the core current. At that density its gate voltage moves
+  about 0.07 mV/C (0.22 mV/C at one fin; DC runs of reg on a 100 Ohm load at tt). It is filtered by
+  100 kOhm and 100 pF (16 kHz) and bypassed while osc_start is high.
+- **Coefficient.** vr = vref (1 + Rfa/Rfb) + Is Rfa. The amplifier holds fb at vref; Rfa and Rfb give the
+  nearly flat reference a gain of 1.32 up to the ring's level, and fb sinks the slow path's share Is of
+  the core current (the pair Nso_a, Nso_b), whose drop across Rfa is proportional to absolute
+  temperature. With the slow path at its centre vr moves 0.23 mV/C at tt (0.225 from -40 to 25 C, 0.224
+  from 25 to 125 C) and 0.20 to 0.23 mV/C at ff (same DC runs). The sink is NMOS on fb, so the supply does
+  not reach it. Cfa carries vr to fb above 7 MHz, which filters the noise of Rfa and of the sink.
 - **Slow path.** An integrator (a 5-transistor transconductor on z_p - z_n, idle while held) charges
   Cs = 20 pF while track_en is high. A 10 MOhm keeper to vmid gives the node a DC level while held (0.2 ms,
   far below the crossover). preset ties vs to vmid. The steering pair moves its tail out of fb as vs falls,
@@ -112,26 +115,48 @@ of 6.4, 3.8 and 9.2 ps (estimates); only the ss figure has a row (4 ps), and it 
      to 1 GHz and 30 to -8 degrees of margin at tt and ff, since its diodes' share of the branch current
      moves with the corner; with diode loads only, the output stage's inputs sat too low and the
      crossover fell to 0.3 MHz at ss. Not kept.
-- **Temperature coefficient too large.** vr moves about 0.56 mV/C at tt, set from the plan's 5 GHz/V of
-  df/dvr, but the ring on vr measures 8 to 20 GHz/V (reg bench) and its own drift at a fixed vr is about
-  +3 % at -40 C and -10 % at 125 C at tt (ring bench, doc/notes/ring.md), which 0.15 to 0.3 mV/C would
-  cancel. Lower coefficients were tried on the reference alone (DC, tt, ss and ff): a diode at twice the
-  current or at l=300n to 400n raises its own coefficient to 0.33 to 0.53 mV/C; a diode of two fins
-  lowers vr by 50 mV, out of the ring's range at ff; a gate-voltage multiplier of 1.5 MOhm and 300 kOhm
-  gave 0.51 mV/C at tt and an erratic operating point at ss, 125 C. The drift row stays open.
-- **Operating point at -40 C (open).** In the same run the ring bench stopped at ss in its -40 C case with
-  the slow path at its centre ("timestep too small" in the transient operating point), and the model bench
-  at ff (-40 C) fell back to a transient operating point in its line deck and did not finish within its
-  time. In the ring deck of that case the operating point converged with reg's track_high comparator taken
-  out, and not with track_low taken out, nor with a fourfold comparator tail, shorter loads, the tails on
-  the filtered sink bias, vs on the comparator's diode side or vlo raised by a longer diode. It converged
-  with the comparator's first inverter at two fins each at l=20n in place of a weak 80n NMOS, which reg now
-  has. The model bench's line deck at ff (seven ring copies on one reg) still fell back to a transient
-  operating point with that change and did not finish in 400 s, and with one reg for each copy the first
-  operating point came only from a transient one (vr 0.447 V) and the deck did not finish in 600 s. In the
-  fresh-clone run of 788b211 the ring bench's -40 C case at ss ran through with the slow path at its
-  centre and stopped the same way with it at the top of its range, and the model bench at ff had not
-  finished after 28 minutes. The cause is not found.
+- **Temperature coefficient too large.** vr moved about 0.6 mV/C (0.59 and 0.63 mV/C below and above
+  25 C at tt, DC runs on a 100 Ohm load), set from the plan's 5 GHz/V of df/dvr, but the ring on vr
+  measures 8 to 23 GHz/V (reg and ring benches) and its own drift at a fixed vr is about +3 % at -40 C and
+  -10 % at 125 C at tt (ring bench, doc/notes/ring.md), which 0.15 to 0.3 mV/C would cancel. In the ring
+  bench of the fresh-clone run of fd735fd the drift was -0.13 % (tt) and -9.81 % (ff), and -10.49 % at ss
+  in a run of eea459d (signoff sim ring --corner ss), cold running 11 to 19 % slow at the slow path's
+  centre. Attempts:
+  1. A diode at twice the current or at l=300n to 400n (DC, tt, ss and ff): its own coefficient rose to
+     0.33 to 0.53 mV/C.
+  2. A diode of two fins with the fixed sink kept: vr 50 mV lower, out of the ring's range at ff.
+  3. A gate-voltage multiplier of 1.5 MOhm and 300 kOhm: 0.51 mV/C at tt and an erratic operating point
+     at ss, 125 C.
+  4. The diode at two fins (0.07 mV/C), the fixed sink on fb replaced by Rfb (15.5 kOhm) to vss, so that
+     vr = vref (1 + Rfa/Rfb) + Is Rfa keeps its level at 25 C (0.4906 V against 0.4921 V at tt, 0.4773
+     against 0.4800 V at ff) with 0.23 mV/C. The drift row is met at tt and ss in the ring bench runs of
+     the change (below).
+- **Operating point at -40 C.** In the fresh-clone run of fd735fd the ring bench stopped at ss in its
+  -40 C case with the slow path at its centre ("timestep too small" in the transient operating point), and
+  the model bench at ff (-40 C) fell back to a transient operating point in its line deck and did not
+  finish within its time. A stronger first inverter in reg's comparators (788b211) let that case through,
+  and the fresh-clone run of 788b211 stopped on the -40 C case with the slow path at its top instead. In
+  short runs of the failing decks (scratch copies, ngspice alone) every scheme of ngspice failed from
+  every node at 0 V, the kit model going to NaN on the way: dynamic and true gmin stepping, source
+  stepping, the transient operating point, gmin 1e-13 to 1e-10, itl1 up to 1000, gminsteps and srcsteps
+  at 50 to 100, lower pivtol, the default solver in place of KLU, a .nodeset of reg's nodes, of vr alone,
+  or of every node at the same deck's 25 C solution, and reg's output capacitor as a plain capacitor.
+  reg with the bias block failed alone on a resistive load at ss, -40 C; with vbp from a source it
+  converged once pivrel was 1e-5, and with reg's output capacitor left out. The same decks converged with
+  vr on an ideal source, and at 25 C. Fixes:
+  1. The slow path's ends start from a .nodeset of the slow node and the flags at the driven end
+     (oscillator.slow_nodeset). The -40 C case at ss then converged with the slow path at its top.
+  2. The .ac and noise decks of a stopped ring (the line deck of the model and jitter benches, the
+     followers' .ac decks and the ring bench's noise deck) hold vr on a source: at the vr that reg holds
+     under the running ring in the line deck (model.running_supply, the centre level's tuning run), and at
+     the vr of reg at a held ring's operating point in the others (oscillator.stopped_supply). A stopped
+     ring draws no running ring's current, so reg on it gave a vr up to 22 mV off the running one anyway.
+     The model bench at ff then ran in 94 s (signoff sim model --corner ff, eea459d).
+  3. Where an operating point still fails away from 25 C, spice.run walks the
+     solution by a .dc sweep of the temperature from 25 C in 5 C steps (the .ic nodes held by sources),
+     and runs the deck again from it as .nodeset. On the ring deck at ss, -40 C, band 5, slow path at its
+     centre, which failed every scheme above, the sweep took 2.5 s and the deck's operating point then
+     converged without stepping.
 - **.noise found no operating point.** The default solver that .noise needs stops in the operating point;
   the noise run takes a KLU run's point as .nodeset.
 - **Ring's own supply sensitivity.** With vr forced (tt, 0.538 V) the ring moves -0.60 GHz/V (band 0,
