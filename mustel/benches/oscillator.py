@@ -497,15 +497,18 @@ def saturation_margin(vds, vdseff, exponent):
 
 def follower_margins(folder):
     """Least saturation margin (V) of each follower's current source at both window edges, with the lines
-    at vdd/2 and dipped by DIP, from operating points of the ring and buffers (band 31)."""
+    at vdd/2 and dipped by DIP, from operating points of the stopped ring and buffers (band 31) with vr held
+    at stopped_supply."""
     vdd = spice.vdd()
+    supply = stopped_supply(folder, 31, 0.0)
     lines, points = [], []
     for vd in (-WINDOW, WINDOW):
         for offset in (0.0, -DIP):
             points.append((vd, offset))
     margins = {"p": [], "n": []}
     for index, (vd, offset) in enumerate(points):
-        body = spice.netlist(BLOCKS) + "\n".join(stimulus(31, [(0.0, vd)], ring_and_buffers(), offset=offset)) + "\n"
+        body = spice.netlist(BLOCKS) + "\n".join(stimulus(31, [(0.0, vd)], ring_and_buffers(), offset=offset,
+                                                           supply=supply)) + "\n"
         probes = []
         for side, (device, node, _) in SINKS.items():
             probes += [f"v(xring.{node})", f"@n.{device}[vdseff]"]
