@@ -207,10 +207,12 @@ def continuation_deck(text, temperature, raw):
     """The deck as a .dc sweep of the temperature from CONTINUATION_START to temperature that writes every
     node voltage, with each .ic node held by a source at its level, as the transient operating point holds
     it."""
+    driven = _driven(text)
     sources = []
     for line in re.findall(r"^\.ic\s+(.*)$", text, re.M | re.I):
         for node, level in re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", line):
-            sources.append(f"vcont_{len(sources)} {node} 0 {level}")
+            if node.lower() not in driven:
+                sources.append(f"vcont_{len(sources)} {node} 0 {level}")
     body = re.sub(r"^\.ic\s.*$\n?", "", text, flags=re.M | re.I)
     step = CONTINUATION_STEP if temperature > CONTINUATION_START else -CONTINUATION_STEP
     control = "\n".join([".control", f"dc temp {CONTINUATION_START:g} {temperature:g} {step:g}",
@@ -219,10 +221,14 @@ def continuation_deck(text, temperature, raw):
     return body.replace("\n.end\n", "\n" + "\n".join(sources) + "\n.end\n") if sources else body
 
 
+def _driven(text):
+    """Nodes that a voltage source of text drives."""
+    return {line.split()[1].lower() for line in text.splitlines() if len(line.split()) > 2 and line[0] in "vV"}
+
+
 def nodeset(state, text):
     """.nodeset lines for every node voltage of state that no voltage source in text drives."""
-    driven = {line.split()[1].lower() for line in text.splitlines()
-              if len(line.split()) > 2 and line[0] in "vV"}
+    driven = _driven(text)
     items = [f"v({node})={level:.9g}" for node, level in sorted(state.items()) if node.lower() not in driven]
     return "".join(".nodeset " + " ".join(items[index:index + 8]) + "\n" for index in range(0, len(items), 8))
 
