@@ -52,7 +52,9 @@ RESTART_AFTER = 30e-9
 RESTART_READ = 3e-9
 RESTART_CYCLES = 4  # regular cycles in the last RESTART_READ that count as a restart
 RESTART_STEPS = 50  # 25 stopped ss on a too-small step at the re-enable
-RESTART_IDLE_STEP = 10e-12  # hold and pulse, where nothing oscillates; 50 ps stopped tt and ff as osc_en fell, and 20 ps ff with reg on Rfb
+# Hold and pulse, where nothing oscillates. 50 ps stopped tt and ff as osc_en fell, and 20 ps stopped ff there
+# with reg on Rfb.
+RESTART_IDLE_STEP = 10e-12
 RESTART_LEAD = 1e-9  # the fine-step run starts this long before the new enable
 RESTART_EMPTY = 0.05  # V, vr and every node below this by the end of the pulse
 
