@@ -1,6 +1,7 @@
 import csv
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -40,16 +41,21 @@ def noise_sources(folder, band, level):
     noise."""
     with ThreadPoolExecutor(max_workers=3) as pool:
         tuning = pool.submit(sources.tuning_noise, folder / "tuning", band, level)
-        gain = pool.submit(regulator_gain, folder / "regulator", band, level)
+        supply = pool.submit(regulator, folder / "regulator", band, level)
         pump = pool.submit(sources.pump_noise, folder / "pump", level)
         ring = ring_noise.sources(folder / "ring", band, level, KICKS, KICK_SPACING, KICK_SETTLE, least=1,
                                  workers=NOISE_WORKERS)
-        return ring, tuning.result(), gain.result(), pump.result()
+        tuning = tuning.result()
+        gain, tuning["regulator"], tuning["vr"] = supply.result()
+        return ring, tuning, gain, pump.result()
 
 
-def regulator_gain(folder, band, level):
-    """df/dvr (Hz/V) of the ring at the noise setting."""
-    return sources.regulator_gain(folder, band, level, TARGET)
+def regulator(folder, band, level):
+    """df/dvr (Hz/V) of the ring at the noise setting, vr's noise spectrum on the ring's load line there and
+    vr (V) at that operating point."""
+    gain, load = sources.regulator_gain(folder, band, level, TARGET)
+    noise, supply = sources.regulator_noise(Path(folder) / "noise", load)
+    return gain, noise, supply
 
 
 def ring_phase(frequency, ring):

@@ -67,8 +67,8 @@ REGULATOR_PERIODS = 12  # read after the followers and the slices settle
 
 
 def regulator_run(folder, name, band, level, shift, estimate):
-    """Ring frequency (Hz) with a source of shift volts in series between reg's vr and the ring's vr port,
-    from the operating point."""
+    """Ring frequency (Hz), the ring's mean supply current (A) and mean supply voltage (V) with a source of
+    shift volts in series between reg's vr and the ring's vr port, from the operating point."""
     core = [line.replace(" vbp vr ", " vbp vr_ring ", 1) if line.startswith("xring ") else line
             for line in osc.ring_and_buffers()]
     if not any(" vr_ring " in line for line in core):
@@ -78,57 +78,97 @@ def regulator_run(folder, name, band, level, shift, estimate):
     period = 1 / estimate
     read = osc.START + osc.START_PERIODS * period + osc.settle_time()
     stop = float(f"{read + REGULATOR_PERIODS * period:.5e}")
-    vectors = [f"v({phase})" for phase in osc.PHASES]
+    vectors = [f"v({phase})" for phase in osc.PHASES] + ["v(vr_ring)", "i(vshift)"]
     text = osc.deck(f"ring with vr moved {shift * 1e3:+.1f} mV", body, stop, period / osc.STEPS_PER_CYCLE,
                     vectors, f"{name}.raw")
     wave = osc.simulate(folder, name, text, stop, vectors)
-    return osc.clock_frequency(wave, read, stop)
+    current = abs(measure.mean_level(wave["time"], wave["i(vshift)"], read, stop))
+    supply = measure.mean_level(wave["time"], wave["v(vr_ring)"], read, stop)
+    return osc.clock_frequency(wave, read, stop), current, supply
 
 
 def regulator_gain(folder, band, level, estimate):
-    """df/dvr (Hz/V) of the ring at a band and control level, from two runs REGULATOR_STEP either side."""
+    """df/dvr (Hz/V) of the ring at a band and control level, from two runs REGULATOR_STEP either side, and
+    the ring's load line on vr through those runs' points: (gain, (resistance, source))."""
     low, high = spice.together([(regulator_run, Path(folder), name, band, level, shift, estimate)
                                 for name, shift in (("low", -REGULATOR_STEP), ("high", REGULATOR_STEP))])
-    return (high - low) / (2 * REGULATOR_STEP)
+    if not high[1] > low[1]:
+        raise measure.MeasurementError("the ring's current does not rise with vr")
+    resistance = (high[2] - low[2]) / (high[1] - low[1])
+    return (high[0] - low[0]) / (high[2] - low[2]), (resistance, low[2] - low[1] * resistance)
 
 
 # TUNING AND SUPPLY NOISE
 
 def tuning_noise(folder, band, level):
-    """Output and input-referred noise spectra (V/sqrt(Hz)) of the two follower outputs and of vr, with reg and
-    the ring, buffers and bias at their operating point, default solver.
+    """Output and input-referred noise spectra (V/sqrt(Hz)) of the two follower outputs, with the stopped
+    ring, buffers and bias at their operating point and vr held at osc.stopped_supply, default solver.
 
-    Each follower is referred to its own control line. vr's output spectrum carries reg's noise (reference,
-    amplifier and held slow path) as the ring loads it; its input spectrum has no meaning. The operating point
-    starts from a KLU run's, given as .nodeset, because the default solver reaches it only by source stepping
-    at ss. Returns {name: (frequencies, output, input)}.
+    Each follower is referred to its own control line. The followers run from vdd, so the held vr leaves
+    their noise as it is. The operating point starts from a KLU run's, given as .nodeset, because the default
+    solver reaches it only by source stepping at ss. Returns {name: (frequencies, output, input)}.
     """
     folder = Path(folder)
-    probes = {"tune_p": ("xring.tune_p", "vc_p"), "tune_n": ("xring.tune_n", "vc_n"), "regulator": ("vr", "vc_p")}
-    lines = osc.stimulus(band, [(0.0, level)], osc.ring_and_buffers(), ac="vc_p")
+    probes = {"tune_p": ("xring.tune_p", "vc_p"), "tune_n": ("xring.tune_n", "vc_n")}
+    supply = osc.stopped_supply(folder, band, level)
+    lines = osc.stimulus(band, [(0.0, level)], osc.ring_and_buffers(), ac="vc_p", supply=supply)
     lines = [line + " ac 0" if line.startswith("vc_n ") else line for line in lines]
     body = spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
-    start = "\n".join(["ring and regulator operating point for noise", osc.header().rstrip(),
-                       f".param osc_wire={osc.osc_wire():g}", body.rstrip(), osc.OPTIONS, ".control", "op",
-                       "write noise_op.raw", "echo mustel: run complete", ".endc", ".end"]) + "\n"
-    spice.run(start, folder, "noise_op")
-    point = osc.final_state(folder / "noise_op.raw")
-    if "vr" not in point:
-        raise measure.MeasurementError("the noise operating point holds no vr")
-    nodeset = osc.held(point, body).replace(".ic ", ".nodeset ")
+    nodeset = start_point(folder, "noise_op", body)
 
-    # One plot pair (spectrum, integral) per analysis: noise1, noise3, noise5.
+    # One plot pair (spectrum, integral) per analysis: noise1, noise3.
     control = []
     for index, (name, (node, source)) in enumerate(probes.items()):
         control += [f"noise v({node}) {source} {SWEEP}", f"setplot noise{2 * index + 1}",
                     f"wrdata noise_{name}.txt onoise_spectrum inoise_spectrum"]
-    text = "\n".join(["ring and regulator noise", osc.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
+    text = "\n".join(["ring follower noise", osc.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
                       body.rstrip(), nodeset.rstrip(), ".options method=trap rshunt=1e9", ".control"] + control +
                      ["echo mustel: run complete", ".endc", ".end"]) + "\n"
     spice.run(text, folder, "noise")
-    found = {name: read_pair(folder / f"noise_{name}.txt") for name in probes}
-    found["vr"] = point["vr"]
-    return found
+    return {name: read_pair(folder / f"noise_{name}.txt") for name in probes}
+
+
+def start_point(folder, name, body):
+    """.nodeset lines from a KLU operating point of body, for a run on the default solver."""
+    start = "\n".join([f"operating point for noise", osc.header().rstrip(), f".param osc_wire={osc.osc_wire():g}",
+                       body.rstrip(), osc.OPTIONS, ".control", "op", f"write {name}.raw",
+                       "echo mustel: run complete", ".endc", ".end"]) + "\n"
+    spice.run(start, folder, name)
+    return osc.held(osc.final_state(Path(folder) / f"{name}.raw"), body).replace(".ic ", ".nodeset ")
+
+
+def regulator_noise(folder, load):
+    """Output noise spectrum of vr (frequencies, V/sqrt(Hz), V/sqrt(Hz)) and vr (V), with reg and the bias
+    block at their operating point, the slow path held at its centre, and the ring replaced by its load line
+    (resistance, source) from regulator_gain, as the reg bench takes it. The stopped ring of a .noise deck
+    draws no running ring's current, and with reg on it the operating point at ff, -40 C found no solution
+    (doc/notes/reg.md)."""
+    folder = Path(folder)
+    resistance, source = load
+    vdd = spice.vdd()
+    lines = [f"vdd vdd 0 {vdd} ac 1", "vss vss 0 0"]   # ac names the input; onoise ignores it
+    for name, net, bit in (("en", "osc_en", 1), ("start", "osc_start", 0), ("preset", "preset", 0),
+                           ("track", "track_en", 0)):
+        lines += [f"xtie_{name} vss vdd {name}_tie {osc.TIE[bit]}",
+                  f"xbuf_{name} vss vdd {name}_tie {net} BUFx2_ASAP7_75t_L"]
+    lines += ["xbuf_bias_en vss vdd en_tie bias_en BUFx2_ASAP7_75t_L", "xbias bias_en ibias vbp vcm vdd vss bias",
+              "Nref ibias ibias vss vss nmos_lvt l=480n nfin=39",
+              "xreg vbp osc_en osc_start preset track_en vcm vcm vr track_high track_low vdd vss reg",
+              f"Rring vr ring_source {resistance:.6g}", f"vring ring_source 0 {source:.6f}"]
+    lines += [f"Cw_{net} {net} vss {{1f*cap_scale}}" for net in ("vbp", "vcm", "vr", "osc_en", "osc_start",
+                                                                   "preset", "track_en", "track_high", "track_low")]
+    body = spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
+    nodeset = start_point(folder, "regulator_op", body)
+    supply = osc.final_state(folder / "regulator_op.raw").get("vr")
+    if supply is None:
+        raise measure.MeasurementError("the regulator's operating point holds no vr")
+    text = "\n".join(["regulator noise on the ring's load line", osc.header().rstrip(),
+                      f".param osc_wire={osc.osc_wire():g}", body.rstrip(), nodeset.rstrip(),
+                      ".options rshunt=1e9", ".control", f"noise v(vr) vdd {SWEEP}", "setplot noise1",
+                      "wrdata noise_regulator.txt onoise_spectrum inoise_spectrum",
+                      "echo mustel: run complete", ".endc", ".end"]) + "\n"
+    spice.run(text, folder, "noise")
+    return read_pair(folder / "noise_regulator.txt"), supply
 
 
 def read_pair(path):
