@@ -462,8 +462,11 @@ def pump_line_admittance(folder, vdiff):
 
 def ring_line_admittance(folder, band, vdiff):
     """Differential-mode admittance of the ring's tuning input on one line, ring and buffers at their
-    operating point."""
-    lines = oscillator.stimulus(band, [(0.0, vdiff)], oscillator.ring_and_buffers())
+    operating point, the stopped ring with vr held at oscillator.stopped_supply (the followers' .ac decks
+    do the same)."""
+    folder = Path(folder) / "ring_ac"
+    supply = oscillator.stopped_supply(folder, band, vdiff)
+    lines = oscillator.stimulus(band, [(0.0, vdiff)], oscillator.ring_and_buffers(), supply=supply)
     vdd = spice.vdd()
     for index, line in enumerate(lines):
         name = line.split()[0]
@@ -475,7 +478,6 @@ def ring_line_admittance(folder, band, vdiff):
         raise measure.MeasurementError("the ring stimulus holds no control source named vc_p")
     body = "\n".join([spice.header(), f".param osc_wire={oscillator.osc_wire():g}",
                       spice.netlist(oscillator.BLOCKS)] + lines)
-    folder = Path(folder) / "ring_ac"
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(ac_sweep("Mustel ring tuning input", body, ["i(vc_p)", "i(vc_n)"]), folder, "ac")
     frequency, (plus, minus) = read_ac(folder, 2)
