@@ -82,6 +82,15 @@ Rkeep vs vmid {10e6*res_scale} $ DC path while held; 0.2 ms, far below the cross
 Npr_n vs preset vmid vss nmos_lvt l=20n nfin=2
 Npr_p vs presetb vmid vdd pmos_lvt l=20n nfin=2
 
+* SLOW PATH CENTRE FILTER
+* The pair compares vs, which Cs filters, with vmid, whose diode and source noise reached vr through the
+* pair and Rfa: 69 % of vr's noise power from 1 to 10 MHz at ss came from Nsd2 alone. The filter keeps it
+* off above 16 kHz, and the bypass settles it within the start-up wait.
+Rmf vmid vmidf {1e6*res_scale}
+Cmf vmidf vss {10p*cap_scale}
+Nmby_n vmid osc_start vmidf vss nmos_lvt l=20n nfin=8
+Nmby_p vmid startb vmidf vdd pmos_lvt l=20n nfin=8
+
 * SINK BIAS FILTER
 * The pair's tail on fb carries 7.5 times the core current, so the core's noise would reach vr through Rfa. The
 * filter keeps it off above 16 kHz, and the bypass settles it within the start-up wait.
@@ -98,7 +107,7 @@ Nsby_p xc startb xcf vdd pmos_lvt l=20n nfin=8
 * The sink is NMOS, so the supply does not reach it.
 Rfb fb vss {15.5k*res_scale} $ vr at 0.49 V at tt, 25 C; a fixed sink on fb in its place gave 0.56 mV/C
 Nso_t so_t xcf vss vss nmos_lvt l=200n nfin=60
-Nso_a fb vmid so_t vss nmos_lvt l=200n nfin=16
+Nso_a fb vmidf so_t vss nmos_lvt l=200n nfin=16
 Nso_b vdd vs so_t vss nmos_lvt l=200n nfin=16
 
 * END FLAGS
@@ -143,6 +152,7 @@ Cw_kick kick vss {0.15f*cap_scale}
 Cw_vhi vhi vss {0.15f*cap_scale}
 Cw_vmid vmid vss {0.15f*cap_scale}
 Cw_vlo vlo vss {0.15f*cap_scale}
+Cw_vmidf vmidf vss {0.15f*cap_scale}
 Cw_st st vss {0.15f*cap_scale}
 Cw_si si vss {0.15f*cap_scale}
 Cw_sd sd vss {0.15f*cap_scale}
