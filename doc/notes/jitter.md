@@ -38,18 +38,23 @@ As in the model bench, the block runs go beside the tuning runs, and the noise r
 |---|---|---|
 | ring devices | ISF from 20 kicks of 1 fC in one 200-steps-a-cycle window, device noise into a phase node by .noise at 16 bias points along the cycle | 1 / (1 + G) |
 | pump and filter | .noise of bias, pump and filter with both lines held at the lock level, as the differential current into the lines, with the tails dumped and with both tails steered into the lines | (2 pi N / Icp) G / (1 + G) |
-| regulator | .noise of vr with reg and the ring, buffers and bias at their operating point (vr's output spectrum), times df/dvr from two ring runs with a source of +-5 mV in series between reg's vr and the ring's vr port | 1 / (1 + G) |
-| tuning followers | .noise of each follower output referred to its own control line, times Kvco | 1 / (1 + G) |
+| regulator | .noise of vr with reg and bias at their operating point and the ring replaced by its load line (vr's output spectrum), times df/dvr; df/dvr and the load line come from two ring runs with a source of +-5 mV in series between reg's vr and the ring's vr port | 1 / (1 + G) |
+| tuning followers | .noise of each follower output referred to its own control line, on the stopped ring with vr held at reg's level there, times Kvco | 1 / (1 + G) |
 | reference | the input profile, -140 dBc/Hz at 100 kHz falling to a floor of -160 dBc/Hz above 1 MHz, times N^2 | G / (1 + G) |
 
 G is the model's open loop (pump, filter with the line loads, Kvco, follower pole and the loop delay) at each
 N = 16 lock point, and the figure is that of the noisiest point: both bands that the search can leave for
 4.0 GHz and every control level within the band's reach.
 
-The ring supply is one line of the budget: `regulator_gain` measures df/dvr, `regulator_phase` turns vr's
-noise into S_phi, and the budget holds it as the entry `regulator`. vr's output spectrum carries every
-device's noise at vr, the ring's too, but at the operating point the ring's devices add under 1 % of it from
-1 to 100 MHz (tt, a scratch .noise of the same deck with each device's share written out).
+The ring supply is one line of the budget: `sources.regulator_gain` measures df/dvr and the ring's load line,
+`sources.regulator_noise` takes vr's noise on that load line, `regulator_phase` turns it into S_phi, and the
+budget holds it as the entry `regulator`. The load line is the ring's mean current against vr through the
+two runs' points, as the reg bench takes it. Before commit c19246e vr's noise came from a .noise of reg with
+the stopped ring on it; there the ring's devices added under 1 % of it from 1 to 100 MHz (tt, a scratch
+.noise with each device's share written out), but at ff, -40 C that operating point found no solution with
+reg at 0.23 mV/C (doc/notes/reg.md), and a stopped ring draws no running ring's current. The followers'
+.noise runs on the stopped ring with vr held at the level reg gives it (oscillator.stopped_supply); the
+followers run from vdd.
 
 The ring's phase noise follows Hajimiri and Lee's impulse sensitivity model. For the white part of the noise
 current, each of the eight phase nodes contributes the mean over the cycle of Gamma^2 times the density at

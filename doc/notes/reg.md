@@ -21,7 +21,8 @@ held (track_en low) until the logic drives it.
   not reach it. Cfa carries vr to fb above 7 MHz, which filters the noise of Rfa and of the sink.
 - **Slow path.** An integrator (a 5-transistor transconductor on z_p - z_n, idle while held) charges
   Cs = 20 pF while track_en is high. A 10 MOhm keeper to vmid gives the node a DC level while held (0.2 ms,
-  far below the crossover). preset ties vs to vmid. The steering pair moves its tail out of fb as vs falls,
+  far below the crossover). preset ties vs to vmid. The steering pair compares vs with vmid through a
+  16 kHz filter (1 MOhm, 10 pF, bypassed while osc_start is high) and moves its tail out of fb as vs falls,
   so vr rises while z_p is above z_n. Two comparators flag vs beyond vlo and vhi (track_high, track_low).
 - **Amplifier and pass device.** A 5-transistor amplifier drives the gate of a PMOS pass device (14400
   fins, l=80n). The gate's dominant pole is set by 2 pF to vdd, so the gate follows vdd above the
@@ -157,6 +158,14 @@ of 6.4, 3.8 and 9.2 ps (estimates); only the ss figure has a row (4 ps), and it 
      and runs the deck again from it as .nodeset. On the ring deck at ss, -40 C, band 5, slow path at its
      centre, which failed every scheme above, the sweep took 2.5 s and the deck's operating point then
      converged without stepping.
+- **Jitter at ss over its row after the coefficient change.** The fresh-clone run of 9e78323 read 4.15 ps at
+  ss against 4.0 (jitter bench): the regulator line 3.56 ps and the ring's devices 2.09 ps, against 3.28 and
+  1.75 ps before, since vr at ss sits 36 mV lower (0.543 V), where df/dvr is 9.1 GHz/V against 7.7 and the
+  ring's own noise is higher. A .noise run of reg on the ring's load line at ss (scratch copy of the jitter
+  bench's deck, 1 to 10 MHz) named the level string's diode Nsd2 as 69 % of vr's noise power there, with
+  the level string's source Nc6 and Rs2 next: vmid drove the steering pair's gate unfiltered, so their
+  noise reached fb through the pair and Rfa. Fix: the pair's vmid input through a 16 kHz filter with a
+  start-up bypass. The integrated noise from 1 to 10 MHz fell from 74.5 to 37.9 uV in the same deck.
 - **.noise found no operating point.** The default solver that .noise needs stops in the operating point;
   the noise run takes a KLU run's point as .nodeset.
 - **Ring's own supply sensitivity.** With vr forced (tt, 0.538 V) the ring moves -0.60 GHz/V (band 0,
