@@ -144,6 +144,37 @@ def jitter_table(folder):
     return "\n".join(lines)
 
 
+SUPPLY_FIGURES = [
+    ("ring", "vr_nominal_centre_v", "vr at the preset, slow path at its centre (V)", 4),
+    ("ring", "drift_reach_pct", "drift: least reach at -40 C and 125 C, slow path at its ends (%)", 2),
+    ("ring", "drift_reach_centre_pct", "drift: the same with the slow path held at its centre (%)", 2),
+    ("ring", "supply_reach_pct", "supply: least reach at vdd -5 % and +5 %, slow path at its ends (%)", 2),
+    ("ring", "supply_reach_centre_pct", "supply: the same with the slow path held at its centre (%)", 2),
+    ("reg", "phase_margin_deg", "reg loop: least phase margin (deg)", 1),
+    ("reg", "unity_min_mhz", "reg loop: least crossover (MHz)", 1),
+    ("reg", "dc_gain_db", "reg loop gain, worst case (dB)", 2),
+    ("reg", "pushing_ghz_per_v", "frequency pushing, largest of DC and 10 MHz (GHz/V)", 3),
+    ("reg", "noise_1mhz_nv", "vr noise at 1 MHz (nV/rtHz)", 1),
+    ("reg", "noise_10mhz_nv", "vr noise at 10 MHz (nV/rtHz)", 1),
+    ("reg", "noise_100mhz_nv", "vr noise at 100 MHz (nV/rtHz)", 1),
+    ("reg", "power_uw", "reg quiescent power (uW)", 0),
+]
+
+
+def supply_table(folder):
+    """The ring supply's and the drift's figures at each corner, from the ring and reg benches."""
+    lines = ["| Figure | tt | ss | ff | Bench |", "|---|---|---|---|---|"]
+    figures = {(bench, corner): read_figures(folder, bench, corner)
+               for bench in ("ring", "reg") for corner in CORNERS}
+    for bench, key, label, digits in SUPPLY_FIGURES:
+        try:
+            cells = [f"{figures[bench, corner][key]:.{digits}f}" for corner in CORNERS]
+        except KeyError:
+            raise DatasheetError(f"the {bench} bench printed no {key}") from None
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {bench} |")
+    return "\n".join(lines)
+
+
 # TEXT
 
 INTRO = """\
@@ -168,6 +199,8 @@ PORTS = """\
 | fb | output | divided clock to the controller's counter |
 | en, osc_en, osc_start, cp_en, preset, presetb | input | enables and start-up controls from the controller |
 | band0 to band4 | input | band code, a bit of 1 lowers the frequency |
+| track_en | input | slow supply tracking: z_p - z_n integrates into the ring supply while high, held while low |
+| track_high, track_low | output | the slow path's end flags, at the top and the bottom of its range |
 | sel0, sel1 | input | divide ratio of div678 (N = 12, 14 or 16 after div2) |
 | near_high, near_low | output | edge comparator flags on the filter's integral |
 | vc_p, vc_n | analog | control lines, for test only |
@@ -210,8 +243,9 @@ MODES = """\
 
 SEQUENCE = """\
 After reset the controller enables the bias, and 16 reference cycles later the oscillator with osc_start
-high. osc_start bypasses the ring's header filter, so the header gate settles within the start-up wait of 56
-reference cycles. The band search then counts feedback edges over 256 reference cycles for each bit, from
+high. The ring runs from vr, the output of its supply regulator reg, whose coefficient of about 0.23 mV/C
+cancels most of the ring's own drift over temperature. osc_start bypasses reg's reference, bias and centre
+filters and the ring's follower bias filter, so they settle within the start-up wait of 56 reference cycles. The band search then counts feedback edges over 256 reference cycles for each bit, from
 the most significant down, and keeps the band whose count lies nearest the target. A count with no edges
 cycles osc_en low for eight reference cycles and retries, up to three times, which clears the ring's stopped
 state. With the band chosen, the filter is preset to its centre, the pump is enabled and the loop locks in
@@ -220,7 +254,8 @@ reaches ends in cal_fail.
 
 While locked, the edge comparators watch the integral voltage z_p - z_n against two thresholds about 20 %
 inside the window's edges. When one trips, the controller steps the band by one code toward the centre and
-lets the loop relock. The step is not hitless.
+lets the loop relock. The step is not hitless. reg's slow path, which would follow the drift continuously,
+is held at its centre (track_en low) until the controller drives it.
 """
 
 
@@ -255,9 +290,14 @@ def write(folder, run, output=OUTPUT, root=spice.ROOT):
         "same corner. The status is sign-off's, and a row that it gives as missed is on the project's open list with its "
         "reason.", "",
         row_table(specs, values, status), "",
+        "## Ring supply and drift", "",
+        "reg's own figures (reg bench: the worst of the ring's lightest and heaviest load, each with the slow path "
+        "at both ends of its range) and the drift of the band that gives 4.0 GHz at the corner's temperature (ring "
+        "bench), schematic.", "",
+        supply_table(folder), "",
         "## Jitter by source", "",
         "An estimate from the ring's impulse sensitivity function and device noise, the pump's and filter's "
-        ".noise at the lock bias, vr's .noise with reg and the ring in place, the followers' .noise, and the reference profile, each "
+        ".noise at the lock bias, vr's .noise with reg on the ring's load line, the followers' .noise, and the reference profile, each "
         "through the model's loop transfer at the noisiest N = 16 lock point (jitter bench).", "",
         jitter_table(folder), "",
         "## Plots", "", plots])

@@ -29,11 +29,13 @@ def test_datasheet_from_a_typed_in_report(tmp_path):
     assert "| missed on the schematic |" in jitter and "| 5.1 |" in jitter and "jitter bench, model" in jitter
     assert "| total | 5.100 | 5.100 | 5.100 |" in text
     assert "took 11 band steps" in text and "0.18 us" in text
+    assert "| drift: the same with the slow path held at its centre (%) | -6.25 | -6.25 | -6.25 | ring |" in text
+    assert "| frequency pushing, largest of DC and 10 MHz (GHz/V) | 0.815 | 0.815 | 0.815 | reg |" in text
     # every row of the configuration has its line, measured or not
     assert sum(line.startswith("| ") for line in text.splitlines()) > len(datasheet.rows())
 
 
-@pytest.mark.parametrize("garble", ["values", "report", "logic", "jitter", "value", "table", "order"])
+@pytest.mark.parametrize("garble", ["values", "report", "logic", "supply", "jitter", "value", "table", "order"])
 def test_datasheet_refuses_a_missing_or_garbled_report(tmp_path, garble):
     folder = report(tmp_path)
     if garble == "values":
@@ -42,6 +44,8 @@ def test_datasheet_refuses_a_missing_or_garbled_report(tmp_path, garble):
         (folder / "report.json").write_text("{\"verdict\": \"OPEN\"")
     elif garble == "logic":
         (folder / "spec" / "logic" / "tt" / "command.log").write_text("failures = 0\n")
+    elif garble == "supply":
+        (folder / "spec" / "reg" / "ff" / "command.log").write_text("phase_margin_deg = 79.6\n")
     elif garble == "jitter":
         (folder / "spec" / "jitter" / "ss" / "command.log").write_text("jitter_ps = 1.0\n")
     elif garble == "value":

@@ -116,6 +116,9 @@ of 6.4, 3.8 and 9.2 ps (estimates); only the ss figure has a row (4 ps), and it 
      to 1 GHz and 30 to -8 degrees of margin at tt and ff, since its diodes' share of the branch current
      moves with the corner; with diode loads only, the output stage's inputs sat too low and the
      crossover fell to 0.3 MHz at ss. Not kept.
+  5. The coefficient's change (attempt 4 under the coefficient below) lowers vr at ss, 125 C, which leaves
+     the pass device more drop at the top of the slow path's range: 25.11 dB at ss, 38.55 dB at tt and
+     43.57 dB at ff (fresh-clone run of 9e78323, reg bench; 25.11 dB at ss again on 8ff060f). Still open.
 - **Temperature coefficient too large.** vr moved about 0.6 mV/C (0.59 and 0.63 mV/C below and above
   25 C at tt, DC runs on a 100 Ohm load), set from the plan's 5 GHz/V of df/dvr, but the ring on vr
   measures 8 to 23 GHz/V (reg and ring benches) and its own drift at a fixed vr is about +3 % at -40 C and
