@@ -188,18 +188,21 @@ OPERATING_POINT_FAILED = ("Transient op failed", "DC solution failed", "operatin
                           "AC operating point failed")
 
 
-def deck_temperature(text, folder="."):
-    """The temperature of a deck's last .temp line, else of the last .temp line in a file it includes, or
-    None."""
+def deck_temperature(text, folder=".", depth=3):
+    """The temperature of a deck's last .temp line, else of the last .temp line in a file that it includes,
+    followed through up to depth levels of includes (a bench's deck includes its case file, which under
+    signoff includes the corner's header), or None."""
     found = re.findall(r"^\.temp\s+(\S+)", text, re.M | re.I)
     if found:
         return float(found[-1])
+    if depth <= 0:
+        return None
     for include in reversed(re.findall(r"^\.include\s+(\S+)", text, re.M | re.I)):
         path = Path(folder) / include
         if path.suffix != ".pm" and path.is_file():
-            found = re.findall(r"^\.temp\s+(\S+)", path.read_text(errors="replace"), re.M | re.I)
-            if found:
-                return float(found[-1])
+            found = deck_temperature(path.read_text(errors="replace"), path.parent, depth - 1)
+            if found is not None:
+                return found
     return None
 
 

@@ -238,6 +238,16 @@ def test_deck_temperature_is_the_last_temp_line(tmp_path):
     assert spice.deck_temperature("title\n.include header.spice\nR1 a 0 1\n", tmp_path) == 125
 
 
+def test_deck_temperature_follows_nested_includes(tmp_path):
+    # Under signoff a bench's deck includes its case file, which includes the corner's header by its path.
+    (tmp_path / "corner").mkdir()
+    (tmp_path / "corner" / "header.spice").write_text("* ff\n.temp -40\n")
+    (tmp_path / "case.sp").write_text(f".include {tmp_path / 'corner' / 'header.spice'}\nR1 a 0 1\n")
+    assert spice.deck_temperature("title\n.include case.sp\n.op\n", tmp_path) == -40
+    (tmp_path / "case.sp").write_text(".include case.sp\nR1 a 0 1\n")  # includes itself: ends at the depth
+    assert spice.deck_temperature("title\n.include case.sp\n.op\n", tmp_path) is None
+
+
 def test_nodeset_leaves_driven_nodes_free():
     text = spice.nodeset({"vdd": 0.7, "a": 0.1, "xreg.pg": 0.4}, "title\nvdd vdd 0 0.7\nR1 a 0 1\n")
     assert text == ".nodeset v(a)=0.1 v(xreg.pg)=0.4\n"
