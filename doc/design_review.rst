@@ -382,17 +382,33 @@ drift, supply and CPU figures.
 Where the regulator revision stands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Figures are from the schematic with doubled oscillator wire loads, from one fresh-clone run of the test
-command (commit fd735fd), unless they name another run. That run ended in SIGNOFF FAIL: the ring bench could
-not find its operating point at ss in the -40 C case and the model bench's line deck at ff did not finish
-(doc/notes/reg.md, Failures and fixes).
+Figures are from the schematic with doubled oscillator wire loads, from the fresh-clone run of the test
+command of commit 9e83b16 (2026-12-23), unless they name another run. That run ended SIGNOFF OPEN: spec 39
+of 41 items, the two open ones listed, and faults 4 of 4.
 
-- The regulator's loop crosses at 245 and 320 MHz at tt and ff with 80 and 76 degrees of margin, and at
-  24 MHz with 17.6 dB of loop gain at ss with the slow path at the top of its range, short of finding 23's
-  60 MHz and the row's 30 dB. ``reg_loop_gain`` and ``reg_pushing`` (0.88 to 1.73 GHz/V against 0.5) are
-  open. The ring alone, on a held vr, moves -0.60 to -0.89 GHz/V with vdd at tt through its slice taps.
-- ``startup_error`` reads 0.0095, 0.0429 and 0.0068 % and ``restart`` is met at every corner.
-- ``drift`` reads -0.13 % (tt) and -9.81 % (ff) at the ends of the slow path's range, and ``supply_drift``
-  10.61 and 14.43 %. The coefficient of about 0.56 mV/C overshoots the ring's own drift on a held vr.
-- The loop locks at every corner, with model and behavioural agreement within 11.7 and 4.7 %.
-- The jitter estimate at ss is 3.76 ps against 4, with the regulator's noise at vr leading it.
+- Finding 23: ``reg_phase_margin`` is met at every corner (79.6, 86.4 and 76.0 degrees, the least crossover
+  217, 78 and 288 MHz at tt, ss and ff, each the worst of both ends of the slow path at the ring's lightest
+  and heaviest load), and the band step leaves at most 2 lobes beyond 1 mV. ``reg_loop_gain`` is 38.55,
+  25.11 and 43.57 dB, open at ss, where the amplifier's gain at 1 kHz is 8.6 to 11.6 in all four cases.
+  ``reg_pushing`` is 0.870, 1.288 and 0.835 GHz/V, open. At tt and ff the 10 MHz figure is mostly the ring's
+  own move through its slice taps and the branch switches' vdd gates; with both taken off vdd the same
+  bench read 0.322 and 0.295 GHz/V in a fresh-clone run on a branch, but the start-up error at ff rose to
+  0.539 %, so the change is not kept. At ss the DC figure is reg's line regulation at the top of the slow
+  path's range (vr moves 0.18 of vdd). doc/notes/reg.md records each attempt. ``startup_error`` reads
+  0.0081, 0.0721 and 0.0013 % and ``restart`` is met at every corner.
+- Finding 24: the test command took 271.1 CPU minutes and 38.4 minutes of wall time, against 170.8 and 29.8
+  for eb46bf4 in the same hour on the same machine (doc/notes/ci.md). reg's bench adds 69.5 CPU minutes over
+  the three corners and the ring bench's drift cases at both ends of the slow path 19.6, so reg does grow the
+  command's cost, and ``ci_time`` stays open.
+- Finding 25: the loop bench's two ten-cycle runs start from one saved state that holds vr, the pass gate,
+  the reference filter and the slow path's capacitor; ``lock_count`` and ``lock_correction`` are met at
+  every corner, and the loop locks at every corner with the model's agreement within 13.7 % and the
+  behavioural loop's within 4.7 %.
+- Finding 26: the hardware (preset, hold, end flags) is in ``reg``; the logic that drives it is not built,
+  and ``slow_path_logic`` stays listed.
+- ``drift`` reads 9.84, 7.78 and 11.86 % and ``supply_drift`` 9.82, 7.10 and 12.64 % at the ends of the slow
+  path's range. With the slow path held at its centre the band alone keeps 2.35, 2.91 and 0.41 % over
+  temperature and 3.76, 2.62 and 4.58 % over supply, so reg's coefficient alone holds the band.
+- The jitter estimate at ss is 2.43 ps against 4 (stretch 3), after the steering pair's centre input was
+  filtered (doc/notes/reg.md); at tt and ff it is 2.55 and 3.35 ps, of which the regulator's line gives
+  2.11 ps at tt.

@@ -25,7 +25,8 @@ ref_in --> PFD -------> pump --------+--------------------> ring --------> buf x
 ```
 
 The ring runs from its own supply vr, which the regulator reg holds against vdd with a loop that crosses
-near 100 MHz, and which rises with temperature to cancel part of the ring's own drift. reg also holds a
+at 78 MHz (ss) to 288 MHz (ff), and which rises with temperature (about 0.23 mV/C) to cancel most of the
+ring's own drift. reg also holds a
 slow integral path from the filter's integral (z_p - z_n) into its reference, with end flags; it is held
 (track_en low) until the logic drives it. The bias block (constant-gm, strong inversion) feeds the pump
 tails, reg's amplifier and the ring's tuning followers (vbp), and the filter's common mode (vcm). The
@@ -39,57 +40,62 @@ every wire load of the oscillator (ring, phase buffers and osc_core) is doubled 
 
 Every figure is from the schematic with doubled oscillator wire loads unless its row says model or belongs to
 the logic (its RTL bench or its routed layout), and comes from one run of the test command on a fresh clone
-(commit fd735fd, 2026-12-22), the first with the ring on reg. That run ended in SIGNOFF FAIL: the ring bench
-found no operating point at ss in its -40 C case and the model bench did not finish at ff (doc/notes/reg.md),
-so those cells read n/a. Limits are the specification's, or the project's own where marked. Rows on the open
-list (signoff/pending) are run and printed by every sign-off run.
+(commit 9e83b16, 2026-12-23), which ended SIGNOFF OPEN. Limits are the specification's, or the project's own
+where marked. Rows on the open list (signoff/pending) are run and printed by every sign-off run.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, bottom band at the window edge (GHz) | 2.335 | 2.586 | 1.975 | <= 3.0 | osc |
-| Highest frequency, top band at the window edge (GHz) | 4.932 | 5.081 | 4.572 | >= 4.0 | osc |
-| Least band overlap (%) | 62.31 | 49.32 | 70.72 | >= 25 | osc |
-| Kvco/f spread over bands | 1.025 | 1.033 | 1.088 | <= 1.10 (stretch) | osc |
-| Kvco max/min over each band's reach, worst band | 1.149 | 1.104 | 1.147 | <= 1.2 (own) | osc |
+| Lowest frequency, bottom band at the window edge (GHz) | 2.316 | 2.348 | 2.242 | <= 3.0 | osc |
+| Highest frequency, top band at the window edge (GHz) | 4.897 | 4.686 | 5.057 | >= 4.0 | osc |
+| Least band overlap (%) | 62.46 | 52.12 | 69.41 | >= 25 | osc |
+| Kvco/f spread over bands | 1.025 | 1.034 | 1.067 | <= 1.10 (stretch) | osc |
+| Kvco max/min over each band's reach, worst band | 1.132 | 1.127 | 1.143 | <= 1.2 (own) | osc |
 | Tuning followers saturated at both window edges | 1 | 1 | 1 | 1 (own) | osc |
-| Tuning follower pole, one-pole equivalent (MHz) | 910 | n/a | 876 | >= 500 (own) | ring |
-| Least reach left at -40 C and 125 C, preset band, slow path at its ends (%) | -0.13 | n/a | -9.81 | >= 0 (own), open | ring |
-| Least reach left at vdd -5 % and +5 %, preset band, slow path at its ends (%) | 10.61 | n/a | 14.43 | >= 0 (own) | ring |
-| Frequency error at the end of the start-up wait (%) | 0.0095 | 0.0429 | 0.0068 | <= 0.1 (own) | start |
+| Tuning follower pole, one-pole equivalent (MHz) | 910 | 739 | 876 | >= 500 (own) | ring |
+| Least reach left at -40 C and 125 C, preset band, slow path at its ends (%) | 9.84 | 7.78 | 11.86 | >= 0 (own) | ring |
+| Least reach left at vdd -5 % and +5 %, preset band, slow path at its ends (%) | 9.82 | 7.10 | 12.64 | >= 0 (own) | ring |
+| The same two with the slow path held at its centre (%) | 2.35, 3.76 | 2.91, 2.62 | 0.41, 4.58 |  | ring |
+| Frequency error at the end of the start-up wait (%) | 0.0081 | 0.0721 | 0.0013 | <= 0.1 (own) | start |
 | Restart from the stopped state by an osc_en pulse | 1 | 1 | 1 | 1 (own) | start |
-| Ring supply loop: least phase margin (deg), least crossover (MHz) | 79.6, 245.1 | 91.2, 24.3 | 75.6, 319.9 | >= 45 (own) | reg |
-| Ring supply loop gain, worst case (dB) | 39.0 | 17.6 | 44.0 | >= 30 (own), open | reg |
-| Pushing, largest of DC and 10 MHz (GHz/V) | 0.880 | 1.729 | 0.879 | <= 0.5 (own), open | reg |
-| vr after a band step: lobes beyond 1 mV | 2 | 2 | 1 | <= 2 (own) | reg |
-| vr noise at 1, 10, 100 MHz (nV/rtHz) | 31.5, 18.4, 4.4 | 30.0, 15.3, 7.3 | 26.1, 18.2, 3.7 |  | reg |
-| Quadrature error, worst of 16 seeds (deg) |  | 1.66 |  | <= 3.0 at ss | quad |
+| Ring supply loop: least phase margin (deg), least crossover (MHz) | 79.6, 217.0 | 86.4, 78.1 | 76.0, 287.7 | >= 45 (own) | reg |
+| Ring supply loop gain, worst case (dB) | 38.55 | 25.11 | 43.57 | >= 30 (own) | reg |
+| Pushing, largest of DC and 10 MHz (GHz/V) | 0.870 | 1.288 | 0.835 | <= 0.5 (own) | reg |
+| vr after a band step: lobes beyond 1 mV | 1 | 2 | 1 | <= 2 (own) | reg |
+| vr noise at 1, 10, 100 MHz (nV/rtHz) | 13.7, 8.6, 4.2 | 16.6, 9.4, 5.4 | 11.3, 8.2, 3.5 |  | reg |
+| reg's quiescent power (uW) | 132 | 121 | 135 |  | reg |
+| Quadrature error, worst of 16 seeds (deg) |  | 1.85 |  | <= 3.0 at ss | quad |
 | PFD and pump static error, worst of 16 seeds (ps) | 8.11 | 7.05 | 9.86 | <= 50 | pfdcp |
 | Divider count errors, N = 12, 14, 16 | 0 | 0 | 0 | 0 | divider |
-| Loop bandwidth max/min over bands, ratios and reach (model) | 1.256 | 1.157 | n/a | <= 1.3 | model |
-| Least phase margin (deg, model) | 62.5 | 66.2 | n/a | >= 55 | model |
-| Largest and smallest loop bandwidth (MHz, model) | 12.28, 9.78 | 8.27, 7.14 | n/a | <= 12.65, >= 7.9 (stretch) | model |
+| Loop bandwidth max/min over bands, ratios and reach (model) | 1.151 | 1.277 | 1.157 | <= 1.3 | model |
+| Least phase margin (deg, model) | 62.9 | 65.7 | 60.6 | >= 55 | model |
+| Largest and smallest loop bandwidth (MHz, model) | 11.74, 10.20 | 9.21, 7.21 | 11.77, 10.17 | <= 12.65, >= 7.9 (stretch) | model |
 | Settling run locked at N = 16 | 1 | 1 | 1 | 1 | loop |
-| Settling time (ns) | 189.3 | 205.4 | 153.3 | stretch | loop |
+| Settling time (ns) | 189.3 | 221.4 | 157.3 | stretch | loop |
 | Ten transistor cycles: feedback periods off N | 0 | 0 | 0 | 0 | loop |
 | Ten transistor cycles: control corrects either sign | 1 | 1 | 1 | 1 | loop |
-| Reference spur on clk0 (dBc) | -48.4 | -38.6 | -54.3 | <= -32 | loop |
-| Power at 4.0 GHz (mW) | 3.49 | 3.68 | 3.45 | <= 20 at tt | loop |
-| Phase-step response, model against settling run (%) | 11.7 | 7.1 | 9.7 | <= 20 | loop |
-| Phase-step response, behavioural loop against settling run (%) | 2.7 | 2.8 | 4.7 | <= 20 | loop |
-| Common-mode ripple of the control lines at lock (mV p-p) | 35.3 | 43.3 | 25.5 |  | loop |
+| Reference spur on clk0 (dBc) | -54.5 | -48.8 | -50.1 | <= -32 | loop |
+| Power at 4.0 GHz (mW) | 3.45 | 3.18 | 3.87 | <= 20 at tt | loop |
+| Phase-step response, model against settling run (%) | 13.7 | 10.6 | 9.9 | <= 20 | loop |
+| Phase-step response, behavioural loop against settling run (%) | 2.7 | 2.2 | 4.7 | <= 20 | loop |
+| Common-mode ripple of the control lines at lock (mV p-p) | 35.3 | 43.3 | 25.3 |  | loop |
 | Edge comparator trips on z_p - z_n (V) | +0.205, -0.210 | +0.195, -0.195 | +0.215, -0.220 | +-0.17 to +-0.23 (own) | edge |
 | Edge comparator least hysteresis (mV), power (uW) | 15.0, 5.5 | 15.1, 4.7 | 15.0, 6.9 | >= 5, <= 50 (own) | edge |
 | Logic bench failures, cases, unknowns after reset | 0, 10, 0 |  |  | 0, >= 6, 0 | logic |
 | Temperature ramp: locked at the end, band steps, longest relock (us) | 1, 11, 0.1798 |  |  | 1, 2 us (own) | logic |
-| Random jitter, 100 kHz to 100 MHz (ps, estimate) | 6.388 | 3.758 | 9.223 | <= 4.0 at ss, <= 3.0 (stretch) | jitter |
-| Jitter-power figure of merit (dB, estimate) | -218.2 | -222.7 | -215.1 | <= -230 (stretch) | jitter |
+| Random jitter, 100 kHz to 100 MHz (ps, estimate) | 2.550 | 2.426 | 3.346 | <= 4.0 at ss, <= 3.0 (stretch) | jitter |
+| Jitter-power figure of merit (dB, estimate) | -226.3 | -227.1 | -223.4 | <= -230 (stretch) | jitter |
 | Logic flow: route violations, worst setup and hold slack (ns) | 0, 0.8383, 0.0179 |  |  | 0, >= 0, >= 0 | flow |
 
 The logic bench runs the RTL through d_cosim (Verilator) in the behavioural loop fitted at tt, with the
-ring's measured drift law, and reads no corner. The flow bench takes the logic through the stock ASAP7
+header ring's measured drift law on the raw supply (-0.13 % a degree near 25 C), and reads no corner, so its
+band steps in the temperature ramp describe the ring before reg. The flow bench takes the logic through the stock ASAP7
 OpenROAD flow at 250 MHz with slow and fast corners and 5 % derates (doc/notes/flow.md,
-doc/plots/logic_layout.png). The open rows are the drift over temperature with the slow path at the ends of
-its range, the regulator's loop gain at ss and its pushing, and the slow path's logic (signoff/pending).
+doc/plots/logic_layout.png). The open rows are the regulator's loop gain at ss and its pushing
+(signoff/pending, doc/notes/reg.md): at tt and ff the 10 MHz pushing is mostly the ring's own move through
+its slice taps and the bank switches' gates on vdd, and at ss the DC figure is reg's line regulation at the
+top of the slow path's range. The slow path's logic is not built, so track_en is held low and the slow path
+sits at its centre; the drift rows are met with it at either end of its range and, with the margins in the
+table, at its centre too.
 
 The closed loop is signed off in two runs a corner: a 500 ns settling run with the transistor PFD, pump,
 filter and bias around a behavioural oscillator fitted at that corner, and ten reference cycles of the
@@ -101,33 +107,27 @@ earlier ring with its own header; it has not been run on reg.
 passives that the signed-off corners do not cover (doc/notes/crossings.md); its open cases are listed.
 They were run with 1x oscillator wire loads, as was the 500 ns loop.
 
-`make wire-report` runs the osc, quad, loop and model benches at every corner with the oscillator's wire
-loads at 1x and at 2x (doc/notes/wire_loads.md, generated). Going to 2x lowered the bands by 0.7 to 1.6 %,
-the least band overlap by 1.6 to 3.9 points (52.7 % at ss) and the loop bandwidths by 1.3 to 3.1 %. The
-bandwidth ratio, phase margin, tuning linearity and gain spread moved by under 0.01 or half a degree, the
-quadrature error at ss rose from 2.85 to 2.91 degrees against 3.0, and the loop locked at every corner with
-its settling time within 4 ns and its spur within 4 dB. The model's agreement with the settling run moved
-to 15.1, 8.8 and 10.8 % (from 12.3, 14.2 and 13.3). In the test command's run, every row met at 1x is met
-at 2x, the start-up error at ss with 0.0995 % against 0.1 (0.0985 % at 1x). Of the open rows, the supply
-drift now misses at tt as well as at ss. doc/plots/tuning.png (all bands at each corner) and doc/plots/lock_tt.png (the tt
-settling run against the behavioural loop and the model) are drawn from the report's 2x runs.
+On the header ring, before reg, `make wire-report` ran the osc, quad, loop and model benches at every corner
+with the oscillator's wire loads at 1x and at 2x (doc/notes/wire_loads.md, generated; not rerun on reg).
+Going to 2x lowered the bands by 0.7 to 1.6 %, the least band overlap by 1.6 to 3.9 points and the loop
+bandwidths by 1.3 to 3.1 %; the bandwidth ratio, phase margin, tuning linearity and gain spread moved by
+under 0.01 or half a degree, and the quadrature error at ss rose from 2.85 to 2.91 degrees. doc/plots/tuning.png
+(all bands at each corner) and doc/plots/lock_tt.png (the tt settling run against the behavioural loop and
+the model) are drawn from the run of 9e83b16.
 
 The jitter is an estimate from simulated sensitivities and device noise (doc/notes/jitter.md). At every
 corner the jitter bench measures the ring's impulse sensitivity from 20 charge kicks and its device noise
-along the cycle, the pump and filter's noise at the lock level, and the header's and followers' noise with
-their gains, and carries each through the model's loop transfer at the noisiest N = 16 lock point, whose
-loop parameters it measures with the model bench's runs for the N = 16 band pair. At ss
-the run of fd735fd gives 3.76 ps, of which the regulator's noise at vr gives 3.28 ps and the ring's devices
-1.75 ps (jitter bench). doc/plots/phase_noise_ss.png is from the earlier run of e0c21b4 on the header ring, where
-the pump and filter gave 0.787 ps and the ring's devices 0.523 ps of 0.970 ps.
-The figure of merit takes the power of the jitter bench's own block runs. The noise runs left the model bench for the
-jitter bench at commit d09638c, so the model bench holds only the block runs and the loop model, and the planted pump
-fault reruns no noise run. Against the run of d4cf354, the model bench's bandwidth figures moved by at most 0.07 MHz
-and its ratio by under 0.01, and the jitter by at most 0.002 ps. `make -j3 ring-noise` measures the
-ring's noise sources with 32 kicks, outside CI (doc/notes/ring_noise.md, doc/plots/ring_isf.png).
+along the cycle, the pump and filter's noise at the lock level, the followers' noise with their gain, and
+reg's noise at vr on the ring's load line through the ring's df/dvr, and carries each through the model's
+loop transfer at the noisiest N = 16 lock point, whose loop parameters it measures with the model bench's
+runs for the N = 16 band pair. At ss the run of 9e83b16 gives 2.43 ps, of which the regulator's noise at vr
+gives 2.02 ps, the ring's devices 1.24 ps, the pump and filter 0.49 ps, the followers 0.11 ps and the
+reference 0.04 ps (jitter bench; doc/plots/phase_noise_ss.png). The figure of merit takes the power of the
+jitter bench's own block runs. `make -j3 ring-noise` measures the ring's noise sources with 32 kicks,
+outside CI (doc/notes/ring_noise.md, doc/plots/ring_isf.png); it ran on the header ring.
 
-Open: the ring's drift at a fixed band over temperature and supply (tracked by band steps; a ring supply
-regulator is the remedy), the corner crossings that missed once, and the cost of the test command.
+Open: the regulator's loop gain at ss and its pushing, the slow path's logic, the corner crossings that
+missed once (run on the header ring), and the cost of the test command.
 doc/datasheet.md gathers every row at every corner from the test command's run, and doc/design_review.rst
 holds the project's reviews of the plan and their answers.
 
@@ -138,9 +138,10 @@ make          # kit cells, Verilog-A models, sizing tables, then the typical clo
 make test     # the Python tests, then signoff run signoff/mustel.toml and the open list
 ```
 
-`make test` is the test command, and `.ci/run` runs it on a fresh clone. On 8 cores it took 52 minutes of
-wall time and 299 CPU minutes (commit d4cf354), against an aim of 30 minutes and about 150 CPU minutes,
-which stays on the open list (doc/notes/ci.md). `make bench BENCH=osc
+`make test` is the test command, and `.ci/run` runs it on a fresh clone. On 8 cores it took 38.4 minutes of
+wall time and 271 CPU minutes (commit 9e83b16), against an aim of 30 minutes; eb46bf4, the last commit
+before reg, took 29.8 minutes and 171 CPU minutes in the same hour. The cost stays on the open list
+(doc/notes/ci.md). `make bench BENCH=osc
 CORNER=ss` runs one bench at one corner, `make logic` builds the logic's Verilator library for the logic
 bench, `make loop-full` runs the 500 ns transistor loop (about an hour of one core), `make wire-report` the
 wire-load report, `make -j3 ring-noise` the ring's noise sources at the three corners, and `make crossings`
@@ -160,7 +161,7 @@ signed off. `SIGNOFF OPEN` means that every failure is on the open list, signoff
 
 | Folder | Holds |
 |---|---|
-| circuits/ | one leaf block a file (bias, buf, cp, div2, div678, edge, lf, pfd, ring); circuits/top/ for the levels above |
+| circuits/ | one leaf block a file (bias, buf, cp, div2, div678, edge, lf, pfd, reg, ring); circuits/top/ for the levels above |
 | behavioural/ | Verilog-A oscillator, pump-filter and step guard, XSPICE PFD and divider, the logic bench's loop |
 | rtl/ | control logic, one module a file |
 | tb/ | the logic's d_cosim wrapper and its Icarus tests |

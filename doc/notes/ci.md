@@ -152,6 +152,63 @@ spread between runs on this machine. Both runs are faster than the runs of d4cf3
 were made on another day. The 30-minute aim is still missed by 3.7 minutes, and the run restricted to two
 cores (`taskset -c 0,1 bash .ci/run`) was not made.
 
+## The ring on reg
+
+Commit 9e83b16 adds block reg and its bench, runs the ring from reg in every bench, and judges the drift
+rows with the slow path at both ends of its range. Two fresh-clone runs of .ci/run with an empty HOME were
+made one after the other on this 8-core machine on 2026-12-23, with no other simulation running: 9e83b16
+from 06:21 and eb46bf4 from 06:59. Each figure is the CPU seconds that the bench printed (cpu_s).
+
+| Bench | tt | ss | ff | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| | 9e83b16 | | | eb46bf4 | | |
+| divider | 80 | 69 | 72 | 98 | 85 | 82 |
+| edge | 34 | 33 | 34 | 29 | 30 | 37 |
+| flow | 394 |  |  | 428 |  |  |
+| jitter | 444 | 434 | 440 |  |  |  |
+| logic | 153 |  |  | 153 |  |  |
+| loop | 704 | 677 | 844 | 705 | 698 | 902 |
+| model | 200 | 182 | 200 | 433 | 416 | 457 |
+| osc | 437 | 437 | 473 | 400 | 405 | 467 |
+| pfdcp | 123 | 102 | 132 | 153 | 122 | 159 |
+| quad |  | 459 |  |  | 316 |  |
+| reg | 1279 | 1244 | 1646 |  |  |  |
+| ring | 555 | 664 | 555 | 197 | 212 | 189 |
+| start | 469 | 464 | 773 | 359 | 306 | 576 |
+| fault band_search_neighbour (logic) | 158 |  |  | 134 |  |  |
+| fault div7_select_polarity (divider) | 75 | 74 | 77 | 64 | 62 | 60 |
+| fault flow_gray_bound_ns (flow) | 476 |  |  | 404 |  |  |
+| fault pump_reference_fins (model) | 196 | 182 | 218 | 360 | 348 | 401 |
+
+| | 9e83b16 | eb46bf4 |
+|---|---|---|
+| wall time of .ci/run | 2304 s (38.4 minutes) | 1788 s (29.8 minutes) |
+| exit, verdict | 0, SIGNOFF OPEN | 0, SIGNOFF OPEN |
+| Python tests | 777 passed | 716 passed |
+| spec check (benches) | 39 of 41 items, 1942 s | 35 of 37 items, 1294 s |
+| faults check | 4 of 4, 336 s | 4 of 4, 484 s |
+| CPU of the benches and faults | 271.1 min | 170.8 min |
+| user CPU of the whole .ci/run (`time`) | 269.8 min | 169.4 min |
+
+The test command costs 100 CPU minutes and 8.6 minutes of wall time more than eb46bf4's, so finding 24's
+aim, reg without growing the CPU, is not met. Where it goes, over the three corners:
+
+| Item | CPU minutes more | What it runs |
+|---|---|---|
+| reg bench (new) | 69.5 | four cases a corner, each a running ring on reg, a forced vr, two supplies, a 10 MHz ripple over one period, the loop gain and vr's noise, and two band steps |
+| ring bench | 19.6 | every drift case at the slow path's bottom, centre and top, on reg |
+| start bench | 7.8 | the start-up and restart runs with reg, whose enable adds its own settling |
+| model and jitter benches against the model bench | 9.9 | the jitter budget's noise runs, now on reg, with the regulator's load line |
+| pump fault | -8.6 | reruns the model bench, which no longer holds the noise runs |
+| quad, osc | 3.6 | the ring on reg |
+| the other benches and faults | -1.6 | unchanged; the spread between runs |
+
+The faults check took 336 s against 484 s, since the pump fault reruns the short model bench. The 30-minute
+aim is missed by 8.4 minutes on 8 cores, and the run restricted to two cores was not made; both stay with
+ci_time in signoff/pending. A fresh-clone run of 9e83b16 made earlier the same morning, from 05:03 with up
+to seven scratch ngspice runs beside it, gave the same figures and 245.9 CPU minutes of benches and faults
+in 2215 s, which shows how far this machine's CPU figures move from one hour to the next.
+
 ## Where the time goes
 
 In the run of 37e30fd the benches alone cost 226 CPU minutes (200 in that of 4393149), which is 28 (25)

@@ -52,26 +52,28 @@ end, and vr, averaged over each ring period, must show the excursion and at most
 
 ## Results
 
-Figures from the reg bench in one fresh-clone run of the test command (commit fd735fd, 2026-12-22,
-build/signoff/mustel/spec/reg), on the schematic with doubled oscillator wire loads. Each is the worst of the
+Figures from the reg bench in the fresh-clone run of the test command of commit 9e83b16 from 06:21 on
+2026-12-23 (build/signoff/mustel/spec/reg; an earlier run of the same commit gave the same figures), on the schematic with doubled oscillator wire loads. Each is the worst of the
 four cases at the corner.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| phase margin (deg) | 79.6 | 91.2 | 75.6 | >= 45, met |
-| least crossover (MHz) | 245 | 24.3 | 320 | |
-| loop gain at 1 kHz (dB) | 39.0 | 17.6 | 44.0 | >= 30, open at ss |
-| pushing, largest of DC and 10 MHz (GHz/V) | 0.880 | 1.729 | 0.879 | <= 0.5, open |
-| band step: lobes beyond 1 mV | 2 | 2 | 1 | <= 2, met |
-| vr noise at 1, 10, 100 MHz (nV/rtHz) | 31.5, 18.4, 4.4 | 30.0, 15.3, 7.3 | 26.1, 18.2, 3.7 | |
-| quiescent power (uW), drop power (mW) | 146, 0.72 | 130, 0.44 | 147, 0.95 | |
-| CPU of the bench (s) | 980 | 966 | 1162 | |
+| phase margin (deg) | 79.6 | 86.4 | 76.0 | >= 45, met |
+| least crossover (MHz) | 217 | 78.1 | 288 | |
+| loop gain at 1 kHz (dB) | 38.55 | 25.11 | 43.57 | >= 30, open at ss |
+| pushing, largest of DC and 10 MHz (GHz/V) | 0.870 | 1.288 | 0.835 | <= 0.5, open |
+| band step: lobes beyond 1 mV | 1 | 2 | 1 | <= 2, met |
+| vr noise at 1, 10, 100 MHz (nV/rtHz) | 13.7, 8.6, 4.2 | 16.6, 9.4, 5.4 | 11.3, 8.2, 3.5 | |
+| quiescent power (uW) | 132 | 121 | 135 | |
+| CPU of the bench (s) | 1279 | 1244 | 1646 | |
 
-At ss the slow path's top end leaves the pass device too little drop, so the loop gain and the crossover
-fall there (17.6 dB and 24 MHz against 26.5 dB and 85 MHz before the sinks grew tenfold, which raised vr's
-top end). The start bench of the same run gives a start-up error of 0.0095, 0.0429 and 0.0068 % and a
-restart at every corner. The jitter bench's regulator line is 5.6 ps (tt), 3.3 ps (ss) and 7.9 ps (ff)
-of 6.4, 3.8 and 9.2 ps (estimates); only the ss figure has a row (4 ps), and it is met with 6 % to spare.
+At ss the loop gain is 25.1 to 25.9 dB in all four cases, so the drop left to the pass device at the top of
+the slow path's range is not the whole cause: the amplifier's gain at 1 kHz is 11.6 at the top and 8.6 at
+the bottom, with its mirror's diode at 0.265 V and its output at 0.44 to 0.47 V, and the pass stage's 2.1 and
+3.0 (scratch .ac of the bench's load-line case at ss). The pass device's gate leakage at ss, 125 C (11.6 nA,
+6 MOhm incremental) does not load the gate. The start bench of the same run gives a start-up error of 0.0081,
+0.0721 and 0.0013 % and a restart at every corner. The jitter bench's regulator line is 2.11 ps (tt) of 2.55,
+and at ss 2.43 ps in all (estimates); only the ss figure has a row (4 ps).
 
 ## Failures and fixes
 
@@ -161,6 +163,11 @@ of 6.4, 3.8 and 9.2 ps (estimates); only the ss figure has a row (4 ps), and it 
      and runs the deck again from it as .nodeset. On the ring deck at ss, -40 C, band 5, slow path at its
      centre, which failed every scheme above, the sweep took 2.5 s and the deck's operating point then
      converged without stepping.
+  4. Under signoff a bench's deck includes its case file, which includes the corner's header by its path,
+     so the deck's temperature lay two includes down and the continuation did not start: the reg bench's
+     noise operating point at ff failed in the fresh-clone run of c62bd48 (4 rows without a figure at ff).
+     spice.deck_temperature now follows nested includes (commit 9e83b16); the same bench at ff then ran to
+     its end (signoff sim reg --corner ff).
 - **Jitter at ss over its row after the coefficient change.** The fresh-clone run of 9e78323 read 4.15 ps at
   ss against 4.0 (jitter bench): the regulator line 3.56 ps and the ring's devices 2.09 ps, against 3.28 and
   1.75 ps before, since vr at ss sits 36 mV lower (0.543 V), where df/dvr is 9.1 GHz/V against 7.7 and the
@@ -171,9 +178,36 @@ of 6.4, 3.8 and 9.2 ps (estimates); only the ss figure has a row (4 ps), and it 
   start-up bypass. The integrated noise from 1 to 10 MHz fell from 74.5 to 37.9 uV in the same deck.
 - **.noise found no operating point.** The default solver that .noise needs stops in the operating point;
   the noise run takes a KLU run's point as .nodeset.
-- **Ring's own supply sensitivity.** With vr forced (tt, 0.538 V) the ring moves -0.60 GHz/V (band 0,
-  +0.25 V) and -0.89 GHz/V (band 31, -0.25 V) with vdd, because the slice gate taps (0.87 and 0.18 of vdd)
-  and the control common mode (vdd/2) both move the slices toward conduction as vdd rises. This floor lies
-  above the pushing row's 0.5 GHz/V by itself. Taps that follow the control common mode would cancel it; a
-  passive divider from vdd, vr and vss cannot give the low tap a slope of one half, so it needs the
-  common-mode level from the bias block.
+- **Pushing over 0.5 GHz/V.** The fresh-clone run of 9e83b16 (reg bench) read 0.870 GHz/V at tt (10 MHz,
+  lightest load, top of the slow path's range), 1.288 at ss (DC, heaviest load, top) and 0.835 at ff
+  (10 MHz, heaviest load, top); at tt every DC figure was 0.351 or less and every 10 MHz figure 0.630 or
+  more. Scratch runs of the bench's own case netlists (mustel.benches.reg's functions, not committed) took
+  it apart:
+  1. The ring alone, with vr held by a source, moved -0.82 GHz/V with vdd at ss (0.58 V, band 31 at
+     -0.25 V), and -0.81 with the control lines held as well, so the control common mode adds nothing. With
+     the band bits on a fixed supply it moved -0.27, so the branch switches, whose NMOS gates sit at the
+     logic's vdd, gave -0.55; with the slice taps on fixed sources it moved -0.64. In band 0 at +0.25 V
+     (tt, 0.53 V) it moved -0.62 GHz/V, and -0.08 with the taps on fixed sources.
+  2. reg itself passes little of a 10 MHz ripple to vr (0.004 to 0.007 of it at tt), so at 10 MHz the
+     ring's own move is most of the figure; at DC it partly cancels reg's line regulation (vr moves 0.03 to
+     0.06 of vdd at tt).
+  Attempt, not kept: the branch switches' gates from inverters on vr (4 fins each, a second inverter per
+  bit), and each tap a 300 kOhm divider (39k and 261k, 246k and 54k) with 5 pF to vss (0.94 and 0.72 MHz),
+  which follows vdd at DC, as the control common mode does, and holds still against the ripple. In a
+  fresh-clone run of the change on a branch (2026-12-23, from 05:43) the reg bench read 0.322 (tt), 1.289
+  (ss) and 0.295 GHz/V (ff), every 10 MHz figure 0.584 or less, and the osc bench kept every row (fmin 2.421
+  and 2.431 GHz at ss and ff, overlap 55.3 and 74.8 %, gain spread 1.052 and 1.046, linearity 1.119 and
+  1.135). But the start-up error read 0.539 % at ff (0.0171 % at ss), since the enable's kick through the
+  replicas' gates now leaves the taps with a 170 ns time constant against the 224 ns wait, and the model
+  bench's line deck at ff found no operating point and was still in its transient operating point after
+  20 minutes. A bypass of the taps' filter while osc_start is high (a stiff divider of the same ratio on a
+  switch, which carries no current once settled) and the line deck's operating point at ff are the next
+  steps.
+- **Line regulation at ss.** At ss, 125 C, 0.665 V with the slow path at the top of its range vr moves 0.18
+  of vdd at DC (reg on a 400 Ohm load line, DC runs at vdd +-5 %, scratch), which gives the 1.29 GHz/V at
+  the heaviest load: the reference diode moves 0.040 of vdd (0.053 on vr through the gain of 1.32), the
+  steering pair's tail, whose drain sits at 62 mV in its linear region, moves Is from 13.0 to 14.0 uA
+  (0.082 on vr through Rfa), and the loop's error at 25 dB of gain gives about 0.05. At tt the same runs give
+  0.06 (top) and 0.03 (bottom). Widening the steering pair to 64 fins raised the tail's drain to 0.13 V and
+  cut Is's move to 0.66 uA, but vr's top end rose 18 mV at ss, which the loop gain there cannot spare; not
+  kept. The pushing row stays open at ss with the loop gain row.

@@ -168,9 +168,76 @@ bench reads after ten periods. The ring bench's noise runs keep only the two fol
 
 ### Results on vr
 
+Figures from the fresh-clone run of the test command of commit 9e83b16 from 06:21 on 2026-12-23, on the
+schematic with the doubled oscillator wire loads, from its osc, quad, ring and start benches
+(build/signoff/mustel/spec). An earlier fresh-clone run of the same commit, from 05:03, gave the same figures
+(spec/values.csv identical), with other CPU times.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| osc.fmin_ghz | 2.316 | 2.348 | 2.242 | <= 3.0 |
+| osc.fmax_ghz | 4.897 | 4.686 | 5.057 | >= 4.0 |
+| osc.overlap_pct | 62.46 | 52.12 | 69.41 | >= 25 |
+| osc.gain_ratio | 1.025 | 1.034 | 1.067 | <= 1.10 |
+| osc.linearity_ratio | 1.132 | 1.127 | 1.143 | <= 1.2 |
+| osc.followers_saturated | 1 | 1 | 1 | 1 |
+| quad.error_deg, worst of 16 seeds | | 1.850 | | <= 3.0 at ss |
+| quad.error_nominal_deg | | 0.317 | | |
+| ring.follower_pole_mhz (p, n) | 909.8, 1072.7 | 739.3, 895.0 | 876.2, 1054.7 | >= 500 on the lower |
+| ring band, control for 4.0 GHz | 6, +0.024 V | 5, +0.033 V | 6, -0.031 V | |
+| ring.drift_reach_pct | 9.84 | 7.78 | 11.86 | >= 0 |
+| ring.supply_reach_pct | 9.82 | 7.10 | 12.64 | >= 0 |
+| ring.drift_reach_centre_pct | 2.35 | 2.91 | 0.41 | |
+| ring.supply_reach_centre_pct | 3.76 | 2.62 | 4.58 | |
+| start.startup_error_pct (f at the end of the wait, settled) | 0.0081 (2.3803, 2.3805 GHz) | 0.0721 (2.3998, 2.4015 GHz) | 0.0013 (2.3238, 2.3238 GHz) | <= 0.1 |
+| start.restart_ok (vr left, first clk0 edge) | 1 (1.7 mV, 11.1 ns) | 1 (11.2 mV, 7.7 ns) | 1 (0.9 mV, 13.4 ns) | 1 |
+| CPU of osc, ring, start (s) | 437, 555, 469 | 437, 664, 464 | 473, 555, 773 | |
+
+The aims of 2.5 degrees and 0.08 % are met at ss with 1.85 degrees and 0.0721 %.
+
+Each drift case runs the band and control that give 4.0 GHz at the corner with the slow path at its bottom,
+its centre and its top; the reach is the lesser of the top's high window edge above 4.0 GHz and the bottom's
+low edge below it (ring bench, same run):
+
+| Case | vr, bottom / centre / top (V) | f, bottom / centre / top (GHz) | reach, ends / centre (%) |
+|---|---|---|---|
+| tt, 25 C | 0.462 / 0.496 / 0.513 | 3.505 / 4.002 / 4.238 | 9.90 / 3.94 |
+| tt, -40 C | 0.454 / 0.480 / 0.492 | 3.490 / 4.001 / 4.221 | 9.84 / 4.25 |
+| tt, 125 C | 0.479 / 0.522 / 0.546 | 3.621 / 4.067 / 4.300 | 10.94 / 2.35 |
+| tt, 0.665 V | 0.461 / 0.494 / 0.510 | 3.518 / 4.012 / 4.243 | 9.97 / 4.15 |
+| tt, 0.735 V | 0.463 / 0.497 / 0.515 | 3.494 / 3.993 / 4.234 | 9.82 / 3.76 |
+| ss, 125 C | 0.498 / 0.540 / 0.561 | 3.584 / 4.002 / 4.196 | 7.78 / 2.91 |
+| ss, -40 C | 0.469 / 0.496 / 0.507 | 3.502 / 3.989 / 4.179 | 8.01 / 3.22 |
+| ss, 0.632 V | 0.496 / 0.536 / 0.555 | 3.588 / 3.990 / 4.168 | 7.10 / 2.62 |
+| ss, 0.698 V | 0.500 / 0.543 / 0.566 | 3.580 / 4.007 / 4.211 | 8.17 / 3.06 |
+| ff, -40 C | 0.442 / 0.468 / 0.481 | 3.470 / 4.001 / 4.255 | 12.68 / 4.83 |
+| ff, 125 C | 0.464 / 0.507 / 0.533 | 3.657 / 4.121 / 4.385 | 11.86 / 0.41 |
+| ff, 0.698 V | 0.441 / 0.467 / 0.479 | 3.485 / 4.013 / 4.262 | 12.80 / 4.58 |
+| ff, 0.772 V | 0.443 / 0.469 / 0.483 | 3.459 / 3.992 / 4.251 | 12.64 / 4.99 |
+
+With reg's coefficient of about 0.23 mV/C the band alone, with the slow path at its centre, reaches 4.0 GHz
+at every temperature and supply of every corner (0.41 % at ff, 125 C the least). The drift law at the preset
+with the slow path at its centre: f(-40 C)/f(25 C) = 0.9997 and f(125 C)/f(25 C) = 1.0162 at tt,
+f(-40 C)/f(125 C) = 0.9969 at ss, and f(125 C)/f(-40 C) = 1.0300 at ff, against 1.0996, 0.8952, 1.2342 and
+0.8225 on the raw supply (Temperature and supply drift, below).
+
+### Resizes and what they did to quadrature and start-up
+
+| Change | Quadrature at ss, worst of 16 seeds | Start-up error | Run |
+|---|---|---|---|
+| header ring, doubled wire loads | 2.91 degrees | 0.0995 % at ss | fresh-clone run of 6c2a42f |
+| ring on vr, main inverters 180/240, base 760 fins, bank 36 w (7867034) | 1.71 degrees (2.93 with the old phase buffers) | 0.024 % at tt with reg's first cut | scratch runs |
+| phase buffers' first stage 12/16 fins, base slice 78 (00dcc14) | 1.571 degrees | 55.2 % at tt, 35.5 % at ss, with reg's Cfa across Rfa (doc/notes/reg.md) | quad_e_ss, start_d (below) |
+| reg's drop replica and filters, Rfa 5 kOhm | 1.66 degrees | 0.0095, 0.0429, 0.0068 % | fresh-clone run of fd735fd |
+| reg's coefficient change and steering filter | 1.85 degrees | 0.0081, 0.0721, 0.0013 % | fresh-clone run of 9e83b16 |
+
+### First runs on vr
+
+These runs had reg before its start-up fixes and its coefficient change (doc/notes/reg.md).
+
 Schematic with the doubled oscillator wire loads (osc_wire = 2), each bench run alone at one corner with
 `signoff sim`. The run folders are under build/work/vr, named by bench, a version letter and corner: osc_e,
-quad_e_ss, ring_c and start_d hold the figures below. The ring runs had the final circuits; the osc and quad
+quad_e_ss, ring_c and start_d hold the figures below. The ring runs had the ring's sizes of that time; the osc and quad
 runs of version b, before Ndis grew from 4 to 16 fins, agree with version e within 0.0008 in every ratio.
 
 | Figure | tt | ss | ff | Limit |
@@ -290,7 +357,8 @@ Nothing was rerun with the doubled oscillator wire loads.
 
 ## Temperature and supply drift
 
-The ring bench finds the band and control voltage that give 4.0 GHz at the corner (as the quad bench does)
+This section is the header ring's, on the raw supply before reg (Results on vr, above, gives the ring on
+reg). The ring bench finds the band and control voltage that give 4.0 GHz at the corner (as the quad bench does)
 and runs the same band at -0.25 V, that voltage and +0.25 V at -40 C, at 125 C and at the corner's supply
 +-5 %, with the corner's process and passives. The reach is how far 4.0 GHz lies inside the band's range, in
 percent of 4.0 GHz, negative when it lies outside.
