@@ -200,9 +200,14 @@ and at ss 2.43 ps in all (estimates); only the ss figure has a row (4 ps).
   1.135). But the start-up error read 0.539 % at ff (0.0171 % at ss), since the enable's kick through the
   replicas' gates now leaves the taps with a 170 ns time constant against the 224 ns wait, and the model
   bench's line deck at ff found no operating point and was still in its transient operating point after
-  20 minutes. A bypass of the taps' filter while osc_start is high (a stiff divider of the same ratio on a
-  switch, which carries no current once settled) and the line deck's operating point at ff are the next
-  steps.
+  20 minutes. Run alone (ngspice on the same deck, scratch), its first operating point converged in 4 s
+  and the second, after the first alter of the held lines, fell to the transient operating point and did
+  not end; the same deck with the band gates on vr and the stiff taps ran all six operating points and
+  their .ac runs at ff within 2 minutes, as the unchanged ring's did, so the taps' high-resistance divider
+  is what the operating point cannot solve. A bypass of the taps' filter while osc_start is high (a stiff
+  divider of the same ratio on a switch, which carries no current once settled) would answer the start-up
+  error, and keeping the present stiff divider with a larger capacitor (about 140 pF a tap for 1 MHz) the
+  operating point, at the cost of area; neither is tried yet.
 - **Line regulation at ss.** At ss, 125 C, 0.665 V with the slow path at the top of its range vr moves 0.18
   of vdd at DC (reg on a 400 Ohm load line, DC runs at vdd +-5 %, scratch), which gives the 1.29 GHz/V at
   the heaviest load: the reference diode moves 0.040 of vdd (0.053 on vr through the gain of 1.32), the
