@@ -263,8 +263,9 @@ def tracking_text(folder):
     figures = read_figures(folder, "logic", "tt")
     try:
         return (f"In the logic bench's temperature ramp from -40 to 125 C and back (behavioural loop fitted to the "
-                f"header ring's measured drift on the raw supply, before reg), the loop took {number(figures['drift_steps'])} band steps, ended locked "
-                f"({number(figures['ramp_locked'])}), and its longest relock took {figures['relock_max_us']:.3g} us.")
+                f"header ring's measured drift on the raw supply, before reg), the loop took "
+                f"{number(figures['drift_steps'])} band steps, ended locked ({number(figures['ramp_locked'])}), "
+                f"and its longest relock took {figures['relock_max_us']:.3g} us.")
     except KeyError as missing:
         raise DatasheetError(f"the logic bench printed no {missing}") from None
 
