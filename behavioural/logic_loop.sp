@@ -74,7 +74,7 @@ Adrive [osc_en_d osc_start_d preset_d presetb_d cp_en_d b4 b3 b2 b1 b0 s1 s0]
 Xstart osc_en ring_en vss ring_start stopped={stopped} tstart={tstart}
 Xheader ring_en osc_start err vss header_settling e0={e0} eoff={eoff} tbypass={tbypass} tfilter={tfilter}
 Bshift shift vss V={a1}*(V(temp,vss)-25)+{a2}*(V(temp,vss)-25)*(V(temp,vss)-25)+V(err,vss)
-Nosc vc_p vc_n band0 band1 band2 band3 band4 ring_en shift clk0 clk90 clk180 clk270 fb vss mustel_oscillator
+Nosc vc_p vc_n band0 band1 band2 band3 band4 ring_en shift vss vss vss clk0 clk90 clk180 clk270 fb vss mustel_oscillator
 + f0={f0} k1={k1} k2={k2} code0={code0} q1={q1} q2={q2} pole={pole} vtop={vtop} ndiv={ndiv} delay={delay}
 + vdd={vdd} gain=4 cin={cline}
 Asense [fb] [fb_d] mustel_sense

@@ -18,9 +18,10 @@
 + freq_in_load=1e-15)
 
 * ANALOG MODELS
-* oscillator.va and pump_filter.va must be loaded (pre_osdi) before this file is read.
+* oscillator.va, pump_filter.va and regulator.va must be loaded (pre_osdi) before this file is read.
 .model mustel_oscillator oscillator
 .model mustel_pump pump
+.model mustel_regulator regulator
 
 * PFD, DIGITAL
 .subckt pfd_logic ref fb up upb dn dnb
@@ -54,7 +55,7 @@ Adrive [out_d] [out] mustel_drive
 .subckt osc_behavioural vc_p vc_n band0 band1 band2 band3 band4 en shift clk0 clk90 clk180 clk270 fb vss
 + f0=4.01919e9 k1=0.7425e9 k2=-0.2127e9 code0=10 q1=0.02835 q2=7.0e-5 pole=826e6 ndiv=16 delay=58.5p
 + cin=0.237p edge_step=0
-Nosc vc_p vc_n band0 band1 band2 band3 band4 en shift clk0 clk90 clk180 clk270 fb vss mustel_oscillator f0={f0}
+Nosc vc_p vc_n band0 band1 band2 band3 band4 en shift vss vss vss clk0 clk90 clk180 clk270 fb vss mustel_oscillator f0={f0}
 + k1={k1} k2={k2} code0={code0} q1={q1} q2={q2} pole={pole} ndiv={ndiv} delay={delay} vdd={vdd} gain=4 cin={cin}
 + edge_step={edge_step}
 .ends osc_behavioural

@@ -29,24 +29,24 @@ def deck(paths):
     lines += [f"Vhigh high 0 {vdd}", "Vlow low 0 0"]
     for name, level in LEVELS.items():
         lines += [f"Vp_{name} p_{name} 0 {vcm + level / 2}", f"Vn_{name} n_{name} 0 {vcm - level / 2}",
-                  f"Nosc_{name} p_{name} n_{name} low low low low low high low {name}0 {name}90 {name}180 {name}270 "
+                  f"Nosc_{name} p_{name} n_{name} low low low low low high low low low low {name}0 {name}90 {name}180 {name}270 "
                   f"{name}_fb 0 osc {fit} vdd={vdd} delay={FB_DELAY}"]
 
     # CODE LAW, SHIFT AND ENABLE
     # Band 31 (all bits high) against code0 = 10; a 2 % shift; an oscillator held off.
     lines += [f"Vshift shift 0 {SHIFT}",
-              f"Nosc_code p_mid n_mid high high high high high high low code0 code90 code180 code270 code_fb 0 osc "
+              f"Nosc_code p_mid n_mid high high high high high high low low low low code0 code90 code180 code270 code_fb 0 osc "
               f"{fit} vdd={vdd} q1={Q1} q2={Q2}",
-              f"Nosc_shift p_mid n_mid low low low low low high shift shift0 shift90 shift180 shift270 shift_fb 0 "
+              f"Nosc_shift p_mid n_mid low low low low low high shift low low low shift0 shift90 shift180 shift270 shift_fb 0 "
               f"osc {fit} vdd={vdd}",
-              f"Nosc_off p_mid n_mid low low low low low low low off0 off90 off180 off270 off_fb 0 osc {fit} "
+              f"Nosc_off p_mid n_mid low low low low low low low low low low off0 off90 off180 off270 off_fb 0 osc {fit} "
               f"vdd={vdd}"]
 
     # FOLLOWER POLE
     # vc_p - vc_n steps from 0 to POLE_STEP at POLE_START into a steep linear law.
     lines += [f"Vpole_p pole_p 0 pwl(0 {vcm} {POLE_START} {vcm} {POLE_START + 1e-12} {vcm + POLE_STEP / 2})",
               f"Vpole_n pole_n 0 pwl(0 {vcm} {POLE_START} {vcm} {POLE_START + 1e-12} {vcm - POLE_STEP / 2})",
-              f"Nosc_pole pole_p pole_n low low low low low high low pole0 pole90 pole180 pole270 pole_fb 0 osc "
+              f"Nosc_pole pole_p pole_n low low low low low high low low low low pole0 pole90 pole180 pole270 pole_fb 0 osc "
               f"f0={POLE_F0} k1={POLE_K1} k2=0 pole={POLE_HZ} vdd={vdd}"]
 
     # PUMP WITH UP HELD HIGH
@@ -171,7 +171,7 @@ def bounded(tmp_path_factory):
     vdd = spice.vdd("tt")
     lines = ["Oscillator step bound", f".param vdd={vdd}", ".model osc oscillator", f"Vhigh high 0 {vdd}",
              "Vlow low 0 0", f"Vmid mid 0 {vdd / 2}",
-             "Nosc mid mid low low low low low high low c0 c90 c180 c270 fb 0 osc f0=2e9 k1=0 k2=0 code0=0 "
+             "Nosc mid mid low low low low low high low low low low c0 c90 c180 c270 fb 0 osc f0=2e9 k1=0 k2=0 code0=0 "
              f"ndiv=4 vdd={vdd} edge_step={EDGE_STEP}",
              ".options method=trap", ".control"]
     lines += [f"pre_osdi {path}" for path in behavioural.compile_models(folder / "osdi")]

@@ -10,7 +10,7 @@ from mustel.benches import oscillator
 from mustel.benches.loop import (DIVIDE_RATIO, LOCK_WINDOW, PHASE_REFERENCE, REFERENCE_PERIOD, RUN_END,
                                  SETTLED, SPUR_WINDOW, drivers, step_timing)
 
-MODELS = ["oscillator", "pump_filter", "step_guard"]
+MODELS = ["oscillator", "pump_filter", "regulator", "step_guard"]
 SOURCE = spice.ROOT / "behavioural"
 OSDI = spice.ROOT / "build" / "osdi"
 

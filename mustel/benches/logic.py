@@ -19,7 +19,7 @@ WRAPPER = ROOT / "tb" / "control_cosim.v"
 RESET_TEST = ROOT / "tb" / "reset_test.sv"
 RETRY_TEST = ROOT / "tb" / "retry_test.sv"
 LIBRARY = ROOT / "build" / "logic" / "control_cosim.so"
-VERILOG_A = [ROOT / "behavioural" / f"{name}.va" for name in ("oscillator", "pump_filter")]
+VERILOG_A = [ROOT / "behavioural" / f"{name}.va" for name in ("oscillator", "pump_filter", "regulator")]
 OSDI = ROOT / "build" / "osdi"
 NETLISTS = [ROOT / "behavioural" / "pll_behavioural.sp", ROOT / "behavioural" / "logic_loop.sp"]
 
