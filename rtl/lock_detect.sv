@@ -8,6 +8,7 @@ module lock_detect #(
     input  logic                   rst_n,
     input  logic                   enable,
     input  logic                   restart,      // band step
+    input  logic                   slip,         // held while the loop slips; a loss of lock when locked
     input  logic [COUNT_WIDTH-1:0] fb_count,
     input  logic [3:0]             lock_bound,   // cycles
     input  logic [3:0]             loss_bound,   // cycles
@@ -40,7 +41,8 @@ module lock_detect #(
     // A loop that slips cycles slowly keeps every window within one edge of 128, but its phase grows
     // without bound, so lock is judged on the running sum and never on a single window. A band step
     // restarts the sum, and can come while the loop already slips, so a restart that does not lock again
-    // within RELOCK_WINDOWS also counts as a loss of lock.
+    // within RELOCK_WINDOWS also counts as a loss of lock. A slip holds the sum cleared until it ends, so the
+    // relock count starts once the loop can pull in again.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             timer        <= '0;
@@ -52,9 +54,9 @@ module lock_detect #(
             relocking    <= 1'b0;
             waited       <= '0;
         end else begin
-            lost <= 1'b0;
+            lost <= enable && slip && locked;
 
-            if (!enable || restart) begin
+            if (!enable || restart || slip) begin
                 timer        <= '0;
                 window_start <= fb_count;
                 good         <= '0;

@@ -13,7 +13,9 @@ module registers (
     output logic       restart,             // one cycle
     output logic       recalibrate,
     output logic       track_enable,
+    output logic       slow_hold,           // holds the slow path, for test
     output logic [1:0] div_sel,
+    output logic       divide_change,       // one cycle, a DIVIDE write of a new ratio
     output logic       override,
     output logic [4:0] override_code,
     output logic [3:0] lock_bound,
@@ -25,6 +27,9 @@ module registers (
     input  logic       cal_fail,
     input  logic       lost,                // one cycle, sets lost_lock
     input  logic       track_fail,
+    input  logic       track_high,
+    input  logic       track_low,
+    input  logic       track_en,
     input  logic [4:0] band,
     input  logic [1:0] retries,
     input  logic [7:0] steps
@@ -47,14 +52,17 @@ module registers (
             restart       <= 1'b0;
             recalibrate   <= 1'b0;
             track_enable  <= 1'b1;
+            slow_hold     <= 1'b0;
             div_sel       <= 2'b10;
+            divide_change <= 1'b0;
             override      <= 1'b0;
             override_code <= 5'd0;
             lock_bound    <= 4'd1;
             loss_bound    <= 4'd2;
             lost_lock     <= 1'b0;
         end else begin
-            restart <= write && addr == CONTROL && wdata[1];
+            restart       <= write && addr == CONTROL && wdata[1];
+            divide_change <= write && addr == DIVIDE && wdata[1:0] != div_sel;
 
             if (lost)
                 lost_lock <= 1'b1;
@@ -67,6 +75,7 @@ module registers (
                         enable       <= wdata[0];
                         recalibrate  <= wdata[2];
                         track_enable <= wdata[3];
+                        slow_hold    <= wdata[5];
                     end
                     DIVIDE:
                         div_sel <= wdata[1:0];
@@ -88,11 +97,11 @@ module registers (
             rdata <= '0;
         else
             case (addr)
-                CONTROL: rdata <= {4'b0, track_enable, recalibrate, 1'b0, enable};
+                CONTROL: rdata <= {2'b0, slow_hold, 1'b0, track_enable, recalibrate, 1'b0, enable};
                 DIVIDE:  rdata <= {6'b0, div_sel};
                 BAND:    rdata <= {override, 2'b0, override_code};
                 LOCK:    rdata <= {loss_bound, lock_bound};
-                STATUS:  rdata <= {3'b0, track_fail, lost_lock, cal_fail, cal_done, locked};
+                STATUS:  rdata <= {track_en, track_low, track_high, track_fail, lost_lock, cal_fail, cal_done, locked};
                 CODE:    rdata <= {1'b0, retries, band};
                 STEPS:   rdata <= steps;
                 default: rdata <= '0;

@@ -9,11 +9,11 @@ module reset_test;
 
     logic       ref_clk = 1'b0;
     logic       fb_clk  = 1'b0;
-    logic       rst_n, fb_level, fb_running, near_high, near_low, bus_write;
+    logic       rst_n, fb_level, fb_running, near_high, near_low, track_high, track_low, bus_write;
     logic [2:0] bus_addr;
     logic [7:0] bus_wdata;
     logic [7:0] bus_rdata;
-    logic       en, osc_en, osc_start, preset, presetb, cp_en;
+    logic       en, osc_en, osc_start, preset, presetb, cp_en, track_en;
     logic [4:0] band;
     logic [1:0] div_sel;
     logic       fb;
@@ -25,11 +25,11 @@ module reset_test;
     assign fb = fb_running ? fb_clk : fb_level;
 
     // CHECK
-    logic [20:0] outputs;
+    logic [21:0] outputs;
     int          unknowns = 0;
     int          checks   = 0;
 
-    assign outputs = {en, osc_en, osc_start, preset, presetb, cp_en, band, div_sel, bus_rdata};
+    assign outputs = {en, osc_en, osc_start, preset, presetb, cp_en, track_en, band, div_sel, bus_rdata};
 
     task automatic check_outputs;
         checks++;
@@ -45,6 +45,8 @@ module reset_test;
         fb_running = setting == 3;
         near_high  = level;
         near_low   = level;
+        track_high = level;
+        track_low  = level;
         bus_write  = level;
         bus_addr   = {3{level}};
         bus_wdata  = {8{level}};

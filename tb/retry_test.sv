@@ -13,11 +13,13 @@ module retry_test;
     logic       fb = 1'b0;
     logic       near_high = 1'b0;
     logic       near_low = 1'b0;
+    logic       track_high = 1'b0;
+    logic       track_low = 1'b0;
     logic       bus_write = 1'b0;
     logic [2:0] bus_addr = 3'd4;            // STATUS
     logic [7:0] bus_wdata = 8'd0;
     logic [7:0] bus_rdata;
-    logic       en, osc_en, osc_start, preset, presetb, cp_en;
+    logic       en, osc_en, osc_start, preset, presetb, cp_en, track_en;
     logic [4:0] band;
     logic [1:0] div_sel;
 
