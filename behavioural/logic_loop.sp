@@ -52,31 +52,43 @@ Bhold err vss I=10m*(V(err)-{e0})*0.5*(1-tanh((V(ring_en,vss)-0.5*{vdd})/0.02))
 
 * LOOP WITH THE LOGIC
 * Digital ports: ref (the reference), rst_n and the bus in, rdata out. temp is the temperature in C as a
-* voltage. shift is a1 (T - 25) + a2 (T - 25)^2 plus the header's error.
+* voltage. shift is the ring's own drift at a fixed vr, a1 (T - 25) + a2 (T - 25)^2, plus the header's
+* error. vr comes from the regulator model, with its temperature coefficient and the slow path.
 .subckt pll_logic_behavioural ref rst_n write a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 r7 r6 r5 r4 r3 r2 r1 r0 temp
-+ en osc_en osc_start preset presetb cp_en band0 band1 band2 band3 band4 sel0 sel1 vc_p vc_n z_p z_n
-+ near_high near_low fb vss
++ en osc_en osc_start preset presetb cp_en track_en band0 band1 band2 band3 band4 sel0 sel1 vc_p vc_n z_p z_n
++ vr track_high track_low near_high near_low fb vss
 + f0=4.0246e9 k1=0.6685e9 k2=-0.795e9 code0=10 q1=0 q2=0 pole=0 vtop=1e3 ndiv=16 delay=62p
 + icp=298u r=5.3k c1=15p c2=0.35p cline=0 a1=0 a2=0 e0=-0.6 eoff=0 tbypass=15n tfilter=10u stopped=0
 + tstart=28n
 + threshold=0.2 hysteresis=0.02
++ vr0=0.4956 kvr1=0 kvr2=0 tc1=0 tc2=0 top=17m bottom=34m top_tc=0 bottom_tc=0 rate=1e5 zsat=0.07
++ reg_pole=200e6
 
 * LOGIC
 * The bench defines mustel_logic, a d_cosim model on the Verilator library of tb/control_cosim.v.
-Alogic [rst_n ref fb_d near_high near_low write a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0]
-+ [en osc_en_d osc_start_d preset_d presetb_d cp_en_d b4 b3 b2 b1 b0 s1 s0 r7 r6 r5 r4 r3 r2 r1 r0] mustel_logic
-Adrive [osc_en_d osc_start_d preset_d presetb_d cp_en_d b4 b3 b2 b1 b0 s1 s0]
-+ [osc_en osc_start preset presetb cp_en band4 band3 band2 band1 band0 sel1 sel0] mustel_drive
+Alogic [rst_n ref fb_d near_high near_low track_high_d track_low_d write a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0]
++ [en osc_en_d osc_start_d preset_d presetb_d cp_en_d track_en_d b4 b3 b2 b1 b0 s1 s0 r7 r6 r5 r4 r3 r2 r1 r0]
++ mustel_logic
+Adrive [osc_en_d osc_start_d preset_d presetb_d cp_en_d track_en_d b4 b3 b2 b1 b0 s1 s0]
++ [osc_en osc_start preset presetb cp_en track_en band4 band3 band2 band1 band0 sel1 sel0] mustel_drive
+
+* REGULATOR
+* Enabled by osc_en, as in pll_top. Its end flags are level outputs, sensed into the logic's synchronisers.
+Nreg osc_en osc_start preset track_en z_p z_n temp vr track_high track_low vss mustel_regulator vdd={vdd}
++ vr0={vr0} t0=25 tc1={tc1} tc2={tc2} top={top} bottom={bottom} top_tc={top_tc} bottom_tc={bottom_tc}
++ rate={rate} zsat={zsat} pole={reg_pole}
+Asense_track [track_high track_low] [track_high_d track_low_d] mustel_sense
 
 * OSCILLATOR
-* fb is the oscillator's own divided output, so the run needs no time step on the 4 GHz clocks. The bench
-* sets ndiv to the case's ratio and checks sel0 and sel1 against it.
+* fb is the oscillator's own divided output, so the run needs no time step on the 4 GHz clocks. It divides
+* by the ratio that sel0 and sel1 select, and ndiv is the ratio when the ring starts. The bench checks sel0
+* and sel1 against the case's ratio.
 Xstart osc_en ring_en vss ring_start stopped={stopped} tstart={tstart}
 Xheader ring_en osc_start err vss header_settling e0={e0} eoff={eoff} tbypass={tbypass} tfilter={tfilter}
 Bshift shift vss V={a1}*(V(temp,vss)-25)+{a2}*(V(temp,vss)-25)*(V(temp,vss)-25)+V(err,vss)
-Nosc vc_p vc_n band0 band1 band2 band3 band4 ring_en shift vss vss vss clk0 clk90 clk180 clk270 fb vss mustel_oscillator
-+ f0={f0} k1={k1} k2={k2} code0={code0} q1={q1} q2={q2} pole={pole} vtop={vtop} ndiv={ndiv} delay={delay}
-+ vdd={vdd} gain=4 cin={cline}
+Nosc vc_p vc_n band0 band1 band2 band3 band4 ring_en shift vr sel0 sel1 clk0 clk90 clk180 clk270 fb vss
++ mustel_oscillator f0={f0} k1={k1} k2={k2} code0={code0} q1={q1} q2={q2} pole={pole} vtop={vtop} ndiv={ndiv}
++ select=1 vr0={vr0} kvr1={kvr1} kvr2={kvr2} delay={delay} vdd={vdd} gain=4 cin={cline}
 Asense [fb] [fb_d] mustel_sense
 
 * PFD, PUMP AND FILTER

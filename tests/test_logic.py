@@ -120,10 +120,35 @@ def test_fit_reproduces_the_typed_figures():
     # branch 4 comes in for branches 0 to 3, is 1.5 % against about 2 % either side.
     for code, hz in logic.CENTRES.items():
         assert logic.model_hz(fit, code) == pytest.approx(hz, rel=0.005 if code == 15 else 0.004)
-    # law_m40c_ratio and law_p125c_ratio of the ring bench's tt run with doubled wire loads
-    assert logic.drift(fit, -40) == pytest.approx(1.09905 - 1, abs=1e-4)
-    assert logic.drift(fit, 125) == pytest.approx(0.89648 - 1, abs=1e-4)
     assert logic.drift(fit, 25) == 0
+
+
+def test_regulator_fit_reproduces_the_centre_points():
+    fit = logic.ring_fit()
+    nominal = logic.RING_ON_REG[(25, "centre")][0]
+    for celsius in (-40, 25, 125):
+        hz, vr = logic.RING_ON_REG[(celsius, "centre")]
+        assert logic.vr_centre(fit, celsius) == pytest.approx(vr, abs=1e-9)
+        assert nominal * logic.regulated_ratio(fit, celsius) == pytest.approx(hz, rel=1e-9)
+
+
+def test_regulator_fit_reproduces_the_range_ends():
+    fit = logic.ring_fit()
+    nominal = logic.RING_ON_REG[(25, "centre")][0]
+    for celsius in (-40, 25, 125):
+        top, bottom = logic.slow_range(fit, celsius)
+        centre = logic.RING_ON_REG[(celsius, "centre")][1]
+        assert centre + top == pytest.approx(logic.RING_ON_REG[(celsius, "top")][1], abs=0.5e-3)
+        assert centre + bottom == pytest.approx(logic.RING_ON_REG[(celsius, "bottom")][1], abs=0.5e-3)
+    # The df/dvr law is fitted at 25 C, where it passes through both ends.
+    top, bottom = logic.slow_range(fit, 25)
+    assert top == pytest.approx(0.0170, abs=0.2e-3) and bottom == pytest.approx(-0.0336, abs=0.5e-3)
+    for end in ("top", "bottom"):
+        hz, vr = logic.RING_ON_REG[(25, end)]
+        assert nominal * logic.supply_law(fit, vr) == pytest.approx(hz, rel=1e-9)
+    # The own drift at fixed vr runs the other way to the regulator's coefficient.
+    assert fit["a1"] < 0 < fit["tc1"]
+    assert logic.drift(fit, 125) < 0 < logic.drift(fit, -40)
 
 
 def test_model_tuning_is_flat_above_the_window():
@@ -168,6 +193,62 @@ def test_search_at_the_ends_of_the_range():
     assert (end, allowed) == (31, {31}) and counts[31] > 256 + 8
 
 
+# CASES
+
+def test_case_list_holds_the_new_cases():
+    names = [case.name for case in logic.cases(logic.ring_fit())]
+    for name in ("ramp", "ramp_held", "range_end", "rate_change", "relock", "stopped", "cold_n12", "cold_n14",
+                 "cold_n16", "header", "nearer_band", "beyond_reach", "unreachable"):
+        assert names.count(name) == 1
+    held = next(case for case in logic.cases(logic.ring_fit()) if case.name == "ramp_held")
+    assert any(address == logic.CONTROL and data & logic.SLOW_HOLD for _, address, data in held.writes)
+
+
+def test_divide_ratios_follow_the_writes():
+    case = logic.Case("rate", 20e-6, writes=[(60e-9, logic.DIVIDE, 0b00), (9e-6, logic.DIVIDE, 0b01),
+                                             (10e-6, logic.CONTROL, 0b1001)])
+    assert logic.divide_ratios(case) == [(0.0, 16), (60e-9, 12), (9e-6, 14)]
+    assert logic.ratio_at(case, 80e-9) == 12
+    assert logic.ratio_at(case, 30e-9) == 16
+    assert logic.ratio_at(case, 19e-6) == 14
+
+
+def run_with(band_events, ref_edges, fb_edges):
+    times = np.arange(0, 10e-6, 4e-9)
+    band = band_events[1][np.searchsorted(band_events[0], times, side="right") - 1]
+    empty = np.zeros(times.size, dtype=int)
+    return logic.Trace(times, *([empty] * 11), band, empty, empty, np.ones(times.size, dtype=bool), 0, 0,
+                       ref_edges, fb_edges, band_events)
+
+
+def test_band_changes_after_calibration():
+    events = (np.array([0.0, 1e-6, 3e-6, 5e-6, 6e-6]), np.array([16, 10, 9, 9, 10]))
+    run = run_with(events, np.array([0.0]), np.array([0.0]))
+    times, codes, calibrated = logic.band_changes(run, 2e-6)
+    assert calibrated == 10
+    assert np.allclose(times, [3e-6, 6e-6]) and list(codes) == [9, 10]
+    times, _, _ = logic.band_changes(run, 7e-6)
+    assert times.size == 0
+
+
+def test_largest_offset_over_a_span():
+    ref = np.arange(1000) * 4e-9
+    fb = ref + np.where((ref > 1e-6) & (ref < 2e-6), 80e-12, -5e-12)
+    fb[600] += 300e-12
+    run = run_with((np.array([0.0]), np.array([10])), ref, fb)
+    assert logic.largest_offset(run, 0.5e-6, 2.2e-6) == pytest.approx(80e-12)
+    assert logic.largest_offset(run, 2.2e-6, 3e-6) == pytest.approx(295e-12)
+    with pytest.raises(measure.MeasurementError):
+        logic.largest_offset(run, 5e-6, 6e-6)
+
+
+def test_relock_record_keeps_the_longest():
+    figures = {}
+    logic.record_relock(figures, 0.3e-6)
+    logic.record_relock(figures, 0.1e-6)
+    assert figures["relock_max_us"] == pytest.approx(0.3)
+
+
 # STIMULUS
 
 def test_reference_follows_a_frequency_step():
@@ -203,3 +284,28 @@ def test_stimulus_marks_every_rising_edge_and_writes_once():
     release = times[np.argmax([row[column["rst_n"]] == "1s" for row in rows])]
     assert release == pytest.approx(logic.RESET_RELEASE)
     assert not math.isclose(release % 4e-9, 1e-9, abs_tol=0.2e-9)
+
+
+def test_phase_offsets_known_answer():
+    ndiv, rate = 16, 250e6
+    time = np.linspace(0, 1e-6, 20001)
+    start = (0.125 + 0.5 * ndiv - 1) / ndiv + logic.FB_DELAY * rate
+    # fb leads the reference edges by 20 ps
+    divided = start + rate * (time + 20e-12)
+    ref = 4e-9 + np.arange(200) * 4e-9
+    offsets = logic.phase_offsets(time, divided, ref, ndiv)
+    assert np.allclose(offsets, -20e-12, atol=1e-15)
+    stopped = np.where(time < 0.5e-6, 0.0, divided - rate * 0.5e-6)
+    offsets = logic.phase_offsets(time, stopped, ref, ndiv)
+    assert np.all(np.isnan(offsets[ref < 0.49e-6]))
+    assert np.allclose(offsets[ref > 0.51e-6], -20e-12, atol=1e-15)
+
+
+def test_phase_swing_from_the_median_ahead():
+    ref = np.arange(1000) * 4e-9
+    run = run_with((np.array([0.0]), np.array([10])), ref, ref)
+    run.phase_offsets = np.where(ref < 2e-6, -28e-12, -28e-12 + 6e-12 * np.sin(ref * 1e6))
+    assert logic.phase_swing(run, 2e-6, 4e-6) == pytest.approx(6e-12, rel=0.01)
+    run.phase_offsets = None
+    with pytest.raises(measure.MeasurementError):
+        logic.phase_swing(run, 2e-6, 4e-6)

@@ -25,7 +25,7 @@ NETLISTS = [ROOT / "behavioural" / "pll_behavioural.sp", ROOT / "behavioural" / 
 
 REFERENCE_HZ = 250e6
 SELECT = {12: 0b00, 14: 0b01, 16: 0b10}  # div_sel = {sel1, sel0} of div678
-WORKERS = 4  # simultaneous ngspice runs
+WORKERS = 2  # simultaneous ngspice runs
 RESET_SETTINGS = 4  # of tb/reset_test.sv: inputs unknown, low, high, low with fb running
 
 # Events are read at the time points only, so the step bounds the error of a feedback edge far from a
@@ -48,15 +48,28 @@ CENTRES = {0: 5.4771e9, 8: 4.2218e9, 10: 3.9699e9, 12: 3.7631e9, 15: 3.4545e9, 2
 # The osc bench measures no further, so the model holds the tuning flat above the window and its reach is
 # the measured one.
 WINDOW_TOP = 0.25
-# Ring bench, tt, run build/work/wire2_ring/tt: f(T) / f(25 C) - 1 = DRIFT_LINEAR (T - 25) + DRIFT_SQUARE
-# (T - 25)^2 at its preset (band 9, -0.112 V), and the equivalent pole of the slower follower (vc_p). Loop
-# bench, tt, run build/work/wire/2x_tt_loop: clk0 to fb through buf, div2 and div678.
-DRIFT_LINEAR = -1.331e-3
-DRIFT_SQUARE = 2.96e-6
+# Equivalent pole of the slower follower (vc_p), ring bench, tt, run build/work/wire2_ring/tt. Loop bench, tt,
+# run build/work/wire/2x_tt_loop: clk0 to fb through buf, div2 and div678.
 FOLLOWER_POLE = 761e6
 FB_DELAY = 61.3e-12
 LINE_LOAD = 0.0  # the followers' gates are in C2
 PUMP = {"icp": 298e-6, "r": 5.3e3, "c1": 15e-12, "c2": 0.35e-12}
+
+# RING ON REG AT TT
+# Schematic with doubled oscillator wire loads. Ring bench, tt, fresh-clone run of commit 9e83b16
+# (2026-12-23): f in Hz and vr in V at the band and control that give 4.0 GHz at 25 C, with the slow path at
+# the centre, top and bottom of its range (f_cold_centre_ghz, vr_cold_centre_v and so on).
+RING_ON_REG = {
+    (-40, "centre"): (4.0007e9, 0.4804), (-40, "top"): (4.2215e9, 0.4925), (-40, "bottom"): (3.4899e9, 0.4539),
+    (25, "centre"): (4.0021e9, 0.4956), (25, "top"): (4.2384e9, 0.5126), (25, "bottom"): (3.5046e9, 0.4620),
+    (125, "centre"): (4.0669e9, 0.5216), (125, "top"): (4.2997e9, 0.5458), (125, "bottom"): (3.6208e9, 0.4786),
+}
+NOMINAL_C = 25
+# Small-signal d(vr)/dt per V of z_p - z_n at tt, from a scratch .ac of reg on the ring's load line. The model
+# bench's printed figure will replace it.
+SLOW_RATE = 5.6e4
+SLOW_SATURATION = 0.07  # V, the tanh of a weak-inversion pair
+REGULATOR_POLE = 200e6  # below the reg bench's tt crossover of 217 MHz
 
 
 @dataclasses.dataclass(frozen=True)
@@ -99,11 +112,27 @@ BEYOND_PCT = 0.6
 READ_CYCLES = 12  # last reference cycles, which read the band and step registers
 STALL_LINES = 1000  # d_cosim's "XSPICE time is behind vtime" lines after which a run counts as stalled
 
-HEADLINE = ("failures", "cases", "reset_unknowns", "drift_steps", "relock_max_us", "ramp_locked", "cpu_s")
+SLIP_CYCLES = 8  # reference cycles from an edge flag to track_en low
+STEP_PCT = 6.0  # reference step of the ramp case, beyond the window's reach, so the loop slips
+STEP_HOLD = 1e-6
+RANGE_END_PCT = 10.0  # reference ramp of the range_end case, past the slow path's top and within band 9's reach
+RANGE_END_RAMP = 20e-6
+RANGE_END_SEGMENTS = 200
+START_BEFORE = 80e-9  # the ring starts after this, so ndiv is the ratio written before it
+# The oscillator's divided phase and the slow path's node, internal nodes of the OSDI instances. The
+# feedback events are read at time points only, which leaves a locked loop's offsets at +10 or -30 ps, so the
+# phase cases also read the divided phase at each reference edge, from a raw file at every time point.
+DIVIDED = "n.xloop.nosc#divided"
+SLOW = "n.xloop.nreg#slow"
+PHASE_KINDS = ("ramp", "ramp_held", "range_end")
+
+HEADLINE = ("failures", "cases", "reset_unknowns", "ramp_band_steps", "ramp_phase_error_ps", "drift_steps",
+            "relock_max_us", "ramp_locked", "cpu_s")
 
 # Register map (rtl/registers.sv)
 STATUS, CODE, STEPS, CONTROL, DIVIDE = 4, 5, 6, 0, 1
-LOCKED, CAL_DONE, CAL_FAIL, LOST_LOCK, TRACK_FAIL = range(5)
+LOCKED, CAL_DONE, CAL_FAIL, LOST_LOCK, TRACK_FAIL, TRACK_HIGH, TRACK_LOW, TRACK_EN = range(8)
+ENABLE, TRACK_ENABLE, CLEAR_LOST, SLOW_HOLD = 0x01, 0x08, 0x10, 0x20
 
 
 class BenchError(RuntimeError):
@@ -123,14 +152,45 @@ def rtl_parameter(module, name):
 
 def logic_parameters():
     return {"start_wait": rtl_parameter("control_logic", "START_WAIT"),
+            "hold": rtl_parameter("band_track", "HOLD"),
             "bias_wait": rtl_parameter("sequencer", "BIAS_WAIT"),
             "off_wait": rtl_parameter("sequencer", "OFF_WAIT")}
 
 
 # RING MODEL
 
+def regulator_fit():
+    """Regulator and supply law fitted to RING_ON_REG.
+
+    vr at the centre is a quadratic in T - 25 through the three temperatures, and each end of the range a
+    least-squares line. The df/dvr law is the quadratic through the centre, top and bottom at 25 C. The ring's
+    own drift at a fixed vr is what is left of f(T) at the centre after that law has taken vr's move, a
+    quadratic through -40 and 125 C.
+    """
+    celsius = np.array(sorted({key[0] for key in RING_ON_REG}), dtype=float)
+    offset = celsius - NOMINAL_C
+    point = lambda end: np.array([RING_ON_REG[(int(value), end)] for value in celsius])
+    centre, top, bottom = point("centre"), point("top"), point("bottom")
+    tc2, tc1, vr0 = np.polyfit(offset, centre[:, 1], 2)
+    top_tc, top_shift = np.polyfit(offset, top[:, 1] - centre[:, 1], 1)
+    bottom_tc, bottom_shift = np.polyfit(offset, centre[:, 1] - bottom[:, 1], 1)
+
+    f_nominal, vr_nominal = RING_ON_REG[(NOMINAL_C, "centre")]
+    moves = np.array([RING_ON_REG[(NOMINAL_C, end)][1] - vr_nominal for end in ("top", "bottom")])
+    ratios = np.array([RING_ON_REG[(NOMINAL_C, end)][0] / f_nominal - 1 for end in ("top", "bottom")])
+    kvr1, kvr2 = np.linalg.solve(np.column_stack([moves, moves ** 2]), ratios)
+
+    supply = centre[:, 1] - vr0
+    own = centre[:, 0] / f_nominal / (1 + kvr1 * supply + kvr2 * supply ** 2) - 1
+    outer = offset != 0
+    a1, a2 = np.linalg.solve(np.column_stack([offset[outer], offset[outer] ** 2]), own[outer])
+    return {"vr0": vr0, "tc1": tc1, "tc2": tc2, "top": top_shift, "bottom": bottom_shift, "top_tc": top_tc,
+            "bottom_tc": bottom_tc, "kvr1": kvr1, "kvr2": kvr2, "a1": a1, "a2": a2, "rate": SLOW_RATE,
+            "zsat": SLOW_SATURATION, "reg_pole": REGULATOR_POLE}
+
+
 def ring_fit():
-    """Oscillator parameters fitted to the typed ring figures.
+    """Oscillator and regulator parameters fitted to the typed ring figures.
 
     The tuning is a quadratic through band 10's five points, held flat above WINDOW_TOP. The code law is
     a quadratic in 1/f through the band centres, which scales band 10's curve to every band, since
@@ -141,11 +201,35 @@ def ring_fit():
     codes = np.array(list(CENTRES), dtype=float)
     c2, c1, c0 = np.polyfit(codes, 1 / np.array(list(CENTRES.values())), 2)
     return {"f0": f0, "k1": k1, "k2": k2, "code0": 10, "q1": c1 / c0, "q2": c2 / c0, "vtop": WINDOW_TOP,
-            "a1": DRIFT_LINEAR, "a2": DRIFT_SQUARE}
+            **regulator_fit()}
 
 
 def drift(fit, celsius):
-    return fit["a1"] * (celsius - 25) + fit["a2"] * (celsius - 25) ** 2
+    """The ring's own fractional drift from 25 C at a fixed vr."""
+    return fit["a1"] * (celsius - NOMINAL_C) + fit["a2"] * (celsius - NOMINAL_C) ** 2
+
+
+def vr_centre(fit, celsius):
+    """vr with the slow path at its centre."""
+    offset = celsius - NOMINAL_C
+    return fit["vr0"] + fit["tc1"] * offset + fit["tc2"] * offset ** 2
+
+
+def supply_law(fit, vr):
+    """Fractional frequency against vr, 1 at vr0."""
+    move = vr - fit["vr0"]
+    return 1 + fit["kvr1"] * move + fit["kvr2"] * move ** 2
+
+
+def regulated_ratio(fit, celsius, slow=0.0):
+    """f(T) / f(25 C) with the regulator's coefficient and the slow path at `slow` from its centre."""
+    return (1 + drift(fit, celsius)) * supply_law(fit, vr_centre(fit, celsius) + slow)
+
+
+def slow_range(fit, celsius):
+    """The slow path's top and bottom from its centre, in V, at celsius."""
+    offset = celsius - NOMINAL_C
+    return fit["top"] + fit["top_tc"] * offset, -(fit["bottom"] + fit["bottom_tc"] * offset)
 
 
 def model_hz(fit, code, vdiff=0.0, shift=0.0):
@@ -202,8 +286,22 @@ def cases(fit):
     top_centre = model_hz(fit, 0)
     near_band = 12
     ramp = [(0.0, -40.0), (12e-6, -40.0), (48e-6, 125.0), (49e-6, 125.0), (85e-6, -40.0)]
+    # The step comes once the slow path has centred the control, and the ramp once the loop has relocked.
+    step, later = 9e-6, 4e-6
+    stepped = [(0.0, REFERENCE_HZ), (step, (1 + STEP_PCT / 100) * REFERENCE_HZ), (step + STEP_HOLD, REFERENCE_HZ)]
+    ramp_after_step = [(time + later if time > 0 else time, celsius) for time, celsius in ramp]
+    held = [(60e-9, CONTROL, ENABLE | TRACK_ENABLE | SLOW_HOLD)]
+    start = 10e-6
+    climb = [(0.0, REFERENCE_HZ)] + [
+        (start + RANGE_END_RAMP * index / RANGE_END_SEGMENTS,
+         REFERENCE_HZ * (1 + RANGE_END_PCT / 100 * index / RANGE_END_SEGMENTS))
+        for index in range(1, RANGE_END_SEGMENTS + 1)]
     return [
-        Case("ramp", 89e-6, temperature=ramp, kind="ramp"),
+        Case("ramp", 93e-6, temperature=ramp_after_step, reference=stepped, kind="ramp",
+             writes=[(15e-6, CONTROL, ENABLE | TRACK_ENABLE | CLEAR_LOST)]),
+        Case("ramp_held", 89e-6, temperature=ramp, writes=held, kind="ramp_held"),
+        Case("range_end", 37e-6, reference=climb, kind="range_end"),
+        Case("rate_change", 21e-6, writes=[(9.5e-6, DIVIDE, SELECT[14])], kind="rate_change"),
         Case("relock", 23e-6, reference=[(0.0, REFERENCE_HZ), (11e-6, 1.12 * REFERENCE_HZ)],
              writes=[(60e-9, CONTROL, 0b1101)], kind="relock"),
         Case("stopped", 13.5e-6, stopped=1),
@@ -216,6 +314,16 @@ def cases(fit):
              reference=[(0.0, top_centre * (1 + (reach_pct(fit) + BEYOND_PCT) / 100) / 16)]),
         Case("unreachable", 5.5e-6, reference=[(0.0, 400e6)], kind="unreachable"),
     ]
+
+
+def divide_ratios(case):
+    """(time, ratio) of each DIVIDE write of the case, after the reset value of 16."""
+    ratio = {code: value for value, code in SELECT.items()}
+    return [(0.0, 16)] + [(time, ratio[data & 3]) for time, address, data in case.writes if address == DIVIDE]
+
+
+def ratio_at(case, time):
+    return [ratio for start, ratio in divide_ratios(case) if start <= time][-1]
 
 
 # STIMULUS AND DECK
@@ -281,15 +389,18 @@ def stimulus(case, rising):
 
 
 TRACED = (["ref", "xloop.fb_d", "near_high", "near_low", "en", "xloop.osc_en_d", "xloop.osc_start_d",
-           "xloop.preset_d", "xloop.presetb_d", "xloop.cp_en_d"] + [f"xloop.b{bit}" for bit in range(4, -1, -1)]
+           "xloop.preset_d", "xloop.presetb_d", "xloop.cp_en_d", "xloop.track_en_d", "xloop.track_high_d",
+           "xloop.track_low_d"] + [f"xloop.b{bit}" for bit in range(4, -1, -1)]
           + ["xloop.s1", "xloop.s0"] + [f"r{bit}" for bit in range(7, -1, -1)] + ["a2", "a1", "a0"])
 
 
 def deck(case, fit, osdi):
     vdd = spice.vdd("tt")
     temperature = " ".join(f"{time:.6e} {celsius:.3f}" for time, celsius in case.temperature)
-    values = {**{key: fit[key] for key in ("f0", "k1", "k2", "code0", "q1", "q2", "vtop", "a1", "a2")},
-              "pole": FOLLOWER_POLE, "ndiv": case.ratio, "delay": FB_DELAY, "cline": LINE_LOAD, **PUMP,
+    keys = ("f0", "k1", "k2", "code0", "q1", "q2", "vtop", "a1", "a2", "vr0", "kvr1", "kvr2", "tc1", "tc2", "top",
+            "bottom", "top_tc", "bottom_tc", "rate", "zsat", "reg_pole")
+    values = {**{key: fit[key] for key in keys},
+              "pole": FOLLOWER_POLE, "ndiv": ratio_at(case, START_BEFORE), "delay": FB_DELAY, "cline": LINE_LOAD, **PUMP,
               "e0": case.header.start, "eoff": case.header.offset, "tbypass": case.header.tau,
               "tstart": case.header.dead, "tfilter": HEADER_FILTER, "stopped": case.stopped,
               "threshold": THRESHOLD, "hysteresis": HYSTERESIS}
@@ -302,16 +413,19 @@ def deck(case, fit, osdi):
               "Apre [pre] [pre_marker] mustel_drive",
               f"Vtemp temp 0 pwl({temperature})",
               "Xloop ref rst_n write a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 r7 r6 r5 r4 r3 r2 r1 r0 temp",
-              "+ en osc_en osc_start preset presetb cp_en band0 band1 band2 band3 band4 sel0 sel1 vc_p vc_n z_p z_n",
-              f"+ near_high near_low fb 0 pll_logic_behavioural {parameters}",
-              ".save v(vc_p) v(vc_n) v(z_p) v(z_n)",
+              "+ en osc_en osc_start preset presetb cp_en track_en band0 band1 band2 band3 band4 sel0 sel1 vc_p vc_n",
+              f"+ z_p z_n vr track_high track_low near_high near_low fb 0 pll_logic_behavioural {parameters}",
+              f".save v(vc_p) v(vc_n) v(z_p) v(z_n) v(vr) v(temp) v({DIVIDED}) v({SLOW})",
               ".options method=trap",
               ".control"]
     lines += [f"pre_osdi {path}" for path in osdi]
     lines += [f"tran 10n {case.stop:.6e} 0 {MAX_STEP:.4e}",
               f"eprvcd {' '.join(TRACED)} > logic.vcd",
-              "let vd = v(vc_p) - v(vc_n)", "let zd = v(z_p) - v(z_n)", "linearize vd zd",
-              "set filetype=binary", "write control.raw vd zd",
+              "set filetype=binary"]
+    if case.kind in PHASE_KINDS:
+        lines.append(f"write phase.raw v({DIVIDED})")
+    lines += ["let vd = v(vc_p) - v(vc_n)", "let zd = v(z_p) - v(z_n)", f"let slow = 1000 * v({SLOW})",
+              "linearize vd zd slow v(vr) v(temp)", "write control.raw vd zd slow v(vr) v(temp)",
               "echo mustel: run complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -394,6 +508,33 @@ def nearest_offsets(ref_edges, fb_edges):
     return np.where(np.abs(earlier) <= np.abs(later), earlier, later)
 
 
+def phase_offsets(time, divided, ref_edges, ndiv):
+    """fb - ref at each reference edge from the oscillator's divided phase, in s.
+
+    fb rises where the divided phase, less its start and the divider's delay, is a whole number of cycles.
+    The phase is interpolated between time points and its slope is f / N. Edges where the ring is stopped
+    give nan.
+    """
+    rate = np.interp(ref_edges, time, np.gradient(divided, time))
+    phase = np.interp(ref_edges, time, divided) - (0.125 + 0.5 * ndiv - 1) / ndiv - FB_DELAY * rate
+    running = rate > 0
+    return np.where(running, -(phase - np.round(phase)) / np.where(running, rate, 1.0), np.nan)
+
+
+def phase_swing(run, start, stop, before=1e-6):
+    """Largest move of the divided-phase offset from start to stop, from its median over `before` ahead of
+    start, in s."""
+    if run.phase_offsets is None:
+        raise measure.MeasurementError("no divided phase read for this case")
+    ahead = (run.ref_edges >= start - before) & (run.ref_edges < start)
+    inside = (run.ref_edges >= start) & (run.ref_edges < stop)
+    if not np.any(ahead) or not np.any(inside):
+        raise measure.MeasurementError(f"no reference edge around {start:.6g} to {stop:.6g} s")
+    if np.any(np.isnan(run.phase_offsets[ahead | inside])):
+        raise measure.MeasurementError(f"the ring stopped between {start - before:.6g} and {stop:.6g} s")
+    return float(np.max(np.abs(run.phase_offsets[inside] - np.median(run.phase_offsets[ahead]))))
+
+
 def settle_time(ref_edges, offsets, start, stop, limit=measure.LOCK_OFFSET, hold=RELOCK_HOLD):
     """Time from start to the reference edge after which every offset up to stop stays within limit.
 
@@ -445,17 +586,24 @@ class Trace:
     preset: np.ndarray
     presetb: np.ndarray
     cp_en: np.ndarray
+    track_en: np.ndarray
+    track_high: np.ndarray
+    track_low: np.ndarray
+    near_high: np.ndarray
+    near_low: np.ndarray
     band: np.ndarray
     div_sel: np.ndarray
     status: np.ndarray
+    fresh: np.ndarray                       # status read at this sample, not kept from an earlier one
     code_register: int
     steps_register: int
     ref_edges: np.ndarray
     fb_edges: np.ndarray
     band_events: tuple
+    phase_offsets: np.ndarray = None        # from the divided phase, where the case reads it
 
 
-def trace(waves, rising, read_start):
+def trace(waves, rising, read_start, phase=None, ndiv=16):
     periods = np.diff(rising, append=rising[-1] + (rising[-1] - rising[-2]))
     falling = rising + periods / 2
     times = falling[falling < read_start]
@@ -480,8 +628,10 @@ def trace(waves, rising, read_start):
     band_times = np.unique(np.concatenate([waves[name][0] for name in band]))
     band_values = bus_value([sample(waves[name], band_times + 1e-15) for name in band])
     return Trace(times, pick("en"), pick("xloop.osc_en_d"), pick("xloop.osc_start_d"), pick("xloop.preset_d"),
-                 pick("xloop.presetb_d"), pick("xloop.cp_en_d"), bits(band), bits(["xloop.s1", "xloop.s0"]),
-                 status, code, steps, rising, rises(waves["xloop.fb_d"]), (band_times, band_values))
+                 pick("xloop.presetb_d"), pick("xloop.cp_en_d"), pick("xloop.track_en_d"),
+                 pick("xloop.track_high_d"), pick("xloop.track_low_d"), pick("near_high"), pick("near_low"), bits(band), bits(["xloop.s1", "xloop.s0"]),
+                 status, address == STATUS, code, steps, rising, rises(waves["xloop.fb_d"]), (band_times, band_values),
+                 None if phase is None else phase_offsets(*phase, rising, ndiv))
 
 
 def flag(status, bit):
@@ -492,16 +642,31 @@ def common_checks(case, run, parameters):
     """Checks of every case: sequence, complementary outputs, divide ratio and known levels."""
     failures = []
     released = run.time > RESET_RELEASE + 4 / REFERENCE_HZ
-    for name in ("en", "osc_en", "osc_start", "preset", "presetb", "cp_en", "band", "div_sel", "status"):
+    for name in ("en", "osc_en", "osc_start", "preset", "presetb", "cp_en", "track_en", "band", "div_sel", "status"):
         if np.any(getattr(run, name)[released] < 0):
             failures.append(f"{name} unknown after reset")
     if np.any(run.presetb[released] != 1 - run.preset[released]):
         failures.append("presetb is not the complement of preset")
     if np.any(run.cp_en[released] == run.preset[released]):
         failures.append("the pump runs while the filter is preset, or neither")
-    ratio_set = run.time > case.writes[0][0] + 3 / REFERENCE_HZ if case.writes else released
-    if np.any(run.div_sel[ratio_set] != SELECT[case.ratio]):
-        failures.append(f"div_sel is not {SELECT[case.ratio]:02b} for N = {case.ratio}")
+    for index, (time, ratio) in enumerate(ratios := divide_ratios(case)):
+        until = ratios[index + 1][0] if index + 1 < len(ratios) else math.inf
+        span = released & (run.time > time + 3 / REFERENCE_HZ) & (run.time < until)
+        if np.any(run.div_sel[span] != SELECT[ratio]):
+            failures.append(f"div_sel is not {SELECT[ratio]:02b} for N = {ratio}")
+
+    # SLOW PATH CONTROL
+    # track_en and the status bits come from flops on the same cycle's state, so they agree at each sample.
+    read = released & run.fresh & (run.status >= 0)
+    locked = flag(run.status, LOCKED)
+    if np.any((run.track_en[read] == 1) & ((run.cp_en[read] != 1) | (locked[read] != 1))):
+        failures.append("track_en high outside the tracking state or before lock")
+    following = read[1:] & read[:-1]
+    if np.any(flag(run.status, TRACK_EN)[1:][following] != run.track_en[:-1][following]):
+        failures.append("STATUS does not report track_en")
+    held = [time for time, address, data in case.writes if address == CONTROL and data & SLOW_HOLD]
+    if held and np.any(run.track_en[run.time > held[0] + 3 / REFERENCE_HZ] == 1):
+        failures.append("track_en high with the slow path held")
 
     # ENABLE ORDER AND START-UP WAIT
     bias = np.nonzero(run.en == 1)[0]
@@ -593,8 +758,8 @@ def lock_checks(case, run, fit, target, figures, expect_retries=0):
     return failures
 
 
-def analyse(case, waves, rising, read_start, fit, parameters, figures):
-    run = trace(waves, rising, read_start)
+def analyse(case, waves, rising, read_start, fit, parameters, figures, phase=None):
+    run = trace(waves, rising, read_start, phase, ratio_at(case, START_BEFORE))
     failures = common_checks(case, run, parameters)
     target = case.ratio * case.reference[0][1]
 
@@ -637,9 +802,16 @@ def analyse(case, waves, rising, read_start, fit, parameters, figures):
         failures += relock_checks(case, run, fit, figures)
 
     if case.kind == "ramp":
-        celsius = [point[1] for point in case.temperature]
-        figures["ramp_drift_pct"] = (drift(fit, min(celsius)) - drift(fit, max(celsius))) * 100
         failures += ramp_checks(case, run, figures)
+    if case.kind == "ramp_held":
+        celsius = [point[1] for point in case.temperature]
+        figures["ramp_drift_pct"] = (regulated_ratio(fit, min(celsius)) - regulated_ratio(fit, max(celsius))) * 100
+        figures["ramp_own_drift_pct"] = (drift(fit, min(celsius)) - drift(fit, max(celsius))) * 100
+        failures += ramp_held_checks(case, run, figures)
+    if case.kind == "range_end":
+        failures += range_end_checks(case, run, fit, parameters, figures)
+    if case.kind == "rate_change":
+        failures += rate_change_checks(case, run, fit, figures)
     return failures
 
 
@@ -669,30 +841,123 @@ def relock_checks(case, run, fit, figures):
     return failures
 
 
-def ramp_checks(case, run, figures):
-    failures = []
-    flags = final_flags(run)
-    figures["ramp_locked"] = int(flags["locked"] and locked_at_end(run).locked)
-    if not figures["ramp_locked"]:
-        failures.append("the ramp did not end locked")
-    for name in ("lost_lock", "track_fail", "cal_fail"):
-        if flags[name]:
-            failures.append(f"{name} set during the ramp")
-
-    # BAND STEPS
-    _, done = band_at_calibration(run)
-    if done is None:
-        failures.append("the ramp never calibrated")
-        return failures
-    calibrated = run.band[np.searchsorted(run.time, done)]
+def band_changes(run, done):
+    """Times and codes of the band changes after the calibration that ended at done, and the calibrated code."""
+    calibrated = int(run.band[np.searchsorted(run.time, done)])
     times, values = run.band_events
     keep = times > done
     times, values = times[keep], values[keep]
     change = np.nonzero(np.diff(values, prepend=calibrated) != 0)[0]
-    step_times, step_codes = times[change], values[change]
+    return times[change], values[change], calibrated
+
+
+def largest_offset(run, start, stop):
+    """Largest nearest-edge offset at the reference edges from start to stop, in s."""
+    offsets = nearest_offsets(run.ref_edges, run.fb_edges)
+    inside = (run.ref_edges >= start) & (run.ref_edges < stop)
+    if not np.any(inside):
+        raise measure.MeasurementError(f"no reference edge between {start:.6g} and {stop:.6g} s")
+    return float(np.max(np.abs(offsets[inside])))
+
+
+def ramp_moving(case):
+    """First and last time of the temperature ramp."""
+    times = [time for time, _ in case.temperature]
+    return times[1], times[-1]
+
+
+def end_checks(run, want_lost=0):
+    """Locked at the end, by the status and by the edges, with no failure flag."""
+    failures = []
+    flags = final_flags(run)
+    for name, want in (("locked", 1), ("cal_done", 1), ("cal_fail", 0), ("lost_lock", want_lost), ("track_fail", 0)):
+        if flags[name] != want:
+            failures.append(f"{name} = {flags[name]} at the end, {want} expected")
+    report = locked_at_end(run)
+    if not report.locked:
+        failures.append(f"edges not locked at the end (largest offset {report.largest_offset * 1e12:.1f} ps)")
+    return failures
+
+
+def ramp_checks(case, run, figures):
+    """The tracking ramp: a slip and its relock with no band step, then the temperature ramp, no band step."""
+    failures = []
+    step, release = case.reference[1][0], case.reference[2][0]
+    clear = case.writes[0][0]
+    start, stop = ramp_moving(case)
+    locked = flag(run.status, LOCKED)
+    _, done = band_at_calibration(run)
+    if done is None:
+        return ["the ramp never calibrated"]
+    before = np.nonzero(run.time < step)[0][-1]
+    if locked[before] != 1 or run.track_en[before] != 1:
+        failures.append("not locked with track_en high before the reference step")
+
+    # SLIP
+    # The control needs some cycles to reach a threshold after the step, and track_en must fall within
+    # SLIP_CYCLES of the flag.
+    flagged = np.nonzero((run.time > step) & ((run.near_high == 1) | (run.near_low == 1)))[0]
+    low = np.nonzero((run.time > step) & (run.track_en == 0))[0]
+    if flagged.size == 0 or low.size == 0 or run.time[low[0]] > release:
+        failures.append("no edge flag, or track_en did not fall, during the reference step")
+    else:
+        cycles = lambda begin, end: int(np.count_nonzero((run.ref_edges > begin) & (run.ref_edges < end)))
+        figures["ramp_flag_cycles"] = cycles(step, run.time[flagged[0]])
+        figures["ramp_slip_cycles"] = cycles(run.time[flagged[0]], run.time[low[0]])
+        if figures["ramp_slip_cycles"] > SLIP_CYCLES:
+            failures.append(f"track_en fell {figures['ramp_slip_cycles']} cycles after the edge flag")
+    span = (run.time > step) & (run.time < clear)
+    if not np.any(flag(run.status, LOST_LOCK)[span] == 1):
+        failures.append("the slip did not set lost_lock")
+
+    # RELOCK AFTER THE RELEASE
+    relocked = np.nonzero((locked == 1) & (run.time > release))[0]
+    risen = np.nonzero((run.track_en == 1) & (run.time > release))[0]
+    if relocked.size == 0 or risen.size == 0:
+        failures.append("no lock or no track_en after the reference step's release")
+    else:
+        figures["ramp_step_lock_us"] = (run.time[relocked[0]] - release) * 1e6
+        if run.time[relocked[0]] > start or np.any(locked[relocked[0]:] != 1):
+            failures.append("not locked from before the temperature ramp to the end")
+    settle = settle_time(run.ref_edges, nearest_offsets(run.ref_edges, run.fb_edges), release, start)
+    if settle is None:
+        failures.append("the edges did not settle after the reference step's release")
+    else:
+        figures["ramp_step_relock_us"] = settle * 1e6
+
+    # NO BAND STEP
+    times, _, _ = band_changes(run, done)
+    figures["ramp_band_steps"] = int(times.size)
+    if times.size or run.steps_register:
+        failures.append(f"{times.size} band changes after calibration, STEPS reads {run.steps_register}")
+
+    figures["ramp_phase_error_ps"] = largest_offset(run, start, run.ref_edges[-1]) * 1e12
+    figures["ramp_phase_swing_ps"] = phase_swing(run, start, run.ref_edges[-1]) * 1e12
+    figures["ramp_phase_floor_ps"] = phase_swing(run, start - 1e-6, start) * 1e12
+    failures += end_checks(run)
+    figures["ramp_locked"] = int(final_flags(run)["locked"] and locked_at_end(run).locked)
+    if run.track_en[-1] != 1:
+        failures.append("track_en low at the end")
+    return failures
+
+
+def ramp_held_checks(case, run, figures):
+    """The ramp with the slow path held: band steps along the drift, each relocking."""
+    failures = end_checks(run)
+    _, done = band_at_calibration(run)
+    if done is None:
+        return failures + ["the ramp never calibrated"]
+    start, stop = ramp_moving(case)
+    figures["ramp_held_phase_error_ps"] = largest_offset(run, start, run.ref_edges[-1]) * 1e12
+    figures["ramp_held_phase_swing_ps"] = phase_swing(run, start, run.ref_edges[-1]) * 1e12
+    figures["ramp_held_phase_floor_ps"] = phase_swing(run, start - 1e-6, start) * 1e12
+
+    step_times, step_codes, calibrated = band_changes(run, done)
     figures["drift_steps"] = int(step_times.size)
     if step_times.size != run.steps_register:
         failures.append(f"{step_times.size} band changes seen, STEPS reads {run.steps_register}")
+    if step_times.size == 0:
+        return failures
     moves = np.diff(np.concatenate(([calibrated], step_codes)))
     if np.any(np.abs(moves) != 1):
         failures.append("a band step was not one code")
@@ -704,17 +969,91 @@ def ramp_checks(case, run, figures):
     warming = step_times <= turn
     if np.any(moves[warming] != -1) or np.any(moves[~warming] != 1):
         failures.append("a band step went against the drift")
-    if step_times.size == 0:
-        failures.append("the ramp stepped no band")
 
-    # RELOCK AFTER EACH STEP
     relocks = relock_times(run.ref_edges, run.fb_edges, step_times)
-    for start in step_times[np.isinf(relocks)]:
-        failures.append(f"no relock after the band step at {start * 1e6:.2f} us")
-    if relocks.size:
-        figures["relock_max_us"] = relocks.max() * 1e6
+    for time in step_times[np.isinf(relocks)]:
+        failures.append(f"no relock after the band step at {time * 1e6:.2f} us")
+    if np.any(np.isfinite(relocks)):
+        worst = int(np.argmax(np.where(np.isfinite(relocks), relocks, -1)))
+        record_relock(figures, relocks[worst])
+        figures["ramp_held_step_error_ps"] = largest_offset(
+            run, step_times[worst], step_times[worst] + relocks[worst] + RELOCK_HOLD) * 1e12
         if relocks.max() > RELOCK_LIMIT:
             failures.append(f"longest relock {relocks.max() * 1e6:.2f} us")
+    return failures
+
+
+def record_relock(figures, relock):
+    """relock_max_us, the longest relock after a band step over the cases that step."""
+    figures["relock_max_us"] = max(figures.get("relock_max_us", 0.0), relock * 1e6)
+
+
+def range_end_checks(case, run, fit, parameters, figures):
+    """The slow path at the top of its range: one band step, with its end flag and the edge flag held."""
+    failures = end_checks(run)
+    _, done = band_at_calibration(run)
+    if done is None:
+        return failures + ["never calibrated"]
+    times, codes, calibrated = band_changes(run, done)
+    figures["range_end_band_steps"] = int(times.size)
+    if times.size != 1 or run.steps_register != 1:
+        failures.append(f"{times.size} band changes after calibration, STEPS reads {run.steps_register}, 1 expected")
+    if times.size == 0:
+        return failures
+    step = times[0]
+    if codes[0] != calibrated - 1:
+        failures.append(f"band {calibrated} stepped to {codes[0]}, not to the next faster band")
+    before = np.searchsorted(run.time, step)
+    hold = slice(before - parameters["hold"], before)
+    if not (np.all(run.track_high[hold] == 1) and np.all(run.near_high[hold] == 1)):
+        failures.append("track_high and near_high were not both held before the step")
+    figures["range_end_step_pct"] = (model_hz(fit, int(codes[0])) / model_hz(fit, calibrated) - 1) * 100
+
+    falls = np.nonzero((run.time > step) & (run.track_en == 0))[0]
+    rises = np.nonzero((run.time > step) & (run.track_en == 1))[0]
+    if falls.size == 0 or run.time[falls[0]] > step + SLIP_CYCLES / REFERENCE_HZ or rises.size == 0:
+        failures.append("track_en did not fall at the band step and rise again")
+    relock = relock_times(run.ref_edges, run.fb_edges, np.array([step]))[0]
+    if math.isinf(relock):
+        failures.append("no relock after the band step")
+    else:
+        figures["range_end_relock_us"] = relock * 1e6
+        record_relock(figures, relock)
+        figures["range_end_step_error_ps"] = largest_offset(run, step, step + relock + RELOCK_HOLD) * 1e12
+        figures["range_end_step_swing_ps"] = phase_swing(run, step, step + relock + RELOCK_HOLD) * 1e12
+        if relock > RELOCK_LIMIT:
+            failures.append(f"relock {relock * 1e6:.2f} us after the band step")
+    return failures
+
+
+def rate_change_checks(case, run, fit, figures):
+    """A DIVIDE write while tracking: a new calibration for the new ratio, reported in STATUS."""
+    failures = end_checks(run)
+    write = case.writes[0][0]
+    ratio = ratio_at(case, write)
+    locked, done = flag(run.status, LOCKED), flag(run.status, CAL_DONE)
+    before = np.nonzero(run.time < write)[0][-1]
+    if locked[before] != 1 or done[before] != 1 or run.track_en[before] != 1:
+        failures.append("not locked with track_en high before the DIVIDE write")
+    cleared = np.nonzero((run.time > write) & (done == 0))[0]
+    if cleared.size == 0:
+        return failures + ["cal_done did not fall after the DIVIDE write"]
+    figures["rate_change_clear_cycles"] = int(np.count_nonzero((run.ref_edges > write)
+                                                               & (run.ref_edges < run.time[cleared[0]])))
+    again = np.nonzero((run.time > run.time[cleared[0]]) & (done == 1))[0]
+    relocked = np.nonzero((run.time > run.time[cleared[0]]) & (locked == 1))[0]
+    if again.size == 0 or relocked.size == 0:
+        return failures + ["cal_done or locked did not rise again"]
+    figures["rate_change_lock_us"] = (run.time[relocked[0]] - write) * 1e6
+    between = (run.time > run.time[cleared[0]]) & (run.time < run.time[again[0]])
+    if np.any(locked[between] == 1) or np.any(run.track_en[between] == 1) or np.any(run.preset[between] != 1):
+        failures.append("locked or track_en high, or preset low, during the recalibration")
+    _, allowed, counts = search_outcome(fit, ratio * REFERENCE_HZ)
+    band = int(run.band[again[0]])
+    figures["rate_change_band"] = band
+    if band not in allowed or int(run.band[-1]) != band:
+        failures.append(f"band {band} after the new calibration, ending on {int(run.band[-1])}, "
+                        f"expected {sorted(allowed)}")
     return failures
 
 
@@ -824,32 +1163,53 @@ def run_case(case, fit, osdi, folder):
     waves = read_vcd((folder / "logic.vcd").read_text())
     if waves["ref"][0].size == 0 or waves["ref"][0][-1] < rising[-1] - 1e-12:
         raise measure.MeasurementError("the VCD ends before the last reference edge")
-    return waves, rising, read_start, cpu
+    phase = None
+    if case.kind in PHASE_KINDS:
+        # The raw file at every time point is large and read once, so it goes after reading.
+        wave = spice.read_raw(folder / "phase.raw")
+        phase = (wave["time"], wave[f"v({DIVIDED})"])
+        (folder / "phase.raw").unlink()
+    return waves, rising, read_start, cpu, phase
 
 
 def plot_ramp(folder, output=ROOT / "doc" / "plots" / "logic_ramp.png"):
-    """Temperature, band code and z_p - z_n of a finished ramp run."""
+    """Temperature, band code, vr's slow part with track_en, and z_p - z_n of a finished ramp run."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    case = next(case for case in cases(ring_fit()) if case.name == "ramp")
+    fit = ring_fit()
     wave = spice.read_raw(folder / "control.raw")
     waves = read_vcd((folder / "logic.vcd").read_text())
     band = [f"xloop.b{bit}" for bit in range(4, -1, -1)]
     times = np.unique(np.concatenate([waves[name][0] for name in band]))
     codes = bus_value([sample(waves[name], times + 1e-15) for name in band])
+    slow, celsius = wave["slow"], wave["v(temp)"]
+    track_times, track_levels = waves["xloop.track_en_d"]
+    track_times = np.append(track_times, wave["time"][-1])
+    track_levels = np.append(track_levels, track_levels[-1])
+    running = wave["v(vr)"] > 0.5 * fit["vr0"]
 
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 5.5))
-    axes[0].plot(*(np.array(list(zip(*case.temperature))) * [[1e6], [1]]))
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7, 7))
+    axes[0].plot(wave["time"] * 1e6, celsius)
     axes[0].set_ylabel("temperature (C)")
     axes[1].step(times * 1e6, codes, where="post")
     axes[1].set_ylabel("band code")
-    axes[2].plot(wave["time"] * 1e6, wave["zd"])
+    axes[2].plot(wave["time"][running] * 1e6, slow[running], label="vr, slow part")
+    track = axes[2].twinx()
+    track.step(track_times * 1e6, np.maximum(track_levels, 0), where="post", color="0.6", linewidth=0.8)
+    track.set_ylim(-0.1, 3)
+    track.set_yticks([0, 1])
+    track.set_ylabel("track_en", color="0.5")
+    top, bottom = slow_range(fit, celsius[running])
+    axes[2].plot(wave["time"][running] * 1e6, top * 1e3, color="0.5", linestyle="--", linewidth=0.8)
+    axes[2].plot(wave["time"][running] * 1e6, bottom * 1e3, color="0.5", linestyle="--", linewidth=0.8)
+    axes[2].set_ylabel("slow path (mV)")
+    axes[3].plot(wave["time"] * 1e6, wave["zd"])
     for level in (THRESHOLD, -THRESHOLD):
-        axes[2].axhline(level, color="0.5", linestyle="--", linewidth=0.8)
-    axes[2].set_ylabel("z_p - z_n (V)")
-    axes[2].set_xlabel("time (us)")
+        axes[3].axhline(level, color="0.5", linestyle="--", linewidth=0.8)
+    axes[3].set_ylabel("z_p - z_n (V)")
+    axes[3].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.text(0.01, 0.005, f"Generated by mustel/benches/logic.py from {folder}", fontsize=6, color="0.4")
@@ -878,16 +1238,16 @@ def main(argv=None):
     osdi = build(folder)
     figures = {"reset_unknowns": reset_test(folder), "retry_failures": retry_test(folder)}
     failures, ran, broken = [], 0, []
-    # The ramp takes as long as the other cases together, so it starts first.
-    selected.sort(key=lambda case: case.kind != "ramp")
+    # The two ramps take as long as the other cases together, so the longest cases start first.
+    selected.sort(key=lambda case: -case.stop)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {pool.submit(run_case, case, fit, osdi, folder): case for case in selected}
         for future in concurrent.futures.as_completed(futures):
             case = futures[future]
             try:
-                waves, rising, read_start, cpu = future.result()
+                waves, rising, read_start, cpu, phase = future.result()
                 figures[f"{case.name}_cpu_s"] = cpu
-                found = analyse(case, waves, rising, read_start, fit, parameters, figures)
+                found = analyse(case, waves, rising, read_start, fit, parameters, figures, phase)
             except (spice.SimulationError, measure.MeasurementError, BenchError) as error:
                 broken.append(f"{case.name}: {error}")
                 continue
