@@ -22,19 +22,21 @@ set_timing_derate -late 1.05 -net_delay
 set flags [get_ports {near_high near_low}]
 set bus_in [get_ports {bus_write bus_addr[*] bus_wdata[*]}]
 set bus_out [get_ports {bus_rdata[*]}]
-set controls [get_ports {en osc_en osc_start preset presetb cp_en div_sel[*] band[*]}]
+set controls [get_ports {en osc_en osc_start preset presetb cp_en track_en div_sel[*] band[*]}]
+set ends [get_ports {track_high track_low}]
 
 # DRIVERS AND LOADS
 set_driving_cell -lib_cell BUFx4_ASAP7_75t_R -pin Y [get_ports {ref_clk fb}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports rst_n]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $flags
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $bus_in
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $ends
 
 # Gates load about 0.125 fF a fin (kit INVx1, six fins, 0.75 fF at tt) and each wire 1 fF. A control
 # drives up to 13 fins, and the bus a longer wire to its host. Each band bit drives the NMOS switches
 # of its weight in all eight bank nodes (8 x 11 x 2^k fins) and the ring's own inverter.
 set_load 4 $bus_out
-set_load 3 [get_ports {en osc_en osc_start preset presetb cp_en div_sel[*]}]
+set_load 3 [get_ports {en osc_en osc_start preset presetb cp_en track_en div_sel[*]}]
 set_load 13 [get_ports {band[0]}]
 set_load 24 [get_ports {band[1]}]
 set_load 46 [get_ports {band[2]}]
@@ -68,3 +70,9 @@ set_false_path -hold -from [get_ports rst_n]
 # reads one count or the next, so the data path is bounded instead of timed between the clocks.
 set_max_delay 1000 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks ref_clk]
+
+# Exception: the slow path's end flags come from free-running comparators and reach only the first flops
+# of their two-flop synchronisers, so they are bounded like rst_n instead of timed against ref_clk.
+set_input_delay -clock ref_clk 0 $ends
+set_max_delay 1000 -ignore_clock_latency -from $ends
+set_false_path -hold -from $ends

@@ -1,5 +1,5 @@
 # ANALOG SIDE
-set analog {fb near_high near_low en osc_en osc_start preset presetb cp_en}
+set analog {fb near_high near_low track_high track_low en osc_en osc_start preset presetb cp_en track_en}
 foreach i {0 1 2 3 4} { lappend analog "band\[$i\]" }
 foreach i {0 1} { lappend analog "div_sel\[$i\]" }
 set_io_pin_constraint -region right:* -pin_names $analog
