@@ -7,7 +7,7 @@ from mustel import spice
 from mustel.benches import model
 from mustel.benches import oscillator as osc
 from mustel.measure import MeasurementError
-from mustel.model import LoopParameters, crossover_hz, phase_margin_deg
+from mustel.model import LoopParameters, crossover_hz, phase_margin_deg, slow_crossover_hz
 
 R, C1, C2, G = 5.3e3, 15e-12, 0.35e-12, 1e-7
 FREQUENCY = np.logspace(4, 9, 51)
@@ -277,6 +277,125 @@ def test_lock_points_of_one_ratio():
                                130 * PS)
     assert len(points) == 2 * model.POINTS.size and all(point["n"] == 16 for point in points)
     assert all(point["c_line_ff"] == pytest.approx(225.0) for point in points if point["band"] == 3)
+
+
+# SLOW PATH
+
+SWEEP = np.logspace(1, 9, 81)
+
+
+def slow_response(frequency, rate=5.6e4, leak=1.0e3, pole=6.5e6):
+    s = 2j * np.pi * frequency
+    return rate / ((s + 2 * np.pi * leak) * (1 + s / (2 * np.pi * pole)))
+
+
+@pytest.mark.parametrize("rate, leak, pole", [(5.6e4, 1.0e3, 6.5e6), (2e4, 300.0, 3e6), (1e5, 5e3, 20e6)])
+def test_slow_fit_known_answer(rate, leak, pole):
+    found = model.slow_fit(SWEEP, slow_response(SWEEP, rate, leak, pole))
+    assert found["rate"] == pytest.approx(rate, rel=1e-6)
+    assert found["leak_hz"] == pytest.approx(leak, rel=1e-6)
+    assert found["pole_hz"] == pytest.approx(pole, rel=1e-6)
+    assert found["miss"] < 1e-6
+
+
+def test_slow_fit_takes_a_second_pole_inside_its_miss():
+    # A second pole at 200 MHz adds 3 degrees at 10 MHz, inside the fit's 5 %; one at 20 MHz does not.
+    s = 2j * np.pi * SWEEP
+    found = model.slow_fit(SWEEP, slow_response(SWEEP) / (1 + s / (2 * np.pi * 200e6)))
+    assert found["rate"] == pytest.approx(5.6e4, rel=0.01)
+    with pytest.raises(MeasurementError):
+        model.slow_fit(SWEEP, slow_response(SWEEP) / (1 + s / (2 * np.pi * 20e6)))
+
+
+@pytest.mark.parametrize("garble", ["nan", "shape", "zero", "band", "sign", "resonant"])
+def test_slow_fit_refuses(garble):
+    frequency, response = SWEEP.copy(), slow_response(SWEEP)
+    if garble == "nan":
+        response[40] = np.nan
+    elif garble == "shape":
+        response = response[1:]
+    elif garble == "zero":
+        response[:] = 0
+    elif garble == "band":
+        frequency = frequency * 1e4
+    elif garble == "sign":
+        response = -response  # the slow path lowering vr for a rising z_p - z_n
+    else:
+        s = 2j * np.pi * frequency
+        w = 2 * np.pi * 1e6
+        response = 5.6e4 / (s + 2 * np.pi * 1e3) * w**2 / (s * s + 0.2 * w * s + w * w)
+    with pytest.raises(MeasurementError):
+        model.slow_fit(frequency, response)
+
+
+def test_slow_case_sets_the_control():
+    lines = model.slow_case(46.0, 0.348, 0.04)
+    vcm = spice.vdd() / 2
+    assert f"vz_p z_p 0 dc {vcm + 0.02:.6f} ac 0.5" in lines
+    assert f"vz_n z_n 0 dc {vcm - 0.02:.6f} ac -0.5" in lines
+    assert any(line.startswith("xbuf_track_end ") for line in lines)
+    assert "Rring vr ring_source 46" in lines
+
+
+def test_preset_point_known_answer():
+    levels = model.LEVELS
+    upper, lower = 4.06e9 + 0.7e9 * levels, 3.95e9 + 0.7e9 * levels
+    band, level = model.preset_point({16: [(5, upper), (6, lower)]})
+    assert band == 6 and level == pytest.approx(0.05e9 / 0.7e9, abs=1e-4)
+    with pytest.raises(MeasurementError):
+        model.preset_point({16: [(5, upper + 1e9), (6, lower + 1e9)]})
+
+
+def test_supply_gain_known_answer(monkeypatch):
+    # The ring: 5 mA at 0.49 V and 50 Ohm, and 14 GHz/V.
+    def forced(folder, band, level, end, f_guess, volts):
+        return 4e9 + 14e9 * (volts - 0.49), 5e-3 + (volts - 0.49) / 50.0
+    monkeypatch.setattr(model.reg, "forced", forced)
+    resistance, source, gain, frequency = model.supply_gain("unused", 6, 0.03, 0.49, 4e9)
+    assert resistance == pytest.approx(50.0, rel=1e-6)
+    assert source == pytest.approx(0.49 - 5e-3 * 50.0, rel=1e-6)
+    assert gain == pytest.approx(14e9, rel=1e-6)
+    assert frequency == pytest.approx(4e9)
+
+
+def test_supply_gain_refuses_a_falling_current(monkeypatch):
+    monkeypatch.setattr(model.reg, "forced", lambda *args: (4e9 + 14e9 * (args[-1] - 0.49), 5e-3 - args[-1]))
+    with pytest.raises(MeasurementError):
+        model.supply_gain("unused", 6, 0.0, 0.49, 4e9)
+
+
+def test_preset_slow_path_takes_the_larger_rate(monkeypatch):
+    levels = model.LEVELS
+    pairs = {16: [(5, 4.06e9 + 0.7e9 * levels), (6, 3.95e9 + 0.7e9 * levels)]}
+    monkeypatch.setattr(model, "supply_gain", lambda *args: (46.0, 0.348, 14e9, 4e9))
+    rates = {}
+
+    def slow_path(folder, resistance, source, vdiff):
+        rates[round(vdiff, 6)] = 5.6e4 * (1 - 10 * vdiff**2)
+        return {"rate": rates[round(vdiff, 6)], "leak_hz": 1e3, "pole_hz": 6.5e6}
+    monkeypatch.setattr(model, "slow_path", slow_path)
+    found = model.preset_slow_path("unused", pairs, 0.49)
+    assert found["band"] == 6 and found["preset"]["rate"] < found["centre"]["rate"]
+    assert found["model"]["rate"] == pytest.approx(5.6e4) and found["model"]["dfdvr_per_f"] == pytest.approx(3.5)
+
+
+def test_lock_points_carry_the_slow_path():
+    levels = model.LEVELS
+    curve = 4.0e9 + 0.7e9 * levels
+    pairs = {16: [(2, curve), (3, curve * 0.97)]}
+    loads = {2: np.full(levels.size, 220e-15), 3: np.full(levels.size, 225e-15)}
+    slow = {"rate": 5.6e4, "leak_hz": 1e3, "pole_hz": 6.5e6, "dfdvr_per_f": 3.5}
+    filter_fit = {"r": R, "c1": C1, "c2": C2}
+    plain = model.lock_points(pairs, np.full(levels.size, 300e-6), filter_fit, loads, 600e6, 100 * PS)
+    points = model.lock_points(pairs, np.full(levels.size, 300e-6), filter_fit, loads, 600e6, 100 * PS, slow)
+    for point, alone in zip(points, plain):
+        p = point["parameters"]
+        assert p.slow_rate == pytest.approx(5.6e4 * 3.5 * point["f_ghz"] * 1e9, rel=1e-6)
+        assert p.slow_leak_hz == 1e3 and p.reg_pole_hz == 6.5e6
+        assert point["slow_khz"] == pytest.approx(slow_crossover_hz(p) / 1e3, rel=1e-9)
+        assert point["bw_mhz"] == pytest.approx(alone["bw_mhz"], rel=0.01)
+        assert point["pm_deg"] == pytest.approx(alone["pm_deg"], abs=0.5)
+    assert all(point["slow_khz"] == 0 for point in plain)
 
 
 # FOLLOWER POLE

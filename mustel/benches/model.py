@@ -9,7 +9,8 @@ import numpy as np
 from mustel import measure, spice
 from mustel.benches import oscillator as osc
 from mustel.benches import pfdcp
-from mustel.model import LoopParameters, ModelError, crossover_hz, phase_margin_deg
+from mustel.benches import reg
+from mustel.model import LoopParameters, ModelError, crossover_hz, phase_margin_deg, slow_crossover_hz
 
 F_REF = 250e6
 RATIOS = (12, 14, 16)
@@ -528,14 +529,129 @@ def follower_pole(folder):
     return min(values)
 
 
+# SLOW PATH
+
+PRESET_RATIO = 16
+PRESET_TARGET = PRESET_RATIO * F_REF
+SLOW_FIT_BAND = (100.0, 10e6)  # Hz, from below the leak to the loop's crossover
+SLOW_FIT_MISS = 0.05
+
+
+def preset_point(pairs, target=PRESET_TARGET, ratio=PRESET_RATIO):
+    """Band, control level (V) and frequency curve of the preset: the band of the ratio's pair nearest target at
+    the window centre, at the level where its fitted curve reaches target."""
+    band, _ = nearest_of_pair(pairs[ratio], target, len(LEVELS) // 2)
+    frequencies = dict(pairs[ratio])[band]
+    grid = np.linspace(LEVELS[0], LEVELS[-1], 401)
+    fitted, _ = tuning_gains(LEVELS, frequencies, grid)
+    if not fitted[0] <= target <= fitted[-1]:
+        raise measure.MeasurementError(f"band {band} does not reach {target / 1e9:.3f} GHz within the levels")
+    return band, float(np.interp(target, fitted, grid))
+
+
+def supply_gain(folder, band, level, supply, f_guess):
+    """The ring's load line (resistance in Ohm to a source in V) and df/dvr (Hz/V) at a band and control level,
+    from two runs on a forced vr: supply and supply + 10 mV."""
+    volts = (supply, supply + reg.FORCE_STEP)
+    (f_low, i_low), (f_high, i_high) = spice.together(
+        [(reg.forced, Path(folder) / f"force{index}", band, level, "top", f_guess, value)
+         for index, value in enumerate(volts)])
+    resistance = reg.FORCE_STEP / (i_high - i_low)
+    if not resistance > 0:
+        raise measure.MeasurementError("the ring's current does not rise with vr")
+    gain = (f_high - f_low) / reg.FORCE_STEP
+    if not gain > 0:
+        raise measure.MeasurementError("the ring's frequency does not rise with vr")
+    return resistance, volts[0] - i_low * resistance, gain, f_low
+
+
+def slow_fit(frequency, response, band=SLOW_FIT_BAND):
+    """Rate (1/s), leak pole and closed-loop pole (Hz) of vr / (z_p - z_n) = rate / ((s + w_leak) (1 + s / w_pole)).
+
+    1 / H = a0 + a1 s + a2 s^2 is fitted by least squares relative to |1 / H| over band, and its roots are
+    -w_leak and -w_pole.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.shape != response.shape or not np.all(np.isfinite(frequency)) or \
+            not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise measure.MeasurementError("slow path sweep is garbled")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 6:
+        raise measure.MeasurementError("too few points of the slow path sweep in the fit band")
+    s = 2j * np.pi * frequency[inside]
+    target = 1 / response[inside]
+    weight = 1 / np.abs(target)
+    rows = np.stack([np.ones_like(s), s, s * s], axis=1) * weight[:, None]
+    a0, a1, a2 = np.linalg.lstsq(np.concatenate([rows.real, rows.imag]),
+                                 np.concatenate([(target * weight).real, (target * weight).imag]), rcond=None)[0]
+    roots = np.roots([a2, a1, a0])
+    if a2 <= 0 or np.any(np.abs(roots.imag) > 1e-9 * np.abs(roots)) or np.any(roots.real >= 0):
+        raise measure.MeasurementError(f"slow path fit has no two real poles: {a0:.3g}, {a1:.3g}, {a2:.3g}")
+    leak, pole = sorted(-roots.real)
+    rate = 1 / (a2 * pole)
+    fitted = rate / ((s + leak) * (1 + s / pole))
+    miss = float(np.max(np.abs(fitted * target - 1)))
+    if miss > SLOW_FIT_MISS:
+        raise measure.MeasurementError(f"slow path fit misses the sweep by {miss * 100:.1f} %")
+    return {"rate": float(rate), "leak_hz": float(leak / (2 * np.pi)), "pole_hz": float(pole / (2 * np.pi)),
+            "miss": miss}
+
+
+def slow_case(resistance, source, vdiff):
+    """reg's case lines on the ring's load line, tracking, with z_p - z_n at vdiff and an AC difference of 1 V."""
+    vcm = spice.vdd() / 2
+    lines = []
+    for line in reg.load_case("top", resistance, source, False):
+        if line.startswith("vz_p "):
+            line = f"vz_p z_p 0 dc {vcm + vdiff / 2:.6f} ac 0.5"
+        elif line.startswith("vz_n "):
+            line = f"vz_n z_n 0 dc {vcm - vdiff / 2:.6f} ac -0.5"
+        lines.append(line)
+    if sum(line.startswith(("vz_p ", "vz_n ")) for line in lines) != 2:
+        raise spice.SimulationError("reg's load case has no single source on each of z_p and z_n")
+    return lines
+
+
+def slow_path(folder, resistance, source, vdiff):
+    """The slow path from z_p - z_n to vr, with reg on the ring's load line (resistance in Ohm to source in V),
+    track_en high and z_p - z_n at vdiff (V): {"rate": 1/s, "leak_hz", "pole_hz"} from an .ac of
+    benches/reg_slow.sp."""
+    folder = Path(folder)
+    reg.write_case(folder, slow_case(resistance, source, vdiff))
+    reg.run_deck(folder, "reg_slow")
+    table = reg.read_columns(folder / "slow_ac.txt", 4)
+    found = slow_fit(table[:, 0], table[:, 1] + 1j * table[:, 3])
+    return {key: found[key] for key in ("rate", "leak_hz", "pole_hz")}
+
+
+def preset_slow_path(folder, pairs, supply):
+    """The slow path at the preset and at the centre of the control (z_p = z_n), with the preset's load line and
+    df/dvr.
+
+    The lock points take the larger of the two rates. The transconductor's gain peaks at z_p = z_n, and the
+    loop always ends its tracking there, so the centre's rate is the one that the margin must carry.
+    """
+    folder = Path(folder)
+    band, level = preset_point(pairs)
+    resistance, source, gain, frequency = supply_gain(folder, band, level, supply, PRESET_TARGET)
+    preset, centre = spice.together([(slow_path, folder / "preset", resistance, source, level),
+                                     (slow_path, folder / "centre", resistance, source, 0.0)])
+    used = max(preset, centre, key=lambda found: found["rate"])
+    return {"band": band, "level": level, "resistance": resistance, "source": source, "dfdvr": gain,
+            "frequency": frequency, "preset": preset, "centre": centre,
+            "model": dict(used, dfdvr_per_f=gain / frequency)}
+
+
 # LOCK POINTS
 
-def lock_points(pairs, icp, filter_fit, loads, pole, delay):
+def lock_points(pairs, icp, filter_fit, loads, pole, delay, slow=None):
     """Crossover and margin of every lock point: each ratio of pairs, each band of its pair, each of POINTS, with
     the point's LoopParameters under "parameters".
 
     Kvco comes from the band's tuning curve at the point; Icp and the line load are interpolated between
-    the measured LEVELS.
+    the measured LEVELS. slow, when given, holds the slow path: "rate" (1/s), "leak_hz", "pole_hz" and
+    "dfdvr_per_f" (df/dvr over f, 1/V), which scales with each point's frequency.
     """
     points = []
     for ratio in sorted(pairs):
@@ -544,11 +660,15 @@ def lock_points(pairs, icp, filter_fit, loads, pole, delay):
             for level, frequency, gain in zip(POINTS, fitted, gains):
                 current = float(np.interp(level, LEVELS, icp))
                 load = float(np.interp(level, LEVELS, loads[band]))
+                extra = {} if slow is None else {
+                    "slow_rate": slow["rate"] * slow["dfdvr_per_f"] * frequency, "slow_leak_hz": slow["leak_hz"],
+                    "reg_pole_hz": slow["pole_hz"]}
                 p = LoopParameters(icp=current, r=filter_fit["r"], c1=filter_fit["c1"], c2=filter_fit["c2"],
-                                   c_line=load, kvco=gain, n=ratio, f_ref=F_REF, pole_hz=pole, delay_s=delay)
+                                   c_line=load, kvco=gain, n=ratio, f_ref=F_REF, pole_hz=pole, delay_s=delay, **extra)
                 points.append({"n": ratio, "band": band, "v_diff": level, "f_ghz": frequency / 1e9,
                                "kvco_ghz_per_v": gain / 1e9, "icp_ua": current * 1e6, "c_line_ff": load * 1e15,
-                               "bw_mhz": crossover_hz(p) / 1e6, "pm_deg": phase_margin_deg(p), "parameters": p})
+                               "bw_mhz": crossover_hz(p) / 1e6, "pm_deg": phase_margin_deg(p),
+                               "slow_khz": slow_crossover_hz(p) / 1e3 if slow else 0.0, "parameters": p})
     return points
 
 
@@ -587,9 +707,11 @@ def main():
         pairs = tuning_curves(folder / "ring")
         bands = sorted({band for pair in pairs.values() for band, _ in pair})
         line_supply = running_supply(folder / "ring", f"level{len(LEVELS) // 2}")
+        slow_job = pool.submit(preset_slow_path, folder / "slow", pairs, line_supply)
         filter_fit, loads = line_loads(folder / "line", bands, line_supply)
         pole, icp, (pfd, pulse, pfd_power), (divider, divider_power) = [job.result() for job in blocks]
-    points = lock_points(pairs, icp, filter_fit, loads, pole, pfd + divider)
+        slow = slow_job.result()
+    points = lock_points(pairs, icp, filter_fit, loads, pole, pfd + divider, slow["model"])
 
     # POINTS AND EXTREMES
     write_points(folder / "model_points.csv", points)
@@ -621,6 +743,27 @@ def main():
     print(f"divider_delay_ps = {divider * 1e12:.1f}")
     print(f"kvco_ghz_per_v_min = {min(kvco):.4f}")
     print(f"kvco_ghz_per_v_max = {max(kvco):.4f}")
+
+    # SLOW PATH
+    # The crossover and separation are the preset's lock point's, with the rate that the lock points take;
+    # the separation's minimum is over every lock point.
+    preset = min((point for point in points if point["n"] == PRESET_RATIO and point["band"] == slow["band"]),
+                 key=lambda point: abs(point["v_diff"] - slow["level"]))
+    separations = [point["bw_mhz"] * 1e3 / point["slow_khz"] for point in points]
+    print(f"slow_preset_band = {slow['band']}")
+    print(f"slow_preset_v = {slow['level']:.4f}")
+    print(f"slow_load_ohm = {slow['resistance']:.2f}")
+    print(f"slow_load_source_v = {slow['source']:.4f}")
+    print(f"dfdvr_ghz_per_v = {slow['dfdvr'] / 1e9:.3f}")
+    print(f"slow_rate_per_s = {slow['preset']['rate']:.4g}")
+    print(f"slow_leak_hz = {slow['preset']['leak_hz']:.1f}")
+    print(f"reg_pole_mhz = {slow['preset']['pole_hz'] / 1e6:.3f}")
+    print(f"slow_rate_centre_per_s = {slow['centre']['rate']:.4g}")
+    print(f"slow_leak_centre_hz = {slow['centre']['leak_hz']:.1f}")
+    print(f"reg_pole_centre_mhz = {slow['centre']['pole_hz'] / 1e6:.3f}")
+    print(f"slow_crossover_khz = {preset['slow_khz']:.2f}")
+    print(f"slow_separation = {preset['bw_mhz'] * 1e3 / preset['slow_khz']:.1f}")
+    print(f"slow_separation_min = {min(separations):.1f}")
     for ratio in RATIOS:
         nearest, other = nearest_of_pair(pairs[ratio], ratio * F_REF, len(LEVELS) // 2)
         print(f"band_n{ratio} = {nearest}")
