@@ -299,12 +299,12 @@ def test_slow_fit_known_answer(rate, leak, pole):
 
 
 def test_slow_fit_takes_a_second_pole_inside_its_miss():
-    # A second pole at 200 MHz adds 3 degrees at 10 MHz, inside the fit's 5 %; one at 20 MHz does not.
+    # A second pole at 30 MHz adds 6 degrees at 3 MHz, inside the fit's 5 %; one at 10 MHz does not.
     s = 2j * np.pi * SWEEP
-    found = model.slow_fit(SWEEP, slow_response(SWEEP) / (1 + s / (2 * np.pi * 200e6)))
+    found = model.slow_fit(SWEEP, slow_response(SWEEP) / (1 + s / (2 * np.pi * 30e6)))
     assert found["rate"] == pytest.approx(5.6e4, rel=0.01)
     with pytest.raises(MeasurementError):
-        model.slow_fit(SWEEP, slow_response(SWEEP) / (1 + s / (2 * np.pi * 20e6)))
+        model.slow_fit(SWEEP, slow_response(SWEEP) / (1 + s / (2 * np.pi * 10e6)))
 
 
 @pytest.mark.parametrize("garble", ["nan", "shape", "zero", "band", "sign", "resonant"])
@@ -317,7 +317,7 @@ def test_slow_fit_refuses(garble):
     elif garble == "zero":
         response[:] = 0
     elif garble == "band":
-        frequency = frequency * 1e4
+        frequency = frequency * 1e6
     elif garble == "sign":
         response = -response  # the slow path lowering vr for a rising z_p - z_n
     else:

@@ -533,7 +533,10 @@ def follower_pole(folder):
 
 PRESET_RATIO = 16
 PRESET_TARGET = PRESET_RATIO * F_REF
-SLOW_FIT_BAND = (100.0, 10e6)  # Hz, from below the leak to the loop's crossover
+# The fit runs from below the leak to 3 MHz, over a decade above the slow crossover, where the regulator's pole
+# shows. Above it reg lags further (5 degrees beyond one pole at 10 MHz at ss), which the fit leaves out: the
+# slow path carries under 0.5 % of the loop gain at the crossover, so that moves the margin by under 0.03 degree.
+SLOW_FIT_BAND = (100.0, 3e6)  # Hz
 SLOW_FIT_MISS = 0.05
 
 
