@@ -77,8 +77,8 @@ Nsi_d sd sd vdd vdd pmos_lvt l=200n nfin=2
 Nsi_m so sd vdd vdd pmos_lvt l=200n nfin=2
 Ntg_n so track_en vs vss nmos_lvt l=20n nfin=1
 Ntg_p so trackb vs vdd pmos_lvt l=20n nfin=1
-Cs vs vss {20p*cap_scale} $ crossover with the fast path near fc/100
-Rkeep vs vmid {10e6*res_scale} $ DC path while held; 0.2 ms, far below the crossover
+Cs vs vss {80p*cap_scale} $ crossover with the fast path at fc/100 or below over every lock point and corner
+Rkeep vs vmid {10e6*res_scale} $ DC path while held; 0.8 ms, far below the crossover
 Npr_n vs preset vmid vss nmos_lvt l=20n nfin=2
 Npr_p vs presetb vmid vdd pmos_lvt l=20n nfin=2
 
