@@ -14,11 +14,54 @@ line's impedance Z(s), with the line's own load C_line (the followers' gates, th
 wire) beside the filter's C2. Td is half a reference period, the PFD's sampling delay, plus the PFD's and
 the divider's own delays.
 
-The loop bandwidth is the crossover, where |G| = 1. |G| falls monotonically with frequency (two integrators
-against one zero), so bisection on the logarithm of frequency finds it. The phase margin is 180 degrees
-plus the phase of G there:
+The loop bandwidth is the crossover, where |G| = 1. The search steps a grid of 20 points a decade from
+1 Hz to 1000 reference frequencies, requires exactly one place where |G| falls through 1, and bisects it
+on the logarithm of frequency. Without the slow path |G| falls monotonically (two integrators against one
+zero); the grid guards the slow path's case, where |1 + slow / fast| dips below 1 above the zero and rises
+back. The phase margin is 180 degrees plus the phase of G there:
 
-    PM = atan(w R C1) - atan(w R C1 C2' / (C1 + C2')) - atan(w / wp) - w Td
+    PM = atan(w R C1) - atan(w R C1 C2' / (C1 + C2')) - atan(w / wp) - w Td + arg(1 + slow / fast)
+
+## Slow path
+
+reg's slow path integrates z_p - z_n, the voltage on the C1 nodes of both lines, onto Cs, which moves vr
+and with it the ring's frequency. It acts on z, not on the line voltage vc:
+
+    z = vc / (1 + s R C1)
+
+    f = Kvco / (1 + s / wp) vc + slow_rate / (s + w_leak) x 1 / (1 + s / w_reg) x z
+
+so G(s) above takes the bracket fast + slow in place of Kvco / (1 + s / wp), with
+
+    slow(s) = slow_rate / ((s + w_leak) (1 + s R C1) (1 + s / w_reg))
+
+slow_rate is in Hz/s per volt of z_p - z_n, df/dvr times the integrator's d(vr)/dt per volt. w_leak is
+the pole of the leaky integrator (Rkeep and the transconductor's output resistance across Cs), and w_reg
+the regulator's closed-loop pole from the slow path's steering pair to vr. `slow_crossover_hz` is where
+|slow| = |fast|. The ratio falls monotonically, since the slow path has at least two poles more than the
+fast path, and the same grid and bisection find it.
+
+Because z falls above the filter's zero, the slow path's share at the loop crossover is nearly real.
+For a leak-free slow path with w_s = slow_rate / Kvco, the second-order loop becomes exactly
+
+    G = K (tau s^2 + s + w_s) / s^3,   tau = R C1,   K = Icp Kvco / (N C1)
+
+so the slow path moves the filter's zero down by about w_s and adds a pole at 0 and a zero near -w_s.
+To first order in w_s the doublet's phase at wc is -w_s / (wc (1 + wc^2 tau^2)) rad, not the
+atan(w_s / wc) of a slow path on vc, and the gain falls by w_s tau / (1 + wc^2 tau^2). In the second-order
+loop at the plan's values, with the slow crossover at fc/60 (180 kHz against 10.6 MHz), the margin falls by
+0.043 degree (the model). The regulator's pole turns the measured slow path's phase past -180 degrees near
+fc, so there it adds a few hundredths of a degree of margin instead.
+
+In `step_offsets` the slow path adds two states, the integrator and the regulator's output, both in volts
+of the tuning input (frequency over Kvco), which keeps the matrix's entries near the loop's own rates:
+
+    slow' = w_s (z_offset + z) - w_leak slow,   reg' = w_reg (slow - reg)
+
+and the oscillator runs at Kvco (control + reg). `z_offset` is z_p - z_n at the lock state. The slow
+path integrates it from the first instant, so a run that starts with the control off centre sees the slow
+path ramp the frequency, and the loop then walks z to -z_offset at the rate w_s + w_leak. Without a slow
+path (slow_rate = 0) the states are absent and the offsets are those of the model before.
 
 ## Step response
 
@@ -40,21 +83,29 @@ brings it in a little.
 
 | Name | Use |
 |---|---|
-| `LoopParameters(icp, r, c1, c2, c_line, kvco, n, f_ref, pole_hz, delay_s)` | one lock point in SI units; `pole_hz` None for no follower, `delay_s` the PFD and divider delays only |
-| `LoopParameters.from_figures(mapping)` | the same from a mapping; a missing or unknown key raises |
+| `LoopParameters(icp, r, c1, c2, c_line, kvco, n, f_ref, pole_hz, delay_s, slow_rate=0, slow_leak_hz=0, reg_pole_hz=None)` | one lock point in SI units; `pole_hz` None for no follower, `delay_s` the PFD and divider delays only; `slow_rate` in Hz/s/V, 0 for no slow path |
+| `LoopParameters.from_figures(mapping)` | the same from a mapping; the three slow-path keys may be left out, any other missing key and every unknown key raises |
 | `crossover_hz(p)` | unity-gain frequency, the loop bandwidth |
-| `phase_margin_deg(p)` | phase margin at the crossover, with the sampling delay |
-| `step_offsets(p, phase_step_s, cycles, freq_error_hz=0)` | fb - ref at reference edges 0 to cycles - 1, in s |
+| `phase_margin_deg(p)` | phase margin at the crossover, with the sampling delay and the slow path |
+| `slow_crossover_hz(p)` | where the slow path's gain from the line equals the fast path's; raises without a slow path or with no crossing |
+| `step_offsets(p, phase_step_s, cycles, freq_error_hz=0, z_offset=0)` | fb - ref at reference edges 0 to cycles - 1, in s |
 | `open_loop(p, f)`, `open_loop_phase_deg(p, f)`, `impedance(p, s)` | G(j 2 pi f), its unwrapped phase, Z(s) |
+| `fast_path(p, s)`, `slow_path(p, s)` | frequency per volt of the line through the followers and through the slow path |
 
-Every figure must be a finite number, positive where zero makes no sense (icp, r, c1, kvco, f_ref, pole_hz)
-and not negative elsewhere; n must be a whole number. Anything else raises `ModelError`.
+Every figure must be a finite number, positive where zero makes no sense (icp, r, c1, kvco, f_ref, pole_hz,
+reg_pole_hz) and not negative elsewhere; n must be a whole number. Anything else raises `ModelError`.
 
 tests/test_model.py checks the model against answers worked by hand: a second-order loop (C2 = 0, no pole,
 no circuit delay) whose crossover and margin have a closed form, the factor of two in Icp, Kvco or N that
 moves the crossover by the closed form's amount (about 2), the margin that a delay costs (360 fc Td), each
 third-order term, the first two offsets after a phase step in the second-order loop (two quadratics), the
-first offset after a frequency error, the sign of the response, and garbled or missing figures.
+first offset after a frequency error, the sign of the response, and garbled or missing figures. For the
+slow path it checks the second-order loop's crossover and margin against the exact cubic of
+K (tau s^2 + s + w_s) / s^3, the doublet's cost and the crossover's shift against their first-order forms,
+the slow crossover's closed form, the step response without a slow path against the earlier model's
+offsets, the first two edges of a slow-path ramp (a quadratic), and a 600-cycle run from z_offset = 0.1 V,
+whose offsets follow the ramp's -rho (C1 + C2') / (Kvco Icp f_ref), with rho = slow_rate z_offset
+exp(-(w_s + w_leak) t), within 2 % and its decay within 1 %.
 
 ## Model bench
 
@@ -72,6 +123,8 @@ The jitter bench (doc/notes/jitter.md) calls its functions for the N = 16 pair a
 | pole | `oscillator.follower_poles`, the lower of the two followers | the ring's own .ac of each follower |
 | PFD delay | 6 cycles of bias, PFD, pump and filter, fb 200 ps late and early | ref to UP rising and fb to DN rising at the pump's switch gates, mean |
 | divider delay | buf, div2 and div678 at N = 16 from a ring-node stand-in at 4.0 GHz | ring node to fb, one div2 input edge to the fb edge it makes |
+| load line, df/dvr | the preset's band and control on a forced vr at `line_vr_v` and 10 mV above (`reg.forced`) | the current's and the frequency's differences |
+| slow path | .ac of reg on that load line, track_en high, z_p - z_n at the preset's control and at 0 (benches/reg_slow.sp) | least squares of 1 / H = a0 + a1 s + a2 s^2 from 100 Hz to 3 MHz, which must match within 5 %; its roots are the leak and the regulator's pole |
 
 The pump is disabled in the .ac decks. With no pulses to balance, its common-mode loop would rail and put
 the sources' whole current on the held lines (45 to 75 uS of conductance and a negative capacitance in the
@@ -95,7 +148,24 @@ band's own curve at that level and Icp and C_line interpolated between their mea
 | pfd_delay_ps, divider_delay_ps | the two circuit delays |
 | kvco_ghz_per_v_min, kvco_ghz_per_v_max | Kvco over all lock points |
 | band_nN, band_nN_neighbour | the band nearest N x 250 MHz at the centre, and the other of its pair |
+| slow_preset_band, slow_preset_v | the preset: the N = 16 band nearest 4.0 GHz and the control that gives 4.0 GHz in it |
+| slow_load_ohm, slow_load_source_v | the ring's load line at the preset |
+| dfdvr_ghz_per_v | df/dvr at the preset |
+| slow_rate_per_s, slow_leak_hz, reg_pole_mhz | the slow path at the preset's control |
+| slow_rate_centre_per_s, slow_leak_centre_hz, reg_pole_centre_mhz | the same at z_p = z_n |
+| slow_crossover_khz, slow_separation | the slow crossover at the preset's lock point, and its loop bandwidth over it |
+| slow_separation_min | the least loop bandwidth over slow crossover of all lock points |
 | cpu_s | CPU time of the bench and its runs |
+
+`model.slow_path(folder, resistance, source, vdiff)` makes the slow path's measurement for a load line
+(resistance in Ohm to a source in V) and a z_p - z_n, and returns its rate (1/s), leak_hz and pole_hz.
+The deck's 1 GH inductor from Cs to vmid holds Cs at the centre at DC, as the preset leaves it; without
+it the transconductor's DC current at any control off centre would rail Cs in the operating point.
+The transconductor's gain peaks at z_p = z_n (5.88e4 /s there at tt against 4.69e4 /s at the preset's
++27 mV, Cs of 20 pF) and the loop always ends its tracking there, so every lock point takes the larger
+of the two rates. df/dvr enters each lock point as the preset's df/dvr over f times the point's
+frequency. The reg bench's forced runs give df/dvr / f 4 to 5 /V from 5.4 to 1.9 GHz, higher toward the
+bottom, so the N = 12 points may read their slow crossover up to about 20 % low.
 
 The bench writes every lock point to model_points.csv in its folder and names the widest, the narrowest and
 the least-margin point on stderr. It stops with an error when `oscillator.follower_poles` is missing, so a
@@ -276,6 +346,49 @@ point at each level:
 The level runs read every level about 1.5 MHz high, because the ring's start still drifts a little at the
 first read, and that offset cancels in Kvco. Their curve is therefore the more settled one.
 
+### Slow path figures
+
+Each column is one run of `signoff sim signoff/mustel.toml model --corner <corner>` on the schematic with the
+doubled oscillator wire loads, MUSTEL_WORKERS at 2, on this tree with the regulator's Cs at 20 pF
+(/work/scratch/i14/model_tt and model_ff) and at 80 pF (/work/scratch/i14/cs80_model_tt, model_ss and
+cs80_model_ff). The slow crossover, the separations and the rows are from the model on block figures that
+the bench measured there. The figures without the slow path are from the clean run of commit 9e83b16, whose circuits
+and model bench are those of this tree.
+
+| Figure | tt 20 pF | ff 20 pF | tt 80 pF | ss 80 pF | ff 80 pF | Limit |
+|---|---|---|---|---|---|---|
+| preset band, control (V) | 6, +0.027 | 6, -0.028 | 6, +0.027 | 5, +0.048 | 6, -0.028 | |
+| load line (Ohm to V) | 45.7 to 0.345 | 33.8 to 0.348 | 45.7 to 0.345 | 59.9 to 0.342 | 33.8 to 0.348 | |
+| dfdvr_ghz_per_v | 14.00 | 19.17 | 14.00 | 9.35 | 19.17 | |
+| slow rate at the preset, at z_p = z_n (1/s) | 4.69e4, 5.88e4 | 5.93e4, 8.42e4 | 1.17e4, 1.47e4 | 7.00e3, 1.02e4 | 1.48e4, 2.10e4 | |
+| leak (Hz), preset and centre | 1213, 1334 | 1727, 1747 | 302, 332 | 247, 298 | 431, 435 | |
+| regulator's pole (MHz) | 6.76 | 9.37 | 6.79 | 5.06 | 9.41 | |
+| slow_crossover_khz | 183.9 | 278.1 | 46.0 | 27.7 | 69.7 | |
+| slow_separation | 59.8 | 41.7 | 239.4 | 308.3 | 166.9 | >= 100 (plan) |
+| slow_separation_min | 50.4 | 29.7 | 201.6 | 211.7 | 118.7 | >= 100 (plan) |
+| bw_ratio | 1.1518 | 1.1598 | 1.1512 | 1.2773 | 1.1578 | <= 1.3 |
+| pm_min_deg | 62.97 | 60.74 | 62.93 | 65.75 | 60.65 | >= 55 |
+| bw_max_mhz | 11.727 | 11.740 | 11.734 | 9.207 | 11.763 | <= 12.65 |
+| bw_min_mhz | 10.182 | 10.123 | 10.193 | 7.208 (missed) | 10.159 | >= 7.9 |
+| cpu_s | 161.2 | 175.2 | 154.5 | 151.0 | 166.2 | |
+
+Without the slow path the same rows read 1.1510, 62.91, 11.736 and 10.196 at tt, 1.2770, 65.74, 9.208 and
+7.211 at ss, and 1.1572, 60.62, 11.770 and 10.172 at ff, so with Cs at 80 pF the slow path moves no row by
+more than 0.04 degree or 0.02 MHz. bw_min_mhz at ss is missed with and without it, on the ring's Kvco on vr
+(Results with reg above). The least separation lies at +0.2 V, where Kvco and the crossover are lowest, and
+at N = 12 at ff. With Cs at 20 pF the separation was 50 at tt and 30 at ff, against the plan's 100, so Cs is
+now 80 pF (`circuits/reg.sp`). The start bench at ss on the 80 pF tree (/work/scratch/i14/cs80_start_ss)
+read a start-up error of 0.0720 % (0.0721 % in the clean run, limit 0.1 %) with restart_ok = 1: the
+operating point leaves Cs at the centre and the preset switch holds it there through the wait.
+
+The reg bench at tt on the 80 pF tree (/work/scratch/i14/cs80_reg_tt) printed every figure as the clean run
+did, since it puts the slow path at the ends of its range. reg_pushing is missed there with and without the
+change (0.87 GHz/V at 10 MHz against 0.5).
+
+The slow path's own runs cost 20 CPU s at tt, rerun alone from the tt run's folder: 7.9 and 8.5 s for the
+two forced ring runs and 2.4 and 1.4 s for the two .ac decks. They run beside the line deck. The CPU figures are from a shared machine and compare only roughly with the clean
+run's 200.4, 182.2 and 199.8 s at tt, ss and ff, which ran on another.
+
 ## Earlier ring
 
 On the ring whose varactor slices sat on the control lines (no followers), a first version of the bench
@@ -338,6 +451,14 @@ fails on the fault. It was not run at ss and ff.
   follower time constants do not quite settle (1.3 to 2.2 MHz low at tt), and the first from the operating
   point, slightly high. Kvco at -0.2 V read 3 to 8 % low. Fix: the level runs read every level from the
   operating point at the same time after the start, as in Level runs against tuning runs above.
+
+- Slow path fit at ss. Fitted from 100 Hz to 10 MHz, one pole behind the integrator missed the ss sweep by
+  8.9 %, since reg lags 5 degrees beyond one pole at 10 MHz there. The fit now stops at 3 MHz, over a decade
+  above the slow crossover, where it misses by 1.3 % at ss. The slow path carries under 0.5 % of the loop
+  gain at the crossover, so the lag left out moves the margin by under 0.03 degree.
+- Slow crossover at fc/30. With Cs at 20 pF the slow path crossed the fast path at fc/50 at tt and fc/30 at
+  ff (N = 12, +0.2 V), against the plan's fc/100. Fix: Cs of 80 pF, which puts the least separation at 119
+  (ff) and 202 (tt). Rkeep stays at 10 MOhm, and the leak moves down with Cs to 250 to 440 Hz.
 
 Not run: the model against the settling run (the loop bench does this) and corner crossings. The jitter
 budget is a bench of its own (doc/notes/jitter.md), which reuses this bench's runs for the N = 16 pair.
