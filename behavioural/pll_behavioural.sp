@@ -51,14 +51,25 @@ Adrive [out_d] [out] mustel_drive
 .ends divider_behavioural
 
 * OSCILLATOR
-* Defaults are the loop bench's fit at tt: band 10, the follower pole and the divider delay.
-.subckt osc_behavioural vc_p vc_n band0 band1 band2 band3 band4 en shift clk0 clk90 clk180 clk270 fb vss
+* Defaults are the loop bench's fit at tt: band 10, the follower pole and the divider delay. With vr0 = 0 the
+* frequency does not read vr, and with rload = 0 the model draws nothing from it. fb divides by ndiv, so sel0
+* and sel1 are tied off.
+.subckt osc_behavioural vc_p vc_n band0 band1 band2 band3 band4 en shift vr clk0 clk90 clk180 clk270 fb vss
 + f0=4.01919e9 k1=0.7425e9 k2=-0.2127e9 code0=10 q1=0.02835 q2=7.0e-5 pole=826e6 ndiv=16 delay=58.5p
-+ cin=0.237p edge_step=0
-Nosc vc_p vc_n band0 band1 band2 band3 band4 en shift vss vss vss clk0 clk90 clk180 clk270 fb vss mustel_oscillator f0={f0}
++ cin=0.237p edge_step=0 vr0=0 kvr1=0 kvr2=0 iload=0 rload=0
+Nosc vc_p vc_n band0 band1 band2 band3 band4 en shift vr vss vss clk0 clk90 clk180 clk270 fb vss mustel_oscillator f0={f0}
 + k1={k1} k2={k2} code0={code0} q1={q1} q2={q2} pole={pole} ndiv={ndiv} delay={delay} vdd={vdd} gain=4 cin={cin}
-+ edge_step={edge_step}
++ edge_step={edge_step} vr0={vr0} kvr1={kvr1} kvr2={kvr2} iload={iload} rload={rload}
 .ends osc_behavioural
+
+* RING SUPPLY REGULATOR
+* temp is the temperature in C as a voltage. vr0 is vr at t0 with the slow path at its centre, and rate is
+* d(vr)/dt per volt of z_p - z_n.
+.subckt reg_behavioural en osc_start preset track_en z_p z_n temp vr track_high track_low vss
++ vr0=0.4956 t0=25 rate=5.6e4 tkeep=120u pole=6.5e6
+Nreg en osc_start preset track_en z_p z_n temp vr track_high track_low vss mustel_regulator vdd={vdd} vr0={vr0}
++ t0={t0} rate={rate} tkeep={tkeep} pole={pole}
+.ends reg_behavioural
 
 * PUMP AND FILTER
 * Each line has its own network to vss, as in the transistor filter. The oscillator adds its line load.
@@ -75,13 +86,14 @@ C2_n vc_n vss {c2}
 .ends pump_filter_behavioural
 
 * PLL
-* The ports are those of pll_top. en, osc_start, presetb, sel0, sel1, near_high and near_low are not used, and
-* the divider counts 16: the model has one divide ratio. The band code moves the frequency by the fitted band
-* law around band 10.
+* The ports are those of pll_top without the slow path's. en, osc_start, presetb, sel0, sel1, near_high and
+* near_low are not used, and the divider counts 16: the model has one divide ratio. The band code moves the
+* frequency by the fitted band law around band 10. The oscillator's vr is tied to vss and not read, so the
+* model runs at its fit whatever the regulator would do.
 .subckt pll_behavioural ref_in en osc_en osc_start cp_en preset presetb band0 band1 band2 band3 band4 sel0 sel1
 + clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low vdd vss
 + f0=4.01919e9 k1=0.7425e9 k2=-0.2127e9 pole=826e6 cline=0.237p icp=297.7u r=5.3k c1=15p c2=0.12p knee=0.1014
-Xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en vss clk0 clk90 clk180 clk270 osc_fb vss osc_behavioural
+Xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en vss vss clk0 clk90 clk180 clk270 osc_fb vss osc_behavioural
 + f0={f0} k1={k1} k2={k2} pole={pole} cin={cline}
 * The PFD takes fb back through a bridge, so both of its inputs see the same bridge delay and the edge
 * offsets read on ref_in and fb are the ones it acts on.

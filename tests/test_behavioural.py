@@ -232,3 +232,150 @@ def test_step_guard_bounds_the_step_around_each_edge_only(tmp_path):
 def test_step_guard_absent_leaves_the_maximum_step(tmp_path):
     steps, inside = guard_windows(guard_points(tmp_path / "off", False))
     assert np.median(steps[inside]) > 10 * GUARD_STEP
+
+
+# RING SUPPLY AND DIVIDE RATIO
+
+SUPPLY_F0, VR0, VR_STEP = 4e9, 0.5, 0.02
+KVR1, KVR2, ILOAD, RLOAD = 2.0, 10.0, 2e-3, 50.0
+SELECT_STOP, SELECT_CHANGE = 24e-9, 12.2e-9
+RATIOS = {12: (0, 0), 14: (1, 0), 16: (0, 1)}  # sel0, sel1 as in div678
+
+
+@pytest.fixture(scope="module")
+def supplied(tmp_path_factory):
+    """Oscillators at 4 GHz on a vr 20 mV above vr0, one disabled, and divided clocks at each ratio and one
+    that changes from 16 to 12 mid-run."""
+    folder = tmp_path_factory.mktemp("supply")
+    vdd = spice.vdd("tt")
+    base = f"f0={SUPPLY_F0} k1=0 k2=0 code0=0 vdd={vdd}"
+    law = f"vr0={VR0} kvr1={KVR1} kvr2={KVR2} iload={ILOAD} rload={RLOAD}"
+    lines = ["Oscillator supply and select", f".param vdd={vdd}", ".model osc oscillator", f"Vhigh high 0 {vdd}",
+             "Vlow low 0 0", f"Vmid mid 0 {vdd / 2}", f"Vvr vr 0 {VR0 + VR_STEP}", f"Vvr_off vr_off 0 {VR0 + VR_STEP}",
+             f"Nosc_vr mid mid low low low low low high low vr low low vr0 vr90 vr180 vr270 vr_fb 0 osc {base} {law}",
+             f"Nosc_vr_off mid mid low low low low low low low vr_off low low a0 a90 a180 a270 a_fb 0 osc {base} {law}"]
+    for ratio, (sel0, sel1) in RATIOS.items():
+        bits = " ".join("high" if bit else "low" for bit in (sel0, sel1))
+        lines.append(f"Nosc_n{ratio} mid mid low low low low low high low low {bits} n{ratio}_0 n{ratio}_90 n{ratio}_180 "
+                     f"n{ratio}_270 n{ratio}_fb 0 osc {base} select=1 ndiv=16")
+    lines += [f"Vsel1 sel1 0 pwl(0 {vdd} {SELECT_CHANGE} {vdd} {SELECT_CHANGE + 20e-12} 0)",
+              "Nosc_change mid mid low low low low low high low low low sel1 c0 c90 c180 c270 change_fb 0 osc "
+              f"{base} select=1 ndiv=16",
+              ".options method=trap", ".control"]
+    lines += [f"pre_osdi {path}" for path in behavioural.compile_models(folder / "osdi")]
+    lines += [f"tran 1p {SELECT_STOP} 0 2p", "set filetype=binary", "write supply.raw all",
+              "echo mustel: run complete", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "supply")
+    return spice.read_raw(folder / "supply.raw")
+
+
+def fb_edges(wave, name):
+    return measure.crossings(wave["time"], wave[f"v({name}_fb)"], spice.vdd("tt") / 2, "rise")
+
+
+def test_frequency_follows_the_supply_law(supplied):
+    expected = SUPPLY_F0 * (1 + KVR1 * VR_STEP + KVR2 * VR_STEP ** 2)
+    assert clock_hz(supplied, "vr") == pytest.approx(expected, rel=2e-3)
+
+
+def test_enabled_oscillator_draws_its_load_line(supplied):
+    late = supplied["time"] > 1e-9
+    drawn = -supplied["i(vvr)"][late]
+    assert drawn == pytest.approx(ILOAD + VR_STEP / RLOAD, rel=1e-6)
+    assert np.abs(supplied["i(vvr_off)"][late]).max() < 1e-9
+
+
+@pytest.mark.parametrize("ratio", sorted(RATIOS))
+def test_select_sets_the_fb_period(supplied, ratio):
+    edges = fb_edges(supplied, f"n{ratio}")
+    assert edges.size >= 4
+    assert np.diff(edges) == pytest.approx(ratio / SUPPLY_F0, rel=1e-3)
+
+
+def test_select_change_keeps_the_fb_phase(supplied):
+    edges = fb_edges(supplied, "change")
+    before, after = edges[edges < SELECT_CHANGE], edges[edges > SELECT_CHANGE]
+    assert np.diff(before) == pytest.approx(16 / SUPPLY_F0, rel=1e-3)
+    assert np.diff(after) == pytest.approx(12 / SUPPLY_F0, rel=1e-3)
+    # The share of a cycle done at 16 before the change is finished at 12 after it.
+    done = (SELECT_CHANGE - before[-1]) / (16 / SUPPLY_F0)
+    assert after[0] - SELECT_CHANGE == pytest.approx((1 - done) * 12 / SUPPLY_F0, abs=10e-12)
+
+
+# REGULATOR
+
+REG_VR0, REG_RATE, ZSAT, TOP, BOTTOM, SOFT = 0.5, 2e6, 0.07, 17e-3, 34e-3, 1e-3
+REG_STOP, PRESET_AT, HOLD_AT = 2e-6, 1e-6, 0.1e-6
+TRACK_Z = 5e-3  # z_p - z_n of the rate cases, V
+END_Z = 50e-3  # drives the slow node to an end within 0.4 us
+TEMP_STEP = 50
+
+
+@pytest.fixture(scope="module")
+def regulated(tmp_path_factory):
+    """Regulators tracking +-5 mV, driven to each end, preset after reaching the top, held after 0.1 us,
+    at t0 + 50 C, and disabled."""
+    folder = tmp_path_factory.mktemp("regulator")
+    vdd = spice.vdd("tt")
+    model = f"mustel_regulator vdd={vdd} vr0={REG_VR0} t0=25 rate={REG_RATE} zsat={ZSAT} top={TOP} bottom={BOTTOM} soft={SOFT}"
+    pulse = lambda at, first, then: f"pwl(0 {first} {at} {first} {at + 1e-9} {then})"
+    lines = ["Behavioural regulator", f".param vdd={vdd}", ".model mustel_regulator regulator",
+             f"Vhigh high 0 {vdd}", "Vlow low 0 0", "Vroom room 0 25", f"Vhot hot 0 {25 + TEMP_STEP}",
+             f"Vmid mid 0 {vdd / 2}", f"Vpreset preset 0 {pulse(PRESET_AT, 0, vdd)}",
+             f"Vhold hold 0 {pulse(HOLD_AT, vdd, 0)}"]
+    for name, z in (("up", TRACK_Z), ("down", -TRACK_Z), ("top", END_Z), ("bottom", -END_Z), ("end", END_Z),
+                    ("held", END_Z), ("hot", 0), ("off", 0)):
+        lines.append(f"Vz_{name} z_{name} 0 {vdd / 2 + z}")
+    cases = {"up": "high low low high", "down": "high low low high", "top": "high low low high",
+             "bottom": "high low low high", "end": "high low preset high", "held": "high low low hold",
+             "hot": "high low low high", "off": "low low low high"}
+    for name, controls in cases.items():
+        temp = "hot" if name == "hot" else "room"
+        lines.append(f"Nreg_{name} {controls} z_{name} mid {temp} vr_{name} high_{name} low_{name} 0 {model}")
+    lines += [".options method=trap", ".control"]
+    lines += [f"pre_osdi {path}" for path in behavioural.compile_models(folder / "osdi")]
+    lines += [f"tran 1n {REG_STOP} 0 2n", "set filetype=binary", "write regulator.raw all",
+              "echo mustel: run complete", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "regulator")
+    return spice.read_raw(folder / "regulator.raw")
+
+
+def vr_at(wave, name, time):
+    return float(np.interp(time, wave["time"], wave[f"v(vr_{name})"]))
+
+
+@pytest.mark.parametrize("name, sign", [("up", 1), ("down", -1)])
+def test_regulator_tracks_with_sign_and_rate(regulated, name, sign):
+    slope = (vr_at(regulated, name, 0.6e-6) - vr_at(regulated, name, 0.2e-6)) / 0.4e-6
+    assert slope == pytest.approx(sign * REG_RATE * ZSAT * np.tanh(TRACK_Z / ZSAT), rel=0.01)
+    assert vr_at(regulated, name, 1e-9) == pytest.approx(REG_VR0, abs=1e-4)
+
+
+@pytest.mark.parametrize("name, end, flag, other", [("top", TOP, "high", "low"), ("bottom", -BOTTOM, "low", "high")])
+def test_regulator_stops_at_the_range_ends_with_its_flag(regulated, name, end, flag, other):
+    vdd = spice.vdd("tt")
+    # The end is soft: under full drive the node creeps on by a few times `soft` (1 mV) beyond it.
+    for time in (1.0e-6, REG_STOP):
+        beyond = (vr_at(regulated, name, time) - REG_VR0 - end) * np.sign(end)
+        assert 0 <= beyond < 4 * SOFT
+    last = regulated["time"] > 1.0e-6
+    assert regulated[f"v({flag}_{name})"][last].min() > 0.95 * vdd
+    assert regulated[f"v({other}_{name})"][last].max() < 0.05 * vdd
+    start = regulated["time"] < 10e-9
+    assert regulated[f"v({flag}_{name})"][start].max() < 0.05 * vdd
+
+
+def test_regulator_re_centres_while_preset(regulated):
+    assert vr_at(regulated, "end", PRESET_AT) - REG_VR0 > TOP
+    assert abs(vr_at(regulated, "end", PRESET_AT + 0.2e-6) - REG_VR0) < 1.5e-3
+
+
+def test_regulator_holds_while_track_en_is_low(regulated):
+    held = vr_at(regulated, "held", HOLD_AT + 20e-9)
+    assert held - REG_VR0 > 5e-3
+    assert vr_at(regulated, "held", REG_STOP) == pytest.approx(held, abs=0.1e-3)
+
+
+def test_regulator_temperature_and_enable(regulated):
+    assert vr_at(regulated, "hot", REG_STOP) - REG_VR0 == pytest.approx(0.23e-3 * TEMP_STEP, rel=1e-3)
+    assert abs(vr_at(regulated, "off", REG_STOP)) < 1e-6

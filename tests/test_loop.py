@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from mustel import spice
 from mustel.benches import loop
 from mustel.measure import MeasurementError
 
@@ -338,3 +339,77 @@ def test_pll_node_places_the_snapshot_in_the_pll():
     assert loop.pll_node("xreg.vs") == "xpll.xreg.vs"
     assert loop.pll_node("xring.tune_p") == "xpll.xosc.xring.tune_p"
     assert loop.pll_node("ph3") == "xpll.xosc.ph3"
+
+
+# RING SUPPLY AND SLOW PATH
+
+def test_supply_law_recovers_the_ring_figures():
+    levels = np.array([0.49, 0.50, 0.51])
+    offsets = levels - 0.50
+    frequencies = 4e9 * (1 + 3.5 * offsets - 4.0 * offsets ** 2)
+    currents = 3.3e-3 + offsets / 46.0
+    law = loop.supply_law(levels, frequencies, currents)
+    assert law["vr0"] == pytest.approx(0.50)
+    assert law["kvr1"] == pytest.approx(3.5, rel=1e-6)
+    assert law["kvr2"] == pytest.approx(-4.0, rel=1e-4)
+    assert law["dfdvr"] == pytest.approx(3.5 * 4e9, rel=1e-6)
+    assert law["iload"] == pytest.approx(3.3e-3, rel=1e-9)
+    assert law["rload"] == pytest.approx(46.0, rel=1e-6)
+    assert law["f"] == pytest.approx(4e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("levels, currents", [
+    ([0.49, 0.50, 0.52], [3.1e-3, 3.3e-3, 3.5e-3]),  # not equally spaced
+    ([0.49, 0.50, 0.51], [3.5e-3, 3.3e-3, 3.1e-3]),  # current falls with vr
+    ([0.49, 0.51], [3.1e-3, 3.5e-3]),  # two levels
+])
+def test_supply_law_refuses(levels, currents):
+    with pytest.raises(MeasurementError):
+        loop.supply_law(levels, [4e9 + 1e7 * index for index in range(len(levels))], currents)
+
+
+SLOW_FREQUENCY = np.logspace(1, 9, 81)
+
+
+def slow_response(rate=5.6e4, leak_hz=1.3e3, pole_hz=6.5e6):
+    s = 2j * np.pi * SLOW_FREQUENCY
+    return rate / ((s + 2 * np.pi * leak_hz) * (1 + s / (2 * np.pi * pole_hz)))
+
+
+def test_slow_fit_recovers_rate_leak_and_pole():
+    fitted = loop.slow_fit(SLOW_FREQUENCY, slow_response())
+    assert fitted["rate"] == pytest.approx(5.6e4, rel=0.01)
+    assert fitted["leak_hz"] == pytest.approx(1.3e3, rel=0.01)
+    assert fitted["pole_hz"] == pytest.approx(6.5e6, rel=0.02)
+
+
+def test_slow_fit_refuses_a_sweep_that_starts_above_the_leak_or_ends_below_the_pole():
+    with pytest.raises(MeasurementError):
+        loop.slow_fit(SLOW_FREQUENCY, slow_response(leak_hz=20.0))
+    with pytest.raises(MeasurementError):
+        loop.slow_fit(SLOW_FREQUENCY, slow_response(pole_hz=1e10))
+
+
+def test_regulator_fit_takes_the_corner_temperature_and_the_leak():
+    fitted = loop.regulator_fit({"vr0": 0.4956}, {"rate": 5.6e4, "leak_hz": 1.3e3, "pole_hz": 6.5e6}, -40.0)
+    assert fitted == pytest.approx({"vr0": 0.4956, "t0": -40.0, "rate": 5.6e4, "tkeep": 1 / (2 * np.pi * 1.3e3),
+                                    "pole": 6.5e6})
+
+
+def test_regulator_state_takes_vr_the_pass_gate_and_the_slow_node():
+    snapshot = {"vr": 0.49, "xreg.pg": 0.44, "xreg.vs": 0.36, "xreg.vref": 0.37, "xring.tune_p": 0.3}
+    assert loop.regulator_state(snapshot) == {"vr": 0.49, "xreg.pg": 0.44, "xreg.vs": 0.36}
+    with pytest.raises(MeasurementError):
+        loop.regulator_state({"vr": 0.49, "xreg.pg": 0.44})
+
+
+def test_supply_shift_of_a_ramp():
+    time = np.linspace(0, 500e-9, 5001)
+    wave = {"time": time, "v(vr)": 0.5 + 2e3 * time}
+    assert loop.supply_shift_mv(wave, 8e-9) == pytest.approx(2e3 * 492e-9 * 1e3)
+
+
+def test_tracking_drivers_hold_track_en_high():
+    lines = loop.drivers(6, inputs=("track_en",), running=True, tracking=True)
+    assert f"Vlevel_track_en track_en_src 0 dc {spice.vdd()}" in lines
+    assert "Vlevel_track_en track_en_src 0 dc 0.0" in loop.drivers(6, inputs=("track_en",), running=True)

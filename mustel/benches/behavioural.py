@@ -79,7 +79,7 @@ def blocks(swap):
                 "+ clk0 clk90 clk180 clk270 fb vc_p vc_n near_high near_low vdd 0 pll_behavioural "
                 + values({**FIT, **PUMP, "cline": LINE_LOAD})]
 
-    oscillator = ("Xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en 0 clk0 clk90 clk180 clk270 osc_fb 0 "
+    oscillator = ("Xosc vc_p vc_n band0 band1 band2 band3 band4 osc_en 0 0 clk0 clk90 clk180 clk270 osc_fb 0 "
                   "osc_behavioural " + values(FIT | {"cin": LINE_LOAD}))
     divider = "Xdiv clk0 fb vdd 0 divider_behavioural"
     pfd = "Xpfd ref_in fb up upb dn dnb vdd 0 pfd_behavioural"

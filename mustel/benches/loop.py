@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from mustel import measure, model, spice
-from mustel.benches import oscillator, pfdcp
+from mustel.benches import oscillator, pfdcp, reg
 
 REFERENCE_PERIOD = 4e-9
 DIVIDE_RATIO = 16
@@ -123,18 +123,20 @@ INPUTS = ("band0", "band1", "band2", "band3", "band4", "sel0", "sel1", "en", "os
           "preset", "presetb", "track_en")
 
 
-def drivers(band, preset_high=False, pump_start=None, reference_delay=None, inputs=INPUTS, running=False):
+def drivers(band, preset_high=False, pump_start=None, reference_delay=None, inputs=INPUTS, running=False,
+            tracking=False):
     """The named control inputs and the reference through kit buffers on the bench supply vddx.
 
     Static inputs come from DC levels. osc_en rises at OSC_START, or is high from the operating point on
     for a running ring. With pump_start None cp_en is high from the operating point on, with "off" it stays
-    low, otherwise it rises at pump_start. Without a reference delay ref_in stays low.
+    low, otherwise it rises at pump_start. Without a reference delay ref_in stays low. tracking holds
+    track_en high, as after lock.
     """
     vdd = spice.vdd()
     sel0, sel1 = SELECT[DIVIDE_RATIO]
     static = {f"band{index}": (band >> index) & 1 for index in range(5)}
     static.update(sel0=sel0, sel1=sel1, en=1, osc_start=0, preset=int(preset_high),
-                  presetb=1 - int(preset_high), track_en=0)
+                  presetb=1 - int(preset_high), track_en=int(tracking))
     if running:
         static["osc_en"] = 1
     if pump_start is None or pump_start == "off":
@@ -268,59 +270,83 @@ def pll_node(node):
 
 # SETTLING RUN AND BEHAVIOURAL LOOP
 
-def oscillator_line(fit, cin, edge_step=0.0):
-    """The behavioural oscillator with its divided clock standing in for the ring, buffers and dividers.
+def oscillator_line(fit, cin, supply, edge_step=0.0):
+    """The behavioural oscillator with its divided clock standing in for the ring, buffers and dividers, on
+    vr with the ring's supply law (supply_law) and, where supply gives rload, the ring's load line.
 
     Its band and enable inputs are held at ideal levels, since a model input has no load for a driver. A
     non-zero edge_step bounds the time step at its fb edges.
     """
     values = {"f0": fit["f0"], "k1": fit["k1"], "k2": fit["k2"], "code0": fit["code0"], "q1": fit["q1"],
               "q2": fit["q2"], "pole": fit["pole"], "ndiv": DIVIDE_RATIO, "delay": fit["delay"], "cin": cin,
-              "edge_step": edge_step}
+              "edge_step": edge_step, "vr0": supply["vr0"], "kvr1": supply["kvr1"], "kvr2": supply["kvr2"],
+              "iload": supply.get("iload", 0.0), "rload": supply.get("rload", 0.0)}
     bits = " ".join("vdd" if (fit["band"] >> index) & 1 else "0" for index in range(5))
-    return (f"Xosc vc_p vc_n {bits} vdd 0 clk0 clk90 clk180 clk270 fb 0 osc_behavioural "
+    return (f"Xosc vc_p vc_n {bits} vdd 0 vr clk0 clk90 clk180 clk270 fb 0 osc_behavioural "
             + " ".join(f"{key}={value:.6g}" for key, value in values.items()))
 
 
-SETTLING_INPUTS = ("en", "cp_en", "preset", "presetb")
+SETTLING_INPUTS = ("en", "cp_en", "preset", "presetb", "osc_en", "osc_start", "track_en")
+SETTLING_REGULATOR = ("vr", "xreg.pg", "xreg.vs")  # carried from the ring's snapshot
 
 
-def settling_deck(fit, cin, state, stop, pump_start=None, reference_delay=None, pump=None,
+def regulator_state(snapshot):
+    """vr, the pass gate and the slow path node of the ring's snapshot, for the settling run's reg."""
+    missing = [node for node in SETTLING_REGULATOR if node not in snapshot]
+    if missing:
+        raise measure.MeasurementError(f"the ring's snapshot lacks {', '.join(missing)}")
+    return {node: snapshot[node] for node in SETTLING_REGULATOR}
+
+
+def settling_deck(fit, cin, state, supply, regulator, stop, pump_start=None, reference_delay=None, pump=None,
                   save=("v(ref_in)", "v(fb)")):
-    """PFD, pump, filter and bias on transistors around the behavioural oscillator and its divided clock.
+    """PFD, pump, filter, bias and reg on transistors around the behavioural oscillator and its divided
+    clock, with the slow path tracking.
 
-    With pump given (icp, r, c1, c2 of one line) the PFD, pump and filter are behavioural too: the
-    all-behavioural loop. Its C2 leaves out what the oscillator and the wire add to the line.
+    regulator holds reg's carried nodes (regulator_state). With pump given (icp, r, c1, c2 of one line) the
+    PFD, pump and filter are behavioural too, and regulator holds the behavioural regulator's fit
+    (regulator_fit): the all-behavioural loop. Its C2 leaves out what the oscillator and the wire add to the
+    line.
     """
     vdd = spice.vdd()
     transistors = pump is None
     title = "Mustel settling run" if transistors else "Mustel behavioural loop"
     lines = [f"{title}, band {fit['band']}, {fit['vdiff']:+.5f} V", spice.header(),
-             spice.netlist(["bias", "cp", "lf", "pfd"]) if transistors else spice.netlist([]),
+             spice.netlist(["bias", "cp", "lf", "pfd", "reg"]) if transistors else spice.netlist([]),
              f".include {spice.ROOT / 'behavioural' / 'pll_behavioural.sp'}", f".param osc_wire={oscillator.osc_wire():g}",
              "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
     # Only the transistor blocks' inputs need the kit buffers: a model input has no load for a driver.
-    lines += drivers(fit["band"], False, pump_start, reference_delay, SETTLING_INPUTS if transistors else ())
+    lines += drivers(fit["band"], False, pump_start, reference_delay, SETTLING_INPUTS if transistors else (),
+                     running=True, tracking=True)
 
     # LOOP
-    lines.append(oscillator_line(fit, cin, SETTLING_EDGE_STEP if transistors else 0.0))
-    nets = ("ref_in", "fb", "up", "upb", "dn", "dnb", "vc_p", "vc_n", "z_p", "z_n")
+    nets = ("ref_in", "fb", "up", "upb", "dn", "dnb", "vc_p", "vc_n", "z_p", "z_n", "vr", "track_high",
+            "track_low")
     if transistors:
+        lines.append(oscillator_line(fit, cin, supply, SETTLING_EDGE_STEP))
         lines += ["Xbias en ibias vbp vcm vdd 0 bias", "Xpfd ref_in fb up upb dn dnb vdd 0 pfd",
                   "Xcp up upb dn dnb vc_p vc_n vcm ibias cp_en vdd 0 cp",
-                  "Xlf vc_p vc_n z_p z_n vcm preset presetb 0 lf"]
+                  "Xlf vc_p vc_n z_p z_n vcm preset presetb 0 lf",
+                  "Xreg vbp osc_en osc_start preset track_en z_p z_n vr track_high track_low vdd 0 reg"]
         nets += ("ibias", "vbp", "vcm") + SETTLING_INPUTS
     else:
+        # The model's supply input needs no load: the behavioural regulator drives vr as an ideal source.
+        lines.append(oscillator_line(fit, cin, {key: supply[key] for key in ("vr0", "kvr1", "kvr2")}))
         values = " ".join(f"{key}={value:.6g}" for key, value in pump.items())
+        settings = " ".join(f"{key}={value:.6g}" for key, value in regulator.items())
         lines += ["Xpfd ref_in fb up upb dn dnb vdd 0 pfd_behavioural",
-                  f"Xpump up dn vdd 0 vc_p vc_n z_p z_n 0 pump_filter_behavioural {values}"]
+                  f"Xpump up dn vdd 0 vc_p vc_n z_p z_n 0 pump_filter_behavioural {values}",
+                  f"Vtemp temp 0 {regulator['t0']:g}",
+                  f"Xreg vdd 0 0 vdd z_p z_n temp vr track_high track_low 0 reg_behavioural {settings}"]
     lines += [f"Cw_{net} {net} 0 {WIRE}" for net in nets]
 
     # INITIAL STATE
     held = lines_at(fit["vdiff"], state["line"])
+    held.update({"z_p": held["vc_p"], "z_n": held["vc_n"]})
     if transistors:
         held.update(held_pfd("xpfd.", vdd))
         held["xcp.vgp"] = state["vgp"]
+        held.update(regulator)
     lines.append(".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held.items()))
     step = SETTLING_STEP if transistors else BEHAVIOURAL_STEP
     return control("\n".join(lines), stop, step, save, osdi_models(), SETTLING_OPTIONS)
@@ -388,7 +414,7 @@ def divider_deck(stop):
              f".include {spice.ROOT / 'behavioural' / 'pll_behavioural.sp'}", f".param osc_wire={oscillator.osc_wire():g}",
              "Vdd vdd 0 {vdd}", "Vbench vddx 0 {vdd}"]
     lines += drivers(0, pump_start="off", inputs=("sel0", "sel1"))
-    lines += [f"Xosc 0 0 0 0 0 0 0 vdd 0 clk0 clk90 clk180 clk270 osc_fb 0 osc_behavioural "
+    lines += [f"Xosc 0 0 0 0 0 0 0 vdd 0 0 clk0 clk90 clk180 clk270 osc_fb 0 osc_behavioural "
               f"f0={TARGET_HZ:.6g} k1=0 k2=0 code0=0 cin=0",
               "Xtap clk0 tap1 vdd 0 buf", "Xdiv2 tap1 div2_out div2_outb vdd 0 div2",
               "Xdiv div2_out sel0 sel1 fb vdd 0 div678", "Xpfd ref_in fb up upb dn dnb vdd 0 pfd",
@@ -572,7 +598,8 @@ def counter_reset(prefix, vdd):
 
 
 def ring_snapshot(folder, band, vdiff, common):
-    """Node voltages of the ring and its buffers running at the preset, and their frequency.
+    """Node voltages of the ring and its buffers running at the preset, their frequency and the mean of vr
+    over the saved end of the run.
 
     They run as in the tuning runs that set the preset, enabled from their operating point. The loop decks
     start the ring from these voltages because, enabled from a disabled state, the ring's slice bias starts
@@ -595,7 +622,126 @@ def ring_snapshot(folder, band, vdiff, common):
     for node in ("vr", "xreg.pg", "xreg.vs"):
         if node not in state:
             raise measure.MeasurementError(f"the ring's snapshot holds no {node}")
-    return state, frequency
+    return state, frequency, measure.mean_level(wave["time"], wave["v(vr)"], None, None)
+
+
+# RING SUPPLY
+
+SUPPLY_STEP = 0.01  # V each side of the snapshot's vr
+SUPPLY_SETTLE = 3e-9  # the ring starts and settles from the operating point
+SUPPLY_PERIODS = 8
+SUPPLY_SPAN = 8e-9  # vr is averaged over two reference periods at each end of a settling run
+
+
+def supply_run(folder, band, vdiff, common, volts):
+    """Frequency and supply current of the ring and its buffers at the preset, with vr forced to volts."""
+    vdd = spice.vdd()
+    body = spice.netlist(oscillator.BLOCKS) + "\n".join(
+        oscillator.stimulus(band, [(0.0, vdiff)], oscillator.ring_and_buffers(), offset=common - vdd / 2,
+                            supply=volts))
+    stop = float(f"{SUPPLY_SETTLE + 1.3 * SUPPLY_PERIODS / TARGET_HZ:.4e}")
+    save = [f"v({phase})" for phase in oscillator.PHASES] + ["i(vr_held)"]
+    text = control("\n".join([f"Mustel ring at band {band}, {vdiff:+.5f} V, vr forced to {volts:.4f} V",
+                               oscillator.header().rstrip(), f".param osc_wire={oscillator.osc_wire():g}", body]),
+                   stop, max_step(), save, start=SUPPLY_SETTLE)
+    wave = simulate(text, Path(folder) / f"supply_{volts * 1e3:.0f}mv", stop)
+    # The source delivers the ring's current out of its positive node.
+    current = -measure.mean_level(wave["time"], wave["i(vr_held)"], None, None)
+    return oscillator.clock_frequency(wave, None, None), current
+
+
+def supply_law(levels, frequencies, currents):
+    """vr0, kvr1, kvr2, the load's current iload and resistance rload, and df/dvr of the ring at the middle
+    of three equally spaced forced levels of vr.
+
+    f = f(vr0) (1 + kvr1 (vr - vr0) + kvr2 (vr - vr0)^2) through the three frequencies, and the current's
+    slope at vr0 gives rload.
+    """
+    levels, frequencies = measure._pair(("supply levels", "frequencies"), levels, frequencies, 3)
+    _, currents = measure._pair(("supply levels", "currents"), levels, currents, 3)
+    if levels.size != 3 or not np.isclose(levels[1] - levels[0], levels[2] - levels[1], rtol=1e-6):
+        raise measure.MeasurementError("the supply law takes three equally spaced levels")
+    middle = float(levels[1])
+    offsets = levels - middle
+    c, b, a = np.polyfit(offsets, frequencies, 2)
+    _, slope, iload = np.polyfit(offsets, currents, 2)
+    if not a > 0 or not iload > 0:
+        raise measure.MeasurementError(f"the ring at {middle:.4f} V runs at {a:.4g} Hz and draws {iload:.4g} A")
+    if not slope > 0:
+        raise measure.MeasurementError("the ring's supply current does not rise with vr")
+    return {"vr0": middle, "kvr1": float(b / a), "kvr2": float(c / a), "iload": float(iload),
+            "rload": float(1 / slope), "dfdvr": float(b), "f": float(a)}
+
+
+# SLOW PATH
+
+SLOW_DECK = """Mustel slow path on the ring's load line
+.include case.sp
+.options klu rshunt=1e12
+.control
+ac dec 10 10 1e9
+wrdata slow_ac.txt real(v(vr)) imag(v(vr))
+echo mustel: run complete
+.endc
+.end
+"""
+
+
+def slow_response(folder, resistance, source):
+    """vr per volt of z_p - z_n, .ac of bias and reg on the ring's load line (resistance to source) with
+    track_en high and z_p = z_n = vcm, the slow path at its centre.
+
+    The shunt is 1 TOhm here, because 1 GOhm on the slow node would move its 10 MOhm keeper by 1 %.
+    """
+    vcm = spice.vdd() / 2
+    lines, found = [], 0
+    for line in reg.load_case("top", resistance, source, False):
+        for name, phase in (("z_p", 0), ("z_n", 180)):
+            if line.startswith(f"vz_{name[-1]} {name} "):
+                line, found = f"vz_{name[-1]} {name} 0 dc {vcm:.6f} ac 0.5 {phase}", found + 1
+        lines.append(line)
+    if found != 2:
+        raise measure.MeasurementError("the regulator's load case holds no z_p and z_n sources")
+    folder = Path(folder) / "slow_ac"
+    reg.write_case(folder, lines)
+    spice.run(SLOW_DECK, folder, "slow")
+    table = reg.read_columns(folder / "slow_ac.txt", 4)
+    return table[:, 0], table[:, 1] + 1j * table[:, 3]
+
+
+def slow_fit(frequency, response):
+    """Rate (d vr/dt per volt of z_p - z_n, 1/s), leak pole and output pole (Hz) of the slow path from its
+    response K / ((s + wl) (1 + s / wp)).
+
+    K is the largest |H| w, the plateau between the poles. wl follows from K and the response at the lowest
+    frequency, which must lie a decade below it, and wp is where the lag beyond the integrator and the leak
+    reaches 45 degrees.
+    """
+    frequency = measure._series("frequencies", frequency, 10)
+    response = np.asarray(response, dtype=complex)
+    if response.shape != frequency.shape or not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise measure.MeasurementError("slow path response must be finite and non-zero, one value per frequency")
+    w = 2 * np.pi * frequency
+    rate = float(np.max(np.abs(response) * w))
+    leak = rate / abs(response[0])
+    if not w[0] < leak / 10:
+        raise measure.MeasurementError(f"the sweep starts at {frequency[0]:.3g} Hz, within a decade of the "
+                                       f"leak pole at {leak / (2 * np.pi):.3g} Hz")
+    lag = -np.unwrap(np.angle(response)) - np.arctan(w / leak)
+    beyond = np.nonzero(lag >= np.pi / 4)[0]
+    if beyond.size == 0 or beyond[0] == 0:
+        raise measure.MeasurementError("no output pole of the slow path in the sweep")
+    index = beyond[0]
+    place = (np.pi / 4 - lag[index - 1]) / (lag[index] - lag[index - 1])
+    pole = float(np.exp(np.log(frequency[index - 1]) + place * np.log(frequency[index] / frequency[index - 1])))
+    return {"rate": rate, "leak_hz": float(leak / (2 * np.pi)), "pole_hz": pole}
+
+
+def regulator_fit(supply, slow, temperature):
+    """Parameters of the behavioural regulator at the corner: vr0 at the corner's temperature, which is also
+    its t0, the slow path's rate, its leak as the keeper's time constant, and the output pole."""
+    return {"vr0": supply["vr0"], "t0": temperature, "rate": slow["rate"],
+            "tkeep": 1 / (2 * np.pi * slow["leak_hz"]), "pole": slow["pole_hz"]}
 
 
 # PHASE RUNS
@@ -640,12 +786,13 @@ def node_state(wave, time):
     return {"start": float(wave["time"][index]), "state": state}
 
 
-def settling_phase(folder, fit, cin, state):
+def settling_phase(folder, fit, cin, state, supply, regulator):
     """First feedback edge of the settling run's loop with the pump off, and the delay from the reference
     source's start to ref_in, which drives the same PFD and wire in every run."""
     stop = phase_stop(TARGET_HZ)
-    wave = simulate(settling_deck(fit, cin, state, stop, pump_start="off", reference_delay=PHASE_REFERENCE,
-                                  save=("v(ref_in)", "v(fb)")), Path(folder) / "settling_phase", stop)
+    wave = simulate(settling_deck(fit, cin, state, supply, regulator, stop, pump_start="off",
+                                  reference_delay=PHASE_REFERENCE, save=("v(ref_in)", "v(fb)")),
+                    Path(folder) / "settling_phase", stop)
     buffered = measure.crossings(wave["time"], wave["v(ref_in)"], spice.vdd() / 2, "rise")
     if buffered.size == 0:
         raise measure.MeasurementError("no reference edge in the settling phase run")
@@ -680,13 +827,13 @@ def aligned_delay(phase, offset):
 
 # SETTLING AND BEHAVIOURAL RUNS
 
-SETTLING_SAVE = ("v(ref_in)", "v(fb)", "v(vc_p)", "v(vc_n)", "v(z_p)", "v(z_n)", "v(up)")
+SETTLING_SAVE = ("v(ref_in)", "v(fb)", "v(vc_p)", "v(vc_n)", "v(z_p)", "v(z_n)", "v(up)", "v(vr)")
 
 
-def settling_run(folder, fit, cin, state, delay, pump=None):
+def settling_run(folder, fit, cin, state, supply, regulator, delay, pump=None):
     name = "settling" if pump is None else "behavioural"
-    return simulate(settling_deck(fit, cin, state, RUN_END, reference_delay=delay, pump=pump, save=SETTLING_SAVE),
-                    Path(folder) / name, RUN_END)
+    return simulate(settling_deck(fit, cin, state, supply, regulator, RUN_END, reference_delay=delay, pump=pump,
+                                  save=SETTLING_SAVE), Path(folder) / name, RUN_END)
 
 
 def cycle_offsets(wave, first_reference, run_end=RUN_END, count=None):
@@ -819,7 +966,7 @@ def cycle_figures(waves, phase):
     figures["power_mw"] = float(np.mean(powers)) * 1e3
     figures["cycle_f_error_mhz"] = (float(np.mean(frequencies)) - TARGET_HZ) / 1e6
     if supplies:
-        figures["vr_v"] = float(np.mean(supplies))
+        figures["cycle_vr_v"] = float(np.mean(supplies))
     return figures
 
 
@@ -879,13 +1026,23 @@ def preset(folder, jobs, line_sweep=True):
 
 
 def model_offsets(figures, step, cycles):
-    """Edge offsets of the phase-domain model from the bench's own block figures."""
+    """Edge offsets of the phase-domain model from the bench's own block figures, with the slow path."""
     parameters = model.LoopParameters(icp=figures["icp"], r=figures["r"], c1=figures["c1"],
                                       c2=figures["c2"] - figures["cin"], c_line=figures["cin"],
                                       kvco=figures["kvco"], n=DIVIDE_RATIO, f_ref=1 / REFERENCE_PERIOD,
-                                      pole_hz=figures["pole"] or None, delay_s=figures["loop_delay"])
-    return (model.step_offsets(parameters, step, cycles), model.crossover_hz(parameters),
-            model.phase_margin_deg(parameters))
+                                      pole_hz=figures["pole"] or None, delay_s=figures["loop_delay"],
+                                      slow_rate=figures["slow_rate"], slow_leak_hz=figures["slow_leak_hz"],
+                                      reg_pole_hz=figures["reg_pole_hz"])
+    return (model.step_offsets(parameters, step, cycles, z_offset=figures["z_offset"]),
+            model.crossover_hz(parameters), model.phase_margin_deg(parameters))
+
+
+def supply_shift_mv(wave, span=SUPPLY_SPAN):
+    """Mean vr over the last span of a run less that over its first span, mV."""
+    t = wave["time"]
+    first = measure.mean_level(t, wave["v(vr)"], t[0], t[0] + span)
+    last = measure.mean_level(t, wave["v(vr)"], t[-1] - span, t[-1])
+    return (last - first) * 1e3
 
 
 def corner_method(folder):
@@ -914,23 +1071,34 @@ def corner_method(folder):
         icp, pump_knee = jobs.result("icp")
         state = jobs.result("state")
 
-        # SETTLING AND BEHAVIOURAL RUNS
-        # They need only the settling phase run, so they start while the ring core runs to its snapshot.
+        # RING SUPPLY
+        # The snapshot gives vr at the preset and reg's state, and the forced levels the ring's load line
+        # and df/dvr there.
         jobs.submit("snapshot", ring_snapshot, folder, fit["band"], fit["vdiff"], state["line"])
-        jobs.submit("settling_phase", settling_phase, folder, fit, cin, state)
-        settling = jobs.result("settling_phase")
-        delay = aligned_delay(settling, PHASE_STEP)
-        wire = 1e-15 * spice.params()["cap_scale"]
-        pump = {"icp": icp, "r": line["r"], "c1": line["c1"], "c2": line["c2"] - cin - wire, "knee": pump_knee}
-        jobs.submit("settling", settling_run, folder, fit, cin, state, delay)
-        jobs.submit("behavioural", settling_run, folder, fit, cin, state, delay, pump)
-
-        # TEN CYCLES OF EACH SIGN
-        snapshot, core_hz = jobs.result("snapshot")
+        snapshot, core_hz, vr0 = jobs.result("snapshot")
         jobs.submit("pll_phase", pll_phase, folder, fit["band"], fit["vdiff"], state, snapshot)
+        levels = [vr0 - SUPPLY_STEP, vr0, vr0 + SUPPLY_STEP]
+        for index, level in enumerate(levels):
+            jobs.submit(f"supply_{index}", supply_run, folder, fit["band"], fit["vdiff"], state["line"], level)
+        runs = [jobs.result(f"supply_{index}") for index in range(len(levels))]
+        supply = supply_law(levels, [run[0] for run in runs], [run[1] for run in runs])
+        regulator = regulator_state(snapshot)
+        source = supply["vr0"] - supply["iload"] * supply["rload"]
+        jobs.submit("settling_phase", settling_phase, folder, fit, cin, state, supply, regulator)
+        jobs.submit("slow_ac", slow_response, folder, supply["rload"], source)
+
+        # TEN CYCLES OF EACH SIGN, SETTLING AND BEHAVIOURAL RUNS
+        settling = jobs.result("settling_phase")
         pll = {**jobs.result("pll_phase"), "buffer": settling["buffer"]}
         for name, offset in (("late", CYCLE_ERROR), ("early", -CYCLE_ERROR)):
             jobs.submit(name, cycle_run, folder, fit["band"], fit["vdiff"], pll, offset)
+        delay = aligned_delay(settling, PHASE_STEP)
+        jobs.submit("settling", settling_run, folder, fit, cin, state, supply, regulator, delay)
+        slow = slow_fit(*jobs.result("slow_ac"))
+        wire = 1e-15 * spice.params()["cap_scale"]
+        pump = {"icp": icp, "r": line["r"], "c1": line["c1"], "c2": line["c2"] - cin - wire, "knee": pump_knee}
+        fitted = regulator_fit(supply, slow, oscillator.temperature())
+        jobs.submit("behavioural", settling_run, folder, fit, cin, state, supply, fitted, delay, pump)
         settled = jobs.result("settling")
         behavioural = jobs.result("behavioural")
         cycles = cycle_figures({"late": jobs.result("late"), "early": jobs.result("early")}, pll)
@@ -949,7 +1117,9 @@ def corner_method(folder):
 
     # MODEL
     figures = {"icp": icp, "cin": cin, "kvco": fit["kvco"], "pole": fit["pole"], **line,
-               "loop_delay": fit["delay"] + pfd_delay(settled, references[0])}
+               "loop_delay": fit["delay"] + pfd_delay(settled, references[0]),
+               "slow_rate": supply["dfdvr"] * slow["rate"], "slow_leak_hz": slow["leak_hz"],
+               "reg_pole_hz": slow["pole_hz"], "z_offset": fit["vdiff"]}
     predicted, crossover, margin = model_offsets(figures, step, offsets.size)
     np.savetxt(Path(folder) / "offsets.csv", np.column_stack([references, offsets, behavioural_offsets, predicted]),
                delimiter=",", header="reference_s,settling_s,behavioural_s,model_s", comments="")
@@ -962,6 +1132,12 @@ def corner_method(folder):
         "knee_mv": pump_knee * 1e3,
         "r_kohm": line["r"] / 1e3, "c1_pf": line["c1"] * 1e12, "c2_pf": line["c2"] * 1e12,
         "line_load_ff": cin * 1e15, "line_leak_ns": line["g"] * 1e9,
+        "vr_v": supply["vr0"], "ring_load_ma": supply["iload"] * 1e3, "ring_load_ohm": supply["rload"],
+        "dfdvr_ghz_per_v": supply["dfdvr"] / 1e9, "kvr1_per_v": supply["kvr1"], "kvr2_per_v2": supply["kvr2"],
+        "supply_error_mhz": (supply["f"] - core_hz) / 1e6,
+        "slow_gain_per_s": slow["rate"], "slow_rate_mhz_per_us": figures["slow_rate"] / 1e12,
+        "slow_leak_hz": slow["leak_hz"], "reg_pole_mhz": slow["pole_hz"] / 1e6,
+        "settling_vr_shift_mv": supply_shift_mv(settled), "behavioural_vr_shift_mv": supply_shift_mv(behavioural),
         "locked": int(report.locked), "settle_ns": None if report.settle_time is None else report.settle_time * 1e9,
         "final_offset_ps": report.mean_offset * 1e12, "drift_ps": report.drift * 1e12,
         "largest_offset_ps": float(np.max(np.abs(offsets))) * 1e12,
@@ -1010,7 +1186,7 @@ def whole_loop(folder):
         fit = preset(folder, jobs, line_sweep=False)
         state = jobs.result("state")
         jobs.submit("snapshot", ring_snapshot, folder, fit["band"], fit["vdiff"], state["line"])
-        snapshot, core_hz = jobs.result("snapshot")
+        snapshot, core_hz, _ = jobs.result("snapshot")
         jobs.submit("pll_phase", pll_phase, folder, fit["band"], fit["vdiff"], state, snapshot)
         phase = {"fb": jobs.result("pll_phase")["fb"], "buffer": jobs.result("reference")}
         delay = aligned_delay(phase, PHASE_STEP)
@@ -1044,7 +1220,9 @@ def whole_loop(folder):
 
 FORMATS = {"preset_band": "d", "locked": "d", "cycle_errors": "d", "correction_ok": "d", "preset_vdiff_v": ".5f",
            "q1": ".5f", "q2": ".6f", "kvco_ghz_per_v": ".4f", "f0_ghz": ".5f", "k1_ghz_per_v": ".4f",
-           "k2_ghz_per_v2": ".4f", "spur_dbc": ".1f", "settle_ns": ".1f", "vr_v": ".4f"}
+           "k2_ghz_per_v2": ".4f", "spur_dbc": ".1f", "settle_ns": ".1f", "vr_v": ".4f", "cycle_vr_v": ".4f",
+           "ring_load_ma": ".4f", "ring_load_ohm": ".2f", "kvr1_per_v": ".4f", "kvr2_per_v2": ".3f",
+           "slow_gain_per_s": ".4g", "slow_leak_hz": ".1f"}
 
 
 def main(argv=None):
