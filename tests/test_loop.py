@@ -368,28 +368,6 @@ def test_supply_law_refuses(levels, currents):
         loop.supply_law(levels, [4e9 + 1e7 * index for index in range(len(levels))], currents)
 
 
-SLOW_FREQUENCY = np.logspace(1, 9, 81)
-
-
-def slow_response(rate=5.6e4, leak_hz=1.3e3, pole_hz=6.5e6):
-    s = 2j * np.pi * SLOW_FREQUENCY
-    return rate / ((s + 2 * np.pi * leak_hz) * (1 + s / (2 * np.pi * pole_hz)))
-
-
-def test_slow_fit_recovers_rate_leak_and_pole():
-    fitted = loop.slow_fit(SLOW_FREQUENCY, slow_response())
-    assert fitted["rate"] == pytest.approx(5.6e4, rel=0.01)
-    assert fitted["leak_hz"] == pytest.approx(1.3e3, rel=0.01)
-    assert fitted["pole_hz"] == pytest.approx(6.5e6, rel=0.02)
-
-
-def test_slow_fit_refuses_a_sweep_that_starts_above_the_leak_or_ends_below_the_pole():
-    with pytest.raises(MeasurementError):
-        loop.slow_fit(SLOW_FREQUENCY, slow_response(leak_hz=20.0))
-    with pytest.raises(MeasurementError):
-        loop.slow_fit(SLOW_FREQUENCY, slow_response(pole_hz=1e10))
-
-
 def test_regulator_fit_takes_the_corner_temperature_and_the_leak():
     fitted = loop.regulator_fit({"vr0": 0.4956}, {"rate": 5.6e4, "leak_hz": 1.3e3, "pole_hz": 6.5e6}, -40.0)
     assert fitted == pytest.approx({"vr0": 0.4956, "t0": -40.0, "rate": 5.6e4, "tkeep": 1 / (2 * np.pi * 1.3e3),

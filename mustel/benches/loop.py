@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from mustel import measure, model, spice
-from mustel.benches import oscillator, pfdcp, reg
+from mustel.benches import model as model_bench
+from mustel.benches import oscillator, pfdcp
 
 REFERENCE_PERIOD = 4e-9
 DIVIDE_RATIO = 16
@@ -675,68 +676,6 @@ def supply_law(levels, frequencies, currents):
 
 # SLOW PATH
 
-SLOW_DECK = """Mustel slow path on the ring's load line
-.include case.sp
-.options klu rshunt=1e12
-.control
-ac dec 10 10 1e9
-wrdata slow_ac.txt real(v(vr)) imag(v(vr))
-echo mustel: run complete
-.endc
-.end
-"""
-
-
-def slow_response(folder, resistance, source):
-    """vr per volt of z_p - z_n, .ac of bias and reg on the ring's load line (resistance to source) with
-    track_en high and z_p = z_n = vcm, the slow path at its centre.
-
-    The shunt is 1 TOhm here, because 1 GOhm on the slow node would move its 10 MOhm keeper by 1 %.
-    """
-    vcm = spice.vdd() / 2
-    lines, found = [], 0
-    for line in reg.load_case("top", resistance, source, False):
-        for name, phase in (("z_p", 0), ("z_n", 180)):
-            if line.startswith(f"vz_{name[-1]} {name} "):
-                line, found = f"vz_{name[-1]} {name} 0 dc {vcm:.6f} ac 0.5 {phase}", found + 1
-        lines.append(line)
-    if found != 2:
-        raise measure.MeasurementError("the regulator's load case holds no z_p and z_n sources")
-    folder = Path(folder) / "slow_ac"
-    reg.write_case(folder, lines)
-    spice.run(SLOW_DECK, folder, "slow")
-    table = reg.read_columns(folder / "slow_ac.txt", 4)
-    return table[:, 0], table[:, 1] + 1j * table[:, 3]
-
-
-def slow_fit(frequency, response):
-    """Rate (d vr/dt per volt of z_p - z_n, 1/s), leak pole and output pole (Hz) of the slow path from its
-    response K / ((s + wl) (1 + s / wp)).
-
-    K is the largest |H| w, the plateau between the poles. wl follows from K and the response at the lowest
-    frequency, which must lie a decade below it, and wp is where the lag beyond the integrator and the leak
-    reaches 45 degrees.
-    """
-    frequency = measure._series("frequencies", frequency, 10)
-    response = np.asarray(response, dtype=complex)
-    if response.shape != frequency.shape or not np.all(np.isfinite(response)) or np.any(response == 0):
-        raise measure.MeasurementError("slow path response must be finite and non-zero, one value per frequency")
-    w = 2 * np.pi * frequency
-    rate = float(np.max(np.abs(response) * w))
-    leak = rate / abs(response[0])
-    if not w[0] < leak / 10:
-        raise measure.MeasurementError(f"the sweep starts at {frequency[0]:.3g} Hz, within a decade of the "
-                                       f"leak pole at {leak / (2 * np.pi):.3g} Hz")
-    lag = -np.unwrap(np.angle(response)) - np.arctan(w / leak)
-    beyond = np.nonzero(lag >= np.pi / 4)[0]
-    if beyond.size == 0 or beyond[0] == 0:
-        raise measure.MeasurementError("no output pole of the slow path in the sweep")
-    index = beyond[0]
-    place = (np.pi / 4 - lag[index - 1]) / (lag[index] - lag[index - 1])
-    pole = float(np.exp(np.log(frequency[index - 1]) + place * np.log(frequency[index] / frequency[index - 1])))
-    return {"rate": rate, "leak_hz": float(leak / (2 * np.pi)), "pole_hz": pole}
-
-
 def regulator_fit(supply, slow, temperature):
     """Parameters of the behavioural regulator at the corner: vr0 at the corner's temperature, which is also
     its t0, the slow path's rate, its leak as the keeper's time constant, and the output pole."""
@@ -1085,7 +1024,8 @@ def corner_method(folder):
         regulator = regulator_state(snapshot)
         source = supply["vr0"] - supply["iload"] * supply["rload"]
         jobs.submit("settling_phase", settling_phase, folder, fit, cin, state, supply, regulator)
-        jobs.submit("slow_ac", slow_response, folder, supply["rload"], source)
+        jobs.submit("slow_path", model_bench.slow_path, Path(folder) / "slow_path", supply["rload"], source,
+                    fit["vdiff"])
 
         # TEN CYCLES OF EACH SIGN, SETTLING AND BEHAVIOURAL RUNS
         settling = jobs.result("settling_phase")
@@ -1094,7 +1034,7 @@ def corner_method(folder):
             jobs.submit(name, cycle_run, folder, fit["band"], fit["vdiff"], pll, offset)
         delay = aligned_delay(settling, PHASE_STEP)
         jobs.submit("settling", settling_run, folder, fit, cin, state, supply, regulator, delay)
-        slow = slow_fit(*jobs.result("slow_ac"))
+        slow = jobs.result("slow_path")
         wire = 1e-15 * spice.params()["cap_scale"]
         pump = {"icp": icp, "r": line["r"], "c1": line["c1"], "c2": line["c2"] - cin - wire, "knee": pump_knee}
         fitted = regulator_fit(supply, slow, oscillator.temperature())
