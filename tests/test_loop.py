@@ -368,10 +368,34 @@ def test_supply_law_refuses(levels, currents):
         loop.supply_law(levels, [4e9 + 1e7 * index for index in range(len(levels))], currents)
 
 
+def test_slow_probe_keeps_away_from_the_centre():
+    assert loop.slow_probe(0.035) == pytest.approx(0.035)
+    assert loop.slow_probe(-0.035) == pytest.approx(-0.035)
+    assert loop.slow_probe(0.002) == pytest.approx(0.01)
+    assert loop.slow_probe(-0.002) == pytest.approx(-0.01)
+    assert loop.slow_probe(0.0) == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("level", [0.035, -0.035])
+def test_slow_law_recovers_zsat_and_the_secant(level):
+    rate, zsat = 6e4, 0.05
+    centre, probe = {"rate": rate}, {"rate": rate / np.cosh(level / zsat) ** 2}
+    law = loop.slow_law(centre, probe, level, level)
+    assert law["zsat"] == pytest.approx(zsat, rel=1e-9)
+    assert law["secant"] == pytest.approx(rate * zsat * np.tanh(level / zsat) / level, rel=1e-9)
+    assert loop.slow_law(centre, probe, level, 0.0)["secant"] == pytest.approx(rate)
+
+
+def test_slow_law_refuses_a_gain_that_does_not_fall_off_centre():
+    with pytest.raises(MeasurementError):
+        loop.slow_law({"rate": 6e4}, {"rate": 6.1e4}, 0.02, 0.02)
+
+
 def test_regulator_fit_takes_the_corner_temperature_and_the_leak():
-    fitted = loop.regulator_fit({"vr0": 0.4956}, {"rate": 5.6e4, "leak_hz": 1.3e3, "pole_hz": 6.5e6}, -40.0)
-    assert fitted == pytest.approx({"vr0": 0.4956, "t0": -40.0, "rate": 5.6e4, "tkeep": 1 / (2 * np.pi * 1.3e3),
-                                    "pole": 6.5e6})
+    fitted = loop.regulator_fit({"vr0": 0.4956}, {"rate": 5.6e4, "leak_hz": 1.3e3, "pole_hz": 6.5e6},
+                                {"zsat": 0.05, "secant": 5e4}, -40.0)
+    assert fitted == pytest.approx({"vr0": 0.4956, "t0": -40.0, "rate": 5.6e4, "zsat": 0.05,
+                                    "tkeep": 1 / (2 * np.pi * 1.3e3), "pole": 6.5e6})
 
 
 def test_regulator_state_takes_vr_the_pass_gate_and_the_slow_node():

@@ -676,11 +676,38 @@ def supply_law(levels, frequencies, currents):
 
 # SLOW PATH
 
-def regulator_fit(supply, slow, temperature):
+SLOW_PROBE = 10e-3  # smallest z_p - z_n of the second slow path .ac, V
+
+
+def slow_probe(vdiff):
+    """z_p - z_n of the slow path's second .ac: the preset's control, or SLOW_PROBE of its sign when the
+    preset lies nearer the centre, where the gain would not differ from the centre's."""
+    if abs(vdiff) >= SLOW_PROBE:
+        return float(vdiff)
+    return float(np.copysign(SLOW_PROBE, vdiff))
+
+
+def slow_law(centre, probe, level, vdiff):
+    """zsat of the transconductor's law rate zsat tanh(z / zsat) from the slow path's rate at the centre and
+    at z = level, and the secant rate at the preset's control vdiff, drive over z, for the linear model.
+
+    The law's slope falls as sech^2(z / zsat), so the ratio of the two rates gives zsat.
+    """
+    ratio = probe["rate"] / centre["rate"]
+    if not 0 < ratio < 1:
+        raise measure.MeasurementError(f"the slow path's rate at {level * 1e3:+.1f} mV is {ratio:.3f} of the "
+                                       "centre's, not below it")
+    zsat = abs(level) / float(np.arccosh(1 / np.sqrt(ratio)))
+    secant = centre["rate"] * (zsat * np.tanh(vdiff / zsat) / vdiff if vdiff else 1.0)
+    return {"zsat": zsat, "secant": float(secant)}
+
+
+def regulator_fit(supply, centre, law, temperature):
     """Parameters of the behavioural regulator at the corner: vr0 at the corner's temperature, which is also
-    its t0, the slow path's rate, its leak as the keeper's time constant, and the output pole."""
-    return {"vr0": supply["vr0"], "t0": temperature, "rate": slow["rate"],
-            "tkeep": 1 / (2 * np.pi * slow["leak_hz"]), "pole": slow["pole_hz"]}
+    its t0, the slow path's rate at the centre and the fitted zsat, its leak as the keeper's time constant,
+    and the output pole."""
+    return {"vr0": supply["vr0"], "t0": temperature, "rate": centre["rate"], "zsat": law["zsat"],
+            "tkeep": 1 / (2 * np.pi * centre["leak_hz"]), "pole": centre["pole_hz"]}
 
 
 # PHASE RUNS
@@ -1024,8 +1051,9 @@ def corner_method(folder):
         regulator = regulator_state(snapshot)
         source = supply["vr0"] - supply["iload"] * supply["rload"]
         jobs.submit("settling_phase", settling_phase, folder, fit, cin, state, supply, regulator)
-        jobs.submit("slow_path", model_bench.slow_path, Path(folder) / "slow_path", supply["rload"], source,
-                    fit["vdiff"])
+        level = slow_probe(fit["vdiff"])
+        for name, z in (("slow_centre", 0.0), ("slow_probe", level)):
+            jobs.submit(name, model_bench.slow_path, Path(folder) / name, supply["rload"], source, z)
 
         # TEN CYCLES OF EACH SIGN, SETTLING AND BEHAVIOURAL RUNS
         settling = jobs.result("settling_phase")
@@ -1034,10 +1062,11 @@ def corner_method(folder):
             jobs.submit(name, cycle_run, folder, fit["band"], fit["vdiff"], pll, offset)
         delay = aligned_delay(settling, PHASE_STEP)
         jobs.submit("settling", settling_run, folder, fit, cin, state, supply, regulator, delay)
-        slow = jobs.result("slow_path")
+        slow = jobs.result("slow_centre")
+        law = slow_law(slow, jobs.result("slow_probe"), level, fit["vdiff"])
         wire = 1e-15 * spice.params()["cap_scale"]
         pump = {"icp": icp, "r": line["r"], "c1": line["c1"], "c2": line["c2"] - cin - wire, "knee": pump_knee}
-        fitted = regulator_fit(supply, slow, oscillator.temperature())
+        fitted = regulator_fit(supply, slow, law, oscillator.temperature())
         jobs.submit("behavioural", settling_run, folder, fit, cin, state, supply, fitted, delay, pump)
         settled = jobs.result("settling")
         behavioural = jobs.result("behavioural")
@@ -1058,7 +1087,7 @@ def corner_method(folder):
     # MODEL
     figures = {"icp": icp, "cin": cin, "kvco": fit["kvco"], "pole": fit["pole"], **line,
                "loop_delay": fit["delay"] + pfd_delay(settled, references[0]),
-               "slow_rate": supply["dfdvr"] * slow["rate"], "slow_leak_hz": slow["leak_hz"],
+               "slow_rate": supply["dfdvr"] * law["secant"], "slow_leak_hz": slow["leak_hz"],
                "reg_pole_hz": slow["pole_hz"], "z_offset": fit["vdiff"]}
     predicted, crossover, margin = model_offsets(figures, step, offsets.size)
     np.savetxt(Path(folder) / "offsets.csv", np.column_stack([references, offsets, behavioural_offsets, predicted]),
@@ -1075,7 +1104,8 @@ def corner_method(folder):
         "vr_v": supply["vr0"], "ring_load_ma": supply["iload"] * 1e3, "ring_load_ohm": supply["rload"],
         "dfdvr_ghz_per_v": supply["dfdvr"] / 1e9, "kvr1_per_v": supply["kvr1"], "kvr2_per_v2": supply["kvr2"],
         "supply_error_mhz": (supply["f"] - core_hz) / 1e6,
-        "slow_gain_per_s": slow["rate"], "slow_rate_mhz_per_us": figures["slow_rate"] / 1e12,
+        "slow_gain_per_s": slow["rate"], "slow_zsat_mv": law["zsat"] * 1e3, "slow_secant_per_s": law["secant"],
+        "slow_rate_mhz_per_us": figures["slow_rate"] / 1e12,
         "slow_leak_hz": slow["leak_hz"], "reg_pole_mhz": slow["pole_hz"] / 1e6,
         "settling_vr_shift_mv": supply_shift_mv(settled), "behavioural_vr_shift_mv": supply_shift_mv(behavioural),
         "locked": int(report.locked), "settle_ns": None if report.settle_time is None else report.settle_time * 1e9,
@@ -1162,7 +1192,7 @@ FORMATS = {"preset_band": "d", "locked": "d", "cycle_errors": "d", "correction_o
            "q1": ".5f", "q2": ".6f", "kvco_ghz_per_v": ".4f", "f0_ghz": ".5f", "k1_ghz_per_v": ".4f",
            "k2_ghz_per_v2": ".4f", "spur_dbc": ".1f", "settle_ns": ".1f", "vr_v": ".4f", "cycle_vr_v": ".4f",
            "ring_load_ma": ".4f", "ring_load_ohm": ".2f", "kvr1_per_v": ".4f", "kvr2_per_v2": ".3f",
-           "slow_gain_per_s": ".4g", "slow_leak_hz": ".1f"}
+           "slow_gain_per_s": ".4g", "slow_secant_per_s": ".4g", "slow_leak_hz": ".1f"}
 
 
 def main(argv=None):
