@@ -8,20 +8,27 @@ at each corner (note "Closed loop"), and pll_behavioural's defaults are its tt f
 
 The model uses ref_in, cp_en, preset, the four clocks, fb, vc_p and vc_n. en, osc_en, presetb, band0 to
 band4, sel0 and sel1 of pll_behavioural are connected but not used, because that subcircuit has one band and
-one divide ratio and runs from the start. The oscillator on its own (osc_behavioural) takes the band code,
-an enable, a fractional shift and the divide ratio of its own divided clock.
+one divide ratio and runs from the start. Its oscillator's vr is tied to vss and not read (vr0 = 0). The
+oscillator on its own (osc_behavioural) takes the band code, an enable, a fractional shift, the ring supply
+vr and the divide ratio of its own divided clock. The regulator on its own (reg_behavioural) wraps
+behavioural/regulator.va.
 
 ## Blocks
 
-Every figure below is from the model or from the schematic, as the last column says.
+Every figure below is from the model or from the schematic, as the last column says. The ring supply and
+regulator rows come from the loop bench's tt run of section "Runs" (schematic with doubled oscillator wire
+loads). The oscillator, divided clock, line load and pump rows are pll_behavioural's defaults, from the loop
+bench's tt run on the schematic with 1x oscillator wire loads (note "Closed loop", section "Results").
 
 | Block | Model | Parameters at tt | Source |
 |---|---|---|---|
-| oscillator | phase integrator, f = (f0 + k1 vt + k2 vt^2) r(code) (1 + shift), with vt = vc_p - vc_n behind one pole and r(code) = (1 + q1 code0 + q2 code0^2) / (1 + q1 code + q2 code^2); four clocks vdd/2 (1 + tanh(4 sin(phase))) | FIT | the loop bench's tuning runs of the transistor ring, its band law from the centre frequencies of bands 0, 31 and the bands near 4.0 GHz, and one pole with the delay of the two followers' poles (schematic) |
-| divided clock | fb of the oscillator, ndiv clock cycles a period, rising `delay` after the clk0 edge that ends its count | ndiv 16, delay DELAY | the loop bench's run of buf, div2 and div678 behind the model oscillator (schematic) |
-| line load | capacitor cin from each line to vss in the oscillator | CIN | the ring's tuning input, .ac at its operating point, in the loop bench (schematic) |
-| pump | UP sinks from vc_n and DN from vc_p, tanh switching over 20 mV of the logic input, enabled by cp_en | Icp ICP at vdd/2 | the loop bench's operating point of bias and pump (schematic) |
-| pump compliance | current times tanh(line / knee), normalised at vdd/2 | knee KNEE | the same operating point with the lines at 0.15 V (schematic) |
+| oscillator | phase integrator, f = (f0 + k1 vt + k2 vt^2) r(code) (1 + shift), with vt = vc_p - vc_n behind one pole and r(code) = (1 + q1 code0 + q2 code0^2) / (1 + q1 code + q2 code^2); four clocks vdd/2 (1 + tanh(4 sin(phase))) | band 10: f0 4.0192 GHz, k1 0.7425 GHz/V, k2 -0.2127 GHz/V^2, q1 0.02835, q2 7e-5, pole 826 MHz | the loop bench's tuning runs of the transistor ring, its band law from the centre frequencies of bands 0, 31 and the bands near 4.0 GHz, and one pole with the delay of the two followers' poles (schematic) |
+| divided clock | fb of the oscillator, ndiv clock cycles a period, rising `delay` after the clk0 edge that ends its count | ndiv 16, delay 58.5 ps | the loop bench's run of buf, div2 and div678 behind the model oscillator (schematic) |
+| line load | capacitor cin from each line to vss in the oscillator | 0.237 pF | the ring's tuning input, .ac at its operating point, in the loop bench (schematic) |
+| ring supply | f times 1 + kvr1 (vr - vr0) + kvr2 (vr - vr0)^2; with rload > 0 the oscillator draws iload + (vr - vr0) / rload from vr while enabled | band 6: vr0 0.4956 V, kvr1 3.55 /V, kvr2 -4.6 /V^2, iload 3.29 mA, rload 46.4 Ohm | the loop bench's ring snapshot and three runs of the ring with vr forced to vr0 and 10 mV either side (schematic) |
+| regulator | vr0 plus the slow node behind one pole; the slow node integrates rate zsat tanh((z_p - z_n) / zsat) while track_en is high, with a keeper tkeep, soft range ends and end flags | vr0 0.4956 V, rate 5.87e4 /s, zsat 54 mV, tkeep 120 us, pole 6.79 MHz | the loop bench's ring snapshot and the model bench's .ac of reg on the ring's load line at z_p = z_n and at the preset's control (schematic) |
+| pump | UP sinks from vc_n and DN from vc_p, tanh switching over 20 mV of the logic input, enabled by cp_en | Icp 297.7 uA at vdd/2 | the loop bench's operating point of bias and pump (schematic) |
+| pump compliance | current times tanh(line / knee), normalised at vdd/2 | knee 101.4 mV | the same operating point with the lines at 0.15 V (schematic) |
 | common-mode hold | equal currents into both lines, 0.1 mS with an integral of 300 ns, toward vdd/2 | | chosen from the pump swap of the first loop |
 | preset | 1 kOhm from each line to vdd/2 while preset is high | | |
 | filter | R, C1 and C2 from each line to vss | 5.3 kOhm, 15 pF, 0.12 pF | the loop bench's fit of the line impedance, less the ring's load and the wire |
@@ -59,21 +66,42 @@ from 436 to 500 ns). The bench fails when the offset grows over the first cycle 
 is what a PFD paired with the wrong edges gives. Its swaps put one block on transistors: the PFD, the divider
 (buf, div2 and div678), the pump with filter and bias, or the ring with its buffers and div2.
 
-The loop bench builds its own all-behavioural loop from osc_behavioural (with its divided clock), the
-XSPICE PFD and pump_filter_behavioural, each fitted at its corner, and compares it with its settling run
-(note "Closed loop"). The options are those of the loop bench (`method=trap klu rshunt=1e9`) with a maximum
+The loop bench builds its own all-behavioural loop from osc_behavioural (with its divided clock and its
+supply law), the XSPICE PFD, pump_filter_behavioural and reg_behavioural, each fitted at its corner, and
+compares it with its settling run, where reg is on transistors (note "Closed loop"). The regulator's
+temperature input is a constant source at the corner's temperature, and its t0 is the same, so its
+coefficient does not act. It drives vr as an ideal source, so the oscillator there draws no load. The options are those of the loop bench (`method=trap klu rshunt=1e9`) with a maximum
 step of 2.9979 ps.
 
 tests/test_behavioural.py compiles both files afresh and runs the oscillator and the pump alone for 3 ns
 (under a second). It checks the frequency at -0.1, 0 and +0.1 V against the fit within 0.5 %, the order of
 the three, the quadrature and swing of the clocks, the band law, the shift, the enable, the pole, the
-divided clock, the pump's rate on 15 pF lines and its current into a line held at 0.15 V. A second deck runs
+divided clock, the pump's rate on 15 pF lines and its current into a line held at 0.15 V. A supply deck
+checks the oscillator's frequency on a vr 20 mV above vr0 against the supply law within 0.2 %, the current
+that it draws there (and none while disabled), the fb period at sel0 and sel1 for 12, 14 and 16, and a
+change from 16 to 12 mid-run, after which the first fb edge comes when the share of the cycle left at 16 is
+done at 12 (within 10 ps). A regulator deck (2 us) checks the tracking rate rate zsat tanh(z / zsat) of
+each sign within 1 %, that the node stops within 4 mV beyond each end of its range with that end's flag set
+and the other clear, that preset re-centres it within 1.5 mV in 0.2 us, that it holds within 0.1 mV while
+track_en is low, the temperature coefficient and the disabled output. A second deck runs
 the oscillator alone under a 100 ps maximum step with edge_step = 1 ps and checks that every step within
 20 ps of an fb edge keeps to the bound and that the steps away from the edges grow past 20 ps.
 
 ## Runs
 
-SWAPS
+With the ring supply input and the regulator in place, the behavioural bench was run at tt on its own fit
+(BAND 8, FIT), once as the all-behavioural loop and once with the pump swap, `python3 -m
+mustel.benches.behavioural [--swap pump]` with SIGNOFF_DIR=/work/scratch/i14/loopb/behavioural, beside the
+loop bench. pll_behavioural leaves vr unread, so the all-behavioural loop repeats the run of section "Ring
+swap on reg" to the last digit.
+
+| Run | locked | settle_ns | final offset (ps) | drift (ps a cycle) | spur (dBc) | CPU s |
+|---|---|---|---|---|---|---|
+| all behavioural | 1 | 268.7 | -0.23 | -0.05 | -64.4 | 183 |
+| pump, filter and bias on transistors (`--swap pump`) | 1 | 300.7 | -8.57 | 0.17 | -54.5 | 306 |
+
+The PFD, divider and ring swaps were not run again. The loop bench's all-behavioural loop with the
+behavioural regulator, fitted at each corner, is compared with its settling run in the note "Closed loop".
 
 ## Problems met
 

@@ -3,9 +3,9 @@
 The whole PLL on transistors costs about 12 CPU seconds a simulated nanosecond at tt (3 ps steps), so a
 500 ns settling run would take over 100 CPU minutes a corner. The loop bench (mustel/benches/loop.py)
 therefore checks the loop at N = 16 in two runs at every corner: a settling run with transistor PFD, pump,
-filter and bias around a behavioural oscillator fitted at the corner, and ten reference cycles of the whole
-PLL on transistors, started in lock with a phase error of each sign. The 500 ns loop on transistors stays as
-`make loop-full`, outside CI.
+filter, bias and regulator around a behavioural oscillator fitted at the corner, with the regulator's slow
+path tracking as after lock, and ten reference cycles of the whole PLL on transistors, started in lock with
+a phase error of each sign. The 500 ns loop on transistors stays as `make loop-full`, outside CI.
 
 ## Method
 
@@ -31,14 +31,34 @@ Short runs at the corner give the other block figures:
 | Icp | operating point of bias and pump with both tails steered into lines held at vcm (pfdcp bench's tail deck) |
 | R, C1, C2 and the line load | .ac of one line in differential mode: pump (enabled, idle), filter and the ring's tuning input at its operating point, fitted from 100 kHz to 50 MHz |
 | pump state | the pfdcp bench's nominal warm-up, 24 cycles: the lines' common mode and the pump's source gate vgp in lock |
+| vr at the preset (`vr_v`) | mean of vr over the last 2 ns of the ring snapshot (section "Ten cycles on transistors"), the ring and buffers on reg at the preset |
+| ring's load on vr and df/dvr | three runs of the ring and buffers at the preset with vr forced to `vr_v` and 10 mV either side (5.6 ns each, read after 3 ns) |
+| slow path | the model bench's `slow_path` twice: .ac of bias and reg on the ring's load line, track_en high, 10 Hz to 1 GHz, at z_p = z_n and at the preset's control (10 mV of its sign if it lies nearer the centre) |
+
+From the three forced runs, a quadratic in vr - vr0 through the frequencies gives df/dvr (`dfdvr_ghz_per_v`),
+kvr1 = (df/dvr) / f and kvr2, and the supply current's slope gives the load line: `ring_load_ma` at vr0 and
+the incremental resistance `ring_load_ohm`. The slow path's .ac loads vr with that line, rload to a source
+at vr0 - iload rload. Its response vr / (z_p - z_n) is fitted as
+K / ((s + wl) (1 + s / wp)) from 100 Hz to 3 MHz (note "Loop model", section "Model bench"): K
+(`slow_gain_per_s`, d vr/dt per volt), the leak wl (`slow_leak_hz`) and the regulator's pole wp
+(`reg_pole_mhz`), each from the centre's .ac. The transconductor's gain falls away from z_p = z_n, and the
+behavioural regulator takes it as the slope of K zsat tanh(z / zsat), so the ratio of the two rates,
+sech^2(z / zsat), gives zsat (`slow_zsat_mv`). The secant rate at the preset's control, K zsat tanh(z /
+zsat) / z (`slow_secant_per_s`), is the drive per volt at the lock state, which the linear model takes.
 
 ### Settling run
 
 Transistor PFD, pump, filter and bias drive the behavioural oscillator, whose divided clock (divide ratio
-16, the measured divider delay) stands in for the ring, buffers and dividers. The lines start at the
-preset, at the pump state's common mode, with vgp at its lock level and the pump on from the operating point.
+16, the measured divider delay) stands in for the ring, buffers and dividers. reg runs on transistors beside
+them: bias feeds its vbp, its slow path reads the transistor filter's z_p and z_n, and its vr supplies the
+oscillator model, which runs at f (1 + kvr1 (vr - vr0) + kvr2 (vr - vr0)^2) and draws the ring's load line
+from vr. osc_en and track_en are high, osc_start and preset low, each through a kit BUFx2, so the slow path
+tracks as after lock. The lines start at the preset, at the pump state's common mode, with vgp at its lock
+level and the pump on from the operating point. z_p and z_n start at the lines' levels, and vr, the pass
+device's gate (xreg.pg) and the slow path's capacitor node (xreg.vs) at the ring snapshot's values.
 A run with the pump off finds the first feedback edge, and the reference is placed 0.5 ns ahead of it, so
-the run is a 0.5 ns phase step with the residual frequency error of the fit only. It lasts 500 ns at a 50 ps
+the run is a 0.5 ns phase step with the residual frequency error of the fit, and the slow path then moves
+vr as it integrates z_p - z_n. It lasts 500 ns at a 50 ps
 maximum step, and the oscillator model bounds the step to 3 ps toward each of its fb edges (`edge_step`, note
 "Behavioural loop"), at every corner.
 
@@ -51,9 +71,15 @@ in the same window (peak to peak).
 
 The model (mustel/model/) takes the bench's own figures: Icp, R, C1 and C2 from the line fit (the ring's
 load as c_line), Kvco at the preset, the pole, N = 16, and the divider delay plus the PFD's delay (reference
-edge to up, read in the settling run). It starts from the pump-off offset of the settling run's first
-feedback edge. The all-behavioural loop is the settling run with the XSPICE PFD and the Verilog-A pump and
-filter (Icp, its compliance knee, R, C1 and C2 from the same figures) in place of the transistors, from the same initial state.
+edge to up, read in the settling run). Its slow path takes slow_rate = df/dvr times the secant rate
+(`slow_rate_mhz_per_us`, per volt of z_p - z_n), the leak and the output pole of the slow path's fit, and
+z_offset = the preset's control, which is z_p - z_n at the start. It starts from the pump-off offset of the
+settling run's first feedback edge, and `model_bw_mhz` and `model_pm_deg` include the slow path. The
+all-behavioural loop is the settling run with the XSPICE PFD, the Verilog-A pump and filter (Icp, its
+compliance knee, R, C1 and C2 from the same figures) and the behavioural regulator (reg_behavioural: vr0 =
+`vr_v`, rate = K, zsat, tkeep = 1 / wl, pole = wp, track_en high, its temperature input and t0 at the corner's
+temperature) in place of the transistors, from the same initial state. The regulator is an ideal source, so
+the oscillator model there draws no load.
 Each agreement figure is the largest difference from the settling run's edge offset over the 125 reference
 cycles, as a share of the settling run's largest offset.
 
@@ -87,12 +113,12 @@ because the PFD's devices go to NaN when a reference edge falls inside a long st
 | Input | Driver |
 |---|---|
 | ref_in | 250 MHz, 20 ps edges, through a kit BUFx2 |
-| band0 to band4, sel0, sel1, en, osc_en, osc_start, cp_en, preset, presetb, track_en (low) | DC level through a kit BUFx2 |
+| band0 to band4, sel0, sel1, en, osc_en, osc_start, cp_en, preset, presetb, track_en | DC level through a kit BUFx2 (track_en low in the ten-cycle runs, high in the settling run) |
 | clk0 to clk270 | 4 fF of serializer input each |
 | track_high, track_low | 1 fF wire each |
 
-In the settling run only the transistor blocks' inputs (en, cp_en, preset, presetb) come through kit buffers,
-and the behavioural oscillator's inputs are held at ideal levels. Bench drivers have a supply of their own, so
+In the settling run only the transistor blocks' inputs (en, cp_en, preset, presetb, osc_en, osc_start,
+track_en) come through kit buffers, and the behavioural oscillator's inputs are held at ideal levels. Bench drivers have a supply of their own, so
 power_mw is the IP's alone.
 
 ## Results
@@ -139,10 +165,12 @@ The ring now runs from vr, the output of reg, in every run where it is on transi
 line sweep and the follower runs of the preset (through `oscillator.stimulus`, with the slow path held and
 its inputs at vcm), the ring snapshot, the phase run and the two ten-cycle runs (pll_top, with track_en low
 from a kit BUFx2 as the logic drives it, and track_high and track_low each loaded by a 1 fF wire). The
-settling run and the behavioural loop have no transistor ring and no reg. The snapshot carries reg's nodes
+settling run and the behavioural loop had no transistor ring and no reg in these runs (section "Results with
+the slow path tracking" has them with reg). The snapshot carries reg's nodes
 and vr with the ring's, and the ten-cycle runs carry on from the phase run's state. `carried` fails the bench
 when the held state lacks vr, the pass device's gate (xreg.pg) or the slow path's capacitor node (xreg.vs),
-and the snapshot fails the same way. `vr_v` is the mean of vr over cycles 2 to 9 of the two runs.
+and the snapshot fails the same way. The mean of vr over cycles 2 to 9 of the two runs was printed as `vr_v`
+in these runs, and is now `cycle_vr_v`.
 
 Each column is one run of `signoff sim signoff/mustel.toml loop --corner <corner>` on the schematic with the
 doubled oscillator wire loads, with MUSTEL_WORKERS at 3 (tt, ss) or 2 (ff), beside other benches. The run
@@ -177,6 +205,57 @@ the ring no longer runs from vdd. The ring at the preset after 10 ns now runs 8.
 fitted 4.0 GHz (0.2 to 0.3 %), against 1.9 to 6.0 MHz before, and at ss the ten-cycle runs' clk0 runs 7 MHz
 high. The cause was not isolated. Over the ten cycles vr moved by under 3 mV peak to peak (ff), and the
 ten-cycle runs' vr lay 1 mV below the snapshot's at ff.
+
+## Results with the slow path tracking
+
+The settling run now has reg on transistors with track_en high, and the behavioural loop the behavioural
+regulator (section "Settling run"). Each column is one run of `signoff sim signoff/mustel.toml loop --corner
+<corner> --out /work/scratch/i14/loop_<corner>3` at commit d1a78d5, on the schematic with doubled oscillator
+wire loads, MUSTEL_WORKERS at 3, one corner at a time beside other benches. Figures marked model come from the
+phase-domain model, the others from the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| preset band, control (V) | 6, +0.0184 | 5, +0.0377 | 6, -0.0351 |
+| vr at the preset (V) | 0.4956 | 0.5402 | 0.4678 |
+| ring's load on vr: current (mA), incremental resistance (Ohm) | 3.294, 46.4 | 3.317, 60.6 | 3.557, 34.1 |
+| df/dvr (GHz/V), kvr1 (1/V), kvr2 (1/V^2) | 14.23, 3.552, -4.64 | 9.46, 2.360, -2.54 | 19.55, 4.877, -8.10 |
+| ring on vr0 forced, against the snapshot on reg (MHz) | +3.3 | +1.5 | +5.6 |
+| slow path at the centre: K (1/s), leak (Hz), regulator pole (MHz) | 5.87e+04, 1330, 6.79 | 4.07e+04, 1192, 5.06 | 8.4e+04, 1743, 9.38 |
+| zsat (mV), secant rate at the preset (1/s) | 54.4, 5.66e+04 | 75.1, 3.76e+04 | 46.0, 7.08e+04 |
+| slow_rate, df/dt per volt of z_p - z_n (MHz/us) | 805 | 356 | 1384 |
+| vr over the run, settling and behavioural (mV) | +0.59, +0.54 | +0.47, +0.71 | -1.11, -0.85 |
+| locked (settling run), settle_ns | 1, 213.3 | 1, 229.4 | 1, 157.3 |
+| final offset (ps), drift (ps a cycle) | -3.31, 0.029 | -3.81, 0.052 | +4.09, -0.035 |
+| common-mode, differential ripple at lock (mV peak to peak) | 35.5, 1.9 | 43.7, 4.1 | 27.1, 13.1 |
+| crossover (MHz), phase margin (deg), model with the slow path | 10.92, 63.6 | 9.25, 65.9 | 11.67, 60.9 |
+| model_error_pct (limit 20) | 13.8 | 9.4 | 7.0 |
+| behavioural_error_pct (limit 20) | 2.7 | 1.0 | 2.0 |
+| cycle_errors | 0 | 0 | 0 |
+| correction_ok (correction_mv) | 1 (3.24) | 1 (3.42) | 1 (3.19) |
+| spur_dbc (limit -32) | -54.5 | -48.8 | -50.1 |
+| power_mw (limit 20 at tt) | 3.45 | 3.18 | 3.87 |
+| CPU s: bench (settling run, behavioural loop, late, early) | 594 (113, 18, 156, 151) | 579 (105, 18, 143, 142) | 771 (125, 23, 211, 212) |
+
+Every row is met at every corner. Against the last clean run before the change (fresh clone of 9e83b16, the
+same preset at every corner), the ten-cycle rows are unchanged to the last digit, since those runs did not
+change. The settling run now ends with the slow path moving vr by 0.5 to 1.1 mV over 500 ns, because it
+integrates the preset's control (z_p - z_n of 18 to 38 mV). The loop follows that frequency ramp (8 to
+22 MHz over the run) with a static offset of 3 to 4 ps, against -0.65, +1.29 and -3.66 ps before at tt, ss
+and ff, and the control moves toward the centre, which the lock window's differential "ripple" shows at ff
+(13.1 mV against 1.6 mV). settle_ns moved from 189.3 to 213.3 (tt), 221.4 to 229.4 (ss) and stayed 157.3
+(ff). model_error_pct went from 13.7, 10.6 and 9.9 % to 13.8, 9.4 and 7.0 %, and behavioural_error_pct
+from 2.7, 2.2 and 4.7 % to 2.7, 1.0 and 2.0 %. The model with the slow path ends within 0.4 ps of the
+settling run's final offset at tt (offsets.csv). The settling run costs 105 to 125 CPU seconds against 81
+to 97 before, and the bench 579 to 771 against 677 to 844 (CPU from other hours, so only roughly
+comparable).
+
+In the transistor run vr rises by 0.3 mV (ff, 0.04 mV at tt) in the first 4 ns after the release from the
+snapshot's state, as reg settles to the model's DC load in place of the ring's pulsed one, and from 100 ns
+on it falls at the behavioural regulator's rate within 8 %. With the slow path's rate taken at the preset's
+control alone (first runs, commit 600a99a, /work/scratch/i14/loop_<corner>2), the behavioural regulator's vr
+moved half as far as reg's at ff (-0.57 against -1.11 mV), because the transconductor's gain at z_p = z_n is
+1.7 times that at the preset there. The agreement rows moved by under 0.1 point.
 
 ## Run cost
 
