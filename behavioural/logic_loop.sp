@@ -61,8 +61,8 @@ Bhold err vss I=10m*(V(err)-{e0})*0.5*(1-tanh((V(ring_en,vss)-0.5*{vdd})/0.02))
 + icp=298u r=5.3k c1=15p c2=0.35p cline=0 a1=0 a2=0 e0=-0.6 eoff=0 tbypass=15n tfilter=10u stopped=0
 + tstart=28n
 + threshold=0.2 hysteresis=0.02
-+ vr0=0.4956 kvr1=0 kvr2=0 tc1=0 tc2=0 top=17m bottom=34m top_tc=0 bottom_tc=0 rate=1e5 zsat=0.07
-+ reg_pole=200e6
++ vr0=0.4956 kvr1=0 kvr2=0 tc1=0 tc2=0 top=17m bottom=34m top_tc=0 bottom_tc=0 rate=1.5e4 zsat=0.054
++ reg_pole=6.8e6 tkeep=0.48m
 
 * LOGIC
 * The bench defines mustel_logic, a d_cosim model on the Verilator library of tb/control_cosim.v.
@@ -76,7 +76,7 @@ Adrive [osc_en_d osc_start_d preset_d presetb_d cp_en_d track_en_d b4 b3 b2 b1 b
 * Enabled by osc_en, as in pll_top. Its end flags are level outputs, sensed into the logic's synchronisers.
 Nreg osc_en osc_start preset track_en z_p z_n temp vr track_high track_low vss mustel_regulator vdd={vdd}
 + vr0={vr0} t0=25 tc1={tc1} tc2={tc2} top={top} bottom={bottom} top_tc={top_tc} bottom_tc={bottom_tc}
-+ rate={rate} zsat={zsat} pole={reg_pole}
++ rate={rate} zsat={zsat} pole={reg_pole} tkeep={tkeep}
 Asense_track [track_high track_low] [track_high_d track_low_d] mustel_sense
 
 * OSCILLATOR

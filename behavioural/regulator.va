@@ -19,12 +19,12 @@ module regulator(en, osc_start, preset, track_en, z_p, z_n, temp, vr, track_high
     (* type="instance" *) parameter real bottom = 34e-3 from (0:inf);  // below the centre at the bottom, V
     (* type="instance" *) parameter real top_tc = 0;  // V/C
     (* type="instance" *) parameter real bottom_tc = 0;  // V/C
-    (* type="instance" *) parameter real rate = 1e5;  // d(vr)/dt per V of z_p - z_n, 1/s
-    (* type="instance" *) parameter real zsat = 0.07 from (0:inf);  // z_p - z_n that saturates the transconductor, V
+    (* type="instance" *) parameter real rate = 1.5e4;  // d(vr)/dt per V of z_p - z_n, 1/s
+    (* type="instance" *) parameter real zsat = 0.054 from (0:inf);  // z_p - z_n that saturates the transconductor, V
     (* type="instance" *) parameter real flag = 0.9 from (0:1];  // share of the range at which an end flag sets
     (* type="instance" *) parameter real tpreset = 10e-9 from (0:inf);  // re-centring time constant, s
-    (* type="instance" *) parameter real tkeep = 200e-6 from (0:inf);  // keeper to the centre, s
-    (* type="instance" *) parameter real pole = 100e6 from (0:inf);  // closed-loop pole of vr, Hz
+    (* type="instance" *) parameter real tkeep = 0.48e-3 from (0:inf);  // keeper to the centre, s
+    (* type="instance" *) parameter real pole = 6.8e6 from (0:inf);  // closed-loop pole of vr, Hz
     (* type="instance" *) parameter real soft = 1e-3 from (0:inf);  // width of the range's ends, V
 
     real on, tracking, presetting, celsius, up, down, drive, room, target;

@@ -206,16 +206,16 @@ PORTS = """\
 | vc_p, vc_n | analog | control lines, for test only |
 | vdd, vss | supply | 0.70 V, +-5 % |
 
-The controller (control_logic) takes ref_in, rst_n, fb, the two edge flags and an 8-bit register bus
+The controller (control_logic) takes ref_in, rst_n, fb, the two edge flags, the slow path's end flags and an 8-bit register bus
 (bus_write, bus_addr[2:0], bus_wdata[7:0], bus_rdata[7:0]), and drives every control input above.
 
 | Register | Address | Fields |
 |---|---|---|
-| CONTROL | 0 | enable (0), restart (1, self-clearing), recalibrate on loss of lock (2), track_enable (3), clear lost_lock (4) |
-| DIVIDE | 1 | div_sel[1:0]: 0 for N = 12, 1 for 14, 2 for 16 (reset) |
+| CONTROL | 0 | enable (0), restart (1, self-clearing), recalibrate on loss of lock (2), band tracking enable (3), clear lost_lock (4), hold the slow path (5, test) |
+| DIVIDE | 1 | div_sel[1:0]: 0 for N = 12, 1 for 14, 2 for 16 (reset); a new ratio starts a calibration |
 | BAND | 2 | override_code[4:0], override (7) |
 | LOCK | 3 | lock_bound[3:0], loss_bound[7:4] |
-| STATUS | 4 | locked, cal_done, cal_fail, lost_lock, track_fail (bits 0 to 4) |
+| STATUS | 4 | locked, cal_done, cal_fail, lost_lock, track_fail, track_high, track_low, track_en (bits 0 to 7) |
 | CODE | 5 | band[4:0], retries[6:5] |
 | STEPS | 6 | band steps taken by tracking |
 """
@@ -233,9 +233,11 @@ CONDITIONS = """\
 MODES = """\
 | Mode | Set by | Behaviour |
 |---|---|---|
-| Calibrated (after reset) | CONTROL enable = 1, BAND override = 0 | start-up, band search, lock, then band tracking |
+| Calibrated (after reset) | CONTROL enable = 1, BAND override = 0 | start-up, band search, lock, then continuous tracking by the slow path, with a band step only at the end of its range |
 | Fixed band | BAND override = 1 with override_code | the search is skipped and the loop locks in the register's band, with no band tracking |
-| Tracking off | CONTROL track_enable = 0 | no band steps, so drift beyond the band's reach loses lock |
+| Slow path held (test) | CONTROL bit 5 = 1 | track_en stays low and band tracking steps on the edge flags alone |
+| Tracking off | CONTROL band tracking enable = 0 | no band steps, so drift beyond the reach of the band and the slow path loses lock |
+| Rate change | DIVIDE write of a new ratio | a calibration for the new ratio, the slow path re-centred, then lock |
 | Recalibration on loss of lock | CONTROL recalibrate = 1 | a loss of lock starts a new calibration from the oscillator's restart |
 | Restart | CONTROL restart | a new calibration from the oscillator's restart, taken while locked or failed |
 | Off | CONTROL enable = 0 | bias, oscillator and pump off |
@@ -252,10 +254,14 @@ state. With the band chosen, the filter is preset to its centre, the pump is ena
 about 2 us. The lock detector compares counts against lock_bound and loss_bound. A reference that no band
 reaches ends in cal_fail.
 
-While locked, the edge comparators watch the integral voltage z_p - z_n against two thresholds about 20 %
-inside the window's edges. When one trips, the controller steps the band by one code toward the centre and
-lets the loop relock. The step is not hitless. reg's slow path, which would follow the drift continuously,
-is held at its centre (track_en low) until the controller drives it.
+Once lock is declared the controller raises track_en, and reg's slow path integrates z_p - z_n into the ring
+supply, so the control returns toward the window's centre as temperature and supply move the ring. Every
+calibration re-centres the slow path while preset is high. An edge flag held for four reference cycles
+without the slow path's end flag in the same direction is taken as a slip: track_en falls at once and lock
+detection restarts, so the slow path never integrates a railed control. A band step, one code toward the
+centre, is the fault condition of a slow path at the end of its range: it is taken only when an edge flag
+and the matching end flag (track_high or track_low) are both held for 64 reference cycles, and STEPS
+counts it.
 """
 
 
@@ -263,9 +269,14 @@ def tracking_text(folder):
     figures = read_figures(folder, "logic", "tt")
     try:
         return (f"In the logic bench's temperature ramp from -40 to 125 C and back (behavioural loop fitted to the "
-                f"header ring's measured drift on the raw supply, before reg), the loop took "
-                f"{number(figures['drift_steps'])} band steps, ended locked ({number(figures['ramp_locked'])}), "
-                f"and its longest relock took {figures['relock_max_us']:.3g} us.")
+                f"ring bench's drift of the ring on reg at tt, schematic with doubled oscillator wire loads), after a "
+                f"reference step held 1 us and released, the loop took {number(figures['ramp_band_steps'])} band "
+                f"steps and ended locked ({number(figures['ramp_locked'])}). With the slow path held the same ramp "
+                f"took {number(figures['drift_steps'])}, because reg's coefficient alone keeps the control inside "
+                f"the thresholds at tt. Driven to the end of its range by a slow reference ramp, the slow path let "
+                f"the band step once, by {figures['range_end_step_pct']:.3g} % of f, with a phase transient of "
+                f"{figures['range_end_step_error_ps']:.3g} ps at the feedback edge and a relock within "
+                f"{figures['relock_max_us']:.3g} us.")
     except KeyError as missing:
         raise DatasheetError(f"the logic bench printed no {missing}") from None
 
@@ -284,7 +295,7 @@ def write(folder, run, output=OUTPUT, root=spice.ROOT):
         f"whose verdict was SIGNOFF {verdict}. Every figure comes from that run. Edit the generator, not this "
         "file.", "",
         INTRO, "## Ports", "", PORTS, "## Operating conditions", "", CONDITIONS, "## Modes", "", MODES,
-        "## Calibration and band tracking", "", SEQUENCE, tracking_text(folder), "",
+        "## Calibration and tracking", "", SEQUENCE, tracking_text(folder), "",
         "## Figures at each corner", "",
         "Schematic figures are from the transistor schematic with doubled oscillator wire loads. Model figures "
         "are from the phase-domain model with every parameter from block simulations of that schematic at the "

@@ -371,7 +371,7 @@ def test_regulator_re_centres_while_preset(regulated):
 
 
 def test_regulator_holds_while_track_en_is_low(regulated):
-    held = vr_at(regulated, "held", HOLD_AT + 20e-9)
+    held = vr_at(regulated, "held", HOLD_AT + 0.2e-6)
     assert held - REG_VR0 > 5e-3
     assert vr_at(regulated, "held", REG_STOP) == pytest.approx(held, abs=0.1e-3)
 

@@ -28,7 +28,7 @@ def test_datasheet_from_a_typed_in_report(tmp_path):
     jitter = next(line for line in text.splitlines() if line.startswith("| Integrated random jitter 100 kHz"))
     assert "| missed on the schematic |" in jitter and "| 5.1 |" in jitter and "jitter bench, model" in jitter
     assert "| total | 5.100 | 5.100 | 5.100 |" in text
-    assert "took 11 band steps" in text and "0.18 us" in text
+    assert "took 0 band steps and ended locked" in text and "by 2.91 % of f" in text and "0.175 us" in text
     assert "| drift: the same with the slow path held at its centre (%) | -6.25 | -6.25 | -6.25 | ring |" in text
     assert "| frequency pushing, largest of DC and 10 MHz (GHz/V) | 0.815 | 0.815 | 0.815 | reg |" in text
     # every row of the configuration has its line, measured or not

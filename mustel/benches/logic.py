@@ -65,11 +65,14 @@ RING_ON_REG = {
     (125, "centre"): (4.0669e9, 0.5216), (125, "top"): (4.2997e9, 0.5458), (125, "bottom"): (3.6208e9, 0.4786),
 }
 NOMINAL_C = 25
-# Small-signal d(vr)/dt per V of z_p - z_n at tt, from a scratch .ac of reg on the ring's load line. The model
-# bench's printed figure will replace it.
-SLOW_RATE = 5.6e4
-SLOW_SATURATION = 0.07  # V, the tanh of a weak-inversion pair
-REGULATOR_POLE = 200e6  # below the reg bench's tt crossover of 217 MHz
+# Slow path at tt with Cs of 80 pF: small-signal d(vr)/dt per V of z_p - z_n at z_p = z_n, its leak and the
+# pole to vr, from the model bench's .ac of reg on the ring's load line (signoff sim model --corner tt, commit
+# b6f8f40: slow_rate_centre_per_s, slow_leak_centre_hz, reg_pole_mhz). The saturation is the loop bench's,
+# from the rates at the centre and at the preset (tt, commit d1a78d5).
+SLOW_RATE = 1.465e4
+SLOW_KEEP = 1 / (2 * math.pi * 332.2)
+SLOW_SATURATION = 0.0544
+REGULATOR_POLE = 6.79e6
 
 
 @dataclasses.dataclass(frozen=True)
@@ -116,7 +119,7 @@ SLIP_CYCLES = 8  # reference cycles from an edge flag to track_en low
 STEP_PCT = 6.0  # reference step of the ramp case, beyond the window's reach, so the loop slips
 STEP_HOLD = 1e-6
 RANGE_END_PCT = 10.0  # reference ramp of the range_end case, past the slow path's top and within band 9's reach
-RANGE_END_RAMP = 20e-6
+RANGE_END_RAMP = 60e-6  # the slow path slews about 0.28 %/us of f at tt, so the climb takes 0.17 %/us
 RANGE_END_SEGMENTS = 200
 START_BEFORE = 80e-9  # the ring starts after this, so ndiv is the ratio written before it
 # The oscillator's divided phase and the slow path's node, internal nodes of the OSDI instances. The
@@ -186,7 +189,8 @@ def regulator_fit():
     a1, a2 = np.linalg.solve(np.column_stack([offset[outer], offset[outer] ** 2]), own[outer])
     return {"vr0": vr0, "tc1": tc1, "tc2": tc2, "top": top_shift, "bottom": bottom_shift, "top_tc": top_tc,
             "bottom_tc": bottom_tc, "kvr1": kvr1, "kvr2": kvr2, "a1": a1, "a2": a2, "rate": SLOW_RATE,
-            "zsat": SLOW_SATURATION, "reg_pole": REGULATOR_POLE}
+            "zsat": SLOW_SATURATION, "reg_pole": REGULATOR_POLE,
+            "tkeep": SLOW_KEEP}
 
 
 def ring_fit():
@@ -300,7 +304,7 @@ def cases(fit):
         Case("ramp", 93e-6, temperature=ramp_after_step, reference=stepped, kind="ramp",
              writes=[(15e-6, CONTROL, ENABLE | TRACK_ENABLE | CLEAR_LOST)]),
         Case("ramp_held", 89e-6, temperature=ramp, writes=held, kind="ramp_held"),
-        Case("range_end", 37e-6, reference=climb, kind="range_end"),
+        Case("range_end", 77e-6, reference=climb, kind="range_end"),
         Case("rate_change", 21e-6, writes=[(9.5e-6, DIVIDE, SELECT[14])], kind="rate_change"),
         Case("relock", 23e-6, reference=[(0.0, REFERENCE_HZ), (11e-6, 1.12 * REFERENCE_HZ)],
              writes=[(60e-9, CONTROL, 0b1101)], kind="relock"),
@@ -398,7 +402,7 @@ def deck(case, fit, osdi):
     vdd = spice.vdd("tt")
     temperature = " ".join(f"{time:.6e} {celsius:.3f}" for time, celsius in case.temperature)
     keys = ("f0", "k1", "k2", "code0", "q1", "q2", "vtop", "a1", "a2", "vr0", "kvr1", "kvr2", "tc1", "tc2", "top",
-            "bottom", "top_tc", "bottom_tc", "rate", "zsat", "reg_pole")
+            "bottom", "top_tc", "bottom_tc", "rate", "zsat", "reg_pole", "tkeep")
     values = {**{key: fit[key] for key in keys},
               "pole": FOLLOWER_POLE, "ndiv": ratio_at(case, START_BEFORE), "delay": FB_DELAY, "cline": LINE_LOAD, **PUMP,
               "e0": case.header.start, "eoff": case.header.offset, "tbypass": case.header.tau,

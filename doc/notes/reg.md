@@ -20,7 +20,7 @@ held (track_en low) until the logic drives it.
   from 25 to 125 C) and 0.20 to 0.23 mV/C at ff (same DC runs). The sink is NMOS on fb, so the supply does
   not reach it. Cfa carries vr to fb above 7 MHz, which filters the noise of Rfa and of the sink.
 - **Slow path.** An integrator (a 5-transistor transconductor on z_p - z_n, idle while held) charges
-  Cs = 20 pF while track_en is high. A 10 MOhm keeper to vmid gives the node a DC level while held (0.2 ms,
+  Cs = 80 pF while track_en is high. A 10 MOhm keeper to vmid gives the node a DC level while held (0.8 ms,
   far below the crossover). preset ties vs to vmid. The steering pair compares vs with vmid through a
   16 kHz filter (1 MOhm, 10 pF, bypassed while osc_start is high) and moves its tail out of fb as vs falls,
   so vr rises while z_p is above z_n. Two comparators flag vs beyond vlo and vhi (track_high, track_low).
