@@ -65,6 +65,15 @@ def deck(paths):
     return "\n".join(lines) + "\n"
 
 
+def transient(lines, folder, name, first, stop, step, save):
+    """Run lines as a transient from first to stop with a largest step, and return the saved waveforms."""
+    lines = lines + [f"pre_osdi {path}" for path in behavioural.compile_models(folder / "osdi")]
+    lines += [f"tran {first} {stop} 0 {step}", "set filetype=binary", f"write {name}.raw {save}",
+              "echo mustel: run complete", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, name)
+    return spice.read_raw(folder / f"{name}.raw")
+
+
 @pytest.fixture(scope="module")
 def wave(tmp_path_factory):
     folder = tmp_path_factory.mktemp("behavioural")
@@ -174,11 +183,7 @@ def bounded(tmp_path_factory):
              "Nosc mid mid low low low low low high low low low low c0 c90 c180 c270 fb 0 osc f0=2e9 k1=0 k2=0 code0=0 "
              f"ndiv=4 vdd={vdd} edge_step={EDGE_STEP}",
              ".options method=trap", ".control"]
-    lines += [f"pre_osdi {path}" for path in behavioural.compile_models(folder / "osdi")]
-    lines += [f"tran 1p {BOUND_STOP} 0 100p", "set filetype=binary", "write bound.raw v(fb)",
-              "echo mustel: run complete", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, "bound")
-    return spice.read_raw(folder / "bound.raw")
+    return transient(lines, folder, "bound", "1p", BOUND_STOP, "100p", "v(fb)")
 
 
 def test_oscillator_bounds_the_step_at_its_fb_edges_only(bounded):
@@ -207,11 +212,7 @@ def guard_points(folder, guarded):
                   f"Nguard 0 guard first={GUARD_FIRST} spacing={GUARD_SPACING} step={GUARD_STEP} "
                   f"before={GUARD_BEFORE} after={GUARD_AFTER}"]
     lines += [".options method=trap", ".control"]
-    lines += [f"pre_osdi {path}" for path in behavioural.compile_models(folder / "osdi")]
-    lines += [f"tran 1p 3e-9 0 {GUARD_MAX}", "set filetype=binary", "write guard.raw v(in)",
-              "echo mustel: run complete", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, "guard")
-    return spice.read_raw(folder / "guard.raw")["time"]
+    return transient(lines, folder, "guard", "1p", 3e-9, GUARD_MAX, "v(in)")["time"]
 
 
 def guard_windows(time):
@@ -262,11 +263,7 @@ def supplied(tmp_path_factory):
               "Nosc_change mid mid low low low low low high low low low sel1 c0 c90 c180 c270 change_fb 0 osc "
               f"{base} select=1 ndiv=16",
               ".options method=trap", ".control"]
-    lines += [f"pre_osdi {path}" for path in behavioural.compile_models(folder / "osdi")]
-    lines += [f"tran 1p {SELECT_STOP} 0 2p", "set filetype=binary", "write supply.raw all",
-              "echo mustel: run complete", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, "supply")
-    return spice.read_raw(folder / "supply.raw")
+    return transient(lines, folder, "supply", "1p", SELECT_STOP, "2p", "all")
 
 
 def fb_edges(wave, name):
@@ -333,11 +330,7 @@ def regulated(tmp_path_factory):
         temp = "hot" if name == "hot" else "room"
         lines.append(f"Nreg_{name} {controls} z_{name} mid {temp} vr_{name} high_{name} low_{name} 0 {model}")
     lines += [".options method=trap", ".control"]
-    lines += [f"pre_osdi {path}" for path in behavioural.compile_models(folder / "osdi")]
-    lines += [f"tran 1n {REG_STOP} 0 2n", "set filetype=binary", "write regulator.raw all",
-              "echo mustel: run complete", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, "regulator")
-    return spice.read_raw(folder / "regulator.raw")
+    return transient(lines, folder, "regulator", "1n", REG_STOP, "2n", "all")
 
 
 def vr_at(wave, name, time):

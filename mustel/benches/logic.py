@@ -864,6 +864,14 @@ def largest_offset(run, start, stop):
     return float(np.max(np.abs(offsets[inside])))
 
 
+def phase_figures(figures, prefix, run, start):
+    """Largest nearest-edge offset and divided-phase swing from start to the end, and the swing's floor over the
+    microsecond before start."""
+    figures[f"{prefix}_phase_error_ps"] = largest_offset(run, start, run.ref_edges[-1]) * 1e12
+    figures[f"{prefix}_phase_swing_ps"] = phase_swing(run, start, run.ref_edges[-1]) * 1e12
+    figures[f"{prefix}_phase_floor_ps"] = phase_swing(run, start - 1e-6, start) * 1e12
+
+
 def ramp_moving(case):
     """First and last time of the temperature ramp."""
     times = [time for time, _ in case.temperature]
@@ -935,9 +943,7 @@ def ramp_checks(case, run, figures):
     if times.size or run.steps_register:
         failures.append(f"{times.size} band changes after calibration, STEPS reads {run.steps_register}")
 
-    figures["ramp_phase_error_ps"] = largest_offset(run, start, run.ref_edges[-1]) * 1e12
-    figures["ramp_phase_swing_ps"] = phase_swing(run, start, run.ref_edges[-1]) * 1e12
-    figures["ramp_phase_floor_ps"] = phase_swing(run, start - 1e-6, start) * 1e12
+    phase_figures(figures, "ramp", run, start)
     failures += end_checks(run)
     figures["ramp_locked"] = int(final_flags(run)["locked"] and locked_at_end(run).locked)
     if run.track_en[-1] != 1:
@@ -952,9 +958,7 @@ def ramp_held_checks(case, run, figures):
     if done is None:
         return failures + ["the ramp never calibrated"]
     start, stop = ramp_moving(case)
-    figures["ramp_held_phase_error_ps"] = largest_offset(run, start, run.ref_edges[-1]) * 1e12
-    figures["ramp_held_phase_swing_ps"] = phase_swing(run, start, run.ref_edges[-1]) * 1e12
-    figures["ramp_held_phase_floor_ps"] = phase_swing(run, start - 1e-6, start) * 1e12
+    phase_figures(figures, "ramp_held", run, start)
 
     step_times, step_codes, calibrated = band_changes(run, done)
     figures["drift_steps"] = int(step_times.size)
