@@ -258,7 +258,7 @@ add its delay (26 ps from the start of the source's edge) and change no check.
 | relock | cold_n16 with the recalibrate bit set, then the reference steps by +12 % at 11 us | locked before the step, lost_lock set after it, then recalibrated to the expected band and locked with lost_lock kept |
 | ramp | calibrated at -40 C with the slow path tracking, a +6 % reference step at 9 us held 1 us and released, lost_lock cleared at 15 us, then to 125 C from 16 to 52 us, 1 us held, back to -40 C at 89 us | locked with track_en high before the step, an edge flag and track_en low within 8 cycles of it, lost_lock set by the slip, locked again before the ramp and from then to the end, track_en high at the end, no band change after calibration (ramp_band_steps) and STEPS 0, ends locked with no lost_lock, track_fail or cal_fail |
 | ramp_held | as the old ramp: calibrated at -40 C, to 125 C from 12 to 48 us, 1 us held, back to -40 C at 85 us, with the hold bit written at 60 ns | track_en never high after the write, ends locked with no failure flag, every band step one code in the direction of the drift (faster codes while warming), steps seen equal STEPS, every relock within 2 us |
-| range_end | cold_n16, then the reference ramps by +10 % from 10 to 30 us in 200 steps, held to 37 us | exactly one band change, to the next faster band, with track_high and near_high both held over the 64 cycles before it, STEPS 1, track_en low within 8 cycles of the step and high again after it, relock within 2 us, ends locked with no failure flag |
+| range_end | cold_n16, then the reference ramps by +10 % from 10 to 70 us in 200 steps, held to 77 us | exactly one band change, to the next faster band, with track_high and near_high both held over the 64 cycles before it, STEPS 1, track_en low within 8 cycles of the step and high again after it, relock within 2 us, ends locked with no failure flag |
 | rate_change | cold_n16, then DIVIDE written to N = 14 at 9.5 us | locked with track_en high before the write, cal_done falls after it and rises again, locked and track_en low and preset high in between, the new band among those the search can keep at 3.5 GHz and kept to the end, div_sel 01 from the write, ends locked with no failure flag |
 
 Every case also checks the common sequence: outputs known after reset, presetb the complement of preset,
@@ -404,6 +404,12 @@ from.
   of the nominal period and the reference ran 9 % fast by then. It now takes the last 64 samples.
 - The divided phase is zero until the ring starts, and the first phase reading failed on edges before that.
   Those edges now read nan, and a span that holds one fails.
+- With the slow path's rate from the model bench at Cs of 80 pF (1.465e4 /s at tt, model bench run of commit
+  b6f8f40) in place of the scratch figure for 20 pF, range_end's climb of 10 % in 20 us outran the slow path,
+  whose tanh limits its slew to about 0.28 % of f a microsecond, and the loop slipped ("a feedback edge is
+  nearest to two reference edges"). The climb now takes 60 us. Run alone on the behavioural model
+  (python3 -m mustel.benches.logic --case range_end, commit 212088d) it stepped the band once, by 2.91 %, with a
+  relock of 0.183 us. The Results above are from the run at the earlier rate; the whole bench was not rerun.
 
 ## Not done
 
