@@ -5,7 +5,7 @@ CORNER ?= tt
 VERILOG_A := $(wildcard behavioural/*.va)
 OSDI := $(patsubst behavioural/%.va,build/osdi/%.osdi,$(VERILOG_A))
 
-.PHONY: all kit osdi sizing loop loop-full loop-corners crossings wire-report ring-noise flow datasheet test pytest \
+.PHONY: all kit osdi sizing loop loop-full loop-corners crossings start-crossings wire-report ring-noise flow datasheet test pytest \
 	signoff bench lock
 
 # Everything from source, then the typical closed loop with its figures
@@ -46,6 +46,12 @@ loop-corners: kit osdi
 # Records and summary.md go to build/work/crossings/. CROSSINGS="--benches ring" runs the ring bench.
 crossings: kit osdi
 	$(PYTHON) -m mustel.crossings $(CROSSINGS)
+
+# The start bench's cold start at every process corner and each end of the supply and temperature range, four
+# runs at a time, outside CI. Records and summary.md go to build/work/crossings/.
+start-crossings: kit osdi
+	$(PYTHON) -m mustel.crossings --cases $$($(PYTHON) -c "from mustel import crossings; print(*crossings.SUPPLY_CASES)") \
+	  --benches start --jobs 4
 
 # The osc, quad, loop and model benches at every corner with 1x and 2x oscillator wire loads, outside CI.
 # Records go to build/work/wire/ and the table to doc/notes/wire_loads.md.

@@ -27,6 +27,32 @@ CASES = {
 }
 BENCHES = ["osc", "model", "pfdcp", "divider", "edge"]  # the ring bench, 15 to 25 CPU minutes a case, on request
 
+# Each process corner with its own passives at the four ends of the supply and temperature range, for the
+# start bench's cold start (make start-crossings). The signed-off corners are left out, and a crossing above
+# keeps its name.
+PASSIVES = {"tt": 1.0, "ss": 1.15, "ff": 0.85}
+SIGNED_OFF = {("ss", 125, 0.665), ("ff", -40, 0.735)}
+DEFAULT_CASES = list(CASES)
+
+
+def supply_cases():
+    """Names of the supply and temperature crossings, each added to CASES."""
+    names = []
+    for process, scale in PASSIVES.items():
+        for temp, side in ((-40, "cold"), (125, "hot")):
+            for vdd, level in ((0.665, "low"), (0.735, "high")):
+                if (process, temp, vdd) in SIGNED_OFF:
+                    continue
+                case = {"process": process, "temp": temp, "vdd": vdd, "res_scale": scale, "cap_scale": scale}
+                same = [name for name, known in CASES.items() if {key: known[key] for key in case} == case]
+                name = same[0] if same else f"{process}_{side}_{level}"
+                CASES.setdefault(name, case)
+                names.append(name)
+    return names
+
+
+SUPPLY_CASES = supply_cases()
+
 END = "# END OF RECORD"
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
@@ -173,7 +199,7 @@ def summary(results, limit_rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cases", nargs="+", choices=list(CASES), default=list(CASES))
+    parser.add_argument("--cases", nargs="+", choices=list(CASES), default=DEFAULT_CASES)
     parser.add_argument("--benches", nargs="*", default=BENCHES, help="none rebuilds the summary only")
     parser.add_argument("--jobs", type=int, default=2, help="benches run at once, one ngspice each")
     arguments = parser.parse_args(argv)

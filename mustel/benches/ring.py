@@ -17,30 +17,19 @@ SUPPLY_STEP = 0.05  # supply moves by this share of the corner's
 LAW_TEMPERATURES = (-40.0, 25.0, 125.0)
 
 REFERENCE_PERIOD = 4e-9
-WAIT_CYCLES = 56  # sequencer's start-up wait with osc_start high, in reference cycles
 STARTUP_BAND = 31  # the slowest band, fewest ring periods over the wait
-STARTUP_ENABLE = 1e-9  # bias and oscillator enable
 STARTUP_WINDOW = 4e-9  # frequency read over the last part of the wait
 STARTUP_STEPS = 50  # a cycle of the start-up band at the window centre
 # The settled run is read from SETTLED_HOLD on. Once the ring runs, the slices' coupling capacitors move
 # gbias_n through its 14 uA replica with a time constant of about 7 ns at ss, and a read at 8 ns was 0.06 %
 # low there. At 40 ns every corner is within 0.001 % of a read at 60 ns.
 SETTLED_HOLD = 40e-9
-# The bias start runs at a coarse step up to STARTUP_QUIET and the rest continues from its state at the fine
-# step. The ring's nodes stay within 15 mV of vss until 16 ns at ss and start to swing after 20 ns at every
-# corner, but from 11.8 ns at ff, 125 C and 0.665 V (doc/notes/crossings.md), so the hand-off is at 10 ns. At
-# ff with 15 % high passives a 20 ps step stopped on a too-small step at the enable edge, and 5 ps runs
-# through. The run fails if a phase has passed STARTUP_QUIET_LEVEL by the hand-off.
-STARTUP_QUIET = 10e-9
-STARTUP_QUIET_STEP = 5e-12
-STARTUP_QUIET_LEVEL = 0.1  # of vdd
 # A ring edge taken in too long a step leaves NaN in an ASAP7 gate capacitor or varactor, and the run stops
 # on a too-small step: at ff above 4.5 ps, and at tt at 10 ps after 140 ns of a running ring. From the
 # hand-off on, the wait therefore runs at the step of its read.
 MAX_STEP = {"ff": 4.5e-12}
 # The start-up and settled runs take rshunt at 1 TOhm. The usual 1 GOhm at every node drew about 2 nA
-# through the 1 MOhm filter resistor in the settled run and moved the header gate by 2 mV, which the
-# bypassed start-up run does not see. Without rshunt the disabled state has no operating point at ff.
+# through a 1 MOhm filter resistor in the settled run, which the bypassed start-up run does not see.
 STARTUP_OPTIONS = ".options method=trap klu rshunt=1e12"
 
 RESTART_HOLD = 8e-9  # forced stopped state with osc_en high
@@ -168,16 +157,6 @@ def band_search_state(lines):
                     "xbuf_preset vss vdd preset_high preset BUFx2_ASAP7_75t_L"]
 
 
-def startup_body(enable, start):
-    """Ring, buffers, bias and regulator with osc_en and bias_en driven by enable and osc_start by start (PWL
-    texts), preset high. The disabled ring needs no initial state: the enable clears it and ph0 is held low
-    while vr rises."""
-    lines = [line for line in osc.stimulus(STARTUP_BAND, [(0.0, 0.0)], osc.ring_and_buffers())
-             if not line.startswith(("xtie_en ", "xtie_start ", ".ic "))]
-    lines = band_search_state(lines) + [f"ven en_tie vss {enable}", f"vstart start_tie vss {start}"]
-    return spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
-
-
 def ring_frequency(wave, start, stop):
     """Frequency from both edges of the eight ring phases, crossing at the middle of their swing over the read.
 
@@ -202,44 +181,24 @@ def check_quiet(wave, vectors, level):
             raise measure.MeasurementError(f"{vector} reached {values.max():.3f} V before the hand-off")
 
 
-def startup_run(folder, f_guess):
-    """Frequency at the end of the wait, from the disabled state: bias and oscillator enable at STARTUP_ENABLE
-    with osc_start high until the end of the wait. f_guess is the start-up band's frequency; it sets the step."""
-    vdd = spice.vdd()
-    wait = STARTUP_ENABLE + WAIT_CYCLES * REFERENCE_PERIOD
-    stop = float(f"{wait + 2 / f_guess:.5e}")
-    enable, start = [(STARTUP_ENABLE, vdd)], [(wait, 0.0)]
-    vectors = [f"v({phase})" for phase in osc.PHASES]
-
-    # BIAS START
-    body = startup_body(osc.pwl(0.0, enable), osc.pwl(vdd, start))
-    text = osc.deck("ring start-up from the disabled state, bias start", body, STARTUP_QUIET, STARTUP_QUIET_STEP,
-                    vectors, "startup_bias.raw", STARTUP_OPTIONS, state="startup_state.raw")
-    wave = osc.simulate(folder, "startup_bias", text, STARTUP_QUIET, vectors)
-    check_quiet(wave, vectors, STARTUP_QUIET_LEVEL * vdd)
-
-    # RING
-    body = startup_body(osc.pwl(0.0, enable, STARTUP_QUIET), osc.pwl(vdd, start, STARTUP_QUIET))
-    body += osc.held(osc.final_state(folder / "startup_state.raw"), body)
-    length = float(f"{stop - STARTUP_QUIET:.5e}")
-    text = osc.deck("ring start-up from the disabled state", body, length, startup_step(f_guess), vectors,
-                    "startup.raw", STARTUP_OPTIONS)
-    wave = osc.simulate(folder, "startup", text, length, vectors)
-    end = wait - STARTUP_QUIET
-    return ring_frequency(wave, end - STARTUP_WINDOW, end)
+REGULATOR_LEVELS = {"vref": "v(xreg.vref)", "xcf": "v(xreg.xcf)", "vs": "v(xreg.vs)", "vmidf": "v(xreg.vmidf)"}
 
 
 def settled_run(folder, f_guess):
-    """Settled frequency: the same band from the operating point with osc_start low and the filters in, preset
-    high as in the band search, at the start-up run's fine step and options, read over a window as long as its
-    own once the ring has run SETTLED_HOLD."""
+    """Settled frequency, and vr and reg's filtered levels (REGULATOR_LEVELS) as a dict: the start-up band from
+    the operating point with osc_start low and the filters in, preset high as in the band search, at the
+    start-up run's fine step and options, read over a window as long as the start-up run's once the ring has
+    run SETTLED_HOLD."""
     stop = SETTLED_HOLD + STARTUP_WINDOW
     lines = band_search_state(osc.stimulus(STARTUP_BAND, [(0.0, 0.0)], osc.ring_and_buffers()))
     body = spice.netlist(osc.BLOCKS) + "\n".join(lines) + "\n"
-    vectors = [f"v({phase})" for phase in osc.PHASES]
+    levels = {"vr": "v(vr)", **REGULATOR_LEVELS}
+    vectors = [f"v({phase})" for phase in osc.PHASES] + list(levels.values())
     text = osc.deck("ring settled", body, stop, startup_step(f_guess), vectors, "settled.raw", STARTUP_OPTIONS)
     wave = osc.simulate(folder, "settled", text, stop, vectors)
-    return ring_frequency(wave, SETTLED_HOLD, stop)
+    inside = wave["time"] >= SETTLED_HOLD
+    return ring_frequency(wave, SETTLED_HOLD, stop), {name: float(np.mean(wave[vector][inside]))
+                                                       for name, vector in levels.items()}
 
 
 def stopped_state(vr):

@@ -161,7 +161,15 @@ Every deck places reg with the bias block. Its slow path is held at its centre (
 z_p = z_n = vcm) unless a drift run asks for an end: track_en is then high and z_p - z_n is +0.25 V (top) or
 -0.25 V (bottom), and the operating point leaves the path's capacitor at that rail. The start-up and settled
 runs hold preset high, as the sequencer does through the wait and the band search, so the slow path starts
-at its centre, and they read the ring phases at the middle of their swing. The restart run puts the odd
+at its centre, and they read the ring phases at the middle of their swing. The start-up run begins at
+power-up with no operating point, so every node starts at 0 V (the bench checks the first point), with the
+supply and the bias enable ramped in 2 ns. It then follows the sequencer's own timing, read from the RTL:
+osc_en and osc_start after the bias wait, the frequency read over the last 4 ns of the start-up wait, and,
+while the ring gives no edge there, the count, the eight-cycle osc_en low run and the next attempt, up to
+the fourth. The run is a chain of segments, each continued from the last one's state: 200 ps steps where
+the ring is disabled or quiet and no control edge falls, 5 ps over each enable edge and the ring's own step
+over the end of each wait (benches/start_power.sp, benches/start_stage.sp). The settled run starts from the
+operating point with the filters in. The restart run puts the odd
 nodes of the stopped state at vr from an operating point, and counts the restart only if vr and every node
 are below 50 mV by the end of the osc_en pulse (`start.restart_vr_mv`, `start.restart_node_mv`). The quad
 bench reads after ten periods. The ring bench's noise runs keep only the two followers.
