@@ -26,18 +26,22 @@ Aflop_low next_low clk null null near_low near_low_b mustel_flop
 
 * RING START
 * The ring gives its first edge tstart after osc_en rises. With stopped=1 it holds its stopped state after the
-* first enable and runs from the second, as the cross-coupled pairs of the transistor ring can.
-.subckt ring_start osc_en ring_en vss stopped=0 tstart=28n
+* first enable and runs from the second, as the cross-coupled pairs of the transistor ring can. Below vr = run
+* the ring gives no edge: its swing would not reach the threshold of the buffers on vdd. The supply gate comes
+* after the start delay, so a ring whose vr is up within tstart starts as before.
+.subckt ring_start osc_en vr ring_en vss stopped=0 tstart=28n run=0.25
 .model ring_delay d_buffer(rise_delay={tstart} fall_delay=1e-12 input_load=1e-15)
 Vfree free_level vss {(1-stopped)*vdd}
-Asense [osc_en free_level] [enabled free] mustel_sense
+Bsupply supply_level vss V=V(vr,vss)-{run}+0.5*{vdd}
+Asense [osc_en free_level supply_level] [enabled free powered] mustel_sense
 Aone one mustel_one
 Aarm one enabled null null armed armed_b mustel_flop
 Arun armed enabled null null second second_b mustel_flop
 Aallow [second free] allowed logic_or
 Agate [enabled allowed] ring_en_d logic_and
 Adelay ring_en_d ring_en_late ring_delay
-Adrive [ring_en_late] [ring_en] mustel_drive
+Asupply [ring_en_late powered] ring_en_powered logic_and
+Adrive [ring_en_powered] [ring_en] mustel_drive
 .ends ring_start
 
 * HEADER SETTLING
@@ -62,7 +66,7 @@ Bhold err vss I=10m*(V(err)-{e0})*0.5*(1-tanh((V(ring_en,vss)-0.5*{vdd})/0.02))
 + tstart=28n
 + threshold=0.2 hysteresis=0.02
 + vr0=0.4956 kvr1=0 kvr2=0 tc1=0 tc2=0 top=17m bottom=34m top_tc=0 bottom_tc=0 rate=1.5e4 zsat=0.054
-+ reg_pole=6.8e6 tkeep=0.48m
++ reg_pole=6.8e6 tkeep=0.48m tdead=0.49u tref=0.32u run=0.25
 
 * LOGIC
 * The bench defines mustel_logic, a d_cosim model on the Verilator library of tb/control_cosim.v.
@@ -73,17 +77,20 @@ Adrive [osc_en_d osc_start_d preset_d presetb_d cp_en_d track_en_d b4 b3 b2 b1 b
 + [osc_en osc_start preset presetb cp_en track_en band4 band3 band2 band1 band0 sel1 sel0] mustel_drive
 
 * REGULATOR
-* Enabled by osc_en, as in pll_top. Its end flags are level outputs, sensed into the logic's synchronisers.
-Nreg osc_en osc_start preset track_en z_p z_n temp vr track_high track_low vss mustel_regulator vdd={vdd}
+* Enabled by osc_en, as in pll_top. Its reference starts empty and charges from the rise of the bias enable
+* en, held for tdead and then rising with tref. Its end flags are level outputs, sensed into the logic's
+* synchronisers.
+Adrive_bias [en] [bias_en] mustel_drive
+Nreg osc_en bias_en osc_start preset track_en z_p z_n temp vr track_high track_low vss mustel_regulator vdd={vdd}
 + vr0={vr0} t0=25 tc1={tc1} tc2={tc2} top={top} bottom={bottom} top_tc={top_tc} bottom_tc={bottom_tc}
-+ rate={rate} zsat={zsat} pole={reg_pole} tkeep={tkeep}
++ rate={rate} zsat={zsat} pole={reg_pole} tkeep={tkeep} tdead={tdead} tref={tref}
 Asense_track [track_high track_low] [track_high_d track_low_d] mustel_sense
 
 * OSCILLATOR
 * fb is the oscillator's own divided output, so the run needs no time step on the 4 GHz clocks. It divides
 * by the ratio that sel0 and sel1 select, and ndiv is the ratio when the ring starts. The bench checks sel0
 * and sel1 against the case's ratio.
-Xstart osc_en ring_en vss ring_start stopped={stopped} tstart={tstart}
+Xstart osc_en vr ring_en vss ring_start stopped={stopped} tstart={tstart} run={run}
 Xheader ring_en osc_start err vss header_settling e0={e0} eoff={eoff} tbypass={tbypass} tfilter={tfilter}
 Bshift shift vss V={a1}*(V(temp,vss)-25)+{a2}*(V(temp,vss)-25)*(V(temp,vss)-25)+V(err,vss)
 Nosc vc_p vc_n band0 band1 band2 band3 band4 ring_en shift vr sel0 sel1 clk0 clk90 clk180 clk270 fb vss

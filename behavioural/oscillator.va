@@ -60,8 +60,10 @@ module oscillator(vc_p, vc_n, band0, band1, band2, band3, band4, en, shift, vr, 
         // a quadratic fit would turn back down.
         vt = min(V(tuned), vtop);
         supply = vr0 > 0 ? V(vr, vss) - vr0 : 0;
-        f = (f0 + k1 * vt + k2 * vt * vt) * ratio * (1 + V(shift, vss)) * (1 + kvr1 * supply + kvr2 * supply * supply)
-            * on;
+        // The supply law is fitted near vr0 and turns negative far below it (about 0.27 V at tt), so it stops
+        // at zero there rather than run the phase backwards.
+        f = (f0 + k1 * vt + k2 * vt * vt) * ratio * (1 + V(shift, vss))
+            * max(1 + kvr1 * supply + kvr2 * supply * supply, 0) * on;
 
         // PHASE
         // The integrator has no operating point of its own, so the phase is held at zero there and

@@ -64,10 +64,11 @@ Nosc vc_p vc_n band0 band1 band2 band3 band4 en shift vr vss vss clk0 clk90 clk1
 
 * RING SUPPLY REGULATOR
 * temp is the temperature in C as a voltage. vr0 is vr at t0 with the slow path at its centre, and rate is
-* d(vr)/dt per volt of z_p - z_n at z_p = z_n. Defaults are the loop bench's fit at tt.
+* d(vr)/dt per volt of z_p - z_n at z_p = z_n. Defaults are the loop bench's fit at tt. The model's bias
+* enable is tied to en, so a loop that starts with en high starts on a settled reference.
 .subckt reg_behavioural en osc_start preset track_en z_p z_n temp vr track_high track_low vss
 + vr0=0.4956 t0=25 rate=5.9e4 zsat=0.054 tkeep=120u pole=6.8e6
-Nreg en osc_start preset track_en z_p z_n temp vr track_high track_low vss mustel_regulator vdd={vdd} vr0={vr0}
+Nreg en en osc_start preset track_en z_p z_n temp vr track_high track_low vss mustel_regulator vdd={vdd} vr0={vr0}
 + t0={t0} rate={rate} zsat={zsat} tkeep={tkeep} pole={pole}
 .ends reg_behavioural
 

@@ -1,12 +1,13 @@
-// Ring supply regulator model: a reference with its temperature coefficient, the slow path and its end flags.
+// Ring supply regulator model: the reference's charge and temperature coefficient, the slow path and its end flags.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module regulator(en, osc_start, preset, track_en, z_p, z_n, temp, vr, track_high, track_low, vss);
-    input en, osc_start, preset, track_en, z_p, z_n, temp;
+module regulator(en, bias_en, osc_start, preset, track_en, z_p, z_n, temp, vr, track_high, track_low, vss);
+    input en, bias_en, osc_start, preset, track_en, z_p, z_n, temp;
     inout vr, track_high, track_low, vss;
-    electrical en, osc_start, preset, track_en, z_p, z_n, temp, vr, track_high, track_low, vss;
+    electrical en, bias_en, osc_start, preset, track_en, z_p, z_n, temp, vr, track_high, track_low, vss;
+    electrical elapsed;  // time since the bias enable rose, us
     electrical slow;  // vr's shift from the slow path, V
     electrical level;  // vr behind the loop's pole, V
 
@@ -26,8 +27,10 @@ module regulator(en, osc_start, preset, track_en, z_p, z_n, temp, vr, track_high
     (* type="instance" *) parameter real tkeep = 0.48e-3 from (0:inf);  // keeper to the centre, s
     (* type="instance" *) parameter real pole = 6.8e6 from (0:inf);  // closed-loop pole of vr, Hz
     (* type="instance" *) parameter real soft = 1e-3 from (0:inf);  // width of the range's ends, V
+    (* type="instance" *) parameter real tdead = 0.49e-6 from [0:inf);  // reference empty after the bias enable, s
+    (* type="instance" *) parameter real tref = 0.32e-6 from (0:inf);  // reference's charge time constant, s
 
-    real on, tracking, presetting, celsius, up, down, drive, room, target;
+    real biased, reference, on, tracking, presetting, celsius, up, down, drive, room, target;
 
     analog function real high;
         input level, vdd;
@@ -36,6 +39,7 @@ module regulator(en, osc_start, preset, track_en, z_p, z_n, temp, vr, track_high
     endfunction
 
     analog begin
+        biased = high(V(bias_en, vss), vdd);
         on = high(V(en, vss), vdd);
         tracking = high(V(track_en, vss), vdd);
         presetting = high(V(preset, vss), vdd);
@@ -59,8 +63,23 @@ module regulator(en, osc_start, preset, track_en, z_p, z_n, temp, vr, track_high
         V(track_high, vss) <+ vdd * 0.5 * (1 + tanh((V(slow) - flag * up) / soft));
         V(track_low, vss) <+ vdd * 0.5 * (1 + tanh((-V(slow) - flag * down) / soft));
 
+        // REFERENCE CHARGE
+        // elapsed counts microseconds while the bias is enabled and clears within a nanosecond while it is not.
+        // The operating point takes the reference as settled when the bias is enabled there, as a transistor
+        // reference's .op finds its running state, so a cold start needs the bias enable low at time zero.
+        // The charge term stays in at the operating point too, so the first step starts from the held count.
+        I(elapsed) <+ 1e-12 * ddt(V(elapsed));
+        if (analysis("static") || $abstime <= 0)
+            I(elapsed) <+ V(elapsed) - biased * 1e6 * (tdead + 40 * tref);
+        else
+            I(elapsed) <+ -1e-12 * (1e6 * biased - 1e9 * (1 - biased) * V(elapsed));
+        if (V(elapsed) > 1e6 * tdead)
+            reference = 1 - exp(-(V(elapsed) - 1e6 * tdead) / (1e6 * tref));
+        else
+            reference = 0;
+
         // OUTPUT
-        target = on * (vr0 + tc1 * (celsius - t0) + tc2 * (celsius - t0) * (celsius - t0) + V(slow));
+        target = on * reference * (vr0 + tc1 * (celsius - t0) + tc2 * (celsius - t0) * (celsius - t0) + V(slow));
         I(level) <+ 1e-3 * (V(level) - target) + 1e-3 / (`M_TWO_PI * pole) * ddt(V(level));
         V(vr, vss) <+ V(level);
     end

@@ -21,51 +21,67 @@ Cw_onb onb vss {0.15f*cap_scale}
 * CONTROL COMPLEMENTS
 Nen_n enb en vss vss nmos_lvt l=20n nfin=1
 Nen_p enb en vdd vdd pmos_lvt l=20n nfin=1
-Nsta_n startb osc_start vss vss nmos_lvt l=20n nfin=1
-Nsta_p startb osc_start vdd vdd pmos_lvt l=20n nfin=1
 Ntrk_n trackb track_en vss vss nmos_lvt l=20n nfin=1
 Ntrk_p trackb track_en vdd vdd pmos_lvt l=20n nfin=1
 Npre_n presetb preset vss vss nmos_lvt l=20n nfin=1
 Npre_p presetb preset vdd vdd pmos_lvt l=20n nfin=1
+
+* FILTER BYPASS
+* fast is high while osc_start is high or reg is disabled, so the filters charge through their bypasses
+* during the sequencer's bias wait, before the ring is enabled.
+Nfa_p1 fa1 osc_start vdd vdd pmos_lvt l=20n nfin=1
+Nfa_p2 fastb enb fa1 vdd pmos_lvt l=20n nfin=1
+Nfa_n1 fastb osc_start vss vss nmos_lvt l=20n nfin=1
+Nfa_n2 fastb enb vss vss nmos_lvt l=20n nfin=1
+Nfi_n fast fastb vss vss nmos_lvt l=20n nfin=1
+Nfi_p fast fastb vdd vdd pmos_lvt l=20n nfin=1
 
 * REFERENCE CORE
 * Weak-inversion beta multiplier. Nc2 runs at an eighth of Nc1's density, so Rc1 carries about
 * n kT/q ln(8) and the core current is proportional to absolute temperature.
 Nc1 xc xc vss vss nmos_lvt l=200n nfin=8
 Nc2 n2 xc sc vss nmos_lvt l=200n nfin=64
-Ncc pc vraw n2 vss nmos_lvt l=40n nfin=32 $ cascode, holds the drain of Nc2 against the supply
+Ncc pc vcas n2 vss nmos_lvt l=40n nfin=32 $ cascode, holds the drain of Nc2 against the supply
 Rc1 sc vss {35k*res_scale}
 Nc3 xc pc vdd vdd pmos_lvt l=800n nfin=16 $ long, so the supply moves the core current little
 Nc4 pc pc vdd vdd pmos_lvt l=800n nfin=16
 
 * START-UP
-* kick stays high while xc is at zero and pulls pc into xc. Once the core runs, Nsd holds kick low.
+* kick stays high while xc is at zero and pulls pc into xc. Once the core runs, Nsd holds kick low. No
+* filter hangs on the core's own nodes: an empty filter capacitor on xc or on the cascode's gate held the
+* core near 4 % of its current for tens of microseconds after power-up.
 Nsu kick vbp vdd vdd pmos_lvt l=800n nfin=1
 Nsd kick xc vss vss nmos_lvt l=20n nfin=4
 Ns pc kick xc vss nmos_lvt l=20n nfin=1
 
 * REFERENCE
-* A diode at the core current. At two fins its density lies near the zero-temperature point, so its gate
-* voltage moves about 0.07 mV/C (0.22 mV/C at one fin). A PMOS source's current moves about 3 % a 100 mV
-* of supply, and the diode turns that into about 1 mV.
-Nc5 vraw pc vdd vdd pmos_lvt l=800n nfin=16
-Nd vraw vraw vss vss nmos_lvt l=200n nfin=2
+* A diode at 16 times the core current. At two fins a core current its density lies near the
+* zero-temperature point, so its gate voltage moves about 0.07 mV/C (0.22 mV/C at one fin). A PMOS
+* source's current moves about 3 % a 100 mV of supply, and the diode turns that into about 1 mV. The
+* branch runs 16 times the core current so that it charges the 100 pF filter and settles it to 0.1 mV
+* within the bias wait at every corner.
+Nc5 vraw pc vdd vdd pmos_lvt l=800n nfin=256
+Nd vraw vraw vss vss nmos_lvt l=200n nfin=32
+
+* CASCODE BIAS
+Nc7 vcas pc vdd vdd pmos_lvt l=800n nfin=16
+Ncd vcas vcas vss vss nmos_lvt l=200n nfin=2 $ the reference diode's density, so vcas sits at vraw
 
 * REFERENCE FILTER
 * 16 kHz corner. Rf is low so that the amplifier input's gate leakage moves vref by little (1 MOhm put
-* 0.04 % on the start-up error at tt); the bypass settles the reference within the start-up wait.
+* 0.04 % on the start-up error at tt).
 Rf vraw vref {100k*res_scale}
 Cf vref vss {100p*cap_scale}
-Nbyp_n vraw osc_start vref vss nmos_lvt l=20n nfin=8
-Nbyp_p vraw startb vref vdd pmos_lvt l=20n nfin=8
+Nbyp_n vraw fast vref vss nmos_lvt l=20n nfin=8
+Nbyp_p vraw fastb vref vdd pmos_lvt l=20n nfin=8
 
 * SLOW PATH LEVELS
 * The slow node rests at vmid, and vhi and vlo mark the ends of the range, where the steering pair below has
 * moved most of its current.
-Nc6 vhi pc vdd vdd pmos_lvt l=800n nfin=16
-Rs1 vhi vmid {40k*res_scale}
-Rs2 vmid vlo {40k*res_scale}
-Nsd2 vlo vlo vss vss nmos_lvt l=40n nfin=1
+Nc6 vhi pc vdd vdd pmos_lvt l=800n nfin=256 $ 16 core currents, so vmid charges the centre filter and Cs within the bias wait
+Rs1 vhi vmid {2.5k*res_scale}
+Rs2 vmid vlo {2.5k*res_scale}
+Nsd2 vlo vlo vss vss nmos_lvt l=40n nfin=16
 
 * SLOW PATH INTEGRATOR
 * z_n on the mirror's diode side, so vs falls while z_p is above z_n, and vr rises.
@@ -79,25 +95,31 @@ Ntg_n so track_en vs vss nmos_lvt l=20n nfin=1
 Ntg_p so trackb vs vdd pmos_lvt l=20n nfin=1
 Cs vs vss {80p*cap_scale} $ crossover with the fast path at fc/100 or below over every lock point and corner
 Rkeep vs vmid {10e6*res_scale} $ DC path while held; 0.8 ms, far below the crossover
-Npr_n vs preset vmid vss nmos_lvt l=20n nfin=2
-Npr_p vs presetb vmid vdd pmos_lvt l=20n nfin=2
+
+* PRESET
+* vs is tied to the pair's other gate, so the pair stays balanced while vmid is still settling.
+Npr_n vs preset vmidf vss nmos_lvt l=20n nfin=16
+Npr_p vs presetb vmidf vdd pmos_lvt l=20n nfin=16
 
 * SLOW PATH CENTRE FILTER
 * The pair compares vs, which Cs filters, with vmid, whose diode and source noise reached vr through the
 * pair and Rfa: 69 % of vr's noise power from 1 to 10 MHz at ss came from Nsd2 alone. The filter keeps it
-* off above 16 kHz, and the bypass settles it within the start-up wait.
+* off above 16 kHz.
 Rmf vmid vmidf {1e6*res_scale}
 Cmf vmidf vss {10p*cap_scale}
-Nmby_n vmid osc_start vmidf vss nmos_lvt l=20n nfin=8
-Nmby_p vmid startb vmidf vdd pmos_lvt l=20n nfin=8
+Nmby_n vmid fast vmidf vss nmos_lvt l=20n nfin=16 $ carries Cs too while preset is high
+Nmby_p vmid fastb vmidf vdd pmos_lvt l=20n nfin=16
 
 * SINK BIAS FILTER
 * The pair's tail on fb carries 7.5 times the core current, so the core's noise would reach vr through Rfa. The
-* filter keeps it off above 16 kHz, and the bypass settles it within the start-up wait.
-Rsg xc xcf {100k*res_scale}
+* filter keeps it off above 16 kHz. Its diode copies Nc1's density at 16 core currents, to charge Csg
+* within the bias wait.
+Nc8 xs pc vdd vdd pmos_lvt l=800n nfin=256
+Nxs xs xs vss vss nmos_lvt l=200n nfin=128
+Rsg xs xcf {100k*res_scale}
 Csg xcf vss {100p*cap_scale}
-Nsby_n xc osc_start xcf vss nmos_lvt l=20n nfin=8
-Nsby_p xc startb xcf vdd pmos_lvt l=20n nfin=8
+Nsby_n xs fast xcf vss nmos_lvt l=20n nfin=8
+Nsby_p xs fastb xcf vdd pmos_lvt l=20n nfin=8
 
 * GAIN, TEMPERATURE COEFFICIENT AND SLOW PATH OUTPUT
 * vr = vref (1 + Rfa/Rfb) + Is Rfa. The gain of 1.32 lifts the nearly flat reference to the ring's level,
@@ -140,10 +162,14 @@ Nco vss vr vss vss nmos_lvt l=200n nfin=2000
 
 * WIRES
 Cw_enb enb vss {0.15f*cap_scale}
-Cw_startb startb vss {0.15f*cap_scale}
 Cw_trackb trackb vss {0.15f*cap_scale}
 Cw_presetb presetb vss {0.15f*cap_scale}
 Cw_xc xc vss {0.15f*cap_scale}
+Cw_xs xs vss {0.15f*cap_scale}
+Cw_vcas vcas vss {0.15f*cap_scale}
+Cw_fast fast vss {0.15f*cap_scale}
+Cw_fastb fastb vss {0.15f*cap_scale}
+Cw_fa1 fa1 vss {0.15f*cap_scale}
 Cw_pc pc vss {0.15f*cap_scale}
 Cw_sc sc vss {0.15f*cap_scale}
 Cw_vraw vraw vss {0.15f*cap_scale}

@@ -1,7 +1,7 @@
 // Start-up sequencer: bias, oscillator start, band search with retries, then the closed loop.
 
 module sequencer #(
-    parameter int BIAS_WAIT  = 16,          // cycles from bias enable to oscillator enable
+    parameter int BIAS_WAIT  = 1536,        // cycles before osc_en, the reference filters' charge at the slowest corner
     parameter int START_WAIT = 56,          // cycles of osc_start, the header settling at the slowest corner
     parameter int OFF_WAIT   = 8,           // cycles of osc_en low before a retry
     parameter int RETRIES    = 3
@@ -31,8 +31,8 @@ module sequencer #(
 
     typedef enum logic [2:0] {IDLE, BIAS, START, SEARCH, OFF, TRACK, FAIL} state_t;
 
-    state_t     state;
-    logic [9:0] timer;
+    state_t      state;
+    logic [10:0] timer;                    // counts BIAS_WAIT, START_WAIT and OFF_WAIT
 
     // OUTPUTS
     always_comb begin
@@ -72,13 +72,13 @@ module sequencer #(
                     end
 
                     BIAS:
-                        if (timer == 10'(BIAS_WAIT - 1)) begin
+                        if (timer == 11'(BIAS_WAIT - 1)) begin
                             state <= START;
                             timer <= '0;
                         end
 
                     START:
-                        if (timer == 10'(START_WAIT - 1)) begin
+                        if (timer == 11'(START_WAIT - 1)) begin
                             if (override) begin
                                 state    <= TRACK;
                                 load     <= 1'b1;
@@ -106,7 +106,7 @@ module sequencer #(
                         end
 
                     OFF:
-                        if (timer == 10'(OFF_WAIT - 1)) begin
+                        if (timer == 11'(OFF_WAIT - 1)) begin
                             state <= START;
                             timer <= '0;
                         end

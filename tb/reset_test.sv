@@ -5,7 +5,7 @@
 module reset_test;
 
     localparam int HELD     = 8;            // reference cycles of reset
-    localparam int RELEASED = 3000;         // reference cycles after release
+    localparam int RELEASED = 4600;         // reference cycles after release
 
     logic       ref_clk = 1'b0;
     logic       fb_clk  = 1'b0;

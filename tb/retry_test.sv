@@ -4,7 +4,7 @@
 
 module retry_test;
 
-    localparam int CYCLES   = 3000;         // reference cycles after reset, past the fourth empty count
+    localparam int CYCLES   = 4600;         // reference cycles after reset, past the fourth empty count
     localparam int RETRIES  = 3;
     localparam int OFF_WAIT = 8;
 

@@ -303,6 +303,9 @@ def test_select_change_keeps_the_fb_phase(supplied):
 
 REG_VR0, REG_RATE, ZSAT, TOP, BOTTOM, SOFT = 0.5, 2e6, 0.07, 17e-3, 34e-3, 1e-3
 REG_STOP, PRESET_AT, HOLD_AT = 2e-6, 1e-6, 0.1e-6
+BIAS_AT = 0.2e-6  # bias enable of the charge case
+DEAD, CHARGE = 0.49e-6, 0.32e-6  # the model's default reference charge
+REG_POLE = 6.8e6
 TRACK_Z = 5e-3  # z_p - z_n of the rate cases, V
 END_Z = 50e-3  # drives the slow node to an end within 0.4 us
 TEMP_STEP = 50
@@ -311,7 +314,7 @@ TEMP_STEP = 50
 @pytest.fixture(scope="module")
 def regulated(tmp_path_factory):
     """Regulators tracking +-5 mV, driven to each end, preset after reaching the top, held after 0.1 us,
-    at t0 + 50 C, and disabled."""
+    at t0 + 50 C, disabled, with the bias enabled at BIAS_AT, and with the bias never enabled."""
     folder = tmp_path_factory.mktemp("regulator")
     vdd = spice.vdd("tt")
     model = f"mustel_regulator vdd={vdd} vr0={REG_VR0} t0=25 rate={REG_RATE} zsat={ZSAT} top={TOP} bottom={BOTTOM} soft={SOFT}"
@@ -319,13 +322,15 @@ def regulated(tmp_path_factory):
     lines = ["Behavioural regulator", f".param vdd={vdd}", ".model mustel_regulator regulator",
              f"Vhigh high 0 {vdd}", "Vlow low 0 0", "Vroom room 0 25", f"Vhot hot 0 {25 + TEMP_STEP}",
              f"Vmid mid 0 {vdd / 2}", f"Vpreset preset 0 {pulse(PRESET_AT, 0, vdd)}",
-             f"Vhold hold 0 {pulse(HOLD_AT, vdd, 0)}"]
+             f"Vhold hold 0 {pulse(HOLD_AT, vdd, 0)}", f"Vbias bias 0 {pulse(BIAS_AT, 0, vdd)}"]
     for name, z in (("up", TRACK_Z), ("down", -TRACK_Z), ("top", END_Z), ("bottom", -END_Z), ("end", END_Z),
-                    ("held", END_Z), ("hot", 0), ("off", 0)):
+                    ("held", END_Z), ("hot", 0), ("off", 0), ("charge", 0), ("unbiased", 0)):
         lines.append(f"Vz_{name} z_{name} 0 {vdd / 2 + z}")
-    cases = {"up": "high low low high", "down": "high low low high", "top": "high low low high",
-             "bottom": "high low low high", "end": "high low preset high", "held": "high low low hold",
-             "hot": "high low low high", "off": "low low low high"}
+    # en, bias_en, osc_start, preset, track_en. A bias enable high at the operating point starts warm.
+    cases = {"up": "high high low low high", "down": "high high low low high", "top": "high high low low high",
+             "bottom": "high high low low high", "end": "high high low preset high", "held": "high high low low hold",
+             "hot": "high high low low high", "off": "low high low low high", "charge": "high bias low low high",
+             "unbiased": "high low low low high"}
     for name, controls in cases.items():
         temp = "hot" if name == "hot" else "room"
         lines.append(f"Nreg_{name} {controls} z_{name} mid {temp} vr_{name} high_{name} low_{name} 0 {model}")
@@ -372,3 +377,18 @@ def test_regulator_holds_while_track_en_is_low(regulated):
 def test_regulator_temperature_and_enable(regulated):
     assert vr_at(regulated, "hot", REG_STOP) - REG_VR0 == pytest.approx(0.23e-3 * TEMP_STEP, rel=1e-3)
     assert abs(vr_at(regulated, "off", REG_STOP)) < 1e-6
+
+
+def test_regulator_reference_charges_after_the_bias_enable(regulated):
+    # The reference's 1 - exp(-t / CHARGE) behind vr's own pole.
+    pole = 1 / (2 * np.pi * REG_POLE)
+    lagged = lambda t: 1 - (CHARGE * np.exp(-t / CHARGE) - pole * np.exp(-t / pole)) / (CHARGE - pole)
+    assert abs(vr_at(regulated, "charge", 1e-9)) < 1e-6
+    assert abs(vr_at(regulated, "charge", BIAS_AT + 0.95 * DEAD)) < 1e-6
+    for after in (0.5 * CHARGE, CHARGE, 3 * CHARGE, REG_STOP - BIAS_AT - DEAD):
+        expected = REG_VR0 * lagged(after)
+        assert vr_at(regulated, "charge", BIAS_AT + DEAD + after) == pytest.approx(expected, rel=0.01)
+
+
+def test_regulator_reference_stays_empty_without_the_bias(regulated):
+    assert abs(vr_at(regulated, "unbiased", REG_STOP)) < 1e-6

@@ -198,10 +198,44 @@ def test_search_at_the_ends_of_the_range():
 def test_case_list_holds_the_new_cases():
     names = [case.name for case in logic.cases(logic.ring_fit())]
     for name in ("ramp", "ramp_held", "range_end", "rate_change", "relock", "stopped", "cold_n12", "cold_n14",
-                 "cold_n16", "header", "nearer_band", "beyond_reach", "unreachable"):
+                 "cold_n16", "cold_slow_reference", "header", "nearer_band", "beyond_reach", "unreachable"):
         assert names.count(name) == 1
     held = next(case for case in logic.cases(logic.ring_fit()) if case.name == "ramp_held")
     assert any(address == logic.CONTROL and data & logic.SLOW_HOLD for _, address, data in held.writes)
+
+
+def test_case_times_follow_the_bias_wait():
+    fit = logic.ring_fit()
+    short = {case.name: case for case in logic.cases(fit, 16)}
+    long = {case.name: case for case in logic.cases(fit, 1536)}
+    shift = 1520 / logic.REFERENCE_HZ
+    for name in ("ramp", "cold_n16", "unreachable"):
+        assert long[name].stop - short[name].stop == pytest.approx(shift)
+    assert long["ramp"].reference[1][0] - short["ramp"].reference[1][0] == pytest.approx(shift)
+    assert long["ramp"].temperature[1][0] - short["ramp"].temperature[1][0] == pytest.approx(shift)
+    # Writes ahead of the ring's start stay where they are.
+    assert long["cold_n12"].writes == short["cold_n12"].writes
+    assert long["cold_slow_reference"].stop == short["cold_slow_reference"].stop
+
+
+def test_every_case_but_one_runs_on_the_fast_reference():
+    cases = logic.cases(logic.ring_fit())
+    assert [case.name for case in cases if case.charge != logic.CHARGE] == ["cold_slow_reference"]
+    assert logic.CHARGE == logic.Charge(dead=0.49e-6, tau=0.32e-6)
+
+
+def test_slow_reference_restarts_once_vr_is_up():
+    fit = logic.ring_fit()
+    parameters = logic.logic_parameters()
+    case = next(case for case in logic.cases(fit) if case.name == "cold_slow_reference")
+    restart = case.writes[-1][0]
+    assert case.writes[-1][1:] == (logic.CONTROL, logic.ENABLE | logic.RESTART | logic.TRACK_ENABLE)
+    assert fit["vr0"] * math.exp(-(restart - case.charge.dead) / case.charge.tau) < 0.1e-3
+    # The CODE read falls between the fourth empty count and the restart. An attempt takes about 330
+    # cycles, and all four must end before the reference starts to charge.
+    attempts = (parameters["bias_wait"] + 4 * 330) / logic.REFERENCE_HZ
+    assert attempts < case.charge.dead < case.reads[0][0] < restart
+    assert case.reads[0][1] == logic.CODE
 
 
 def test_divide_ratios_follow_the_writes():
@@ -284,6 +318,22 @@ def test_stimulus_marks_every_rising_edge_and_writes_once():
     release = times[np.argmax([row[column["rst_n"]] == "1s" for row in rows])]
     assert release == pytest.approx(logic.RESET_RELEASE)
     assert not math.isclose(release % 4e-9, 1e-9, abs_tol=0.2e-9)
+
+
+def test_stimulus_reads_an_address_for_two_cycles():
+    case = logic.Case("read", 0.4e-6, reads=[(100e-9, logic.CODE)])
+    rising = logic.reference_edges(case)
+    text, _ = logic.stimulus(case, rising)
+    rows = [line.split() for line in text.splitlines()]
+    column = {pin: index + 1 for index, pin in enumerate(logic.STIMULUS_PINS)}
+    address = lambda row: int("".join(row[column[f"a{bit}"]][0] for bit in (2, 1, 0)), 2)
+    times = np.array([float(row[0]) for row in rows])
+    rising_rows = [rows[np.searchsorted(times, edge, side="right") - 1] for edge in rising]
+    addresses = [address(row) for row in rising_rows]
+    assert addresses[:-logic.READ_CYCLES].count(logic.CODE) == 2
+    first = addresses.index(logic.CODE)
+    assert rising[first] > 100e-9 and addresses[first + 2] == logic.STATUS
+    assert all(row[column["write"]] == "0s" for row in rows)
 
 
 def test_phase_offsets_known_answer():

@@ -98,6 +98,27 @@ class Header:
 HEADER_TYPICAL = Header(dead=27.7e-9, start=-0.70, tau=12.6e-9, offset=-1.26e-3)
 HEADER_SLOW = Header(dead=31.2e-9, start=-0.39, tau=18.9e-9, offset=0.37e-3)
 HEADER_FILTER = 10e-6  # 1 MOhm and 10 pF
+
+
+@dataclasses.dataclass(frozen=True)
+class Charge:
+    """The regulator's reference after the bias enable: empty for `dead`, then 1 - exp(-(t - dead) / tau) of its
+    settled level."""
+    dead: float
+    tau: float
+
+
+# The reference's charge law that the start bench prints at tt (charge_vref_dead_us, charge_vref_tau_us:
+# 0.488 and 0.318 us), schematic, from power-up. Before reg's filters were bypassed while it is disabled they
+# charged from the core current alone (CHARGE_SLOW, which puts vr at 13 % of its level 20 us after the bias
+# enable and 32 % at 30 us, as a transient of bias and reg with osc_en high read at tt), and the ring gave no
+# edge at any of the four start-up waits of a 16-cycle bias wait.
+CHARGE = Charge(dead=0.49e-6, tau=0.32e-6)
+CHARGE_SLOW = Charge(dead=14.4e-6, tau=40e-6)
+# The slow reference case keeps the dead time of CHARGE_SLOW, so that the reference is empty at every
+# attempt, with the charge time of CHARGE, so that vr is up 3 us later and the run stays short.
+CHARGE_LATE = Charge(dead=14.4e-6, tau=0.32e-6)
+RUN_LEVEL = 0.25  # vr below which the ring gives no edge, about half of its settled 0.4956 V
 SHORT_WAIT = 4  # the header case must tell a wait of a quarter of START_WAIT from the whole
 THRESHOLD = 0.2  # V on z_p - z_n, about 80 % of the window
 HYSTERESIS = 0.02
@@ -127,6 +148,8 @@ START_BEFORE = 80e-9  # the ring starts after this, so ndiv is the ratio written
 # phase cases also read the divided phase at each reference edge, from a raw file at every time point.
 DIVIDED = "n.xloop.nosc#divided"
 SLOW = "n.xloop.nreg#slow"
+ELAPSED = "n.xloop.nreg#elapsed"  # us since the bias enable rose, 0 on a cold start
+RESTART_MARGIN = 0.9e-6  # from vr within 0.1 mV of settled to the slow reference case's restart
 PHASE_KINDS = ("ramp", "ramp_held", "range_end")
 
 HEADLINE = ("failures", "cases", "reset_unknowns", "ramp_band_steps", "ramp_phase_error_ps", "drift_steps",
@@ -135,7 +158,7 @@ HEADLINE = ("failures", "cases", "reset_unknowns", "ramp_band_steps", "ramp_phas
 # Register map (rtl/registers.sv)
 STATUS, CODE, STEPS, CONTROL, DIVIDE = 4, 5, 6, 0, 1
 LOCKED, CAL_DONE, CAL_FAIL, LOST_LOCK, TRACK_FAIL, TRACK_HIGH, TRACK_LOW, TRACK_EN = range(8)
-ENABLE, TRACK_ENABLE, CLEAR_LOST, SLOW_HOLD = 0x01, 0x08, 0x10, 0x20
+ENABLE, RESTART, TRACK_ENABLE, CLEAR_LOST, SLOW_HOLD = 0x01, 0x02, 0x08, 0x10, 0x20
 
 
 class BenchError(RuntimeError):
@@ -157,7 +180,8 @@ def logic_parameters():
     return {"start_wait": rtl_parameter("control_logic", "START_WAIT"),
             "hold": rtl_parameter("band_track", "HOLD"),
             "bias_wait": rtl_parameter("sequencer", "BIAS_WAIT"),
-            "off_wait": rtl_parameter("sequencer", "OFF_WAIT")}
+            "off_wait": rtl_parameter("sequencer", "OFF_WAIT"),
+            "retries": rtl_parameter("sequencer", "RETRIES")}
 
 
 # RING MODEL
@@ -280,43 +304,54 @@ class Case:
     reference: list = dataclasses.field(default_factory=lambda: [(0.0, REFERENCE_HZ)])  # (from, Hz)
     temperature: list = dataclasses.field(default_factory=lambda: [(0.0, 25.0)])  # (time, C), linear
     writes: list = dataclasses.field(default_factory=list)  # (time, address, data)
+    reads: list = dataclasses.field(default_factory=list)  # (time, address) read ahead of the final reads
     stopped: int = 0
     header: Header = HEADER_TYPICAL
+    charge: Charge = CHARGE
     kind: str = "lock"
 
 
-def cases(fit):
+def cases(fit, bias_wait=None):
+    """The cases. Every time after the start-up is offset by the bias wait, so that it follows BIAS_WAIT."""
+    if bias_wait is None:
+        bias_wait = logic_parameters()["bias_wait"]
+    late = bias_wait / REFERENCE_HZ
     ratio_write = lambda ratio: [(60e-9, DIVIDE, SELECT[ratio])]
     top_centre = model_hz(fit, 0)
     near_band = 12
-    ramp = [(0.0, -40.0), (12e-6, -40.0), (48e-6, 125.0), (49e-6, 125.0), (85e-6, -40.0)]
+    ramp = [(0.0, -40.0)] + [(late + time, celsius) for time, celsius in
+                             [(12e-6, -40.0), (48e-6, 125.0), (49e-6, 125.0), (85e-6, -40.0)]]
     # The step comes once the slow path has centred the control, and the ramp once the loop has relocked.
-    step, later = 9e-6, 4e-6
+    step, later = late + 9e-6, 4e-6
     stepped = [(0.0, REFERENCE_HZ), (step, (1 + STEP_PCT / 100) * REFERENCE_HZ), (step + STEP_HOLD, REFERENCE_HZ)]
     ramp_after_step = [(time + later if time > 0 else time, celsius) for time, celsius in ramp]
     held = [(60e-9, CONTROL, ENABLE | TRACK_ENABLE | SLOW_HOLD)]
-    start = 10e-6
+    start = late + 10e-6
     climb = [(0.0, REFERENCE_HZ)] + [
         (start + RANGE_END_RAMP * index / RANGE_END_SEGMENTS,
          REFERENCE_HZ * (1 + RANGE_END_PCT / 100 * index / RANGE_END_SEGMENTS))
         for index in range(1, RANGE_END_SEGMENTS + 1)]
+    restart = CHARGE_LATE.dead + CHARGE_LATE.tau * math.log(fit["vr0"] / 0.1e-3) + RESTART_MARGIN
     return [
-        Case("ramp", 93e-6, temperature=ramp_after_step, reference=stepped, kind="ramp",
-             writes=[(15e-6, CONTROL, ENABLE | TRACK_ENABLE | CLEAR_LOST)]),
-        Case("ramp_held", 89e-6, temperature=ramp, writes=held, kind="ramp_held"),
-        Case("range_end", 77e-6, reference=climb, kind="range_end"),
-        Case("rate_change", 21e-6, writes=[(9.5e-6, DIVIDE, SELECT[14])], kind="rate_change"),
-        Case("relock", 23e-6, reference=[(0.0, REFERENCE_HZ), (11e-6, 1.12 * REFERENCE_HZ)],
+        Case("ramp", late + 93e-6, temperature=ramp_after_step, reference=stepped, kind="ramp",
+             writes=[(late + 15e-6, CONTROL, ENABLE | TRACK_ENABLE | CLEAR_LOST)]),
+        Case("ramp_held", late + 89e-6, temperature=ramp, writes=held, kind="ramp_held"),
+        Case("range_end", late + 77e-6, reference=climb, kind="range_end"),
+        Case("rate_change", late + 21e-6, writes=[(late + 9.5e-6, DIVIDE, SELECT[14])], kind="rate_change"),
+        Case("relock", late + 23e-6, reference=[(0.0, REFERENCE_HZ), (late + 11e-6, 1.12 * REFERENCE_HZ)],
              writes=[(60e-9, CONTROL, 0b1101)], kind="relock"),
-        Case("stopped", 13.5e-6, stopped=1),
-        Case("cold_n12", 11.5e-6, ratio=12, writes=ratio_write(12)),
-        Case("cold_n14", 11.5e-6, ratio=14, writes=ratio_write(14)),
-        Case("cold_n16", 11.5e-6),
-        Case("header", 11.5e-6, header=HEADER_SLOW, kind="header"),
-        Case("nearer_band", 11.5e-6, reference=[(0.0, 1.003 * model_hz(fit, near_band) / 16)], kind="nearer"),
-        Case("beyond_reach", 10e-6, kind="beyond",
+        Case("stopped", late + 13.5e-6, stopped=1),
+        Case("cold_n12", late + 11.5e-6, ratio=12, writes=ratio_write(12)),
+        Case("cold_n14", late + 11.5e-6, ratio=14, writes=ratio_write(14)),
+        Case("cold_n16", late + 11.5e-6),
+        Case("cold_slow_reference", restart + 11.5e-6, charge=CHARGE_LATE, kind="slow_reference",
+             reads=[(restart - 0.2e-6, CODE)], writes=[(restart, CONTROL, ENABLE | RESTART | TRACK_ENABLE)]),
+        Case("header", late + 11.5e-6, header=HEADER_SLOW, kind="header"),
+        Case("nearer_band", late + 11.5e-6, reference=[(0.0, 1.003 * model_hz(fit, near_band) / 16)],
+             kind="nearer"),
+        Case("beyond_reach", late + 10e-6, kind="beyond",
              reference=[(0.0, top_centre * (1 + (reach_pct(fit) + BEYOND_PCT) / 100) / 16)]),
-        Case("unreachable", 5.5e-6, reference=[(0.0, 400e6)], kind="unreachable"),
+        Case("unreachable", late + 5.5e-6, reference=[(0.0, 400e6)], kind="unreachable"),
     ]
 
 
@@ -352,7 +387,8 @@ def stimulus(case, rising):
 
     The marker rises PRE_EDGE ahead of each rising reference edge, so the simulator starts small steps
     there and resolves a feedback edge that leads the reference. Bus changes come on falling edges. The
-    bus reads STATUS, except the last READ_CYCLES cycles, which read CODE and then STEPS.
+    bus reads STATUS, except two cycles at each of the case's reads and the last READ_CYCLES cycles, which
+    read CODE and then STEPS.
     """
     periods = np.diff(rising, append=rising[-1] + (rising[-1] - rising[-2]))
     falling = rising + periods / 2
@@ -373,6 +409,10 @@ def stimulus(case, rising):
         index = np.searchsorted(falling, time)
         bus(falling[index], 1, address, data)
         bus(falling[index + 1], 0, STATUS, 0)
+    for time, address in case.reads:
+        index = np.searchsorted(falling, time)
+        bus(falling[index], 0, address, 0)
+        bus(falling[index + 2], 0, STATUS, 0)
     last = len(falling) - READ_CYCLES
     bus(falling[last], 0, CODE, 0)
     bus(falling[last + READ_CYCLES // 2], 0, STEPS, 0)
@@ -407,7 +447,8 @@ def deck(case, fit, osdi):
               "pole": FOLLOWER_POLE, "ndiv": ratio_at(case, START_BEFORE), "delay": FB_DELAY, "cline": LINE_LOAD, **PUMP,
               "e0": case.header.start, "eoff": case.header.offset, "tbypass": case.header.tau,
               "tstart": case.header.dead, "tfilter": HEADER_FILTER, "stopped": case.stopped,
-              "threshold": THRESHOLD, "hysteresis": HYSTERESIS}
+              "threshold": THRESHOLD, "hysteresis": HYSTERESIS, "tdead": case.charge.dead, "tref": case.charge.tau,
+              "run": RUN_LEVEL}
     parameters = " ".join(f"{key}={value:.8g}" for key, value in values.items())
     lines = [f"Mustel control logic on the behavioural loop, case {case.name}", f".param vdd={vdd}"]
     lines += [f".include {path}" for path in NETLISTS]
@@ -419,7 +460,7 @@ def deck(case, fit, osdi):
               "Xloop ref rst_n write a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 r7 r6 r5 r4 r3 r2 r1 r0 temp",
               "+ en osc_en osc_start preset presetb cp_en track_en band0 band1 band2 band3 band4 sel0 sel1 vc_p vc_n",
               f"+ z_p z_n vr track_high track_low near_high near_low fb 0 pll_logic_behavioural {parameters}",
-              f".save v(vc_p) v(vc_n) v(z_p) v(z_n) v(vr) v(temp) v({DIVIDED}) v({SLOW})",
+              f".save v(vc_p) v(vc_n) v(z_p) v(z_n) v(vr) v(temp) v({DIVIDED}) v({SLOW}) v({ELAPSED})",
               ".options method=trap",
               ".control"]
     lines += [f"pre_osdi {path}" for path in osdi]
@@ -429,7 +470,8 @@ def deck(case, fit, osdi):
     if case.kind in PHASE_KINDS:
         lines.append(f"write phase.raw v({DIVIDED})")
     lines += ["let vd = v(vc_p) - v(vc_n)", "let zd = v(z_p) - v(z_n)", f"let slow = 1000 * v({SLOW})",
-              "linearize vd zd slow v(vr) v(temp)", "write control.raw vd zd slow v(vr) v(temp)",
+              f"let elapsed = v({ELAPSED})",
+              "linearize vd zd slow elapsed v(vr) v(temp)", "write control.raw vd zd slow elapsed v(vr) v(temp)",
               "echo mustel: run complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -720,6 +762,15 @@ def final_flags(run):
              ("track_fail", TRACK_FAIL))}
 
 
+def register_reads(case, waves, rising):
+    """Value of each of the case's reads, on the falling edge after the rising edge that took it."""
+    periods = np.diff(rising, append=rising[-1] + (rising[-1] - rising[-2]))
+    falling = rising + periods / 2
+    rdata = [f"r{bit}" for bit in range(7, -1, -1)]
+    after = [falling[np.searchsorted(falling, time) + 1] for time, _ in case.reads]
+    return [int(value) for value in bus_value([sample(waves[name], np.array(after)) for name in rdata])]
+
+
 def band_at_calibration(run):
     done = np.nonzero(flag(run.status, CAL_DONE) == 1)[0]
     return (None, None) if done.size == 0 else (int(run.band[done[0]]), float(run.time[done[0]]))
@@ -755,6 +806,8 @@ def lock_checks(case, run, fit, target, figures, expect_retries=0):
             failures.append(f"locked {lock_time * 1e6:.2f} us after the pump started")
         if np.any(flag(run.status, LOCKED)[locked[0]:] != 1):
             failures.append("lock was lost after it was declared")
+    if run.fb_edges.size == 0:
+        return failures + ["no feedback edge in the whole run"]
     report = locked_at_end(run)
     if not report.locked:
         failures.append(f"edges not locked at the end (largest offset {report.largest_offset * 1e12:.1f} ps, "
@@ -770,6 +823,9 @@ def analyse(case, waves, rising, read_start, fit, parameters, figures, phase=Non
     if case.kind in ("lock", "header", "nearer"):
         retries = 1 if case.stopped else 0
         failures += lock_checks(case, run, fit, target, figures, retries)
+        bias, pump = np.nonzero(run.en == 1)[0], np.nonzero(run.cp_en == 1)[0]
+        if bias.size and pump.size:
+            figures[f"{case.name}_handover_us"] = (run.time[pump[0]] - run.time[bias[0]]) * 1e6
         starts = pulse_lengths(run.osc_en, 0)
         if case.stopped and starts[1:2] != [parameters["off_wait"]]:
             failures.append(f"osc_en low runs of {starts} cycles, one of {parameters['off_wait']} expected")
@@ -802,6 +858,10 @@ def analyse(case, waves, rising, read_start, fit, parameters, figures, phase=Non
             failures.append("neither cal_fail nor cal_done at the end")
         figures["beyond_cal_fail"] = flags["cal_fail"]
 
+    if case.kind == "slow_reference":
+        failures += slow_reference_checks(case, run, register_reads(case, waves, rising), fit, parameters,
+                                          figures)
+
     if case.kind == "relock":
         failures += relock_checks(case, run, fit, figures)
 
@@ -817,6 +877,48 @@ def analyse(case, waves, rising, read_start, fit, parameters, figures, phase=Non
     if case.kind == "rate_change":
         failures += rate_change_checks(case, run, fit, figures)
     return failures
+
+
+def slow_reference_checks(case, run, reads, fit, parameters, figures):
+    """A reference still empty at every start-up attempt: cal_fail after the retries, pump off and filter
+    preset until the restart, then a calibration and lock."""
+    failures = []
+    restart = case.writes[-1][0]
+    before = run.time < restart
+    bias = np.nonzero(run.en == 1)[0]
+    failed = np.nonzero(before & (flag(run.status, CAL_FAIL) == 1))[0]
+    if bias.size == 0 or failed.size == 0:
+        return ["cal_fail not set before the restart"]
+    fail_time = run.time[failed[0]] - run.time[bias[0]]
+    figures[f"{case.name}_fail_us"] = fail_time * 1e6
+    if fail_time >= case.charge.dead:
+        failures.append("the reference began to charge before cal_fail, so it was not empty at every attempt")
+    if np.any(run.fb_edges < run.time[failed[0]]):
+        failures.append("a feedback edge came before cal_fail")
+
+    # FAILED STATE
+    last = np.nonzero(before & run.fresh)[0][-1]
+    for name, bit, want in (("locked", LOCKED, 0), ("cal_done", CAL_DONE, 0), ("cal_fail", CAL_FAIL, 1)):
+        if flag(run.status, bit)[last] != want:
+            failures.append(f"{name} = {flag(run.status, bit)[last]} before the restart, {want} expected")
+    if np.any(flag(run.status, CAL_FAIL)[failed[0]:last + 1] != 1):
+        failures.append("cal_fail fell before the restart")
+    retries = (reads[0] >> 5) & 3
+    figures[f"{case.name}_retries"] = retries
+    if retries != parameters["retries"]:
+        failures.append(f"{retries} retries before the restart, {parameters['retries']} expected")
+    starts = np.nonzero((np.diff(run.osc_en, prepend=0) == 1) & before)[0]
+    if starts.size != parameters["retries"] + 1:
+        failures.append(f"{starts.size} enables before the restart, {parameters['retries'] + 1} expected")
+    elif pulse_lengths(run.osc_en[starts[0]:starts[-1]], 0) != [parameters["off_wait"]] * parameters["retries"]:
+        failures.append(f"osc_en low runs of {pulse_lengths(run.osc_en[starts[0]:starts[-1]], 0)} cycles between "
+                        f"the attempts, {parameters['off_wait']} expected")
+    released = before & (run.time > RESET_RELEASE + 4 / REFERENCE_HZ)
+    if np.any(run.cp_en[released] == 1) or np.any(run.preset[released] != 1):
+        failures.append("the pump ran or the filter left its preset before the restart")
+
+    # AFTER THE RESTART
+    return failures + lock_checks(case, run, fit, case.ratio * case.reference[0][1], figures)
 
 
 def relock_checks(case, run, fit, figures):
@@ -885,6 +987,8 @@ def end_checks(run, want_lost=0):
     for name, want in (("locked", 1), ("cal_done", 1), ("cal_fail", 0), ("lost_lock", want_lost), ("track_fail", 0)):
         if flags[name] != want:
             failures.append(f"{name} = {flags[name]} at the end, {want} expected")
+    if run.fb_edges.size == 0:
+        return failures + ["no feedback edge in the whole run"]
     report = locked_at_end(run)
     if not report.locked:
         failures.append(f"edges not locked at the end (largest offset {report.largest_offset * 1e12:.1f} ps)")
@@ -1171,6 +1275,10 @@ def run_case(case, fit, osdi, folder):
     waves = read_vcd((folder / "logic.vcd").read_text())
     if waves["ref"][0].size == 0 or waves["ref"][0][-1] < rising[-1] - 1e-12:
         raise measure.MeasurementError("the VCD ends before the last reference edge")
+    start = spice.read_raw(folder / "control.raw")
+    if abs(start["v(elapsed)"][0]) > 1e-6 or abs(start["v(vr)"][0]) > 1e-3:
+        raise measure.MeasurementError(f"the run starts warm: reference {start['v(elapsed)'][0]:.3g} us after "
+                                       f"its enable, vr {start['v(vr)'][0]:.3g} V")
     phase = None
     if case.kind in PHASE_KINDS:
         # The raw file at every time point is large and read once, so it goes after reading.
@@ -1230,6 +1338,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Self-checking bench of the control logic on the behavioural "
                                                  "loop, and its Icarus tests")
     parser.add_argument("--case", action="append", help="run only the named cases")
+    parser.add_argument("--charge", nargs=2, type=float, metavar=("DEAD", "TAU"),
+                        help="run every case on a reference that stays empty for DEAD us after the bias enable "
+                             "and then charges with TAU us")
     parser.add_argument("--plot", type=Path, help="draw doc/plots/logic_ramp.png from a ramp run's folder and stop")
     args = parser.parse_args(argv)
     if args.plot:
@@ -1239,9 +1350,12 @@ def main(argv=None):
     folder = spice.work_folder("build/work/logic")
     fit = ring_fit()
     parameters = logic_parameters()
-    selected = [case for case in cases(fit) if not args.case or case.name in args.case]
+    selected = [case for case in cases(fit, parameters["bias_wait"]) if not args.case or case.name in args.case]
     if args.case and len(selected) != len(args.case):
         raise BenchError(f"unknown case in {args.case}")
+    if args.charge:
+        charge = Charge(dead=args.charge[0] * 1e-6, tau=args.charge[1] * 1e-6)
+        selected = [dataclasses.replace(case, charge=charge) for case in selected]
 
     osdi = build(folder)
     figures = {"reset_unknowns": reset_test(folder), "retry_failures": retry_test(folder)}

@@ -43,13 +43,22 @@ is 10.
 ## Sequence
 
 With the enable bit set, which is its reset value, the sequencer starts on its own after reset. It raises
-en and waits 16 cycles for the bias, then raises osc_en with osc_start and preset high and holds them for
-START_WAIT cycles, so that the header's gate settles through the bypass. It then drops osc_start and runs the
-band search with the filter preset and the pump off. After the search it drops preset, raises cp_en and
-hands the band to band_track and the loop to lock_detect. A cold start at 250 MHz takes 1375 cycles from en
-to the hand-over (5.5 us) and lock is read four windows later (2.05 us) when the loop pulls in within the
-first window, which it did in every case of the bench. track_en rises with lock, and the slow path then
-brings the control back to the window's centre.
+en and waits BIAS_WAIT (1536 cycles, 6.144 us) for the bias block and the reference filters of reg, then
+raises osc_en with osc_start and preset high and holds them for START_WAIT cycles, so that the header's gate
+settles through the bypass. It then drops osc_start and runs the band search with the filter preset and the
+pump off. After the search it drops preset, raises cp_en and hands the band to band_track and the loop to
+lock_detect. A cold start at 250 MHz takes 2895 cycles from en to the hand-over (11.58 us) and lock is read
+four windows later (2.048 us) when the loop pulls in within the first window, which it did in every case of
+the bench. track_en rises with lock, and the slow path then brings the control back to the window's centre.
+
+On a real power-up every capacitor is empty. reg is enabled by osc_en, but its reference core starts from
+the bias block's vbp once en is high, and vr cannot come up before the reference's 100 pF filters have
+charged. The bias wait covers that charge. reg bypasses its filters while it is disabled and runs its level
+branches at 16 times the core current, so that its reference (share r of its settled level) follows
+r = 1 - exp(-(t - tdead)/tref) after en rises, with tdead = 0.49 us and tref = 0.32 us at tt. Its filtered
+levels come within 0.1 mV of their settled ones 3.04, 4.15 and 2.21 us after en at tt, ss and ff (start
+bench, doc/notes/reg.md). The sequencer's timer is 11 bits wide, since it counts BIAS_WAIT as well as
+START_WAIT and OFF_WAIT.
 
 A count that reads no feedback edge stops the search. The sequencer then holds osc_en low for eight cycles,
 which clears the ring's stopped state, and starts again from the start-up wait. After three such retries a
@@ -153,7 +162,8 @@ under the running count and is not supported. A restart after it gives a clean c
 | REACH | 10 counts (3.9 % of 256) | control_logic parameter | below the least reach of a band from its centre at ss, 4.3 % of f (band 7, osc bench, ss, run osc7_ss), so a target that passes can be reached at every corner |
 | HOLD | 64 cycles | band_track parameter | plan |
 | SLIP_HOLD | 4 cycles | control_logic parameter | plan |
-| BIAS_WAIT, OFF_WAIT, RETRIES | 16, 8 and 3 | sequencer parameters | bias start-up, enable discharge of the ring (about 20 ns at ss), plan |
+| BIAS_WAIT | 1536 cycles (6.144 us) | sequencer parameter | the charge of reg's filters from empty at every corner and supply and temperature crossing, within 0.1 mV of settled at 4.15 us at ss (start bench), see Sequence |
+| OFF_WAIT, RETRIES | 8 and 3 | sequencer parameters | enable discharge of the ring (about 20 ns at ss), plan |
 
 The bench reads START_WAIT, BIAS_WAIT and OFF_WAIT from the RTL, so its checks follow a change.
 
@@ -173,10 +183,35 @@ significant bit first.
 The top level is pll_logic_behavioural in behavioural/logic_loop.sp. It uses the PFD, the pump and filter and
 the oscillator model of behavioural/pll_behavioural.sp, and adds the logic, the regulator model
 (behavioural/regulator.va), two edge comparators, the ring's start and stopped state and the header's
-settling. The regulator is enabled by osc_en, as in pll_top, and takes preset, track_en, z_p, z_n and the
-temperature node. Its vr feeds the oscillator, and its end flags go to the logic through a bridge. The model
-is fitted at tt to the ring, from the few figures that the bench types in, every one of them from the
+settling. The regulator is enabled by osc_en, as in pll_top, and its reference charges from the rise of the
+logic's en. Its vr feeds the oscillator, and its end flags go to the logic through a bridge. The model is
+fitted at tt to the ring, from the few figures that the bench types in, every one of them from the
 schematic with doubled oscillator wire loads. The ring's own tables stay in the note "Ring oscillator".
+
+| Regulator port | Direction | Function |
+|---|---|---|
+| en | in | osc_en. vr follows its target while high and falls to 0 V while low |
+| bias_en | in | the logic's en through a dac_bridge. The reference charges from its rise |
+| osc_start | in | not read by the model |
+| preset, track_en | in | re-centre the slow path, and let it integrate |
+| z_p, z_n | in | the filter's integrating nodes, the slow path's input |
+| temp | in | temperature in C as a voltage |
+| vr | out | ring supply |
+| track_high, track_low | out | end flags of the slow path, as levels |
+
+| Parameter | Default | Function |
+|---|---|---|
+| tdead | 0.49 us | the reference stays empty this long after bias_en rises |
+| tref | 0.32 us | then its level r rises as 1 - exp(-(t - tdead)/tref), and vr's target is r times the settled one |
+| run (ring_start) | 0.25 V | vr below which the ring gives no edge |
+
+pll_logic_behavioural passes tdead, tref and run on, and the bench sets them for each case. The reference
+counts its time in an internal node (elapsed) that integrates while bias_en is high and clears within 1 ns
+while it is low. At the operating point the model takes the reference as settled when bias_en is high
+there, as a transistor reference's .op finds its running state. The logic holds en low at time zero, so
+every case starts cold, and the bench fails a run whose first point shows elapsed or vr above zero.
+reg_behavioural, the loop bench's regulator, ties bias_en to its own en, which is high from the start, so
+that bench runs on a settled reference as before.
 
 | Part | Model | Values | Source |
 |---|---|---|---|
@@ -190,6 +225,8 @@ schematic with doubled oscillator wire loads. The ring's own tables stay in the 
 | regulator pole | first-order lag of vr | 200 MHz | below the reg bench's tt crossover of 217 MHz |
 | header | no edge until tstart after osc_en, then the error settles from e0 toward eoff with tbypass while osc_start is high, and toward zero with tfilter after | tt: tstart 27.7 ns, e0 -70 %, tbypass 12.6 ns, eoff -0.126 %. ss (header case): 31.2 ns, -39 %, 18.9 ns, +0.037 %. tfilter 10 us | fitted to the start-up runs of the ring bench (band 31, ring7_tt and ring7_ss, schematic), see below; tfilter from 1 MOhm and 10 pF |
 | start and stopped state | the ring runs from tstart after each rising edge of osc_en, in the stopped case from the second one only | | Mustel architecture, Blocks (ring) |
+| reference charge | vr's target is r times the settled one, r = 0 until tdead after en rises, then 1 - exp(-(t - tdead)/tref) | tdead 0.49 us, tref 0.32 us (cold_slow_reference: 14.4 us, 0.32 us) | the start bench's charge law at tt from power-up (charge_vref_dead_us 0.488, charge_vref_tau_us 0.318, schematic, runs of the commit that sets BIAS_WAIT to 1536) |
+| run level | no edge while vr is below run, gated after the tstart delay, so a ring whose vr is up within tstart starts as before. Above it f follows the supply law, which stops at zero where the quadratic would turn negative (below about 0.27 V) | run = 0.25 V, about half the settled vr | a ring on a lower vr would not reach the threshold of the buffers on vdd |
 | follower pole | first-order lag of vd | 761 MHz | equivalent pole of the vc_p follower, the slower one (ring bench, tt, run build/work/wire2_ring/tt) |
 | fb | the oscillator's divided output, dividing by the ratio that sel0 and sel1 select (select = 1), 61.3 ps after clk0 | | the divider's delay at tt (loop bench, tt, run build/work/wire/2x_tt_loop) |
 | pump and filter | pump_filter_behavioural | Icp 298 uA, R 5.3 kOhm, C1 15 pF, C2 0.35 pF with the followers' gates, no other line load | the filter's netlist and the pfdcp bench at tt |
@@ -247,12 +284,18 @@ add its delay (26 ps from the start of the source's edge) and change no check.
 
 ### Cases
 
+Every time in the table after the start-up is offset in the run by the bias wait (6.144 us at BIAS_WAIT =
+1536), so that the cases follow BIAS_WAIT. The ramp's reference step, for example, comes at 15.144 us, and
+the cold starts run to 17.644 us. The times of cold_slow_reference are not offset, because they follow its
+reference.
+
 | Case | Setup | Checks |
 |---|---|---|
 | cold_n12, cold_n14, cold_n16 | 250 MHz, N written at 60 ns (16 is the reset value) | calibrated band among those the search can keep from exact counts, locked within 4.5 us of cp_en and held, no band step, edges within 50 ps at the end (the loop bench's lock test over the last us) |
 | header | as cold_n16 with the ss start-up | as cold_n16. The modelled error left after the wait is +0.036 %, while after a quarter of the wait it is -10.5 % and would choose another band |
 | nearer_band | N = 16, target 0.3 % above band 12's centre (238.17 MHz) | the binary part ends on band 11, and band 12 must be kept |
 | stopped | the ring stays stopped on the first enable | one retry (CODE register), one osc_en low run of 8 cycles, then as cold_n16 |
+| cold_slow_reference | N = 16, the reference empty for 14.4 us after en and charging with 0.32 us after that, restart written at 18.02 us (0.9 us after vr is within 0.1 mV of settled), run to 29.52 us | no feedback edge until cal_fail, cal_fail set before the reference starts to charge, locked and cal_done clear and cal_fail set up to the restart, CODE read 0.2 us before the restart gives 3 retries, four enables with three osc_en low runs of 8 cycles, pump off and filter preset until the restart, then as cold_n16 |
 | unreachable | N = 16, 400 MHz (6.4 GHz, beyond band 0's reach) | cal_fail set, cal_done clear, pump never on, never locked |
 | beyond_reach | N = 16, 0.6 % beyond band 0's top (363.99 MHz) | never locked; cal_fail or cal_done at the end |
 | relock | cold_n16 with the recalibrate bit set, then the reference steps by +12 % at 11 us | locked before the step, lost_lock set after it, then recalibrated to the expected band and locked with lost_lock kept |
@@ -262,7 +305,7 @@ add its delay (26 ps from the start of the source's edge) and change no check.
 | rate_change | cold_n16, then DIVIDE written to N = 14 at 9.5 us | locked with track_en high before the write, cal_done falls after it and rises again, locked and track_en low and preset high in between, the new band among those the search can keep at 3.5 GHz and kept to the end, div_sel 01 from the write, ends locked with no failure flag |
 
 Every case also checks the common sequence: outputs known after reset, presetb the complement of preset,
-the pump never on while the filter is preset, osc_en 16 cycles after en, osc_start high for exactly
+the pump never on while the filter is preset, osc_en BIAS_WAIT cycles after en, osc_start high for exactly
 START_WAIT cycles from each enable, the band still while osc_start is high, no band code held for fewer
 than eight cycles, div_sel following each DIVIDE write, track_en high only while cp_en is high and STATUS
 reads locked, and STATUS[7] following track_en.
@@ -290,9 +333,10 @@ that quiet microsecond itself, the floor of the method (pump ripple and interpol
 
 Two Icarus tests run with the cases. tb/reset_test.sv asserts reset before the first clock edge with every
 flop unknown, with every input unknown, low, high, or low with fb running, releases it between two edges
-and checks every output bit for 8 cycles of reset and 3000 cycles after. It prints reset_unknowns, the
-count of unknown output bits. tb/retry_test.sv holds fb still and checks four enables, three off runs of
-eight cycles, then cal_fail and a retry count of 3.
+and checks every output bit for 8 cycles of reset and 4600 cycles after, which cover the bias wait, the
+start-up wait and the whole search. It prints reset_unknowns, the count of unknown output bits.
+tb/retry_test.sv holds fb still and checks four enables, three off runs of eight cycles, then cal_fail and
+a retry count of 3, after 4600 cycles (cal_fail comes about 2830 cycles after en).
 
 The bench prints failures (failed checks of every case and test), cases (cases that ran), reset_unknowns,
 ramp_band_steps, ramp_phase_error_ps, drift_steps, relock_max_us, ramp_locked and cpu_s, then the figures of
@@ -304,59 +348,93 @@ ngspice runs go at once, the longest cases first.
 ## Results
 
 All from the behavioural model, fitted to the schematic with doubled oscillator wire loads:
-`signoff sim signoff/mustel.toml logic --out /work/scratch/i14/logic_run` on commit 2d2610b, which adds the slow
-path's control, the library built in the run.
+`signoff sim signoff/mustel.toml logic --corner tt` on the commit that sets BIAS_WAIT to 1536, with
+BIAS_WAIT at 1536 cycles and the library built in the run.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 13 |
+| cases | 14 |
 | reset_unknowns | 0 |
 | ramp_locked | 1 |
 | ramp_band_steps | 0 |
-| ramp_phase_error_ps, ramp_phase_swing_ps, ramp_phase_floor_ps | 30 (the bench's resolution), 6.21, 6.17 |
-| ramp_flag_cycles, ramp_slip_cycles | 25 cycles from the +6 % step to the edge flag, 6 more to track_en low |
-| ramp_step_relock_us, ramp_step_lock_us | 0.321 us from the release to settled edges, 2.271 us to locked and track_en high |
+| ramp_phase_error_ps, ramp_phase_swing_ps, ramp_phase_floor_ps | 30 (the bench's resolution), 6.26, 5.99 |
+| ramp_flag_cycles, ramp_slip_cycles | 22 cycles from the +6 % step to the edge flag, 6 more to track_en low |
+| ramp_step_relock_us, ramp_step_lock_us | 0.269 us from the release to settled edges, 2.219 us to locked and track_en high |
 | drift_steps (ramp_held) | 0 |
-| ramp_held_phase_error_ps, ramp_held_phase_swing_ps, ramp_held_phase_floor_ps | 30, 6.35, 5.87 |
+| ramp_held_phase_error_ps, ramp_held_phase_swing_ps, ramp_held_phase_floor_ps | 30, 6.43, 5.92 |
 | range_end_band_steps, range_end_step_pct | 1, from band 10 to 9, +2.91 % of f |
-| range_end_relock_us (relock_max_us) | 0.175 |
-| range_end_step_error_ps, range_end_step_swing_ps | 341.2, 343.9 |
+| range_end_relock_us (relock_max_us) | 0.183 |
+| range_end_step_error_ps, range_end_step_swing_ps | 349.7, 340.8 |
 | rate_change_band, rate_change_clear_cycles, rate_change_lock_us | 15, 4 cycles to cal_done low, 7.531 us from the write to locked |
 | bands, N = 12, 14, 16 | 21, 15, 10 |
+| hand-over after en, cold starts (`_handover_us`) | 11.58 us (12.30 us for nearer_band, whose reference is slower, and 12.88 us for stopped, with its retry) |
 | lock after cp_en, cold starts | 2.048 us (2.175 us for nearer_band) |
+| cold_slow_reference | cal_fail 11.33 us after en with 3 retries, band 10 and lock 2.048 us after cp_en once restarted |
 | lock after the 12 % reference step, by recalibration (relock_recal_us) | 6.82 us |
 | header_residual_pct, header_short_pct | +0.036, -10.47 |
 | beyond_reach | cal_fail, never locked |
-| cpu_s | 241.2 (ramp 64.4, ramp_held 63.2, range_end 24.6, relock 15.2, rate_change 13.5, the cold starts 7.3 to 8.4 each, beyond_reach 7.0, unreachable 3.9) |
+| cpu_s | 416 (ramp 85.8, ramp_held 82.6, range_end 74.0, relock 24.1, cold_slow_reference 21.6, rate_change 19.6, the other cold starts, header, nearer_band and stopped 11.4 to 15.6 each, beyond_reach 11.8, unreachable 10.1), beside another bench. An earlier run of the same inputs took 371 s and gave the same figures |
 
-The slow path holds the loop at the window's centre over the whole ramp: the control stays within -0.022 and
-+0.013 V and z_p - z_n within +-7 mV, while the slow node moves between -2.6 and +2.4 mV, a fifth of its
+In cold_slow_reference en rises at 0.039 us, osc_en at 6.183, 7.487, 8.791 and 10.095 us, and cal_fail is read
+at 11.367 us with vr still at 0 V. The reference starts to charge at 14.44 us and the ring gives its first
+feedback edge at 14.78 us, in the failed state with the pump off. vr is 0.49559 V at the restart (18.02 us),
+osc_en rises again 8 cycles later, the pump starts at 23.50 us and the loop reads locked at 25.55 us.
+
+The slow path holds the loop near the window's centre over the whole ramp: the control stays within -0.038 and
++0.024 V and z_p - z_n within +-24 mV, while the slow node moves between -1.9 and +2.3 mV, a sixth of its
 range. With the slow path held the regulator's coefficient alone leaves 1.65 % of drift from -40 to 125 C
 (ramp_drift_pct, against 12.5 % for the ring at a fixed vr). The control then moves within -0.061 and
 +0.056 V and z_p - z_n within +-0.05 V, far from the 0.2 V thresholds, so the held ramp steps no band at tt
-either. The phase swing during either ramp is within 0.5 ps of the floor of the measure, so the ramp adds no
+either. The phase swing during either ramp is within 0.6 ps of the floor of the measure, so the ramp adds no
 error that the bench can see. The held ramp therefore gives no band-step figure, and the band step's size and
 transient come from range_end.
 
-In range_end track_high sets at 20.1 us, the slow node stops 1.6 mV above its nominal top (the model's soft
-end against the keeper), and near_high follows at 29.0 us. The band steps at 29.26 us, after 64 cycles of
-both, track_en falls in the same cycle and rises again 1.87 us later with the relock, and the slow node then
-stays at its top, with z_p - z_n at +0.065 V at the end. The step moves the fb edge by 344 ps at most, and the
-edges settle within 50 ps in 0.175 us.
+In range_end the climb starts at 16.44 us. track_high sets at 48.05 us, the slow node stops 1.3 mV above its
+nominal top (the model's soft end against the keeper), and near_high follows at 72.36 us. The band steps at
+72.67 us, after 64 cycles of both, track_en falls in the same cycle and rises again 1.87 us later with the
+relock, and the slow node then stays at its top, with z_p - z_n at +0.071 V at the end. The step moves the
+fb edge by 350 ps at most, and the edges settle within 50 ps in 0.183 us.
 
 doc/plots/logic_ramp.png shows the temperature, the band, the slow node with track_en and the range's ends,
-and z_p - z_n of the ramp with the slow path tracking (`python3 -m mustel.benches.logic --plot
-/work/scratch/i14/logic_run/spec/logic/tt/ramp`).
+and z_p - z_n of the ramp with the slow path tracking. It was drawn from the run of commit 2d2610b
+(`python3 -m mustel.benches.logic --plot /work/scratch/i14/logic_run/spec/logic/tt/ramp`), before the bias
+wait moved the ramp by 6.08 us.
 
-The flow on the same commit (`signoff sim signoff/mustel.toml flow --out /work/scratch/i14/flow_run`) routes
-with no violation, 0.837 ns of setup slack (slow corner) and 0.019 ns of hold slack (fast corner), in 1992
-cells and 516.8 um2 of core. It reports three unconstrained endpoints, the new ports' paths, which the
-constraints do not name yet (see Not done).
+The flow on the same commit (`signoff sim signoff/mustel.toml flow --corner tt`)
+routes with no violation, 0.837 ns of setup slack (slow corner) and 0.018 ns of hold slack (fast corner), in
+1974 cells and 507.05 um2 of core. It took 4.5 minutes of wall time and 401 CPU seconds, beside a run of
+this bench.
 
-The planted fault tests/faults/band_search_neighbour.patch (the final choice keeps c - 1 for c + 1) still
-applies and gives 30 failed checks in 11 of the 13 cases on a patched copy of the tree (the bench run with
-`SIGNOFF_DIR=/work/scratch/i14/fault_run`). Every cold start that needs c + 1 now calibrates two bands off
+### Cold start on the reference before its repair
+
+Before the repair reg charged its reference filters from the core current alone, and the start bench from
+power-up read no edge at any of the four start-up waits of a 16-cycle bias wait at tt, ss and ff
+(doc/notes/reg.md). The same law with tdead = 14.4 us and tref = 40 us puts vr at 13 % of its settled level
+20 us and at 32 % 30 us after the bias enable, as a transient of bias and reg alone with osc_en high read at
+tt (schematic). We ran the bench on that charge with the
+sequencer as it was (BIAS_WAIT = 16, 10-bit timer), in a copy of the tree with rtl/sequencer.sv as of commit
+aee9e97: `python3 -m mustel.benches.logic --charge 14.4 40`, with a `--case` for each of the 13 cases that the
+bench had then.
+
+Every case starts cold and every one ended the same way: vr at 0 V through all four attempts, no feedback
+edge, three retries (CODE) and cal_fail = 1 with locked = 0 at the end.
+
+| Cases | Reference (MHz) | osc_en rises (us) | cal_fail after en (us) | Outcome |
+|---|---|---|---|---|
+| cold_n12, cold_n14, cold_n16, header, stopped, relock, ramp | 250 | 0.103, 1.407, 2.711, 4.015 | 5.248 | fail |
+| nearer_band | 238.2 | 0.109, 1.494, 2.879, 4.263 | 5.573 | fail |
+| rate_change | 250 | as cold_n16, and twice more after the DIVIDE write at 9.56 us | 5.248 | fail |
+| ramp_held, range_end | 250 | as cold_n16 | 5.248 | not analysed: the ring came up in the failed state at 45 to 47 us with the loop open, and the bench stopped on missing edges |
+| beyond_reach | 364.0 | 0.077, 0.982, 1.887, 2.792 | 3.641 | pass, since cal_fail is its expected outcome |
+| unreachable | 400 | 0.072, 0.887, 1.702, 2.517 | 3.280 | pass, as beyond_reach |
+
+The bench printed failures = 59 and cases = 11. beyond_reach and unreachable pass with or without the
+fault, so they cannot tell it.
+
+At commit 2d2610b the planted fault tests/faults/band_search_neighbour.patch (the final choice keeps c - 1
+for c + 1) applied and gave 30 failed checks in 11 of the 13 cases on a patched copy of the tree (the bench
+run with `SIGNOFF_DIR=/work/scratch/i14/fault_run`). Every cold start that needs c + 1 calibrated two bands off
 (cold_n12 to band 19 for 21, cold_n14 to 13 for 15, cold_n16 to 8 for 10, nearer_band to 10 for 12), 6.0 %
 from target at band 10, beyond the window's reach, so the loop never locks. The held ramp steps against the
 drift, and range_end, rate_change, relock and the tracking ramp never reach the lock that their checks start
@@ -409,13 +487,19 @@ from.
   whose tanh limits its slew to about 0.28 % of f a microsecond, and the loop slipped ("a feedback edge is
   nearest to two reference edges"). The climb now takes 60 us. Run alone on the behavioural model
   (python3 -m mustel.benches.logic --case range_end, commit 212088d) it stepped the band once, by 2.91 %, with a
-  relock of 0.183 us. The Results above are from the run at the earlier rate; the whole bench was not rerun.
+  relock of 0.183 us. The Results above come from a whole run at this rate.
+- The bench did not show that a cold start on the transistor regulator fails. On a real power-up reg's
+  reference filters (100 pF) start empty and, before reg's repair, took tens of microseconds to charge, so
+  vr stayed near 0 V through the 16-cycle bias wait and all four start-up attempts, and the logic ended in
+  cal_fail. The bench's regulator model had no charge time, so vr rose with osc_en, and its ring ran at any
+  vr. The model's reference now charges from the rise of en (tdead, tref), the ring gives no edge below
+  vr = 0.25 V, and the bench fails a run that does not start with an empty reference. On the charge before
+  the repair and the 16-cycle wait every cold start ends in cal_fail (see Results). With reg repaired and
+  BIAS_WAIT at 1536 cycles every case passes, and cold_slow_reference keeps a reference that charges too
+  late in the bench.
 
 ## Not done
 
-- The flow's constraints and pin file do not yet name the new ports. track_en belongs with the analog
-  controls (output budget, 3 fF load, right side), and track_high and track_low are asynchronous inputs into
-  two-flop synchronisers, which need a driving cell, a false path or a bound, and pins on the right side.
 - The supply law is fitted at 25 C and used at every temperature, which puts the ends of the slow path's
   range up to 3.3 % of f off the measured ones at -40 and 125 C (see Behavioural loop). The slow path's rate
   is a scratch figure until the model bench prints its own.

@@ -9,27 +9,37 @@ held (track_en low) until the logic drives it.
 
 - **Reference.** A weak-inversion beta multiplier (Nc1, Nc2 at an eighth of the density, Rc1) makes a
   current proportional to absolute temperature. An NMOS cascode (Ncc) holds the drain of Nc2, whose
-  subthreshold drain dependence otherwise moved the core current by 1.9 % over vdd +-5 %. The reference
-  itself is a diode (Nd, two fins at l=200n) at the core current. At that density its gate voltage moves
-  about 0.07 mV/C (0.22 mV/C at one fin; DC runs of reg on a 100 Ohm load at tt). It is filtered by
-  100 kOhm and 100 pF (16 kHz) and bypassed while osc_start is high.
+  subthreshold drain dependence otherwise moved the core current by 1.9 % over vdd +-5 %. The cascode's gate
+  comes from a diode of its own (Ncd), so no filter hangs on a node of the core. The reference itself is a
+  diode (Nd, 32 fins at l=200n) at 16 times the core current, the density of two fins at the core current.
+  At that density its gate voltage moves about 0.07 mV/C (0.22 mV/C at one fin; DC runs of reg on a
+  100 Ohm load at tt). It is filtered by 100 kOhm and 100 pF (16 kHz).
 - **Coefficient.** vr = vref (1 + Rfa/Rfb) + Is Rfa. The amplifier holds fb at vref; Rfa and Rfb give the
   nearly flat reference a gain of 1.32 up to the ring's level, and fb sinks the slow path's share Is of
   the core current (the pair Nso_a, Nso_b), whose drop across Rfa is proportional to absolute
-  temperature. With the slow path at its centre vr moves 0.23 mV/C at tt (0.225 from -40 to 25 C, 0.224
+  temperature. The pair's tail takes its gate from a diode copy of Nc1 at 16 core currents (Nxs) through a
+  16 kHz filter (100 kOhm, 100 pF). With the slow path at its centre vr moves 0.23 mV/C at tt (0.225 from -40 to 25 C, 0.224
   from 25 to 125 C) and 0.20 to 0.23 mV/C at ff (same DC runs). The sink is NMOS on fb, so the supply does
   not reach it. Cfa carries vr to fb above 7 MHz, which filters the noise of Rfa and of the sink.
 - **Slow path.** An integrator (a 5-transistor transconductor on z_p - z_n, idle while held) charges
   Cs = 80 pF while track_en is high. A 10 MOhm keeper to vmid gives the node a DC level while held (0.8 ms,
-  far below the crossover). preset ties vs to vmid. The steering pair compares vs with vmid through a
-  16 kHz filter (1 MOhm, 10 pF, bypassed while osc_start is high) and moves its tail out of fb as vs falls,
-  so vr rises while z_p is above z_n. Two comparators flag vs beyond vlo and vhi (track_high, track_low).
+  far below the crossover). The steering pair compares vs with vmid through a 16 kHz filter (1 MOhm,
+  10 pF, node vmidf) and moves its tail out of fb as vs falls, so vr rises while z_p is above z_n. preset
+  ties vs to vmidf, so the pair is balanced whatever vmid does. The level string (vhi, vmid, vlo) runs 16
+  core currents through 2.5 kOhm resistors. Two comparators flag vs beyond vlo and vhi (track_high,
+  track_low).
 - **Amplifier and pass device.** A 5-transistor amplifier drives the gate of a PMOS pass device (14400
   fins, l=80n). The gate's dominant pole is set by 2 pF to vdd, so the gate follows vdd above the
   crossover and the supply does not move the pass device's gate-source voltage. An NMOS gate capacitor of
   2000 fins at l=200n holds vr through the ring's edges.
-- **Disable.** While en is low the amplifier's tail bias is pulled to vss and the pass gate to vdd; the
+- **Disable.** While en is low the amplifier's tail bias is pulled to vss and the pass gate to vdd, and the
   ring's own switch empties vr.
+- **Start-up.** The core is kicked into running by the bias block's vbp once the bias is enabled, whatever
+  osc_en does. The three filters (reference, tail bias, centre, with Cs through preset) are bypassed while
+  osc_start is high or en is low, so they charge from their level branches during the sequencer's bias
+  wait of 1536 reference cycles (6.1 us), before the ring is enabled. Each level branch runs 16 core
+  currents (about 30 uA at tt), which charges its 90 to 100 pF and settles it within 0.1 mV. The branches
+  cost about 83 uA (58 uW at tt, from the operating point of bias and reg on a 150 Ohm load).
 
 ## Bench
 
@@ -75,7 +85,44 @@ the bottom, with its mirror's diode at 0.265 V and its output at 0.44 to 0.47 V,
 0.0721 and 0.0013 % and a restart at every corner. The jitter bench's regulator line is 2.11 ps (tt) of 2.55,
 and at ss 2.43 ps in all (estimates); only the ss figure has a row (4 ps).
 
+## Cold start
+
+The start bench starts from power-up with every capacitor empty and the sequencer's timing, and prints when
+reg's filtered levels (vref, the tail bias xcf, and the steering pair's balance vs - vmidf) last stood more
+than 0.1 mV from the settled run's, counted from the bias enable (`charge_settle_us`), and the reference's
+charge law. Runs of the start bench (`SIGNOFF_CORNER=... python3 -m mustel.benches.start`) on this design,
+schematic with doubled oscillator wire loads:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| levels within 0.1 mV of settled, from the bias enable (us) | 3.04 | 4.15 | 2.21 |
+| osc_en after the bias enable (us) | 6.146 | 6.146 | 6.146 |
+| reference's charge: dead time, time constant (us) | 0.488, 0.318 | 0.414, 0.458 | 0.479, 0.220 |
+| start-up error at the end of the first wait (%) | 0.0059 | 0.0416 | 0.0085 |
+| vr at the end of the first wait, settled (V) | 0.4907, 0.4907 | 0.5338, 0.5339 | 0.4640, 0.4640 |
+| CPU of the bench (s) | 752 | 776 | 947 |
+
+`make start-crossings` runs the same bench at each process corner with its passives at the ten pairings of
+0.665 or 0.735 V with -40 or 125 C that are not signed-off corners (doc/notes/crossings.md).
+
 ## Failures and fixes
+
+- **No cold start.** From power-up with every capacitor empty, reg's core never reached its current. Csg
+  (100 pF) hung on the core's diode node xc through Rsg, and the cascode's gate sat on vraw, where Cf
+  (100 pF) hung through Rf. Both drew about as much as the whole core current while they charged, which held
+  the core starved (a scratch transient of bias and reg from power-up at tt: xc at 0.194 V against 0.280 V
+  settled and vraw at 0.110 V against 0.346 V through the bias wait), and when osc_start closed the bypasses
+  the empty capacitors pulled xc to 26 mV and stopped the core. At the core's current 100 pF takes about
+  18 us to charge, against a bias wait of 16 cycles (64 ns) and a start-up wait of 224 ns. The start bench,
+  begun from an operating point, had started warm.
+  On the start bench from power-up (the present bench, on the reg and sequencer of aee9e97, BIAS_WAIT 16)
+  the ring gave no edge at any of the four start-up waits at tt, ss and ff, so the logic ends in cal_fail:
+  start-up error 100 %, vr at the end of the first wait 7.1 mV (tt), 106 mV (ss) and 0.1 mV (ff) against
+  0.491, 0.535 and 0.464 V settled, and Cf still 345, 365 and 332 mV from its level. Fix: no filter on a
+  core node (the cascode's gate from its own diode Ncd, the tail bias filter from its own diode Nxs), the
+  filters bypassed while reg is disabled as well as while osc_start is high, the level branches at 16 core
+  currents, vs preset to vmidf rather than vmid, and a bias wait of 1536 cycles in the sequencer (see Cold
+  start).
 
 - **No operating point with a CTAT resistor in the core.** A resistor from Nc1's gate to vss, meant to add
   a current of Vgs/R to the multiplier's PTAT current, left the core with no non-zero operating point (the
