@@ -378,6 +378,10 @@ drift, supply and CPU figures.
        band_track steps only when the slow path's end flag agrees with the edge flag. The hardware
        (preset, hold, end flags) is in ``reg``; the logic is not built yet.
      - Listed in signoff/pending as ``slow_path_logic`` until the logic bench's cases run.
+   * - From power-up, reg's empty filters starve its core and the logic ends in cal_fail.
+     - high
+     - Filters off the core's nodes, bypassed while disabled, at 16 core currents, 1536-cycle bias wait.
+     - ``startup_error`` from power-up, logic bench cold starts.
 
 Where the regulator revision stands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -243,16 +243,22 @@ MODES = """\
 | Off | CONTROL enable = 0 | bias, oscillator and pump off |
 """
 
+REFERENCE_PERIOD_US = 4e-3
+
 SEQUENCE = """\
-After reset the controller enables the bias, and 16 reference cycles later the oscillator with osc_start
-high. The ring runs from vr, the output of its supply regulator reg, whose coefficient of about 0.23 mV/C
-cancels most of the ring's own drift over temperature. osc_start bypasses reg's reference, bias and centre
-filters and the ring's follower bias filter, so they settle within the start-up wait of 56 reference cycles. The band search then counts feedback edges over 256 reference cycles for each bit, from
-the most significant down, and keeps the band whose count lies nearest the target. A count with no edges
+After reset the controller enables the bias, and {bias_wait} reference cycles ({bias_wait_us:.3g} us) later
+the oscillator with osc_start high. The ring runs from vr, the output of its supply regulator reg, whose
+coefficient of about 0.23 mV/C cancels most of the ring's own drift over temperature. reg's reference, bias
+and centre filters are bypassed while reg is disabled or osc_start is high, so from empty capacitors at
+power-up they charge during the bias wait: within 0.1 mV of their settled levels {settle} us after the bias
+enable at tt, ss and ff (start bench, schematic). osc_start also bypasses the ring's follower bias filter,
+which settles within the start-up wait of 56 reference cycles. The band search then counts feedback edges
+over 256 reference cycles for each bit, from the most significant down, and keeps the band whose count lies nearest the target. A count with no edges
 cycles osc_en low for eight reference cycles and retries, up to three times, which clears the ring's stopped
-state. With the band chosen, the filter is preset to its centre, the pump is enabled and the loop locks in
-about 2 us. The lock detector compares counts against lock_bound and loss_bound. A reference that no band
-reaches ends in cal_fail.
+state. With the band chosen, the filter is preset to its centre, the pump is enabled and the loop locks. A
+cold start hands over to the loop {handover:.3g} us after the bias enable and reads lock {lock:.3g} us later
+(logic bench, tt, RTL in the behavioural loop). The lock detector compares counts against
+lock_bound and loss_bound. A reference that no band reaches ends in cal_fail.
 
 Once lock is declared the controller raises track_en, and reg's slow path integrates z_p - z_n into the ring
 supply, so the control returns toward the window's centre as temperature and supply move the ring. Every
@@ -263,6 +269,19 @@ centre, is the fault condition of a slow path at the end of its range: it is tak
 and the matching end flag (track_high or track_low) are both held for 64 reference cycles, and STEPS
 counts it.
 """
+
+
+def sequence_text(folder):
+    start = {corner: read_figures(folder, "start", corner) for corner in ("tt", "ss", "ff")}
+    logic = read_figures(folder, "logic", "tt")
+    try:
+        return SEQUENCE.format(
+            bias_wait=number(start["tt"]["bias_wait_cycles"]),
+            bias_wait_us=start["tt"]["bias_wait_cycles"] * REFERENCE_PERIOD_US,
+            settle=", ".join(f"{start[corner]['charge_settle_us']:.2f}" for corner in start),
+            handover=logic["cold_n16_handover_us"], lock=logic["cold_n16_lock_us"])
+    except KeyError as missing:
+        raise DatasheetError(f"a bench printed no {missing}") from None
 
 
 def tracking_text(folder):
@@ -295,7 +314,7 @@ def write(folder, run, output=OUTPUT, root=spice.ROOT):
         f"whose verdict was SIGNOFF {verdict}. Every figure comes from that run. Edit the generator, not this "
         "file.", "",
         INTRO, "## Ports", "", PORTS, "## Operating conditions", "", CONDITIONS, "## Modes", "", MODES,
-        "## Calibration and tracking", "", SEQUENCE, tracking_text(folder), "",
+        "## Calibration and tracking", "", sequence_text(folder), tracking_text(folder), "",
         "## Figures at each corner", "",
         "Schematic figures are from the transistor schematic with doubled oscillator wire loads. Model figures "
         "are from the phase-domain model with every parameter from block simulations of that schematic at the "

@@ -29,13 +29,16 @@ def test_datasheet_from_a_typed_in_report(tmp_path):
     assert "| missed on the schematic |" in jitter and "| 5.1 |" in jitter and "jitter bench, model" in jitter
     assert "| total | 5.100 | 5.100 | 5.100 |" in text
     assert "took 0 band steps and ended locked" in text and "by 2.91 % of f" in text and "0.175 us" in text
+    assert "1536 reference cycles (6.14 us) later" in text and "2.93, 4.01, 2.11 us after the bias" in text
+    assert "hands over to the loop 11.6 us after the bias enable and reads lock 2.05 us later" in text
     assert "| drift: the same with the slow path held at its centre (%) | -6.25 | -6.25 | -6.25 | ring |" in text
     assert "| frequency pushing, largest of DC and 10 MHz (GHz/V) | 0.815 | 0.815 | 0.815 | reg |" in text
     # every row of the configuration has its line, measured or not
     assert sum(line.startswith("| ") for line in text.splitlines()) > len(datasheet.rows())
 
 
-@pytest.mark.parametrize("garble", ["values", "report", "logic", "supply", "jitter", "value", "table", "order"])
+@pytest.mark.parametrize("garble", ["values", "report", "logic", "start", "supply", "jitter", "value", "table",
+                                    "order"])
 def test_datasheet_refuses_a_missing_or_garbled_report(tmp_path, garble):
     folder = report(tmp_path)
     if garble == "values":
@@ -44,6 +47,8 @@ def test_datasheet_refuses_a_missing_or_garbled_report(tmp_path, garble):
         (folder / "report.json").write_text("{\"verdict\": \"OPEN\"")
     elif garble == "logic":
         (folder / "spec" / "logic" / "tt" / "command.log").write_text("failures = 0\n")
+    elif garble == "start":
+        (folder / "spec" / "start" / "ss" / "command.log").write_text("startup_error_pct = 0.012\n")
     elif garble == "supply":
         (folder / "spec" / "reg" / "ff" / "command.log").write_text("phase_margin_deg = 79.6\n")
     elif garble == "jitter":

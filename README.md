@@ -30,9 +30,11 @@ ring's own drift. reg also holds a
 slow integral path from the filter's integral (z_p - z_n) into its reference, with end flags; it is held
 (track_en low) until the logic drives it. The bias block (constant-gm, strong inversion) feeds the pump
 tails, reg's amplifier and the ring's tuning followers (vbp), and the filter's common mode (vcm). The
-control logic (rtl/, synthesisable SystemVerilog) starts the ring, waits for its supply and followers to
-settle, picks the band by a binary search on 256-cycle counts, hands over to the loop, reads lock, and steps
-the band by one code when the edge comparators flag that the filter's integral nears a window edge. The
+control logic (rtl/, synthesisable SystemVerilog) enables the bias and waits 1536 reference cycles (6.1 us),
+in which reg's filters charge from empty through their bypasses, then starts the ring, waits for its
+supply and followers to settle, picks the band by a binary search on 256-cycle counts, hands over to the
+loop, reads lock, and steps the band by one code when the edge comparators flag that the filter's integral
+nears a window edge. The
 design is pre-layout, on the kit's predictive models. No analog block is drawn, so
 every wire load of the oscillator (ring, phase buffers and osc_core) is doubled as the layout estimate.
 
@@ -55,7 +57,7 @@ where marked. Rows on the open list (signoff/pending) are run and printed by eve
 | Least reach left at -40 C and 125 C, preset band, slow path at its ends (%) | 9.84 | 7.78 | 11.86 | >= 0 (own) | ring |
 | Least reach left at vdd -5 % and +5 %, preset band, slow path at its ends (%) | 9.82 | 7.10 | 12.64 | >= 0 (own) | ring |
 | The same two with the slow path held at its centre (%) | 2.35, 3.76 | 2.91, 2.62 | 0.41, 4.58 |  | ring |
-| Frequency error at the end of the start-up wait (%) | 0.0081 | 0.0721 | 0.0013 | <= 0.1 (own) | start |
+| Frequency error at the end of the first start-up wait, from power-up with every capacitor empty (%) | 0.0081 | 0.0721 | 0.0013 | <= 0.1 (own) | start |
 | Restart from the stopped state by an osc_en pulse | 1 | 1 | 1 | 1 (own) | start |
 | Ring supply loop: least phase margin (deg), least crossover (MHz) | 79.6, 217.0 | 86.4, 78.1 | 76.0, 287.7 | >= 45 (own) | reg |
 | Ring supply loop gain, worst case (dB) | 38.55 | 25.11 | 43.57 | >= 30 (own) | reg |
@@ -105,7 +107,9 @@ time of 185.2 ns, a spur of -55.8 dBc and 4.53 mW, in 5912 CPU seconds (schemati
 earlier ring with its own header; it has not been run on reg.
 `make crossings` runs each block's shortest bench at four pairings of process, temperature, supply and
 passives that the signed-off corners do not cover (doc/notes/crossings.md); its open cases are listed.
-They were run with 1x oscillator wire loads, as was the 500 ns loop.
+They were run with 1x oscillator wire loads, as was the 500 ns loop. `make start-crossings` runs the start
+bench's cold start at every process corner at the ten pairings of 0.665 or 0.735 V with -40 or 125 C that
+are not signed-off corners (doc/notes/crossings.md).
 
 On the header ring, before reg, `make wire-report` ran the osc, quad, loop and model benches at every corner
 with the oscillator's wire loads at 1x and at 2x (doc/notes/wire_loads.md, generated; not rerun on reg).
@@ -144,8 +148,8 @@ before reg, took 29.8 minutes and 171 CPU minutes in the same hour. The cost sta
 (doc/notes/ci.md). `make bench BENCH=osc
 CORNER=ss` runs one bench at one corner, `make logic` builds the logic's Verilator library for the logic
 bench, `make loop-full` runs the 500 ns transistor loop (about an hour of one core), `make wire-report` the
-wire-load report, `make -j3 ring-noise` the ring's noise sources at the three corners, and `make crossings`
-runs the corner crossings. `make flow` runs the logic's flow and redraws its layout plot, and `make datasheet
+wire-load report, `make -j3 ring-noise` the ring's noise sources at the three corners, `make crossings`
+runs the corner crossings and `make start-crossings` the cold start at the supply and temperature crossings. `make flow` runs the logic's flow and redraws its layout plot, and `make datasheet
 REPORT=build/signoff/mustel RUN="..."` writes doc/datasheet.md and the phase-noise plot from a whole sign-off
 run's report.
 

@@ -225,7 +225,7 @@ that bench runs on a settled reference as before.
 | regulator pole | first-order lag of vr | 200 MHz | below the reg bench's tt crossover of 217 MHz |
 | header | no edge until tstart after osc_en, then the error settles from e0 toward eoff with tbypass while osc_start is high, and toward zero with tfilter after | tt: tstart 27.7 ns, e0 -70 %, tbypass 12.6 ns, eoff -0.126 %. ss (header case): 31.2 ns, -39 %, 18.9 ns, +0.037 %. tfilter 10 us | fitted to the start-up runs of the ring bench (band 31, ring7_tt and ring7_ss, schematic), see below; tfilter from 1 MOhm and 10 pF |
 | start and stopped state | the ring runs from tstart after each rising edge of osc_en, in the stopped case from the second one only | | Mustel architecture, Blocks (ring) |
-| reference charge | vr's target is r times the settled one, r = 0 until tdead after en rises, then 1 - exp(-(t - tdead)/tref) | tdead 0.49 us, tref 0.32 us (cold_slow_reference: 14.4 us, 0.32 us) | the start bench's charge law at tt from power-up (charge_vref_dead_us 0.488, charge_vref_tau_us 0.318, schematic, runs of the commit that sets BIAS_WAIT to 1536) |
+| reference charge | vr's target is r times the settled one, r = 0 until tdead after en rises, then 1 - exp(-(t - tdead)/tref) | tdead 0.49 us, tref 0.32 us (cold_slow_reference: 14.4 us, 0.32 us) | the start bench's charge law at tt from power-up (charge_vref_dead_us 0.488, charge_vref_tau_us 0.318, schematic, start bench at tt on the tree of commit 26442e6) |
 | run level | no edge while vr is below run, gated after the tstart delay, so a ring whose vr is up within tstart starts as before. Above it f follows the supply law, which stops at zero where the quadratic would turn negative (below about 0.27 V) | run = 0.25 V, about half the settled vr | a ring on a lower vr would not reach the threshold of the buffers on vdd |
 | follower pole | first-order lag of vd | 761 MHz | equivalent pole of the vc_p follower, the slower one (ring bench, tt, run build/work/wire2_ring/tt) |
 | fb | the oscillator's divided output, dividing by the ratio that sel0 and sel1 select (select = 1), 61.3 ps after clk0 | | the divider's delay at tt (loop bench, tt, run build/work/wire/2x_tt_loop) |
@@ -348,7 +348,7 @@ ngspice runs go at once, the longest cases first.
 ## Results
 
 All from the behavioural model, fitted to the schematic with doubled oscillator wire loads:
-`signoff sim signoff/mustel.toml logic --corner tt` on the commit that sets BIAS_WAIT to 1536, with
+`signoff sim signoff/mustel.toml logic --corner tt` on commit 26442e6, with
 BIAS_WAIT at 1536 cycles and the library built in the run.
 
 | Figure | Value |
