@@ -55,11 +55,10 @@ Nsd kick xc vss vss nmos_lvt l=20n nfin=4
 Ns pc kick xc vss nmos_lvt l=20n nfin=1
 
 * REFERENCE
-* A diode at 16 times the core current. At two fins a core current its density lies near the
+* A diode of 32 fins at 16 core currents, the density of two fins at one. That density lies near the
 * zero-temperature point, so its gate voltage moves about 0.07 mV/C (0.22 mV/C at one fin). A PMOS
-* source's current moves about 3 % a 100 mV of supply, and the diode turns that into about 1 mV. The
-* branch runs 16 times the core current so that it charges the 100 pF filter and settles it to 0.1 mV
-* within the bias wait at every corner.
+* source's current moves about 3 % a 100 mV of supply, and the diode turns that into about 1 mV. At 16
+* core currents the branch charges the 100 pF filter and settles it to 0.1 mV within the bias wait.
 Nc5 vraw pc vdd vdd pmos_lvt l=800n nfin=256
 Nd vraw vraw vss vss nmos_lvt l=200n nfin=32
 
