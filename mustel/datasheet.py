@@ -211,7 +211,7 @@ The controller (control_logic) takes ref_in, rst_n, fb, the two edge flags, the 
 
 | Register | Address | Fields |
 |---|---|---|
-| CONTROL | 0 | enable (0), restart (1, self-clearing), recalibrate on loss of lock (2), band tracking enable (3), clear lost_lock (4), hold the slow path (5, test) |
+| CONTROL | 0 | enable (0), restart (1, self-clearing), recalibrate on loss of lock (2), band tracking enable (3), clear lost_lock (4), hold the slow path, track_en low (5, test) |
 | DIVIDE | 1 | div_sel[1:0]: 0 for N = 12, 1 for 14, 2 for 16 (reset); a new ratio starts a calibration |
 | BAND | 2 | override_code[4:0], override (7) |
 | LOCK | 3 | lock_bound[3:0], loss_bound[7:4] |
@@ -265,9 +265,9 @@ supply, so the control returns toward the window's centre as temperature and sup
 calibration re-centres the slow path while preset is high. An edge flag held for four reference cycles
 without the slow path's end flag in the same direction is taken as a slip: track_en falls at once and lock
 detection restarts, so the slow path never integrates a railed control. A band step, one code toward the
-centre, is the fault condition of a slow path at the end of its range: it is taken only when an edge flag
-and the matching end flag (track_high or track_low) are both held for 64 reference cycles, and STEPS
-counts it.
+centre, is not hitless and comes only at an end of the slow path's range: it is taken when an edge flag and
+the matching end flag (track_high or track_low) are both held for 64 reference cycles, or on an edge flag
+alone with the hold bit (CONTROL bit 5) set, and STEPS counts it.
 """
 
 

@@ -26,9 +26,8 @@ ref_in --> PFD -------> pump --------+--------------------> ring --------> buf x
 
 The ring runs from its own supply vr, which the regulator reg holds against vdd with a loop that crosses
 at 78 MHz (ss) to 288 MHz (ff), and which rises with temperature (about 0.23 mV/C) to cancel most of the
-ring's own drift. reg also holds a
-slow integral path from the filter's integral (z_p - z_n) into its reference, with end flags; it is held
-(track_en low) until the logic drives it. The bias block (constant-gm, strong inversion) feeds the pump
+ring's own drift. reg also holds a slow integral path from the filter's integral (z_p - z_n) into its
+reference, with end flags, which the logic lets track (track_en high) once lock is read. The bias block (constant-gm, strong inversion) feeds the pump
 tails, reg's amplifier and the ring's tuning followers (vbp), and the filter's common mode (vcm). The
 control logic (rtl/, synthesisable SystemVerilog) enables the bias and waits 1536 reference cycles (6.1 us),
 in which reg's filters charge from empty through their bypasses, then starts the ring, waits for its
@@ -88,16 +87,14 @@ where marked. Rows on the open list (signoff/pending) are run and printed by eve
 | Jitter-power figure of merit (dB, estimate) | -226.3 | -227.1 | -223.4 | <= -230 (stretch) | jitter |
 | Logic flow: route violations, worst setup and hold slack (ns) | 0, 0.8383, 0.0179 |  |  | 0, >= 0, >= 0 | flow |
 
-The logic bench runs the RTL through d_cosim (Verilator) in the behavioural loop fitted at tt, with the
-header ring's measured drift law on the raw supply (-0.13 % a degree near 25 C), and reads no corner, so its
-band steps in the temperature ramp describe the ring before reg. The flow bench takes the logic through the stock ASAP7
+The logic bench runs the RTL through d_cosim (Verilator) in the behavioural loop fitted at tt to the ring on
+reg, with reg's coefficient, slow path and measured drift, and reads no corner. The flow bench takes the logic through the stock ASAP7
 OpenROAD flow at 250 MHz with slow and fast corners and 5 % derates (doc/notes/flow.md,
 doc/plots/logic_layout.png). The open rows are the regulator's loop gain at ss and its pushing
 (signoff/pending, doc/notes/reg.md): at tt and ff the 10 MHz pushing is mostly the ring's own move through
 its slice taps and the bank switches' gates on vdd, and at ss the DC figure is reg's line regulation at the
-top of the slow path's range. The slow path's logic is not built, so track_en is held low and the slow path
-sits at its centre; the drift rows are met with it at either end of its range and, with the margins in the
-table, at its centre too.
+top of the slow path's range. The shipped control logic raises track_en in tracking once lock is read,
+unless CONTROL[5] holds it, and band steps then wait for the slow path's end flags (doc/notes/logic.md).
 
 The closed loop is signed off in two runs a corner: a 500 ns settling run with the transistor PFD, pump,
 filter and bias around a behavioural oscillator fitted at that corner, and ten reference cycles of the
@@ -130,7 +127,7 @@ reference 0.04 ps (jitter bench; doc/plots/phase_noise_ss.png). The figure of me
 jitter bench's own block runs. `make -j3 ring-noise` measures the ring's noise sources with 32 kicks,
 outside CI (doc/notes/ring_noise.md, doc/plots/ring_isf.png); it ran on the header ring.
 
-Open: the regulator's loop gain at ss and its pushing, the slow path's logic, the corner crossings that
+Open: the regulator's loop gain at ss and its pushing, the corner crossings that
 missed once (run on the header ring), and the cost of the test command.
 doc/datasheet.md gathers every row at every corner from the test command's run, and doc/design_review.rst
 holds the project's reviews of the plan and their answers.
