@@ -375,9 +375,9 @@ drift, supply and CPU figures.
        and can move the frequency 2 to 4 % beyond the loop's reach.
      - high
      - ``track_en`` falls on a fast slip indicator, the slow path re-centres while ``preset`` is high, and
-       band_track steps only when the slow path's end flag agrees with the edge flag. The hardware
-       (preset, hold, end flags) is in ``reg``; the logic is not built yet.
-     - Listed in signoff/pending as ``slow_path_logic`` until the logic bench's cases run.
+       band_track steps only when the slow path's end flag agrees with the edge flag.
+     - The logic bench's ramp, ramp_held, range_end and rate_change cases, ``drift_tracking``,
+       ``ramp_band_steps`` and ``drift_relock``.
    * - From power-up, reg's empty filters starve its core and the logic ends in cal_fail.
      - high
      - Filters off the core's nodes, bypassed while disabled, at 16 core currents, 1536-cycle bias wait.
@@ -408,8 +408,8 @@ of 41 items, the two open ones listed, and faults 4 of 4.
   the reference filter and the slow path's capacitor; ``lock_count`` and ``lock_correction`` are met at
   every corner, and the loop locks at every corner with the model's agreement within 13.7 % and the
   behavioural loop's within 4.7 %.
-- Finding 26: the hardware (preset, hold, end flags) is in ``reg``; the logic that drives it is not built,
-  and ``slow_path_logic`` stays listed.
+- Finding 26: the control logic drives ``track_en`` from lock, drops it within a few cycles of a slip,
+  gates band steps by the slow path's end flags and holds the slow path on CONTROL[5] (doc/notes/logic.md).
 - ``drift`` reads 9.84, 7.78 and 11.86 % and ``supply_drift`` 9.82, 7.10 and 12.64 % at the ends of the slow
   path's range. With the slow path held at its centre the band alone keeps 2.35, 2.91 and 0.41 % over
   temperature and 3.76, 2.62 and 4.58 % over supply, so reg's coefficient alone holds the band.
