@@ -96,9 +96,15 @@ Cs vs vss {80p*cap_scale} $ crossover with the fast path at fc/100 or below over
 Rkeep vs vmid {10e6*res_scale} $ DC path while held; 0.8 ms, far below the crossover
 
 * PRESET
-* vs is tied to the pair's other gate, so the pair stays balanced while vmid is still settling.
-Npr_n vs preset vmidf vss nmos_lvt l=20n nfin=16
-Npr_p vs presetb vmidf vdd pmos_lvt l=20n nfin=16
+* vs is tied to the pair's other gate, so the pair stays balanced while vmid is still settling. The tie is
+* a T switch: while preset is low its middle node sits at vmid, so the leakage from a railed vs flows into
+* vmid and not through Rmf, where 16 fins of it pulled vmidf 7 mV low at ss.
+Npr_n vs preset mpr vss nmos_lvt l=20n nfin=32
+Npr_p vs presetb mpr vdd pmos_lvt l=20n nfin=32
+Nprf_n mpr preset vmidf vss nmos_lvt l=20n nfin=32
+Nprf_p mpr presetb vmidf vdd pmos_lvt l=20n nfin=32
+Nprk_n mpr presetb vmid vss nmos_lvt l=20n nfin=2
+Nprk_p mpr preset vmid vdd pmos_lvt l=20n nfin=2
 
 * SLOW PATH CENTRE FILTER
 * The pair compares vs, which Cs filters, with vmid, whose diode and source noise reached vr through the
@@ -126,7 +132,7 @@ Nsby_p xs fastb xcf vdd pmos_lvt l=20n nfin=8
 * coefficient: about 0.23 mV/C at every corner, which the ring's own drift on a held vr asks for (+3 % at
 * -40 C and -10 % at 125 C, tt, at 14 GHz/V). The pair steers its tail out of fb as vs falls below vmid.
 * The sink is NMOS, so the supply does not reach it.
-Rfb fb vss {15.5k*res_scale} $ vr at 0.49 V at tt, 25 C; a fixed sink on fb in its place gave 0.56 mV/C
+Rfb fb vss {15.435k*res_scale} $ vr at 0.491 V at tt, 25 C; a fixed sink on fb in its place gave 0.56 mV/C
 Nso_t so_t xcf vss vss nmos_lvt l=200n nfin=60
 Nso_a fb vmidf so_t vss nmos_lvt l=200n nfin=16
 Nso_b vdd vs so_t vss nmos_lvt l=200n nfin=16
@@ -169,6 +175,7 @@ Cw_vcas vcas vss {0.15f*cap_scale}
 Cw_fast fast vss {0.15f*cap_scale}
 Cw_fastb fastb vss {0.15f*cap_scale}
 Cw_fa1 fa1 vss {0.15f*cap_scale}
+Cw_mpr mpr vss {0.15f*cap_scale}
 Cw_pc pc vss {0.15f*cap_scale}
 Cw_sc sc vss {0.15f*cap_scale}
 Cw_vraw vraw vss {0.15f*cap_scale}

@@ -154,6 +154,31 @@ oscillator, Results) and stays listed as drift_after_calibration. The supply row
 (-0.81 %). At ss_cold and ss_fast_passives, as at ss, its low point is 5 % below the case's 0.665 V, which
 is already the low end of the specification's supply.
 
+### Cold start, start bench
+
+`make start-crossings` runs the start bench at every process corner, with the corner's own passives, at the
+ten pairings of 0.665 or 0.735 V with -40 or 125 C that are not signed-off corners (ss_cold and ff_hot_low
+among them). The run starts at power-up with every capacitor empty and follows the sequencer's timing,
+BIAS_WAIT 1536 cycles (osc_en 6.146 us after the bias enable). Figures from the run on commit 26442e6,
+schematic with doubled oscillator wire loads (the bench's default); settle is the time from the bias enable
+at which reg's filtered levels last stood 0.1 mV from the settled run's.
+
+| Case | Start-up error (%) | Settle (us) | vr at the wait's end, settled (V) | Restart, first clk0 edge (ns) | CPU (s) |
+|---|---|---|---|---|---|
+| tt_cold_low | 0.0054 | 3.43 | 0.4748, 0.4748 | 1, 13.34 | 839 |
+| tt_cold_high | 0.0095 | 3.14 | 0.4772, 0.4772 | 1, 16.76 | 819 |
+| tt_hot_low | 0.0168 | 2.95 | 0.5133, 0.5134 | 1, 6.53 | 871 |
+| tt_hot_high | 0.0194 | 2.80 | 0.5181, 0.5182 | 1, 8.85 | 836 |
+| ss_cold (ss, -40 C, 0.665 V) | 0.0459 | 4.80 | 0.4908, 0.4909 | 0, 15.73 | 832 |
+| ss_cold_high | 0.0384 | 4.33 | 0.4933, 0.4934 | 1, 18.57 | 853 |
+| ss_hot_high | 0.0468 | 3.84 | 0.5394, 0.5396 | 1, 8.51 | 859 |
+| ff_cold_low | 0.0045 | 2.38 | 0.4616, 0.4616 | 1, 11.03 | 1148 |
+| ff_hot_low (ff, 125 C, 0.665 V) | 0.0147 | 2.08 | 0.4975, 0.4975 | 1, 5.57 | 879 |
+| ff_hot_high | 0.0147 | 1.99 | 0.5018, 0.5018 | 1, 8.62 | 1155 |
+
+The ring runs at the end of the first start-up wait in every case, and the startup_error row (0.1 %) is met
+with at least 1.3 us of the bias wait to spare (ss_cold). The restart row misses at ss_cold (see Failures).
+
 ## Failures
 
 ### Follower current source out of saturation at ss_cold
@@ -217,10 +242,21 @@ follower and raise its current together, at the cost of line load and power. The
 
 ### Start-up error at ff_hot_low
 
-The ring frequency at the end of the 56-cycle wait is 0.117 % from its settled value at ff_hot_low (scratch
-run above), against 0.1 %. ss_cold gave 0.030 %, ss_fast_passives 0.089 % and ff_slow_passives 0.098 %. The Ring oscillator note
-gives 0.124 % at tt and 0.127 % at ff (Results) from an earlier version of the bench, and the corners were
-not rerun with the present one here. We did not isolate the cause.
+On the header ring with 1x oscillator wire loads the ring frequency at the end of the 56-cycle wait was
+0.117 % from its settled value at ff_hot_low (scratch run above), against 0.1 %. ss_cold gave 0.030 %,
+ss_fast_passives 0.089 % and ff_slow_passives 0.098 %. We did not isolate the cause. On the ring on reg, from
+power-up with every capacitor empty, the start bench reads 0.0147 % there (Cold start, above), so the case
+is met and leaves the open list.
+
+### Restart at ss_cold
+
+At ss_cold the osc_en pulse from the stopped state empties vr and the nodes (1.8 and 2.9 mV left), and the
+ring restarts, but its first clk0 edge comes 15.7 ns after the new enable and it does not give four regular
+cycles in the last 3 ns of the 30 ns run, so restart_ok reads 0. ring.restart alone at ss_cold on the reg of
+aee9e97 (before its start-up repair) reads the same (first edge 15.73 ns), so the repair did not cause it.
+At ss_cold_high the first edge comes at 18.6 ns and the row is met, so the count over the run's last 3 ns
+is near its edge at cold. The cause is not isolated yet: the ring on reg restarts from an empty vr through
+the pass gate's slew, which is slowest at ss and cold. The case stays listed.
 
 ### Divider bench input table at ff_hot_low
 
@@ -248,4 +284,5 @@ step through the enable edge. With these changes the bench ran through at all th
 - The logic bench, which reads no corner.
 - The ring bench's noise figures are printed in its records but not judged, because no row holds them.
 - The signed-off corners were not rerun with the present ring bench for comparison.
-- No crossing was run with the doubled oscillator wire loads (MUSTEL_OSC_WIRE).
+- No crossing of the four cases above the Cold start section was run with the doubled oscillator wire
+  loads (MUSTEL_OSC_WIRE); the start bench's crossings were.

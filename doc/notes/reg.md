@@ -25,7 +25,9 @@ held (track_en low) until the logic drives it.
   Cs = 80 pF while track_en is high. A 10 MOhm keeper to vmid gives the node a DC level while held (0.8 ms,
   far below the crossover). The steering pair compares vs with vmid through a 16 kHz filter (1 MOhm,
   10 pF, node vmidf) and moves its tail out of fb as vs falls, so vr rises while z_p is above z_n. preset
-  ties vs to vmidf, so the pair is balanced whatever vmid does. The level string (vhi, vmid, vlo) runs 16
+  ties vs to vmidf, so the pair is balanced whatever vmid does, through a T switch (two 32-fin switches in
+  series) whose middle node sits at vmid while preset is low, so the off switches' leakage from a railed vs
+  flows into vmid and not through the 1 MOhm filter resistor. The level string (vhi, vmid, vlo) runs 16
   core currents through 2.5 kOhm resistors. Two comparators flag vs beyond vlo and vhi (track_high,
   track_low).
 - **Amplifier and pass device.** A 5-transistor amplifier drives the gate of a PMOS pass device (14400
@@ -123,6 +125,21 @@ schematic with doubled oscillator wire loads:
   filters bypassed while reg is disabled as well as while osc_start is high, the level branches at 16 core
   currents, vs preset to vmidf rather than vmid, and a bias wait of 1536 cycles in the sequencer (see Cold
   start).
+- **Pushing, reach and jitter after the cold-start repair.** The repair's first version (commit 26442e6)
+  tied vs to vmidf through one 16-fin switch. With the slow path at the top of its range vs rails near
+  55 mV, and at ss, 125 C the switch's leakage pulled vmidf 7 mV below vmid through Rmf, so the steering
+  pair's tail, already in its linear region, lost current with the supply. In the fresh-clone run of
+  c6d6362 (reg and ring benches, ss) the pushing read 1.494 GHz/V against 1.288 on aee9e97, the supply
+  reach 6.18 % against 7.10 % and the temperature reach 7.03 % against 7.78 % (the same benches on aee9e97,
+  `SIGNOFF_CORNER=ss python3 -m mustel.benches.reg` and `... ring`). The T switch carries the leakage into
+  vmid: a DC run of bias and reg at ss with the slow path at its top moves vr 0.156 of vdd, against 0.178
+  with the single switch and 0.158 on aee9e97 (scratch operating points at 0.632, 0.665 and 0.698 V). The
+  level branches' PMOS mirrors (768 fins at l=800n on pc) also draw gate current (3.8 nA for 256 fins at
+  ss, 125 C, 1.5 nA at tt), which lowered the core current and vr by 0.47, 1.30 and 0.16 mV at tt, ss and
+  ff. The lock then sat at a larger control level, where the pump's noise is higher: the jitter bench's
+  pump line rose from 0.53 to 0.67 ps at tt and from 0.49 to 0.67 ps at ss (c6d6362 against aee9e97).
+  Rfb went from 15.5 to 15.435 kOhm, which puts vr back at 0.4912 V at tt, and leaves it 0.81 mV low at ss
+  and 0.30 mV high at ff against aee9e97 (operating points of bias and reg on a 150 Ohm load).
 
 - **No operating point with a CTAT resistor in the core.** A resistor from Nc1's gate to vss, meant to add
   a current of Vgs/R to the multiplier's PTAT current, left the core with no non-zero operating point (the
