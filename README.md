@@ -25,7 +25,7 @@ ref_in --> PFD -------> pump --------+--------------------> ring --------> buf x
 ```
 
 The ring runs from its own supply vr, which the regulator reg holds against vdd with a loop that crosses
-at 78 MHz (ss) to 288 MHz (ff), and which rises with temperature (about 0.23 mV/C) to cancel most of the
+at 79 MHz (ss) to 287 MHz (ff), and which rises with temperature (about 0.23 mV/C) to cancel most of the
 ring's own drift. reg also holds a slow integral path from the filter's integral (z_p - z_n) into its
 reference, with end flags, which the logic lets track (track_en high) once lock is read. The bias block (constant-gm, strong inversion) feeds the pump
 tails, reg's amplifier and the ring's tuning followers (vbp), and the filter's common mode (vcm). The
@@ -41,51 +41,52 @@ every wire load of the oscillator (ring, phase buffers and osc_core) is doubled 
 
 Every figure is from the schematic with doubled oscillator wire loads unless its row says model or belongs to
 the logic (its RTL bench or its routed layout), and comes from one run of the test command on a fresh clone
-(commit 9e83b16, 2026-12-23), which ended SIGNOFF OPEN. Limits are the specification's, or the project's own
+(commit 66bc53e, 2026-12-24), which ended SIGNOFF OPEN. Limits are the specification's, or the project's own
 where marked. Rows on the open list (signoff/pending) are run and printed by every sign-off run.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, bottom band at the window edge (GHz) | 2.316 | 2.348 | 2.242 | <= 3.0 | osc |
-| Highest frequency, top band at the window edge (GHz) | 4.897 | 4.686 | 5.057 | >= 4.0 | osc |
-| Least band overlap (%) | 62.46 | 52.12 | 69.41 | >= 25 | osc |
-| Kvco/f spread over bands | 1.025 | 1.034 | 1.067 | <= 1.10 (stretch) | osc |
-| Kvco max/min over each band's reach, worst band | 1.132 | 1.127 | 1.143 | <= 1.2 (own) | osc |
+| Lowest frequency, bottom band at the window edge (GHz) | 2.315 | 2.342 | 2.246 | <= 3.0 | osc |
+| Highest frequency, top band at the window edge (GHz) | 4.897 | 4.676 | 5.064 | >= 4.0 | osc |
+| Least band overlap (%) | 62.49 | 52.12 | 69.36 | >= 25 | osc |
+| Kvco/f spread over bands | 1.026 | 1.035 | 1.074 | <= 1.10 (stretch) | osc |
+| Kvco max/min over each band's reach, worst band | 1.132 | 1.130 | 1.127 | <= 1.2 (own) | osc |
 | Tuning followers saturated at both window edges | 1 | 1 | 1 | 1 (own) | osc |
 | Tuning follower pole, one-pole equivalent (MHz) | 910 | 739 | 876 | >= 500 (own) | ring |
-| Least reach left at -40 C and 125 C, preset band, slow path at its ends (%) | 9.84 | 7.78 | 11.86 | >= 0 (own) | ring |
-| Least reach left at vdd -5 % and +5 %, preset band, slow path at its ends (%) | 9.82 | 7.10 | 12.64 | >= 0 (own) | ring |
-| The same two with the slow path held at its centre (%) | 2.35, 3.76 | 2.91, 2.62 | 0.41, 4.58 |  | ring |
-| Frequency error at the end of the first start-up wait, from power-up with every capacitor empty (%) | 0.0081 | 0.0721 | 0.0013 | <= 0.1 (own) | start |
+| Least reach left at -40 C and 125 C, preset band, slow path at its ends (%) | 10.26 | 7.67 | 11.86 | >= 0 (own) | ring |
+| Least reach left at vdd -5 % and +5 %, preset band, slow path at its ends (%) | 10.01 | 7.01 | 13.05 | >= 0 (own) | ring |
+| The same two with the slow path held at its centre (%) | 2.53, 3.75 | 2.69, 2.37 | 0.53, 4.44 |  | ring |
+| Frequency error at the end of the first start-up wait, from power-up with every capacitor empty (%) | 0.0063 | 0.0401 | 0.0095 | <= 0.1 (own) | start |
+| reg's filtered levels within 0.1 mV of settled, after the bias enable (us) | 3.04 | 4.15 | 2.21 | before osc_en, 6.146 | start |
 | Restart from the stopped state by an osc_en pulse | 1 | 1 | 1 | 1 (own) | start |
-| Ring supply loop: least phase margin (deg), least crossover (MHz) | 79.6, 217.0 | 86.4, 78.1 | 76.0, 287.7 | >= 45 (own) | reg |
-| Ring supply loop gain, worst case (dB) | 38.55 | 25.11 | 43.57 | >= 30 (own) | reg |
-| Pushing, largest of DC and 10 MHz (GHz/V) | 0.870 | 1.288 | 0.835 | <= 0.5 (own) | reg |
+| Ring supply loop: least phase margin (deg), least crossover (MHz) | 79.7, 216.5 | 86.3, 78.6 | 76.1, 287.1 | >= 45 (own) | reg |
+| Ring supply loop gain, worst case (dB) | 38.49 | 25.18 | 43.55 | >= 30 (own) | reg |
+| Pushing, largest of DC and 10 MHz (GHz/V) | 0.864 | 1.275 | 0.838 | <= 0.5 (own) | reg |
 | vr after a band step: lobes beyond 1 mV | 1 | 2 | 1 | <= 2 (own) | reg |
-| vr noise at 1, 10, 100 MHz (nV/rtHz) | 13.7, 8.6, 4.2 | 16.6, 9.4, 5.4 | 11.3, 8.2, 3.5 |  | reg |
-| reg's quiescent power (uW) | 132 | 121 | 135 |  | reg |
-| Quadrature error, worst of 16 seeds (deg) |  | 1.85 |  | <= 3.0 at ss | quad |
+| vr noise at 1, 10, 100 MHz (nV/rtHz) | 13.8, 8.7, 4.2 | 16.7, 9.5, 5.4 | 11.4, 8.2, 3.5 |  | reg |
+| reg's quiescent power (uW) | 193 | 187 | 195 |  | reg |
+| Quadrature error, worst of 16 seeds (deg) |  | 1.88 |  | <= 3.0 at ss | quad |
 | PFD and pump static error, worst of 16 seeds (ps) | 8.11 | 7.05 | 9.86 | <= 50 | pfdcp |
 | Divider count errors, N = 12, 14, 16 | 0 | 0 | 0 | 0 | divider |
-| Loop bandwidth max/min over bands, ratios and reach (model) | 1.151 | 1.277 | 1.157 | <= 1.3 | model |
-| Least phase margin (deg, model) | 62.9 | 65.7 | 60.6 | >= 55 | model |
-| Largest and smallest loop bandwidth (MHz, model) | 11.74, 10.20 | 9.21, 7.21 | 11.77, 10.17 | <= 12.65, >= 7.9 (stretch) | model |
+| Loop bandwidth max/min over bands, ratios and reach (model) | 1.146 | 1.259 | 1.209 | <= 1.3 | model |
+| Least phase margin (deg, model) | 63.0 | 65.8 | 60.6 | >= 55 | model |
+| Largest and smallest loop bandwidth (MHz, model) | 11.69, 10.20 | 9.16, 7.28 | 11.95, 9.88 | <= 12.65, >= 7.9 (stretch) | model |
 | Settling run locked at N = 16 | 1 | 1 | 1 | 1 | loop |
-| Settling time (ns) | 189.3 | 221.4 | 157.3 | stretch | loop |
+| Settling time (ns) | 197.3 | 217.4 | 157.3 | stretch | loop |
 | Ten transistor cycles: feedback periods off N | 0 | 0 | 0 | 0 | loop |
 | Ten transistor cycles: control corrects either sign | 1 | 1 | 1 | 1 | loop |
-| Reference spur on clk0 (dBc) | -54.5 | -48.8 | -50.1 | <= -32 | loop |
-| Power at 4.0 GHz (mW) | 3.45 | 3.18 | 3.87 | <= 20 at tt | loop |
-| Phase-step response, model against settling run (%) | 13.7 | 10.6 | 9.9 | <= 20 | loop |
-| Phase-step response, behavioural loop against settling run (%) | 2.7 | 2.2 | 4.7 | <= 20 | loop |
-| Common-mode ripple of the control lines at lock (mV p-p) | 35.3 | 43.3 | 25.3 |  | loop |
+| Reference spur on clk0 (dBc) | -54.5 | -49.8 | -50.3 | <= -32 | loop |
+| Power at 4.0 GHz (mW) | 3.51 | 3.23 | 3.93 | <= 20 at tt | loop |
+| Phase-step response, model against settling run (%) | 13.9 | 10.1 | 6.8 | <= 20 | loop |
+| Phase-step response, behavioural loop against settling run (%) | 2.7 | 0.8 | 2.2 | <= 20 | loop |
+| Common-mode ripple of the control lines at lock (mV p-p) | 35.2 | 43.2 | 25.2 |  | loop |
 | Edge comparator trips on z_p - z_n (V) | +0.205, -0.210 | +0.195, -0.195 | +0.215, -0.220 | +-0.17 to +-0.23 (own) | edge |
 | Edge comparator least hysteresis (mV), power (uW) | 15.0, 5.5 | 15.1, 4.7 | 15.0, 6.9 | >= 5, <= 50 (own) | edge |
-| Logic bench failures, cases, unknowns after reset | 0, 10, 0 |  |  | 0, >= 6, 0 | logic |
-| Temperature ramp: locked at the end, band steps, longest relock (us) | 1, 11, 0.1798 |  |  | 1, 2 us (own) | logic |
-| Random jitter, 100 kHz to 100 MHz (ps, estimate) | 2.550 | 2.426 | 3.346 | <= 4.0 at ss, <= 3.0 (stretch) | jitter |
-| Jitter-power figure of merit (dB, estimate) | -226.3 | -227.1 | -223.4 | <= -230 (stretch) | jitter |
-| Logic flow: route violations, worst setup and hold slack (ns) | 0, 0.8383, 0.0179 |  |  | 0, >= 0, >= 0 | flow |
+| Logic bench failures, cases, unknowns after reset | 0, 14, 0 |  |  | 0, >= 6, 0 | logic |
+| Temperature ramp: locked at the end, band steps, longest relock (us) | 1, 0, 0.1826 |  |  | 1, 0, 2 us (own) | logic |
+| Random jitter, 100 kHz to 100 MHz (ps, estimate) | 2.561 | 2.443 | 3.434 | <= 4.0 at ss, <= 3.0 (stretch) | jitter |
+| Jitter-power figure of merit (dB, estimate) | -226.2 | -227.0 | -223.1 | <= -230 (stretch) | jitter |
+| Logic flow: route violations, worst setup and hold slack (ns) | 0, 0.8368, 0.0181 |  |  | 0, >= 0, >= 0 | flow |
 
 The logic bench runs the RTL through d_cosim (Verilator) in the behavioural loop fitted at tt to the ring on
 reg, with reg's coefficient, slow path and measured drift, and reads no corner. The flow bench takes the logic through the stock ASAP7
@@ -121,9 +122,11 @@ corner the jitter bench measures the ring's impulse sensitivity from 20 charge k
 along the cycle, the pump and filter's noise at the lock level, the followers' noise with their gain, and
 reg's noise at vr on the ring's load line through the ring's df/dvr, and carries each through the model's
 loop transfer at the noisiest N = 16 lock point, whose loop parameters it measures with the model bench's
-runs for the N = 16 band pair. At ss the run of 9e83b16 gives 2.43 ps, of which the regulator's noise at vr
-gives 2.02 ps, the ring's devices 1.24 ps, the pump and filter 0.49 ps, the followers 0.11 ps and the
-reference 0.04 ps (jitter bench; doc/plots/phase_noise_ss.png). The figure of merit takes the power of the
+runs for the N = 16 band pair. At ss the run of 66bc53e gives 2.44 ps, of which the regulator's noise at vr
+gives 2.01 ps, the ring's devices 1.24 ps, the pump and filter 0.61 ps, the followers 0.11 ps and the
+reference 0.04 ps (jitter bench; doc/plots/phase_noise_ss.png). The pump and filter's line follows the
+control level at which the loop locks: reg's cold-start repair moved vr by under 1 mV, and that line from
+0.49 to 0.61 ps at ss and from 1.36 to 1.61 ps at ff against the run of aee9e97 (doc/notes/reg.md). The figure of merit takes the power of the
 jitter bench's own block runs. `make -j3 ring-noise` measures the ring's noise sources with 32 kicks,
 outside CI (doc/notes/ring_noise.md, doc/plots/ring_isf.png); it ran on the header ring.
 
@@ -139,10 +142,9 @@ make          # kit cells, Verilog-A models, sizing tables, then the typical clo
 make test     # the Python tests, then signoff run signoff/mustel.toml and the open list
 ```
 
-`make test` is the test command, and `.ci/run` runs it on a fresh clone. On 8 cores it took 38.4 minutes of
-wall time and 271 CPU minutes (commit 9e83b16), against an aim of 30 minutes; eb46bf4, the last commit
-before reg, took 29.8 minutes and 171 CPU minutes in the same hour. The cost stays on the open list
-(doc/notes/ci.md). `make bench BENCH=osc
+`make test` is the test command, and `.ci/run` runs it on a fresh clone. On 8 cores it took 43.7 minutes of
+wall time and 316 CPU minutes (commit 66bc53e, 2026-12-24), against an aim of 30 minutes; the start bench
+from power-up is on its critical path (doc/notes/ci.md). The cost stays on the open list. `make bench BENCH=osc
 CORNER=ss` runs one bench at one corner, `make logic` builds the logic's Verilator library for the logic
 bench, `make loop-full` runs the 500 ns transistor loop (about an hour of one core), `make wire-report` the
 wire-load report, `make -j3 ring-noise` the ring's noise sources at the three corners, `make crossings`

@@ -209,6 +209,50 @@ ci_time in signoff/pending. A fresh-clone run of 9e83b16 made earlier the same m
 to seven scratch ngspice runs beside it, gave the same figures and 245.9 CPU minutes of benches and faults
 in 2215 s, which shows how far this machine's CPU figures move from one hour to the next.
 
+## The cold start
+
+Commit 26442e6 starts the start bench from power-up with every capacitor empty and brings the sequencer's
+bias wait to 1536 cycles; 66bc53e holds the final reg. Two fresh-clone runs of .ci/run with an empty HOME
+were made on this 8-core machine on 2026-12-24 with no other simulation running: c6d6362 from 05:44 and
+66bc53e from 07:21. Each figure is the CPU seconds that the bench printed (cpu_s).
+
+| Bench | tt | ss | ff | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| | 66bc53e | | | c6d6362 | | |
+| divider | 72 | 66 | 71 | 84 | 74 | 91 |
+| edge | 27 | 27 | 28 | 34 | 29 | 33 |
+| flow | 471 |  |  | 484 |  |  |
+| jitter | 497 | 561 | 541 | 519 | 515 | 542 |
+| logic | 411 |  |  | 422 |  |  |
+| loop | 969 | 941 | 1200 | 966 | 991 | 1194 |
+| model | 232 | 232 | 247 | 261 | 284 | 274 |
+| osc | 447 | 448 | 479 | 496 | 503 | 550 |
+| pfdcp | 116 | 91 | 122 | 126 | 101 | 130 |
+| quad |  | 541 |  |  | 528 |  |
+| reg | 1291 | 1113 | 1523 | 1326 | 1206 | 1585 |
+| ring | 586 | 639 | 538 | 637 | 717 | 609 |
+| start | 861 | 878 | 1045 | 926 | 930 | 1109 |
+| fault band_search_neighbour (logic) | 374 |  |  | 420 |  |  |
+| fault div7_select_polarity (divider) | 73 | 68 | 67 | 86 | 80 | 77 |
+| fault flow_gray_bound_ns (flow) | 415 |  |  | 461 |  |  |
+| fault pump_reference_fins (model) | 218 | 209 | 208 | 250 | 251 | 240 |
+
+| | 66bc53e | c6d6362 |
+|---|---|---|
+| wall time of .ci/run | 2621 s (43.7 minutes) | 2844 s (47.4 minutes) |
+| exit, verdict | 0, SIGNOFF OPEN | 0, SIGNOFF OPEN |
+| Python tests | 880 passed | 880 passed |
+| spec check (benches) | 40 of 42 items, 2286 s | 40 of 42 items, 2458 s |
+| faults check | 4 of 4, 303 s | 4 of 4, 345 s |
+| CPU of the benches and faults | 315.7 min | 335.7 min |
+
+The start bench now runs the bias wait (6.1 us at a 200 ps step) before the 224 ns start-up wait, and its
+CPU rose from 469, 464 and 773 s in the run of 9e83b16 (a day earlier, so not a measure of the change) to
+861, 878 and 1045 s. The logic bench runs every case 6.1 us longer, 411 s against 241 s in the run of 2d2610b
+(doc/notes/logic.md), and its fault with it. The start bench ends the spec check: in the run of c6d6362 it ran from 16 minutes in for 23 to
+25 minutes with the machine full. The 30-minute aim stays missed, with ci_time in signoff/pending, and
+the run restricted to two cores was not made.
+
 ## Where the time goes
 
 In the run of 37e30fd the benches alone cost 226 CPU minutes (200 in that of 4393149), which is 28 (25)

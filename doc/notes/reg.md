@@ -64,45 +64,49 @@ end, and vr, averaged over each ring period, must show the excursion and at most
 
 ## Results
 
-Figures from the reg bench in the fresh-clone run of the test command of commit 9e83b16 from 06:21 on
-2026-12-23 (build/signoff/mustel/spec/reg; an earlier run of the same commit gave the same figures), on the schematic with doubled oscillator wire loads. Each is the worst of the
-four cases at the corner.
+Figures from the reg bench in the fresh-clone run of the test command of commit 66bc53e on 2026-12-24, on
+the schematic with doubled oscillator wire loads. Each is the worst of the four cases at the corner.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| phase margin (deg) | 79.6 | 86.4 | 76.0 | >= 45, met |
-| least crossover (MHz) | 217 | 78.1 | 288 | |
-| loop gain at 1 kHz (dB) | 38.55 | 25.11 | 43.57 | >= 30, open at ss |
-| pushing, largest of DC and 10 MHz (GHz/V) | 0.870 | 1.288 | 0.835 | <= 0.5, open |
+| phase margin (deg) | 79.7 | 86.4 | 76.1 | >= 45, met |
+| least crossover (MHz) | 217 | 78.6 | 287 | |
+| loop gain at 1 kHz (dB) | 38.49 | 25.18 | 43.55 | >= 30, open at ss |
+| pushing, largest of DC and 10 MHz (GHz/V) | 0.864 | 1.275 | 0.838 | <= 0.5, open |
 | band step: lobes beyond 1 mV | 1 | 2 | 1 | <= 2, met |
-| vr noise at 1, 10, 100 MHz (nV/rtHz) | 13.7, 8.6, 4.2 | 16.6, 9.4, 5.4 | 11.3, 8.2, 3.5 | |
-| quiescent power (uW) | 132 | 121 | 135 | |
-| CPU of the bench (s) | 1279 | 1244 | 1646 | |
+| vr noise at 1, 10, 100 MHz (nV/rtHz) | 13.8, 8.7, 4.2 | 16.7, 9.5, 5.4 | 11.5, 8.2, 3.5 | |
+| quiescent power (uW) | 193 | 187 | 195 | |
+| CPU of the bench (s) | 1291 | 1113 | 1523 | |
+
+The quiescent power rose by about 60 uW at every corner with the cold-start repair's level branches (132,
+121 and 135 uW in the fresh-clone run of 9e83b16).
 
 At ss the loop gain is 25.1 to 25.9 dB in all four cases, so the drop left to the pass device at the top of
 the slow path's range is not the whole cause: the amplifier's gain at 1 kHz is 11.6 at the top and 8.6 at
 the bottom, with its mirror's diode at 0.265 V and its output at 0.44 to 0.47 V, and the pass stage's 2.1 and
-3.0 (scratch .ac of the bench's load-line case at ss). The pass device's gate leakage at ss, 125 C (11.6 nA,
-6 MOhm incremental) does not load the gate. The start bench of the same run gives a start-up error of 0.0081,
-0.0721 and 0.0013 % and a restart at every corner. The jitter bench's regulator line is 2.11 ps (tt) of 2.55,
-and at ss 2.43 ps in all (estimates); only the ss figure has a row (4 ps).
+3.0 (scratch .ac of the bench's load-line case at ss, commit 9e83b16). The pass device's gate leakage at ss,
+125 C (11.6 nA, 6 MOhm incremental) does not load the gate. The jitter bench's regulator line in the run of
+66bc53e is 2.11 ps (tt) of 2.56, and at ss 2.01 of 2.44 ps (estimates); only the ss figure has a row (4 ps).
 
 ## Cold start
 
 The start bench starts from power-up with every capacitor empty and the sequencer's timing, and prints when
 reg's filtered levels (vref, the tail bias xcf, and the steering pair's balance vs - vmidf) last stood more
 than 0.1 mV from the settled run's, counted from the bias enable (`charge_settle_us`), and the reference's
-charge law. Runs of the start bench (`SIGNOFF_CORNER=... python3 -m mustel.benches.start`) on this design,
-schematic with doubled oscillator wire loads:
+charge law. Start bench in the fresh-clone run of 66bc53e, schematic with doubled oscillator wire loads:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | levels within 0.1 mV of settled, from the bias enable (us) | 3.04 | 4.15 | 2.21 |
 | osc_en after the bias enable (us) | 6.146 | 6.146 | 6.146 |
 | reference's charge: dead time, time constant (us) | 0.488, 0.318 | 0.414, 0.458 | 0.479, 0.220 |
-| start-up error at the end of the first wait (%) | 0.0059 | 0.0416 | 0.0085 |
-| vr at the end of the first wait, settled (V) | 0.4907, 0.4907 | 0.5338, 0.5339 | 0.4640, 0.4640 |
-| CPU of the bench (s) | 752 | 776 | 947 |
+| start-up error at the end of the first wait (%) | 0.0063 | 0.0401 | 0.0095 |
+| vr at the end of the first wait, settled (V) | 0.4911, 0.4911 | 0.5343, 0.5344 | 0.4645, 0.4644 |
+| restart from the stopped state: met, first clk0 edge (ns) | 1, 11.1 | 1, 7.7 | 1, 13.4 |
+| CPU of the bench (s) | 861 | 878 | 1045 |
+
+The warm start that the bench ran before, from an operating point that held reg running, read 0.0081,
+0.0721 and 0.0013 % (fresh-clone run of 9e83b16).
 
 `make start-crossings` runs the same bench at each process corner with its passives at the ten pairings of
 0.665 or 0.735 V with -40 or 125 C that are not signed-off corners (doc/notes/crossings.md).
@@ -139,7 +143,13 @@ schematic with doubled oscillator wire loads:
   ff. The lock then sat at a larger control level, where the pump's noise is higher: the jitter bench's
   pump line rose from 0.53 to 0.67 ps at tt and from 0.49 to 0.67 ps at ss (c6d6362 against aee9e97).
   Rfb went from 15.5 to 15.435 kOhm, which puts vr back at 0.4912 V at tt, and leaves it 0.81 mV low at ss
-  and 0.30 mV high at ff against aee9e97 (operating points of bias and reg on a 150 Ohm load).
+  and 0.30 mV high at ff against aee9e97 (operating points of bias and reg on a 150 Ohm load). In the
+  fresh-clone run of 66bc53e the jitter reads 2.56, 2.44 and 3.43 ps at tt, ss and ff (2.55, 2.43 and 3.35
+  on aee9e97): at ff the lock sits at -0.034 V and the pump's line reads 1.61 ps against 1.36. The model's
+  bandwidth ratio at ff rose from 1.157 to 1.209 (limit 1.3), because band 18's Kvco at +0.2 V (N = 12)
+  fell from 0.601 to 0.578 GHz/V with vr 0.4 mV higher (model bench, c6d6362 against 66bc53e). Both figures
+  move this much with well under a millivolt of vr: the pump's line follows the lock's control level, and
+  the in-band Kvco near the window's edge sets the bandwidth spread. Neither is mended here.
 
 - **No operating point with a CTAT resistor in the core.** A resistor from Nc1's gate to vss, meant to add
   a current of Vgs/R to the multiplier's PTAT current, left the core with no non-zero operating point (the

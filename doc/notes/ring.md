@@ -176,36 +176,35 @@ bench reads after ten periods. The ring bench's noise runs keep only the two fol
 
 ### Results on vr
 
-Figures from the fresh-clone run of the test command of commit 9e83b16 from 06:21 on 2026-12-23, on the
-schematic with the doubled oscillator wire loads, from its osc, quad, ring and start benches
-(build/signoff/mustel/spec). An earlier fresh-clone run of the same commit, from 05:03, gave the same figures
-(spec/values.csv identical), with other CPU times.
+Figures from the fresh-clone run of the test command of commit 66bc53e on 2026-12-24, on the schematic with
+the doubled oscillator wire loads, from its osc, quad, ring and start benches.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| osc.fmin_ghz | 2.316 | 2.348 | 2.242 | <= 3.0 |
-| osc.fmax_ghz | 4.897 | 4.686 | 5.057 | >= 4.0 |
-| osc.overlap_pct | 62.46 | 52.12 | 69.41 | >= 25 |
-| osc.gain_ratio | 1.025 | 1.034 | 1.067 | <= 1.10 |
-| osc.linearity_ratio | 1.132 | 1.127 | 1.143 | <= 1.2 |
+| osc.fmin_ghz | 2.315 | 2.342 | 2.246 | <= 3.0 |
+| osc.fmax_ghz | 4.897 | 4.676 | 5.064 | >= 4.0 |
+| osc.overlap_pct | 62.49 | 52.12 | 69.36 | >= 25 |
+| osc.gain_ratio | 1.026 | 1.035 | 1.074 | <= 1.10 |
+| osc.linearity_ratio | 1.132 | 1.130 | 1.127 | <= 1.2 |
 | osc.followers_saturated | 1 | 1 | 1 | 1 |
-| quad.error_deg, worst of 16 seeds | | 1.850 | | <= 3.0 at ss |
-| quad.error_nominal_deg | | 0.317 | | |
+| quad.error_deg, worst of 16 seeds | | 1.877 | | <= 3.0 at ss |
+| quad.error_nominal_deg | | 0.324 | | |
 | ring.follower_pole_mhz (p, n) | 909.8, 1072.7 | 739.3, 895.0 | 876.2, 1054.7 | >= 500 on the lower |
-| ring band, control for 4.0 GHz | 6, +0.024 V | 5, +0.033 V | 6, -0.031 V | |
-| ring.drift_reach_pct | 9.84 | 7.78 | 11.86 | >= 0 |
-| ring.supply_reach_pct | 9.82 | 7.10 | 12.64 | >= 0 |
-| ring.drift_reach_centre_pct | 2.35 | 2.91 | 0.41 | |
-| ring.supply_reach_centre_pct | 3.76 | 2.62 | 4.58 | |
-| start.startup_error_pct (f at the end of the wait, settled) | 0.0081 (2.3803, 2.3805 GHz) | 0.0721 (2.3998, 2.4015 GHz) | 0.0013 (2.3238, 2.3238 GHz) | <= 0.1 |
-| start.restart_ok (vr left, first clk0 edge) | 1 (1.7 mV, 11.1 ns) | 1 (11.2 mV, 7.7 ns) | 1 (0.9 mV, 13.4 ns) | 1 |
-| CPU of osc, ring, start (s) | 437, 555, 469 | 437, 664, 464 | 473, 555, 773 | |
+| ring band, control for 4.0 GHz | 6, +0.024 V | 5, +0.050 V | 6, -0.037 V | |
+| ring.drift_reach_pct | 10.26 | 7.67 | 11.86 | >= 0 |
+| ring.supply_reach_pct | 10.01 | 7.01 | 13.05 | >= 0 |
+| ring.drift_reach_centre_pct | 2.53 | 2.69 | 0.53 | |
+| ring.supply_reach_centre_pct | 3.75 | 2.37 | 4.44 | |
+| start.startup_error_pct, from power-up (f at the end of the first wait, settled) | 0.0063 (2.3807, 2.3806 GHz) | 0.0401 (2.3956, 2.3966 GHz) | 0.0095 (2.3279, 2.3276 GHz) | <= 0.1 |
+| start.restart_ok (vr left, first clk0 edge) | 1 (1.7 mV, 11.1 ns) | 1 (11.1 mV, 7.7 ns) | 1 (0.9 mV, 13.4 ns) | 1 |
+| CPU of osc, ring, start (s) | 447, 586, 861 | 448, 639, 878 | 479, 538, 1045 | |
 
-The aims of 2.5 degrees and 0.08 % are met at ss with 1.85 degrees and 0.0721 %.
+The aims of 2.5 degrees and 0.08 % are met at ss with 1.88 degrees and 0.0401 %.
 
 Each drift case runs the band and control that give 4.0 GHz at the corner with the slow path at its bottom,
 its centre and its top; the reach is the lesser of the top's high window edge above 4.0 GHz and the bottom's
-low edge below it (ring bench, same run):
+low edge below it (ring bench, fresh-clone run of 9e83b16, before reg's cold-start repair, which moved
+the least reaches by under half a point; the table above has the run of 66bc53e):
 
 | Case | vr, bottom / centre / top (V) | f, bottom / centre / top (GHz) | reach, ends / centre (%) |
 |---|---|---|---|
