@@ -159,25 +159,28 @@ is already the low end of the specification's supply.
 `make start-crossings` runs the start bench at every process corner, with the corner's own passives, at the
 ten pairings of 0.665 or 0.735 V with -40 or 125 C that are not signed-off corners (ss_cold and ff_hot_low
 among them). The run starts at power-up with every capacitor empty and follows the sequencer's timing,
-BIAS_WAIT 1536 cycles (osc_en 6.146 us after the bias enable). Figures from the run on commit 26442e6,
+BIAS_WAIT 1536 cycles (osc_en 6.146 us after the bias enable). Figures from the run on commit 66bc53e,
 schematic with doubled oscillator wire loads (the bench's default); settle is the time from the bias enable
 at which reg's filtered levels last stood 0.1 mV from the settled run's.
 
 | Case | Start-up error (%) | Settle (us) | vr at the wait's end, settled (V) | Restart, first clk0 edge (ns) | CPU (s) |
 |---|---|---|---|---|---|
-| tt_cold_low | 0.0054 | 3.43 | 0.4748, 0.4748 | 1, 13.34 | 839 |
-| tt_cold_high | 0.0095 | 3.14 | 0.4772, 0.4772 | 1, 16.76 | 819 |
-| tt_hot_low | 0.0168 | 2.95 | 0.5133, 0.5134 | 1, 6.53 | 871 |
-| tt_hot_high | 0.0194 | 2.80 | 0.5181, 0.5182 | 1, 8.85 | 836 |
-| ss_cold (ss, -40 C, 0.665 V) | 0.0459 | 4.80 | 0.4908, 0.4909 | 0, 15.73 | 832 |
-| ss_cold_high | 0.0384 | 4.33 | 0.4933, 0.4934 | 1, 18.57 | 853 |
-| ss_hot_high | 0.0468 | 3.84 | 0.5394, 0.5396 | 1, 8.51 | 859 |
-| ff_cold_low | 0.0045 | 2.38 | 0.4616, 0.4616 | 1, 11.03 | 1148 |
-| ff_hot_low (ff, 125 C, 0.665 V) | 0.0147 | 2.08 | 0.4975, 0.4975 | 1, 5.57 | 879 |
-| ff_hot_high | 0.0147 | 1.99 | 0.5018, 0.5018 | 1, 8.62 | 1155 |
+| tt_cold_low | 0.0053 | 3.43 | 0.4752, 0.4752 | 0, 13.33 | 769 |
+| tt_cold_high | 0.0094 | 3.14 | 0.4777, 0.4777 | 1, 16.74 | 725 |
+| tt_hot_low | 0.0161 | 2.95 | 0.5138, 0.5138 | 1, 6.53 | 790 |
+| tt_hot_high | 0.0182 | 2.80 | 0.5186, 0.5187 | 1, 8.85 | 785 |
+| ss_cold (ss, -40 C, 0.665 V) | 0.0464 | 4.80 | 0.4912, 0.4913 | 0, 15.72 | 781 |
+| ss_cold_high | 0.0367 | 4.33 | 0.4938, 0.4938 | 0, 18.55 | 708 |
+| ss_hot_high | 0.0447 | 3.84 | 0.5399, 0.5401 | 1, 8.51 | 777 |
+| ff_cold_low | 0.0051 | 2.38 | 0.4620, 0.4620 | 1, 11.02 | 944 |
+| ff_hot_low (ff, 125 C, 0.665 V) | 0.0138 | 2.08 | 0.4979, 0.4980 | 1, 5.57 | 792 |
+| ff_hot_high | 0.0136 | 1.99 | 0.5022, 0.5023 | 1, 8.61 | 975 |
 
 The ring runs at the end of the first start-up wait in every case, and the startup_error row (0.1 %) is met
-with at least 1.3 us of the bias wait to spare (ss_cold). The restart row misses at ss_cold (see Failures).
+with at least 1.3 us of the bias wait to spare (ss_cold). The restart row misses at three cold cases (see
+Failures). The same run on 26442e6, before the preset's T switch and the Rfb trim, gave start-up errors
+within 0.002 points of these and the same settle times, with the restart met at tt_cold_low and
+ss_cold_high.
 
 ## Failures
 
@@ -248,35 +251,16 @@ ss_fast_passives 0.089 % and ff_slow_passives 0.098 %. We did not isolate the ca
 power-up with every capacitor empty, the start bench reads 0.0147 % there (Cold start, above), so the case
 is met and leaves the open list.
 
-### Restart at ss_cold
+### Restart at the cold crossings
 
-At ss_cold the osc_en pulse from the stopped state empties vr and the nodes (1.8 and 2.9 mV left), and the
-ring restarts, but its first clk0 edge comes 15.7 ns after the new enable and it does not give four regular
-cycles in the last 3 ns of the 30 ns run, so restart_ok reads 0. ring.restart alone at ss_cold on the reg of
-aee9e97 (before its start-up repair) reads the same (first edge 15.73 ns), so the repair did not cause it.
-At ss_cold_high the first edge comes at 18.6 ns and the row is met, so the count over the run's last 3 ns
-is near its edge at cold. The cause is not isolated yet: the ring on reg restarts from an empty vr through
-the pass gate's slew, which is slowest at ss and cold. The case stays listed.
-
-### Divider bench input table at ff_hot_low
-
-A bench limitation, not a design failure: see the table choice above. The divider counted correctly at
-every case once its run length suited the ring.
-
-### Ring bench start-up at ff_hot_low, ss_fast_passives and ff_slow_passives
-
-Also a bench limitation. The start-up run simulates the bias start at a 20 ps step up to 16 ns, continues
-from that state at the fine step, and stops if a phase has passed 0.1 vdd by the hand-off, because the
-coarse step must not cover the ring's first swings. At ff_hot_low the phases leave vss from 11.8 ns (ph0 at
-0.302 V by 16 ns), and at ss_fast_passives from 13.5 ns (ph1 at 0.080 V). Both cases put the capacitors at
-0.85 together with 125 C, where the bias core runs its largest current (Icp 377 and 308 uA against 261 to
-298 uA at the signed-off corners), so the bias and the header's filter settle sooner than at any
-signed-off corner. The ring starting early is no fault of the design. At ff_slow_passives the bias start stopped at 1.03 ns, on the enable edge, with "Timestep too small"
-at node band0_tie.
-
-Proposed fix, in the ring bench: hand off at 10 ns (the earliest swing seen is 11.8 ns), or scale the
-hand-off with res_scale times cap_scale from the 16 ns found at ss, and run the bias start with a shorter
-step through the enable edge. With these changes the bench ran through at all three (table above).
+At ss_cold, ss_cold_high and tt_cold_low the osc_en pulse from the stopped state empties vr and the nodes,
+and the ring restarts, but its first clk0 edge comes 13.3 to 18.6 ns after the new enable and it does not
+give four regular cycles in the last 3 ns of the 30 ns run, so restart_ok reads 0 (start bench, make
+start-crossings on 66bc53e). ring.restart alone at ss_cold on the reg of aee9e97, before its start-up
+repair, reads the same first edge (15.73 ns) and misses too. On 26442e6 tt_cold_low and ss_cold_high met
+the row with the same first edges, so the count over the run's last 3 ns sits at its edge at cold. The
+cause is not isolated yet: the ring on reg restarts from an empty vr through the pass gate's slew, which
+is slowest when cold. The cases stay listed.
 
 ## Not run
 

@@ -162,7 +162,7 @@ under the running count and is not supported. A restart after it gives a clean c
 | REACH | 10 counts (3.9 % of 256) | control_logic parameter | below the least reach of a band from its centre at ss, 4.3 % of f (band 7, osc bench, ss, run osc7_ss), so a target that passes can be reached at every corner |
 | HOLD | 64 cycles | band_track parameter | plan |
 | SLIP_HOLD | 4 cycles | control_logic parameter | plan |
-| BIAS_WAIT | 1536 cycles (6.144 us) | sequencer parameter | the charge of reg's filters from empty at every corner and supply and temperature crossing, within 0.1 mV of settled at 4.15 us at ss (start bench), see Sequence |
+| BIAS_WAIT | 1536 cycles (6.144 us) | sequencer parameter | the charge of reg's filters from empty at every corner and supply and temperature crossing, within 0.1 mV of settled 4.15 us after en at ss and 4.80 us at ss, -40 C, the slowest crossing (start bench, doc/notes/crossings.md), see Sequence |
 | OFF_WAIT, RETRIES | 8 and 3 | sequencer parameters | enable discharge of the ring (about 20 ns at ss), plan |
 
 The bench reads START_WAIT, BIAS_WAIT and OFF_WAIT from the RTL, so its checks follow a change.
