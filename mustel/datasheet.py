@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from mustel import crossings, spice
+from mustel.benches.ring import REFERENCE_PERIOD
 
 CORNERS = ("tt", "ss", "ff")
 OUTPUT = spice.ROOT / "doc" / "datasheet.md"
@@ -243,8 +244,6 @@ MODES = """\
 | Off | CONTROL enable = 0 | bias, oscillator and pump off |
 """
 
-REFERENCE_PERIOD_US = 4e-3
-
 SEQUENCE = """\
 After reset the controller enables the bias, and {bias_wait} reference cycles ({bias_wait_us:.3g} us) later
 the oscillator with osc_start high. The ring runs from vr, the output of its supply regulator reg, whose
@@ -277,7 +276,7 @@ def sequence_text(folder):
     try:
         return SEQUENCE.format(
             bias_wait=number(start["tt"]["bias_wait_cycles"]),
-            bias_wait_us=start["tt"]["bias_wait_cycles"] * REFERENCE_PERIOD_US,
+            bias_wait_us=start["tt"]["bias_wait_cycles"] * REFERENCE_PERIOD * 1e6,
             settle=", ".join(f"{start[corner]['charge_settle_us']:.2f}" for corner in start),
             handover=logic["cold_n16_handover_us"], lock=logic["cold_n16_lock_us"])
     except KeyError as missing:

@@ -3,6 +3,7 @@ import pytest
 
 from mustel import measure
 from mustel.benches import start
+from mustel.benches.logic import rtl_parameter
 
 TIMING = {"bias_wait": 16, "start_wait": 56, "off_wait": 8, "retries": 3, "count": 262}
 PERIOD = 4e-9
@@ -13,7 +14,7 @@ PERIOD = 4e-9
 def test_sequence_reads_the_rtl():
     timing = start.sequence()
     assert set(timing) == set(TIMING)
-    assert timing["count"] == start.search_target() + 4 + start.COUNT_TAIL
+    assert timing["count"] == rtl_parameter("band_search", "TARGET") + 4 + start.COUNT_TAIL
     assert all(isinstance(value, int) and value > 0 for value in timing.values())
 
 

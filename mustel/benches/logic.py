@@ -170,7 +170,7 @@ class BenchError(RuntimeError):
 
 def rtl_parameter(module, name):
     text = (RTL / f"{module}.sv").read_text()
-    match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    match = re.search(rf"\b(?:parameter|localparam)\s+int\s+{name}\s*=\s*(\d+)", text)
     if not match:
         raise BenchError(f"parameter {name} not found in rtl/{module}.sv")
     return int(match[1])

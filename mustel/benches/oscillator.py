@@ -316,6 +316,11 @@ def netlist_files(blocks=BLOCKS):
 def simulate(folder, name, text, stop, vectors):
     """Run a deck and return its waveforms, failing when the run ends before stop."""
     spice.run(text, folder, name)
+    return finished(folder, name, stop, vectors)
+
+
+def finished(folder, name, stop, vectors=()):
+    """Waveforms of a run's raw file name.raw, failing when the run ends before stop or lacks a vector."""
     wave = spice.read_raw(Path(folder) / f"{name}.raw")
     if wave["time"][-1] < stop * (1 - 1e-6):
         raise spice.SimulationError(f"{name}: run ends at {wave['time'][-1]:.4e} s, before {stop:.4e} s")

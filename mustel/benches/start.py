@@ -1,4 +1,3 @@
-import re
 import sys
 
 import numpy as np
@@ -51,15 +50,7 @@ def sequence():
             "start_wait": rtl_parameter("control_logic", "START_WAIT"),
             "off_wait": rtl_parameter("sequencer", "OFF_WAIT"),
             "retries": rtl_parameter("sequencer", "RETRIES"),
-            "count": rtl_parameter("band_search", "SETTLE") + search_target() + COUNT_TAIL}
-
-
-def search_target():
-    text = (spice.ROOT / "rtl" / "band_search.sv").read_text()
-    found = re.search(r"localparam\s+int\s+TARGET\s*=\s*(\d+)", text)
-    if not found:
-        raise measure.MeasurementError("localparam TARGET not found in rtl/band_search.sv")
-    return int(found[1])
+            "count": rtl_parameter("band_search", "SETTLE") + rtl_parameter("band_search", "TARGET") + COUNT_TAIL}
 
 
 def attempts(timing, period=ring.REFERENCE_PERIOD, enable=POWER_RAMP):
@@ -149,20 +140,12 @@ def body(enable, start, supply, control, vdd):
     return lines
 
 
-def finished(where, deck, stop):
-    """Waveforms of a stage's raw file, failing when the run ends before stop."""
-    wave = spice.read_raw(where / f"{deck}.raw")
-    if wave["time"][-1] < stop * (1 - 1e-6):
-        raise spice.SimulationError(f"{where}: run ends at {wave['time'][-1]:.4e} s, before {stop:.4e} s")
-    return wave
-
-
 def stage(folder, name, lines, stop, step, extra="", output=FINE_PRINT):
     """Run one stage of the sequence after the power-up in its own folder and return its waveforms."""
     where = folder / name
     reg.write_case(where, lines, extra, tstop=stop, tstep=step, tprint=output)
     reg.run_deck(where, "start_stage")
-    return finished(where, "start_stage", stop)
+    return osc.finished(where, "start_stage", stop)
 
 
 def stage_lines(steps, vdd, offset):
@@ -241,7 +224,7 @@ def cold_start(folder, f_guess):
     where = folder / "power"
     reg.write_case(where, lines, tstop=POWER_STOP, tstep=POWER_STEP)
     reg.run_deck(where, "start_power")
-    wave = finished(where, "start_power", POWER_STOP)
+    wave = osc.finished(where, "start_power", POWER_STOP)
     empty = largest_level(wave)
     if empty > EMPTY_LEVEL:
         raise measure.MeasurementError(f"a node starts at {empty:.4f} V, not empty")
